@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was read from
+the plan and the specification later. Each finding keeps its label. The last column
+names the bench or run that covers it today, or the part that will bring that bench.
+A finding whose part is not built yet is also listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A replica held at vi by a fast loop returns 50 times its displacement current,
+       which cancels Cint and takes the phase margin to 25 degrees or less.
+     - high
+     - The replica follows a copy of vi low-pass filtered near 50 kHz.
+     - ``benches/leak_replica.sp`` prints the capacitance vi shows at 0.4 and 2 MHz
+       with the integral pump, the replica and the trim DAC on transistors (run at tt).
+       The model's margin rows and ``loop.step_mismatch_pct`` at ff_hot come with the
+       fitted model.
+   * - R2
+     - The top of the range is lost at ss_hot once the VCO is drawn.
+     - high
+     - The schematic with wire loads must reach 1.38 GHz at ss_hot and 0.45 GHz at
+       ff_cold until the layout gives the measured ratio.
+     - ``vco`` bench, ``fmax_ghz`` and ``fmin_ghz`` at every corner (schematic now,
+       extracted later).
+   * - R3
+     - A 4-bit band search can leave vi a whole step to pull, past its window.
+     - high
+     - The search counts the neighbouring band and keeps the nearer. Every band must
+       reach 0.55 of the step to each neighbour from v_preset.
+     - ``vco`` bench prints ``reach_up_min`` and ``reach_down_min``. The logic bench
+       case comes with the logic.
+   * - R4
+     - The sequencer can hang with no flag (no acquire time-out, stopped fb or REF).
+     - high
+     - Acquire time-out, search-failure flag, handshake time-out and an fb-clocked REF
+       watchdog.
+     - Logic bench cases, with the logic (pending).
+   * - R5
+     - The trim goes stale as the part warms, or after a write of Ii.
+     - medium
+     - Trim tracking after lock, and a restart of the trim on a pump register write.
+     - Model run from 105 to 125 C and a logic bench case, with the model and the
+       logic (pending).
+   * - R6
+     - The static-error budget doesn't close with a truncating SAR and a StrongARM
+       aperture offset.
+     - high
+     - Rounding SAR with a -1/2 LSB trial unit, thermometer top bits, a symmetric
+       sampler (see S3).
+     - ``trim_dac`` bench prints the step, range and trial step. ``trim.error_after_ps``
+       comes with the trim bench (pending).
+   * - R7
+     - A minimum-size 1/50 replica can't match well enough for the trim range.
+     - high
+     - Raw leakage on vi held to 3% of Ii at ff_hot, residual budgeted at 3 sigma.
+     - ``integral_pump`` bench prints the raw leakage, ``leak_replica`` bench the
+       residual, at every corner. Mismatch samples come with the trim bench (pending).
+   * - R8
+     - CI time is far over budget with the product SAR timing.
+     - high
+     - SAR-period setting for benches, short benches for faults, re-budget from
+       measured times.
+     - The loop bench prints its CPU time, and the README records it with the CI wall
+       time.
+   * - R9
+     - The 50 times mirror multiplies the replica's noise.
+     - high
+     - Coarse path near 50 kHz, its noise a line of the jitter budget.
+     - Noise bench (pending).
+   * - R10
+     - Small Ii codes can't be trimmed.
+     - medium
+     - Ii legal from 5 to 15 uA, a lower write clamped and flagged.
+     - Trim bench at the lowest legal Ii and a logic bench case (pending).
+   * - R11
+     - The impedance of v_pref adds to R and moves the bandwidth and margin.
+     - medium
+     - v_pref buffered, below 400 Ohm from 0.1 to 10 MHz, sinking and sourcing 150 uA.
+     - ``proportional_pump`` bench, fed from the real bias block, prints the impedance
+       at 0.4, 2 and 10 MHz and the shift at full pump duty.
+   * - R12
+     - The divider can be overdriven at ff_cold in band 0 with vi at its fast end.
+     - medium
+     - The divider row is held with the VCO at its fastest.
+     - ``divider`` bench prints ``moduli_ok`` (the locked row's bench with the VCO
+       driving it is pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Trim tracking in whole-LSB steps after eight agreeing votes dithers between two
+       codes, one of which can be wrong by almost a full step (15 ps), so the budget
+       reaches 27 ps against 25 ps.
+     - high
+     - Tracking moves in half-LSB steps with the DAC's trial unit. The trim bench must
+       start from a preset final code and cover at least two tracking moves.
+     - Not built yet: logic and trim bench (pending). The DAC's half-LSB unit exists.
+   * - S2
+     - The lock detector checks only frequency, so LOCK stays high while the
+       proportional path holds a nanosecond-scale phase error after vi leaves its
+       window.
+     - high
+     - A phase-window check (about 300 ps over 64 cycles) in the locked state clears
+       LOCK, sets loss-of-lock and returns to the band search.
+     - Not built yet: logic (pending).
+   * - S3
+     - Two cross-sampling StrongARM flip-flops turn their aperture offsets into a dead
+       zone of about 30 ps, where the SAR vote ties.
+     - high
+     - A symmetric arbiter decides which edge came first, and a StrongARM flip-flop
+       samples its output later in the same cycle.
+     - ``saff`` bench prints the sampler's timing zero against the PFD's.
