@@ -20,10 +20,12 @@ MODULUS = 20
 PUMP_CODES = {"ip": 8, "ii": 8}
 TRIM_CODE = 64
 BANDS = range(16)
+TUNE_TIME = 40e-9
+TUNE_SKIP = 15e-9
 VI_WINDOW = (0.75, 1.25)
-ENABLE_AT = 150e-9
+ENABLE_AT = 60e-9
 INITIAL_ERROR = 1e-9
-SETTLE = 3.0e-6
+SETTLE = 2.0e-6
 MAX_STEP = 20e-12
 
 
@@ -41,6 +43,9 @@ def top_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+CPU_SECONDS = []
+
+
 def run_ngspice(folder, name, body):
     deck = folder / f"{name}.sp"
     deck.write_text(body)
@@ -49,11 +54,12 @@ def run_ngspice(folder, name, body):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    CPU_SECONDS.append(spent)
     failure = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|singular matrix).*$", done.stdout + done.stderr)
     if done.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
         raise RuntimeError(f"ngspice run {name} failed: {reason}; see {folder / (name + '.log')}")
-    return done.stdout, spent
+    return done.stdout
 
 
 def header(environment):
@@ -110,30 +116,43 @@ def tuning_deck(environment, points):
     for band, volts in points:
         for bit, level in bits("band", band, 4).items():
             body.append(f"alter vctl_{bit} dc = {level * vdd}")
-        body += [f"alter vvi dc = {volts}", f"tran 10p 60n 0 {MAX_STEP}", f"wrdata tune_{band}_{volts}.txt v(clk_out)", "destroy all"]
+        body += [f"alter vvi dc = {volts}", f"tran 10p {TUNE_TIME:.3e} 0 {MAX_STEP}", f"wrdata tune_{band}_{volts}.txt v(clk_out)", "destroy all"]
     body += [".endc", ".end"]
     return "\n".join(body)
 
 
 def tuning_point(environment, folder):
-    """Choose the band and vi that give the target, as the band search would."""
+    """Choose the band and vi that give the target, as the band search does."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
+    found = {}
 
-    def measured(points, name):
-        run_ngspice(folder, name, tuning_deck(environment, points))
-        found = {}
-        for band, volts in points:
+    def measured(points):
+        fresh = [point for point in points if point not in found]
+        if fresh:
+            run_ngspice(folder, f"tune{len(found)}", tuning_deck(environment, fresh))
+        for band, volts in fresh:
             wave = measure.read_table(folder / f"tune_{band}_{volts}.txt")
-            found[band, volts] = measure.frequency(wave["time"], wave["v(clk_out)"], level, 20e-9)
-        return found
+            found[band, volts] = measure.frequency(wave["time"], wave["v(clk_out)"], level, TUNE_SKIP)
+            log(f"band {band} at vi {volts} V: {found[band, volts] / 1e9:.3f} GHz")
+        return [found[point] for point in points]
 
-    middle = measured([(band, 1.0) for band in BANDS], "tune_bands")
-    for band in BANDS:
-        log(f"band {band}: {middle[band, 1.0] / 1e9:.3f} GHz at vi 1.0 V")
-    band = min(BANDS, key=lambda b: abs(middle[b, 1.0] - TARGET_HZ))
-    ends = measured([(band, VI_WINDOW[0]), (band, VI_WINDOW[1])], "tune_window")
-    curve = [ends[band, VI_WINDOW[0]], middle[band, 1.0], ends[band, VI_WINDOW[1]]]
-    log(f"band {band}: " + ", ".join(f"{f / 1e9:.3f}" for f in curve) + " GHz at vi 0.75, 1.0, 1.25 V")
+    # Search bands at v_preset
+    low, high = BANDS[0], BANDS[-1]
+    while low < high:
+        middle = (low + high) // 2
+        if measured([(middle, 1.0)])[0] > TARGET_HZ:
+            low = middle + 1
+        else:
+            high = middle
+
+    # Keep the nearer neighbour
+    candidates = [band for band in (low - 1, low) if band in BANDS]
+    measured([(band, 1.0) for band in candidates])
+    band = min(candidates, key=lambda b: abs(found[b, 1.0] - TARGET_HZ))
+
+    # Interpolate vi in the band
+    slow, fast = measured([(band, VI_WINDOW[0]), (band, VI_WINDOW[1])])
+    curve = [slow, found[band, 1.0], fast]
     if not curve[0] <= TARGET_HZ <= curve[2]:
         raise RuntimeError(f"band {band} does not reach the target inside the vi window")
     return band, float(np.interp(TARGET_HZ, curve, (VI_WINDOW[0], 1.0, VI_WINDOW[1])))
@@ -226,7 +245,6 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
     level = vdd / 2
-    cpu = 0.0
 
     # Find band and vi
     log("searching the band for 1.0 GHz")
@@ -234,8 +252,7 @@ def main():
     log(f"band {band}, vi {vi_start:.3f} V")
 
     # Run open loop to place the reference
-    _, spent = run_ngspice(folder, "open", open_deck(environment, band, vi_start))
-    cpu += spent
+    run_ngspice(folder, "open", open_deck(environment, band, vi_start))
     wave = measure.read_table(folder / "open.txt")
     fb_edges = measure.crossings(wave["time"], wave["v(xcore.fb)"], level)
     after = fb_edges[fb_edges > ENABLE_AT]
@@ -247,8 +264,7 @@ def main():
 
     # Close the loop
     log(f"closing the loop for {SETTLE * 1e6:.1f} us")
-    _, spent = run_ngspice(folder, "closed", closed_deck(environment, band, vi_start, ref_delay))
-    cpu += spent
+    run_ngspice(folder, "closed", closed_deck(environment, band, vi_start, ref_delay))
     wave = measure.read_table(folder / "closed.txt")
     time_axis = wave["time"]
     ref_edges = measure.crossings(time_axis, wave["v(ref_clk)"], level)
@@ -271,7 +287,7 @@ def main():
     print(f"locked_cycles = {locked}")
     print(f"duty_pct = {duty:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"loop_cpu_s = {cpu:.0f}")
+    print(f"loop_cpu_s = {sum(CPU_SECONDS):.0f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,233 @@
+* integral pump testbench
+
+* kit inverter for the logic drive
+.subckt bench_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* supplies and bias
+vdda vdda 0 {vdd}
+ibias ib 0 10u
+vpre_src vpre_s 0 1.0
+rpre vpre_s v_preset 200
+
+* logic levels, inverted by the drivers
+vup_n up_n 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0 12n 0 12.1n {vdd} 30n {vdd} 30.1n 0 30.3n 0 30.4n {vdd})
+vup_p up_p 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 12n {vdd} 12.1n 0 30n 0 30.1n {vdd} 30.3n {vdd} 30.4n 0)
+vdn_n dn_n 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 30.1n 0 30.3n 0 30.4n {vdd})
+vdn_p dn_p 0 dc 0 pwl(0 0 30n 0 30.1n {vdd} 30.3n {vdd} 30.4n 0)
+xiu up_n up vdda 0 bench_inv
+xiub up_p upb vdda 0 bench_inv
+xid dn_n dn vdda 0 bench_inv
+xidb dn_p dnb vdda 0 bench_inv
+vpreset preset_s 0 0
+rpreset preset_s preset 1k
+
+* code 8
+vc3 c3s 0 {vdd}
+vc2 c2s 0 0
+vc1 c1s 0 0
+vc0 c0s 0 0
+rc3 c3s code3 1k
+rc2 c2s code2 1k
+rc1 c1s code1 1k
+rc0 c0s code0 1k
+
+* trim DAC input estimate
+vtrim trim_d i_trim 0
+xtrim trim_d trim_d vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+
+* vi held by the bench
+vhold vi 0 dc 1.0 ac 1
+
+xdut up upb dn dnb code3 code2 code1 code0 ib preset v_preset vi i_trim vdda 0 integral_pump
+
+* two more pumps in preset with vi free, for the preset settling time
+vdda_pre vdda_pre 0 {vdd}
+ibias_lo ib_lo 0 10u
+ibias_hi ib_hi 0 10u
+rpre_lo vdda_pre preset_lo 1k
+rpre_hi vdda_pre preset_hi 1k
+xtrim_lo trim_lo trim_lo vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+xtrim_hi trim_hi trim_hi vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+rpre_up 0 up_pre 1k
+rpre_upb vdda_pre upb_pre 1k
+xpre_lo up_pre upb_pre up_pre upb_pre code3 code2 code1 code0 ib_lo preset_lo v_preset vi_lo trim_lo vdda_pre 0 integral_pump
+xpre_hi up_pre upb_pre up_pre upb_pre code3 code2 code1 code0 ib_hi preset_hi v_preset vi_hi trim_hi vdda_pre 0 integral_pump
+.ic v(vi_lo)=0.75 v(vi_hi)=1.25
+
+.control
+set num_threads=1
+option method=trap
+
+* measure idle leakage and the trim copy
+echo "running idle operating point"
+op
+let vsup = v(vdda)
+set vhigh = "$&vsup"
+let leak = i(vhold)*1e9
+let itrim = i(vtrim)*1e6
+echo "leak_na = $&leak"
+echo "i_trim_ua = $&itrim"
+let idd = -i(vdda)*1e6-itrim
+echo "supply_ua = $&idd"
+alter vhold dc=0.75
+op
+let leak075 = i(vhold)*1e9
+echo "leak_na_0p75 = $&leak075"
+alter vhold dc=1.25
+op
+let leak125 = i(vhold)*1e9
+echo "leak_na_1p25 = $&leak125"
+
+* measure capacitance on vi
+echo "running ac at three vi levels"
+alter vhold dc=0.75
+ac lin 1 1e6 1e6
+let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+echo "cint_pf_0p75 = $&cv"
+set c075 = "$&cv"
+alter vhold dc=1.0
+ac lin 1 1e6 1e6
+let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+echo "cint_pf_1p0 = $&cv"
+alter vhold dc=1.25
+ac lin 1 1e6 1e6
+let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+echo "cint_pf_1p25 = $&cv"
+set c125 = "$&cv"
+alter vhold dc=$vhigh
+ac lin 1 1e6 1e6
+let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+echo "cint_inv_pf = $&cv"
+let cratio = 100*$c075/cv
+echo "cint_min_pct_of_inv = $&cratio"
+
+* sweep vi with up asserted
+echo "running up sweep"
+alter vhold dc=1.0
+alter vup_n dc=0
+alter vup_p dc=$vhigh
+dc vhold 0.75 1.25 0.05
+let iup = i(vhold)*1e6
+let iup100 = iup[5]
+let iup075 = iup[0]
+let iup125 = iup[10]
+let cup = 100*(vecmax(iup)-vecmin(iup))/iup100
+set up100 = "$&iup100"
+echo "ii_up_ua = $&iup100"
+echo "ii_up_ua_0p75 = $&iup075"
+echo "ii_up_ua_1p25 = $&iup125"
+echo "compliance_up_pct = $&cup"
+alter vup_n dc=$vhigh
+alter vup_p dc=0
+
+* sweep vi with dn asserted
+echo "running dn sweep"
+alter vdn_n dc=0
+alter vdn_p dc=$vhigh
+dc vhold 0.75 1.25 0.05
+let idn = -i(vhold)*1e6
+let idn100 = idn[5]
+let idn075 = idn[0]
+let idn125 = idn[10]
+let cdn = 100*(vecmax(idn)-vecmin(idn))/idn100
+let mism = 200*($up100 - idn100)/($up100 + idn100)
+echo "ii_dn_ua = $&idn100"
+echo "ii_dn_ua_0p75 = $&idn075"
+echo "ii_dn_ua_1p25 = $&idn125"
+echo "compliance_dn_pct = $&cdn"
+echo "mismatch_pct = $&mism"
+alter vdn_n dc=$vhigh
+alter vdn_p dc=0
+
+* sweep vi at the legal code limits
+echo "running code 15 and code 5 sweeps"
+alter vc2 dc=$vhigh
+alter vc1 dc=$vhigh
+alter vc0 dc=$vhigh
+alter vup_n dc=0
+alter vup_p dc=$vhigh
+dc vhold 0.75 1.25 0.05
+let iup = i(vhold)*1e6
+let iupmid = iup[5]
+let cup = 100*(vecmax(iup)-vecmin(iup))/iupmid
+echo "ii_up_ua_code15 = $&iupmid"
+echo "compliance_up_pct_code15 = $&cup"
+alter vup_n dc=$vhigh
+alter vup_p dc=0
+alter vdn_n dc=0
+alter vdn_p dc=$vhigh
+dc vhold 0.75 1.25 0.05
+let idn = -i(vhold)*1e6
+let idnmid = idn[5]
+let cdn = 100*(vecmax(idn)-vecmin(idn))/idnmid
+echo "ii_dn_ua_code15 = $&idnmid"
+echo "compliance_dn_pct_code15 = $&cdn"
+alter vc3 dc=0
+alter vc1 dc=0
+op
+let idn5 = -i(vhold)*1e6
+echo "ii_dn_ua_code5 = $&idn5"
+alter vdn_n dc=$vhigh
+alter vdn_p dc=0
+alter vup_n dc=0
+alter vup_p dc=$vhigh
+op
+let iup5 = i(vhold)*1e6
+echo "ii_up_ua_code5 = $&iup5"
+alter vup_n dc=$vhigh
+alter vup_p dc=0
+alter vc3 dc=$vhigh
+alter vc2 dc=0
+alter vc0 dc=0
+alter vhold dc=1.0
+
+* check that preset stops the pump
+echo "running preset check"
+alter vup_n dc=0
+alter vup_p dc=$vhigh
+alter vpreset dc=$vhigh
+op
+let ipre = i(vhold)*1e9
+echo "preset_up_na = $&ipre"
+
+* measure the preset switch resistance at both ends of the window
+alter vhold dc=0.75
+op
+let ron = (v(v_preset)-v(vi))/i(vhold)/1e3
+echo "preset_ron_kohm_0p75 = $&ron"
+alter vhold dc=1.25
+op
+let ron = (v(v_preset)-v(vi))/i(vhold)/1e3
+echo "preset_ron_kohm_1p25 = $&ron"
+alter vpreset dc=0
+alter vup_n dc=$vhigh
+alter vup_p dc=0
+alter vhold dc=1.0
+
+* charge of one 2 ns up pulse and of a 200 ps up and dn overlap
+echo "running pulse transient"
+tran 10p 50n
+let iq = i(vhold)
+meas tran q_up integ iq from=5n to=25n
+meas tran q_ovl integ iq from=25n to=45n
+let qup = q_up*1e15
+let qovl = q_ovl*1e15
+echo "q_up_fc = $&qup"
+echo "q_overlap_fc = $&qovl"
+
+* time for preset to bring vi within 5 mV of v_preset from both ends of the window
+echo "running preset transient"
+tran 2n 6u
+let dlo = v(v_preset)-v(vi_lo)
+let dhi = v(vi_hi)-v(v_preset)
+meas tran t_lo when dlo=5m fall=1
+meas tran t_hi when dhi=5m fall=1
+let tlo = t_lo*1e6
+let thi = t_hi*1e6
+echo "preset_settle_us_0p75 = $&tlo"
+echo "preset_settle_us_1p25 = $&thi"
+.endc
+.end

@@ -1,0 +1,172 @@
+* differential ring oscillator
+
+.subckt vco vp vi band3 band2 band1 band0 ib outp outn vdda vssa
+
+* bias mirror
+xmdiode ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 10 uA from bias, L 0.5 um for matching and low flicker
+
+* band inverters for the tail steps
+xminv2n band2b band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xminv2p band2b band2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
+xminv3n band3b band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xminv3p band3b band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
+
+* stage 1 (inputs crossed to close the ring)
+xmt1 tail1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=40 ad=52.2 as=54.81 pd=371.6 ps=390.2 $ 90x the diode, near 0.8 mA a stage
+xma1 added1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ 22.5x the diode, added when band2 is set
+xmas1 tail1 band2b added1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
+xme1 extra1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4 $ 45x the diode, added when band3 is set
+xmes1 tail1 band3b extra1 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
+xmi1p s1p outp tail1 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gm/Id near 12 for a stage gain near 4, minimum L for speed
+xmi1n s1n outn tail1 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ matches the other input
+xmp1p s1p vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv1p s1p vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx1p s1p s1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr1p s1p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+xmp1n s1n vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv1n s1n vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx1n s1n s1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr1n s1n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+
+* stage 1 band bank
+xcp10 s1p bp10 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xcn10 s1n bn10 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xms10 bp10 band0 bn10 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scales with the bit, bank Q above 30
+xmgp10 bp10 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn10 bn10 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp11 s1p bp11 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xcn11 s1n bn11 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xms11 bp11 band1 bn11 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ scales with the bit, bank Q above 30
+xmgp11 bp11 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn11 bn11 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp12 s1p bp12 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xcn12 s1n bn12 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xms12 bp12 band2 bn12 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ scales with the bit, bank Q above 30
+xmgp12 bp12 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn12 bn12 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp13 s1p bp13 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xcn13 s1n bn13 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xms13 bp13 band3 bn13 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ scales with the bit, bank Q above 30
+xmgp13 bp13 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn13 bn13 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+
+* stage 2
+xmt2 tail2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=40 ad=52.2 as=54.81 pd=371.6 ps=390.2 $ 90x the diode, near 0.8 mA a stage
+xma2 added2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ 22.5x the diode, added when band2 is set
+xmas2 tail2 band2b added2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
+xme2 extra2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4 $ 45x the diode, added when band3 is set
+xmes2 tail2 band3b extra2 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
+xmi2p s2p s1n tail2 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gm/Id near 12 for a stage gain near 4, minimum L for speed
+xmi2n s2n s1p tail2 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ matches the other input
+xmp2p s2p vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv2p s2p vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx2p s2p s2n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr2p s2p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+xmp2n s2n vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv2n s2n vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx2n s2n s2p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr2n s2n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+
+* stage 2 band bank
+xcp20 s2p bp20 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xcn20 s2n bn20 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xms20 bp20 band0 bn20 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scales with the bit, bank Q above 30
+xmgp20 bp20 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn20 bn20 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp21 s2p bp21 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xcn21 s2n bn21 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xms21 bp21 band1 bn21 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ scales with the bit, bank Q above 30
+xmgp21 bp21 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn21 bn21 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp22 s2p bp22 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xcn22 s2n bn22 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xms22 bp22 band2 bn22 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ scales with the bit, bank Q above 30
+xmgp22 bp22 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn22 bn22 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp23 s2p bp23 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xcn23 s2n bn23 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xms23 bp23 band3 bn23 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ scales with the bit, bank Q above 30
+xmgp23 bp23 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn23 bn23 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+
+* stage 3
+xmt3 tail3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=40 ad=52.2 as=54.81 pd=371.6 ps=390.2 $ 90x the diode, near 0.8 mA a stage
+xma3 added3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.5 $ 22.5x the diode, added when band2 is set
+xmas3 tail3 band2b added3 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
+xme3 extra3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4 $ 45x the diode, added when band3 is set
+xmes3 tail3 band3b extra3 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
+xmi3p outp s2n tail3 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gm/Id near 12 for a stage gain near 4, minimum L for speed
+xmi3n outn s2p tail3 vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ matches the other input
+xmp3p outp vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv3p outp vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx3p outp outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr3p outp vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+xmp3n outn vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
+xmv3n outn vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmx3n outn outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
+xr3n outn vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
+
+* stage 3 band bank
+xcp30 outp bp30 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xcn30 outn bn30 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 1 unit, 43 fF
+xms30 bp30 band0 bn30 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scales with the bit, bank Q above 30
+xmgp30 bp30 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn30 bn30 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp31 outp bp31 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xcn31 outn bn31 sky130_fd_pr__cap_mim_m3_1 w=6.426 l=6.426 $ 2 units, 86 fF
+xms31 bp31 band1 bn31 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ scales with the bit, bank Q above 30
+xmgp31 bp31 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn31 bn31 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp32 outp bp32 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xcn32 outn bn32 sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 4 units, 173 fF
+xms32 bp32 band2 bn32 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ scales with the bit, bank Q above 30
+xmgp32 bp32 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn32 bn32 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xcp33 outp bp33 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xcn33 outn bn33 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 8 units, 346 fF
+xms33 bp33 band3 bn33 vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ scales with the bit, bank Q above 30
+xmgp33 bp33 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+xmgn33 bn33 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only sets the plate dc
+
+* wire loads
+cw_band2b band2b vssa 2f
+cw_band3b band3b vssa 2f
+cw_tail1 tail1 vssa 3f
+cw_extra1 extra1 vssa 2f
+cw_added1 added1 vssa 2f
+cw_tail2 tail2 vssa 3f
+cw_extra2 extra2 vssa 2f
+cw_added2 added2 vssa 2f
+cw_tail3 tail3 vssa 3f
+cw_extra3 extra3 vssa 2f
+cw_added3 added3 vssa 2f
+cw_s1p s1p vssa 4f
+cw_s1n s1n vssa 4f
+cw_s2p s2p vssa 4f
+cw_s2n s2n vssa 4f
+cw_bp10 bp10 vssa 1f
+cw_bn10 bn10 vssa 1f
+cw_bp11 bp11 vssa 1f
+cw_bn11 bn11 vssa 1f
+cw_bp12 bp12 vssa 1f
+cw_bn12 bn12 vssa 1f
+cw_bp13 bp13 vssa 1f
+cw_bn13 bn13 vssa 1f
+cw_bp20 bp20 vssa 1f
+cw_bn20 bn20 vssa 1f
+cw_bp21 bp21 vssa 1f
+cw_bn21 bn21 vssa 1f
+cw_bp22 bp22 vssa 1f
+cw_bn22 bn22 vssa 1f
+cw_bp23 bp23 vssa 1f
+cw_bn23 bn23 vssa 1f
+cw_bp30 bp30 vssa 1f
+cw_bn30 bn30 vssa 1f
+cw_bp31 bp31 vssa 1f
+cw_bn31 bn31 vssa 1f
+cw_bp32 bp32 vssa 1f
+cw_bn32 bn32 vssa 1f
+cw_bp33 bp33 vssa 1f
+cw_bn33 bn33 vssa 1f
+
+.ends vco
