@@ -1,0 +1,196 @@
+# Trim DAC
+
+The trim DAC is the fine path of the leakage compensation (Hung and Liu, "A
+Leakage-Compensated PLL in 65-nm CMOS Technology", Section II). It sources a signed
+current into the integrating node vi:
+
+    I(vi) = ((code - 63.5) - 0.5 * trial) * LSB,   LSB = Ii / 1456 (0.0687 % of Ii)
+
+The reference is the integral pump's copy of Ii, sunk out of i_trim and terminated
+in a pfet diode of seven 7 um fingers. Two fingers of the same pfet copy 2Ii/7 into
+a cascoded nfet diode of 26 fingers (vgn), so every 7 um nfet finger on vgn
+carries Ii/91 and a segment of two fingers carries 32 LSB. The array sinks
+current from vi, and a 64 LSB source sources current into vi, so the array is
+driven with the inverted code.
+
+## Structure
+
+| Part | Contents |
+|---|---|
+| Segments | 4 nfet devices of two 7 um by 20 um fingers, each with a weak-inversion cascode. Each segment is steered to vi, to the splitter (t2) or to the dump node. |
+| Splitter | 5 binary elements (16, 8, 4, 2 and 1 LSB, multi-finger devices of 7 um fingers) and two 3.8 um half units, all with common source t2 and common gate vc2. code4..code0 steer the elements, trial steers one half, and the other half always goes to vi. |
+| Offset source | Two segments on vgn with their cascode, turned around by a pfet mirror into vi through a switch that opens when en is low. |
+| Dump follower | 5-transistor follower (nfet pair, lvt pfet mirror, 1.4 uA tail) that holds the dump node vdump at vi. |
+| Decoder | Static CMOS on vdda. code6 and code5 become a 3-step thermometer (on0, on1, on2) with en folded in, and three inverters give the complements. The fine bits need only one inverter each. |
+
+Segment i (numbered from the inverted code) is on when it is below the inverted
+code6..code5, feeds t2 when it equals it, and is dumped above it. Each segment has
+a switch to vi and a pass switch to a node y. The state of the segment below
+(on(i-1), with en in its place for segment 0) sends y to t2 or to the dump node,
+so exactly one segment feeds the splitter and no extra gates are needed. The
+splitter then takes the next segment's current, so a segment carry moves only
+about one LSB of current and the segments' own mismatch only scales the steps
+inside them.
+
+The units and the offset source hang on the same vgn, so the zero tracks the
+array over process and temperature. The pfet mirror length (4 um) puts the diode
+voltage nearest the output's drain voltage at vi = 1.0 V.
+
+Every switch that touches vi has L = 0.5 um. The dump switches are the same
+device, and vdump follows vi within about 20 mV, so an element sees the same drain
+voltage whether it is in use or dumped. With en low every segment is dumped, the
+offset switch opens and vc2 is pulled to vssa.
+
+### Devices
+
+The netlist has 97 MOSFET instances. Identical units that share all four
+terminals are merged into one device with nf fingers of 7 um. With the kit's
+models, the bin is chosen from the total width and evaluated at the finger width,
+and only the bin for 7 um and wider fingers holds both. Units whose ratio sets the
+LSB (pfet reference and copy, nfet diode, segments, offset units) are 7 um fingers.
+Two departures were set by simulation:
+
+- A single-finger device carries about 1 % (tt) to 3 % (ff) more per finger than
+  a multi-finger one. The 1 LSB element is a single finger, so its length is
+  16.3 um against 16 um for the other elements.
+- The two half units are single 3.8 um devices below the 7 um bin. Their width
+  centers the trial step at tt, and it spreads from -0.45 (ss, -40 C) to
+  -0.55 LSB (125 C) over the corners.
+
+Note that the per-finger difference also grows with the finger count at ff, so
+the binary elements are not exact there. The largest step at ff is 1 to 2 %
+above the average.
+
+## Ports
+
+| Port | Direction | Notes |
+|---|---|---|
+| vi | inout | integrating node, 0.75 to 1.25 V |
+| code6..code0 | in | offset binary, code6 is the MSB, 1.8 V CMOS |
+| trial | in | 1 subtracts half an LSB during SAR trials |
+| i_trim | in | the integral pump sinks Ii from this node (about 0.6 V at 8 uA, tt) |
+| en | in | 0 turns the output off |
+| vdda, vssa | supply | analog supply |
+
+## Testbench
+
+benches/trim_dac.sp sinks 8 uA from i_trim, holds vi at 1.0 V and solves an
+operating point for every code, then codes 64 to 79 with trial high, codes 60 to
+67 at vi = 0.75 V and 1.25 V, and en low at both window edges. Each code starts
+from the previous solution with gmin stepping, because plain Newton steps do not
+converge across a code change in this circuit. benches/trim_dac_pump.sp is the
+same sweep with the integral pump (code 8) supplying i_trim, so you include
+circuits/integral_pump.sp as well when you run it.
+
+An operating point per code is used rather than a transient with one code every
+100 ns. t2 settles with a time constant of the order of a microsecond after a
+segment carry, so a 100 ns step would read the settling, and the operating-point
+bench already runs in 8 to 15 s a corner.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| step_pct | largest code-to-code step, % of Ii | 0.075 max |
+| range_pct | smaller of the two full scales, % of Ii | 4 min |
+| lsb_pct | average step, % of Ii | 0.0635 to 0.075 |
+| dnl_max_lsb | largest step error, in average LSB | |
+| step_min_pct | smallest step, % of Ii | |
+| trial_lsb | trial step at codes 64 to 79, in LSB | -0.5 |
+| zero_na | code 64 with trial high, nA | |
+| zero63_na, zero64_na | codes 63 and 64 with trial low, nA | |
+| off_na | current on vi with en low | |
+
+## Results
+
+Schematic with estimated wire loads, vi = 1.0 V, Ii = 8 uA from a bench sink, no
+mismatch. CPU is the ngspice user time of the whole bench.
+
+| Corner | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | zero63_na, zero64_na | off_na | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0698 | 4.35 (4.35 / 4.38) | 0.0688 | 0.014 | 0.0680 | -0.497 | -1.17 | -3.94, 1.56 | 0.02 | 15 s |
+| ss_hot | 0.0703 | 4.35 (4.35 / 4.39) | 0.0688 | 0.365 | 0.0437 | -0.527 | -2.56 | -3.17, 0.34 | 1.08 | 8 s |
+| ff_cold | 0.0703 | 4.37 (4.37 / 4.44) | 0.0693 | 0.055 | 0.0655 | -0.483 | -2.68 | -5.43, 0.00 | 0.02 | 12 s |
+| ff_hot | 0.0711 | 4.40 (4.40 / 4.46) | 0.0698 | 0.306 | 0.0484 | -0.553 | -3.43 | -4.24, -0.35 | 1.19 | 11 s |
+
+Codes 60 to 67 at the edges of the vi window (largest step in %, mean shift from
+vi = 1.0 V in LSB):
+
+| Corner | vi = 0.75 V | vi = 1.25 V |
+|---|---|---|
+| tt | 0.0696, +0.014 | 0.0704, -0.127 |
+| ss_hot | 0.0702, +0.040 | 0.0698, -0.196 |
+| ff_cold | 0.0701, +0.013 | 0.0705, -0.070 |
+| ff_hot | 0.0710, +0.051 | 0.0711, -0.147 |
+
+With the integral pump supplying i_trim at tt, Ii came out at 7.958 uA and the
+figures matched the bench sink within 0.0001 % (step_pct 0.0698, range_pct 4.35,
+dnl_max_lsb 0.014, zero_na -1.17). That run took 21 s.
+
+At the crossings (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) step_pct was
+0.0697 and 0.0710, range_pct 4.30 and 4.38, and trial_lsb -0.45 and -0.55.
+
+Mismatch samples (the kit's mismatch switched on, seeds 1 to 5 at each corner,
+vi = 1.0 V), as the spread over the five seeds:
+
+| Corner | step_pct | range_pct | lsb_pct | zero_na |
+|---|---|---|---|---|
+| tt | 0.0708 to 0.0732 | 4.21 to 4.41 | 0.0681 to 0.0704 | -8.7 to +6.2 |
+| ss_hot | 0.0713 to 0.0731 | 4.23 to 4.40 | 0.0682 to 0.0701 | -8.7 to +3.4 |
+| ff_cold | 0.0705 to 0.0739 | 4.20 to 4.43 | 0.0685 to 0.0711 | -11.9 to +6.4 |
+| ff_hot | 0.0706 to 0.0732 | 4.28 to 4.45 | 0.0692 to 0.0711 | -9.6 to +2.6 |
+
+Most of the spread in step_pct is the LSB itself, which moves with the pfet copy
+and the nfet diode. The steps inside one segment move with that segment's
+mismatch.
+
+## Known limitations
+
+- At 125 C every segment carry is 0.30 (ff) to 0.37 (ss) LSB short. The
+  splitter's junction leakage, about 20 pA per 7 um finger at ff_hot, is drawn
+  through t2 and moves with the elements' drains at a carry. Short steps do not
+  raise step_pct, but the error grows as Ii falls.
+- The splitter elements are binary, so the trial step and the largest step
+  depend on how well the kit's multi-finger models scale (see Devices).
+- The settling of t2 after a segment carry has not been simulated on this
+  netlist. The first netlist settled with about 0.8 us at tt.
+
+## Design notes
+
+### Loop simulation too slow
+The first netlist had 491 MOSFET instances: 12-unit series stacks per segment,
+32 single splitter halves, 53 pfet offset units and a 15-step fine thermometer.
+The kit's BSIM4 model costs about 6 to 9 us per device per Newton iteration
+whatever its size, so the DAC was 40 % of the closed loop's devices and most of
+its run time. The units are now merged into multi-finger devices, the segments
+are four 32 LSB devices, the fine part is binary, and the decoder is a 3-step
+thermometer of three gates. The count fell to 97 and the bench from 100 to 185 s
+to 8 to 15 s a corner.
+
+### Zero drifted at ff_cold
+The first offset source was a pfet string on i_trim and did not track the nfet
+array, so the zero moved to -23 nA at ff_cold and the positive full scale fell
+to 4.16 %. The offset is now drawn by nfet segment units on vgn and mirrored once,
+which holds the zero within -1.2 to -3.4 nA at every corner.
+
+### Steering pfets did not conduct at t2
+Pass switches as pfets on the thermometer outputs would have saved the
+complements, but with t2 near 0.5 V and the body at vdda they cannot carry the
+segment current, and the feeding segment collapsed. Every steering switch is an
+nfet.
+
+### Steps 20 % off at segment carries
+With the unused current dumped to vdda, the largest step was 0.076 % and the
+differential nonlinearity 0.2 LSB at vi = 0.75 V. A dumped splitter half saw 1.8 V
+on its drain and a half in use saw vi, so drain-induced barrier lowering shifted
+the split, and each segment carry multiplied that error. The dump node is held at
+vi by a follower and the dump switches match the vi switches.
+
+### Follower latched at 0.08 V
+The first follower had its inputs swapped, which made the loop positive. The vi
+input drives the mirror side and vdump the output side.
+
+### Slow settling hides in transient benches
+A transient bench with 2 us per code on the first netlist read steps up to
+0.085 % and 42 nA with en low. After a segment carry t2 recovered with a time
+constant of about 0.8 us at tt, because the splitter gates loaded it against a few
+microsiemens of source transconductance. With en low the fixed half kept draining
+t2, so vc2 is pulled to vssa when en is low.
