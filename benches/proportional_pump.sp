@@ -45,6 +45,9 @@ rforce vp vpf 1
 vforce vpf 0 dc 1.0 pwl(0 1.0 1 1.0)
 .nodeset v(v_pref)=1 v(vp)=1 v(xbias.vref)=1
 
+* skip gmin stepping, because at ff_cold it settles on a false state with v_pref near -1.9 V
+.option gminsteps=0
+
 .control
 set num_threads=1
 

@@ -81,8 +81,7 @@ cw_d7 d7 vssa 1f
 cw_d8 d8 vssa 1f
 
 * follower input stage
-xmt1 tail vbu vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give a 20 uA tail
-xmt2 tail vbu vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give a 20 uA tail
+xmt tail vbu vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the unit width, about 20 uA tail, accuracy not needed
 xmi3 dl v_pref tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um length for offset
 xmi4 gp vref tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmi3
 xml1 dl dl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, its gate level sets the output stage current

@@ -31,8 +31,8 @@ cw_vcp vcp vssa 10f
 * sink reference
 xmr pr1 ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit copy
 xmrc nbias vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode
-xmrnc nbias vcn nr0 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode, low threshold for compliance at vp = 0.8 V
-xmrn nr0 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit, 2 um for matching
+xmrnc nbias vcn nr0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink cascode, low threshold for compliance at vp = 0.8 V, 8 um so the fingered copies share its model bin
+xmrn nr0 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, W/L = 2 at 8 um width so the fingered copies share its model bin
 cw_pr1 pr1 vssa 1f
 cw_nbias nbias vssa 10f
 cw_nr0 nr0 vssa 1f
@@ -40,42 +40,20 @@ cw_nr0 nr0 vssa 1f
 * source array
 xgp0 gp0 cb0 ib vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgu0 gp0 code0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bit off
-xsu0a ps0 gp0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc0a pu vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
+xsu0 ps0 gp0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
+xsc0 pu vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
 xgp1 gp1 cb1 ib vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgu1 gp1 code1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bit off
-xsu1a ps1 gp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc1a pu vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu1b ps1 gp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc1b pu vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
+xsu1 ps1 gp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ 2 units of xmd as fingers
+xsc1 pu vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ 2 units of xmdc as fingers
 xgp2 gp2 cb2 ib vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgu2 gp2 code2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bit off
-xsu2a ps2 gp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc2a pu vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu2b ps2 gp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc2b pu vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu2c ps2 gp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc2c pu vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu2d ps2 gp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc2d pu vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
+xsu2 ps2 gp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 4 units of xmd as fingers
+xsc2 pu vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 4 units of xmdc as fingers
 xgp3 gp3 cb3 ib vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgu3 gp3 code3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the bit off
-xsu3a ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3a pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3b ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3b pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3c ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3c pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3d ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3d pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3e ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3e pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3f ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3f pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3g ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3g pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
-xsu3h ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, matches xmd
-xsc3h pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode, matches xmdc
+xsu3 ps3 gp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 8 units of xmd as fingers
+xsc3 pu vcp ps3 vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ 8 units of xmdc as fingers
 cw_gp0 gp0 vssa 2f
 cw_ps0 ps0 vssa 1f
 cw_gp1 gp1 vssa 3f
@@ -89,42 +67,20 @@ cw_pu pu vssa 15f
 * sink array
 xgn0 gn0 code0 nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgd0 gn0 cb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the bit off
-xsd0a ns0 gn0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn0a pd vcn ns0 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
+xsd0 ns0 gn0 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, matches xmrn
+xsn0 pd vcn ns0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode, matches xmrnc
 xgn1 gn1 code1 nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgd1 gn1 cb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the bit off
-xsd1a ns1 gn1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn1a pd vcn ns1 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd1b ns1 gn1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn1b pd vcn ns1 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
+xsd1 ns1 gn1 vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units of xmrn as fingers
+xsn1 pd vcn ns1 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units of xmrnc as fingers
 xgn2 gn2 code2 nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgd2 gn2 cb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the bit off
-xsd2a ns2 gn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn2a pd vcn ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd2b ns2 gn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn2b pd vcn ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd2c ns2 gn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn2c pd vcn ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd2d ns2 gn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn2d pd vcn ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
+xsd2 ns2 gn2 vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units of xmrn as fingers
+xsn2 pd vcn ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units of xmrnc as fingers
 xgn3 gn3 code3 nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pass switch, carries no DC current
 xgd3 gn3 cb3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the bit off
-xsd3a ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3a pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3b ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3b pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3c ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3c pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3d ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3d pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3e ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3e pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3f ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3f pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3g ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3g pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
-xsd3h ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, matches xmrn
-xsn3h pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, matches xmrnc
+xsd3 ns3 gn3 vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units of xmrn as fingers
+xsn3 pd vcn ns3 vssa sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units of xmrnc as fingers
 cw_gn0 gn0 vssa 2f
 cw_ns0 ns0 vssa 1f
 cw_gn1 gn1 vssa 3f

@@ -22,17 +22,17 @@ Run with `devrun.sh CORNER benches/bias.sp RUN bias`. The follower is loaded wit
 |---|---|---|---|---|
 | ib (uA) | 9.84 | 10.91 | 9.87 | 15.61 |
 | ib change over 0.5 to 1.3 V (%) | 0.15 | 0.28 | 0.15 | 0.67 |
-| v_pref, v_preset (V) | 0.996 | 0.945 | 1.047 | 1.047 |
-| Output impedance at 0.4 MHz (Ohm) | 22 | 26 | 20 | 51 |
-| Output impedance at 2 MHz (Ohm) | 46 | 61 | 36 | 65 |
-| Output impedance at 10 MHz (Ohm) | 224 | 305 | 162 | 215 |
-| v_pref shift for +-150 uA DC (mV) | 5.3 | 5.8 | 4.8 | 12.5 |
-| vdda current (uA) | 135 | 152 | 132 | 206 |
+| v_pref, v_preset (V) | 0.997 | 0.946 | 1.047 | 1.048 |
+| Output impedance at 0.4 MHz (Ohm) | 22 | 27 | 20 | 53 |
+| Output impedance at 2 MHz (Ohm) | 45 | 60 | 35 | 65 |
+| Output impedance at 10 MHz (Ohm) | 215 | 296 | 154 | 212 |
+| v_pref shift for +-150 uA DC (mV) | 5.4 | 5.9 | 4.8 | 13.0 |
+| vdda current (uA) | 136 | 153 | 133 | 207 |
 | vdda current with en low (uA) | 0.002 | 0.046 | 0.0002 | 1.48 |
 | Start-up from a 1 us ramp and from en | yes | yes | yes | yes |
 | ib at 90% after en rises (ns) | 38 | 53 | 26 | 29 |
 
-The bench also runs once at ss_cold and at ff_hot with 1.71 V. Both start from the ramp and from en. ib is 6.68 uA at ss_cold and 15.25 uA at ff_hot with 1.71 V, and the output impedance stays below 240 Ohm at 10 MHz.
+The bench also runs once at ss_cold and at ff_hot with 1.71 V. Both start from the ramp and from en. ib is 6.68 uA at ss_cold and 15.25 uA at ff_hot with 1.71 V, and the output impedance stays below 240 Ohm at 10 MHz. These two corners were last run with the two-device follower tail described under design failures.
 
 ## Limitations
 
@@ -50,3 +50,5 @@ The bench also runs once at ss_cold and at ff_hot with 1.71 V. Both start from t
 **v_pref rang after fast load steps.** With only wiring capacitance, a 150 uA step with 1 ns edges moved v_pref by +-300 mV for about 10 ns. A bare 4 pF capacitor made it worse, because it resonated with the follower's inductive output at 50 MHz (1.07 kOhm peak). A 10 pF capacitor in series with 600 Ohm gives a 470 Ohm peak at 28 MHz and +-110 mV for the same step.
 
 **Corners ran at 1.8 V.** A `.param vdd=1.8` line in the testbench came after the corner header and overrode its supply, so the first corner runs were all at 1.8 V. The line was removed. Note also that `<` and `>` in an ngspice `let` line are taken as file redirection, so use `lt` and `gt`.
+
+**Instance count in the closed loop.** The BSIM4 model costs about the same simulation time per instance whatever its size, so devices that share all four terminals are drawn as one. The follower tail was two W/L = 4/2 units and is now a single 8/2 device. Its current does not need to match vbu, so a single finger was used even though 8 um falls in a different model bin from the 4 um unit. The tail current rose slightly, which lowered the output impedance at 10 MHz by about 3% and raised the vdda current by 1 uA. The block has 43 MOSFETs. The other devices carry distinct nodes and could not be merged.
