@@ -39,12 +39,18 @@ cload fb 0 15f
 .control
 let tin = 1/fbench
 let good = 0
-let n = 10
-echo "divider: bench clock $&fbench Hz"
+let tried = 0
+let widest = 0
+let narrowest = 100
+compose moduli values 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+let count = length(moduli)
+let index = 0
+echo "divider: bench clock $&fbench Hz, $&count moduli"
 save fb vddd#branch
 
-* sweep every modulus
-while n <= 31
+* sweep the moduli
+while index < count
+  let n = moduli[index]
 
 * split N into bits
   let rest = n
@@ -81,11 +87,27 @@ while n <= 31
   let e3 = -1
   let e4 = -1
   let e5 = -1
+  let f4 = -1
   meas tran e3 when v(fb)=vth rise=3
   meas tran e4 when v(fb)=vth rise=4
   meas tran e5 when v(fb)=vth rise=5
+  if e4 > 0
+    meas tran f4 when v(fb)=vth fall=1 td=$&e4
+  end
   let cycles1 = (e4 - e3)/tin
   let cycles2 = (e5 - e4)/tin
+
+* measure the fb pulse width
+  let width = (f4 - e4)/tin
+  if f4 < e4
+    let width = 0
+  end
+  if width > widest
+    let widest = width
+  end
+  if width < narrowest
+    let narrowest = width
+  end
 
 * compare with N clock periods
   let right = 0
@@ -95,11 +117,15 @@ while n <= 31
     end
   end
   let good = good + right
-  echo "divider: N $&n periods $&cycles1 $&cycles2 pass $&right"
+  let tried = tried + 1
+  echo "divider: N $&n periods $&cycles1 $&cycles2 fb width $&width pass $&right"
   destroy all
-  let n = n + 1
+  let index = index + 1
 end
+echo "moduli_tried = $&tried"
 echo "moduli_ok = $&good"
+echo "fb_width_min = $&narrowest"
+echo "fb_width_max = $&widest"
 
 * power at 1 GHz and N = 20
 alter @vclk[pulse] = [ 0 $&vddv 0 1e-10 1e-10 4e-10 1e-9 ]

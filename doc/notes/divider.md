@@ -1,94 +1,131 @@
 # Divider
 
 The divider is a chain of four 2/3 cells in true single-phase clock (TSPC) logic,
-clocked by clk_div from the output buffer. Each cell holds three positive-edge
-flip-flops on its own input clock: a count flip-flop (Q1, the cell's output clock),
-a delay flip-flop (Q2) and a modulus flip-flop. The count and delay flip-flops divide
-by 2, or by 3 in a cycle where the swallow input (p AND modulus input) is high.
-The modulus flip-flop passes the modulus signal from the cell above down to the
-cell below, one cell clock after that cell has made its swallow decision. Cell 3
-has its modulus input tied active, so the chain divides by
-16 + 8 p3 + 4 p2 + 2 p1 + p0. When p4 is low, a static gate holds the modulus input
-of cell 2 active, cell 3 drops out of the count, and the chain divides by
+clocked by clk_div from the output buffer. Cell 0 runs on clk, and each later cell
+runs on the count output of the cell before it, buffered by two inverters. A cell
+holds two positive-edge flip-flops: a count flip-flop (Q1, the cell's output clock)
+and a delay flip-flop (Q2, which is Q1 one cell clock later). The cell divides by 2,
+or by 3 in a cycle where its swallow term is true. The swallow term is the AND of Q2,
+the cell's bit of the modulus and the modulus window from the cell above, and it is
+built into the first stage of the count flip-flop as a three-high nfet stack rather
+than placed in a separate gate.
+
+The modulus window of a cell is the AND of its own Q2 and the window from the cell
+above, formed by a NAND gate and an inverter. Cell 3 has no cell above it, so its
+window is its Q2 alone. The window from the cell above is high for one clock period of
+that cell and contains exactly one swallow decision of the cell below, so the chain
+divides by 16 + 8 p3 + 4 p2 + 2 p1 + p0. When p4 is low, the gate that forms the
+window of cell 2 holds it high, cell 3 drops out of the count, and the chain divides by
 8 + 4 p2 + 2 p1 + p0. The divide ratio is therefore the binary value of p[4:0] for
 every N from 10 to 31.
 
-The modulus output of cell 0 is a pulse one clk period wide, once per output
-cycle, and is buffered to fb. Its rising edge comes from a flip-flop clocked directly
-by clk, so the ripple delay of the later cells never reaches fb.
+The window that reaches cell 0 (mod0) is high for two or three clk periods once per
+output cycle. A flip-flop clocked by clk samples it while cell 0 is in its delay or
+swallow state, and two inverters drive fb. The rising edge of fb is therefore one
+flip-flop after a clk edge, and the ripple through the later cells never reaches it.
+fb is high for one clk period when p0 is 0 and two when p0 is 1. Note that mod0 rises
+late in the clk period before it is sampled (at 3 GHz only just before the next
+edge), so it must not be sampled on that edge.
+
+The count and delay flip-flops of cells 1 to 3 take their own Q1 back through two
+inverters (the clock buffer of the next cell, or an added inverter in cell 3). Cell 0
+takes Q1 back directly, to keep its loop short at 3 GHz.
+
+The netlist holds 161 MOSFETs, against 224 in the earlier version with a modulus
+flip-flop in every cell, static swallow gates and static p latches.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | clk_div, full-swing CMOS clock, rising edges are counted |
 | p4 .. p0 | in | modulus N in binary, static CMOS levels, legal 10 to 31 |
-| fb | out | high for one clk period each N clk periods, drives the PFD and the sampler (15 fF) |
+| fb | out | high for one (p0 = 0) or two (p0 = 1) clk periods each N clk periods, drives the PFD and the sampler (15 fF) |
 | vddd, vssd | supply | digital supply |
 
 ## Loading the modulus
 
-p[4:0] passes through five transparent latches that are open while fb is high. The
-rising edge of fb is the clock edge at which cell 0 makes the last swallow decision
-of the cycle, because the cells decide in order from cell 3 down to cell 0. No cell
-reads p during the next two clk periods, so a change of N between two values on the
-same side of 16 always gives whole cycles of the old N followed by whole cycles of
-the new N. The new value takes effect on the output cycle that starts after the
-first fb pulse following the change.
+p[4:0] passes through five transmission gates onto dynamic nodes (bit0 to bit4). The
+gates are open for one clk period in each output cycle, while cell 0 is in its delay
+state during the first count state of cell 1 inside the window from cell 2. They
+close two clk edges before the edge that raises fb. The cells read their bits from
+that edge on, cell 0 first and cell 3 last, up to eight clk periods later, and none of
+them reads a bit while the gates are open. Every output cycle therefore uses one set
+of bits, taken at one instant, and a new value takes effect on the output cycle that
+starts at the next rising edge of fb.
 
-A change that crosses between 15 and 16 is not clean. Cell 3 runs freely while p4 is
-low, so its phase is unrelated to the other cells when p4 is set again, and one output
-cycle of between 8 and 31 clk periods can occur (seen in a cycle-level model of the
-logic, not in a transistor run). The loop programs N while it is open, so you should
-write N before the band search starts or accept one phase error when the written
-value crosses 16.
+The bits are held only on wire and gate capacitance between loads. If clk stops, the
+bits and the TSPC nodes decay, and the first two fb cycles after clk restarts can be
+wrong. At power-up the bits start from an arbitrary level, and the testbench skips
+the first two fb cycles for that reason.
+
+A change of N from below 16 to 16 or above is not clean. Cell 3 runs freely while p4
+is low, so its phase is unrelated to the other cells when p4 is set, and one output
+cycle of the wrong length (18 or 26 clk periods for a change from 10 to 16) can occur.
+In a cycle-level model of the logic, every other change gave whole cycles of the old
+N followed by whole cycles of the new N. Changes of N were not run on transistors.
+The loop programs N while it is open, so you should write N before the band search
+starts or accept one phase error on a change upward across 16.
 
 ## Results
 
-Each figure below comes from the divider testbench, which drives clk from a pulse
-source with 100 ps edges through 200 Ohm and two inverters, loads fb with 15 fF, and
-counts the moduli 10 to 31 whose fb period equals N clk periods over two cycles.
+The divider testbench drives clk from a pulse source with 100 ps edges through
+200 Ohm and two inverters, loads fb with 15 fF, and counts the moduli whose fb period
+equals N clk periods over two cycles, after skipping the first two. It also reports
+the narrowest and widest fb pulse in clk periods (measured at half supply) and the
+supply power at 1.0 GHz with N = 20. A full run sweeps all 22 moduli. A subset run
+uses N = 10, 15, 16, 20, 23 and 31 and skips the power figure. CPU time is for one
+ngspice thread.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| moduli_ok at 2.0 GHz, all 22 moduli | 22 (before the cell 2 and 3 fix) | 22 (before the fix) | 22 (before the fix) | 22 |
-| moduli at 2.0 GHz, N = 10, 15, 16, 23, 31 | 5 of 5 | 5 of 5 | see status | covered by the full sweep |
-| div_power_mw at 1.0 GHz, N = 20 | 0.24 (before the fix) | 0.22 (before the fix) | 0.26 (before the fix) | 0.32 |
+| Moduli right at 2.0 GHz | 22 of 22 (full) | 6 of 6 (subset) | 6 of 6 (subset) | 22 of 22 (full), 6 of 6 (subset) |
+| Moduli right at 3.0 GHz, N = 10, 20 and 31 | not run | not run | 3 of 3 | not run |
+| fb width at 2.0 GHz (clk periods) | 0.89 and 1.89 | 0.86 and 1.86 | 0.90 and 1.90 | 0.88 and 1.89 |
+| fb width at 3.0 GHz (clk periods) | not run | not run | 0.85 and 1.85 | not run |
+| div_power_mw at 1.0 GHz, N = 20 | 0.22 | not run | not run | 0.29 |
+| CPU time of the run (s) | 483 | 118 | 131 (76 at 3.0 GHz) | 470 (99 for the subset) |
 
-The fix for cells 2 and 3 (see design failures) came after the tt, ss_hot and ff_cold
-sweeps, so those columns were measured on the earlier netlist, which differs only in
-the Q1 feedback of cells 2 and 3. A full sweep on the present netlist has only been
-run at ff_hot.
-
-The clk input of cell 0 is about 15 um of gate width, which is more than the 10 fF the
-output buffer was sized for (not measured here). At power-up the p latches hold an arbitrary value, so the first two fb cycles
-can be wrong, and the testbench skips them.
+The fb widths are given for p0 = 0 and p0 = 1. They fall short of whole clk periods
+by 45 to 70 ps, the difference between the rising and falling delays from clk to fb.
 
 ## Design failures
 
-**Slow cells lost their state.** The first version placed the clock pfet of every
+**The closed loop on transistors was too slow to simulate.** The first netlist had
+224 MOSFETs: three TSPC flip-flops in each cell, separate static swallow gates and
+static latches with keepers. The sky130 model costs about 6 to 9 us per device per
+Newton iteration, so a closed-loop run with every block on transistors was far too
+slow, and the divider was one of its largest blocks. The modulus flip-flop of each
+cell was replaced by a static window gate, the swallow term was moved into the count
+flip-flop, and the latches became bare transmission gates. The divider now holds 161
+MOSFETs.
+
+**A wider fb sampled the window too early.** A first cut of the lean divider sampled
+mod0 on the clk edge right after it rose, which made fb two or three clk periods wide,
+and opened the p latches between the rise of mod0 and that edge. At ff_cold and
+3.0 GHz mod0 rose only about 35 ps before the edge, so the latches never opened, the
+bits stayed near 1 V from the operating point, and N = 10 and 20 both gave 31 clk
+periods. fb now samples mod0 one edge later, and the latches open on cell states that
+settle a full clk period before they are used. The same first cut gave 3 of the 6
+subset moduli at ff_hot and 2.0 GHz, all with p0 = 1, the same pattern as the fault
+described next.
+
+**Cells stopped at mid-rail at ff_hot.** With p0 = 1 at ff_hot, the count output of
+cell 1 rose half way and fell back, and the divider lost the swallow of cells 1 and 2
+(for example 13 clk periods for N = 15). An earlier version showed the same fault in
+cell 3. The count flip-flop fed its own Q1 straight back into its first stage, and
+when Q1 rose it discharged the first stage before the second stage had fallen. Cells 1
+to 3 now take Q1 back through two inverters, which lets the second stage fall
+completely first.
+
+**Slow cells lost their state.** An early version placed the clock pfet of every
 first stage at the supply end of the pull-up stack. While the clock was high, the
 stack node above the data pfet shared its charge into the first-stage node when the
 data input fell, lifting it to about 0.65 V. In cells 2 and 3 the clock stays high
-for several nanoseconds, so the second stage discharged through that partly-on nfet,
-and Q2 and the modulus outputs stuck high. The divider counted by 2 to 5 instead of N.
-The clock pfet now sits next to the first-stage node in every stack, which isolates
-the node while the clock is high.
+for several nanoseconds, so the second stage discharged through that partly-on nfet
+and the cells counted wrongly. The clock pfet now sits next to the first-stage node in
+every stack, which isolates the node while the clock is high.
 
-**Loading p on the modulus pulse of a later cell split a cycle.** Opening the p
-latches on the modulus pulse of cell 3 or cell 2 gave one wrong cycle (for example 8
-clk periods when N changed from 10 to 12), because the cells make their swallow
-decisions one after another from cell 3 down to cell 0 and the load fell between two
-of them. The latches now open on fb, which follows the last decision.
-
-**A change across 15 and 16 can give one wrong cycle.** This is still open and is
-described above under loading the modulus. Holding cell 3 in a fixed state while p4
-is low was tried in the model and does not help, because the state cell 3 must have
-at the load depends on the new N.
-
-**Cell 3 stuck at mid-rail at ff_hot.** With N from 16 to 23 at ff_hot the fb period
-alternated between N - 8 and N clk periods. Cells 2 and 3 use small devices, and their
-count flip-flop fed its own Q1 straight back into its first stage. When Q1 rose, it
-discharged the first stage before the second stage had fallen, so the second stage
-stopped half way and the third stage held Q1 near 1.3 V. Cell 3 then skipped its
-decision every other cycle. Cells 2 and 3 now take Q1 back through two inverters (the
-clock driver of cell 3, and an added inverter in cell 3), which lets the second stage
-fall completely first.
+**Loading p on the window of a later cell split a cycle.** In the earlier version,
+opening the p latches on the modulus pulse of cell 3 or cell 2 gave one wrong cycle
+(for example 8 clk periods when N changed from 10 to 12), because the cells read their
+bits at different edges and the load fell between two of them. The latches now open
+only in a clk period in which no cell reads its bit.
