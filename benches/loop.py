@@ -25,8 +25,9 @@ TUNE_SKIP = 15e-9
 VI_WINDOW = (0.75, 1.25)
 ENABLE_AT = 60e-9
 INITIAL_ERROR = 1e-9
-SETTLE = 2.0e-6
+SETTLE = 1.5e-6
 MAX_STEP = 20e-12
+REF_BUFFER_DELAY = 180e-12
 
 
 def log(message):
@@ -55,7 +56,8 @@ def run_ngspice(folder, name, body):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     CPU_SECONDS.append(spent)
-    failure = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|singular matrix).*$", done.stdout + done.stderr)
+    # A singular-matrix warning during source stepping is not fatal, so only errors and aborts count.
+    failure = re.search(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted).*$", done.stdout + done.stderr)
     if done.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
         raise RuntimeError(f"ngspice run {name} failed: {reason}; see {folder / (name + '.log')}")
@@ -155,10 +157,15 @@ def tuning_point(environment, folder):
     curve = [slow, found[band, 1.0], fast]
     if not curve[0] <= TARGET_HZ <= curve[2]:
         raise RuntimeError(f"band {band} does not reach the target inside the vi window")
-    return band, float(np.interp(TARGET_HZ, curve, (VI_WINDOW[0], 1.0, VI_WINDOW[1])))
+    guess = float(np.interp(TARGET_HZ, curve, (VI_WINDOW[0], 1.0, VI_WINDOW[1])))
+
+    # Refine on a secant, because the tuning curve bends
+    low_v, high_v = round(guess - 0.01, 4), round(guess + 0.01, 4)
+    low_f, high_f = measured([(band, low_v), (band, high_v)])
+    return band, low_v + (TARGET_HZ - low_f) * (high_v - low_v) / (high_f - low_f)
 
 
-def loop_deck(environment, band, vi_start, ref_delay):
+def loop_deck(environment, band, vi_start, ref_delay, enable_at):
     levels = {
         "en": 1, "preset": 0, "trial": 0,
         **bits("band", band, 4), **bits("ip", PUMP_CODES["ip"], 4), **bits("ii", PUMP_CODES["ii"], 4),
@@ -166,7 +173,6 @@ def loop_deck(environment, band, vi_start, ref_delay):
     }
     ports = ("vdda vssa vddd vssd ref_clk clk_out en pfd_en preset band3 band2 band1 band0 ip3 ip2 ip1 ip0 "
              "ii3 ii2 ii1 ii0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial p4 p3 p2 p1 p0 sample sampleb")
-    closing = f"{ENABLE_AT - 5e-9:.4e}"
     body = [
         "* bearclk closed loop",
         header(environment),
@@ -177,7 +183,7 @@ def loop_deck(environment, band, vi_start, ref_delay):
         f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})",
         "xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4",
         "* phase detector enable",
-        f"vpfd_en pfd_en_src 0 pwl(0 0 {closing} 0 {float(closing) + 100e-12:.4e} {{vdd}})",
+        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {{vdd}})",
         "rpfd_en pfd_en_src pfd_en 1k",
         f"xcore vdda vssa vddd vssd ref_clk clk_out en pfd_en preset {ports.split(' ', 9)[9]} bearclk",
         "cload clk_out vssd 50f",
@@ -189,12 +195,12 @@ def loop_deck(environment, band, vi_start, ref_delay):
 
 
 def open_deck(environment, band, vi_start):
-    body = loop_deck(environment, band, vi_start, 10)
+    body = loop_deck(environment, band, vi_start, 1.0, 1.0)
     body += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {ENABLE_AT + 40e-9:.4e} 0 {MAX_STEP}",
+        f"tran 10p {ENABLE_AT + 25e-9:.4e} 0 {MAX_STEP}",
         "wrdata open.txt v(xcore.fb)",
         ".endc",
         ".end",
@@ -202,9 +208,9 @@ def open_deck(environment, band, vi_start):
     return "\n".join(body)
 
 
-def closed_deck(environment, band, vi_start, ref_delay):
-    body = loop_deck(environment, band, vi_start, ref_delay)
-    stop = ENABLE_AT + SETTLE
+def closed_deck(environment, band, vi_start, ref_delay, enable_at):
+    body = loop_deck(environment, band, vi_start, ref_delay, enable_at)
+    stop = enable_at + SETTLE
     body += [
         ".save v(ref_clk) v(xcore.fb) v(clk_out) v(xcore.vi) v(xcore.vp) i(vvdda) i(vvddd)",
         ".control",
@@ -258,18 +264,19 @@ def main():
     after = fb_edges[fb_edges > ENABLE_AT]
     if len(after) == 0:
         raise RuntimeError("the divider gave no edge after the enable time")
-    buffer_delay = 60e-12
-    ref_delay = after[0] - INITIAL_ERROR - buffer_delay
-    log(f"first fb edge after enable at {after[0] * 1e9:.3f} ns, reference placed {INITIAL_ERROR * 1e9:.1f} ns ahead")
+    # The enable leads the chosen fb edge by half a period, so the fb edge before it falls outside.
+    enable_at = after[0] - REF_PERIOD / 2
+    ref_delay = after[0] - INITIAL_ERROR - REF_BUFFER_DELAY
+    log(f"first fb edge after {ENABLE_AT * 1e9:.0f} ns at {after[0] * 1e9:.3f} ns, reference placed {INITIAL_ERROR * 1e9:.1f} ns ahead")
 
     # Close the loop
     log(f"closing the loop for {SETTLE * 1e6:.1f} us")
-    run_ngspice(folder, "closed", closed_deck(environment, band, vi_start, ref_delay))
+    run_ngspice(folder, "closed", closed_deck(environment, band, vi_start, ref_delay, enable_at))
     wave = measure.read_table(folder / "closed.txt")
     time_axis = wave["time"]
     ref_edges = measure.crossings(time_axis, wave["v(ref_clk)"], level)
     fb_edges = measure.crossings(time_axis, wave["v(xcore.fb)"], level)
-    errors = measure.edge_errors(ref_edges[ref_edges > ENABLE_AT], fb_edges, REF_PERIOD)
+    errors = measure.edge_errors(ref_edges[ref_edges > enable_at], fb_edges, REF_PERIOD)
     locked = measure.locked_cycles(errors[:, 1])
     stop = time_axis[-1]
     duty = measure.duty_cycle(time_axis, wave["v(clk_out)"], level, stop - 100e-9)

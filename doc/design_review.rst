@@ -23,10 +23,11 @@ Plan review
        which cancels Cint and takes the phase margin to 25 degrees or less.
      - high
      - The replica follows a copy of vi low-pass filtered near 50 kHz.
-     - ``benches/leak_replica.sp`` prints the capacitance vi shows at 0.4 and 2 MHz
-       with the integral pump, the replica and the trim DAC on transistors (run at tt).
-       The model's margin rows and ``loop.step_mismatch_pct`` at ff_hot come with the
-       fitted model.
+     - ``benches/leak_replica_dac.sp`` prints the capacitance vi shows with the
+       integral pump, the replica and the trim DAC on transistors: 8.02 pF at 0.4 MHz
+       and 7.98 pF at 2 MHz at tt (schematic, run outside CI), against 7.84 and 7.81 pF
+       without the DAC. The model's margin rows and ``loop.step_mismatch_pct`` at
+       ff_hot come with the fitted model.
    * - R2
      - The top of the range is lost at ss_hot once the VCO is drawn.
      - high
@@ -39,8 +40,9 @@ Plan review
      - high
      - The search counts the neighbouring band and keeps the nearer. Every band must
        reach 0.55 of the step to each neighbour from v_preset.
-     - ``vco`` bench prints ``reach_up_min`` and ``reach_down_min``. The logic bench
-       case comes with the logic.
+     - ``vco`` bench prints ``reach_up_min`` and ``reach_down_min`` (1.66 and 1.00 at
+       tt, 1.17 and 0.60 at ss_hot, schematic). The logic bench case comes with the
+       logic.
    * - R4
      - The sequencer can hang with no flag (no acquire time-out, stopped fb or REF).
      - high
@@ -88,8 +90,10 @@ Plan review
      - The impedance of v_pref adds to R and moves the bandwidth and margin.
      - medium
      - v_pref buffered, below 400 Ohm from 0.1 to 10 MHz, sinking and sourcing 150 uA.
-     - ``proportional_pump`` bench, fed from the real bias block, prints the impedance
-       at 0.4, 2 and 10 MHz and the shift at full pump duty.
+     - ``benches/proportional_pump.sp``, fed from the real bias block, prints the
+       impedance at 0.4, 2 and 10 MHz (22, 45 and 215 Ohm at tt, 297 Ohm at 10 MHz at
+       ss_hot, schematic, run outside CI) and the shift at full pump duty (below
+       1.3 mV at every corner).
    * - R12
      - The divider can be overdriven at ff_cold in band 0 with vi at its fast end.
      - medium
