@@ -16,7 +16,7 @@ loop: setup
 	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient_tt.png
 
 # Unit tests, then the whole sign-off on every configuration
-test: setup pytest signoff pending
+test: setup pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

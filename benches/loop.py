@@ -69,7 +69,8 @@ def header(environment):
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
         ".include " + str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
-        ".option num_threads=1 method=trap",
+        # A 1 TOhm shunt on every node lets the operating point converge at ff_cold, and adds 1 pA at vi.
+        ".option num_threads=1 method=trap rshunt=1e12",
     ])
 
 
@@ -130,8 +131,9 @@ def tuning_point(environment, folder):
 
     def measured(points):
         fresh = [point for point in points if point not in found]
-        if fresh:
-            run_ngspice(folder, f"tune{len(found)}", tuning_deck(environment, fresh))
+        # Run each point in a fresh process, because an altered deck can stall in its next operating point.
+        for band, volts in fresh:
+            run_ngspice(folder, f"tune_{band}_{volts}", tuning_deck(environment, [(band, volts)]))
         for band, volts in fresh:
             wave = measure.read_table(folder / f"tune_{band}_{volts}.txt")
             found[band, volts] = measure.frequency(wave["time"], wave["v(clk_out)"], level, TUNE_SKIP)
@@ -180,10 +182,10 @@ def loop_deck(environment, band, vi_start, ref_delay, enable_at):
         supplies(),
         control_sources(levels),
         "* reference through a kit clock buffer",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})",
+        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.12e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})",
         "xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4",
         "* phase detector enable",
-        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {{vdd}})",
+        f"vpfd_en pfd_en_src 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 100e-12:.12e} {{vdd}})",
         "rpfd_en pfd_en_src pfd_en 1k",
         f"xcore vdda vssa vddd vssd ref_clk clk_out en pfd_en preset {ports.split(' ', 9)[9]} bearclk",
         "cload clk_out vssd 50f",

@@ -8,7 +8,8 @@ folder.
 1. Band and vi are chosen as the band search does. The bias block, the VCO, the output
    buffer and the divider run open loop with vi forced by a source. A binary search at
    vi = 1.0 V is followed by a comparison with the neighbouring band, and vi is then
-   found on a secant through two points 10 mV either side of the first estimate.
+   found on a secant through two points 10 mV either side of the first estimate. Each
+   point is a separate run.
 2. The core runs open loop with the PFD disabled and vi preset by `.ic`, and the first
    fb edge after 60 ns is found.
 3. The same core runs again with REF_CLK placed 1 ns ahead of that fb edge, driven from
@@ -44,3 +45,16 @@ nanosecond of phase error. The preset vi is now refined on a secant close to the
 With the PFD enabled at a fixed time, an fb edge could fall between the enable and the
 first reference edge and start a 20 ns dn pulse. The enable now leads the chosen fb edge
 by half a reference period, so the fb edge before it always falls outside.
+
+### Operating point at ff_cold
+
+At ff_cold the initial operating point of the whole core failed gmin and source
+stepping, with an overflow in a kit model expression. A 1 TOhm shunt on every node
+(`rshunt=1e12`) lets it converge. The shunt adds 1 pA at vi, far below the leakage the
+compensation handles.
+
+### Tuning run that stalled
+
+At ss_hot a tuning deck that altered vi and ran a second transient in the same process
+ran for over 25 CPU-minutes on a 40 ns transient, where the same point alone takes one
+minute. Each tuning point now runs in a fresh ngspice process.
