@@ -28,6 +28,7 @@ INITIAL_ERROR = 1e-9
 SETTLE = 1.5e-6
 MAX_STEP = 20e-12
 REF_BUFFER_DELAY = 180e-12
+TRANSISTOR_CORNERS = ("tt",)
 
 
 def log(message):
@@ -250,6 +251,11 @@ def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if key not in environment:
             raise SystemExit(f"loop: {key} is not set; run this bench through signoff")
+    # Run the transistor loop at tt only, because a corner costs over 40 CPU-minutes and
+    # the two-run method that stands in for it at the other corners is not built yet.
+    if environment["SIGNOFF_CORNER"] not in TRANSISTOR_CORNERS:
+        raise SystemExit(f"loop: the transistor loop is not run at {environment['SIGNOFF_CORNER']}; "
+                         "it runs at tt only until the two-run method for the other corners is built")
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
     level = vdd / 2

@@ -135,4 +135,7 @@ Second review
      - high
      - A symmetric arbiter decides which edge came first, and a StrongARM flip-flop
        samples its output later in the same cycle.
-     - ``saff`` bench prints the sampler's timing zero against the PFD's.
+     - Row ``sampler_zero_offset`` of ``signoff/bearclk.toml`` (``saff`` bench, within
+       5 ps at every corner): -0.05 to -0.03 ps without mismatch (schematic). One
+       mismatch draw at tt gives -5.64 ps, so the mismatch case is listed in
+       ``signoff/pending``.
