@@ -30,7 +30,24 @@ CI prints.
 These come from `signoff run signoff/bearclk.toml` in CI (schematic, with junction
 areas and estimated wire loads).
 
-SIGNOFF_TABLE
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.423 GHz at ff_cold (worst), met at every corner | `vco` bench in `signoff run`, schematic |
+| Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.418 GHz at ss_hot (worst), met at every corner | `vco` bench in `signoff run`, schematic |
+| Least band overlap (`band_overlap`) | at least 10% | 48.9% at ss_hot (worst), met at every corner | `vco` bench in `signoff run`, schematic |
+| Sampler zero against the PFD's (`sampler_zero_offset`) | within 5 ps | -0.05 to -0.03 ps, met at every corner | `saff` bench in `signoff run`, schematic, no mismatch |
+| Locked reference cycles at tt (`lock_typical`) | at least 32 | 53 (static error 12 ps, 1.00000 GHz) | `benches/loop.py` at tt outside `signoff`, with the divider netlist before its last rewrite, schematic |
+| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.7% at tt | same run as above |
+| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.2 mW | same run as above |
+
+The tt loop figures above are not yet from `signoff run`. Two whole sign-off runs were
+made, and in both the transistor loop ran past the bench's 60-minute limit at tt (it
+ran past 49 CPU-minutes with the current divider netlist), so the bench now has 110 minutes
+and runs at tt only. Its first whole run is the next CI run.
+
+The lock transient of the tt run is in `doc/plots/lock_transient_tt.png`.
+
+![lock transient](doc/plots/lock_transient_tt.png)
 
 ### Block benches
 
@@ -81,3 +98,12 @@ Two commands do all set-up on a fresh machine:
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | Design review, design notes and plots |
 | `tests/` | pytest cases, `cases/` (inputs written here) and `fixtures/` (inputs taken from elsewhere) |
+
+## Run time
+
+The transistor loop is the longest run. A run at tt outside CI, with the divider
+netlist before its last rewrite, took 42 CPU-minutes in all. With the current divider
+netlist the 1.5 us closed-loop transient ran past 49 CPU-minutes in both whole sign-off
+runs, where the bench's limit stopped it. The other benches take 2 to 4 CPU-minutes a
+corner. A CI wall time is not yet recorded, because neither whole run finished its loop
+bench.

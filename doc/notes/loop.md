@@ -58,3 +58,11 @@ compensation handles.
 At ss_hot a tuning deck that altered vi and ran a second transient in the same process
 ran for over 25 CPU-minutes on a 40 ns transient, where the same point alone takes one
 minute. Each tuning point now runs in a fresh ngspice process.
+
+### Loop run time at the corners
+
+In two whole sign-off runs the transistor loop ran past 60 minutes at every corner,
+so the loop bench had no value. The bench now runs the transistor loop at tt only, with
+a 110-minute limit, and exits with its reason at the other corners. Those corners wait
+for the two-run method (a behavioural settling run fitted at the corner, then ten
+reference cycles on transistors started in lock).
