@@ -16,7 +16,7 @@ v_pref comes from a 5/9 tap of a 450 kOhm xhigh_po divider on vdda, filtered by 
 
 ## Results
 
-Run with `devrun.sh CORNER benches/bias.sp RUN bias`. The follower is loaded with 8 kOhm and 2 pF, as the proportional pump loads it. The ib figure is taken with the output node at 1.0 V. The vdda current excludes the five output currents, which the consumers supply.
+The testbench is `benches/bias.sp`, run with the kit's models at the corner and `circuits/bias.sp` included. The follower is loaded with 8 kOhm and 2 pF, as the proportional pump loads it. The ib figure is taken with the output node at 1.0 V. The vdda current excludes the five output currents, which the consumers supply.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|

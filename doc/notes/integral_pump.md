@@ -28,7 +28,7 @@ With preset high, both currents go to vbuf and a low-threshold transmission gate
 
 ## Results
 
-All figures are from benches/integral_pump.sp run through devrun at code 8 unless a row says otherwise, with vi held by the testbench source (1.0 V unless stated). Leakage is the current into vi with up and dn low, and a positive sign means current flowing into vi from the block. Cint is taken from a 1 MHz AC run. The inversion capacitance is Cint at vi equal to the supply.
+All figures are from benches/integral_pump.sp run with the kit's models at each corner, at code 8 unless a row says otherwise, with vi held by the testbench source (1.0 V unless stated). Leakage is the current into vi with up and dn low, and a positive sign means current flowing into vi from the block. Cint is taken from a 1 MHz AC run. The inversion capacitance is Cint at vi equal to the supply.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|

@@ -17,7 +17,7 @@ The filter keeps the replica from following vi at loop frequencies. If it did, 5
 
 ## Results
 
-All figures are from benches/leak_replica.sp run through devrun with integral_pump and leak_replica, with the pump idle at code 8 and vi held by the testbench source at 1.0 V unless stated. The residual is the net current into vi (positive into the node) and is given as a percentage of 8 uA. The capacitance is taken from AC runs at vi. The replica node error is vr minus vi.
+All figures are from benches/leak_replica.sp run with the kit's models at each corner and both blocks included, with the pump idle at code 8 and vi held by the testbench source at 1.0 V unless stated. The residual is the net current into vi (positive into the node) and is given as a percentage of 8 uA. The capacitance is taken from AC runs at vi. The replica node error is vr minus vi.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The residual limit is +-2.5% of Ii at every corner. At 0.4 and 2 MHz the enabled
 
 The testbench also ramps vi by 100 mV in 1 us and back. The replica node stays within 32 mV of vf, and the mirrored current settles over tens of microseconds without oscillation.
 
-With the trim DAC also connected at code 64 (benches/leak_replica_dac.sp, devrun with integral_pump, leak_replica and trim_dac), vi shows 8.02, 7.96, 8.08 and 7.95 pF at 0.4 MHz and 7.98, 7.93, 8.03 and 7.89 pF at 2 MHz at tt, ss_hot, ff_cold and ff_hot. The net current into vi is then +0.96, +13.7, -20.2 and +5.7 nA, which includes the DAC's own midscale current. These runs took 18.1, 19.9, 24.8 and 18.3 s of CPU time.
+With the trim DAC also connected at code 64 (benches/leak_replica_dac.sp, with integral_pump, leak_replica and trim_dac included), vi shows 8.02, 7.96, 8.08 and 7.95 pF at 0.4 MHz and 7.98, 7.93, 8.03 and 7.89 pF at 2 MHz at tt, ss_hot, ff_cold and ff_hot. The net current into vi is then +0.96, +13.7, -20.2 and +5.7 nA, which includes the DAC's own midscale current. These runs took 18.1, 19.9, 24.8 and 18.3 s of CPU time.
 
 Note that the kit models give very little leakage on vi (tens of picoamps from the pump at ff_hot), so these benches check the path's own error and its dynamics more than its cancelling power. Mismatch was not simulated.
 

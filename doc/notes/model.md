@@ -27,10 +27,10 @@ The phase is held on an internal node in output cycles and is integrated with `i
 | phase0 | 0 | cycles | start phase of the oscillator |
 | sharpness | 5 | | edge slope (5 gives about 70 ps 10-90% edges) |
 
-The Makefile compiles it with:
+`model/loop.py` compiles it into its run folder with:
 
 ```
-openvaf model/oscillator.va -o /work/dev/run/model/oscillator.osdi
+openvaf model/oscillator.va -o build/model/oscillator.osdi
 ```
 
 Note that OpenVAF handles only continuous-time constructs correctly. `cross`, `timer`, `transition`, `idtmod` and `absdelay` compile but give wrong results, and `$bound_step` is not supported, so the model avoids all of them.
@@ -92,7 +92,7 @@ with Kp and Ki in Hz/V. The PFD gain of I/(2 pi) per radian and the oscillator g
 | `python3 model/loop.py --simulate` | the above, then the loop figures and ngspice_cpu_s | 15 s |
 | `python3 -m pytest -v tests/test_model.py` | 34 tests, one of which runs a 3 us loop | 8 s |
 
-`--simulate` compiles the oscillator if the .osdi file is missing or older than the source, writes the deck with its `.param` lines set into the run folder (`--run-dir`, default /work/dev/run/model) and runs `ngspice -b` there. `--n 10` simulates at N = 10 with f0, kp and ki scaled to 0.5 GHz, and `--set NAME=VALUE` overrides any `.param` of the deck. The script exits with status 1 and a message if openvaf or ngspice fails, if the OSDI library could not be loaded, or if a figure is missing, repeated or garbled. A loop that does not lock only raises a warning, because the limits judge that.
+`--simulate` compiles the oscillator if the .osdi file is missing or older than the source, writes the deck with its `.param` lines set into the run folder (`--run-dir`, default `build/model`) and runs `ngspice -b` there. `--n 10` simulates at N = 10 with f0, kp and ki scaled to 0.5 GHz, and `--set NAME=VALUE` overrides any `.param` of the deck. The script exits with status 1 and a message if openvaf or ngspice fails, if the OSDI library could not be loaded, or if a figure is missing, repeated or garbled. A loop that does not lock only raises a warning, because the limits judge that.
 
 Results at tt from the deck as written (first cut, ileak = itrim):
 

@@ -18,7 +18,7 @@ The source and sink currents never stop. Each is steered by a pair of transmissi
 
 ## Results
 
-Run with `devrun.sh CORNER benches/proportional_pump.sp RUN bias proportional_pump`, which includes the real bias block. Currents are taken at code 8 with vp forced to 1.0 V, as the difference from the idle state. Mismatch is the worst of |Iup - Idn| over their mean while vp is ramped from 0.8 to 1.2 V in 4 us. The v_pref impedance is taken with the pump idle and vp free. The locked pattern is up and dn together for 250 ps at 50 MHz, and the pulse area is the 50 MHz component of vp expressed as the area of one pulse (the area that the reference spur estimate uses).
+The testbench is `benches/proportional_pump.sp`, run with the kit's models at the corner and the real bias block included. Currents are taken at code 8 with vp forced to 1.0 V, as the difference from the idle state. Mismatch is the worst of |Iup - Idn| over their mean while vp is ramped from 0.8 to 1.2 V in 4 us. The v_pref impedance is taken with the pump idle and vp free. The locked pattern is up and dn together for 250 ps at 50 MHz, and the pulse area is the 50 MHz component of vp expressed as the area of one pulse (the area that the reference spur estimate uses).
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
