@@ -27,8 +27,8 @@ CI prints.
 
 ### Sign-off rows
 
-These come from `signoff run signoff/bearclk.toml` in CI (schematic, with junction
-areas and estimated wire loads).
+Every figure is from the schematic, with junction areas and estimated wire loads. The
+last column names the run.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -41,9 +41,10 @@ areas and estimated wire loads).
 | Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.2 mW | same run as above |
 
 The tt loop figures above are not yet from `signoff run`. Two whole sign-off runs were
-made, and in both the transistor loop ran past the bench's 60-minute limit at tt (it
-ran past 49 CPU-minutes with the current divider netlist), so the bench now has 110 minutes
-and runs at tt only. Its first whole run is the next CI run.
+made on clean clones, and in both the transistor loop ran past the bench's 60-minute
+limit at tt (past 49 CPU-minutes with the current divider netlist). The bench now has
+110 minutes and runs the transistor loop at tt only, and no whole run of that
+configuration has finished yet.
 
 The lock transient of the tt run is in `doc/plots/lock_transient_tt.png`.
 
