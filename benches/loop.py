@@ -62,7 +62,6 @@ def run_ngspice(folder, name, body):
     if done.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {done.returncode}"
         raise RuntimeError(f"ngspice run {name} failed: {reason}; see {folder / (name + '.log')}")
-    return done.stdout
 
 
 def header(environment):
@@ -94,17 +93,16 @@ def control_sources(levels):
     return "\n".join(lines)
 
 
-def tuning_deck(environment, points):
-    """Oscillator, bias and output stage open loop, band and vi stepped by sources."""
-    vdd = float(environment["SIGNOFF_VDD"])
-    levels = {"en": 1, **bits("band", 0, 4), **bits("p", MODULUS, 5)}
+def tuning_deck(environment, band, volts):
+    """Oscillator, bias and output stage open loop, with vi forced by a source."""
+    levels = {"en": 1, **bits("band", band, 4), **bits("p", MODULUS, 5)}
     body = [
         "* loop tuning",
         header(environment),
         supplies(),
         control_sources(levels),
         "xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias",
-        "vvi vi 0 1.0",
+        f"vvi vi 0 {volts}",
         "xvco v_pref vi band3 band2 band1 band0 ib_vco outp outn vdda vssa vco",
         "xbuf outp outn ib_buf clk_out clk_div vdda vssa vddd vssd output_buffer",
         "xdiv clk_div p4 p3 p2 p1 p0 fb vddd vssd divider",
@@ -116,12 +114,11 @@ def tuning_deck(environment, points):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"tran 10p {TUNE_TIME:.3e} 0 {MAX_STEP}",
+        f"wrdata tune_{band}_{volts}.txt v(clk_out)",
+        ".endc",
+        ".end",
     ]
-    for band, volts in points:
-        for bit, level in bits("band", band, 4).items():
-            body.append(f"alter vctl_{bit} dc = {level * vdd}")
-        body += [f"alter vvi dc = {volts}", f"tran 10p {TUNE_TIME:.3e} 0 {MAX_STEP}", f"wrdata tune_{band}_{volts}.txt v(clk_out)", "destroy all"]
-    body += [".endc", ".end"]
     return "\n".join(body)
 
 
@@ -134,7 +131,7 @@ def tuning_point(environment, folder):
         fresh = [point for point in points if point not in found]
         # Run each point in a fresh process, because an altered deck can stall in its next operating point.
         for band, volts in fresh:
-            run_ngspice(folder, f"tune_{band}_{volts}", tuning_deck(environment, [(band, volts)]))
+            run_ngspice(folder, f"tune_{band}_{volts}", tuning_deck(environment, band, volts))
         for band, volts in fresh:
             wave = measure.read_table(folder / f"tune_{band}_{volts}.txt")
             found[band, volts] = measure.frequency(wave["time"], wave["v(clk_out)"], level, TUNE_SKIP)
