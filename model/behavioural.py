@@ -20,6 +20,7 @@ COSIM_TOP = MODEL_DIR / "bearclk_cosim.sv"
 
 sys.path.insert(0, str(MODEL_DIR))
 sys.path.insert(0, str(ROOT / "benches"))
+import params  # noqa: E402
 from params import Fit  # noqa: E402
 import measure  # noqa: E402
 
@@ -71,33 +72,15 @@ class LockResult:
 
 
 # pump codes of the logic's reset table
-# Two forms are read: one 8-bit localparam per N with the Ip code in the high
-# nibble, or a `define per code and N.
 def pump_codes(n, rtl_dir=None):
     path = Path(rtl_dir or os.environ.get("BEARCLK_RTL", ROOT / "rtl")) / "pump_codes.svh"
-    if not path.is_file():
-        raise SimulationError(f"{path}: no pump code table")
-    text = path.read_text()
-    literal = r"\d*'([hdb])([0-9a-fA-F_]+)|(\d+)"
-
-    def value(radix, digits, decimal):
-        if decimal:
-            return int(decimal)
-        return int(digits.replace("_", ""), {"h": 16, "d": 10, "b": 2}[radix])
-
-    codes = {}
-    for number, *parts in re.findall(rf"PUMP_CODE_N(\d+)\s*=\s*(?:{literal})\s*;", text):
-        word = value(*parts)
-        codes[int(number), "ip"] = word >> 4 & 15
-        codes[int(number), "ii"] = word & 15
-    for kind, number, *parts in re.findall(rf"`define\s+PUMP_(IP|II)_N(\d+)\s+(?:{literal})\b", text):
-        codes[int(number), kind.lower()] = value(*parts)
-    if (n, "ip") not in codes or (n, "ii") not in codes:
+    try:
+        codes = params.read_pump_codes(path)
+    except params.TableError as error:
+        raise SimulationError(str(error)) from error
+    if n not in codes:
         raise SimulationError(f"{path}: no pump codes for N = {n}")
-    ip_code, ii_code = codes[n, "ip"], codes[n, "ii"]
-    if ip_code > 15 or ii_code > 15:
-        raise SimulationError(f"{path}: pump codes for N = {n} do not fit 4 bits")
-    return ip_code, ii_code
+    return codes[n]
 
 
 # band curve as a cubic in vi about the middle of its points

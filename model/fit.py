@@ -15,13 +15,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.append(str(ROOT / "benches"))
-from params import BandCurve, Fit  # noqa: E402
+import params  # noqa: E402
+from params import MODULI, BandCurve, Fit  # noqa: E402
 import behavioural  # noqa: E402
+import loop_gain  # noqa: E402
 import measure  # noqa: E402
 
 
 REF_HZ = 50e6
-MODULI = range(10, 21)
 MEASURED_MODULI = (10, 20)
 BANDS = range(16)
 CODES = range(16)
@@ -154,26 +155,10 @@ class Curve:
 # pump codes in use
 
 def read_pump_codes(path=PUMP_CODES_HEADER):
-    """Ip and Ii codes per N from the include that holds the pump registers' reset values."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if "PUMP_CODE_N" not in line:
-            continue
-        match = re.fullmatch(r"\s*localparam\s+logic\s*\[7:0\]\s*PUMP_CODE_N(\d+)\s*=\s*8'h([0-9a-fA-F]{2})\s*;\s*(//.*)?",
-                             line)
-        if not match:
-            raise FitError(f"{path}:{number}: not a pump code line: {line.strip()}")
-        modulus, value = int(match.group(1)), int(match.group(2), 16)
-        if modulus in found:
-            raise FitError(f"{path}:{number}: N = {modulus} given twice")
-        found[modulus] = (value >> 4, value & 15)
-    missing = [str(n) for n in MODULI if n not in found]
-    if missing:
-        raise FitError(f"{path}: no codes for N = " + ", ".join(missing))
-    return {n: found[n] for n in MODULI}
+    try:
+        return params.read_pump_codes(path)
+    except params.TableError as error:
+        raise FitError(str(error)) from error
 
 
 # ngspice runs
@@ -801,31 +786,19 @@ def band_scale(band):
 
 # linear loop
 
-def loop_gain_module():
-    """model/loop.py, loaded by path because benches/loop.py has the same name."""
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("bearclk_loop_gain", ROOT / "model" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def loop_parameters(fit, n, codes):
     """Linear loop at N with the pump codes in use, Kp and Ki from that N's lock point."""
-    loop = loop_gain_module()
     ip_code, ii_code = codes[n]
     fout = n * REF_HZ
-    return loop.LoopParameters(ip=fit.ip_a[ip_code], ii=fit.ii_a[ii_code], r=fit.r_ohm, cr=fit.cr_f,
-                               cint=fit.cint_f, kp_per_hz=fit.kp_hz_per_v[n] / fout,
-                               ki_per_hz=fit.ki_hz_per_v[n] / fout, fref=REF_HZ, n=n)
+    return loop_gain.LoopParameters(ip=fit.ip_a[ip_code], ii=fit.ii_a[ii_code], r=fit.r_ohm, cr=fit.cr_f,
+                                    cint=fit.cint_f, kp_per_hz=fit.kp_hz_per_v[n] / fout,
+                                    ki_per_hz=fit.ki_hz_per_v[n] / fout, fref=REF_HZ, n=n)
 
 
 def linear_figures(fit, codes, moduli=(10, 20)):
-    loop = loop_gain_module()
     figures = {}
     for n in moduli:
-        bandwidth, margin = loop.bandwidth_and_margin(loop_parameters(fit, n, codes))
+        bandwidth, margin = loop_gain.bandwidth_and_margin(loop_parameters(fit, n, codes))
         figures[f"bw_n{n}_mhz"] = bandwidth
         figures[f"pm_n{n}_deg"] = margin
     return figures

@@ -2,7 +2,38 @@
 
 import dataclasses
 import json
+import re
 from pathlib import Path
+
+MODULI = range(10, 21)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# pump register reset values
+def read_pump_codes(path):
+    """Ip and Ii codes for every N from 10 to 20, from the include that holds the pump registers' reset values."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if "PUMP_CODE_N" not in line:
+            continue
+        match = re.fullmatch(r"\s*localparam\s+logic\s*\[7:0\]\s*PUMP_CODE_N(\d+)\s*=\s*8'h([0-9a-fA-F]{2})\s*;\s*(//.*)?",
+                             line)
+        if not match:
+            raise TableError(f"{path}:{number}: not a pump code line: {line.strip()}")
+        modulus, value = int(match.group(1)), int(match.group(2), 16)
+        if modulus in found:
+            raise TableError(f"{path}:{number}: N = {modulus} given twice")
+        found[modulus] = (value >> 4, value & 15)
+    missing = [str(n) for n in MODULI if n not in found]
+    if missing:
+        raise TableError(f"{path}: no codes for N = " + ", ".join(missing))
+    return {n: found[n] for n in MODULI}
 
 
 @dataclasses.dataclass

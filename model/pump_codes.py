@@ -7,10 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+from params import MODULI  # noqa: E402
+
 HEADER = ROOT / "rtl" / "pump_codes.svh"
 FITS = ROOT / "model" / "fits"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
-MODULI = range(10, 21)
 PLAN_CODES = (8, 8)
 IP_CODES = range(1, 16)
 II_CODES = range(5, 16)
@@ -41,10 +42,10 @@ def shortfall(bandwidth, margin, target=MARGIN_DEG, window=BANDWIDTH_MHZ):
 def evaluate(fits, n, ip_code, ii_code):
     """Bandwidth and margin at every corner for one code pair."""
     import fit as fitting
+    import loop_gain
 
-    loop = fitting.loop_gain_module()
     codes = {n: (ip_code, ii_code)}
-    return {corner: loop.bandwidth_and_margin(fitting.loop_parameters(fits[corner], n, codes))
+    return {corner: loop_gain.bandwidth_and_margin(fitting.loop_parameters(fits[corner], n, codes))
             for corner in fits}
 
 

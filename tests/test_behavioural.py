@@ -15,11 +15,9 @@ import measure  # noqa: E402
 from params import BandCurve, Fit  # noqa: E402
 
 FIRST_CUT = ROOT / "tests" / "cases" / "fit_tt_first_cut.json"
-PUMP_CODES = """\
-// pump register reset values
-localparam logic [7:0] PUMP_CODE_N10 = 8'h6a;
-localparam logic [7:0] PUMP_CODE_N20 = 8'h88;
-"""
+PUMP_CODES = "// pump register reset values\n" + "".join(
+    f"localparam logic [7:0] PUMP_CODE_N{n} = 8'h{code};\n"
+    for n, code in zip(range(10, 21), ("6a", "79", "79", "79", "79", "79", "79", "79", "79", "79", "88")))
 
 
 @pytest.fixture
@@ -106,17 +104,16 @@ def test_band_polynomial_needs_rising_points():
 
 def test_pump_codes_split_ip_and_ii(rtl):
     assert behavioural.pump_codes(10) == (6, 10)
+    assert behavioural.pump_codes(15) == (7, 9)
     assert behavioural.pump_codes(20) == (8, 8)
     with pytest.raises(behavioural.SimulationError):
-        behavioural.pump_codes(15)
+        behavioural.pump_codes(21)
 
 
-def test_pump_codes_read_defines(rtl):
-    (rtl / "pump_codes.svh").write_text("`define PUMP_IP_N12 4'd7\n`define PUMP_II_N12 4'hb\n"
-                                        "`define PUMP_IP_N13 4'd7\n")
-    assert behavioural.pump_codes(12) == (7, 11)
-    with pytest.raises(behavioural.SimulationError):
-        behavioural.pump_codes(13)
+def test_pump_codes_need_every_modulus(rtl):
+    (rtl / "pump_codes.svh").write_text(PUMP_CODES.replace("localparam logic [7:0] PUMP_CODE_N15 = 8'h79;\n", ""))
+    with pytest.raises(behavioural.SimulationError, match="N = 15"):
+        behavioural.pump_codes(20)
 
 
 def test_pump_codes_need_the_table(tmp_path, monkeypatch):
