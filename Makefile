@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,6 +37,10 @@ fit-crossing: setup
 	rm -f build/signoff/bearclk.sim.model/spec/model/ss_cold/fit_ss_cold.json
 	signoff sim model/crossing.toml model --corner ss_cold; \
 	cp build/signoff/bearclk.sim.model/spec/model/ss_cold/fit_ss_cold.json model/fits/ss_cold.json
+
+# Tuning curves of the kept fits
+tuning-plot: setup
+	$(PYTHON) model/plot_tuning.py
 
 # Pump codes per N from the kept fits
 PUMP_CORNERS := tt ss_hot ff_cold ff_hot ss_cold

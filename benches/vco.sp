@@ -69,9 +69,18 @@ vib ib_vco ib 0
 vring vdda vdda_ring 0
 xvco vp vi band3 band2 band1 band0 ib outp outn vdda_ring vssa vco
 
+* Start Newton at the ring's balanced point, because the weak cross-coupled loads
+* make every stage a latch and gmin stepping alone fails to find it.
+.nodeset v(outp)=0.38 v(outn)=0.38 v(xvco.s1p)=0.38 v(xvco.s1n)=0.38 v(xvco.s2p)=0.38 v(xvco.s2n)=0.38
+.nodeset v(xvco.tail1)=1.27 v(xvco.tail2)=1.27 v(xvco.tail3)=1.27
+
 .control
 set num_threads=1
 set noaskquit
+
+* Every reset clears optran, so each one is followed by it. It stops the run on a
+* failed operating point instead of running ngspice's transient fallback.
+
 
 * start from rest in band 7
 * The kick comes at 700 ns, because the ring can't run before v_pref and vi have risen through their filters.
@@ -83,6 +92,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
+optran 0 1 1 0 1u 0
 tran 20p 1u 0 40p
 let vd = v(outp)-v(outn)
 let late_swing = 0
@@ -109,6 +119,7 @@ alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
 reset
+optran 0 1 1 0 1u 0
 op
 let level = v(v_pref)
 set vpref = "$&level"
@@ -153,6 +164,7 @@ while band < 16
     let attempt = 0
     while attempt < 3
       reset
+      optran 0 1 1 0 1u 0
       let tmax = 1/(60*fprev)
       let tsettle = 10/fprev
       let tstop = 19/fprev
@@ -248,155 +260,6 @@ echo "overlap_min_pct = $&overlap"
 echo "reach_up_min = $&reachup"
 echo "reach_down_min = $&reachdown"
 
-* lock points at 1.0 and 0.5 GHz
-let targets = vector(2)
-let targets[0] = 1e9
-let targets[1] = 0.5e9
-let goal = 0
-while goal < 2
-  let target = targets[goal]
-
-  * keep the band nearest the target at v_preset, as the search does
-  let pick = 0
-  let best = 1e12
-  let k = 0
-  while k < 16
-    let distance = abs(fmid[k] - target)
-    if distance < best
-      let best = distance
-      let pick = k
-    end
-    let k = k + 1
-  end
-  let bit3 = floor(pick/8)
-  let bit2 = floor(pick/4) - 2*floor(pick/8)
-  let bit1 = floor(pick/2) - 2*floor(pick/4)
-  let bit0 = pick - 2*floor(pick/2)
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-
-  * interpolate vi from the sweep
-  if fmid[pick] > target
-    let slope = (fmid[pick] - fslow[pick])/(vpreset - 0.75)
-  else
-    let slope = (ffast[pick] - fmid[pick])/(1.25 - vpreset)
-  end
-  let vtry = vpreset + (target - fmid[pick])/slope
-
-  * refine vi by secant steps
-  let tmax = 1/(100*target)
-  let tsettle = 10/target
-  let tstop = 22/target
-  let vlast = vtry
-  let flast = 0
-  let iteration = 0
-  while iteration < 4
-    let offset = vtry - vpreset
-    alterparam viofs = $&offset
-    alterparam vpofs = 0
-    reset
-    tran $&tmax $&tstop 0 $&tmax
-    let vd = v(outp)-v(outn)
-    let tfirst = -1
-    let tlast = -1
-    let iring = 0
-    meas tran tfirst when vd=0 rise=1 td=$&tsettle
-    meas tran tlast when vd=0 rise=11 td=$&tsettle
-    if v(outp)[0] gt v(vdda)[0]
-      echo "operating point above the supply"
-      let tlast = -1
-    end
-    meas tran iring avg i(vring) from=$&tsettle to=$&tstop
-    let f = 0
-    if tlast > tfirst
-      let f = 10/(tlast-tfirst)
-    end
-    set fnow = "$&f"
-    let current = iring*1e3
-    set idd_ma = "$&current"
-    setplot const
-    destroy all
-    if $fnow = 0
-      echo "no oscillation at vi = $&vtry V"
-      let iteration = 4
-    else
-      echo "vi $&vtry V gives $fnow Hz"
-      if iteration > 0
-        let slope = ($fnow - flast)/(vtry - vlast)
-      end
-      let vlast = vtry
-      let flast = $fnow
-      let vtry = vtry + (target - flast)/slope
-      let iteration = iteration + 1
-    end
-  end
-  let vpoint = vlast
-  let fpoint = flast
-
-  * gains by 10 mV steps either side of the lock point
-  let step = 0.01
-  let fgain = vector(4)*0
-  let index = 0
-  while index < 4
-    let sign = 1 - 2*(index - 2*floor(index/2))
-    let pofs = sign*step
-    let iofs = vpoint - vpreset
-    if index > 1
-      let pofs = 0
-      let iofs = vpoint - vpreset + sign*step
-    end
-    alterparam vpofs = $&pofs
-    alterparam viofs = $&iofs
-    reset
-    tran $&tmax $&tstop 0 $&tmax
-    let vd = v(outp)-v(outn)
-    let tfirst = -1
-    let tlast = -1
-    meas tran tfirst when vd=0 rise=1 td=$&tsettle
-    meas tran tlast when vd=0 rise=11 td=$&tsettle
-    if v(outp)[0] gt v(vdda)[0]
-      echo "operating point above the supply"
-      let tlast = -1
-    end
-    let f = 0
-    if tlast > tfirst
-      let f = 10/(tlast-tfirst)
-    end
-    set fnow = "$&f"
-    setplot const
-    destroy all
-    let fgain[index] = $fnow
-    echo "vp offset $&pofs V, vi offset $&iofs V gives $fnow Hz"
-    let index = index + 1
-  end
-  alterparam vpofs = 0
-  alterparam viofs = 0
-  let kp = (fgain[0] - fgain[1])/(2*step)/1e9
-  let ki = (fgain[2] - fgain[3])/(2*step)/1e9
-  if vecmin(fgain) = 0
-    let kp = 0
-    let ki = 0
-  end
-  let fghz = fpoint/1e9
-  if goal = 0
-    echo "band_1g0 = $&pick"
-    echo "vi_1g0_v = $&vpoint"
-    echo "f_1g0_ghz = $&fghz"
-    echo "kp_1g0_ghz_per_v = $&kp"
-    echo "ki_1g0_ghz_per_v = $&ki"
-    echo "idd_1g0_ma = $idd_ma"
-  else
-    echo "band_0g5 = $&pick"
-    echo "vi_0g5_v = $&vpoint"
-    echo "f_0g5_ghz = $&fghz"
-    echo "kp_0g5_ghz_per_v = $&kp"
-    echo "ki_0g5_ghz_per_v = $&ki"
-    echo "idd_0g5_ma = $idd_ma"
-  end
-  let goal = goal + 1
-end
 .endc
 
 .end
