@@ -69,18 +69,9 @@ vib ib_vco ib 0
 vring vdda vdda_ring 0
 xvco vp vi band3 band2 band1 band0 ib outp outn vdda_ring vssa vco
 
-* Start Newton at the ring's balanced point, because the weak cross-coupled loads
-* make every stage a latch and gmin stepping alone fails to find it.
-.nodeset v(outp)=0.38 v(outn)=0.38 v(xvco.s1p)=0.38 v(xvco.s1n)=0.38 v(xvco.s2p)=0.38 v(xvco.s2n)=0.38
-.nodeset v(xvco.tail1)=1.27 v(xvco.tail2)=1.27 v(xvco.tail3)=1.27
-
 .control
 set num_threads=1
 set noaskquit
-
-* Every reset clears optran, so each one is followed by it. It stops the run on a
-* failed operating point instead of running ngspice's transient fallback.
-
 
 * start from rest in band 7
 * The kick comes at 700 ns, because the ring can't run before v_pref and vi have risen through their filters.
@@ -92,7 +83,6 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-optran 0 1 1 0 1u 0
 tran 20p 1u 0 40p
 let vd = v(outp)-v(outn)
 let late_swing = 0
@@ -119,7 +109,6 @@ alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
 reset
-optran 0 1 1 0 1u 0
 op
 let level = v(v_pref)
 set vpref = "$&level"
@@ -164,7 +153,6 @@ while band < 16
     let attempt = 0
     while attempt < 3
       reset
-      optran 0 1 1 0 1u 0
       let tmax = 1/(60*fprev)
       let tsettle = 10/fprev
       let tstop = 19/fprev

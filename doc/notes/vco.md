@@ -53,11 +53,11 @@ The output buffer testbenches were run once at tt with the bias block in place o
 
 You run the testbench with `signoff sim` at one corner. It instantiates the bias block and terminates its other outputs in the input diodes of their consumers. `vp` rests at v_pref through the proportional pump's 8 kOhm filter resistor and its 2 pF ripple capacitor, and `vi` sits on a copy of Cint fed from v_preset. Small series sources on both paths set the steps and are 0 V at rest.
 
-The testbench first ramps the supply and the enable from rest in band 7 and reports the swing and frequency after 1 us. It then reads `ib` and v_pref, and sweeps the 16 bands at `vi` = 0.75 V, v_preset and 1.25 V, from which it reports range, overlap and reach. It takes 3.9 CPU minutes at tt (schematic).
+The testbench first ramps the supply and the enable from rest in band 7 and reports the swing and frequency after 1 us. It then reads `ib` and v_pref, and sweeps the 16 bands at `vi` = 0.75 V, v_preset and 1.25 V, from which it reports range, overlap and reach. It takes 5.5 CPU minutes at tt (schematic), against 7.8 before the lock points were dropped.
 
 The lock points, Kp, Ki and the ring's supply current at 1.0 and 0.5 GHz in the table above came from an earlier form of the testbench, which found `vi` by secant steps and stepped vp and vi by 10 mV. That part was dropped to halve the testbench's CPU time in CI, because the model fit (`model/fit.py`) measures the lock point and both gains at every N itself.
 
-Every operating point starts from a nodeset at the ring's balanced point (0.38 V on the stage outputs, 1.27 V on the tails at tt). Without it, gmin and source stepping failed on the first operating point of the sweep at every corner, because the weak cross-coupled loads make each stage a latch, and ngspice fell back on its transient search. `optran 0 1 1 0 1u 0` follows every `reset`, because a reset clears it, so a failed operating point now stops the run.
+The first operating point of the band sweep still converges only through ngspice's transient fallback at every corner, which `signoff/pending` lists. A nodeset at the ring's balanced point (0.38 V on the stage outputs, 1.27 V on the tails) with `optran 0 1 1 0 1u 0` after every `reset` (a reset clears it) converged every point at tt without the fallback, but at ss_hot dynamic gmin stepping then landed on a solution with the ring nodes at 4.8 V for 36 sweep points, and spice3 gmin stepping and source stepping failed there in every setting tried (1 or 40 steps each). So the bench keeps the fallback for its first point.
 
 Note that every sweep run starts from the dc operating point and is started by a 10 fC differential kick, because the testbench is perfectly symmetric and the ring would otherwise sit at its balance point. Periods are measured after ten estimated cycles, because numerical noise around the balance point makes false zero crossings before the kick has grown. A run whose operating point lies above the supply is counted as not oscillating.
 
