@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -60,6 +61,14 @@ def model_lines(corner):
     return text
 
 
+def loop_cells():
+    """The loop bench's cells, and those of them that have a layout."""
+    config = tomllib.loads((ROOT / "signoff" / "bearclk.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "loop")
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout") and cell["name"] in cells]
+    return cells, drawn
+
+
 def prepare(folder, name):
     """Header, cell netlist and .spiceinit in the run folder, written as signoff writes them for the loop bench."""
     corner = corner_settings(name)
@@ -71,10 +80,23 @@ def prepare(folder, name):
         f".param vdd={corner['vdd']}",
     ]) + "\n")
 
-    config = tomllib.loads((ROOT / "signoff" / "bearclk.toml").read_text())
-    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "loop")
+    cells, drawn = loop_cells()
+    netlists = {cell: ROOT / "circuits" / f"{cell}.sp" for cell in cells}
+
+    # extract the drawn cells, as signoff simulates them
+    if drawn:
+        extracted = folder / "extracted"
+        log(f"extracting {', '.join(drawn)}")
+        result = subprocess.run(["signoff", "extract", "signoff/bearclk.toml", *drawn, "--out", str(folder / "extract"),
+                                 "--to", str(extracted)], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit("closure: signoff extract failed:\n" + result.stdout + result.stderr)
+        for cell in drawn:
+            netlists[cell] = extracted / f"{cell}.spice"
+            if not netlists[cell].is_file():
+                raise SystemExit(f"closure: signoff extract wrote no {netlists[cell]}")
     (folder / "cells.spice").write_text("\n".join(["* The cells of bench loop, written by benches/closure.py"]
-                                                  + [(ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells]))
+                                                  + [netlists[cell].read_text() for cell in cells]))
 
     # Leave out signoff's norefvalue, so that ngspice reports the simulated time as it runs.
     (folder / ".spiceinit").write_text("\n".join([
@@ -226,7 +248,9 @@ def main():
         shutil.copyfile(folder / "lock_transient.png", arguments.plot)
         log(f"plot written to {arguments.plot}")
 
-    log(f"every figure is from this run: schematic transistors at {arguments.corner}, {len(errors)} reference cycles")
+    drawn = loop_cells()[1]
+    source = f"transistors, {', '.join(drawn)} extracted and the rest schematic" if drawn else "schematic transistors"
+    log(f"every figure is from this run: {source} at {arguments.corner}, {len(errors)} reference cycles")
     print(f"band = {band}")
     print(f"vi_start_v = {vi_start:.4f}")
     print(f"first_error_ps = {errors[0, 1] * 1e12:.1f}")
