@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+# Divider on the fastest VCO
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+# p4 is set first, so the only change across 16 is the clean one downward from 31 to 10.
+MODULI = tuple(range(16, 32)) + tuple(range(10, 16))
+VI_FAST = 1.25
+RELEASE_AT = 4e-9
+RING_CHECK = 6e-9
+EDGE = 100e-12
+REF_PERIOD = 20e-9
+STEPS_PER_PERIOD = 30
+
+# p changes this many clk periods after an fb rise, inside the cycle whose end loads it.
+CHANGE_LAG = 2.5
+
+# The modulus latches close two clk edges before the fb rise that starts the cycle they set,
+# after one clk period open, so p must be steady for five clk periods before that rise.
+LOAD_LEAD = 5
+
+# A wrong count moves an fb period by a whole clk period, while a right one differs from
+# N clk periods only by the change in clk-to-fb delay, a few ps.
+TOLERANCE = 0.25
+
+SETTLED = 0.1
+PROBES = "v(outp) v(outn) v(fb) v(clk_div) v(p4) v(p3) v(p2) v(p1) v(p0)"
+FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
+                     r"gmin stepping failed|source stepping failed|\bfailed\b).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message):
+    print(f"divider: {message}", flush=True)
+
+
+def cycle_lengths(moduli):
+    """Length in clk periods of each fb cycle the schedule gives, from the first fb rise."""
+    return [moduli[0], moduli[0], *moduli[1:]]
+
+
+def change_offsets(moduli, lag=CHANGE_LAG):
+    """Clk periods from the first fb rise to each change of p."""
+    lengths = cycle_lengths(moduli)
+    return [sum(lengths[:index]) + lag for index in range(1, len(moduli))]
+
+
+def run_length(moduli):
+    """Clk periods from the first fb rise to the end of the last scheduled cycle."""
+    return sum(cycle_lengths(moduli))
+
+
+def bit_sources(moduli, lag=CHANGE_LAG):
+    """PWL sources for p4..p0, each through the logic's 1 kOhm, timed by the parameters tfirst and ts."""
+    lines = []
+    offsets = change_offsets(moduli, lag)
+    for bit in range(5):
+        levels = [(modulus >> bit) & 1 for modulus in moduli]
+        points = [f"0 {{{levels[0]}*vdd}}"]
+        for index, offset in enumerate(offsets, start=1):
+            if levels[index] != levels[index - 1]:
+                points.append(f"{{tfirst+ts*{offset:g}}} {{{levels[index - 1]}*vdd}}")
+                points.append(f"{{tfirst+ts*{offset:g}+{EDGE:g}}} {{{levels[index]}*vdd}}")
+        lines.append(f"vctl_p{bit} ctl_p{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rctl_p{bit} ctl_p{bit} p{bit} 1k")
+    return "\n".join(lines)
+
+
+def circuit(environment, moduli, first, period, release):
+    """The blocks, their supplies and the logic's bits, with p stepped from the fb rise at first."""
+    standard_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return f"""* divider on the fastest vco
+.include {environment['SIGNOFF_HEADER']}
+.include {environment['SIGNOFF_NETLIST']}
+.include {standard_cells}
+.option num_threads=1 method=trap klu
+.param tfirst={first:.6e} ts={period:.6e} release={release:.6e}
+
+* supplies
+vvdda vdda 0 {{vdd}}
+vvddd vddd 0 {{vdd}}
+vvssa vssa 0 0
+vvssd vssd 0 0
+vvclk vclk 0 {{vdd}}
+
+* static bits from the logic
+vctl_en ctl_en 0 {{vdd}}
+rctl_en ctl_en en 1k
+vctl_pfd_en ctl_pfd_en 0 {{vdd}}
+rctl_pfd_en ctl_pfd_en pfd_en 1k
+vctl_band ctl_band 0 0
+rctl_band3 ctl_band band3 1k
+rctl_band2 ctl_band band2 1k
+rctl_band1 ctl_band band1 1k
+rctl_band0 ctl_band band0 1k
+
+* divider reset, released once the ring runs
+vctl_div_reset ctl_div_reset 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release+{EDGE:g}}} 0)
+rctl_div_reset ctl_div_reset div_reset 1k
+
+* modulus steps
+{bit_sources(moduli)}
+
+* reference through a kit clock buffer
+vref ref_src 0 pulse(0 {{vdd}} 10n 100p 100p {REF_PERIOD / 2 - EDGE:g} {REF_PERIOD:g})
+xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4
+
+* bias and the input devices of its other consumers
+xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias
+xdpp ib_pp ib_pp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ proportional pump unit source
+xdip ib_ip ib_ip vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ integral pump diode
+xdrep ib_rep ib_rep vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ leakage replica diode
+
+* vp at v_pref through the proportional filter
+xr1 v_pref r1 vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.32
+xr2 r1 r2 vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.32
+xr3 r2 r3 vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.32
+xr4 r3 vp vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.32
+xcr vp vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* vi held at the fast end of its window on a copy of Cint
+vvi viset 0 {VI_FAST}
+xrvi viset vi vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.75
+xcint vssa vi vssa vssa sky130_fd_pr__nfet_01v8 w=66 l=15 nf=4 ad=9.57 as=14.36 pd=67.16 ps=100.7
+
+* oscillator, output buffer and divider as the core wires them
+xvco vp vi band3 band2 band1 band0 ib_vco outp outn vdda vssa vco
+xbuf outp outn ib_buf clk_out clk_div vdda vssa vddd vssd output_buffer
+xdiv clk_div p4 p3 p2 p1 p0 div_reset fb vddd vssd divider
+
+* fb into the phase detector and the sampler
+xpfd ref_clk fb pfd_en up upb dn dnb vddd vssd pfd
+xsaff ref_clk fb sample sampleb vddd vssd saff
+
+* pump switch gates on the detector, logic inputs on the sampler, pad on clk_out
+cup up vssa 20f
+cupb upb vssa 20f
+cdn dn vssa 20f
+cdnb dnb vssa 20f
+cload_sample sample vssd 5f
+cload_sampleb sampleb vssd 5f
+cload clk_out vssd 50f
+
+* wire loads of the core
+cw_ref ref_clk vssd 12f
+cw_div_reset div_reset vssd 3f
+cw_fb fb vssd 12f
+cw_up up vssa 6f
+cw_upb upb vssa 6f
+cw_dn dn vssa 6f
+cw_dnb dnb vssa 6f
+cw_vp vp vssa 4f
+cw_vi vi vssa 6f
+cw_outp outp vssa 3f
+cw_outn outn vssa 3f
+cw_clk_div clk_div vssd 4f
+cw_clk_out clk_out vssd 10f
+cw_v_pref v_pref vssa 4f
+cw_v_preset v_preset vssa 4f
+cw_ib_pp ib_pp vssa 3f
+cw_ib_ip ib_ip vssa 3f
+cw_ib_rep ib_rep vssa 3f
+cw_ib_vco ib_vco vssa 3f
+cw_ib_buf ib_buf vssa 3f
+
+* start kick
+* A 10 fC differential pulse stands in for device noise, because the ring is perfectly symmetric.
+ikickp 0 outp pulse(0 50u 0.1n 50p 50p 150p 1)
+ikickn outn 0 pulse(0 50u 0.1n 50p 50p 150p 1)
+
+.save {PROBES}
+"""
+
+
+def start_deck(environment, moduli=MODULI):
+    """Time the ring with the divider held, then release it and run to its second fb rise."""
+    return circuit(environment, moduli, 1.0, 1e-9, 1.0) + f""".control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+optran 0 1 1 0 1u 0
+
+* time the ring
+echo "divider: timing the ring with the divider in reset"
+tran 10p {RING_CHECK:g} 0 10p
+let vd = v(outp) - v(outn)
+let ring_a = -1
+let ring_b = -1
+meas tran ring_a when vd=0 rise=1 td={RING_CHECK / 2:g}
+meas tran ring_b when vd=0 rise=3 td={RING_CHECK / 2:g}
+if ring_a > 0 & ring_b > ring_a
+  let guess = (ring_b - ring_a)/2
+  set guess = "$&guess"
+else
+  echo "divider: ring check failed, no two ring periods after {RING_CHECK / 2 * 1e9:g} ns"
+  quit
+end
+
+* release the divider
+alterparam release = {RELEASE_AT:g}
+reset
+let step = $guess/{STEPS_PER_PERIOD}
+let stop = {RELEASE_AT:g} + (6 + 2*{moduli[0]})*$guess
+echo "divider: ring period $guess s, releasing the reset, run to $&stop s"
+tran 10p $&stop 0 $&step
+wrdata divider_start.txt {PROBES}
+quit
+.endc
+.end
+"""
+
+
+def steps_deck(environment, first, period, moduli=MODULI):
+    """From reset through every modulus, p stepped after the fb rises the start run predicts."""
+    stop = first + (run_length(moduli) + 1.5) * period
+    return circuit(environment, moduli, first, period, RELEASE_AT) + f""".control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+optran 0 1 1 0 1u 0
+echo "divider: stepping the moduli to {stop * 1e9:.1f} ns"
+tran 10p {stop:.6e} 0 {period / STEPS_PER_PERIOD:.4e}
+rusage all
+wrdata divider_run.txt {PROBES}
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, body):
+    """Run one deck, passing its own progress lines on, and return its output and CPU seconds."""
+    path = folder / f"{name}.sp"
+    path.write_text(body)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("divider: "):
+                print(line.rstrip(), flush=True)
+        code = process.wait()
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    text = "".join(lines)
+    (folder / f"{name}.log").write_text(text)
+    failure = FAILURE.search(text)
+    if code != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit {code}"
+        raise BenchError(f"ngspice failed: {reason}; see {folder / (name + '.log')}")
+    return text, seconds
+
+
+def modulus_segments(time, bits, supply):
+    """Spans (start, end, modulus) over which every p bit sits within 10% of a rail.
+
+    bits holds the p4..p0 waveforms, most significant first."""
+    bits = np.asarray(bits)
+    if bits.shape != (5, len(time)):
+        raise measure.MeasurementError("five p waveforms are needed, each as long as time")
+    high = bits > supply / 2
+    settled = np.all((bits < SETTLED * supply) | (bits > (1 - SETTLED) * supply), axis=0)
+    code = np.zeros(len(time), dtype=int)
+    for row in high:
+        code = 2 * code + row
+    code[~settled] = -1
+
+    segments = []
+    start = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or code[index] != code[start]:
+            if code[start] >= 0:
+                segments.append((float(time[start]), float(time[index - 1]), int(code[start])))
+            start = index
+    return segments
+
+
+def judge_periods(fb_rises, ring_rises, segments, lead=LOAD_LEAD):
+    """Each whole fb period whose modulus was steady over its load, as (start, modulus, clk periods)."""
+    fb_rises = np.asarray(fb_rises)
+    ring_rises = np.asarray(ring_rises)
+    if np.any(np.diff(fb_rises) <= 0) or np.any(np.diff(ring_rises) <= 0):
+        raise measure.MeasurementError("edges are not in time order")
+    if len(ring_rises) < 3:
+        raise measure.MeasurementError("fewer than three ring edges")
+    typical = float(np.median(np.diff(ring_rises)))
+    periods = []
+    for begin, end in zip(fb_rises[:-1], fb_rises[1:]):
+        # Time a short fb period, such as a glitch, on the ring edges just after it starts.
+        inside = ring_rises[(ring_rises >= begin) & (ring_rises <= max(end, begin + 3 * typical))]
+        if len(inside) < 3:
+            raise measure.MeasurementError(f"fewer than three ring edges after the fb rise at {begin * 1e9:.3f} ns")
+        ring_period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        for start, stop, modulus in segments:
+            if start <= begin - lead * ring_period and stop >= begin:
+                periods.append((float(begin), modulus, float((end - begin) / ring_period)))
+                break
+    return periods
+
+
+def moduli_right(periods, moduli=MODULI, tolerance=TOLERANCE):
+    """For each modulus, whether it has a judged period and every one is N clk periods."""
+    verdict = {}
+    for modulus in moduli:
+        ratios = [ratio for _, held, ratio in periods if held == modulus]
+        verdict[modulus] = bool(ratios) and all(abs(ratio - modulus) <= tolerance for ratio in ratios)
+    return verdict
+
+
+def first_cycle(table, supply, release=RELEASE_AT):
+    """The first fb rise after release and the mean ring period up to the second, or None without two rises."""
+    time = table["time"]
+    fb_rises = measure.crossings(time, table["v(fb)"], supply / 2)
+    fb_rises = fb_rises[fb_rises > release]
+    if len(fb_rises) < 2:
+        return None
+    ring_rises = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0)
+    inside = ring_rises[(ring_rises >= fb_rises[0]) & (ring_rises <= fb_rises[1])]
+    if len(inside) < 3:
+        raise measure.MeasurementError("fewer than three ring edges in the first fb cycle")
+    return float(fb_rises[0]), float((inside[-1] - inside[0]) / (len(inside) - 1))
+
+
+def ring_frequency(table, start):
+    """Mean ring frequency from its rising zero crossings after start."""
+    return measure.frequency(table["time"], table["v(outp)"] - table["v(outn)"], 0.0, start)
+
+
+def evaluate(table, supply, release=RELEASE_AT):
+    """Judged periods, the verdict per modulus and the ring frequency from a run's waveforms."""
+    time = table["time"]
+    ring = table["v(outp)"] - table["v(outn)"]
+    ring_rises = measure.crossings(time, ring, 0.0)
+    fb_rises = measure.crossings(time, table["v(fb)"], supply / 2)
+    fb_rises = fb_rises[fb_rises > release]
+    if len(fb_rises) < 2:
+        raise measure.MeasurementError("fewer than two fb rises after release")
+    bits = [table[f"v(p{bit})"] for bit in (4, 3, 2, 1, 0)]
+    periods = judge_periods(fb_rises, ring_rises, modulus_segments(time, bits, supply))
+    return periods, moduli_right(periods), ring_frequency(table, fb_rises[0])
+
+
+def main():
+    environment = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if key not in environment:
+            raise SystemExit(f"divider: {key} is not set; run this bench through signoff")
+    folder = Path(environment["SIGNOFF_DIR"])
+    supply = float(environment["SIGNOFF_VDD"])
+    log(f"{environment['SIGNOFF_CORNER']}: band 0, vi {VI_FAST} V, moduli {' '.join(map(str, MODULI))}, one fb cycle each")
+
+    # Find the first fb cycle after release
+    _, start_seconds = run_ngspice(folder, "divider_start", start_deck(environment))
+    start = measure.read_table(folder / "divider_start.txt")
+    found = first_cycle(start, supply)
+    if found is None:
+        frequency = ring_frequency(start, RELEASE_AT)
+        log(f"fb did not rise twice after release with the ring at {frequency / 1e9:.3f} GHz, so no modulus divides")
+        print("moduli_ok = 0")
+        print(f"fvco_ghz = {frequency / 1e9:.4f}")
+        print(f"cpu_s = {start_seconds:.0f}")
+        return
+    first, period = found
+    log(f"first fb rise at {first * 1e9:.3f} ns, ring at {1e-9 / period:.3f} GHz, {start_seconds:.0f} CPU-s")
+
+    # Step through every modulus
+    _, steps_seconds = run_ngspice(folder, "divider_run", steps_deck(environment, first, period))
+    periods, verdict, frequency = evaluate(measure.read_table(folder / "divider_run.txt"), supply)
+    for modulus in MODULI:
+        ratios = [ratio for _, held, ratio in periods if held == modulus]
+        shown = ", ".join(f"{ratio:.3f}" for ratio in ratios) or "none"
+        log(f"N {modulus}: fb periods of {shown} clk periods, {'right' if verdict[modulus] else 'WRONG'}")
+    log(f"steps run {steps_seconds:.0f} CPU-s")
+
+    print(f"moduli_ok = {sum(verdict.values())}")
+    print(f"fvco_ghz = {frequency / 1e9:.4f}")
+    if periods:
+        print(f"period_error_max = {max(abs(ratio - held) for _, held, ratio in periods):.4f}")
+    print(f"cpu_s = {start_seconds + steps_seconds:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,200 @@
+# Divider bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divider_vco  # noqa: E402
+import measure  # noqa: E402
+
+SUPPLY = 1.8
+PERIOD = 0.5e-9
+FIRST_RISE = 12e-9
+
+
+def ramp(time, centre, edge):
+    """0 to 1 ramp of width edge, crossing one half at centre."""
+    return np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
+
+
+def synthetic_run(lengths=None, ring_period=PERIOD, widths=None):
+    """Waveforms of a divider stepped through the bench's schedule.
+
+    lengths overrides the fb cycle lengths in clk periods, widths the fb high time."""
+    moduli = divider_vco.MODULI
+    lengths = list(lengths or divider_vco.cycle_lengths(moduli))
+    total = divider_vco.run_length(moduli)
+    time = np.arange(0.0, FIRST_RISE + (total + 1.5) * PERIOD, PERIOD / 20)
+
+    # Ring and fb
+    ring = 0.2 * np.sin(2 * np.pi * (time - 1e-9) / ring_period)
+    rises = FIRST_RISE + PERIOD * np.concatenate([[0], np.cumsum(lengths)])
+    fb = np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        width = PERIOD if widths is None else widths[index % len(widths)]
+        fb += ramp(time, rise, 60e-12) - ramp(time, rise + width, 60e-12)
+
+    # Modulus bits
+    changes = [FIRST_RISE + offset * PERIOD for offset in divider_vco.change_offsets(moduli)]
+    table = {"time": time, "v(outp)": 0.4 + ring, "v(outn)": 0.4 - ring, "v(fb)": SUPPLY * fb}
+    for bit in range(5):
+        level = np.full_like(time, (moduli[0] >> bit) & 1, dtype=float)
+        for index, change in enumerate(changes, start=1):
+            step = ((moduli[index] >> bit) & 1) - ((moduli[index - 1] >> bit) & 1)
+            level += step * ramp(time, change + 50e-12, 100e-12)
+        table[f"v(p{bit})"] = SUPPLY * level
+    return table
+
+
+def test_schedule_known_answer():
+    print("schedule for three moduli")
+    assert divider_vco.cycle_lengths((16, 17, 10)) == [16, 16, 17, 10]
+    assert divider_vco.change_offsets((16, 17, 10)) == [18.5, 34.5]
+    assert divider_vco.run_length((16, 17, 10)) == 59
+
+
+def test_schedule_covers_every_modulus():
+    print("every modulus from 10 to 31 once")
+    assert sorted(divider_vco.MODULI) == list(range(10, 32))
+
+
+def test_segments_decode_p4_first():
+    print("p4..p0 = 10110 held, then 01011")
+    time = np.linspace(0, 10e-9, 101)
+    first, second = 0b10110, 0b01011
+    bits = [np.where(time < 5e-9, (first >> bit) & 1, (second >> bit) & 1) * SUPPLY for bit in (4, 3, 2, 1, 0)]
+    segments = divider_vco.modulus_segments(time, bits, SUPPLY)
+    assert [modulus for _, _, modulus in segments] == [22, 11]
+    assert segments[0][0] == 0 and segments[1][1] == pytest.approx(10e-9)
+
+
+def test_segments_skip_a_bit_in_transit():
+    print("one bit at half supply")
+    time = np.linspace(0, 1e-9, 11)
+    bits = [np.full(11, SUPPLY) for _ in range(5)]
+    bits[2] = np.where((time > 0.35e-9) & (time < 0.65e-9), SUPPLY / 2, SUPPLY)
+    segments = divider_vco.modulus_segments(time, bits, SUPPLY)
+    assert [modulus for _, _, modulus in segments] == [31, 31]
+
+
+def test_segments_need_five_bits():
+    print("four p waveforms")
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        divider_vco.modulus_segments(time, [np.zeros(11)] * 4, SUPPLY)
+
+
+def test_known_run_divides_right():
+    print("every cycle as scheduled")
+    periods, verdict, frequency = divider_vco.evaluate(synthetic_run(), SUPPLY)
+    assert all(verdict.values()) and len(verdict) == 22
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-4)
+    judged = {modulus: ratio for _, modulus, ratio in periods}
+    for modulus in divider_vco.MODULI:
+        assert judged[modulus] == pytest.approx(modulus, abs=0.01)
+
+
+def test_one_period_long_is_caught():
+    print("the cycle judged for N = 20 lasts 21 clk periods")
+    lengths = divider_vco.cycle_lengths(divider_vco.MODULI)
+    lengths[lengths.index(20)] = 21
+    _, verdict, _ = divider_vco.evaluate(synthetic_run(lengths), SUPPLY)
+    assert not verdict[20]
+    assert sum(verdict.values()) == 21
+
+
+def test_first_modulus_checks_both_cycles():
+    print("the first cycle after release is one clk period short")
+    lengths = divider_vco.cycle_lengths(divider_vco.MODULI)
+    lengths[0] -= 1
+    _, verdict, _ = divider_vco.evaluate(synthetic_run(lengths), SUPPLY)
+    assert not verdict[16]
+
+
+def test_ring_at_twice_the_frequency_fails_every_modulus():
+    print("fb cycles against a ring twice as fast")
+    _, verdict, frequency = divider_vco.evaluate(synthetic_run(ring_period=PERIOD / 2), SUPPLY)
+    assert frequency == pytest.approx(2 / PERIOD, rel=1e-4)
+    assert not any(verdict.values())
+
+
+def test_rising_edges_set_the_period():
+    print("fb high for one or two clk periods in turn")
+    periods, verdict, _ = divider_vco.evaluate(synthetic_run(widths=[PERIOD, 2 * PERIOD, 2 * PERIOD]), SUPPLY)
+    assert all(verdict.values())
+    assert max(abs(ratio - modulus) for _, modulus, ratio in periods) < 0.01
+
+
+def test_late_change_is_not_judged():
+    print("a change three clk periods before the rise, then six")
+    rises = np.array([10e-9, 15e-9])
+    ring = np.arange(0, 40) * PERIOD
+    late = divider_vco.judge_periods(rises, ring, [(10e-9 - 3 * PERIOD, 16e-9, 10)])
+    assert late == []
+    early = divider_vco.judge_periods(rises, ring, [(10e-9 - 6 * PERIOD, 16e-9, 10)])
+    assert [(modulus, round(ratio, 6)) for _, modulus, ratio in early] == [(10, 10.0)]
+
+
+def test_modulus_without_a_period_is_wrong():
+    print("no judged period for N = 10")
+    periods = [(0.0, modulus, float(modulus)) for modulus in divider_vco.MODULI if modulus != 10]
+    verdict = divider_vco.moduli_right(periods)
+    assert not verdict[10] and sum(verdict.values()) == 21
+
+
+def test_tolerance_both_ways():
+    print("a quarter clk period either side of N")
+    assert divider_vco.moduli_right([(0.0, 12, 12.24)], moduli=(12,))[12]
+    assert divider_vco.moduli_right([(0.0, 12, 11.76)], moduli=(12,))[12]
+    assert not divider_vco.moduli_right([(0.0, 12, 12.3)], moduli=(12,))[12]
+    assert not divider_vco.moduli_right([(0.0, 12, 11.7)], moduli=(12,))[12]
+
+
+def test_missing_table_fails(tmp_path):
+    print("no waveform file")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "divider_run.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    print("a waveform file with a broken line")
+    path = tmp_path / "divider_run.txt"
+    path.write_text("time v(fb)\n0 0\n1e-9 0.x\n2e-9 1.8\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path)
+
+
+def test_run_without_fb_fails():
+    print("fb never rises")
+    table = synthetic_run()
+    table["v(fb)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasurementError):
+        divider_vco.evaluate(table, SUPPLY)
+
+
+def test_first_cycle_known_answer():
+    print("first fb rise and ring period from the start run")
+    first, period = divider_vco.first_cycle(synthetic_run(), SUPPLY)
+    assert first == pytest.approx(FIRST_RISE, abs=1e-12)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_first_cycle_without_fb_is_none():
+    print("fb rises once only")
+    table = synthetic_run()
+    table["v(fb)"] = np.where(table["time"] < FIRST_RISE + 2 * PERIOD, table["v(fb)"], 0.0)
+    assert divider_vco.first_cycle(table, SUPPLY) is None
+
+
+def test_glitch_on_fb_counts_as_wrong():
+    print("an extra fb pulse inside the cycle judged for N = 24")
+    table = synthetic_run()
+    lengths = divider_vco.cycle_lengths(divider_vco.MODULI)
+    start = FIRST_RISE + PERIOD * (sum(lengths[:lengths.index(24)]) + 6)
+    time = table["time"]
+    table["v(fb)"] = table["v(fb)"] + SUPPLY * (ramp(time, start, 60e-12) - ramp(time, start + 0.5 * PERIOD, 60e-12))
+    _, verdict, _ = divider_vco.evaluate(table, SUPPLY)
+    assert not verdict[24] and sum(verdict.values()) == 21
