@@ -22,13 +22,15 @@ xm2p bn an vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=
 xm2n bn an vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xm1n
 
 * restore levels
-xm3p cp bp vddd vddd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ 0.75 of the input inverter at its ratio, so it slices at vtrip
-xm3n cp bp vssd vssd sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 0.75 of the input inverter at its ratio, so it slices at vtrip
-xm4p cn bn vddd vddd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ matches xm3p
-xm4n cn bn vssd vssd sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ matches xm3n
+* Keep these inverters at 1.5 times the input inverter. At 0.75 the cross-coupled pair below held its
+* state against the 0.16 V swing the ring gives at 3.1 GHz, and clk_div stopped.
+xm3p cp bp vddd vddd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ same ratio as the input inverter, so it slices at vtrip
+xm3n cp bp vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same ratio as the input inverter, so it slices at vtrip
+xm4p cn bn vddd vddd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ matches xm3p
+xm4n cn bn vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xm3n
 
 * cross-couple second stage
-xk1p cn cp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about half the stage, aligns edges without latching
+xk1p cn cp vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about a fifth of the stage, aligns edges without latching
 xk1n cn cp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
 xk2p cp cn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches xk1p
 xk2n cp cn vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xk1n
