@@ -200,10 +200,16 @@ xmn_o0a fb fbn vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * Open the p latches while cell 0 is in its delay state during the first count state of cell 1 in the
 * window from cell 2. No cell reads its bit in that clk period, and the first read of the new cycle is
 * on the edge that raises fb, two clk edges after the latches close.
-xmp_l0a loadn q1n_0 load_u vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand3, drives five latch pfets
+* Delay the rise of q1n_0 into the strobe, but not its fall. At 3.1 GHz clk2 and q1n_0 both rise early in
+* a cycle while mod1 is still falling, and the glitch reloaded p into the running cycle.
+xmp_l0e q1_0_late q1n_0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast rise, so the strobe still ends on time
+xmn_l0e q1_0_late q1n_0 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, with xmp_l0f near 170 ps at ff_cold
+xmp_l0f q1n_0_late q1_0_late vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, slow rise of the strobe input
+xmn_l0f q1n_0_late q1_0_late vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast fall, so the strobe still ends on time
+xmp_l0a loadn q1n_0_late load_u vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand3, drives five latch pfets
 xmp_l0b loadn clk2 load_u vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand3, drives five latch pfets
 xmp_l0c loadn mod1 load_u vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand3, drives five latch pfets
-xmn_l0a loadn q1n_0 load_x vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high nand pull-down
+xmn_l0a loadn q1n_0_late load_x vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high nand pull-down
 xmn_l0b load_x clk2 load_y vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high nand pull-down
 xmn_l0c load_y mod1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high nand pull-down
 xmp_l0r load_u reset vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ off in reset, 2x so the nand3 rise stays near its old speed
@@ -327,6 +333,8 @@ cw_fb_w fb_w vssd 0.5f
 cw_fb_q fb_q vssd 0.5f
 cw_fbn fbn vssd 1f
 cw_load_u load_u vssd 0.5f
+cw_q1_0_late q1_0_late vssd 0.5f
+cw_q1n_0_late q1n_0_late vssd 0.5f
 cw_loadn loadn vssd 3f
 cw_load load vssd 3f
 cw_load_x load_x vssd 0.5f
