@@ -21,7 +21,7 @@ RELEASE_AT = 4e-9
 RING_CHECK = 6e-9
 EDGE = 100e-12
 REF_PERIOD = 20e-9
-STEPS_PER_PERIOD = 30
+STEPS_PER_PERIOD = 20
 
 # p changes this many clk periods after an fb rise, inside the cycle whose end loads it.
 CHANGE_LAG = 2.5
@@ -35,6 +35,9 @@ LOAD_LEAD = 5
 TOLERANCE = 0.25
 
 SETTLED = 0.1
+
+# Keep the hidden transient operating point off, so a failed one stops the run.
+OPERATING_POINT = "optran 0 1 1 0 1u 0"
 PROBES = "v(outp) v(outn) v(fb) v(clk_div) v(p4) v(p3) v(p2) v(p1) v(p0)"
 FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
                      r"gmin stepping failed|source stepping failed|\bfailed\b).*$")
@@ -186,37 +189,32 @@ ikickn outn 0 pulse(0 50u 0.1n 50p 50p 150p 1)
 """
 
 
-def start_deck(environment, moduli=MODULI):
-    """Time the ring with the divider held, then release it and run to its second fb rise."""
+def ring_deck(environment, moduli=MODULI):
+    """The ring with the divider held in reset, to size the start run."""
     return circuit(environment, moduli, 1.0, 1e-9, 1.0) + f""".control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-optran 0 1 1 0 1u 0
-
-* time the ring
+{OPERATING_POINT}
 echo "divider: timing the ring with the divider in reset"
 tran 10p {RING_CHECK:g} 0 10p
-let vd = v(outp) - v(outn)
-let ring_a = -1
-let ring_b = -1
-meas tran ring_a when vd=0 rise=1 td={RING_CHECK / 2:g}
-meas tran ring_b when vd=0 rise=3 td={RING_CHECK / 2:g}
-if ring_a > 0 & ring_b > ring_a
-  let guess = (ring_b - ring_a)/2
-  set guess = "$&guess"
-else
-  echo "divider: ring check failed, no two ring periods after {RING_CHECK / 2 * 1e9:g} ns"
-  quit
-end
+wrdata divider_ring.txt {PROBES}
+quit
+.endc
+.end
+"""
 
-* release the divider
-alterparam release = {RELEASE_AT:g}
-reset
-let step = $guess/{STEPS_PER_PERIOD}
-let stop = {RELEASE_AT:g} + (6 + 2*{moduli[0]})*$guess
-echo "divider: ring period $guess s, releasing the reset, run to $&stop s"
-tran 10p $&stop 0 $&step
+
+def start_deck(environment, guess, moduli=MODULI):
+    """The divider released, up to its second fb rise."""
+    stop = RELEASE_AT + (6 + 2 * moduli[0]) * guess
+    return circuit(environment, moduli, 1.0, 1e-9, RELEASE_AT) + f""".control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+{OPERATING_POINT}
+echo "divider: releasing the reset, run to {stop * 1e9:.1f} ns"
+tran 10p {stop:.6e} 0 {guess / STEPS_PER_PERIOD:.4e}
 wrdata divider_start.txt {PROBES}
 quit
 .endc
@@ -231,7 +229,7 @@ def steps_deck(environment, first, period, moduli=MODULI):
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-optran 0 1 1 0 1u 0
+{OPERATING_POINT}
 echo "divider: stepping the moduli to {stop * 1e9:.1f} ns"
 tran 10p {stop:.6e} 0 {period / STEPS_PER_PERIOD:.4e}
 rusage all
@@ -365,8 +363,12 @@ def main():
     supply = float(environment["SIGNOFF_VDD"])
     log(f"{environment['SIGNOFF_CORNER']}: band 0, vi {VI_FAST} V, moduli {' '.join(map(str, MODULI))}, one fb cycle each")
 
-    # Find the first fb cycle after release
-    _, start_seconds = run_ngspice(folder, "divider_start", start_deck(environment))
+    # Time the ring, then find the first fb cycle after release
+    _, ring_seconds = run_ngspice(folder, "divider_ring", ring_deck(environment))
+    guess = 1 / ring_frequency(measure.read_table(folder / "divider_ring.txt"), RING_CHECK / 2)
+    log(f"ring at {1e-9 / guess:.3f} GHz with the divider in reset")
+    _, start_seconds = run_ngspice(folder, "divider_start", start_deck(environment, guess))
+    start_seconds += ring_seconds
     start = measure.read_table(folder / "divider_start.txt")
     found = first_cycle(start, supply)
     if found is None:
