@@ -14,20 +14,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-# p4 is set first, so the only change across 16 is the clean one downward from 31 to 10.
+# Step the moduli with p4 set first, so the only change across 16 is the clean one from 31 down to 10.
 MODULI = tuple(range(16, 32)) + tuple(range(10, 16))
 VI_FAST = 1.25
 RELEASE_AT = 4e-9
 RING_CHECK = 6e-9
 EDGE = 100e-12
-REF_PERIOD = 20e-9
 STEPS_PER_PERIOD = 20
 
 # p changes this many clk periods after an fb rise, inside the cycle whose end loads it.
 CHANGE_LAG = 2.5
 
-# The modulus latches close two clk edges before the fb rise that starts the cycle they set,
-# after one clk period open, so p must be steady for five clk periods before that rise.
+# The modulus latches are open for about one clk period, ending one to two clk periods before
+# the fb rise that starts the cycle they set, so p must be steady for five clk periods before it.
 LOAD_LEAD = 5
 
 # A wrong count moves an fb period by a whole clk period, while a right one differs from
@@ -85,11 +84,9 @@ def bit_sources(moduli, lag=CHANGE_LAG):
 
 def circuit(environment, moduli, first, period, release):
     """The blocks, their supplies and the logic's bits, with p stepped from the fb rise at first."""
-    standard_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return f"""* divider on the fastest vco
 .include {environment['SIGNOFF_HEADER']}
 .include {environment['SIGNOFF_NETLIST']}
-.include {standard_cells}
 .option num_threads=1 method=trap klu
 .param tfirst={first:.6e} ts={period:.6e} release={release:.6e}
 
@@ -98,13 +95,10 @@ vvdda vdda 0 {{vdd}}
 vvddd vddd 0 {{vdd}}
 vvssa vssa 0 0
 vvssd vssd 0 0
-vvclk vclk 0 {{vdd}}
 
 * static bits from the logic
 vctl_en ctl_en 0 {{vdd}}
 rctl_en ctl_en en 1k
-vctl_pfd_en ctl_pfd_en 0 {{vdd}}
-rctl_pfd_en ctl_pfd_en pfd_en 1k
 vctl_band ctl_band 0 0
 rctl_band3 ctl_band band3 1k
 rctl_band2 ctl_band band2 1k
@@ -117,10 +111,6 @@ rctl_div_reset ctl_div_reset div_reset 1k
 
 * modulus steps
 {bit_sources(moduli)}
-
-* reference through a kit clock buffer
-vref ref_src 0 pulse(0 {{vdd}} 10n 100p 100p {REF_PERIOD / 2 - EDGE:g} {REF_PERIOD:g})
-xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4
 
 * bias and the input devices of its other consumers
 xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias
@@ -144,28 +134,23 @@ xcint vssa vi vssa vssa sky130_fd_pr__nfet_01v8 w=66 l=15 nf=4 ad=9.57 as=14.36 
 xvco vp vi band3 band2 band1 band0 ib_vco outp outn vdda vssa vco
 xbuf outp outn ib_buf clk_out clk_div vdda vssa vddd vssd output_buffer
 xdiv clk_div p4 p3 p2 p1 p0 div_reset fb vddd vssd divider
-
-* fb into the phase detector and the sampler
-xpfd ref_clk fb pfd_en up upb dn dnb vddd vssd pfd
-xsaff ref_clk fb sample sampleb vddd vssd saff
-
-* pump switch gates on the detector, logic inputs on the sampler, pad on clk_out
-cup up vssa 20f
-cupb upb vssa 20f
-cdn dn vssa 20f
-cdnb dnb vssa 20f
-cload_sample sample vssd 5f
-cload_sampleb sampleb vssd 5f
 cload clk_out vssd 50f
 
+* fb load of the phase detector and the sampler
+* Copy only the devices whose gates fb drives in the two blocks, drain and source on their own rail,
+* because the rest of the blocks would add a fifth to the cost of every step.
+xpfd_p vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpfd_n vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsaff_p1 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaff_n1 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaff_p2 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaff_p3 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaff_n2 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xsaff_n3 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
 * wire loads of the core
-cw_ref ref_clk vssd 12f
 cw_div_reset div_reset vssd 3f
 cw_fb fb vssd 12f
-cw_up up vssa 6f
-cw_upb upb vssa 6f
-cw_dn dn vssa 6f
-cw_dnb dnb vssa 6f
 cw_vp vp vssa 4f
 cw_vi vi vssa 6f
 cw_outp outp vssa 3f
@@ -197,7 +182,7 @@ set wr_singlescale
 set wr_vecnames
 {OPERATING_POINT}
 echo "divider: timing the ring with the divider in reset"
-tran 10p {RING_CHECK:g} 0 10p
+tran 20p {RING_CHECK:g} 0 20p
 wrdata divider_ring.txt {PROBES}
 quit
 .endc
@@ -207,7 +192,7 @@ quit
 
 def start_deck(environment, guess, moduli=MODULI):
     """The divider released, up to its second fb rise."""
-    stop = RELEASE_AT + (6 + 2 * moduli[0]) * guess
+    stop = RELEASE_AT + (4 + 2 * moduli[0]) * guess
     return circuit(environment, moduli, 1.0, 1e-9, RELEASE_AT) + f""".control
 set noaskquit
 set wr_singlescale

@@ -32,7 +32,7 @@ The count and delay flip-flops of cells 1 to 3 take their own Q1 back through tw
 inverters (the clock buffer of the next cell, or an added inverter in cell 3). Cell 0
 takes Q1 back directly, to keep its loop short at 3 GHz.
 
-The netlist holds 176 MOSFETs: 161 for the divider itself and 15 for the reset. The
+The netlist holds 180 MOSFETs: 165 for the divider itself and 15 for the reset. The
 earlier version, with a modulus flip-flop in every cell, static swallow gates and
 static p latches, held 224 without a reset.
 
@@ -41,7 +41,7 @@ static p latches, held 224 without a reset.
 | clk | in | clk_div, full-swing CMOS clock, falling edges are counted |
 | p4 .. p0 | in | modulus N in binary, static CMOS levels, legal 10 to 31 |
 | reset | in | div_reset, active high, 1.8 V CMOS from the logic, asynchronous |
-| fb | out | high for one (p0 = 0) or two (p0 = 1) clk periods each N clk periods, drives the PFD and the sampler (15 fF) |
+| fb | out | high for one (p0 = 0) or two (p0 = 1) clk periods each N clk periods, drives the PFD and the sampler |
 | vddd, vssd | supply | digital supply |
 
 ## Loading the modulus
@@ -49,11 +49,16 @@ static p latches, held 224 without a reset.
 p[4:0] passes through five transmission gates onto dynamic nodes (bit0 to bit4). The
 gates are open for one clk period in each output cycle, while cell 0 is in its delay
 state during the first count state of cell 1 inside the window from cell 2. They
-close two clk edges before the edge that raises fb. The cells read their bits from
-that edge on, cell 0 first and cell 3 last, up to eight clk periods later, and none of
-them reads a bit while the gates are open. Every output cycle therefore uses one set
-of bits, taken at one instant, and a new value takes effect on the output cycle that
-starts at the next rising edge of fb.
+close about one clk period before the edge that raises fb (0.9 at ff_cold and
+3.14 GHz). The cells read their bits from that edge on, cell 0 first and cell 3 last,
+up to eight clk periods later, and none of them reads a bit while the gates are open.
+Every output cycle therefore uses one set of bits, taken at one instant, and a new
+value takes effect on the output cycle that starts at the next rising edge of fb.
+
+The strobe takes cell 0's state (q1n_0) through two inverters that delay its rise by
+about 170 ps and its fall by about 55 ps at ff_cold. The window from cell 2 (mod1)
+falls only after the clk2 edge that ends it has rippled through cell 2, and the delay
+keeps the strobe shut while it does.
 
 The bits are held only on wire and gate capacitance between loads. If clk stops, the
 bits and the TSPC nodes decay, so you should hold reset whenever clk_div is stopped or
@@ -63,8 +68,10 @@ A change of N from below 16 to 16 or above is not clean. Cell 3 runs freely whil
 is low, so its phase is unrelated to the other cells when p4 is set, and one output
 cycle of the wrong length (18 or 26 clk periods for a change from 10 to 16) can occur.
 In a cycle-level model of the logic, every other change gave whole cycles of the old
-N followed by whole cycles of the new N. Changes of N were not run on transistors.
-The loop programs N while it is open, so you should write N before the band search
+N followed by whole cycles of the new N. On transistors, the divider testbench on the
+VCO steps N up from 16 to 31, down from 31 to 10 and up from 10 to 15 at every corner,
+and every first cycle after a change has the new length. The change upward across 16
+was not run on transistors. The loop programs N while it is open, so you should write N before the band search
 starts or accept one phase error on a change upward across 16.
 
 ## Reset
@@ -104,21 +111,82 @@ first edge.
 
 ## Results
 
-The divider testbench (`benches/divider.sp`) drives clk from a pulse source with 100 ps
-edges through 200 Ohm and two inverters, loads fb with 15 fF, and holds reset high
-through the operating point and for 4.25 clk periods, releasing it while clk is high. A
-modulus counts as right when the first two fb periods after release are both N clk
-periods and the first fb edge comes 9 (p4 low) or 17 (p4 high) clk periods after the
-release, within 0.8 of a period. The bench also reports the narrowest and widest fb
-pulse in clk periods (at half supply) and the power from vddd at 1.0 GHz with N = 20.
-The deck turns the hidden transient operating point off, so every run starts from the
-operating point of the reset state. Every run in the table sweeps all 22 moduli on the
-schematic netlist, at 2.0 GHz unless the column says otherwise. The runs at ss_hot and
-ff_cold at 2.0 GHz used the deck as committed. The others were made just before the
-`optran` line was added, and their logs show that every operating point converged
-without the fallback. The runs at 3.07 and 2.16 GHz are the same deck with only the
-clock frequency changed and the power step left out, and ss_cold is ss at 1.71 V and
--40 C. Wall times are for one ngspice thread on a shared machine whose load varied.
+### On the fastest VCO
+
+The sign-off testbench (bench `divider`, script `benches/divider_vco.py`) runs the
+divider as the core drives it at its fastest. The bias block feeds the VCO in band 0,
+vp rests at v_pref behind the proportional filter, and vi is held at 1.25 V, the fast
+end of its window, on a copy of Cint. The VCO drives the divider through the output
+buffer, with the core's wire loads and 50 fF on clk_out. fb carries its 12 fF of wire
+and a copy of the eight devices whose gates it drives in the PFD and the sampler, with
+their sizes and with drain and source on their own rail. The rest of the two blocks is
+left out because it would add a fifth to the cost of every step. If you resize the
+input devices of either block, you must copy them into the script.
+
+The script makes three runs at each corner. The first times the ring with the divider
+in reset, and the second releases the reset and finds the first two fb rises. The
+third runs from the same reset through every modulus, 16 to 31 and then 10 to 15, one
+fb cycle each, with every change of p placed 2.5 clk periods after an fb rise by the
+ring period and the first rise just measured. Each fb period is then judged from the
+waveforms alone:
+
+- Its modulus is the value that p held, every bit within 10% of a rail, for the 5 ring
+  periods before its first edge. The latches close one to two clk periods before that
+  edge, so a period whose p changed later than that is not judged.
+- Its length in clk periods is the fb period divided by the mean ring period over it
+  (rising zero crossings of outp - outn).
+- A modulus divides right when it has at least one judged period and every one is
+  within 0.25 clk periods of N. A wrong count is off by at least a whole clk period,
+  while a right one differs only by the change in clk-to-fb delay (below 0.015 clk
+  periods in every run).
+
+When a cycle is wrong, the later changes of p fall at other points of their cycles and
+some moduli get no judged period, so a moduli_ok under 22 is a lower bound. The script
+prints moduli_ok = 0 with the ring frequency if fb does not rise twice after release.
+
+The table gives the schematic VCO (the drawn VCO was not in this configuration yet)
+with the current output buffer and divider, each run by
+`signoff sim signoff/bearclk.toml divider --corner C`. CPU time is user time of the
+whole command on a shared machine with 6 to 7 other simulations running, so it varies
+by up to a third from run to run.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| fvco_ghz (band 0, vi 1.25 V) | 2.045 | 1.362 | 3.127 | 1.952 |
+| moduli_ok (of 22) | 22 | 22 | 22 | 22 |
+| period_error_max (clk periods) | 0.010 | 0.006 | 0.008 | 0.005 |
+| First fb rise after release (ns, release at 4 ns) | 12.09 | 16.38 | 9.37 | 12.45 |
+| CPU time of the command (s) | 248 | 254 | 247 | 261 |
+
+Every change of N in the run gave a first cycle of the new length at every corner. The
+same bench with the real PFD and sampler, before the copy replaced them, gave the same
+22 moduli at every corner at 288 to 354 CPU seconds a corner. At ff_cold the first fb
+rise moved by 26 ps between the two, together with a step limit of a 25th of a ring
+period in place of a 20th.
+
+### Block testbench
+
+The block testbench (`benches/divider.sp`, outside the sign-off configuration) drives
+the output buffer from two sines of 0.325 V amplitude at 0.4 V common mode through
+2 kOhm, as the output buffer testbench does, so clk is the buffer's clk_div. fb drives
+the real PFD and sampler, with REF_CLK at 50 MHz through the kit clock buffer, pfd_en
+high and the pump switch gates on the PFD outputs. The bias block feeds the buffer. A
+first run times clk_div, and reset is then released in the middle of a clk_div high
+phase. A modulus counts as right when the first two fb periods after release are both
+N clk periods and the first fb edge comes 9 (p4 low) or 17 (p4 high) clk periods after
+the release, within 0.8 of a period. The bench also reports the narrowest and widest
+fb pulse in clk periods and the divider's own power at 1.0 GHz with N = 20. The
+divider, the buffer and the two detectors each have their own vddd source, so the
+power is the divider's alone. The deck needs the kit's standard cell netlist loaded with
+the models.
+
+BLOCK_RESULTS
+
+The earlier runs below drove clk from a pulse source through 200 Ohm and two
+inverters and loaded fb with 15 fF, on the netlist before the strobe delay (176
+MOSFETs). They sweep all 22 moduli at 2.0 GHz unless the column says otherwise, and
+ss_cold is ss at 1.71 V and -40 C. Wall times are for one ngspice thread on a shared
+machine whose load varied.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | ff_cold, 3.07 GHz | ss_cold, 2.16 GHz |
 |---|---|---|---|---|---|---|
@@ -129,13 +197,32 @@ clock frequency changed and the power step left out, and ss_cold is ss at 1.71 V
 | Wall time of the run (s) | 555 | 277 | 292 | 548 | 455 | 457 |
 
 The fb widths fall short of whole clk periods by 45 to 80 ps, the difference between
-the rising and falling delays from clk to fb. The power now includes the clock gate,
-which drives the cell 0 clock load that the bench's own driver carried before
-(0.22 and 0.29 mW at tt and ff_hot without the reset). In the core the output buffer
-now drives the gate's 11 um of input in place of about 15 um of clock gate. The
-divider was not driven by the VCO in these runs, and the core's power was not rerun.
+the rising and falling delays from clk to fb.
 
 ## Design failures
+
+**The output buffer stopped at the fastest VCO.** At ff_cold, with the VCO in band 0,
+vi at 1.25 V and vp at v_pref (1.046 V), the ring runs at 3.14 GHz with 0.16 V peak to
+peak on each side. The output buffer's second stage, at 0.75 of its input inverter,
+could not overturn its own cross-coupled pair at that swing and rate, so clk_div sat
+low and fb never rose. The second stage is now 1.5 times the input inverter (see the
+output buffer notes), and clk_div follows the ring at every corner. At ff_cold 1.25
+times was already enough.
+
+**A glitch on the load strobe reloaded p inside a cycle.** With the buffer fixed, the
+change of p from 23 to 24 at ff_cold gave one cycle of 31 clk periods, and the later
+moduli lost their place in the schedule (15 of 22). The strobe is the AND of q1n_0,
+clk2 and mod1, and mod1 falls only after the clk2 rise that ends the window has passed
+through cell 2 and its gate, about 350 ps after the clk0 edge that started the ripple.
+At 3.14 GHz the next clk0 edge raised q1n_0 about 100 ps before that, so near 3 clk
+periods into every cycle all three inputs were high. The NAND's slow pull-up stretched
+this into a 1.5 V pulse of about 150 ps that opened the latches, and cell 3, which had
+not yet read its bit, took the new p3. A static p hid the fault, because the glitch
+loaded the value already held. q1n_0 now reaches the strobe through two inverters with
+long devices on the rising path (about 170 ps at ff_cold) and short ones on the falling
+path (55 ps), so the glitch is gone and the wanted load still closes about a clk period
+before the edge that raises fb. The first cut, with the same delay on both edges, also
+removed the glitch but kept the latches open until 0.5 clk periods before that edge.
 
 **The divider had no DC state.** Without a reset, the TSPC storage nodes and the
 modulus bits were held by charge alone, and the operating point had no defined

@@ -29,7 +29,7 @@ edges, so only a fixed half-period offset between CLK_OUT and fb results.
 You can drive the buffer from any ring whose outputs meet these conditions:
 
 - inp and inn are complementary and each swings at least 0.3 Vpp below 2 GHz
-  (0.22 Vpp at 3.1 GHz was enough at ff_cold).
+  (0.16 Vpp at 3.14 GHz was enough at ff_cold).
 - The common mode can sit anywhere the ring puts it (0.18 to 0.62 V was run) but
   must move slowly compared with the 10 MHz coupling corner.
 - A second harmonic common to both sides of up to 0.2 of the fundamental is
@@ -50,17 +50,22 @@ schematic with estimated wire loads.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| duty_pct (1 GHz) | 49.8 | 49.5 | 49.9 | 49.6 |
-| duty_div_pct (1 GHz) | 49.8 | 49.5 | 49.9 | 49.5 |
-| duty over every case, both outputs | 49.5 to 50.4 | 49.0 to 50.3 | 49.7 to 50.4 | 49.0 to 50.1 |
-| duty_fast_pct (2 GHz) | 49.7 | 49.1 | 49.8 | 49.3 |
-| buf_power_mw (1 GHz) | 1.07 | 0.97 | 1.29 | 1.75 |
-| vdda, vddd current (mA, 1 GHz) | 0.12, 0.48 | 0.10, 0.47 | 0.18, 0.51 | 0.32, 0.61 |
-| buf_power_fast_mw (2 GHz) | 1.96 | 1.77 | 2.26 | 2.87 |
-| delay_ps (input crossing to clk_out) | 287 | 358 | 232 | 249 |
-| clk_out rise, fall 10-90% (ps) | 49, 45 | 63, 58 | 40, 35 | 49, 47 |
-| cin_ff | 8.8 | 9.1 | 8.1 | 8.1 |
-| CPU time (s) | 39 | 42 | 42 | 37 |
+| duty_pct (1 GHz) | 49.6 | 49.1 | 49.8 | 49.9 |
+| duty_div_pct (1 GHz) | 49.6 | 49.1 | 49.8 | 49.8 |
+| duty over every case, both outputs | 49.3 to 50.7 | 48.3 to 50.4 | 49.6 to 50.8 | 49.7 to 50.9 |
+| duty_fast_pct (2 GHz) | 49.4 | 48.4 | 49.7 | 49.9 |
+| buf_power_mw (1 GHz) | 1.41 | 1.33 | 1.64 | 2.32 |
+| vdda, vddd current (mA, 1 GHz) | 0.30, 0.48 | 0.31, 0.47 | 0.36, 0.51 | 0.60, 0.63 |
+| buf_power_fast_mw (2 GHz) | 2.33 | 2.16 | 2.63 | 3.46 |
+| delay_ps (input crossing to clk_out) | 282 | 348 | 222 | 233 |
+| clk_out rise, fall 10-90% (ps) | 50, 44 | 64, 57 | 41, 35 | 48, 46 |
+| cin_ff | 8.5 | 8.7 | 8.0 | 7.9 |
+| CPU time (s) | 147 | 139 | 145 | 129 |
+
+The table was run with the second stage at 1.5 times the input inverter. The same
+testbench with the earlier second stage, at tt, gave 49.56 and 49.55% duty, 1.39 mW and
+8.8 fF, so the change moved the duty by 0.03 points, the power by 0.03 mW and the
+input capacitance by 0.3 fF.
 
 No edge is lost in any case at these corners (clk_out frequency equals the input's
 within 0.01%). At ss_cold every case stays within 50.1 to 52.6% except 2 GHz with
@@ -86,7 +91,10 @@ these runs were made, so the ring's figures below are a snapshot.
 | CPU time (s) | 44 | 36 | 40 | 52 |
 
 No edge is lost in any of these runs, including 3.1 GHz at ff_cold with only 0.22 Vpp
-on each side.
+on each side. With vp at v_pref (1.046 V at ff_cold) the ring in band 0 runs at
+3.14 GHz with 0.16 Vpp on each side, which the earlier second stage could not follow.
+The divider testbench on the VCO runs that case at every corner with the present buffer,
+and no edge is lost.
 
 ## Open points
 
@@ -112,3 +120,4 @@ on each side.
 | duty_div_pct 58% at ss_hot, 2 GHz, while clk_out read 49% | The period count started at an edge that sat exactly at the measurement's start time and was counted once too few | Every edge is counted from the input crossing |
 | At ss_cold, 2 GHz, duty 74% and reduced swing | The input inverter's trip current was too low for its load, so bp swung only 0.02 to 1.1 V | Input pfet three times the nfet, second stage made smaller, lvt nfets in the input inverters, the replica and the second stage |
 | ib sat at 0.31 V | A 1 by 1 um diode pfet needed 1.5 V of Vsg for 10 uA | Diode widened to 8 um at L = 0.5 um |
+| clk_div stopped low at ff_cold with the ring in band 0, vi at 1.25 V and vp at v_pref (3.14 GHz, 0.16 Vpp a side) | The second-stage inverters, at 0.75 of the input inverter, could not overturn their cross-coupled pair at that swing and rate, so the pair held its state | Second-stage inverters made 1.5 times the input inverter (4.5 and 1.5 um). At ff_cold 1.25 times was already enough |
