@@ -1,24 +1,43 @@
 * divider moduli and power
-.param vdd=1.8
-.param fbench=2e9
+* The kit's sky130_fd_sc_hd netlist must be loaded with the models, for the reference buffer.
+.param fbench=2e9 vcm=0.4 vamp=0.325 trelease=2.125n
 .csparam fbench={fbench}
 .csparam vddv={vdd}
 .option method=trap
 
-* supplies
-vddd vddd 0 {vdd}
+* supplies, one each for the buffer, the divider and the detectors
+vddd_buf vddd_buf 0 {vdd}
+vddd_div vddd_div 0 {vdd}
+vddd_det vddd_det 0 {vdd}
+vvdda vdda 0 {vdd}
+vvssa vssa 0 0
 vssd vssd 0 0
-vdrv vdrv 0 {vdd}
+vvclk vclk 0 {vdd}
 
-* clock source and driver
-vclk src 0 pulse(0 {vdd} 0 100p 100p {0.5/fbench-100p} {1/fbench})
-rclk src drv_in 200
-xdrv1p drv_mid drv_in vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv1n drv_mid drv_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv2p clk drv_mid vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xdrv2n clk drv_mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-cw_drv_mid drv_mid 0 1f
-cw_clk clk 0 4f
+* bias block and the input devices of its other consumers
+venable en 0 {vdd}
+xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias
+xdpp ib_pp ib_pp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ proportional pump unit source
+xdip ib_ip ib_ip vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ integral pump diode
+xdrep ib_rep ib_rep vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ leakage replica diode
+xdvco ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ oscillator diode
+xrpref v_pref vp_filter vssa sky130_fd_pr__res_xhigh_po_1p41 l=5.28 $ proportional filter resistor as v_pref's load
+xcpref vp_filter vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cw_ib_buf ib_buf vssa 3f
+
+* ring stand-in through its output impedance
+vsp srcp 0 sin({vcm} {vamp} {fbench} 0 0 0)
+vsn srcn 0 sin({vcm} {vamp} {fbench} 0 0 180)
+rsp srcp outp 2k
+rsn srcn outn 2k
+cw_outp outp vssa 3f
+cw_outn outn vssa 3f
+
+* output buffer
+xbuf outp outn ib_buf clk_out clk_div vdda vssa vddd_buf vssd output_buffer
+cload clk_out vssd 50f
+cw_clk_out clk_out vssd 10f
+cw_clk_div clk_div vssd 4f
 
 * modulus inputs
 vp0 ps0 0 0
@@ -32,20 +51,59 @@ rp2 ps2 p2 1k
 rp3 ps3 p3 1k
 rp4 ps4 p4 1k
 
-* reset, released while clk is high
-vreset rs 0 pwl(0 {vdd} {4.25/fbench} {vdd} {4.25/fbench+100p} 0)
+* reset, released in the middle of a clk_div high phase
+vreset rs 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
 rreset rs reset 1k
+cw_reset reset vssd 3f
 
 * device under test
-xdiv clk p4 p3 p2 p1 p0 reset fb vddd vssd divider
-cload fb 0 15f
+xdiv clk_div p4 p3 p2 p1 p0 reset fb vddd_div vssd divider
+
+* fb into the phase detector and the sampler
+vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4
+venable_pfd pfd_en 0 {vdd}
+xpfd ref_clk fb pfd_en up upb dn dnb vddd_det vssd pfd
+xsaff ref_clk fb sample sampleb vddd_det vssd saff
+cw_ref ref_clk vssd 12f
+cw_fb fb vssd 12f
+cup up vssa 26f
+cupb upb vssa 26f
+cdn dn vssa 26f
+cdnb dnb vssa 26f
+csample sample vssd 5f
+csampleb sampleb vssd 5f
 
 .control
 set num_threads=1
+set noaskquit
 
 * Turn the hidden transient operating point off, so that every run starts from the reset state.
 optran 0 1 1 0 1u 0
 let tin = 1/fbench
+let vth = vddv/2
+let tstep = tin/50
+
+* time clk_div, whose phase follows the buffer delay
+echo "divider: timing clk_div behind the output buffer"
+save clk_div
+tran $&tstep 6n 0 $&tstep
+let fall = -1
+let settle = 3.5*tin
+meas tran fall when v(clk_div)=vth fall=1 td=$&settle
+if fall < 0
+  echo "divider: clk_div does not toggle"
+  quit
+end
+let release = fall + 0.75*tin - 50e-12
+set releasev = "$&release"
+echo "divider: clk_div falls at $&fall s, reset released at $&release s"
+setplot const
+destroy all
+let release = $releasev
+alterparam trelease = $&release
+reset
+
 let good = 0
 let tried = 0
 let widest = 0
@@ -54,7 +112,7 @@ compose moduli values 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 2
 let count = length(moduli)
 let index = 0
 echo "divider: bench clock $&fbench Hz, $&count moduli"
-save fb vddd#branch
+save fb vddd_div#branch
 
 * sweep the moduli
 while index < count
@@ -84,10 +142,7 @@ while index < count
   alter vp4 dc = $&level
 
 * run from reset to the third fb edge
-  let release = 4.25*tin
   let tstop = release + (18 + 2.2*n)*tin
-  let tstep = tin/50
-  let vth = vddv/2
   tran $&tstep $&tstop 0 $&tstep
 
 * measure the first two fb periods after release
@@ -118,7 +173,7 @@ while index < count
   end
 
 * compare with N clock periods and the fixed start
-* The first fb edge comes 9 clk edges after release when p4 is low and 17 when it is high.
+* The first fb edge comes 9 clk_div falls after release when p4 is low and 17 when it is high.
   let start = 9 + 8*bit4
   let right = 0
   if e1 > 0 & e3 > 0
@@ -138,15 +193,22 @@ echo "fb_width_min = $&narrowest"
 echo "fb_width_max = $&widest"
 
 * power at 1 GHz and N = 20
-alter @vclk[pulse] = [ 0 $&vddv 0 1e-10 1e-10 4e-10 1e-9 ]
+echo "divider: power at 1 GHz, N = 20"
+alter @vsp[sin] = [ 0.4 0.325 1e9 0 0 0 ]
+alter @vsn[sin] = [ 0.4 0.325 1e9 0 0 180 ]
 alter vp0 dc = 0
 alter vp1 dc = 0
 alter vp2 dc = $&vddv
 alter vp3 dc = 0
 alter vp4 dc = $&vddv
 tran 20p 100n
-meas tran idd avg i(vddd) from=40n to=100n
+let idd = 0
+meas tran idd avg i(vddd_div) from=40n to=100n
 let power = -idd*vddv*1000
-echo "div_power_mw = $&power"
+if power > 0
+  echo "div_power_mw = $&power"
+else
+  echo "divider: power measure failed"
+end
 .endc
 .end

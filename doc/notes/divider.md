@@ -114,7 +114,8 @@ first edge.
 ### On the fastest VCO
 
 The sign-off testbench (bench `divider`, script `benches/divider_vco.py`) runs the
-divider as the core drives it at its fastest. The bias block feeds the VCO in band 0,
+divider as the core drives it at its fastest, which findings R12 and R17 of the design
+review ask for. The bias block feeds the VCO in band 0,
 vp rests at v_pref behind the proportional filter, and vi is held at 1.25 V, the fast
 end of its window, on a copy of Cint. The VCO drives the divider through the output
 buffer, with the core's wire loads and 50 fF on clk_out. fb carries its 12 fF of wire
@@ -180,7 +181,22 @@ divider, the buffer and the two detectors each have their own vddd source, so th
 power is the divider's alone. The deck needs the kit's standard cell netlist loaded with
 the models.
 
-BLOCK_RESULTS
+The run at tt (2.0 GHz, schematic netlist) gave these figures. It was made with
+`signoff sim` from a configuration, not committed, that lists the deck as a bench with
+the divider, output buffer, bias, PFD and sampler as cells and the standard cell
+netlist as an include, and it took 924 CPU seconds.
+
+| Figure | tt |
+|---|---|
+| moduli_ok (of 22) | 22 |
+| First fb edge after release (clk periods, p4 low and high) | 8.79 and 16.79 |
+| fb width (clk periods, p0 = 0 and 1) | 0.88 and 1.89 |
+| Largest error of the first two fb periods (clk periods) | 0.0008 |
+| div_power_mw at 1.0 GHz, N = 20 | 0.32 |
+
+The first edge comes 0.2 clk periods sooner than in the earlier runs below because the
+reset now falls in the middle of a clk_div high phase, a quarter period before the
+first counted edge. The other corners were not rerun with this drive.
 
 The earlier runs below drove clk from a pulse source through 200 Ohm and two
 inverters and loaded fb with 15 fF, on the netlist before the strobe delay (176

@@ -68,10 +68,13 @@ testbench with the earlier second stage, at tt, gave 49.56 and 49.55% duty, 1.39
 input capacitance by 0.3 fF.
 
 No edge is lost in any case at these corners (clk_out frequency equals the input's
-within 0.01%). At ss_cold every case stays within 50.1 to 52.6% except 2 GHz with
-0.5 Vpp at 0.3 V common mode, which reaches 57.5% on clk_div. A separate sweep at
-ss_cold gave 53.7% at 1.8 GHz with 0.5 Vpp. At ff_hot_low every case stays within
-48.9 to 50.0%.
+within 0.02%). At ss_cold (the ss_hot corner at -40 C) the 1 GHz duty is 50.7%, 2 GHz
+gives 55.0%, and 2 GHz with 0.5 Vpp at 0.3 V common mode reaches 64.2% on clk_div,
+against 50.1, 51.6 and 56.9% with the earlier second stage in the same testbench. The
+larger second stage loads the input inverter, whose trip current is lowest there. No
+edge is lost at ss_cold either (within 0.04%), and the loop runs at 1 GHz and below.
+The ff_hot_low run (48.9 to 50.0% in every case) was made with the earlier second stage
+and was not repeated.
 
 ## On the ring
 
@@ -120,4 +123,4 @@ and no edge is lost.
 | duty_div_pct 58% at ss_hot, 2 GHz, while clk_out read 49% | The period count started at an edge that sat exactly at the measurement's start time and was counted once too few | Every edge is counted from the input crossing |
 | At ss_cold, 2 GHz, duty 74% and reduced swing | The input inverter's trip current was too low for its load, so bp swung only 0.02 to 1.1 V | Input pfet three times the nfet, second stage made smaller, lvt nfets in the input inverters, the replica and the second stage |
 | ib sat at 0.31 V | A 1 by 1 um diode pfet needed 1.5 V of Vsg for 10 uA | Diode widened to 8 um at L = 0.5 um |
-| clk_div stopped low at ff_cold with the ring in band 0, vi at 1.25 V and vp at v_pref (3.14 GHz, 0.16 Vpp a side) | The second-stage inverters, at 0.75 of the input inverter, could not overturn their cross-coupled pair at that swing and rate, so the pair held its state | Second-stage inverters made 1.5 times the input inverter (4.5 and 1.5 um). At ff_cold 1.25 times was already enough |
+| clk_div stopped low at ff_cold with the ring in band 0, vi at 1.25 V and vp at v_pref (3.14 GHz, 0.16 Vpp a side) | The second-stage inverters, at 0.75 of the input inverter, could not overturn their cross-coupled pair at that swing and rate, so the pair held its state | Second-stage inverters made 1.5 times the input inverter (4.5 and 1.5 um). At ff_cold 1.25 times was already enough. The larger stage costs duty at ss_cold above 1 GHz (see Results), which was accepted because a lost edge stops the divider |
