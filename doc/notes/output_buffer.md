@@ -99,6 +99,13 @@ on each side. With vp at v_pref (1.046 V at ff_cold) the ring in band 0 runs at
 The divider testbench on the VCO runs that case at every corner with the present buffer,
 and no edge is lost.
 
+The same testbench at tt compares the two second stages on the present ring. Band 3
+at vi = 0.972 V runs at 1.00406 GHz with 51.29 and 51.33% duty on clk_out and clk_div,
+against 1.00373 GHz and 50.66 and 50.70% with the earlier stage. Band 0 at vi = 1.25 V
+runs at 2.0641 GHz with 50.39 and 50.29%, against 2.0639 GHz and 49.80 and 49.73%. The
+larger stage therefore moves the ring by 0.03% and the duty on the ring by about
+0.6 points at tt. The loop bench and the fitted models were not rerun with it.
+
 ## Open points
 
 - Five mismatch samples at tt (kit mismatch switch on, the testbench's 1 and 2 GHz
