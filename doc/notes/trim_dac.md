@@ -171,8 +171,71 @@ Most of the spread in step_pct is the LSB itself, which moves with the pfet copy
 and the nfet diode. The steps inside one segment move with that segment's
 mismatch.
 
+## Sign-off bench
+
+benches/dac.sp is the dac bench of the sign-off configuration, and it holds the rows trim_step and trim_range. The DAC takes its reference from the integral pump as in the core. The pump runs at Ii code 6, which is the code the loop uses at N = 20 (PUMP_CODE_N20 = 8'h66 in the pump table), and it takes ib and v_preset from the bias block. The bias block's other outputs end in their consumers' input devices, as in the block testbench. signoff runs the deck once for each of 5 mismatch samples at every corner, and each run keeps its own draw for all of its analyses.
+
+The bench first solves the bias point and holds vi (the DAC's and the pump's output) at the v_preset that the bias block gives. The loop presets vi there, and the locked vi at N = 20 lies within the window around it. Ii is the mean of the pump's up and dn currents, each measured at that vi with one request asserted. One DC sweep then solves all 128 codes with trial low, and a second one repeats codes 0 to 112 in steps of 16 with trial high, which puts the trial unit on every segment twice.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| step_pct | largest magnitude of the 127 code-to-code steps, % of Ii | trim_step, at most 0.075 |
+| range_pct | smaller of range_pos_pct (code 127) and range_neg_pct (code 0), % of Ii | trim_range, at least 4 |
+| lsb_pct | average step, % of Ii | |
+| dnl_max_lsb | largest step error, in average LSB | |
+| step_min_pct | smallest signed step, % of Ii | |
+| trial_lsb, trial_min_lsb, trial_max_lsb | trial step at the eight codes, in average LSB (mean, lowest, highest) | |
+| zero_na | mean of codes 63 and 64, nA | |
+| ii_ua, i_trim_ua | Ii and the pump's copy on i_trim, uA | |
+| up_dn_pct | up less dn current, % of Ii | |
+| vi_v | held vi, V | |
+
+Note that the figures are taken against Ii, not against the i_trim copy that sets the LSB. The copy differs from Ii by up to 2.8 % in a mismatch sample, and that difference moves every figure with it.
+
+### Tolerances and convergence
+
+The deck sets reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8. A step is the difference of two currents of up to 260 nA that differ by about 4 nA, and the largest step must be resolved well inside the 9 % between the nominal LSB and the limit. At tt the 128 codes at default tolerances and at reltol = 1e-6 differed by at most 0.5 pA a code (0.0001 LSB), so the setting is far finer than the figures need.
+
+Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, took as many Newton iterations and left errors of up to 2 pA a code, so the bench stays with the DC sweep.
+
+### Results
+
+The table gives the figures of every run of signoff sim on the dac bench, schematic with estimated wire loads, 5 mismatch samples a corner. Both figures are in % of Ii.
+
+| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 |
+| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 |
+| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 |
+| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 |
+| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 |
+| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 |
+| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 |
+| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 |
+| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 |
+| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 |
+| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 |
+| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 |
+| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 |
+| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 |
+| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 |
+| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 |
+| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 |
+| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 |
+| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 |
+| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 |
+
+trim_range holds at every corner and sample, with 4.12 % (ff_cold, sample 1) as its lowest value. In every run the positive full scale is the smaller one, because the output between codes 63 and 64 lies 1.1 to 11.6 nA below zero.
+
+trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.0758 %) and holds at ff_hot, whose largest value is 0.0735 %. In that sample the step from fine code 15 to 16 (code4 rising) is 1.12 to 1.13 LSB long in each of the four segments at tt, while every other step lies between 0.97 and 1.03 LSB. The 16 LSB element of the splitter carries about 0.8 % more than the four lower elements together with one LSB. This is a mismatch draw of the splitter and not of the segments, because the step repeats in all four segments and the segment carries stay within 0.004 LSB of the average step. The splitter units run at about 4 nA each, deep in weak inversion, so their mismatch follows the threshold spread almost in full. At ss_hot and ff_hot the segment carries are 0.45 and 0.25 LSB short (step_min_pct), as in Known limitations.
+
+### CPU cost
+
+A run costs 60 s at tt, 72 s at ss_hot, 124 s at ff_cold and 66 s at ff_hot (ngspice user time over the 5 runs of a corner, on a shared machine), so the 20 runs of a sign-off cost about 27 CPU-minutes. That is more than 30 s a run. Almost all of it goes into the gmin stepping at each of the 136 DC points.
+
 ## Known limitations
 
+- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Halving the spread of the splitter's elements takes four times their gate area, which also loads t2 and slows its settling after a segment carry.
 - At 125 C every segment carry is 0.30 (ff) to 0.37 (ss) LSB short. The
   splitter's junction leakage, about 20 pA per 7 um finger at ff_hot, is drawn
   through t2 and moves with the elements' drains at a carry. Short steps do not
@@ -223,3 +286,6 @@ A transient bench with 2 us per code on the first netlist read steps up to
 constant of about 0.8 us at tt, because the splitter gates loaded it against a few
 microsiemens of source transconductance. With en low the fixed half kept draining
 t2, so vc2 is pulled to vssa when en is low.
+
+### Fine MSB step long in one mismatch sample
+The first sign-off runs of the dac bench missed trim_step in sample 4 at three corners, with the step from fine code 15 to 16 at 1.12 to 1.13 LSB in every segment at tt. The cause is the match of the splitter's 16 LSB element against the lower elements, whose 4 nA units are deep in weak inversion. The nominal LSB (0.0687 % of Ii) leaves only 9 % to the 0.075 % limit, while the range row needs at least 0.063 %. The circuit has not been changed yet, because the fix trades splitter area against t2 settling or the range margin against the step margin.
