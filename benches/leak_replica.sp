@@ -48,9 +48,14 @@ rc2 0 code2 1k
 rc1 0 code1 1k
 rc0 0 code0 1k
 
-* trim DAC input estimate
-vtrim_meter i_trim trim_d 0
-xtrim trim_d trim_d vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+* trim DAC at code 64
+* The DAC sits on vi as in the core, and its output current is added back to the
+* bench source's, so every figure stays that of the pump and the replica.
+rdac_high vdda dac_high 1k
+rdac_low 0 dac_low 1k
+vtrim_meter i_trim i_trim_dac 0
+vdac_meter vi vi_dac 0
+xdac vi_dac dac_high dac_low dac_low dac_low dac_low dac_low dac_low dac_low i_trim_dac dac_high vdda 0 trim_dac
 
 * replica enable
 ven en_s 0 {vdd}
@@ -72,8 +77,8 @@ echo "running operating point, replica enabled"
 op
 let vsup = v(vdda)
 set vhigh = "$&vsup"
-let res = i(vhold)*1e9
-let respct = i(vhold)/8e-6*100
+let res = (i(vhold)+i(vdac_meter))*1e9
+let respct = (i(vhold)+i(vdac_meter))/8e-6*100
 let irep = -i(vrep)*1e9
 let vrerr = (v(xrep.vr)-v(vi))*1e3
 echo "residual_na = $&res"
@@ -86,13 +91,13 @@ echo "supply_ua = $&idd"
 * check the servo at both ends of the vi window
 alter vhold dc=0.75
 op
-let res = i(vhold)*1e9
+let res = (i(vhold)+i(vdac_meter))*1e9
 let vrerr = (v(xrep.vr)-v(vi))*1e3
 echo "residual_na_0p75 = $&res"
 echo "replica_node_error_mv_0p75 = $&vrerr"
 alter vhold dc=1.25
 op
-let res = i(vhold)*1e9
+let res = (i(vhold)+i(vdac_meter))*1e9
 let vrerr = (v(xrep.vr)-v(vi))*1e3
 echo "residual_na_1p25 = $&res"
 echo "replica_node_error_mv_1p25 = $&vrerr"
@@ -102,16 +107,16 @@ op
 * measure capacitance with the replica on
 echo "running ac, replica enabled"
 ac lin 1 0.4e6 0.4e6
-let cv = -imag(i(vhold))/(2*pi*0.4e6)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*0.4e6)*1e12
 echo "cvi_0p4_pf = $&cv"
 ac lin 1 2e6 2e6
-let cv = -imag(i(vhold))/(2*pi*2e6)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*2e6)*1e12
 echo "cvi_2_pf = $&cv"
 ac lin 1 50e3 50e3
-let cv = -imag(i(vhold))/(2*pi*50e3)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*50e3)*1e12
 echo "cvi_0p05_pf = $&cv"
 ac lin 1 10 10
-let cv = -imag(i(vhold))/(2*pi*10)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*10)*1e12
 echo "cvi_10hz_pf = $&cv"
 
 * find the corner of the vi filter
@@ -124,15 +129,15 @@ echo "filter_corner_khz = $&fk"
 echo "running operating point, replica disabled"
 alter ven dc=0
 op
-let res = i(vhold)*1e9
-let respct = i(vhold)/8e-6*100
+let res = (i(vhold)+i(vdac_meter))*1e9
+let respct = (i(vhold)+i(vdac_meter))/8e-6*100
 echo "residual_off_na = $&res"
 echo "residual_off_pct = $&respct"
 ac lin 1 0.4e6 0.4e6
-let cv = -imag(i(vhold))/(2*pi*0.4e6)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*0.4e6)*1e12
 echo "cvi_off_0p4_pf = $&cv"
 ac lin 1 2e6 2e6
-let cv = -imag(i(vhold))/(2*pi*2e6)*1e12
+let cv = -imag(i(vhold)+i(vdac_meter))/(2*pi*2e6)*1e12
 echo "cvi_off_2_pf = $&cv"
 
 

@@ -17,7 +17,7 @@ The filter keeps the replica from following vi at loop frequencies. If it did, 5
 
 ## Results
 
-All figures are from benches/leak_replica.sp, a schematic run with the kit's models at each corner and circuits/bias.sp, integral_pump.sp and leak_replica.sp included. The pump is idle at code 8, and vi is held by the testbench source at 1.0 V unless stated. The bias block supplies ib to the pump and to the replica and v_preset to the pump, and its other outputs end in their consumers' input devices (the proportional pump's unit source with its R and Cr on v_pref, and the oscillator's and output buffer's bias diodes). The residual is the net current into vi (positive into the node) and is given as a percentage of 8 uA. The capacitance is taken from AC runs at vi. The replica node error is vr minus vi.
+All figures are from benches/leak_replica.sp, a schematic run with the kit's models at each corner and circuits/bias.sp, integral_pump.sp and leak_replica.sp included. The pump is idle at code 8, and vi is held by the testbench source at 1.0 V unless stated. The bias block supplies ib to the pump and to the replica and v_preset to the pump, and its other outputs end in their consumers' input devices (the proportional pump's unit source with its R and Cr on v_pref, and the oscillator's and output buffer's bias diodes). The pump's i_trim copy ends in the trim DAC at code 64, as in the core. The DAC's output sits on vi, and its current is measured on its own and taken out of every figure, so the figures stay those of the pump and the replica. The residual is the net current into vi (positive into the node) and is given as a percentage of 8 uA. The capacitance is taken from AC runs at vi. The replica node error is vr minus vi.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -34,7 +34,9 @@ All figures are from benches/leak_replica.sp, a schematic run with the kit's mod
 | Filter corner (kHz) | 49.8 | 43.9 | 58.0 | 59.2 |
 | Supply current, ib included (uA) | 12.3 | 13.5 | 12.5 | 19.6 |
 | Ii from the pump's i_trim copy (uA) | 7.83 | 8.70 | 7.86 | 12.54 |
-| Testbench CPU time, step runs included (s) | 21 | 20 | 20 | 26 |
+| Testbench CPU time, step runs included (s) | 49 | 20 | 20 | 26 |
+
+Only the tt column was run with the trim DAC on i_trim. The other corners were run with a single pfet diode (14.4 um by 1.8 um) in its place and have not been repeated. At tt the DAC moved no figure in the results and settling tables by more than 0.01 nA, 0.1 mV, 0.01 pF or 0.1 us, Ii read 7.825 uA from the pump's copy, and the run took 49 s of CPU time against 21 s with the diode.
 
 Against the earlier runs with an ideal 10 uA on both ib pins and v_preset from a 1.0 V source, the residuals, node errors, capacitances and filter corners moved by no more than 0.02 nA, 2 mV and 0.01 pF. The supply current follows ib, which the bias block sets to 9.8 uA at tt, 10.9 uA at ss_hot and 15.6 uA at ff_hot, so it rose from 12.7 to 19.6 uA at ff_hot. The path's error hardly depends on ib, because the servo's tail, a tenth of ib, sets only its speed.
 
