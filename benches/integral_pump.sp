@@ -58,14 +58,19 @@ rc2 c2s code2 1k
 rc1 c1s code1 1k
 rc0 c0s code0 1k
 
-* trim DAC input estimate
-vtrim trim_d i_trim 0
-xtrim trim_d trim_d vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+* trim DAC at code 64, on its own supply
+* The DAC sits on vi as in the core, and the pump's figures are read in its own meter.
+vdda_dac vdda_dac 0 {vdd}
+rdac_high vdda_dac dac_high 1k
+rdac_low 0 dac_low 1k
+vtrim i_trim_dac i_trim 0
+xdac vi dac_high dac_low dac_low dac_low dac_low dac_low dac_low dac_low i_trim_dac dac_high vdda_dac 0 trim_dac
 
 * vi held by the bench
 vhold vi 0 dc 1.0 ac 1
+vpump_meter vi_pump vi 0
 
-xdut up upb dn dnb code3 code2 code1 code0 ib preset v_preset vi i_trim vdda 0 integral_pump
+xdut up upb dn dnb code3 code2 code1 code0 ib preset v_preset vi_pump i_trim vdda 0 integral_pump
 
 * two more pumps in preset with vi free, for the preset settling time, each with its own bias
 vdda_pre vdda_pre 0 {vdd}
@@ -76,8 +81,10 @@ xload_rep_lo ib_rep_lo ib_rep_lo vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=40 
 xload_rep_hi ib_rep_hi ib_rep_hi vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 rpre_lo vdda_pre preset_lo 1k
 rpre_hi vdda_pre preset_hi 1k
-xtrim_lo trim_lo trim_lo vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
-xtrim_hi trim_hi trim_hi vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=14.4 l=1.8 nf=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+rpre_dac_high vdda_pre pre_dac_high 1k
+rpre_dac_low 0 pre_dac_low 1k
+xdac_lo vi_lo pre_dac_high pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low trim_lo pre_dac_high vdda_pre 0 trim_dac
+xdac_hi vi_hi pre_dac_high pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low pre_dac_low trim_hi pre_dac_high vdda_pre 0 trim_dac
 rpre_up 0 up_pre 1k
 rpre_upb vdda_pre upb_pre 1k
 xpre_lo up_pre upb_pre up_pre upb_pre code3 code2 code1 code0 ib_lo preset_lo v_preset_lo vi_lo trim_lo vdda_pre 0 integral_pump
@@ -96,40 +103,40 @@ set vhigh = "$&vsup"
 let vpre = v(v_preset)
 set vpreset = "$&vpre"
 echo "v_preset_v = $vpreset"
-let leak = i(vhold)*1e9
+let leak = i(vpump_meter)*1e9
 let itrim = i(vtrim)*1e6
 echo "leak_na = $&leak"
 echo "i_trim_ua = $&itrim"
-let idd = -i(vdda)*1e6-itrim
+let idd = -i(vdda)*1e6
 echo "supply_ua = $&idd"
 alter vhold dc=0.75
 op
-let leak075 = i(vhold)*1e9
+let leak075 = i(vpump_meter)*1e9
 echo "leak_na_0p75 = $&leak075"
 alter vhold dc=1.25
 op
-let leak125 = i(vhold)*1e9
+let leak125 = i(vpump_meter)*1e9
 echo "leak_na_1p25 = $&leak125"
 
 * measure capacitance on vi
 echo "running ac at three vi levels"
 alter vhold dc=0.75
 ac lin 1 1e6 1e6
-let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+let cv = -imag(i(vpump_meter))/(2*pi*1e6)*1e12
 echo "cint_pf_0p75 = $&cv"
 set c075 = "$&cv"
 alter vhold dc=1.0
 ac lin 1 1e6 1e6
-let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+let cv = -imag(i(vpump_meter))/(2*pi*1e6)*1e12
 echo "cint_pf_1p0 = $&cv"
 alter vhold dc=1.25
 ac lin 1 1e6 1e6
-let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+let cv = -imag(i(vpump_meter))/(2*pi*1e6)*1e12
 echo "cint_pf_1p25 = $&cv"
 set c125 = "$&cv"
 alter vhold dc=$vhigh
 ac lin 1 1e6 1e6
-let cv = -imag(i(vhold))/(2*pi*1e6)*1e12
+let cv = -imag(i(vpump_meter))/(2*pi*1e6)*1e12
 echo "cint_inv_pf = $&cv"
 let cratio = 100*$c075/cv
 echo "cint_min_pct_of_inv = $&cratio"
@@ -140,7 +147,7 @@ alter vhold dc=1.0
 alter vup_n dc=0
 alter vup_p dc=$vhigh
 dc vhold 0.75 1.25 0.05
-let iup = i(vhold)*1e6
+let iup = i(vpump_meter)*1e6
 let iup100 = iup[5]
 let iup075 = iup[0]
 let iup125 = iup[10]
@@ -158,7 +165,7 @@ echo "running dn sweep"
 alter vdn_n dc=0
 alter vdn_p dc=$vhigh
 dc vhold 0.75 1.25 0.05
-let idn = -i(vhold)*1e6
+let idn = -i(vpump_meter)*1e6
 let idn100 = idn[5]
 let idn075 = idn[0]
 let idn125 = idn[10]
@@ -180,7 +187,7 @@ alter vc0 dc=$vhigh
 alter vup_n dc=0
 alter vup_p dc=$vhigh
 dc vhold 0.75 1.25 0.05
-let iup = i(vhold)*1e6
+let iup = i(vpump_meter)*1e6
 let iupmid = iup[5]
 let cup = 100*(vecmax(iup)-vecmin(iup))/iupmid
 echo "ii_up_ua_code15 = $&iupmid"
@@ -190,7 +197,7 @@ alter vup_p dc=0
 alter vdn_n dc=0
 alter vdn_p dc=$vhigh
 dc vhold 0.75 1.25 0.05
-let idn = -i(vhold)*1e6
+let idn = -i(vpump_meter)*1e6
 let idnmid = idn[5]
 let cdn = 100*(vecmax(idn)-vecmin(idn))/idnmid
 echo "ii_dn_ua_code15 = $&idnmid"
@@ -198,14 +205,14 @@ echo "compliance_dn_pct_code15 = $&cdn"
 alter vc3 dc=0
 alter vc1 dc=0
 op
-let idn5 = -i(vhold)*1e6
+let idn5 = -i(vpump_meter)*1e6
 echo "ii_dn_ua_code5 = $&idn5"
 alter vdn_n dc=$vhigh
 alter vdn_p dc=0
 alter vup_n dc=0
 alter vup_p dc=$vhigh
 op
-let iup5 = i(vhold)*1e6
+let iup5 = i(vpump_meter)*1e6
 echo "ii_up_ua_code5 = $&iup5"
 alter vup_n dc=$vhigh
 alter vup_p dc=0
@@ -221,17 +228,17 @@ alter vup_n dc=0
 alter vup_p dc=$vhigh
 alter vpreset dc=$vhigh
 op
-let ipre = i(vhold)*1e9
+let ipre = i(vpump_meter)*1e9
 echo "preset_up_na = $&ipre"
 
 * measure the preset switch resistance at both ends of the window
 alter vhold dc=0.75
 op
-let ron = (v(v_preset)-v(vi))/i(vhold)/1e3
+let ron = (v(v_preset)-v(vi))/i(vpump_meter)/1e3
 echo "preset_ron_kohm_0p75 = $&ron"
 alter vhold dc=1.25
 op
-let ron = (v(v_preset)-v(vi))/i(vhold)/1e3
+let ron = (v(v_preset)-v(vi))/i(vpump_meter)/1e3
 echo "preset_ron_kohm_1p25 = $&ron"
 alter vpreset dc=0
 alter vup_n dc=$vhigh
@@ -241,7 +248,7 @@ alter vhold dc=1.0
 * charge of one 2 ns up pulse and of a 200 ps up and dn overlap
 echo "running pulse transient"
 tran 10p 50n
-let iq = i(vhold)
+let iq = i(vpump_meter)
 meas tran q_up integ iq from=5n to=25n
 meas tran q_ovl integ iq from=25n to=45n
 let qup = q_up*1e15
