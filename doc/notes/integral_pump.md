@@ -67,7 +67,7 @@ The bench now takes ib and v_preset from the bias block (circuits/bias.sp includ
 | Supply current without i_trim (uA) | 73.4 | 72.2 |
 | Testbench CPU time (s) | 13.4 | 136 |
 
-Every pump in the bench now ends i_trim in a trim DAC at code 64 (circuits/trim_dac.sp), as in the core. The DAC of the measured pump has its own supply and its output on vi, and the pump's figures are read in a meter in series with the pump's own vi pin, so neither the DAC's current nor its capacitance enters them. Its supply figure then no longer holds the i_trim current, which the DAC draws from its own supply. With the DACs in place (run at tt only) the preset settling grew to 180 and 197 ns, because the preset pumps' DACs add their capacitance on vi_lo and vi_hi. Every other figure in the bias block column stayed within its last digit, and the run took 326 s of CPU time.
+Every pump in the bench now ends i_trim in a trim DAC at code 64 (circuits/trim_dac.sp), as in the core. The DAC of the measured pump has its own supply and its output on vi, and the pump's figures are read in a meter in series with the pump's own vi pin, so neither the DAC's current nor its capacitance enters them. The supply figure still leaves i_trim out, because the DAC draws that current from its own supply. With the DACs in place (run at tt only) the preset settling grew to 180 and 197 ns, because the preset pumps' DACs add their capacitance on vi_lo and vi_hi. Every other figure in the bias block column stayed within its last digit, and the run took 326 s of CPU time.
 
 The currents follow ib down by 1.6%. The preset resistance is taken from the pin voltages. With vi held 250 mV away, the gate's DC current now pulls v_preset about 220 mV toward vi through the 10 kOhm, so the gate is measured nearer vi, where it has more drive. The preset check (preset_up_na) holds vi at the measured v_preset, so that the offset of v_preset from 1.0 V does not read as pump current. The bias spread reaches every figure that scales with Ii (about 6.7 to 15.6 uA of ib over the corners, "Design review of the bearclk plan", R14), and the other corners have not been run with the bias block.
 
