@@ -56,7 +56,7 @@ vpump_meter vi vi_pump 0
 vdac_meter vi vi_dac 0
 cw_i_trim i_trim 0 3f
 
-* integrating node held at the locked level
+* integrating node, held at v_preset once the bias point is known
 vvi vi 0 dc 1.0
 cw_vi vi 0 6f
 
