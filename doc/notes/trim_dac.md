@@ -175,7 +175,7 @@ mismatch.
 
 benches/dac.sp is the dac bench of the sign-off configuration, and it holds the rows trim_step and trim_range. The DAC takes its reference from the integral pump as in the core. The pump runs at Ii code 6, which is the code the loop uses at N = 20 (PUMP_CODE_N20 = 8'h66 in the pump table), and it takes ib and v_preset from the bias block. The bias block's other outputs end in their consumers' input devices, as in the block testbench. signoff runs the deck once for each of 5 mismatch samples at every corner, and each run keeps its own draw for all of its analyses.
 
-The bench first solves the bias point and holds vi (the DAC's and the pump's output) at the v_preset that the bias block gives. The loop presets vi there, and the locked vi at N = 20 lies within the window around it. Ii is the mean of the pump's up and dn currents, each measured at that vi with one request asserted. One DC sweep then solves all 128 codes with trial low, and a second one repeats codes 0 to 112 in steps of 16 with trial high, which puts the trial unit on every segment twice.
+The bench first solves the bias point and holds vi (the DAC's and the pump's output) at the v_preset that the bias block gives. The loop presets vi there, and the fitted models put the locked vi at N = 20 between 0.79 V (ss_hot) and 1.09 V (ff_cold). The window edges were checked outside the configuration (see Fine MSB step long in one mismatch sample). Ii is the mean of the pump's up and dn currents, each measured at that vi with one request asserted. One DC sweep then solves all 128 codes with trial low, and a second one repeats codes 0 to 112 in steps of 16 with trial high, which puts the trial unit on every segment twice.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -288,4 +288,4 @@ microsiemens of source transconductance. With en low the fixed half kept drainin
 t2, so vc2 is pulled to vssa when en is low.
 
 ### Fine MSB step long in one mismatch sample
-The first sign-off runs of the dac bench missed trim_step in sample 4 at three corners, with the step from fine code 15 to 16 at 1.12 to 1.13 LSB in every segment at tt. The cause is the match of the splitter's 16 LSB element against the lower elements, whose 4 nA units are deep in weak inversion. The nominal LSB (0.0687 % of Ii) leaves only 9 % to the 0.075 % limit, while the range row needs at least 0.063 %. The circuit has not been changed yet, because the fix trades splitter area against t2 settling or the range margin against the step margin.
+The first sign-off runs of the dac bench missed trim_step in sample 4 at three corners, with the step from fine code 15 to 16 at 1.12 to 1.13 LSB in every segment at tt. The cause is the match of the splitter's 16 LSB element against the lower elements, whose 4 nA units are deep in weak inversion. The nominal LSB (0.0687 % of Ii) leaves only 9 % to the 0.075 % limit, while the range row needs at least 0.063 %. Two runs of sample 4 at tt outside the configuration bear on the fix. With vi held at 0.75 and 1.25 V instead of v_preset, step_pct was 0.0778 and 0.0739 % (0.0771 % at v_preset), so the low end of the window is the worst. With four times the fingers in every splitter element and both half units as two 7.6 um fingers (a copy of the netlist, not committed), step_pct fell to 0.0746 % and dnl_max_lsb to 0.094, which only just holds at v_preset and leaves the trial step at -0.54 LSB. The circuit has not been changed, because a fix must also trade the range margin against the step margin and keep t2's settling after a segment carry.
