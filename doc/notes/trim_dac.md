@@ -196,7 +196,7 @@ Note that the figures are taken against Ii, not against the i_trim copy that set
 
 The deck sets reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8. A step is the difference of two currents of up to 260 nA that differ by about 4 nA, and the largest step must be resolved well inside the 9 % between the nominal LSB and the limit. At tt the 128 codes at default tolerances and at reltol = 1e-6 differed by at most 0.5 pA a code (0.0001 LSB), so the setting is far finer than the figures need.
 
-Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, took as many Newton iterations and left errors of up to 2 pA a code, so the bench stays with the DC sweep.
+Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, needed about two thirds of the Newton iterations but left errors of up to 2 pA a code, and up to 50 pA with a code every millisecond. The bench therefore stays with the DC sweep.
 
 ### Results
 
@@ -227,7 +227,7 @@ The table gives the figures of every run of signoff sim on the dac bench, schema
 
 trim_range holds at every corner and sample, with 4.12 % (ff_cold, sample 1) as its lowest value. In every run the positive full scale is the smaller one, because the output between codes 63 and 64 lies 1.1 to 11.6 nA below zero.
 
-trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.0758 %) and holds at ff_hot, whose largest value is 0.0735 %. In that sample the step from fine code 15 to 16 (code4 rising) is 1.12 to 1.13 LSB long in each of the four segments at tt, while every other step lies between 0.97 and 1.03 LSB. The 16 LSB element of the splitter carries about 0.8 % more than the four lower elements together with one LSB. This is a mismatch draw of the splitter and not of the segments, because the step repeats in all four segments and the segment carries stay within 0.004 LSB of the average step. The splitter units run at about 4 nA each, deep in weak inversion, so their mismatch follows the threshold spread almost in full. At ss_hot and ff_hot the segment carries are 0.45 and 0.25 LSB short (step_min_pct), as in Known limitations.
+trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.0758 %) and holds at ff_hot, whose largest value is 0.0735 %. In that sample the step from fine code 15 to 16 (code4 rising) is 1.12 to 1.13 LSB long in each of the four segments at tt, while every other step lies between 0.97 and 1.03 LSB. The 16 LSB element of the splitter carries about 0.8 % more than the four lower elements together with one LSB. This is a mismatch draw of the splitter and not of the segments, because the step repeats in all four segments and the segment carries stay within 0.004 LSB of the average step. The splitter units run at about 4 nA each, deep in weak inversion, so their mismatch follows the threshold spread almost in full. At ss_hot and ff_hot the shortest step is 0.43 to 0.46 and 0.23 to 0.26 LSB short, which sets dnl_max_lsb there. The runs do not show which codes these are, and the short segment carries at 125 C (see Known limitations) are the likely cause.
 
 ### CPU cost
 
