@@ -1,0 +1,311 @@
+# Pump bench decks with a behavioural oscillator
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+import pump_measure  # noqa: E402
+from model import behavioural  # noqa: E402
+from params import Fit  # noqa: E402
+
+REF_HZ = 50e6
+REF_PERIOD = 1 / REF_HZ
+MODULUS = 20
+EDGE = 100e-12
+SKEWS = (-20e-12, 20e-12)
+OPEN_CYCLES = 4
+SETTLED_CYCLES = 5
+HOLD_CYCLES = 10
+DRIFT_LIMIT = 0.25e-12
+SLOPE_CODE = 96
+TRANSIENT_STEP = "200p"
+FIRST_EDGE = 25e-9
+ENABLE_AT = 15e-9
+FITS = ROOT / "model" / "fits"
+OSCILLATOR_BLOCKS = ("xvco", "xbuf", "xdiv")
+OSCILLATOR_NETS = ("outp", "outn", "clk_div", "clk_out")
+# A failed gmin or source step is not fatal while a later method converges, and a final failure prints an error.
+FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
+                     r"no such|can't find|not found).*$")
+CPU_SECONDS = []
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_fit(corner):
+    """The committed fit of the corner, for the oscillator's gains and the pump codes' currents."""
+    path = FITS / f"{corner}.json"
+    if not path.is_file():
+        raise BenchError(f"{path}: no fit for corner {corner}; run make fits")
+    return Fit.from_json(path)
+
+
+def environment_of(bench):
+    environment = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if key not in environment:
+            raise SystemExit(f"{bench}: {key} is not set; run this bench through signoff")
+    return environment
+
+
+def bits(name, value, width):
+    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def core_lines():
+    """The top wiring less the oscillator, output buffer and divider, as subcircuit pump_core."""
+    text = (ROOT / "circuits" / "bearclk.sp").read_text()
+    found = re.search(r"(?ims)^\.subckt\s+bearclk\s+(.*?)^\.ends", text)
+    if not found:
+        raise BenchError("circuits/bearclk.sp holds no .subckt bearclk")
+    lines = found.group(1).replace("\n+", " ").splitlines()
+    ports = [port for port in lines[0].split() if port != "clk_out"]
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name in OSCILLATOR_BLOCKS:
+            continue
+        if name.startswith("c") and fields[1] in OSCILLATOR_NETS:
+            continue
+        body.append(line)
+    return [f".subckt pump_core {' '.join(ports)} fb vp vi ib_vco ib_buf", *body, ".ends pump_core"], ports
+
+
+def header(environment):
+    return [
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        ".include " + str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                          / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+        ".option num_threads=1 method=trap klu reltol=1e-4",
+    ]
+
+
+def control_sources(levels):
+    """Control bits from the logic, each through 1 kOhm, changed later by alter."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"vctl_{name} ctl_{name} 0 dc {{{level}*vdd}}")
+        lines.append(f"rctl_{name} ctl_{name} {name} 1k")
+    return lines
+
+
+def alter_code(name, value, width, vdd):
+    return [f"alter vctl_{name}{bit} dc = {((value >> bit) & 1) * vdd:.4g}" for bit in range(width)]
+
+
+def reference():
+    """REF_CLK from a 100 ps edge source through a kit clock buffer."""
+    high = REF_PERIOD / 2 - EDGE
+    return [
+        f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.12e} {EDGE:g} {EDGE:g} {high:.12e} {REF_PERIOD:.12e})",
+        "xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4",
+    ]
+
+
+def oscillator(fitted):
+    """Behavioural oscillator on vp and vi, divided by N, driving fb through a kit clock buffer.
+
+    The tuning law is linear about the fit's lock point, so the loop locks with vi at lock_vi and vp
+    at v_pref. With open_loop at 1 the frequency stays at N x 50 MHz, and skew places the first
+    fb edge against the first REF_CLK edge."""
+    kp = fitted.kp_hz_per_v[MODULUS]
+    ki = fitted.ki_hz_per_v[MODULUS]
+    target = MODULUS * REF_HZ
+    vi_lock = fitted.lock_vi[MODULUS]
+    # The first fb edge must fall at skew from REF_CLK, so phase0 takes the start frequency that vi_start sets.
+    start = f"({target:.9g}+(1-open_loop)*{ki:.9g}*(vi_start-{vi_lock:.9g}))"
+    return [
+        f"btune tune 0 v=1e-9*({target:.9g}+(1-{{open_loop}})*({kp:.9g}*(v(vp)-{fitted.v_pref:.9g})"
+        f"+{ki:.9g}*(v(vi)-{vi_lock:.9g})))",
+        "nosc tune 0 div lag divosc",
+        f".model divosc divided_oscillator n={MODULUS} vdd={fitted.vdd} "
+        f"phase0={{{MODULUS}-{start}*({FIRST_EDGE:.6g}+skew)}} "
+        f"sharpness={behavioural.SHARPNESS} fref={REF_HZ} ref_edge={FIRST_EDGE}",
+        "xfbbuf div vssd vssd vclk vclk fb sky130_fd_sc_hd__clkbuf_4",
+    ]
+
+
+def bench_deck(environment, fitted, title, hold_vi, ii_code=None):
+    """Pumps, PFD, sampler, replica and trim DAC on transistors at code 64, fed by the bias block.
+
+    With hold_vi, vi is held at the lock point through 1 Ohm and vvi_hold reads the current into it."""
+    core, ports = core_lines()
+    ip_code, table_ii_code = behavioural.pump_codes(MODULUS)
+    ii_code = table_ii_code if ii_code is None else ii_code
+    levels = {"en": 1, "preset": 0, "div_reset": 0, "trial": 0,
+              **bits("band", fitted.lock_band[MODULUS], 4), **bits("ip", ip_code, 4),
+              **bits("ii", ii_code, 4), **bits("trim", 64, 7), **bits("p", MODULUS, 5)}
+    return [
+        f"* {title}",
+        *header(environment),
+        *core,
+        "vvdda vdda 0 {vdd}",
+        "vvddd vddd 0 {vdd}",
+        "vvssa vssa 0 0",
+        "vvssd vssd 0 0",
+        "vvclk vclk 0 {vdd}",
+        f".param open_loop=0 skew=0 vi_start={fitted.lock_vi[MODULUS]:.6f}",
+        *control_sources(levels),
+        "* the PFD starts in reset through the operating point, and is enabled between fb edges",
+        f"vctl_pfd_en ctl_pfd_en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
+        "rctl_pfd_en ctl_pfd_en pfd_en 1k",
+        *reference(),
+        *oscillator(fitted),
+        f"xcore {' '.join(ports)} fb vp vi ib_vco ib_buf pump_core",
+        "* the oscillator's and output buffer's bias diodes",
+        "xload_vco ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xload_buf ib_buf ib_buf vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        "* the oscillator's control inputs and the logic's sampler input",
+        "cload_vp vp vssa 30f",
+        "cload_vi vi vssa 30f",
+        "cload_sample sample vssd 5f",
+        "cload_sampleb sampleb vssd 5f",
+        *(["rhold vi vi_held 1", f"vvi_hold vi_held 0 dc {fitted.lock_vi[MODULUS]:.6f}"] if hold_vi else []),
+        ".ic v(vi)={vi_start}",
+    ]
+
+
+def run_ngspice(folder, name, body, log=print):
+    """One deck in its own ngspice process, failing on any error line."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(body)
+    logged = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(logged, "w") as output:
+        returncode = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    CPU_SECONDS.append(spent)
+    text = logged.read_text(errors="replace")
+    failure = FAILURE.search(text)
+    if returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit {returncode}"
+        raise BenchError(f"ngspice run {name} failed: {reason}; see {logged}")
+    log(f"{name}: done in {spent:.0f} CPU-s")
+    return text
+
+
+def osdi_line(folder):
+    return f"pre_osdi {behavioural.compile_oscillator(Path(folder))}"
+
+
+def printed(text, name):
+    """A value ngspice printed once as 'name = value'."""
+    values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(values) != 1:
+        raise BenchError(f"ngspice printed {name} {len(values)} times")
+    return measure.finite(float(values[0]), name)
+
+
+def control(folder, commands):
+    return [".control", osdi_line(folder), "set wr_singlescale", "set wr_vecnames",
+            "optran 0 1 1 0 1u 0", *commands, "quit", ".endc", ".end"]
+
+
+def transient_stop(cycles):
+    return FIRST_EDGE + (cycles + 0.5) * REF_PERIOD
+
+
+def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
+    """Run a: vi held at the lock point, the static current at two codes and the pumps' charge at two skews."""
+    commands = ["op", "let current = i(vvi_hold)", 'echo "dc_64 = $&current"']
+    commands += alter_code("trim", SLOPE_CODE, 7, vdd)
+    commands += ["op", "let current = i(vvi_hold)", f'echo "dc_{SLOPE_CODE} = $&current"']
+    commands += alter_code("trim", 64, 7, vdd)
+    commands += ["alterparam open_loop=1"]
+    for index, skew in enumerate(SKEWS):
+        commands += [f"alterparam skew={skew:.4g}", "reset",
+                     f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
+                     f"wrdata open_{index}.txt v(ref_clk) v(fb) i(vvi_hold) v(vp) v(xcore.v_pref)"]
+    deck = bench_deck(environment, fitted, "pump bench, run a", True, ii_code)
+    text = run_ngspice(folder, "run_a", "\n".join(deck + control(folder, commands)), log)
+
+    static = printed(text, "dc_64")
+    lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)
+    skews, charges, offsets = [], [], []
+    for index in range(len(SKEWS)):
+        wave = measure.read_table(Path(folder) / f"open_{index}.txt")
+        pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
+                                        ENABLE_AT, REF_PERIOD)
+        if len(pairs) < OPEN_CYCLES:
+            raise BenchError(f"run a, skew {index}: {len(pairs)} reference edges paired with fb")
+        # The first cycle after the enable is left out, because the pumps start from idle.
+        starts = pairs[1:OPEN_CYCLES, 0] - 1e-9
+        cycle = pump_measure.cycle_charges(wave["time"], wave["i(vvi_hold)"], starts, REF_PERIOD)
+        skews.append(float(np.mean(pairs[1:OPEN_CYCLES, 1])))
+        charges.append(float(np.mean(cycle)) - static * REF_PERIOD)
+        offsets.append(float(np.mean(pump_measure.cycle_charges(wave["time"], wave["v(vp)"] - wave["v(xcore.v_pref)"],
+                                                                 starts, REF_PERIOD))) / REF_PERIOD)
+        log(f"run a: skew {skews[-1] * 1e12:+.2f} ps at the PFD, pump charge {charges[-1] * 1e15:+.4f} fC a cycle, "
+            f"vp {offsets[-1] * 1e3:+.4f} mV from v_pref")
+    error, offset, slope = pump_measure.balance_error(skews, charges, static, REF_PERIOD)
+    log(f"run a: static current {static * 1e9:+.3f} nA at code 64, trim LSB {lsb * 1e9:.3f} nA, "
+        f"pump charge {offset * 1e15:+.4f} fC at zero skew, slope {slope * 1e6:.3f} uA, "
+        f"balance at {error * 1e12:+.2f} ps")
+    if lsb <= 0:
+        raise BenchError(f"the trim DAC's current falls as the code rises ({lsb * 1e9:.3f} nA a code)")
+    vp_slope, vp_offset = np.polyfit(skews, offsets, 1)
+    return {"static": static, "lsb": lsb, "offset": offset, "slope": slope, "error": error,
+            "vp_offset": float(vp_offset), "vp_slope": float(vp_slope),
+            "buffer_skew": float(np.mean(np.array(skews) - np.array(SKEWS)))}
+
+
+def start_state(fitted, figures, error):
+    """vi at which the mean frequency in lock is exact, and the skew of the first fb edge.
+
+    vp starts at v_pref, where the operating point puts it, and falls to its mean in lock with the
+    filter's time constant, so the fb edges gain that much phase while it does."""
+    kp = fitted.kp_hz_per_v[MODULUS]
+    vp_offset = figures["vp_offset"] + figures["vp_slope"] * error
+    vi = fitted.lock_vi[MODULUS] - kp / fitted.ki_hz_per_v[MODULUS] * vp_offset
+    gained = -kp * vp_offset * fitted.r_ohm * fitted.cr_f / (MODULUS * REF_HZ)
+    return vi, error - figures["buffer_skew"] + gained
+
+
+def predicted_error(figures, code, trial):
+    current = figures["static"] + ((code - 64) - 0.5 * trial) * figures["lsb"]
+    return -(figures["offset"] + current * REF_PERIOD) / figures["slope"]
+
+
+def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log=print):
+    """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other."""
+    commands = []
+    for index, (code, trial, error) in enumerate(settings):
+        commands += alter_code("trim", code, 7, vdd)
+        vi, skew = start_state(fitted, figures, error)
+        commands += [f"alter vctl_trial dc = {trial * vdd:.4g}", f"alterparam skew={skew:.4g}",
+                     f"alterparam vi_start={vi:.7f}", "reset",
+                     f"tran 10p {transient_stop(HOLD_CYCLES):.6e} 0 {TRANSIENT_STEP}",
+                     f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp)"]
+    deck = bench_deck(environment, fitted, "pump bench, run b", False, ii_code)
+    run_ngspice(folder, "run_b", "\n".join(deck + control(folder, commands)), log)
+
+    results = []
+    for index, (code, trial, error) in enumerate(settings):
+        wave = measure.read_table(Path(folder) / f"locked_{index}.txt")
+        pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
+                                        ENABLE_AT, REF_PERIOD)
+        log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps: errors "
+            + " ".join(f"{value * 1e12:+.2f}" for value in pairs[:, 1]) + " ps")
+        static, drift = pump_measure.settled_error(pairs[:, 1], SETTLED_CYCLES, DRIFT_LIMIT)
+        results.append((static, drift))
+    return results
+
+

@@ -1,0 +1,172 @@
+# Static error and spur measurements
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import pump_measure  # noqa: E402
+
+PERIOD = 20e-9
+VDD = 1.8
+
+
+def clock(time, rises, width=PERIOD / 2, edge=100e-12):
+    """A clock rising through half the supply at each given time, with linear edges."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, VDD * (up - down))
+    return wave
+
+
+def edge_table(path, offset):
+    time = np.arange(0, 10 * PERIOD, 5e-12)
+    rises = 5e-9 + PERIOD * np.arange(9)
+    columns = [time, clock(time, rises), clock(time, rises + offset)]
+    lines = ["time v(ref_clk) v(fb)"] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# static error
+
+def test_known_offset_read_from_a_file(tmp_path):
+    print("fb 23 ps after REF_CLK in a written table")
+    edge_table(tmp_path / "edges.txt", 23e-12)
+    wave = measure.read_table(tmp_path / "edges.txt")
+    pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], VDD / 2, 0, PERIOD)
+    error, drift = pump_measure.settled_error(pairs[:, 1], 6, 0.1e-12)
+    assert len(pairs) == 9
+    assert error == pytest.approx(23e-12, abs=0.05e-12)
+    assert abs(drift) < 0.01e-12
+
+
+def test_swapped_edges_give_the_opposite_sign(tmp_path):
+    print("fb 23 ps before REF_CLK")
+    edge_table(tmp_path / "edges.txt", -23e-12)
+    wave = measure.read_table(tmp_path / "edges.txt")
+    pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], VDD / 2, 0, PERIOD)
+    error, _ = pump_measure.settled_error(pairs[:, 1], 6, 0.1e-12)
+    assert error == pytest.approx(-23e-12, abs=0.05e-12)
+
+
+def test_moving_error_is_not_settled():
+    print("an error that still moves 1 ps a cycle")
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.settled_error(10e-12 + 1e-12 * np.arange(10), 6, 0.2e-12)
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.settled_error([1e-12, 2e-12], 6, 1e-12)
+
+
+def test_missing_file_fails(tmp_path):
+    print("no waveform file")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    print("a waveform file with a broken row")
+    edge_table(tmp_path / "edges.txt", 10e-12)
+    lines = (tmp_path / "edges.txt").read_text().splitlines()
+    lines[40] = lines[40][:25] + " nan?"
+    (tmp_path / "edges.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "edges.txt")
+
+
+def test_no_fb_edges_fail():
+    time = np.arange(0, 5 * PERIOD, 10e-12)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.pfd_errors(time, clock(time, [5e-9, 25e-9]), np.zeros_like(time), VDD / 2, 0, PERIOD)
+
+
+def test_cycle_charge_of_a_known_pulse():
+    print("a 6 uA pulse of 2 ns and 1 nA of leakage in each cycle")
+    time = np.arange(0, 4 * PERIOD, 2e-12)
+    current = 1e-9 + 6e-6 * ((time % PERIOD) < 2e-9)
+    charges = pump_measure.cycle_charges(time, current, [PERIOD, 2 * PERIOD], PERIOD)
+    assert charges == pytest.approx([12e-15 + 20e-18] * 2, rel=2e-3)
+
+
+def test_balance_error_known_answer():
+    print("offset charge -0.2 fC, slope 6 uA, 1 nA of static current: the error is 3.0 ps")
+    slope, offset, static = 6e-6, -0.2e-15, 1e-9 * 0 + -0.1e-15 / PERIOD * -1
+    skews = [-30e-12, 30e-12]
+    charges = [offset + slope * skew for skew in skews]
+    error, found_offset, found_slope = pump_measure.balance_error(skews, charges, static, PERIOD)
+    expected = -(offset + static * PERIOD) / slope
+    assert error == pytest.approx(expected, rel=1e-9)
+    assert error == pytest.approx(0.1e-15 / 6e-6, rel=1e-9)
+    assert found_slope == pytest.approx(slope)
+    assert found_offset == pytest.approx(offset)
+
+
+def test_balance_error_sign_follows_static_current():
+    print("current into vi must give fb earlier, so a negative error")
+    error, _, _ = pump_measure.balance_error([-30e-12, 30e-12], [-0.18e-15, 0.18e-15], 10e-9, PERIOD)
+    assert error == pytest.approx(-10e-9 * PERIOD / 6e-6, rel=1e-9)
+    error, _, _ = pump_measure.balance_error([-30e-12, 30e-12], [-0.18e-15, 0.18e-15], -10e-9, PERIOD)
+    assert error == pytest.approx(10e-9 * PERIOD / 6e-6, rel=1e-9)
+
+
+def test_balance_with_a_reversed_pump_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.balance_error([-30e-12, 30e-12], [0.18e-15, -0.18e-15], 0, PERIOD)
+
+
+# spur
+
+def modulated(kp_volts, ki_volts, cycles=4, phase=0.3):
+    time = np.sort(np.concatenate([np.linspace(0, cycles * PERIOD, 3001), np.random.default_rng(1).uniform(0, cycles * PERIOD, 500)]))
+    angle = 2 * math.pi * time / PERIOD + phase
+    vp = 1.0 + kp_volts * np.cos(angle) + 0.2e-3 * np.cos(3 * angle)
+    vi = 0.97 + 1e-4 * time / (cycles * PERIOD) + ki_volts * np.cos(angle)
+    return time, vp, vi
+
+
+def test_spur_of_a_known_tone():
+    print("1 mV on vp at 0.6 GHz/V and 0.1 mV on vi at 1.1 GHz/V, in phase")
+    kp, ki = 0.6e9, 1.1e9
+    time, vp, vi = modulated(1e-3, 0.1e-3)
+    dbc, deviation = pump_measure.spur_dbc(time, vp, vi, kp, ki, 0, PERIOD, 4)
+    expected_deviation = kp * 1e-3 + ki * 0.1e-3
+    assert deviation == pytest.approx(expected_deviation, rel=2e-3)
+    assert dbc == pytest.approx(20 * math.log10(expected_deviation * PERIOD / 2), abs=0.02)
+
+
+def test_spur_sign_of_the_integral_path():
+    print("vi in antiphase with vp lowers the deviation")
+    kp, ki = 0.6e9, 1.1e9
+    time, vp, vi = modulated(1e-3, -0.1e-3)
+    dbc, deviation = pump_measure.spur_dbc(time, vp, vi, kp, ki, 0, PERIOD, 4)
+    assert deviation == pytest.approx(kp * 1e-3 - ki * 0.1e-3, rel=2e-3)
+    assert dbc < 20 * math.log10((kp * 1e-3 + ki * 0.1e-3) * PERIOD / 2) - 1.5
+
+
+def test_spur_factor_of_two():
+    time, vp, vi = modulated(2e-3, 0.0)
+    twice, _ = pump_measure.spur_dbc(time, vp, vi, 0.6e9, 1.1e9, 0, PERIOD, 4)
+    time, vp, vi = modulated(1e-3, 0.0)
+    once, _ = pump_measure.spur_dbc(time, vp, vi, 0.6e9, 1.1e9, 0, PERIOD, 4)
+    assert twice - once == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_spur_window_outside_the_waveform_fails():
+    time, vp, vi = modulated(1e-3, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.spur_dbc(time, vp, vi, 0.6e9, 1.1e9, PERIOD, PERIOD, 4)
+
+
+def test_spur_without_ripple_fails():
+    time = np.linspace(0, 2 * PERIOD, 1001)
+    flat = np.ones_like(time)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.spur_dbc(time, flat, flat, 0.6e9, 1.1e9, 0, PERIOD, 2)
