@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes trim trim-low-ii
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -58,3 +58,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# Whole SAR on transistors at tt, and the trim bench at the lowest legal Ii at ff_hot, outside CI
+trim: setup
+	signoff sim benches/trim_long.toml trim_sar --corner tt --samples 0
+
+trim-low-ii: setup
+	signoff sim benches/trim_long.toml trim_low_ii --corner ff_hot --samples 0

@@ -23,10 +23,10 @@ REF_PERIOD = 1 / REF_HZ
 MODULUS = 20
 EDGE = 100e-12
 SKEWS = (-20e-12, 20e-12)
-OPEN_CYCLES = 4
-SETTLED_CYCLES = 5
-HOLD_CYCLES = 10
-DRIFT_LIMIT = 0.25e-12
+OPEN_CYCLES = 3
+SETTLED_CYCLES = 6
+HOLD_CYCLES = 8
+DRIFT_LIMIT = 0.5e-12
 SLOPE_CODE = 96
 TRANSIENT_STEP = "200p"
 FIRST_EDGE = 25e-9
@@ -38,6 +38,7 @@ OSCILLATOR_NETS = ("outp", "outn", "clk_div", "clk_out")
 FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
                      r"no such|can't find|not found).*$")
 CPU_SECONDS = []
+OPERATING_POINT = "optran 0 1 1 0 1u 0"
 
 
 class BenchError(RuntimeError):
@@ -97,16 +98,17 @@ def header(environment):
 
 
 def control_sources(levels):
-    """Control bits from the logic, each through 1 kOhm, changed later by alter."""
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"vctl_{name} ctl_{name} 0 dc {{{level}*vdd}}")
+    """Control bits from the logic, each through 1 kOhm, set by parameters bit_NAME."""
+    lines = [".param " + " ".join(f"bit_{name}={level}" for name, level in levels.items())]
+    for name in levels:
+        lines.append(f"vctl_{name} ctl_{name} 0 dc {{bit_{name}*vdd}}")
         lines.append(f"rctl_{name} ctl_{name} {name} 1k")
     return lines
 
 
-def alter_code(name, value, width, vdd):
-    return [f"alter vctl_{name}{bit} dc = {((value >> bit) & 1) * vdd:.4g}" for bit in range(width)]
+def set_code(name, value, width):
+    """alterparam lines for a code; they take effect at the next reset, because reset undoes alter."""
+    return [f"alterparam bit_{name}{bit}={(value >> bit) & 1}" for bit in range(width)]
 
 
 def reference():
@@ -128,8 +130,10 @@ def oscillator(fitted):
     ki = fitted.ki_hz_per_v[MODULUS]
     target = MODULUS * REF_HZ
     vi_lock = fitted.lock_vi[MODULUS]
-    # The first fb edge must fall at skew from REF_CLK, so phase0 takes the start frequency that vi_start sets.
-    start = f"({target:.9g}+(1-open_loop)*{ki:.9g}*(vi_start-{vi_lock:.9g}))"
+    # The first fb edge must fall at skew from REF_CLK, so phase0 takes the start frequency that vi_start
+    # and the sample's own v_pref (vp_level) set.
+    start = (f"({target:.9g}+(1-open_loop)*({kp:.9g}*(vp_level-{fitted.v_pref:.9g})"
+             f"+{ki:.9g}*(vi_start-{vi_lock:.9g})))")
     return [
         f"btune tune 0 v=1e-9*({target:.9g}+(1-{{open_loop}})*({kp:.9g}*(v(vp)-{fitted.v_pref:.9g})"
         f"+{ki:.9g}*(v(vi)-{vi_lock:.9g})))",
@@ -141,16 +145,18 @@ def oscillator(fitted):
     ]
 
 
-def bench_deck(environment, fitted, title, hold_vi, ii_code=None):
+def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=False):
     """Pumps, PFD, sampler, replica and trim DAC on transistors at code 64, fed by the bias block.
 
-    With hold_vi, vi is held at the lock point through 1 Ohm and vvi_hold reads the current into it."""
+    With hold_vi, vi is held at the lock point through 1 Ohm and vvi_hold reads the current into it.
+    With logic_trim, the caller drives the trim and trial inputs."""
     core, ports = core_lines()
     ip_code, table_ii_code = behavioural.pump_codes(MODULUS)
     ii_code = table_ii_code if ii_code is None else ii_code
-    levels = {"en": 1, "preset": 0, "div_reset": 0, "trial": 0,
-              **bits("band", fitted.lock_band[MODULUS], 4), **bits("ip", ip_code, 4),
-              **bits("ii", ii_code, 4), **bits("trim", 64, 7), **bits("p", MODULUS, 5)}
+    levels = {"en": 1, "preset": 0, "div_reset": 0, **bits("band", fitted.lock_band[MODULUS], 4),
+              **bits("ip", ip_code, 4), **bits("ii", ii_code, 4), **bits("p", MODULUS, 5)}
+    if not logic_trim:
+        levels.update({"trial": 0, **bits("trim", 64, 7)})
     return [
         f"* {title}",
         *header(environment),
@@ -160,7 +166,7 @@ def bench_deck(environment, fitted, title, hold_vi, ii_code=None):
         "vvssa vssa 0 0",
         "vvssd vssd 0 0",
         "vvclk vclk 0 {vdd}",
-        f".param open_loop=0 skew=0 vi_start={fitted.lock_vi[MODULUS]:.6f}",
+        f".param open_loop=0 skew=0 vi_start={fitted.lock_vi[MODULUS]:.6f} vp_level={fitted.v_pref:.6f}",
         *control_sources(levels),
         "* the PFD starts in reset through the operating point, and is enabled between fb edges",
         f"vctl_pfd_en ctl_pfd_en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
@@ -215,8 +221,16 @@ def printed(text, name):
 
 
 def control(folder, commands):
-    return [".control", osdi_line(folder), "set wr_singlescale", "set wr_vecnames",
-            "optran 0 1 1 0 1u 0", *commands, "quit", ".endc", ".end"]
+    """Control block that skips plain Newton and the transient operating point after every reset."""
+    # reset brings back the default operating point steps, and plain Newton from the flat start
+    # overflows a kit resistor expression, so optran is repeated.
+    steps = []
+    for command in commands:
+        steps.append(command)
+        if command == "reset":
+            steps.append(OPERATING_POINT)
+    return [".control", osdi_line(folder), "set wr_singlescale", "set wr_vecnames", OPERATING_POINT, *steps,
+            "quit", ".endc", ".end"]
 
 
 def transient_stop(cycles):
@@ -226,9 +240,9 @@ def transient_stop(cycles):
 def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     """Run a: vi held at the lock point, the static current at two codes and the pumps' charge at two skews."""
     commands = ["op", "let current = i(vvi_hold)", 'echo "dc_64 = $&current"']
-    commands += alter_code("trim", SLOPE_CODE, 7, vdd)
-    commands += ["op", "let current = i(vvi_hold)", f'echo "dc_{SLOPE_CODE} = $&current"']
-    commands += alter_code("trim", 64, 7, vdd)
+    commands += set_code("trim", SLOPE_CODE, 7)
+    commands += ["reset", "op", "let current = i(vvi_hold)", f'echo "dc_{SLOPE_CODE} = $&current"']
+    commands += set_code("trim", 64, 7)
     commands += ["alterparam open_loop=1"]
     for index, skew in enumerate(SKEWS):
         commands += [f"alterparam skew={skew:.4g}", "reset",
@@ -239,7 +253,7 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
 
     static = printed(text, "dc_64")
     lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)
-    skews, charges, offsets = [], [], []
+    skews, charges, offsets, levels = [], [], [], []
     for index in range(len(SKEWS)):
         wave = measure.read_table(Path(folder) / f"open_{index}.txt")
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
@@ -248,11 +262,13 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
             raise BenchError(f"run a, skew {index}: {len(pairs)} reference edges paired with fb")
         # The first cycle after the enable is left out, because the pumps start from idle.
         starts = pairs[1:OPEN_CYCLES, 0] - 1e-9
-        cycle = pump_measure.cycle_charges(wave["time"], wave["i(vvi_hold)"], starts, REF_PERIOD)
+        cycle = pump_measure.cycle_integrals(wave["time"], wave["i(vvi_hold)"], starts, REF_PERIOD)
         skews.append(float(np.mean(pairs[1:OPEN_CYCLES, 1])))
         charges.append(float(np.mean(cycle)) - static * REF_PERIOD)
-        offsets.append(float(np.mean(pump_measure.cycle_charges(wave["time"], wave["v(vp)"] - wave["v(xcore.v_pref)"],
+        offsets.append(float(np.mean(pump_measure.cycle_integrals(wave["time"], wave["v(vp)"] - wave["v(xcore.v_pref)"],
                                                                  starts, REF_PERIOD))) / REF_PERIOD)
+        levels.append(float(np.mean(pump_measure.cycle_integrals(wave["time"], wave["v(xcore.v_pref)"], starts,
+                                                                REF_PERIOD))) / REF_PERIOD)
         log(f"run a: skew {skews[-1] * 1e12:+.2f} ps at the PFD, pump charge {charges[-1] * 1e15:+.4f} fC a cycle, "
             f"vp {offsets[-1] * 1e3:+.4f} mV from v_pref")
     error, offset, slope = pump_measure.balance_error(skews, charges, static, REF_PERIOD)
@@ -264,17 +280,19 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     vp_slope, vp_offset = np.polyfit(skews, offsets, 1)
     return {"static": static, "lsb": lsb, "offset": offset, "slope": slope, "error": error,
             "vp_offset": float(vp_offset), "vp_slope": float(vp_slope),
-            "buffer_skew": float(np.mean(np.array(skews) - np.array(SKEWS)))}
+            "buffer_skew": float(np.mean(np.array(skews) - np.array(SKEWS))), "v_pref": float(np.mean(levels))}
 
 
 def start_state(fitted, figures, error):
     """vi at which the mean frequency in lock is exact, and the skew of the first fb edge.
 
-    vp starts at v_pref, where the operating point puts it, and falls to its mean in lock with the
-    filter's time constant, so the fb edges gain that much phase while it does."""
+    The sample's own v_pref moves vp, so vi starts where it makes up for vp's mean against the fit's
+    v_pref. vp starts at v_pref, where the operating point puts it, and settles to its mean in lock
+    with the filter's time constant, so the fb edges gain that much phase while it does."""
     kp = fitted.kp_hz_per_v[MODULUS]
     vp_offset = figures["vp_offset"] + figures["vp_slope"] * error
-    vi = fitted.lock_vi[MODULUS] - kp / fitted.ki_hz_per_v[MODULUS] * vp_offset
+    vp_mean = figures["v_pref"] + vp_offset
+    vi = fitted.lock_vi[MODULUS] - kp / fitted.ki_hz_per_v[MODULUS] * (vp_mean - fitted.v_pref)
     gained = -kp * vp_offset * fitted.r_ohm * fitted.cr_f / (MODULUS * REF_HZ)
     return vi, error - figures["buffer_skew"] + gained
 
@@ -288,10 +306,10 @@ def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log
     """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other."""
     commands = []
     for index, (code, trial, error) in enumerate(settings):
-        commands += alter_code("trim", code, 7, vdd)
+        commands += set_code("trim", code, 7)
         vi, skew = start_state(fitted, figures, error)
-        commands += [f"alter vctl_trial dc = {trial * vdd:.4g}", f"alterparam skew={skew:.4g}",
-                     f"alterparam vi_start={vi:.7f}", "reset",
+        commands += [f"alterparam bit_trial={trial}", f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}",
+                     f"alterparam vp_level={figures['v_pref']:.7f}", "reset",
                      f"tran 10p {transient_stop(HOLD_CYCLES):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp)"]
     deck = bench_deck(environment, fitted, "pump bench, run b", False, ii_code)

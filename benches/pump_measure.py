@@ -9,16 +9,16 @@ from measure import MeasurementError, crossings, edge_errors, finite
 SAMPLES_PER_CYCLE = 2048
 
 
-def cycle_charges(time, current, starts, period):
-    """Charge of current over [start, start + period] for each start."""
-    charges = []
+def cycle_integrals(time, wave, starts, period):
+    """Integral of wave over [start, start + period] for each start, a charge where wave is a current."""
+    integrals = []
     for start in starts:
         stop = start + period
         if start < time[0] or stop > time[-1]:
             raise MeasurementError(f"the cycle from {start * 1e9:.3f} ns is outside the waveform")
         grid = np.linspace(start, stop, SAMPLES_PER_CYCLE + 1)
-        charges.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
-    return np.array(charges)
+        integrals.append(float(np.trapezoid(np.interp(grid, time, wave), grid)))
+    return np.array(integrals)
 
 
 def balance_error(skews, charges, dc_current, period):

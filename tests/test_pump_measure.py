@@ -92,7 +92,7 @@ def test_cycle_charge_of_a_known_pulse():
     print("a 6 uA pulse of 2 ns and 1 nA of leakage in each cycle")
     time = np.arange(0, 4 * PERIOD, 2e-12)
     current = 1e-9 + 6e-6 * ((time % PERIOD) < 2e-9)
-    charges = pump_measure.cycle_charges(time, current, [PERIOD, 2 * PERIOD], PERIOD)
+    charges = pump_measure.cycle_integrals(time, current, [PERIOD, 2 * PERIOD], PERIOD)
     assert charges == pytest.approx([12e-15 + 20e-18] * 2, rel=2e-3)
 
 
