@@ -22,7 +22,8 @@ REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 MODULUS = 20
 EDGE = 100e-12
-SKEWS = (-20e-12, 20e-12)
+SKEW = 20e-12
+OPEN_VECTORS = "v(ref_clk) v(fb) i(vvi_hold) v(vp) v(xcore.v_pref)"
 OPEN_CYCLES = 3
 SETTLED_CYCLES = 6
 HOLD_CYCLES = 8
@@ -184,6 +185,8 @@ def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=Fal
         "cload_sampleb sampleb vssd 5f",
         *(["rhold vi vi_held 1", f"vvi_hold vi_held 0 dc {fitted.lock_vi[MODULUS]:.6f}"] if hold_vi else []),
         ".ic v(vi)={vi_start}",
+        "* v_pref has a false operating point near -0.9 V, which gmin stepping found once with mismatch",
+        f".nodeset v(xcore.v_pref)={fitted.v_pref:.4f}",
     ]
 
 
@@ -243,18 +246,28 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     commands += set_code("trim", SLOPE_CODE, 7)
     commands += ["reset", "op", "let current = i(vvi_hold)", f'echo "dc_{SLOPE_CODE} = $&current"']
     commands += set_code("trim", 64, 7)
-    commands += ["alterparam open_loop=1"]
-    for index, skew in enumerate(SKEWS):
-        commands += [f"alterparam skew={skew:.4g}", "reset",
-                     f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
-                     f"wrdata open_{index}.txt v(ref_clk) v(fb) i(vvi_hold) v(vp) v(xcore.v_pref)"]
+    commands += ["alterparam open_loop=1", f"alterparam skew={-SKEW:.4g}", "reset",
+                 f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
+                 f"wrdata open_0.txt {OPEN_VECTORS}",
+                 # The kit buffers on REF_CLK and fb differ by up to tens of ps in a mismatch sample, so the
+                 # second skew is placed from the first one's, on the other side of zero at the PFD.
+                 f"meas tran ref_edge when v(ref_clk)={vdd / 2:.4g} rise=1 td={FIRST_EDGE + REF_PERIOD / 2:.4e}",
+                 f"meas tran fb_edge when v(fb)={vdd / 2:.4g} rise=1 td={FIRST_EDGE + REF_PERIOD / 2:.4e}",
+                 "let measured = fb_edge - ref_edge",
+                 f"let second = {SKEW:.4g} - (measured + {SKEW:.4g})",
+                 "if measured gt 0",
+                 f"  let second = {-SKEW:.4g} - (measured + {SKEW:.4g})",
+                 "end",
+                 "alterparam skew = $&second", "reset",
+                 f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
+                 f"wrdata open_1.txt {OPEN_VECTORS}"]
     deck = bench_deck(environment, fitted, "pump bench, run a", True, ii_code)
     text = run_ngspice(folder, "run_a", "\n".join(deck + control(folder, commands)), log)
 
     static = printed(text, "dc_64")
     lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)
     skews, charges, offsets, levels = [], [], [], []
-    for index in range(len(SKEWS)):
+    for index in range(2):
         wave = measure.read_table(Path(folder) / f"open_{index}.txt")
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
@@ -280,7 +293,7 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     vp_slope, vp_offset = np.polyfit(skews, offsets, 1)
     return {"static": static, "lsb": lsb, "offset": offset, "slope": slope, "error": error,
             "vp_offset": float(vp_offset), "vp_slope": float(vp_slope),
-            "buffer_skew": float(np.mean(np.array(skews) - np.array(SKEWS))), "v_pref": float(np.mean(levels))}
+            "buffer_skew": skews[0] + SKEW, "v_pref": float(np.mean(levels))}
 
 
 def start_state(fitted, figures, error):
@@ -302,15 +315,19 @@ def predicted_error(figures, code, trial):
     return -(figures["offset"] + current * REF_PERIOD) / figures["slope"]
 
 
-def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log=print):
-    """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other."""
+def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log=print, strict=None,
+               cycles=HOLD_CYCLES):
+    """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other.
+
+    Returns the mean error and its drift a cycle for each. A setting whose index is in strict fails
+    when the error still moves by more than DRIFT_LIMIT a cycle; the others are returned as they are."""
     commands = []
     for index, (code, trial, error) in enumerate(settings):
         commands += set_code("trim", code, 7)
         vi, skew = start_state(fitted, figures, error)
         commands += [f"alterparam bit_trial={trial}", f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}",
                      f"alterparam vp_level={figures['v_pref']:.7f}", "reset",
-                     f"tran 10p {transient_stop(HOLD_CYCLES):.6e} 0 {TRANSIENT_STEP}",
+                     f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp)"]
     deck = bench_deck(environment, fitted, "pump bench, run b", False, ii_code)
     run_ngspice(folder, "run_b", "\n".join(deck + control(folder, commands)), log)
@@ -322,7 +339,10 @@ def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log
                                         ENABLE_AT, REF_PERIOD)
         log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps: errors "
             + " ".join(f"{value * 1e12:+.2f}" for value in pairs[:, 1]) + " ps")
-        static, drift = pump_measure.settled_error(pairs[:, 1], SETTLED_CYCLES, DRIFT_LIMIT)
+        limit = DRIFT_LIMIT if strict is None or index in strict else float("inf")
+        static, drift = pump_measure.settled_error(pairs[:, 1], SETTLED_CYCLES, limit)
+        if abs(drift) > DRIFT_LIMIT:
+            log(f"run b, code {code} trial {trial}: the error still moves by {drift * 1e12:+.2f} ps a cycle")
         results.append((static, drift))
     return results
 

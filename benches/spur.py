@@ -12,6 +12,7 @@ import pump_measure  # noqa: E402
 from pump_deck import BenchError, MODULUS, REF_PERIOD  # noqa: E402
 
 SPUR_CYCLES = 4
+HOLD_CYCLES = 12
 CODES = range(128)
 
 
@@ -42,7 +43,7 @@ def main():
 
     # Hold the trimmed loop on transistors
     ((static, drift),) = pump_deck.locked_run(environment, fitted, folder, vdd, None, figures,
-                                             [(code, trial, error)], log)
+                                             [(code, trial, error)], log, cycles=HOLD_CYCLES)
     wave = measure.read_table(folder / "locked_0.txt")
     ref = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                   pump_deck.ENABLE_AT, REF_PERIOD)[:, 0]

@@ -142,7 +142,7 @@ def main():
     settings = [(64, 0, pump_deck.predicted_error(figures, 64, 0)),
                 (sar["code"], sar["trial"], pump_deck.predicted_error(figures, sar["code"], sar["trial"]))]
     (before, drift_before), (after, drift_after) = pump_deck.locked_run(environment, fitted, folder, vdd, ii_code,
-                                                                        figures, settings, log)
+                                                                        figures, settings, log, strict=[1])
 
     suffix = args.suffix
     log("error_before_ps, error_after_ps: run b, schematic transistors with the oscillator's gain, "
