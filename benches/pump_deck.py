@@ -185,8 +185,8 @@ def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=Fal
         "cload_sampleb sampleb vssd 5f",
         *(["rhold vi vi_held 1", f"vvi_hold vi_held 0 dc {fitted.lock_vi[MODULUS]:.6f}"] if hold_vi else []),
         ".ic v(vi)={vi_start}",
-        "* v_pref has a false operating point near -0.9 V, which gmin stepping found once with mismatch",
-        f".nodeset v(xcore.v_pref)={fitted.v_pref:.4f}",
+        "* v_pref and vp have false operating points near -0.9 V and 2.9 V, which gmin stepping found with mismatch",
+        f".nodeset v(xcore.v_pref)={fitted.v_pref:.4f} v(vp)={fitted.v_pref:.4f}",
     ]
 
 
@@ -236,6 +236,13 @@ def control(folder, commands):
             "quit", ".endc", ".end"]
 
 
+def check_start(wave, name):
+    """Fail on a false operating point, which leaves vp far from v_pref."""
+    if abs(wave["v(vp)"][0] - wave["v(xcore.v_pref)"][0]) > 0.1:
+        raise BenchError(f"{name}: false operating point, vp {wave['v(vp)'][0]:.3f} V and "
+                         f"v_pref {wave['v(xcore.v_pref)'][0]:.3f} V at the start")
+
+
 def transient_stop(cycles):
     return FIRST_EDGE + (cycles + 0.5) * REF_PERIOD
 
@@ -269,6 +276,7 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     skews, charges, offsets, levels = [], [], [], []
     for index in range(2):
         wave = measure.read_table(Path(folder) / f"open_{index}.txt")
+        check_start(wave, f"run a, skew {index}")
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
         if len(pairs) < OPEN_CYCLES:
@@ -328,13 +336,14 @@ def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log
         commands += [f"alterparam bit_trial={trial}", f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}",
                      f"alterparam vp_level={figures['v_pref']:.7f}", "reset",
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
-                     f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp)"]
+                     f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp) v(xcore.v_pref)"]
     deck = bench_deck(environment, fitted, "pump bench, run b", False, ii_code)
     run_ngspice(folder, "run_b", "\n".join(deck + control(folder, commands)), log)
 
     results = []
     for index, (code, trial, error) in enumerate(settings):
         wave = measure.read_table(Path(folder) / f"locked_{index}.txt")
+        check_start(wave, f"run b, code {code}")
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
         log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps: errors "

@@ -116,7 +116,6 @@ def sar_run(fitted, folder, figures, ii_code):
 def main():
     parser = argparse.ArgumentParser(description="Trim bench at one corner and sample")
     parser.add_argument("--ii-code", type=int, default=None, help="integral pump code, the N = 20 table's by default")
-    parser.add_argument("--suffix", default="", help="added to every printed name")
     args = parser.parse_args()
 
     environment = pump_deck.environment_of("trim")
@@ -144,23 +143,23 @@ def main():
     (before, drift_before), (after, drift_after) = pump_deck.locked_run(environment, fitted, folder, vdd, ii_code,
                                                                         figures, settings, log, strict=[1])
 
-    suffix = args.suffix
     log("error_before_ps, error_after_ps: run b, schematic transistors with the oscillator's gain, "
         "at code 64 and at the code and trial unit the SAR model left at LOCK")
     log("sar_code, final_code, final_trial: the logic in Icarus around the behavioural loop with run a's figures")
-    print(f"sar_code{suffix} = {sar['sar_code']}")
-    print(f"final_code{suffix} = {sar['code']}")
-    print(f"final_trial{suffix} = {sar['trial']}")
-    print(f"balance_before_ps{suffix} = {settings[0][2] * 1e12:.2f}")
-    print(f"balance_after_ps{suffix} = {settings[1][2] * 1e12:.2f}")
-    print(f"drift_before_ps{suffix} = {drift_before * 1e12:.3f}")
-    print(f"drift_after_ps{suffix} = {drift_after * 1e12:.3f}")
-    print(f"static_current_na{suffix} = {figures['static'] * 1e9:.3f}")
-    print(f"cycle_charge_fc{suffix} = {figures['offset'] * 1e15:.4f}")
-    print(f"error_before_ps{suffix} = {abs(before) * 1e12:.2f}")
-    print(f"error_after_ps{suffix} = {abs(after) * 1e12:.2f}")
-    print(f"signed_error_after_ps{suffix} = {after * 1e12:.2f}")
-    print(f"cpu_s{suffix} = {sum(pump_deck.CPU_SECONDS):.0f}")
+    print(f"sar_code = {sar['sar_code']}")
+    print(f"final_code = {sar['code']}")
+    print(f"final_trial = {sar['trial']}")
+    print(f"balance_before_ps = {settings[0][2] * 1e12:.2f}")
+    print(f"balance_after_ps = {settings[1][2] * 1e12:.2f}")
+    print(f"drift_before_ps = {drift_before * 1e12:.3f}")
+    print(f"drift_after_ps = {drift_after * 1e12:.3f}")
+    print(f"static_current_na = {figures['static'] * 1e9:.3f}")
+    print(f"cycle_charge_fc = {figures['offset'] * 1e15:.4f}")
+    print(f"error_before_ps = {abs(before) * 1e12:.2f}")
+    print(f"error_after_ps = {abs(after) * 1e12:.2f}")
+    print(f"signed_error_before_ps = {before * 1e12:.2f}")
+    print(f"signed_error_after_ps = {after * 1e12:.2f}")
+    print(f"cpu_s = {sum(pump_deck.CPU_SECONDS):.0f}")
 
 
 if __name__ == "__main__":

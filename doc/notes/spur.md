@@ -1,0 +1,41 @@
+# Reference spur bench
+
+The spur bench (`benches/spur.py`, bench `spur` of `signoff/bearclk.toml`) holds the loop in a trimmed lock at 1.0 GHz (N = 20) and turns the ripple on the oscillator's two control nodes into the sideband at 50 MHz. It shares its deck builder (`benches/pump_deck.py`) and its first run with the trim bench, which `doc/notes/trim.md` describes.
+
+## Circuit
+
+The circuit is the trim bench's: the pumps, replica, trim DAC, PFD and sampler as kit transistors at the corner, fed by the bias block, with REF_CLK through a kit clock buffer and the oscillator's gain as a Verilog-A phase integrator with the corner's Kp and Ki (see Trim bench, Circuit). When the VCO is drawn and extracted, its gains come from the refitted corner files.
+
+## Method
+
+1. Run a holds vi at vi_lock and measures the static current into vi and the pumps' charge a cycle at two fb skews, as in the trim bench.
+2. The bench picks the code and trial unit that leave the smallest static error on run a's figures, which is where a rounding SAR ends.
+3. The free loop then runs for 12 reference cycles at that code, started in lock.
+4. `benches/pump_measure.py` takes vp and vi over the last four whole cycles, removes the drift between the window's ends, and takes the 50 MHz component of the frequency deviation Kp vp(t) + Ki vi(t). The sideband is the narrowband FM result, 20 log10(beta/2), with beta the deviation over 50 MHz.
+
+The bench fails when the error at the PFD still moves by more than 0.5 ps a cycle over the last six cycles, or when any ngspice run or measurement fails.
+
+| Figure | Meaning |
+|---|---|
+| `spur_dbc` | Reference sideband at 1.0 GHz, dBc |
+| `spur_vp_alone_dbc` | The same from vp alone |
+| `deviation_khz` | 50 MHz component of the frequency deviation |
+| `trim_code`, `trim_trial` | Setting held in the run |
+| `static_error_ps` | Mean error at the PFD over the last six cycles |
+| `cpu_s` | CPU of both ngspice runs |
+
+## Results
+
+Schematic transistors with estimated wire loads, no mismatch, one `signoff sim signoff/bearclk.toml spur` run a corner.
+
+RESULTS_TABLE
+
+The sideband comes almost entirely from vp. The integral path adds or removes less than 3 dB because its ripple is a few microvolts. The limit is -32 dBc and the stretch goal -38 dBc.
+
+## Planted fault
+
+`tests/faults/pump_dump_phase.patch` wires the gates of the proportional pump's up dump switch (xudp, xudn) to the same phase as the up switch into vp. The source current then has no path while up is low, its node rises towards the supply, and the charge stored there reaches vp at every up pulse. Applied to a copy of the project, the bench gave FAULT_FIGURES, against CLEAN_FIGURES on the clean design in the same form of the bench. The `[[fault]]` entry expects `spec:reference_spur` to fail.
+
+## Design failures
+
+**Start transient with the fault applied.** The locked run starts vp at v_pref and moves the first fb edge by the phase that vp gains while it settles to its mean. With the fault, vp's mean sits 45 mV above v_pref, the estimate put the first edge 450 ps early, and the error still moved by 8 ps a cycle after eight cycles, so the bench failed instead of reporting a spur. The spur run now holds 12 cycles, and the error has settled within 1 ps after eight of them even with the fault.

@@ -1,0 +1,114 @@
+# Trim bench
+
+The trim bench (`benches/trim.py`, bench `trim` of `signoff/bearclk.toml`) gives the static phase error of the locked loop before and after the SAR trim, at every corner and mismatch sample. It prints `trim.error_before_ps` (code 64, trim not yet set) and `trim.error_after_ps` (the code and trial unit the SAR leaves at LOCK), both as magnitudes at the PFD inputs. Sign-off runs the command once for each corner and sample, with the sample's seed in the kit header.
+
+## Circuit
+
+The proportional pump, integral pump, leakage replica, trim DAC, PFD and sampler are kit transistors from the sign-off netlist (`$SIGNOFF_NETLIST`), wired as in `circuits/bearclk.sp` and fed by the bias block at the corner. `benches/pump_deck.py` takes that wiring from the top netlist and leaves out the VCO, output buffer and divider. REF_CLK comes from a 100 ps edge source through `sky130_fd_sc_hd__clkbuf_4`. The oscillator and divider are the Verilog-A phase integrator of `model/divided_oscillator.va` at N = 20, tuned by
+
+    f = 1.0 GHz + Kp (vp - v_pref) + Ki (vi - vi_lock)
+
+with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh` (Ip 6, Ii 6).
+
+## Why two runs
+
+The SAR in the test setting (CONTROL.sar_test) decides one bit every 128 reference cycles, so the SAR and its confirmation take about 1000 to 1200 cycles from lock. On this circuit the free loop costs about 2.3 CPU-seconds a reference cycle (200 ps largest step, reltol 1e-4), so one bit period costs about 5 CPU-minutes and the whole SAR about 40, against 1.5 CPU-minutes a run in CI. The bench therefore uses the two-run method of the specification, and the whole SAR on transistors is a make target (see Whole SAR on transistors).
+
+## Method
+
+Run a, run b and the SAR model below make up one run of the bench.
+
+1. **Run a (transistors, vi held).** vi is held at vi_lock through 1 Ohm. Operating points at codes 64 and 96 give the static current into vi (leakage, replica, trim DAC and the pumps' off currents) and the trim LSB. Two open-loop transients with the oscillator at exactly 1.0 GHz place fb about 20 ps before and after REF_CLK at the PFD, and give the pumps' net charge on vi a cycle and vp's mean against v_pref. The second skew is placed from the first one's measured skew, because the two kit buffers differ by up to 37 ps in a mismatch sample. A straight line through the two charges gives the charge at zero skew and its slope, and the balance error at a code is the skew at which that charge and the static current leave vi no net charge.
+2. **SAR model (Icarus through d_cosim).** The logic (`rtl/`, top `benches/trim_cosim.sv`) runs with CONTROL.sar_test and band_override set, BAND at the fit's band for N = 20, SETTLE at 1 (16 cycles) and the pump register of N = 20, around the behavioural loop of `model/behavioural.py` (fitted PFD and proportional path). The integral path carries run a's figures: run a's slope as the integral pump current, and run a's static current plus its charge at zero skew as a current into vi that the trim code moves by run a's LSB. The loop starts from vi at v_preset, and the run stops when LOCK rises, after CONFIRM. The bench keeps the SAR's own result and the code and trial unit at LOCK.
+3. **Run b (transistors, free loop).** The loop runs 8 reference cycles at code 64 and then 8 at the code and trial unit of step 2, each started in lock at its balance error from run a, with vi placed so that the mean frequency is exact with vp's mean from run a. The static error is the mean error at the PFD over the last six cycles. The figure after trim fails when it still moves by more than 0.5 ps a cycle. The figure before trim is printed with its drift.
+
+The model's short settle wait is allowed because run a's figures are operating points and settled open-loop cycles, so the coarse path's tail ("Review of the first loop", R16) is not in them. The whole transistor SAR starts in lock with the coarse path at its operating point for the same reason.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| `error_before_ps` | b | Static error at code 64, magnitude |
+| `error_after_ps` | b | Static error at the code and trial unit at LOCK, magnitude |
+| `signed_error_after_ps` | b | The same with its sign (positive when fb is late) |
+| `drift_before_ps`, `drift_after_ps` | b | Slope of the error over the last six cycles, ps a cycle |
+| `balance_before_ps`, `balance_after_ps` | a | Balance error from run a at the same two settings |
+| `static_current_na` | a | Static current into vi at code 64 and vi_lock |
+| `cycle_charge_fc` | a | Pumps' net charge on vi a cycle at zero skew |
+| `sar_code` | model | SAR result, before the confirmation |
+| `final_code`, `final_trial` | model | Code and trial unit at LOCK |
+| `cpu_s` | all | CPU of the ngspice runs |
+
+The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file.
+
+## Results
+
+Schematic transistors with estimated wire loads. Each row is one run of `signoff sim signoff/bearclk.toml trim --corner CORNER -j 2`. Nominal is the run without mismatch, and samples 1 to 5 use seeds 1 to 5. Errors are at the PFD inputs, positive when fb is late.
+
+| Corner | Sample | Static current at code 64 (nA) | Charge at zero skew (fC) | Balance at code 64 (ps) | Before trim, magnitude (ps) | SAR result | Code, trial at LOCK | Balance after trim (ps) | After trim (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 1.242 | -0.0657 | 3.89 | 2.21 (-0.041) | 64 | 65, 1 | 0.04 | -1.46 | 125 |
+| tt | 1 | -0.645 | -0.0900 | 9.45 | 9.23 (-0.197) | 66 | 66, 1 | -2.53 | -3.58 | 106 |
+| tt | 2 | 2.176 | -0.1107 | 6.05 | 5.22 (-0.178) | 65 | 65, 0 | -1.59 | -2.92 | 102 |
+| tt | 3 | -0.614 | 0.0302 | -1.81 | 1.62 (0.292) | 64 | 64, 0 | -1.81 | -1.62 | 106 |
+| tt | 4 | -0.523 | -0.1015 | 11.76 | 11.46 (rerun) | 66 | 66, 0 | -4.36 | -5.46 | 104 |
+| tt | 5 | -8.200 | 0.0125 | 12.94 | 14.76 (0.087) | 67 | 67, 1 | -5.00 | -5.85 | 92 |
+| ss_hot | nominal | 3.729 | -0.7694 | 66.28 | 73.85 (1.611) | 72 | 72, 0 | -2.25 | -4.36 | 117 |
+| ss_hot | 1 | 2.111 | -0.8204 | 72.31 | 81.05 (1.833) | 73 | 73, 1 | -2.67 | -4.77 | 97 |
+| ss_hot | 2 | 4.615 | -0.8380 | 68.37 | 76.13 (1.495) | 73 | 73, 1 | -4.72 | -6.43 | 78 |
+| ss_hot | 3 | 2.210 | -0.6344 | 58.67 | 63.46 (0.983) | 71 | 72, 1 | -7.28 | -8.79 | 92 |
+| ss_hot | 4 | 2.115 | -0.8143 | 76.75 | 89.31 (2.337) | 74 | 74, 1 | -3.91 | -6.22 | 93 |
+| ss_hot | 5 | -4.711 | -0.7291 | 72.99 | 84.07 (2.677) | 73 | 74, 1 | -5.15 | -7.08 | 88 |
+| ff_cold | nominal | 0.100 | 0.1629 | -17.25 | 18.33 (-0.417) | 62 | 63, 1 | -4.36 | -6.95 | 128 |
+| ff_cold | 1 | -2.276 | 0.1610 | -11.01 | 12.96 (-0.061) | 63 | 64, 1 | -6.76 | -8.93 | 122 |
+| ff_cold | 2 | 1.210 | 0.1622 | -17.69 | 18.91 (0.094) | 62 | 63, 1 | -5.41 | -7.45 | 129 |
+| ff_cold | 3 | -2.140 | 0.2351 | -20.13 | 21.26 (0.091) | 62 | 62, 0 | -3.37 | -4.43 | 119 |
+| ff_cold | 4 | -2.010 | 0.1372 | -10.35 | 12.08 (-0.274) | 63 | 64, 1 | -6.22 | -8.21 | 118 |
+| ff_cold | 5 | -11.673 | 0.2643 | -3.12 | 2.48 (-0.003) | 64 | 64, 0 | -3.12 | -2.48 | 96 |
+| ff_hot | nominal | -4.112 | -0.4201 | 33.89 | 36.30 (0.735) | 68 | 69, 1 | -5.96 | -7.58 | 111 |
+| ff_hot | 1 | -11.404 | -0.4637 | 44.26 | 51.08 (0.985) | 69 | 70, 1 | -3.98 | -6.26 | 110 |
+| ff_hot | 2 | -5.412 | -0.5033 | 39.17 | 44.68 (1.382) | 69 | 69, 1 | -0.19 | -1.81 | 97 |
+| ff_hot | 3 | 2.596 | -0.3206 | 18.18 | 18.12 (-0.031) | 67 | 67, 1 | -3.85 | -5.18 | 103 |
+| ff_hot | 4 | -8.671 | -0.4590 | 44.83 | 52.65 (1.362) | 69 | 70, 1 | -3.92 | -5.74 | 116 |
+| ff_hot | 5 | -17.369 | -0.4012 | 48.80 | 58.80 (1.772) | 70 | 70, 0 | -4.12 | -6.02 | 110 |
+
+The limit after trim is 25 ps at every corner and sample.
+
+Every run passes. After trim the error lies between -1.5 and -8.9 ps at every corner and sample, so the worst is 8.9 ps (ff_cold, sample 1), against the 25 ps limit. It is negative everywhere and 1 to 2.5 ps below run a's balance at the same setting. The cause of that offset between the held and the free loop has not been traced. The SAR ended within 10 codes of 64 in every run (codes 62 to 74), so it used less than a sixth of the trim range each way.
+
+Before trim, the error is 2 to 15 ps at tt, 2 to 21 ps with fb early at ff_cold, 18 to 59 ps at ff_hot and 63 to 89 ps at ss_hot. At ss_hot and ff_hot it is set by the net charge that the pumps leave on vi in a cycle in phase (-0.3 to -0.8 fC), which is several times what the static current gives (under 12 nA, or 0.24 fC a cycle). At ss_hot and three ff_hot samples the error was still rising by 1 to 2.7 ps a cycle at the end of run b, so those figures before trim are lower bounds. The drift of every figure after trim was below 0.5 ps a cycle.
+
+Tt sample 4 first failed, because the operating point of its second run b segment landed on a false state with vp at 2.85 V (see Design failures). It was rerun with the same header and seed after the fix, outside `signoff sim`, and that row gives the rerun.
+
+The CPU times were taken with about seven loaded cores on the machine. The same run at tt took 89 CPU-seconds on a quiet machine, of which about 28 are run a, 11 the SAR model and 48 run b. Sign-off runs the bench at 4 corners with a run without mismatch and 5 samples each (24 runs), which is about 36 to 43 CPU-minutes.
+
+## Whole SAR on transistors
+
+`make trim` runs `benches/trim_sar.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_sar`. It does run a and the SAR model as above, then runs the logic itself in d_cosim inside the transistor deck, fed from REF_CLK, fb and the sampler's q and driving the trim DAC's code and trial inputs through 1 kOhm. The loop starts in lock at code 64. So that the run reaches the SAR quickly, the wrapper `benches/trim_sar_cosim.sv` cuts the bias wait to 4 cycles and the acquisition to one exact window, and SETTLE is 1. The run stops 60 cycles after LOCK.
+
+SAR_RESULTS
+
+## Lowest legal Ii at ff_hot
+
+`make trim-low-ii` runs the trim bench with Ii code 5 at ff_hot without mismatch ("Design review of the bearclk plan", R10).
+
+LOW_II_RESULTS
+
+## Limitations
+
+- The sampler's own offset against the PFD is not in the SAR model, whose sampler decides on the sign of the error at the PFD. The sampler's mismatch is measured by its own bench.
+- Run a holds vi at the fit's vi_lock, while a mismatch sample's own v_pref moves the lock point by a few millivolts. The replica and the trim DAC change little over that range.
+- The balance is a straight line through two skews near zero, so it is least accurate far from zero. Before trim at ss_hot, where the error is 60 to 100 ps, run b started at the balance and the error still rose by 1.2 to 2.2 ps a cycle at the end, so `error_before_ps` there is a lower bound.
+- The integral pump's charge rises by 9 to 12 uA x skew near zero skew, against an Ii of 6 uA, so a trim LSB moves the static error by about 7.5 ps instead of the 13.7 ps that Ii alone gives.
+
+## Design failures
+
+**Edges blurred by the time step.** With the default tolerances and a 200 ps largest step, ref and fb edges less than 3 ps apart fell into one time step, the up and dn widths came out equal, and the charge against skew had a dead band of 6 ps. A 20 ps step removed it at four times the cost. reltol = 1e-4 with the 200 ps step put the balance within 0.2 ps of the 20 ps run at twice the cost of the default, and the decks use it.
+
+**Code changes lost at reset.** The first run b changed the trim code with `alter` and then ran `reset`, which restores the sources' deck values, so the second segment ran at code 64. The codes are now deck parameters set by `alterparam` before `reset`.
+
+**Kit resistor overflow after reset.** `reset` brings back plain Newton for the operating point, and its first iterations overflowed the power in the filter resistor's model ("out of range for ^") in four of five samples at tt. `optran 0 1 1 0 1u 0` is now repeated after every reset.
+
+**Start state of the free loop.** The first run b started vp at v_pref and vi at vi_lock, so the oscillator ran 0.4 MHz fast while vp settled, and the error jumped by 20 ps and took more than 30 cycles to return. vi now starts where the mean frequency is exact with vp's mean from run a, and the first fb edge is moved by the phase that vp gains while it settles (Kp times vp's mean offset times R Cr). An `.ic` on vp was tried first and overflowed the filter resistor's model in the operating point.
+
+**Mismatch moves v_pref.** In a mismatch sample at tt v_pref sat 7.5 mV below the fit's, which the linear oscillator read as 4.5 MHz slow, and the error ran to 280 ps. The sample's own v_pref is now taken from run a. Its first estimate was a plain mean of unevenly spaced samples, which the PFD kicks pulled 0.4 mV low, so it is now a time average over whole cycles.
+
+**False operating points of v_pref and vp.** In one sample at ss_hot, gmin stepping converged with v_pref at -0.91 V and vp at 2.97 V, and run a returned a charge of -473 fC a cycle. In tt sample 4 the second run b segment started with vp at 2.85 V, and the loop never locked. A `.nodeset` of v_pref and vp at the fit's v_pref now steers the operating point, both samples converge, and each run checks that vp starts within 0.1 V of v_pref.
