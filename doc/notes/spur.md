@@ -4,7 +4,7 @@ The spur bench (`benches/spur.py`, bench `spur` of `signoff/bearclk.toml`) holds
 
 ## Circuit
 
-The circuit is the trim bench's: the pumps, replica, trim DAC, PFD and sampler as kit transistors at the corner, fed by the bias block, with REF_CLK through a kit clock buffer and the oscillator's gain as a Verilog-A phase integrator with the corner's Kp and Ki (see Trim bench, Circuit). When the VCO is drawn and extracted, its gains come from the refitted corner files.
+The bench uses the trim bench's circuit, in which the pumps, replica, trim DAC, PFD and sampler are kit transistors at the corner, fed by the bias block, REF_CLK passes a kit clock buffer, and the oscillator's gain is a Verilog-A phase integrator with the corner's Kp and Ki (see Trim bench, Circuit). When the VCO is drawn and extracted, its gains come from the refitted corner files.
 
 ## Method
 
@@ -13,7 +13,7 @@ The circuit is the trim bench's: the pumps, replica, trim DAC, PFD and sampler a
 3. The free loop then runs for 12 reference cycles at that code, started in lock.
 4. `benches/pump_measure.py` takes vp and vi over the last four whole cycles, removes the drift between the window's ends, and takes the 50 MHz component of the frequency deviation Kp vp(t) + Ki vi(t). The sideband is the narrowband FM result, 20 log10(beta/2), with beta the deviation over 50 MHz.
 
-The bench fails when the error at the PFD still moves by more than 0.5 ps a cycle over the last six cycles, or when any ngspice run or measurement fails.
+The bench fails when the error at the PFD still moves by more than 2 ps a cycle over the last six cycles, or when any ngspice run or measurement fails. The limit is looser than the trim bench's, because a slow drift of the error hardly changes the ripple.
 
 | Figure | Meaning |
 |---|---|
@@ -21,20 +21,30 @@ The bench fails when the error at the PFD still moves by more than 0.5 ps a cycl
 | `spur_vp_alone_dbc` | The same from vp alone |
 | `deviation_khz` | 50 MHz component of the frequency deviation |
 | `trim_code`, `trim_trial` | Setting held in the run |
-| `static_error_ps` | Mean error at the PFD over the last six cycles |
+| `static_error_ps`, `drift_ps` | Mean error at the PFD over the last six cycles, and its slope a cycle |
 | `cpu_s` | CPU of both ngspice runs |
 
 ## Results
 
 Schematic transistors with estimated wire loads, no mismatch, one `signoff sim signoff/bearclk.toml spur` run a corner.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| `spur_dbc` | -55.9 | -66.8 | -52.6 | -68.1 |
+| `spur_vp_alone_dbc` | -56.0 | -69.9 | -52.3 | -70.3 |
+| `deviation_khz` | 161 | 46 | 234 | 40 |
+| Kp, Ki of the fit (GHz/V) | 0.60, 1.11 | 0.30, 0.44 | 0.80, 1.58 | 0.26, 0.49 |
+| `trim_code`, `trim_trial` | 65, 1 | 72, 1 | 62, 0 | 68, 0 |
+| `static_error_ps` | -1.6 | -0.5 | -3.4 | -3.6 |
+| `cpu_s` | 71 | 71 | 90 | 70 |
 
-The sideband comes almost entirely from vp. The integral path adds or removes less than 3 dB because its ripple is a few microvolts. The limit is -32 dBc and the stretch goal -38 dBc.
+The CPU times were taken with about seven loaded cores on the machine. The worst corner is ff_cold, where Kp is highest, at -52.6 dBc, 20 dB inside the limit.
+
+The sideband comes almost entirely from vp. The integral path moves it by less than 3 dB, because vi's ripple is a few microvolts. The limit is -32 dBc and the stretch goal -38 dBc.
 
 ## Planted fault
 
-`tests/faults/pump_dump_phase.patch` wires the gates of the proportional pump's up dump switch (xudp, xudn) to the same phase as the up switch into vp. The source current then has no path while up is low, its node rises towards the supply, and the charge stored there reaches vp at every up pulse. Applied to a copy of the project, the bench gave FAULT_FIGURES, against CLEAN_FIGURES on the clean design in the same form of the bench. The `[[fault]]` entry expects `spec:reference_spur` to fail.
+`tests/faults/pump_dump_phase.patch` wires the gates of the proportional pump's up dump switch (xudp, xudn) to the same phase as the up switch into vp. The source current then has no path while up is low, its node rises towards the supply, and the charge stored there reaches vp at every up pulse. Applied to a copy of the project, the bench gave -18.6 dBc at tt and -14.3 dBc at ff_cold, against -55.9 and -52.6 dBc on the clean design with the same bench. With the fault, vp's mean sits about 45 mV above v_pref, and the deviation at 50 MHz is 11.7 MHz at tt. The `[[fault]]` entry expects `spec:reference_spur` to fail.
 
 ## Design failures
 

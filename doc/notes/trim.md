@@ -84,13 +84,25 @@ The CPU times were taken with about seven loaded cores on the machine. The same 
 
 `make trim` runs `benches/trim_sar.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_sar`. It does run a and the SAR model as above, then runs the logic itself in d_cosim inside the transistor deck, fed from REF_CLK, fb and the sampler's q and driving the trim DAC's code and trial inputs through 1 kOhm. The loop starts in lock at code 64. So that the run reaches the SAR quickly, the wrapper `benches/trim_sar_cosim.sv` cuts the bias wait to 4 cycles and the acquisition to one exact window, and SETTLE is 1. The run stops 60 cycles after LOCK.
 
-SAR_RESULTS
+The first run of `make trim` at tt had not finished when these notes were written.
 
 ## Lowest legal Ii at ff_hot
 
 `make trim-low-ii` runs the trim bench with Ii code 5 at ff_hot without mismatch ("Design review of the bearclk plan", R10).
 
-LOW_II_RESULTS
+One run without mismatch (`make trim-low-ii`, schematic transistors) gave the following, beside the bench's own run at the same corner with Ii code 6.
+
+| Figure | Ii code 5 | Ii code 6 |
+|---|---|---|
+| Static current at code 64 (nA) | -4.44 | -4.11 |
+| Charge at zero skew (fC) | -0.36 | -0.42 |
+| Trim LSB (nA) | 5.49 | 6.56 |
+| Before trim (ps) | 39.3, still rising 0.9 ps a cycle | 36.3 |
+| SAR result, code and trial at LOCK | 68, then 69 and 1 | 68, then 69 and 1 |
+| After trim (ps) | -5.4 | -7.6 |
+| CPU (s) | 119 | 111 |
+
+At the lowest legal Ii the trim ends 5 codes above 64, so the residual at ff_hot is far inside the range, and the error after trim meets the limit with margin. The kit's models give the integrating node only nanoamps of leakage at 125 C (see the leakage replica notes), so this run checks the range against the pumps' own charge rather than against junction leakage.
 
 ## Limitations
 
