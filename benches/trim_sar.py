@@ -93,6 +93,8 @@ def main():
         "let lock_at = time[length(time) - 1]",
         'echo "lock_at = $&lock_at"',
         f"let until = lock_at + {AFTER_LOCK_CYCLES * REF_PERIOD:.6e}",
+        # Drop the LOCK stop first, or resume halts at once on the same condition.
+        "delete all",
         "stop when time > $&until",
         "resume",
         "wrdata sar_run.txt v(ref_clk) v(fb) v(vi) v(vp) v(ctl_lock) v(ctl_sar_done) v(ctl_trial) "

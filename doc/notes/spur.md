@@ -1,6 +1,6 @@
 # Reference spur bench
 
-The spur bench (`benches/spur.py`, bench `spur` of `signoff/bearclk.toml`) holds the loop in a trimmed lock at 1.0 GHz (N = 20) and turns the ripple on the oscillator's two control nodes into the sideband at 50 MHz. It shares its deck builder (`benches/pump_deck.py`) and its first run with the trim bench, which `doc/notes/trim.md` describes.
+The spur bench (`benches/spur.py`, bench `spur` of `signoff/bearclk.toml`) holds the loop in a trimmed lock at 1.0 GHz (N = 20) and turns the ripple on the oscillator's two control nodes into the sideband at 50 MHz. It shares its deck builder (`benches/pump_deck.py`) and its first run with the trim bench (see Trim bench). You can run it at every corner with `signoff sim signoff/bearclk.toml spur --corner tt,ss_hot,ff_cold,ff_hot -j 2`.
 
 ## Circuit
 

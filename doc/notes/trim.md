@@ -1,6 +1,6 @@
 # Trim bench
 
-The trim bench (`benches/trim.py`, bench `trim` of `signoff/bearclk.toml`) gives the static phase error of the locked loop before and after the SAR trim, at every corner and mismatch sample. It prints `trim.error_before_ps` (code 64, trim not yet set) and `trim.error_after_ps` (the code and trial unit the SAR leaves at LOCK), both as magnitudes at the PFD inputs. Sign-off runs the command once for each corner and sample, with the sample's seed in the kit header.
+The trim bench (`benches/trim.py`, bench `trim` of `signoff/bearclk.toml`) gives the static phase error of the locked loop before and after the SAR trim, at every corner and mismatch sample. It prints `trim.error_before_ps` (code 64, trim not yet set) and `trim.error_after_ps` (the code and trial unit the SAR leaves at LOCK), both as magnitudes at the PFD inputs. Sign-off runs the command once for each corner and sample, with the sample's seed in the kit header. You can run one corner with `signoff sim signoff/bearclk.toml trim --corner tt -j 2`, which runs the case without mismatch and the five samples.
 
 ## Circuit
 
@@ -12,14 +12,14 @@ with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/COR
 
 ## Why two runs
 
-The SAR in the test setting (CONTROL.sar_test) decides one bit every 128 reference cycles, so the SAR and its confirmation take about 1000 to 1200 cycles from lock. On this circuit the free loop costs about 2.3 CPU-seconds a reference cycle (200 ps largest step, reltol 1e-4), so one bit period costs about 5 CPU-minutes and the whole SAR about 40, against 1.5 CPU-minutes a run in CI. The bench therefore uses the two-run method of the specification, and the whole SAR on transistors is a make target (see Whole SAR on transistors).
+The SAR in the test setting (CONTROL.sar_test) decides one bit every 128 reference cycles, so the SAR and its confirmation take about 1000 to 1200 cycles from lock. On this circuit the free loop costs about 2.3 CPU-seconds a reference cycle (200 ps largest step, reltol 1e-4), so one bit period costs about 5 CPU-minutes and the whole SAR about 40, while a run in CI may take about 1.5. The bench therefore uses the two-run method of the specification, and the whole SAR on transistors is a make target (see Whole SAR on transistors).
 
 ## Method
 
 Run a, run b and the SAR model below make up one run of the bench.
 
 1. **Run a (transistors, vi held).** vi is held at vi_lock through 1 Ohm. Operating points at codes 64 and 96 give the static current into vi (leakage, replica, trim DAC and the pumps' off currents) and the trim LSB. Two open-loop transients with the oscillator at exactly 1.0 GHz place fb about 20 ps before and after REF_CLK at the PFD, and give the pumps' net charge on vi a cycle and vp's mean against v_pref. The second skew is placed from the first one's measured skew, because the two kit buffers differ by up to 37 ps in a mismatch sample. A straight line through the two charges gives the charge at zero skew and its slope, and the balance error at a code is the skew at which that charge and the static current leave vi no net charge.
-2. **SAR model (Icarus through d_cosim).** The logic (`rtl/`, top `benches/trim_cosim.sv`) runs with CONTROL.sar_test and band_override set, BAND at the fit's band for N = 20, SETTLE at 1 (16 cycles) and the pump register of N = 20, around the behavioural loop of `model/behavioural.py` (fitted PFD and proportional path). The integral path carries run a's figures: run a's slope as the integral pump current, and run a's static current plus its charge at zero skew as a current into vi that the trim code moves by run a's LSB. The loop starts from vi at v_preset, and the run stops when LOCK rises, after CONFIRM. The bench keeps the SAR's own result and the code and trial unit at LOCK.
+2. **SAR model (Icarus through d_cosim).** The logic (`rtl/`, top `benches/trim_cosim.sv`) runs with CONTROL.sar_test and band_override set, BAND at the fit's band for N = 20, SETTLE at 1 (16 cycles) and the pump register of N = 20, around the behavioural loop of `model/behavioural.py` (fitted PFD and proportional path). In the integral path, run a's slope stands for the integral pump current, and run a's static current plus its charge at zero skew becomes a current into vi, which the trim code moves by run a's LSB. The loop starts from vi at v_preset, and the run stops when LOCK rises, after CONFIRM. The bench keeps the SAR's own result and the code and trial unit at LOCK.
 3. **Run b (transistors, free loop).** The loop runs 8 reference cycles at code 64 and then 8 at the code and trial unit of step 2, each started in lock at its balance error from run a, with vi placed so that the mean frequency is exact with vp's mean from run a. The static error is the mean error at the PFD over the last six cycles. The figure after trim fails when it still moves by more than 0.5 ps a cycle. The figure before trim is printed with its drift.
 
 The model's short settle wait is allowed because run a's figures are operating points and settled open-loop cycles, so the coarse path's tail ("Review of the first loop", R16) is not in them. The whole transistor SAR starts in lock with the coarse path at its operating point for the same reason.
@@ -28,7 +28,7 @@ The model's short settle wait is allowed because run a's figures are operating p
 |---|---|---|
 | `error_before_ps` | b | Static error at code 64, magnitude |
 | `error_after_ps` | b | Static error at the code and trial unit at LOCK, magnitude |
-| `signed_error_after_ps` | b | The same with its sign (positive when fb is late) |
+| `signed_error_before_ps`, `signed_error_after_ps` | b | The same two with their sign (positive when fb is late) |
 | `drift_before_ps`, `drift_after_ps` | b | Slope of the error over the last six cycles, ps a cycle |
 | `balance_before_ps`, `balance_after_ps` | a | Balance error from run a at the same two settings |
 | `static_current_na` | a | Static current into vi at code 64 and vi_lock |
@@ -82,9 +82,23 @@ The CPU times were taken with about seven loaded cores on the machine. The same 
 
 ## Whole SAR on transistors
 
-`make trim` runs `benches/trim_sar.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_sar`. It does run a and the SAR model as above, then runs the logic itself in d_cosim inside the transistor deck, fed from REF_CLK, fb and the sampler's q and driving the trim DAC's code and trial inputs through 1 kOhm. The loop starts in lock at code 64. So that the run reaches the SAR quickly, the wrapper `benches/trim_sar_cosim.sv` cuts the bias wait to 4 cycles and the acquisition to one exact window, and SETTLE is 1. The run stops 60 cycles after LOCK.
+`make trim` runs `benches/trim_sar.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_sar`. It does run a and the SAR model as above, then runs the logic itself in d_cosim inside the transistor deck, fed from REF_CLK, fb and the sampler's q and driving the trim DAC's code and trial inputs through 1 kOhm. The loop starts in lock at run a's balance for code 64. So that the run reaches the SAR quickly, the wrapper `benches/trim_sar_cosim.sv` cuts the bias wait to 4 cycles and the acquisition to one exact window, and SETTLE is 1. The run stops 60 cycles after LOCK.
 
-The first run of `make trim` at tt had not finished when these notes were written.
+One run at tt without mismatch was made with `benches/trim_sar.py` and the header and netlist that `signoff sim` wrote for the trim bench at that corner, which is the command `make trim` runs. It took 94 CPU-minutes for 1282 reference cycles, about 4.4 CPU-seconds a cycle with the logic and its bridges in the deck. Its run a and SAR model came from an earlier revision of the bench (fixed skews of 20 ps either side), so the table also gives the bench's own run at tt from the Results above.
+
+| Step | Cycle | Transistors, whole SAR | Two runs, bench at tt |
+|---|---|---|---|
+| Error at code 64 before the SAR | 50 to 98 | -2.0 ps | +2.2 ps (run b) |
+| Error at code 64, trial unit off, after the SAR | 1050 to 1250 | +1.8 ps, moving under 0.01 ps a cycle | |
+| SAR trials | 98 to 995 | 64, 96, 80, 72, 68, 66, 65, each cleared but the first | |
+| SAR result | 995 | 64 | 64 (model) |
+| Tracking move in CONFIRM | 1250 | 64 to 65 with the trial unit on | |
+| Code and trial at LOCK | 1282 | 65 and 1 | 65 and 1 (model) |
+| Error at LOCK | 1282 | -1.7 ps, still moving by -0.05 ps a cycle | -1.5 ps (run b) |
+
+The SAR's result and the code at LOCK agree with the two-run bench, and the errors at the same settings agree within 0.5 ps once settled. The earlier run a and SAR model of the same run ended at code 65 with the trial unit off. The error at code 64 before the SAR is the one figure that differs (-2.0 against +2.2 ps), because the logic's outputs are low through the operating point, so the run starts at code 0 and steps to 64 after 1 ns. The error peaked at +34 ps and was still moving by about 0.05 ps a cycle when the bias wait ended, and the tail's source was not traced. Use the figure after the SAR at code 64 instead.
+
+The run stopped at LOCK, so the 60 cycles after it were not simulated. The script's `resume` halted at once on the LOCK condition it had just met, which ngspice reported as an interrupted run. The script now deletes that stop before resuming, and that change has not been run yet.
 
 ## Lowest legal Ii at ff_hot
 
