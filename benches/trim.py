@@ -27,15 +27,16 @@ def log(message):
     print(f"trim: {message}", flush=True)
 
 
-def compile_logic(folder, fitted, ii_code):
+def compile_logic(folder, fitted, ii_code, top="bearclk_trim_cosim", sources=(COSIM_TOP,)):
+    """The logic under a d_cosim wrapper, with the band, settle wait and pump register of the bench."""
     ip_code, _ = behavioural.pump_codes(MODULUS)
     rtl = behavioural.rtl_folder()
-    vvp = Path(folder) / "trim_cosim.vvp"
+    vvp = Path(folder) / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-I", str(rtl), "-o", str(vvp),
-               f"-Pbearclk_trim_cosim.BAND={fitted.lock_band[MODULUS]}",
-               f"-Pbearclk_trim_cosim.SETTLE={SAR_SETTLE}",
-               f"-Pbearclk_trim_cosim.PUMP={(ip_code << 4) | ii_code}",
-               str(COSIM_TOP), *map(str, sorted(rtl.glob("*.sv")))]
+               f"-P{top}.BAND={fitted.lock_band[MODULUS]}",
+               f"-P{top}.SETTLE={SAR_SETTLE}",
+               f"-P{top}.PUMP={(ip_code << 4) | ii_code}",
+               *map(str, sources), *map(str, sorted(rtl.glob("*.sv")))]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Whole SAR on transistors at one corner
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,21 +25,6 @@ LOGIC_OUTPUTS = ["lock", "sar_done", "trial", *(f"trim{bit}" for bit in range(6,
 
 def log(message):
     print(f"trim_sar: {message}", flush=True)
-
-
-def compile_logic(folder, fitted, ii_code):
-    ip_code, _ = behavioural.pump_codes(MODULUS)
-    rtl = behavioural.rtl_folder()
-    vvp = Path(folder) / "trim_sar_cosim.vvp"
-    command = ["iverilog", "-g2012", "-I", str(rtl), "-o", str(vvp),
-               f"-Pbearclk_trim_sar_cosim.BAND={fitted.lock_band[MODULUS]}",
-               f"-Pbearclk_trim_sar_cosim.SETTLE={trim.SAR_SETTLE}",
-               f"-Pbearclk_trim_sar_cosim.PUMP={(ip_code << 4) | ii_code}",
-               str(COSIM_TOP), str(trim.COSIM_TOP), *map(str, sorted(rtl.glob("*.sv")))]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not vvp.exists():
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
 
 
 def logic_lines(vvp, vdd):
@@ -80,7 +64,7 @@ def main():
     # Run the logic on transistors from lock at code 64
     error = pump_deck.predicted_error(figures, 64, 0)
     vi, skew = pump_deck.start_state(fitted, figures, error)
-    vvp = compile_logic(folder, fitted, ii_code)
+    vvp = trim.compile_logic(folder, fitted, ii_code, "bearclk_trim_sar_cosim", (COSIM_TOP, trim.COSIM_TOP))
     half = vdd / 2
     deck = pump_deck.bench_deck(environment, fitted, "whole SAR on transistors", False, ii_code, logic_trim=True)
     deck += logic_lines(vvp, vdd)

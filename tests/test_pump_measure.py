@@ -97,8 +97,8 @@ def test_cycle_charge_of_a_known_pulse():
 
 
 def test_balance_error_known_answer():
-    print("offset charge -0.2 fC, slope 6 uA, 1 nA of static current: the error is 3.0 ps")
-    slope, offset, static = 6e-6, -0.2e-15, 1e-9 * 0 + -0.1e-15 / PERIOD * -1
+    print("-0.2 fC at zero skew and 5 nA of static current leave -0.1 fC, which 6 uA returns in 16.7 ps")
+    slope, offset, static = 6e-6, -0.2e-15, 5e-9
     skews = [-30e-12, 30e-12]
     charges = [offset + slope * skew for skew in skews]
     error, found_offset, found_slope = pump_measure.balance_error(skews, charges, static, PERIOD)
@@ -170,3 +170,13 @@ def test_spur_without_ripple_fails():
     flat = np.ones_like(time)
     with pytest.raises(measure.MeasurementError):
         pump_measure.spur_dbc(time, flat, flat, 0.6e9, 1.1e9, 0, PERIOD, 2)
+
+
+def test_spur_table_garbled_fails(tmp_path):
+    print("a vp and vi table cut off in the middle of a row")
+    time, vp, vi = modulated(1e-3, 0.1e-3)
+    lines = ["time v(vp) v(vi)"] + [f"{t:.12e} {p:.9e} {i:.9e}" for t, p, i in zip(time, vp, vi)]
+    lines[200] = lines[200].split()[0] + " " + lines[200].split()[1]
+    (tmp_path / "locked_0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "locked_0.txt")
