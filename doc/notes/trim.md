@@ -41,16 +41,16 @@ The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the
 
 ## Results
 
-Schematic transistors with estimated wire loads. Each row is one run of `signoff sim signoff/bearclk.toml trim --corner CORNER -j 2`. Nominal is the run without mismatch, and samples 1 to 5 use seeds 1 to 5. Errors are at the PFD inputs, positive when fb is late.
+Schematic transistors with estimated wire loads. Each row is one run of `signoff sim signoff/bearclk.toml trim --corner CORNER`. The tt rows come from the bench as committed. The other corners were run before the `.nodeset` on vp and the start check were added, which change nothing in a run whose operating point converges. Nominal is the run without mismatch, and samples 1 to 5 use seeds 1 to 5. Errors are at the PFD inputs, positive when fb is late.
 
-| Corner | Sample | Static current at code 64 (nA) | Charge at zero skew (fC) | Balance at code 64 (ps) | Before trim, magnitude (ps) | SAR result | Code, trial at LOCK | Balance after trim (ps) | After trim (ps) | CPU (s) |
+| Corner | Sample | Static current at code 64 (nA) | Charge at zero skew (fC) | Balance at code 64 (ps) | Before trim, magnitude (ps, and drift in ps a cycle) | SAR result | Code, trial at LOCK | Balance after trim (ps) | After trim (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | nominal | 1.242 | -0.0657 | 3.89 | 2.21 (-0.041) | 64 | 65, 1 | 0.04 | -1.46 | 125 |
-| tt | 1 | -0.645 | -0.0900 | 9.45 | 9.23 (-0.197) | 66 | 66, 1 | -2.53 | -3.58 | 106 |
-| tt | 2 | 2.176 | -0.1107 | 6.05 | 5.22 (-0.178) | 65 | 65, 0 | -1.59 | -2.92 | 102 |
-| tt | 3 | -0.614 | 0.0302 | -1.81 | 1.62 (0.292) | 64 | 64, 0 | -1.81 | -1.62 | 106 |
-| tt | 4 | -0.523 | -0.1015 | 11.76 | 11.46 (rerun) | 66 | 66, 0 | -4.36 | -5.46 | 104 |
-| tt | 5 | -8.200 | 0.0125 | 12.94 | 14.76 (0.087) | 67 | 67, 1 | -5.00 | -5.85 | 92 |
+| tt | nominal | 1.242 | -0.0657 | 3.89 | 2.21 (-0.041) | 64 | 65, 1 | 0.04 | -1.46 | 120 |
+| tt | 1 | -0.645 | -0.0859 | 9.23 | 9.00 (0.465) | 66 | 66, 1 | -2.96 | -4.08 | 119 |
+| tt | 2 | 2.176 | -0.1107 | 6.05 | 5.07 (0.075) | 66 | 66, 1 | -5.42 | -6.54 | 121 |
+| tt | 3 | -0.614 | 0.0302 | -1.81 | 1.62 (0.292) | 64 | 64, 0 | -1.81 | -1.62 | 112 |
+| tt | 4 | -0.523 | -0.1015 | 11.76 | 11.46 (-0.381) | 66 | 66, 0 | -4.36 | -5.46 | 120 |
+| tt | 5 | -8.200 | 0.0125 | 12.94 | 14.66 (0.081) | 67 | 67, 1 | -5.00 | -5.66 | 123 |
 | ss_hot | nominal | 3.729 | -0.7694 | 66.28 | 73.85 (1.611) | 72 | 72, 0 | -2.25 | -4.36 | 117 |
 | ss_hot | 1 | 2.111 | -0.8204 | 72.31 | 81.05 (1.833) | 73 | 73, 1 | -2.67 | -4.77 | 97 |
 | ss_hot | 2 | 4.615 | -0.8380 | 68.37 | 76.13 (1.495) | 73 | 73, 1 | -4.72 | -6.43 | 78 |
@@ -70,13 +70,11 @@ Schematic transistors with estimated wire loads. Each row is one run of `signoff
 | ff_hot | 4 | -8.671 | -0.4590 | 44.83 | 52.65 (1.362) | 69 | 70, 1 | -3.92 | -5.74 | 116 |
 | ff_hot | 5 | -17.369 | -0.4012 | 48.80 | 58.80 (1.772) | 70 | 70, 0 | -4.12 | -6.02 | 110 |
 
-The limit after trim is 25 ps at every corner and sample.
-
 Every run passes. After trim the error lies between -1.5 and -8.9 ps at every corner and sample, so the worst is 8.9 ps (ff_cold, sample 1), against the 25 ps limit. It is negative everywhere and 1 to 2.5 ps below run a's balance at the same setting. The cause of that offset between the held and the free loop has not been traced. The SAR ended within 10 codes of 64 in every run (codes 62 to 74), so it used less than a sixth of the trim range each way.
 
-Before trim, the error is 2 to 15 ps at tt, 2 to 21 ps with fb early at ff_cold, 18 to 59 ps at ff_hot and 63 to 89 ps at ss_hot. At ss_hot and ff_hot it is set by the net charge that the pumps leave on vi in a cycle in phase (-0.3 to -0.8 fC), which is several times what the static current gives (under 12 nA, or 0.24 fC a cycle). At ss_hot and three ff_hot samples the error was still rising by 1 to 2.7 ps a cycle at the end of run b, so those figures before trim are lower bounds. The drift of every figure after trim was below 0.5 ps a cycle.
+Before trim, the error is 2 to 15 ps at tt, 2 to 21 ps with fb early at ff_cold, 18 to 59 ps at ff_hot and 63 to 89 ps at ss_hot. At ss_hot and ff_hot it is set by the net charge that the pumps leave on vi in a cycle in phase (-0.3 to -0.8 fC), which is several times what the static current gives (under 18 nA, or 0.35 fC a cycle). At ss_hot and in five of the six ff_hot runs the error was still rising by 0.7 to 2.7 ps a cycle at the end of run b, so those figures before trim are lower bounds. The drift of every figure after trim was below 0.5 ps a cycle.
 
-Tt sample 4 first failed, because the operating point of its second run b segment landed on a false state with vp at 2.85 V (see Design failures). It was rerun with the same header and seed after the fix, outside `signoff sim`, and that row gives the rerun.
+In the first run at tt, sample 4 failed, because the operating point of its second run b segment landed on a false state with vp at 2.85 V (see Design failures). The tt rows above are from the run after the fix. In that run sample 2 ended at code 66 with the trial unit on, against 65 with it off in the first run, because the SAR model decided one trial the other way, and the rounding left 0.7 LSB of error.
 
 The CPU times were taken with about seven loaded cores on the machine. The same run at tt took 89 CPU-seconds on a quiet machine, of which about 28 are run a, 11 the SAR model and 48 run b. Sign-off runs the bench at 4 corners with a run without mismatch and 5 samples each (24 runs), which is about 36 to 43 CPU-minutes.
 
