@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,7 +49,12 @@ test: setup pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# VCO layout from its Magic script, under build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

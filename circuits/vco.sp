@@ -152,45 +152,4 @@ xmhp33 bp33 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as
 xmgn33 bn33 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, holds the plate at vssa while the bit is on
 xmhn33 bn33 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vdda while the bit is off, near 250 kOhm at tt, under 5 uS on the ring; its on channel adds about 7 fF to the plate, which the top band steps count on
 
-* wire loads
-cw_band2b band2b vssa 2f
-cw_band3b band3b vssa 2f
-cw_tail1 tail1 vssa 3f
-cw_extra1 extra1 vssa 2f
-cw_added1 added1 vssa 2f
-cw_tail2 tail2 vssa 3f
-cw_extra2 extra2 vssa 2f
-cw_added2 added2 vssa 2f
-cw_tail3 tail3 vssa 3f
-cw_extra3 extra3 vssa 2f
-cw_added3 added3 vssa 2f
-cw_s1p s1p vssa 4f
-cw_s1n s1n vssa 4f
-cw_s2p s2p vssa 4f
-cw_s2n s2n vssa 4f
-cw_bp10 bp10 vssa 1f
-cw_bn10 bn10 vssa 1f
-cw_bp11 bp11 vssa 1f
-cw_bn11 bn11 vssa 1f
-cw_bp12 bp12 vssa 1f
-cw_bn12 bn12 vssa 1f
-cw_bp13 bp13 vssa 1f
-cw_bn13 bn13 vssa 1f
-cw_bp20 bp20 vssa 1f
-cw_bn20 bn20 vssa 1f
-cw_bp21 bp21 vssa 1f
-cw_bn21 bn21 vssa 1f
-cw_bp22 bp22 vssa 1f
-cw_bn22 bn22 vssa 1f
-cw_bp23 bp23 vssa 1f
-cw_bn23 bn23 vssa 1f
-cw_bp30 bp30 vssa 1f
-cw_bn30 bn30 vssa 1f
-cw_bp31 bp31 vssa 1f
-cw_bn31 bn31 vssa 1f
-cw_bp32 bp32 vssa 1f
-cw_bn32 bn32 vssa 1f
-cw_bp33 bp33 vssa 1f
-cw_bn33 bn33 vssa 1f
-
 .ends vco
