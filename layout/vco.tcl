@@ -1,8 +1,10 @@
 # VCO layout
 
 # Lengths are in um. Every device comes from the kit's generators, and the wiring is
-# plain paint: a horizontal metal2 track per net in two routing channels, reached from
-# each terminal by its own vertical metal3 drop at an x that no other drop uses.
+# plain paint. Bias, supply and control nets run on metal2 tracks in two routing
+# channels, each terminal reaching its track by its own metal3 drop at an x that no
+# other drop uses. The ring nets stay out of the channels: the p side runs on metal4
+# and the n side on metal5, so that they never meet.
 
 set build build/layout
 file delete -force $build
@@ -27,11 +29,24 @@ proc around {layer x y hx hy} { rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [exp
 proc via1 {x y} { around via1 $x $y 0.13 0.13; around m1 $x $y 0.18 0.13; around m2 $x $y 0.13 0.18 }
 proc via2 {x y} { around via2 $x $y 0.14 0.14; around m2 $x $y 0.14 0.19; around m3 $x $y 0.19 0.165 }
 proc via3 {x y} { around via3 $x $y 0.16 0.16; around m4 $x $y 0.165 0.165; around m3 $x $y 0.21 0.16 }
+proc via4 {x y} { around via4 $x $y 0.59 0.59; around m5 $x $y 0.8 0.8 }
+
+# Stack from metal2 up to metal4 or metal5
+proc stack {top x y} {
+    via2 $x $y
+    via3 $x $y
+    around m3 $x $y 0.21 0.3
+    if {$top == 5} {
+        around m4 $x $y 0.78 0.78
+        via4 $x $y
+    }
+}
 
 # Device cells
-proc devcell {kind w l nf} {
+proc devcell {kind w l nf {cover {}}} {
     global build top
     set name [string map {. p} "${kind}_w${w}_l${l}_nf${nf}"]
+    if {$cover ne {}} { append name "_c[join $cover _]" }
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name -silent
         box values 0 0 0 0
@@ -48,6 +63,11 @@ proc devcell {kind w l nf} {
             dict set p l $l
             dict set p nf $nf
             dict set p guard 0
+            if {$cover ne {}} {
+                dict set p diffcov [lindex $cover 0]
+                dict set p viasrc [lindex $cover 1]
+                dict set p viadrn [lindex $cover 1]
+            }
         }
         ${gen}_draw $p
         save $name
@@ -171,11 +191,11 @@ proc gbar {kind x y w l nf side {xs {}}} {
 }
 
 # Single-finger device with its three drops: a (left), gate, b (right)
-proc mos1 {kind w l x y channel na ng nb {gchannel {}}} {
+proc mos1 {kind w l x y channel na ng nb {gchannel {}} {gdx 0}} {
     if {$gchannel eq {}} { set gchannel $channel }
     place [devcell $kind $w $l 1] $x $y
     set h [half $l 1]
-    set reach [expr {$h > 1.0 ? 1.2 : max($h + 0.05, 0.8)}]
+    set reach [expr {max($h + 0.05, 0.8)}]
     foreach side {-1 1} net [list $na $nb] {
         set cx [expr {$x + $side * $h}]
         set vx [expr {$cx + $side * 0.05}]
@@ -186,8 +206,8 @@ proc mos1 {kind w l x y channel na ng nb {gchannel {}}} {
     }
     set gy [expr {$y + [gatey $kind $w 1 1]}]
     set ay [expr {$gy + 0.1}]
-    rect m1 [expr {$x-0.145}] [expr {$gy-0.115}] [expr {$x+0.145}] [expr {$ay+0.13}]
-    gdrop $gchannel $ng $x $ay
+    rect m1 [expr {$x+$gdx-0.145}] [expr {$gy-0.115}] [expr {$x+$gdx+0.145}] [expr {$ay+0.13}]
+    gdrop $gchannel $ng [expr {$x+$gdx}] $ay
     set by [expr {$y - [gatey $kind $w 1 1]}]
     rect m1 [expr {$x-0.145}] [expr {$by-0.2}] [expr {$x+0.145}] [expr {$by+0.115}]
 }
@@ -221,29 +241,44 @@ proc ring {type x1 y1 x2 y2 {bars {}}} {
 }
 
 # Rows, in um from the stage's bottom edge
-set W 96.0
-set yDt 15.6
-set yE 32.0
-set yMid 35.4
-set yC 39.2
-set yB 50.6
-set yA 73.0
+set W 100.0
+set yCap 11.9
+set yE1 21.6
+set yE2 33.9
+set yMid 37.3
+set yC 41.1
+set yB 52.5
+set yA 75.6
 
 # Tracks, bottom to top
-set pitch 0.75
+# The bank's plate tracks are shared by the four bit slices, which lie side by side.
+set pitch 0.9
 set tracks [dict create]
-set y 17.4
-foreach net {op on bp3 bn3 bp2 bn2 bp1 bn1 bp0 bn0 band3 band2 band1 band0 vssa vdda} {
-    dict set tracks ch2 $net $y
+set y 24.2
+foreach net {vdda bp bn band3 band2 band1 band0 vssa} {
+    if {$net eq "bp" || $net eq "bn"} {
+        foreach k {0 1 2 3} { dict set tracks ch2 $net$k $y }
+    } else {
+        dict set tracks ch2 $net $y
+    }
     set y [expr {$y + $pitch}]
 }
-set ch2top $y
-set y 56.4
-foreach net {ret_p ret_n op on ga gb vi vp vssa tail band3b band2b extra added ib vdda} {
+set y 58.3
+foreach net {gb vi ga vp op vssa on band3b tail band2b extra added ib vdda} {
     dict set tracks ch1 $net $y
     set y [expr {$y + $pitch}]
 }
-set ch1top $y
+
+# Ring buses, spines and links
+# The p top plates join on a metal4 bus above the capacitors, the n top plates on a
+# metal5 bus below them. The gate landings lie left of the output spines, so a link from
+# one stage's outputs to the next stage's gates never meets its neighbours' links.
+set yBusN 3.0
+set yBusP 20.5
+set yLinkP 83.0
+set yLinkN 89.0
+set yReturnP 92.5
+set yReturnN 96.5
 
 # Stage
 set top vco_stage
@@ -254,6 +289,10 @@ load vco_stage -silent
 # the main tail (T), the band2 step (A) or the band3 step (E), spread in a T E T A T E T
 # pattern so that the three sources see the same gradients.
 set xc [expr {$W / 2.0}]
+set xGb [expr {$xc - 11.0}]
+set xOp [expr {$xc - 7.5}]
+set xGa [expr {$xc + 4.0}]
+set xOn [expr {$xc + 7.5}]
 place [devcell pfet_01v8 630 0.5 70] $xc $yA
 set pattern {T E T A T E T}
 set cols(S) {}; set cols(T) {}; set cols(A) {}; set cols(E) {}
@@ -302,16 +341,16 @@ gdrop ch1 band3b [expr {$xs+1.3}] [expr {$gy-0.1}]
 # Drain columns alternate A B B A along the row (A drives op from ga, B drives on from
 # gb), so both halves share one centroid. Each pair of fingers around a drain column
 # belongs to one half, with one gate contact above and one below.
-place [devcell pfet_01v8 192 0.15 24] $xc $yB
+place [devcell pfet_01v8 192 0.15 24 {40 30}] $xc $yB
 set half_a {0 3 4 7 8 11}
 set src {}; set dra {}; set drb {}
 for {set c 0} {$c <= 24} {incr c} {
     if {$c % 2 == 0} { lappend src $c; continue }
     if {[lsearch $half_a [expr {($c - 1) / 2}]] >= 0} { lappend dra $c } else { lappend drb $c }
 }
-sdbar $xc $yB 0.15 24 $src 2.4
-sdbar $xc $yB 0.15 24 $dra 0.8
-sdbar $xc $yB 0.15 24 $drb -0.8
+sdbar $xc $yB 0.15 24 $src 0.8
+sdbar $xc $yB 0.15 24 $dra 0.0 $xOp
+sdbar $xc $yB 0.15 24 $drb -0.8 $xOn
 foreach side {1 -1} {
     set gy [expr {$yB + [gatey pfet 192 24 $side]}]
     set by [expr {$gy + $side * 0.6}]
@@ -332,120 +371,153 @@ foreach side {1 -1} {
     set gay($side) $by
     set gby($side) $gy
 }
-drop ch1 tail [expr {$xc-5.0}] [expr {$yB+2.4}]
-drop ch1 tail [expr {$xc+5.0}] [expr {$yB+2.4}]
-drop ch1 op [expr {$xc-4.0}] [expr {$yB+0.8}]
-drop ch1 on [expr {$xc+4.0}] [expr {$yB-0.8}]
-gdrop ch1 ga [expr {$xc-2.5}] [expr {$gay(1)+0.015}]
-drop ch1 gb [expr {$xc+2.5}] $gby(1)
-gdrop ch1 ga [expr {$xc-1.2}] [expr {$gay(-1)-0.015}]
-drop ch1 gb [expr {$xc+1.2}] $gby(-1)
+drop ch1 tail [expr {$xc-5.0}] [expr {$yB+0.8}]
+drop ch1 tail [expr {$xc+5.0}] [expr {$yB+0.8}]
+gdrop ch1 ga [expr {$xc+1.8}] [expr {$gay(1)+0.015}]
+drop ch1 gb [expr {$xc-1.8}] $gby(1)
+gdrop ch1 ga [expr {$xc+0.5}] [expr {$gay(-1)-0.015}]
+drop ch1 gb [expr {$xc-0.5}] $gby(-1)
+stack 4 $xOp $yB
+stack 5 $xOn [expr {$yB-0.8}]
 
 # loads and load resistors, mirrored about the centre
-foreach side {-1 1} out {op on} other {on op} {
-    mos1 nfet_01v8 1 0.15 [expr {$xc + $side * 8.5}] $yC ch1 $out $other vssa
-    mos1 nfet_01v8_lvt 2.3 0.35 [expr {$xc + $side * 11.5}] $yC ch1 $out vi vssa
-    mos1 nfet_01v8_lvt 1.1 0.35 [expr {$xc + $side * 14.5}] $yC ch1 $out vp vssa
-    set xr [expr {$xc + $side * 17.5}]
-    place [devcell res_xhigh_po_1p41 1.41 1.55 1] $xr $yC
-    gdrop ch1 $out [expr {$xr-0.36}] [expr {$yC+1.79}]
-    gdrop ch1 vssa [expr {$xr+0.36}] [expr {$yC-1.79}]
-}
-
-# band bank switches and plate holders
-# Each plate has a weak nfet to vssa and a long pfet to vdda, both gated by its bit.
-set x 3.5
-foreach k {3 2 1 0} {
-    mos1 nfet_01v8 0.42 0.5 $x $yE ch2 bp$k band$k vssa
-    set x [expr {$x + 3.1}]
-}
-set x1 [expr {$x - 1.5}]
-set x [expr {$x1 + 2.9}]
-foreach k {3 2 1 0} {
-    mos1 pfet_01v8 0.42 4 $x $yE ch2 bp$k band$k vdda
-    set x [expr {$x + 5.0}]
-}
-set islandp [list $x1 [expr {$x - 2.0}]]
-set x [expr {$x + 1.3}]
-foreach k {3 2 1 0} nf {8 4 2 1} {
-    set w [expr {4 * $nf}]
-    if {$nf == 1} {
-        set x [expr {$x + 1.2}]
-        mos1 nfet_01v8 4 0.15 $x $yE ch2 bp$k band$k bn$k
-        set x [expr {$x + 1.2}]
-        continue
+# Drains join on a metal4 line (p) or a metal5 line (n) through the output spine, and
+# sources drop straight onto the tap bar below. The cross-coupled pair sits between the
+# spines, with its gates on short metal2 tracks.
+foreach side {-1 1} out {op on} other {on op} metal {4 5} {
+    set xs {}
+    foreach kind {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} w {1 2.3 1.1} l {0.15 0.35 0.35} dx {3.0 10.0 13.0} gate [list $other vi vp] {
+        set x [expr {$xc + $side * $dx}]
+        place [devcell $kind $w $l 1] $x $yC
+        set h [half $l 1]
+        set reach [expr {max($h + 0.05, 0.8)}]
+        set dside [expr {$dx == 3.0 ? $side : -$side}]
+        foreach t {drain source} sgn [list $dside [expr {-$dside}]] {
+            set cx [expr {$x + $sgn * $h}]
+            set vx [expr {$cx + $sgn * 0.05}]
+            set sx [expr {$x + $sgn * $reach}]
+            via1 $vx $yC
+            rect m2 $vx [expr {$yC-0.18}] $sx [expr {$yC+0.18}]
+            if {$t eq "drain"} {
+                stack $metal $sx $yC
+                lappend xs $sx
+            } else {
+                rect m2 [expr {$sx-0.14}] $yMid [expr {$sx+0.14}] $yC
+                via1 $sx $yMid
+            }
+        }
+        set gy [expr {$yC + [gatey nfet $w 1 1]}]
+        set ay [expr {$gy + 0.1}]
+        rect m1 [expr {$x-0.145}] [expr {$gy-0.115}] [expr {$x+0.145}] [expr {$ay+0.13}]
+        gdrop ch1 $gate $x $ay
+        set by [expr {$yC - [gatey nfet $w 1 1]}]
+        rect m1 [expr {$x-0.145}] [expr {$by-0.2}] [expr {$x+0.145}] [expr {$by+0.115}]
     }
-    set x [expr {$x + 1.7}]
-    place [devcell nfet_01v8 $w 0.15 $nf] $x $yE
-    set even {}; set odd {}
-    for {set c 0} {$c <= $nf} {incr c} { if {$c % 2} { lappend odd $c } else { lappend even $c } }
-    sdbar $x $yE 0.15 $nf $even 0.8 [expr {$x-1.5}]
-    sdbar $x $yE 0.15 $nf $odd -0.8 [expr {$x+1.5}]
-    drop ch2 bp$k [expr {$x-1.5}] [expr {$yE+0.8}]
-    drop ch2 bn$k [expr {$x+1.5}] [expr {$yE-0.8}]
-    set gy [gbar nfet $x $yE $w 0.15 $nf 1 [expr {$x+0.6}]]
-    rect m1 [expr {$x+0.47}] $gy [expr {$x+0.73}] [expr {$gy+0.23}]
-    gdrop ch2 band$k [expr {$x+0.6}] [expr {$gy+0.1}]
-    set gy [gbar nfet $x $yE $w 0.15 $nf -1 [expr {$x-0.6}]]
-    rect m1 [expr {$x-0.73}] [expr {$gy-0.23}] [expr {$x-0.47}] $gy
-    gdrop ch2 band$k [expr {$x-0.6}] [expr {$gy-0.1}]
-    set x [expr {$x + 1.7 + 0.8}]
+    set xr [expr {$xc + $side * 16.0}]
+    place [devcell res_xhigh_po_1p41 1.41 1.55 1] $xr $yC
+    via1 $xr [expr {$yC+1.79}]
+    stack $metal $xr [expr {$yC+1.79}]
+    lappend xs $xr
+    rect m1 [expr {$xr-0.3}] $yMid [expr {$xr+0.3}] [expr {$yC-1.79}]
+    set spine [expr {$side < 0 ? $xOp : $xOn}]
+    lappend xs $spine
+    if {$metal == 4} {
+        rect m4 [expr {$xr-0.3}] $yC [expr {$xr+0.3}] [expr {$yC+1.79}]
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs]-0.3}] [expr {$yC-0.3}] [expr {[tcl::mathfunc::max {*}$xs]+0.3}] [expr {$yC+0.3}]
+    } else {
+        rect m5 [expr {$xr-0.8}] $yC [expr {$xr+0.8}] [expr {$yC+1.79}]
+        rect m5 [expr {[tcl::mathfunc::min {*}$xs]-0.8}] [expr {$yC-0.8}] [expr {[tcl::mathfunc::max {*}$xs]+0.8}] [expr {$yC+0.8}]
+    }
 }
-set x1 [expr {$x + 1.0}]
-set x [expr {$x1 + 2.9}]
-foreach k {0 1 2 3} {
-    mos1 pfet_01v8 0.42 4 $x $yE ch2 bn$k band$k vdda
-    set x [expr {$x + 5.0}]
-}
-set islandn [list $x1 [expr {$x - 2.1}]]
-set x [expr {$x + 2.9}]
-foreach k {0 1 2 3} {
-    mos1 nfet_01v8 0.42 0.5 $x $yE ch2 bn$k band$k vssa
-    set x [expr {$x + 3.1}]
-}
-puts "bank row ends at $x"
 
-# band capacitors, p plates left of the centre and n plates right
-# The kit's MIM cell is centred on its metal3 plate, which reaches w/2 + 0.93 um across
-# and l/2 + 0.2 um up. The top plate is taken up on metal4 from its left end.
+# band bank, one slice a bit
+# A slice holds the bit's p and n capacitors side by side. Its switch and plate pull-downs
+# sit above the plate tracks, the plate holders below them, so every plate net stays
+# inside its slice.
 set caps {13 9.15 6.426 4.5}
-set x 1.4
-set order {{p 3} {p 2} {p 1} {p 0} {n 0} {n 1} {n 2} {n 3}}
-foreach pk $order {
-    lassign $pk s k
+set busp {}
+set busn {}
+set x 4.1
+foreach k {3 2 1 0} nf {8 4 2 1} {
     set c [lindex $caps [expr {3 - $k}]]
     set hx [expr {$c / 2.0 + 0.93}]
     set hy [expr {$c / 2.0 + 0.2}]
-    set x [expr {$x + $hx}]
-    set cy [expr {$yDt - $hy}]
-    place [devcell cap_mim_m3_1 $c $c 1] $x $cy
-    set tx [expr {$x - $c / 2.0 + 0.6}]
-    set ty [expr {$cy + $c / 2.0 - 0.6}]
-    set out [expr {$s eq "p" ? "op" : "on"}]
-    set ch2y [dict get $tracks ch2 $out]
-    rect m4 [expr {$tx-0.2}] $ty [expr {$tx+0.2}] $ch2y
-    via3 $tx $ch2y
-    around m3 $tx $ch2y 0.21 0.3
-    drop ch2 $out $tx $ch2y 0
-    set xs {}
-    for {set i 0} {$i < 40} {incr i} { lappend xs [expr {$x + $c / 2.0 - 0.6 - 0.1 * $i}] }
-    drop ch2 b$s$k [freex ch2 b$s$k $xs [expr {$yDt - 0.3}]] [expr {$yDt - 0.3}] 0
-    set x [expr {$x + $hx + 1.2}]
-}
-puts "capacitor row ends at $x"
+    set sc [expr {$x + 2.0 * $hx + 0.6}]
 
-# risers joining the ring nets of both channels, beside the right ring side
-foreach net {op on} rx [list [expr {$W-2.2}] [expr {$W-1.3}]] {
-    set y1 [dict get $tracks ch2 $net]
-    set y2 [dict get $tracks ch1 $net]
-    via2 $rx $y1
-    via2 $rx $y2
-    rect m3 [expr {$rx-0.15}] $y1 [expr {$rx+0.15}] $y2
-    lappend drops [list ch2 $net $rx $y1 $y1] [list ch1 $net $rx $y2 $y2]
-}
+    # switch and pull-downs
+    mos1 nfet_01v8 0.42 0.5 [expr {$sc - 3.0}] $yE2 ch2 bp$k band$k vssa
+    mos1 nfet_01v8 0.42 0.5 [expr {$sc + 3.0}] $yE2 ch2 vssa band$k bn$k
+    set w [expr {4 * $nf}]
+    if {$nf == 1} {
+        mos1 nfet_01v8 4 0.15 $sc $yE2 ch2 bp$k band$k bn$k
+    } else {
+        place [devcell nfet_01v8 $w 0.15 $nf {40 40}] $sc $yE2
+        set even {}; set odd {}
+        for {set col 0} {$col <= $nf} {incr col} { if {$col % 2} { lappend odd $col } else { lappend even $col } }
+        sdbar $sc $yE2 0.15 $nf $even 0.65 [expr {$sc-1.5}]
+        sdbar $sc $yE2 0.15 $nf $odd -0.65 [expr {$sc+1.5}]
+        drop ch2 bp$k [expr {$sc-1.5}] [expr {$yE2+0.65}]
+        drop ch2 bn$k [expr {$sc+1.5}] [expr {$yE2-0.65}]
+        set gy [gbar nfet $sc $yE2 $w 0.15 $nf 1 [expr {$sc+0.6}]]
+        rect m1 [expr {$sc+0.47}] $gy [expr {$sc+0.73}] [expr {$gy+0.23}]
+        gdrop ch2 band$k [expr {$sc+0.6}] [expr {$gy+0.1}]
+        set gy [gbar nfet $sc $yE2 $w 0.15 $nf -1 [expr {$sc-0.6}]]
+        rect m1 [expr {$sc-0.73}] [expr {$gy-0.23}] [expr {$sc-0.47}] $gy
+        gdrop ch2 band$k [expr {$sc-0.6}] [expr {$gy-0.1}]
+    }
 
-# tracks; global nets run the full width, the ring nets reach the stage edges
-tracks $W {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3} {ga gb} {op on}
+    # plate holders
+    mos1 pfet_01v8 0.42 4 [expr {$sc - 3.3}] $yE1 ch2 bp$k band$k vdda ch2 -1.2
+    mos1 pfet_01v8 0.42 4 [expr {$sc + 3.3}] $yE1 ch2 vdda band$k bn$k ch2 1.2
+
+    # capacitors
+    # The kit's MIM cell is centred on its metal3 plate, which reaches w/2 + 0.93 um across
+    # and l/2 + 0.2 um up. The p top plate rises on metal4 to its bus, and the n top plate
+    # reaches down on metal4 past its bottom plate to a via onto the metal5 bus.
+    set cy $yCap
+    foreach s {p n} cx [list [expr {$sc - 0.6 - $hx}] [expr {$sc + 0.6 + $hx}]] {
+        place [devcell cap_mim_m3_1 $c $c 1] $cx $cy
+        set tx [expr {$cx - $c / 2.0 + 1.0}]
+        if {$s eq "p"} {
+            rect m4 [expr {$tx-0.3}] [expr {$cy + $c / 2.0 - 0.6}] [expr {$tx+0.3}] $yBusP
+            lappend busp $tx
+        } else {
+            set vy [expr {$cy - $hy - 0.8}]
+            rect m4 [expr {$tx-0.59}] [expr {$cy - $c / 2.0 + 0.6}] [expr {$tx+0.59}] $vy
+            via4 $tx $vy
+            rect m5 [expr {$tx-0.8}] $vy [expr {$tx+0.8}] $yBusN
+            lappend busn $tx
+        }
+        set xs {}
+        for {set i 0} {$i < 60} {incr i} { lappend xs [expr {$cx + $c / 2.0 - 0.4 - 0.1 * $i}] }
+        set ty [expr {$cy + $hy - 0.3}]
+        drop ch2 b$s$k [freex ch2 b$s$k $xs $ty] $ty 0
+    }
+    set x [expr {$x + 4.0 * $hx + 1.2 + 1.2}]
+}
+puts "bank ends at [expr {$x - 1.2}]"
+
+# ring spines and landings
+proc landing {net x {top 5}} {
+    global tracks drops
+    set y [dict get $tracks ch1 $net]
+    lappend drops [list ch1 $net $x $y $y]
+    stack $top $x $y
+    if {$top == 5} { around m5 $x $y 1.0 1.0 }
+}
+landing op $xOp 4
+landing on $xOn
+landing ga $xGa
+landing gb $xGb
+rect m4 [expr {$xOp-0.3}] $yBusP [expr {$xOp+0.3}] $yLinkP
+rect m5 [expr {$xOn-0.8}] $yBusN [expr {$xOn+0.8}] $yLinkN
+lappend busp $xOp
+lappend busn $xOn
+rect m4 [expr {[tcl::mathfunc::min {*}$busp]-0.3}] [expr {$yBusP-0.3}] [expr {[tcl::mathfunc::max {*}$busp]+0.3}] [expr {$yBusP+0.3}]
+rect m5 [expr {[tcl::mathfunc::min {*}$busn]-0.8}] [expr {$yBusN-0.8}] [expr {[tcl::mathfunc::max {*}$busn]+0.8}] [expr {$yBusN+0.8}]
+
+# tracks; global nets run the full width
+tracks $W {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
 
 # guard rings, each tied to its supply track where a side crosses it
 set xr1 0.6
@@ -456,11 +528,8 @@ foreach x [list $xr1 $xr2] {
     via1 $x [dict get $tracks ch1 vdda]
     via1 $x [dict get $tracks ch2 vssa]
 }
-foreach island [list $islandp $islandn] {
-    lassign $island x1 x2
-    ring n $x1 [expr {$yE-1.6}] $x2 [expr {$yE+1.6}]
-    gdrop ch2 vdda $x1 [expr {$yE-1.6}]
-}
+ring n 2.2 [expr {$yE1-1.6}] [expr {$W-4.6}] [expr {$yE1+1.6}]
+gdrop ch2 vdda 2.2 [expr {$yE1+1.6}]
 save vco_stage
 
 # Bias column: the tail diode and the band inverters
@@ -492,9 +561,9 @@ foreach x [list 0.3 [expr {$Wm-0.3}]] {
 save vco_bias
 
 # Top cell
-# Between stages the ring crosses over: op of one stage drives gb of the next and on
-# drives ga. The third stage's outputs return on two reserved tracks to the first
-# stage's ga and gb without crossing.
+# Each stage's outputs run to the next stage's gates, op to gb on metal4 and on to ga on
+# metal5, which crosses the ring over. The third stage returns uncrossed above the links:
+# op to ga and on to gb.
 set top vco
 load vco -silent
 set gap 3.0
@@ -503,7 +572,6 @@ for {set k 0} {$k < 3} {incr k} {
     set X($k) [expr {$Wm + $gap + $k * ($W + $gap)}]
     place vco_stage $X($k) 0
 }
-set xend [expr {$X(2) + $W + $gap}]
 foreach channel {ch1 ch2} {
     foreach net {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3} {
         if {![dict exists $tracks $channel $net]} continue
@@ -511,39 +579,44 @@ foreach channel {ch1 ch2} {
         rect m2 0 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
     }
 }
-proc jog {x1 y1 x2 y2 xj} {
-    rect m2 $x1 [expr {$y1-0.2}] $xj [expr {$y1+0.2}]
-    via2 $xj $y1
-    rect m3 [expr {$xj-0.15}] $y1 [expr {$xj+0.15}] $y2
-    via2 $xj $y2
-    rect m2 $xj [expr {$y2-0.2}] $x2 [expr {$y2+0.2}]
-}
-set yop [dict get $tracks ch1 op]
-set yon [dict get $tracks ch1 on]
-set yga [dict get $tracks ch1 ga]
-set ygb [dict get $tracks ch1 gb]
-set yrp [dict get $tracks ch1 ret_p]
-set yrn [dict get $tracks ch1 ret_n]
+set yGa [dict get $tracks ch1 ga]
+set yGb [dict get $tracks ch1 gb]
 for {set k 0} {$k < 2} {incr k} {
-    set xr [expr {$X($k) + $W}]
-    jog $xr $yop [expr {$xr + $gap}] $ygb [expr {$xr + 1.0}]
-    jog $xr $yon [expr {$xr + $gap}] $yga [expr {$xr + 2.0}]
+    set x1 [expr {$X($k) + $xOp}]
+    set x2 [expr {$X([expr {$k+1}]) + $xGb}]
+    rect m4 [expr {$x1-0.3}] [expr {$yLinkP-0.3}] [expr {$x2+0.3}] [expr {$yLinkP+0.3}]
+    rect m4 [expr {$x2-0.3}] $yGb [expr {$x2+0.3}] $yLinkP
+    set x1 [expr {$X($k) + $xOn}]
+    set x2 [expr {$X([expr {$k+1}]) + $xGa}]
+    rect m5 [expr {$x1-0.8}] [expr {$yLinkN-0.8}] [expr {$x2+0.8}] [expr {$yLinkN+0.8}]
+    rect m5 [expr {$x2-0.8}] $yGa [expr {$x2+0.8}] $yLinkN
 }
-set xr [expr {$X(2) + $W}]
-jog $xr $yop [expr {$X(0) - 2.0}] $yrp [expr {$xr + 1.0}]
-jog $xr $yon [expr {$X(0) - 1.0}] $yrn [expr {$xr + 2.0}]
-jog [expr {$X(0) - 2.0}] $yrp $X(0) $yga [expr {$X(0) - 2.0}]
-jog [expr {$X(0) - 1.0}] $yrn $X(0) $ygb [expr {$X(0) - 1.0}]
 
-# port labels on metal2
+# return of op on metal4, stepping up to metal5 for its way down to ga
+set x1 [expr {$X(2) + $xOp}]
+set x2 [expr {$X(0) + $xGa}]
+rect m4 [expr {$x1-0.3}] $yLinkP [expr {$x1+0.3}] $yReturnP
+rect m4 [expr {$x2-0.59}] [expr {$yReturnP-0.3}] [expr {$x1+0.3}] [expr {$yReturnP+0.3}]
+around m4 $x2 $yReturnP 0.59 0.59
+via4 $x2 $yReturnP
+rect m5 [expr {$x2-0.8}] $yGa [expr {$x2+0.8}] $yReturnP
+
+# return of on on metal5
+set x1 [expr {$X(2) + $xOn}]
+set x2 [expr {$X(0) + $xGb}]
+rect m5 [expr {$x1-0.8}] $yLinkN [expr {$x1+0.8}] $yReturnN
+rect m5 [expr {$x2-0.8}] [expr {$yReturnN-0.8}] [expr {$x1+0.8}] [expr {$yReturnN+0.8}]
+rect m5 [expr {$x2-0.8}] $yGb [expr {$x2+0.8}] $yReturnN
+
+# port labels
 proc port {name layer x y} {
     box values [u [expr {$x-0.1}]] [u [expr {$y-0.1}]] [u [expr {$x+0.1}]] [u [expr {$y+0.1}]]
     label $name c $layer
 }
 foreach net {vp vi ib vdda vssa} { port $net m2 0.2 [dict get $tracks ch1 $net] }
 foreach net {band0 band1 band2 band3} { port $net m2 0.2 [dict get $tracks ch2 $net] }
-port outp m2 [expr {$xr + 0.5}] $yop
-port outn m2 [expr {$xr + 0.5}] $yon
+port outp m4 [expr {$X(2) + $xOp}] $yReturnP
+port outn m5 [expr {$X(2) + $xOn}] $yReturnN
 
 save vco
 select top cell
