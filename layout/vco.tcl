@@ -36,6 +36,7 @@ proc stack {top x y} {
     via2 $x $y
     via3 $x $y
     around m3 $x $y 0.21 0.3
+    around m4 $x $y 0.3 0.3
     if {$top == 5} {
         around m4 $x $y 0.78 0.78
         via4 $x $y
@@ -247,8 +248,8 @@ set yE1 21.6
 set yE2 33.9
 set yMid 37.3
 set yC 41.1
-set yB 52.5
-set yA 75.6
+set yB 58.5
+set yA 88.0
 
 # Tracks, bottom to top
 # The bank's plate tracks are shared by the four bit slices, which lie side by side.
@@ -263,52 +264,55 @@ foreach net {vdda bp bn band3 band2 band1 band0 vssa} {
     }
     set y [expr {$y + $pitch}]
 }
-set y 58.3
-foreach net {gb vi ga vp op vssa on band3b tail band2b extra added ib vdda} {
+set y 64.8
+foreach net {gb vi ga vp vssa band3b tail band2b extra added ib vdda} {
     dict set tracks ch1 $net $y
     set y [expr {$y + $pitch}]
 }
 
 # Ring buses, spines and links
 # The p top plates join on a metal4 bus above the capacitors, the n top plates on a
-# metal5 bus below them. The gate landings lie left of the output spines, so a link from
-# one stage's outputs to the next stage's gates never meets its neighbours' links.
+# metal5 bus below them. The links reach up to the next stage's lower gate bars, the p
+# link from over the tap bar below the load row, the n link from between the load row
+# and the input pairs. The gate landings lie left of the output
+# spines, so a link never meets its neighbours' links. The return from the third stage
+# runs above the tail row to the first stage's upper gate bars.
 set yBusN 3.0
 set yBusP 20.5
-set yLinkP 83.0
-set yLinkN 89.0
-set yReturnP 92.5
-set yReturnN 96.5
+set yLinkP $yMid
+set yLinkN 48.4
+set yReturnP 102.0
+set yReturnN 106.0
 
 # Stage
 set top vco_stage
 load vco_stage -silent
 
 # tail mirrors and their band switches
-# The 70 fingers share their sources, and each drain column between two fingers goes to
+# The 28 fingers share their sources, and each drain column between two fingers goes to
 # the main tail (T), the band2 step (A) or the band3 step (E), spread in a T E T A T E T
 # pattern so that the three sources see the same gradients.
 set xc [expr {$W / 2.0}]
-set xGb [expr {$xc - 11.0}]
+set xGb [expr {$xc - 18.5}]
 set xOp [expr {$xc - 7.5}]
-set xGa [expr {$xc + 4.0}]
+set xGa [expr {$xc + 3.0}]
 set xOn [expr {$xc + 7.5}]
-place [devcell pfet_01v8 630 0.5 70] $xc $yA
+place [devcell pfet_01v8 630 0.5 28] $xc $yA
 set pattern {T E T A T E T}
 set cols(S) {}; set cols(T) {}; set cols(A) {}; set cols(E) {}
-for {set c 0} {$c <= 70} {incr c} {
+for {set c 0} {$c <= 28} {incr c} {
     if {$c % 2 == 0} { lappend cols(S) $c; continue }
     lappend cols([lindex $pattern [expr {(($c - 1) / 2) % 7}]]) $c
 }
-sdbar $xc $yA 0.5 70 $cols(S) 3.0
-sdbar $xc $yA 0.5 70 $cols(T) 1.0
-sdbar $xc $yA 0.5 70 $cols(A) -1.0
-sdbar $xc $yA 0.5 70 $cols(E) -3.0
-foreach dx {-24 24} { drop ch1 vdda [expr {$xc+$dx}] [expr {$yA+3.0}] }
-foreach dx {-18 18} { drop ch1 tail [expr {$xc+$dx}] [expr {$yA+1.0}] }
-foreach dx {-6 6} { drop ch1 added [expr {$xc+$dx}] [expr {$yA-1.0}] }
-foreach dx {-12 12} { drop ch1 extra [expr {$xc+$dx}] [expr {$yA-3.0}] }
-set gy [gbar pfet $xc $yA 630 0.5 70 1]
+sdbar $xc $yA 0.5 28 $cols(S) 6.0
+sdbar $xc $yA 0.5 28 $cols(T) 2.0
+sdbar $xc $yA 0.5 28 $cols(A) -2.0
+sdbar $xc $yA 0.5 28 $cols(E) -6.0
+foreach dx {-10 10} { drop ch1 vdda [expr {$xc+$dx}] [expr {$yA+6.0}] }
+foreach dx {-8 8} { drop ch1 tail [expr {$xc+$dx}] [expr {$yA+2.0}] }
+foreach dx {-5.5 5.5} { drop ch1 added [expr {$xc+$dx}] [expr {$yA-2.0}] }
+foreach dx {-4 4} { drop ch1 extra [expr {$xc+$dx}] [expr {$yA-6.0}] }
+set gy [gbar pfet $xc $yA 630 0.5 28 1]
 gdrop ch1 ib $xc [expr {$gy}]
 
 set xs [expr {$xc - 31.0}]
@@ -341,23 +345,23 @@ gdrop ch1 band3b [expr {$xs+1.3}] [expr {$gy-0.1}]
 # Drain columns alternate A B B A along the row (A drives op from ga, B drives on from
 # gb), so both halves share one centroid. Each pair of fingers around a drain column
 # belongs to one half, with one gate contact above and one below.
-place [devcell pfet_01v8 192 0.15 24 {40 30}] $xc $yB
-set half_a {0 3 4 7 8 11}
+place [devcell pfet_01v8 144 0.15 16 {40 40}] $xc $yB
+set half_a {0 3 4 7}
 set src {}; set dra {}; set drb {}
-for {set c 0} {$c <= 24} {incr c} {
+for {set c 0} {$c <= 16} {incr c} {
     if {$c % 2 == 0} { lappend src $c; continue }
     if {[lsearch $half_a [expr {($c - 1) / 2}]] >= 0} { lappend dra $c } else { lappend drb $c }
 }
-sdbar $xc $yB 0.15 24 $src 0.8
-sdbar $xc $yB 0.15 24 $dra 0.0 $xOp
-sdbar $xc $yB 0.15 24 $drb -0.8 $xOn
+sdbar $xc $yB 0.15 16 $src 0.8
+sdbar $xc $yB 0.15 16 $dra 0.0 $xOp
+sdbar $xc $yB 0.15 16 $drb -0.8 $xOn
 foreach side {1 -1} {
-    set gy [expr {$yB + [gatey pfet 192 24 $side]}]
+    set gy [expr {$yB + [gatey pfet 144 16 $side]}]
     set by [expr {$gy + $side * 0.6}]
     set ax {}; set bx {}
-    for {set f 0} {$f < 24} {incr f} {
+    for {set f 0} {$f < 16} {incr f} {
         if {($f % 2 == 0) != ($side < 0)} continue
-        set fx [fingerx $xc 0.15 24 $f]
+        set fx [fingerx $xc 0.15 16 $f]
         if {[lsearch $half_a [expr {$f / 2}]] >= 0} {
             rect m1 [expr {$fx-0.145}] $gy [expr {$fx+0.145}] $by
             lappend ax $fx
@@ -371,8 +375,8 @@ foreach side {1 -1} {
     set gay($side) $by
     set gby($side) $gy
 }
-drop ch1 tail [expr {$xc-5.0}] [expr {$yB+0.8}]
-drop ch1 tail [expr {$xc+5.0}] [expr {$yB+0.8}]
+drop ch1 tail [expr {$xc-3.7}] [expr {$yB+0.8}]
+drop ch1 tail [expr {$xc+3.7}] [expr {$yB+0.8}]
 gdrop ch1 ga [expr {$xc+1.8}] [expr {$gay(1)+0.015}]
 drop ch1 gb [expr {$xc-1.8}] $gby(1)
 gdrop ch1 ga [expr {$xc+0.5}] [expr {$gay(-1)-0.015}]
@@ -408,8 +412,23 @@ foreach side {-1 1} out {op on} other {on op} metal {4 5} {
         }
         set gy [expr {$yC + [gatey nfet $w 1 1]}]
         set ay [expr {$gy + 0.1}]
-        rect m1 [expr {$x-0.145}] [expr {$gy-0.115}] [expr {$x+0.145}] [expr {$ay+0.13}]
-        gdrop ch1 $gate $x $ay
+        if {$dx == 3.0} {
+            # cross-coupled gate, straight to the other side's spine
+            set ay [expr {$yC + ($metal == 4 ? 3.3 : 1.5)}]
+            rect m1 [expr {$x-0.145}] [expr {$gy-0.115}] [expr {$x+0.145}] [expr {$ay+0.13}]
+            via1 $x $ay
+            set gmetal [expr {9 - $metal}]
+            stack $gmetal $x $ay
+            set far [expr {$side < 0 ? $xOn : $xOp}]
+            if {$gmetal == 4} {
+                rect m4 [expr {min($x,$far)-0.3}] [expr {$ay-0.3}] [expr {max($x,$far)+0.3}] [expr {$ay+0.3}]
+            } else {
+                rect m5 [expr {min($x,$far)-0.8}] [expr {$ay-0.8}] [expr {max($x,$far)+0.8}] [expr {$ay+0.8}]
+            }
+        } else {
+            rect m1 [expr {$x-0.145}] [expr {$gy-0.115}] [expr {$x+0.145}] [expr {$ay+0.13}]
+            gdrop ch1 $gate $x $ay
+        }
         set by [expr {$yC - [gatey nfet $w 1 1]}]
         rect m1 [expr {$x-0.145}] [expr {$by-0.2}] [expr {$x+0.145}] [expr {$by+0.115}]
     }
@@ -438,7 +457,7 @@ set caps {13 9.15 6.426 4.5}
 set busp {}
 set busn {}
 set x 4.1
-foreach k {3 2 1 0} nf {8 4 2 1} {
+foreach k {3 2 1 0} nf {4 2 1 1} w {16 8 4 2} {
     set c [lindex $caps [expr {3 - $k}]]
     set hx [expr {$c / 2.0 + 0.93}]
     set hy [expr {$c / 2.0 + 0.2}]
@@ -447,9 +466,8 @@ foreach k {3 2 1 0} nf {8 4 2 1} {
     # switch and pull-downs
     mos1 nfet_01v8 0.42 0.5 [expr {$sc - 3.0}] $yE2 ch2 bp$k band$k vssa
     mos1 nfet_01v8 0.42 0.5 [expr {$sc + 3.0}] $yE2 ch2 vssa band$k bn$k
-    set w [expr {4 * $nf}]
     if {$nf == 1} {
-        mos1 nfet_01v8 4 0.15 $sc $yE2 ch2 bp$k band$k bn$k
+        mos1 nfet_01v8 $w 0.15 $sc $yE2 ch2 bp$k band$k bn$k
     } else {
         place [devcell nfet_01v8 $w 0.15 $nf {40 40}] $sc $yE2
         set even {}; set odd {}
@@ -498,19 +516,13 @@ foreach k {3 2 1 0} nf {8 4 2 1} {
 puts "bank ends at [expr {$x - 1.2}]"
 
 # ring spines and landings
-proc landing {net x {top 5}} {
-    global tracks drops
-    set y [dict get $tracks ch1 $net]
-    lappend drops [list ch1 $net $x $y $y]
-    stack $top $x $y
-    if {$top == 5} { around m5 $x $y 1.0 1.0 }
-}
-landing op $xOp 4
-landing on $xOn
-landing ga $xGa
-landing gb $xGb
-rect m4 [expr {$xOp-0.3}] $yBusP [expr {$xOp+0.3}] $yLinkP
-rect m5 [expr {$xOn-0.8}] $yBusN [expr {$xOn+0.8}] $yLinkN
+via1 $xGa [expr {$gay(-1)-0.015}]
+stack 5 $xGa [expr {$gay(-1)-0.015}]
+around m5 $xGa [expr {$gay(-1)-0.015}] 1.0 1.0
+rect m2 $xGb [expr {$gby(-1)-0.2}] [expr {$xc-2.0}] [expr {$gby(-1)+0.2}]
+stack 4 $xGb $gby(-1)
+rect m4 [expr {$xOp-0.3}] $yBusP [expr {$xOp+0.3}] $yB
+rect m5 [expr {$xOn-0.8}] $yBusN [expr {$xOn+0.8}] [expr {$yB-0.8}]
 lappend busp $xOp
 lappend busn $xOn
 rect m4 [expr {[tcl::mathfunc::min {*}$busp]-0.3}] [expr {$yBusP-0.3}] [expr {[tcl::mathfunc::max {*}$busp]+0.3}] [expr {$yBusP+0.3}]
@@ -522,7 +534,7 @@ tracks $W {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
 # guard rings, each tied to its supply track where a side crosses it
 set xr1 0.6
 set xr2 [expr {$W-3.0}]
-ring n $xr1 [expr {$yB-6.0}] $xr2 [expr {$yA+5.6}]
+ring n $xr1 [expr {$yB-6.3}] $xr2 [expr {$yA+12.4}] [list [expr {$yA-12.5}]]
 ring p $xr1 1.0 $xr2 [expr {$yC+3.7}] [list $yMid]
 foreach x [list $xr1 $xr2] {
     via1 $x [dict get $tracks ch1 vdda]
@@ -579,34 +591,39 @@ foreach channel {ch1 ch2} {
         rect m2 0 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
     }
 }
-set yGa [dict get $tracks ch1 ga]
-set yGb [dict get $tracks ch1 gb]
+set yGa [expr {$gay(-1)-0.015}]
+set yGb $gby(-1)
 for {set k 0} {$k < 2} {incr k} {
     set x1 [expr {$X($k) + $xOp}]
     set x2 [expr {$X([expr {$k+1}]) + $xGb}]
     rect m4 [expr {$x1-0.3}] [expr {$yLinkP-0.3}] [expr {$x2+0.3}] [expr {$yLinkP+0.3}]
-    rect m4 [expr {$x2-0.3}] $yGb [expr {$x2+0.3}] $yLinkP
+    rect m4 [expr {$x2-0.3}] $yLinkP [expr {$x2+0.3}] $yGb
     set x1 [expr {$X($k) + $xOn}]
     set x2 [expr {$X([expr {$k+1}]) + $xGa}]
     rect m5 [expr {$x1-0.8}] [expr {$yLinkN-0.8}] [expr {$x2+0.8}] [expr {$yLinkN+0.8}]
-    rect m5 [expr {$x2-0.8}] $yGa [expr {$x2+0.8}] $yLinkN
+    rect m5 [expr {$x2-1.0}] $yLinkN [expr {$x2+1.0}] $yGa
 }
 
-# return of op on metal4, stepping up to metal5 for its way down to ga
+# return of op on metal4 to the first stage's upper ga bar
 set x1 [expr {$X(2) + $xOp}]
 set x2 [expr {$X(0) + $xGa}]
-rect m4 [expr {$x1-0.3}] $yLinkP [expr {$x1+0.3}] $yReturnP
-rect m4 [expr {$x2-0.59}] [expr {$yReturnP-0.3}] [expr {$x1+0.3}] [expr {$yReturnP+0.3}]
-around m4 $x2 $yReturnP 0.59 0.59
-via4 $x2 $yReturnP
-rect m5 [expr {$x2-0.8}] $yGa [expr {$x2+0.8}] $yReturnP
+set yTop [expr {$gay(1)+0.015}]
+rect m4 [expr {$x1-0.3}] $yB [expr {$x1+0.3}] $yReturnP
+rect m4 [expr {$x2-0.3}] [expr {$yReturnP-0.3}] [expr {$x1+0.3}] [expr {$yReturnP+0.3}]
+rect m4 [expr {$x2-0.3}] $yTop [expr {$x2+0.3}] $yReturnP
+via1 $x2 $yTop
+stack 4 $x2 $yTop
 
-# return of on on metal5
+# return of on on metal5 to the first stage's upper gb bar
 set x1 [expr {$X(2) + $xOn}]
 set x2 [expr {$X(0) + $xGb}]
-rect m5 [expr {$x1-0.8}] $yLinkN [expr {$x1+0.8}] $yReturnN
+set yTop $gby(1)
+rect m5 [expr {$x1-0.8}] [expr {$yB-0.8}] [expr {$x1+0.8}] $yReturnN
 rect m5 [expr {$x2-0.8}] [expr {$yReturnN-0.8}] [expr {$x1+0.8}] [expr {$yReturnN+0.8}]
-rect m5 [expr {$x2-0.8}] $yGb [expr {$x2+0.8}] $yReturnN
+rect m5 [expr {$x2-0.8}] $yTop [expr {$x2+0.8}] $yReturnN
+rect m2 $x2 [expr {$yTop-0.2}] [expr {$X(0) + $xc - 2.0}] [expr {$yTop+0.2}]
+stack 5 $x2 $yTop
+around m5 $x2 $yTop 1.0 1.0
 
 # port labels
 proc port {name layer x y} {

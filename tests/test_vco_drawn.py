@@ -1,0 +1,68 @@
+# Drawn VCO bench tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import vco_drawn  # noqa: E402
+
+
+def listing(drawn, schematic):
+    lines = ["v_preset_v = 0.9966"]
+    for run, (fd, fs) in enumerate(zip(drawn, schematic)):
+        offset = 0.2534 if run == vco_drawn.BANDS else 0
+        lines.append(f"result {run} {offset} {fd:.6E} {fs:.6E}")
+    return "\n".join(lines) + "\n"
+
+
+def test_figures_known_values():
+    print("16 bands and the fast end, drawn at 0.6 to 0.9 of the schematic")
+    schematic = [2.0e9 - 1.0e8 * band for band in range(16)] + [2.5e9]
+    drawn = [f * (0.6 + 0.02 * run) for run, f in enumerate(schematic[:16])] + [1.25e9]
+    values = vco_drawn.figures(listing(drawn, schematic))
+    assert values["fmax_ghz"] == pytest.approx(1.25)
+    assert values["fmax_schematic_ghz"] == pytest.approx(2.5)
+    assert values["ratio_fmax"] == pytest.approx(0.5)
+    assert values["ratio_band0"] == pytest.approx(0.6)
+    assert values["ratio_band15"] == pytest.approx(0.9)
+    assert values["f_band3_ghz"] == pytest.approx(1.7 * 0.66)
+
+
+def test_ratio_is_drawn_over_schematic():
+    print("a drawn ring faster than its schematic gives a ratio above 1, not below")
+    schematic = [1.0e9] * 17
+    drawn = [2.0e9] * 17
+    values = vco_drawn.figures(listing(drawn, schematic))
+    assert values["ratio_band7"] == pytest.approx(2.0)
+
+
+def test_missing_run_fails():
+    print("a log that stops after band 9")
+    text = listing([1e9] * 17, [1.2e9] * 17)
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith(("result 10 ", "result 16 ")))
+    with pytest.raises(RuntimeError):
+        vco_drawn.figures(cut)
+
+
+def test_stopped_ring_fails():
+    print("band 15 of the drawn ring did not oscillate")
+    drawn = [1e9] * 15 + [0.0] + [1.3e9]
+    with pytest.raises(RuntimeError):
+        vco_drawn.figures(listing(drawn, [1.2e9] * 17))
+
+
+def test_garbled_result_fails():
+    print("a result line with a garbled frequency")
+    text = listing([1e9] * 17, [1.2e9] * 17).replace("result 4 0 1.000000E+09", "result 4 0 1.0O0000E+09")
+    with pytest.raises(RuntimeError):
+        vco_drawn.figures(text)
+
+
+def test_schematic_copy_renames_the_subcircuit():
+    print("the schematic copy holds vco_schematic and no vco")
+    text = vco_drawn.schematic_copy()
+    assert ".subckt vco_schematic " in text
+    assert ".ends vco_schematic" in text
+    assert ".subckt vco " not in text
