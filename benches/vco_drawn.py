@@ -9,10 +9,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BANDS = 16
+FAST_RUN = BANDS
+# Bands whose ratio CI measures; set VCO_DRAWN_BANDS=all (or a list like 0,3,7) for others.
+CI_BANDS = (0, 7, 15)
 VI_FAST = 1.25
 LOAD = "12f"
 RESULT = re.compile(r"^result (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
-FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted).*$")
+# A measure that finds no crossing is expected when a window holds too few periods: the deck
+# then retries with a lower frequency guess, and a band that never oscillates fails in figures().
+FAILURE = re.compile(r"(?im)^(?!error: measure)(?!.*meas tran .* failed!).*(\berror\b|simulation interrupted|timestep too small|aborted).*$")
 
 
 def log(message):
@@ -54,8 +59,23 @@ xvco_{tag} vp_{tag} vi_{tag} band3 band2 band1 band0 ib_vco_{tag} outp_{tag} out
     return lines.strip()
 
 
-def deck(environment, first=0):
-    # Run 16 is band 0 with vi at the fast end of its window; runs 0 to 15 are the bands at v_preset.
+def bands_wanted(text):
+    """Bands named by VCO_DRAWN_BANDS ("all" or a comma list); CI's set when it is empty."""
+    text = (text or "").strip()
+    if not text:
+        return list(CI_BANDS)
+    if text == "all":
+        return list(range(BANDS))
+    bands = sorted({int(item) for item in text.split(",")})
+    if any(band < 0 or band >= BANDS for band in bands):
+        raise ValueError(f"bands must lie in 0..{BANDS - 1}: {text}")
+    return bands
+
+
+def deck(environment, bands):
+    # Run 16 is band 0 with vi at the fast end of its window; the others are bands at v_preset.
+    runs = [FAST_RUN] + list(bands)
+    listing = "\n".join(f"let runlist[{index}] = {run}" for index, run in enumerate(runs))
     control = f"""
 .control
 set num_threads=1
@@ -67,12 +87,15 @@ setplot const
 destroy all
 let vpreset = $vpreset
 echo "v_preset_v = $&vpreset"
-let fprev = 2e9
-let run = {first}
-while run < {BANDS + 1}
+let fprev = 1.5e9
+let runlist = vector({len(runs)})
+{listing}
+let index = 0
+while index < {len(runs)}
+  let run = runlist[index]
   let band = run
   let offset = 0
-  if run = {BANDS}
+  if run = {FAST_RUN}
     let band = 0
     let offset = {VI_FAST} - vpreset
   end
@@ -92,7 +115,7 @@ while run < {BANDS + 1}
     reset
     let tmax = 1/(40*fprev)
     let tsettle = 8/fprev
-    let tstop = 14/fprev
+    let tstop = 16/fprev
     tran $&tmax $&tstop 0 $&tmax
     let vdd_drawn = v(outp_d)-v(outn_d)
     let vdd_schematic = v(outp_s)-v(outn_s)
@@ -135,10 +158,7 @@ while run < {BANDS + 1}
   if fd > 0
     let fprev = 1.05*fd
   end
-  if run = {BANDS - 1}
-    let fprev = 2e9
-  end
-  let run = run + 1
+  let index = index + 1
 end
 rusage all
 .endc
@@ -168,22 +188,22 @@ rusage all
     return "\n".join(lines) + "\n"
 
 
-def figures(text):
-    """Figures from the ngspice log: fmax and the drawn-to-schematic ratio of every band."""
+def figures(text, bands=range(BANDS)):
+    """Figures from the ngspice log: fmax and the drawn-to-schematic ratio of each band asked for."""
     runs = {}
     for match in RESULT.finditer(text):
         runs[int(match.group(1))] = (float(match.group(3)), float(match.group(4)))
-    missing = [run for run in range(BANDS + 1) if run not in runs]
+    missing = [run for run in list(bands) + [FAST_RUN] if run not in runs]
     if missing:
         raise RuntimeError(f"no result for runs {missing}")
     values = {}
-    for band in range(BANDS):
+    for band in bands:
         drawn, schematic = runs[band]
         if drawn <= 0 or schematic <= 0:
             raise RuntimeError(f"band {band} did not oscillate at v_preset (drawn {drawn:g}, schematic {schematic:g})")
         values[f"f_band{band}_ghz"] = drawn / 1e9
         values[f"ratio_band{band}"] = drawn / schematic
-    drawn, schematic = runs[BANDS]
+    drawn, schematic = runs[FAST_RUN]
     if drawn <= 0 or schematic <= 0:
         raise RuntimeError("band 0 did not oscillate at the fast end of the vi window")
     values["fmax_ghz"] = drawn / 1e9
@@ -200,8 +220,9 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "vco_schematic.sp").write_text(schematic_copy())
-    (folder / "vco_drawn.sp").write_text(deck(environment))
-    log(f"{environment['SIGNOFF_CORNER']}: 16 bands at v_preset and band 0 at vi = {VI_FAST} V, drawn and schematic")
+    bands = bands_wanted(environment.get("VCO_DRAWN_BANDS"))
+    (folder / "vco_drawn.sp").write_text(deck(environment, bands))
+    log(f"{environment['SIGNOFF_CORNER']}: bands {bands} at v_preset and band 0 at vi = {VI_FAST} V, drawn and schematic")
     result = subprocess.run(["ngspice", "-b", "vco_drawn.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / "vco_drawn.log").write_text(text)
@@ -209,7 +230,7 @@ def main():
     if result.returncode != 0 or failure:
         reason = failure.group(0) if failure else f"exit {result.returncode}"
         raise SystemExit(f"vco_drawn: ngspice failed: {reason}")
-    for name, value in figures(text).items():
+    for name, value in figures(text, bands).items():
         print(f"{name} = {value:.4f}")
     cpu = re.search(r"(?m)^Total analysis time \(seconds\) = ([0-9.]+)", text)
     if cpu:

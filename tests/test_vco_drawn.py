@@ -66,3 +66,32 @@ def test_schematic_copy_renames_the_subcircuit():
     assert ".subckt vco_schematic " in text
     assert ".ends vco_schematic" in text
     assert ".subckt vco " not in text
+
+
+def test_band_choice():
+    print("the band list from VCO_DRAWN_BANDS")
+    assert vco_drawn.bands_wanted("") == [0, 7, 15]
+    assert vco_drawn.bands_wanted("all") == list(range(16))
+    assert vco_drawn.bands_wanted("7,3,3") == [3, 7]
+    with pytest.raises(ValueError):
+        vco_drawn.bands_wanted("16")
+    with pytest.raises(ValueError):
+        vco_drawn.bands_wanted("3,x")
+
+
+def test_figures_of_a_band_subset():
+    print("CI's four bands and the fast end, with band 5 missing from the log")
+    text = "\n".join(f"result {run} 0 {0.7e9:.6E} {1.0e9:.6E}" for run in (0, 10, 15, 16)) + "\n"
+    with pytest.raises(RuntimeError):
+        vco_drawn.figures(text, [0, 5, 10, 15])
+    values = vco_drawn.figures(text + f"result 5 0 {0.8e9:.6E} {1.0e9:.6E}\n", [0, 5, 10, 15])
+    assert values["ratio_band5"] == pytest.approx(0.8)
+    assert "ratio_band1" not in values
+
+
+def test_failure_pattern_skips_retried_measures():
+    print("a measure that found no crossing is a retry, any other error is a failure")
+    retry = "Error: measure  t2  when(WHEN) : out of interval\n meas tran t2 when vdd_drawn=0 rise=5 td=4e-09 failed!\n"
+    assert vco_drawn.FAILURE.search(retry) is None
+    assert vco_drawn.FAILURE.search(retry + "Error: no such vector outp_d\n") is not None
+    assert vco_drawn.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n") is not None
