@@ -330,6 +330,10 @@ while goal < 2
       let flast = $fnow
       let vtry = vtry + (target - flast)/slope
       let iteration = iteration + 1
+      * Stop once a step lands on the target, because the next secant would divide by zero.
+      if abs(vtry - vlast) < 1e-6
+        let iteration = 4
+      end
     end
   end
   let vpoint = vlast
