@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Typical closed loop on transistors from a 1 ns phase error, with its lock transient plot
-loop: setup
+loop: setup layout
 	$(PYTHON) benches/closure.py --corner tt --plot doc/plots/lock_transient_tt.png
 
 # Logic testbench and reset test in Icarus
@@ -53,7 +53,13 @@ test: setup pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# VCO layout from its Magic script, under build/layout
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
