@@ -27,7 +27,7 @@ EDGE = 100e-12
 INITIAL_ERROR = 1e-9
 LOCKED_BEFORE_STEP = 2
 STEP = 200e-12
-STEP_RUN_CYCLES = 20
+STEP_RUN_CYCLES = 12
 TUNING_TOLERANCE_HZ = 1e6
 TUNING_TRIES = 3
 PROGRESS_EVERY = 50e-9
@@ -245,7 +245,7 @@ def step_rises(align, delay):
 
 
 def transistor_run(environment, folder, band, vi_start, ki_hz_per_v):
-    """Run b: about 20 reference cycles on transistors, started in lock, with a reference phase step."""
+    """Run b: twelve reference cycles on transistors, started in lock, with a reference phase step."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
     vi_start, fb, delay, tried = tuned_start(environment, folder, band, vi_start, ki_hz_per_v)
 

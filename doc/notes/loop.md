@@ -3,7 +3,7 @@
 The closed loop is checked in two ways. At every corner the loop bench
 (`benches/loop.py`, bench `loop` of `signoff/bearclk.toml`) uses two runs: the
 behavioural loop fitted at that corner settles from preset codes with a phase error,
-and then the whole core on transistors runs about 20 reference cycles, started in lock,
+and then the whole core on transistors runs twelve reference cycles, started in lock,
 with a reference phase step. At tt the full closure on transistors from a 1 ns phase
 error is run by `make loop` (`benches/closure.py`), which takes about an hour on one
 core.
@@ -35,8 +35,10 @@ as kit transistors.
 3. The same deck runs again with REF_CLK, from a source with 100 ps edges through
    `sky130_fd_sc_hd__clkbuf_4`, placed on the second fb edge after the reset, and the
    PFD enabled half a reference period before it. After two reference cycles every
-   reference edge moves 200 ps later. The run stops 20 reference cycles after the
-   first edge (about 445 ns in all).
+   reference edge moves 200 ps later. The run stops 12 reference cycles after the
+   first edge (about 285 ns in all). It ran 20 cycles until the drawn VCO landed, and
+   was cut to twelve to keep CI within its CPU budget, which the specification's ten
+   reference cycles allow.
 
 The bench prints, for every reference cycle, the clk_div cycles between consecutive
 fb edges (which must be 20), the error fb - REF_CLK at the PFD and the mean of vp. It
