@@ -58,18 +58,16 @@ cw_y1 y1 vssa 2f
 cw_y2 y2 vssa 2f
 
 * fine splitter
-* Every unit is a 42 um by 19.6 um finger. Its gate area sets how well the
-* 16 LSB element matches the lower four, which decides the step at fine code 16.
-xmn_split4 e4 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=672 l=19.6 nf=16 ad=97.44 as=109.62 pd=676.64 ps=761.22 $ 16 units, 16 LSB
-xmn_split3 e3 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=336 l=19.6 nf=8 ad=48.72 as=60.9 pd=338.32 ps=422.9 $ 8 units, 8 LSB
-xmn_split2 e2 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=168 l=19.6 nf=4 ad=24.36 as=36.54 pd=169.16 ps=253.74 $ 4 units, 4 LSB
-xmn_split1 e1 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=84 l=19.6 nf=2 ad=12.18 as=24.36 pd=84.58 ps=169.16 $ 2 units, 2 LSB
-xmn_split0 e0 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=42 l=20 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ one unit, 1 LSB, 2 % longer to offset the higher current of a single finger
-* The two half units are single fingers like the 1 LSB unit. Their width was
-* set by simulation, and their error moves only the trial step and the zero.
-xmn_split_trial etr vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=21.6 l=20 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78 $ half unit, 21.6 um centers the trial step at tt
-xmn_split_fixed vi vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=21.6 l=20 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78 $ same as the trial half, always on vi
-cw_t2 t2 vssa 60f
+xmn_split4 e4 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=112 l=16 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 16 units, 16 LSB
+xmn_split3 e3 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=56 l=16 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ 8 units, 8 LSB
+xmn_split2 e2 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=28 l=16 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 4 units, 4 LSB
+xmn_split1 e1 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=14 l=16 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 units, 2 LSB
+xmn_split0 e0 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=7 l=16.3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit, 1 LSB, 2 % longer to offset the higher current of a single finger
+* The two half units are single devices below the 7 um bin, so their width
+* was set by simulation. Their error moves only the trial step and the zero.
+xmn_split_trial etr vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=3.8 l=16 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ half unit, 3.8 um centers the trial step at tt
+xmn_split_fixed vi vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=3.8 l=16 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ same as the trial half, always on vi
+cw_t2 t2 vssa 30f
 cw_e4 e4 vssa 4f
 cw_e3 e3 vssa 4f
 cw_e2 e2 vssa 3f
