@@ -198,6 +198,8 @@ The deck sets reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8. A step is the diff
 
 Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. It also goes away in both when the kit is read without the hsa compatibility mode that signoff sets, so the failure comes with that reading of the kit's models, which the bench cannot change. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, needed about two thirds of the Newton iterations but left errors of up to 2 pA a code, and up to 50 pA with a code every millisecond. The bench therefore stays with the DC sweep.
 
+The DAC's share of the fallback was traced with the DAC alone on an ideal 6 uA sink, sweeping codes 60 to 67 at tt. It comes from the drain junction of the dump follower's tail (mn_tail). With that device's ad and pd set to zero, or with an ideal 1.4 uA source in its place, every code converged by Newton steps in about a third of the time, while the source junction and the device's size made no difference. The layout will have that junction, so the netlist keeps it. The bias block falls back on its own as well, and in the full bench a code costs about four times what it costs in the DAC alone. None of these settings removed the fallback: the default tolerances, itl2 up to 1000, rshunt of 1e9 or 1e12 Ohm, gmin = 1e-10, klu, gear and bypass = 0. Without the hsa reading the DAC alone still fell back at half of the codes. A transient with one code every 20 us, read at the end of each code, cost 73 s at tt and gave step_pct 0.0856 % against 0.0771 % from the DC sweep (previous splitter, sample 4), so the DAC had not settled.
+
 ### Results
 
 The table gives the figures of every run of signoff sim on the dac bench, schematic with estimated wire loads, 5 mismatch samples a corner. Both figures are in % of Ii.
@@ -235,7 +237,7 @@ A run costs 60 s at tt, 72 s at ss_hot, 124 s at ff_cold and 66 s at ff_hot (ngs
 
 ## Known limitations
 
-- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Halving the spread of the splitter's elements takes four times their gate area, which also loads t2 and slows its settling after a segment carry.
+- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Larger splitter units shorten that step at 27 C, but their junction leakage reverses the segment carries at 125 C (see Fine MSB step long in one mismatch sample).
 - At 125 C every segment carry is 0.30 (ff) to 0.37 (ss) LSB short. The
   splitter's junction leakage, about 20 pA per 7 um finger at ff_hot, is drawn
   through t2 and moves with the elements' drains at a carry. Short steps do not
@@ -289,3 +291,18 @@ t2, so vc2 is pulled to vssa when en is low.
 
 ### Fine MSB step long in one mismatch sample
 The first sign-off runs of the dac bench missed trim_step in sample 4 at three corners, with the step from fine code 15 to 16 at 1.12 to 1.13 LSB in every segment at tt. The cause is the match of the splitter's 16 LSB element against the lower elements, whose 4 nA units are deep in weak inversion. The nominal LSB (0.0687 % of Ii) leaves only 9 % to the 0.075 % limit, while the range row needs at least 0.063 %. Two runs of sample 4 at tt outside the configuration bear on the fix. With vi held at 0.75 and 1.25 V instead of v_preset, step_pct was 0.0778 and 0.0739 % (0.0771 % at v_preset), so the low end of the window is the worst. With four times the fingers in every splitter element and both half units as two 7.6 um fingers (a copy of the netlist, not committed), step_pct fell to 0.0746 % and dnl_max_lsb to 0.094, which only just holds at v_preset and leaves the trial step at -0.54 LSB. The circuit has not been changed, because a fix must also trade the range margin against the step margin and keep t2's settling after a segment carry.
+
+The second attempt made every splitter unit larger. In the kit, mismatch is a threshold shift drawn once for each instance and scaled by 1/sqrt(W L), with W the total width. A change of size that keeps the instances therefore keeps each sample's draws, and sample 4 shows directly what a size buys. The unit cannot leave weak inversion at 4 nA, because that would need W/L near 0.007 and the kit's nfet bins end at L = 20.2 um. The LSB and the range stay as they were. Every row below is the dac bench deck run outside the configuration at tt, seed 4, with the half units scaled with the unit.
+
+| Splitter unit (W by L) | Gate area per unit | step_pct | dnl_max_lsb | trial_lsb |
+|---|---|---|---|---|
+| 7 um by 16 um (present) | 112 um2 | 0.0771 | 0.130 | -0.490 |
+| 14 um by 19.6 um | 274 um2 | 0.0745 | 0.092 | -0.479 |
+| 28 um by 19.6 um | 549 um2 | 0.0730 | 0.071 | -0.484 |
+| 28 um by 19.6 um, element switches 2 um by 2 um | 549 um2 | 0.0732 | 0.073 | -0.484 |
+| 42 um by 19.6 um | 823 um2 | 0.0723 | 0.060 | -0.500 |
+| 56 um by 19.6 um | 1098 um2 | 0.0720 | 0.055 | -0.487 |
+
+The error falls more slowly than the inverse square root of the area, so about 0.03 to 0.05 LSB of it does not come from the splitter's units. The larger element switches did not change it. Without mismatch at tt the 42 um splitter gave step_pct 0.0700 %, dnl_max_lsb 0.023 and trial_lsb -0.503.
+
+The 42 um splitter then went through signoff sim at tt and ss_hot, 5 samples each. At tt step_pct was 0.0691 to 0.0723 % and trial_lsb -0.500 to -0.503. At ss_hot every segment carry reversed, with step_pct 0.096 to 0.110 %, dnl_max_lsb 2.4 to 2.6 and step_min_pct equal to minus step_pct. The splitter's junction leakage at 125 C grows with its width, and at six times the width it moves each carry by about 2.5 LSB instead of 0.45 LSB. Two runs of sample 4 at ss_hot with an extra off nfet whose drain sits on t2 (16 and 32 fingers of 42 um) made it worse (dnl_max_lsb 3.1 and 3.7), so the t2 side of the splitter is part of the cause. The 14 um unit in sample 4 at ss_hot gave step_pct 0.0738 %, but its carry fell to 0.08 LSB (step_min_pct 0.0058 %), and turning its fingers so that the inner strips sit on t2 left that unchanged (0.0723 %, 0.0054 %). A wider unit trades the step at 27 C against monotonic carries at 125 C, so the splitter was left at 7 um by 16 um. A fix needs the splitter's leakage kept off the carries, for example by drawing the same leakage on both sides of each switch, before its units can grow.
