@@ -202,30 +202,30 @@ The DAC's share of the fallback was traced with the DAC alone on an ideal 6 uA s
 
 ### Results
 
-The table gives the figures of every run of signoff sim on the dac bench, schematic with estimated wire loads, 5 mismatch samples a corner. Both figures are in % of Ii.
+The table gives the figures of the last run of signoff sim on the dac bench (all four corners in one call with -j 2), schematic with estimated wire loads, 5 mismatch samples a corner. They repeat the earlier runs of the same netlist to the last digit. Both figures are in % of Ii. CPU is each run's ngspice user and system time, read from the process while it ran on a shared machine.
 
-| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 |
-| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 |
-| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 |
-| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 |
-| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 |
-| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 |
-| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 |
-| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 |
-| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 |
-| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 |
-| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 |
-| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 |
-| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 |
-| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 |
-| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 |
-| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 |
-| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 |
-| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 |
-| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 |
-| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 |
+| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 | 106 s |
+| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 | 108 s |
+| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 | 79 s |
+| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 | 102 s |
+| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 | 104 s |
+| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 | 90 s |
+| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 | 64 s |
+| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 | 67 s |
+| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 | 85 s |
+| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 | 50 s |
+| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 | 115 s |
+| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 | 139 s |
+| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 | 123 s |
+| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 | 135 s |
+| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 | 150 s |
+| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 | 81 s |
+| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 | 66 s |
+| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 | 77 s |
+| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 | 104 s |
+| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 | 83 s |
 
 trim_range holds at every corner and sample, with 4.12 % (ff_cold, sample 1) as its lowest value. In every run the positive full scale is the smaller one, because the output between codes 63 and 64 lies 1.1 to 11.6 nA below zero.
 
@@ -233,7 +233,7 @@ trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.
 
 ### CPU cost
 
-A run costs 60 s at tt, 72 s at ss_hot, 124 s at ff_cold and 66 s at ff_hot (ngspice user time over the 5 runs of a corner, on a shared machine), so the 20 runs of a sign-off cost about 27 CPU-minutes. That is more than 30 s a run. Almost all of it goes into the gmin stepping at each of the 136 DC points.
+A run costs 79 to 108 s at tt, 50 to 90 s at ss_hot, 115 to 150 s at ff_cold and 66 to 104 s at ff_hot. The 20 runs took 1944 CPU-seconds (32 CPU-minutes, 16 minutes on two cores). An earlier pass took 60 to 124 s a run on average over a corner. Either way a run costs several times the 25 s it is allowed, and almost all of it goes into the gmin stepping at each of the 136 DC points (see Tolerances and convergence).
 
 ## Known limitations
 
