@@ -124,7 +124,9 @@ The largest step grew by 0.0005% of Ii and stays inside 0.075%. The bias block's
 spread of ib (about 6.7 to 15.6 uA over the corners) scales Ii and the LSB with
 it. Figures in % of Ii then move only through what does not scale, such as the
 splitter's junction leakage at 125 C (see Known limitations). The other corners
-have not been run with the bias block.
+have not been run with the bias block. A later run of the same netlist at tt,
+after the larger-splitter attempt was undone, repeated every figure of the
+pump and bias block column and took 88 s.
 
 The tables below come from the earlier form of the bench, which sank exactly
 8 uA from i_trim with an ideal source. That deck also set vdd to 1.8 V after the
