@@ -124,7 +124,9 @@ The largest step grew by 0.0005% of Ii and stays inside 0.075%. The bias block's
 spread of ib (about 6.7 to 15.6 uA over the corners) scales Ii and the LSB with
 it. Figures in % of Ii then move only through what does not scale, such as the
 splitter's junction leakage at 125 C (see Known limitations). The other corners
-have not been run with the bias block.
+have not been run with the bias block. A later run of the same netlist at tt,
+after the larger-splitter attempt was undone, repeated every figure of the
+pump and bias block column and took 88 s.
 
 The tables below come from the earlier form of the bench, which sank exactly
 8 uA from i_trim with an ideal source. That deck also set vdd to 1.8 V after the
@@ -198,32 +200,34 @@ The deck sets reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8. A step is the diff
 
 Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. It also goes away in both when the kit is read without the hsa compatibility mode that signoff sets, so the failure comes with that reading of the kit's models, which the bench cannot change. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, needed about two thirds of the Newton iterations but left errors of up to 2 pA a code, and up to 50 pA with a code every millisecond. The bench therefore stays with the DC sweep.
 
+The DAC's share of the fallback was traced with the DAC alone on an ideal 6 uA sink, sweeping codes 60 to 67 at tt. It comes from the drain junction of the dump follower's tail (mn_tail). With that device's ad and pd set to zero, or with an ideal 1.4 uA source in its place, every code converged by Newton steps in about a third of the time, while the source junction and the device's size made no difference. The layout will have that junction, so the netlist keeps it. The bias block falls back on its own as well, and in the full bench a code costs about four times what it costs in the DAC alone. None of these settings removed the fallback: the default tolerances, itl2 up to 1000, rshunt of 1e9 or 1e12 Ohm, gmin = 1e-10, klu, gear and bypass = 0. Without the hsa reading the DAC alone still fell back at half of the codes. A transient with one code every 20 us, read at the end of each code, cost 73 s at tt and gave step_pct 0.0856 % against 0.0771 % from the DC sweep (previous splitter, sample 4), so the DAC had not settled.
+
 ### Results
 
-The table gives the figures of every run of signoff sim on the dac bench, schematic with estimated wire loads, 5 mismatch samples a corner. Both figures are in % of Ii.
+The table gives the figures of the last run of signoff sim on the dac bench (all four corners in one call with -j 2), schematic with estimated wire loads, 5 mismatch samples a corner. They repeat the earlier runs of the same netlist to the last digit. Both figures are in % of Ii. CPU is each run's ngspice user and system time, read from the process while it ran on a shared machine.
 
-| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 |
-| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 |
-| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 |
-| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 |
-| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 |
-| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 |
-| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 |
-| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 |
-| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 |
-| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 |
-| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 |
-| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 |
-| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 |
-| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 |
-| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 |
-| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 |
-| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 |
-| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 |
-| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 |
-| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 |
+| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 | 106 s |
+| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 | 108 s |
+| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 | 79 s |
+| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 | 102 s |
+| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 | 104 s |
+| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 | 90 s |
+| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 | 64 s |
+| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 | 67 s |
+| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 | 85 s |
+| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 | 50 s |
+| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 | 115 s |
+| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 | 139 s |
+| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 | 123 s |
+| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 | 135 s |
+| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 | 150 s |
+| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 | 81 s |
+| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 | 66 s |
+| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 | 77 s |
+| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 | 104 s |
+| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 | 83 s |
 
 trim_range holds at every corner and sample, with 4.12 % (ff_cold, sample 1) as its lowest value. In every run the positive full scale is the smaller one, because the output between codes 63 and 64 lies 1.1 to 11.6 nA below zero.
 
@@ -231,11 +235,11 @@ trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.
 
 ### CPU cost
 
-A run costs 60 s at tt, 72 s at ss_hot, 124 s at ff_cold and 66 s at ff_hot (ngspice user time over the 5 runs of a corner, on a shared machine), so the 20 runs of a sign-off cost about 27 CPU-minutes. That is more than 30 s a run. Almost all of it goes into the gmin stepping at each of the 136 DC points.
+A run costs 79 to 108 s at tt, 50 to 90 s at ss_hot, 115 to 150 s at ff_cold and 66 to 104 s at ff_hot. The 20 runs took 1944 CPU-seconds (32 CPU-minutes, 16 minutes on two cores). An earlier pass took 60 to 124 s a run on average over a corner. Either way a run costs several times the 25 s it is allowed, and almost all of it goes into the gmin stepping at each of the 136 DC points (see Tolerances and convergence).
 
 ## Known limitations
 
-- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Halving the spread of the splitter's elements takes four times their gate area, which also loads t2 and slows its settling after a segment carry.
+- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Larger splitter units shorten that step at 27 C, but their junction leakage reverses the segment carries at 125 C (see Fine MSB step long in one mismatch sample).
 - At 125 C every segment carry is 0.30 (ff) to 0.37 (ss) LSB short. The
   splitter's junction leakage, about 20 pA per 7 um finger at ff_hot, is drawn
   through t2 and moves with the elements' drains at a carry. Short steps do not
@@ -289,3 +293,18 @@ t2, so vc2 is pulled to vssa when en is low.
 
 ### Fine MSB step long in one mismatch sample
 The first sign-off runs of the dac bench missed trim_step in sample 4 at three corners, with the step from fine code 15 to 16 at 1.12 to 1.13 LSB in every segment at tt. The cause is the match of the splitter's 16 LSB element against the lower elements, whose 4 nA units are deep in weak inversion. The nominal LSB (0.0687 % of Ii) leaves only 9 % to the 0.075 % limit, while the range row needs at least 0.063 %. Two runs of sample 4 at tt outside the configuration bear on the fix. With vi held at 0.75 and 1.25 V instead of v_preset, step_pct was 0.0778 and 0.0739 % (0.0771 % at v_preset), so the low end of the window is the worst. With four times the fingers in every splitter element and both half units as two 7.6 um fingers (a copy of the netlist, not committed), step_pct fell to 0.0746 % and dnl_max_lsb to 0.094, which only just holds at v_preset and leaves the trial step at -0.54 LSB. The circuit has not been changed, because a fix must also trade the range margin against the step margin and keep t2's settling after a segment carry.
+
+The second attempt made every splitter unit larger. In the kit, mismatch is a threshold shift drawn once for each instance and scaled by 1/sqrt(W L), with W the total width. A change of size that keeps the instances therefore keeps each sample's draws, and sample 4 shows directly what a size buys. The unit cannot leave weak inversion at 4 nA, because that would need W/L near 0.007 and the kit's nfet bins end at L = 20.2 um. The LSB and the range stay as they were. Every row below is the dac bench deck run outside the configuration at tt, seed 4, with the half units scaled with the unit.
+
+| Splitter unit (W by L) | Gate area per unit | step_pct | dnl_max_lsb | trial_lsb |
+|---|---|---|---|---|
+| 7 um by 16 um (present) | 112 um2 | 0.0771 | 0.130 | -0.490 |
+| 14 um by 19.6 um | 274 um2 | 0.0745 | 0.092 | -0.479 |
+| 28 um by 19.6 um | 549 um2 | 0.0730 | 0.071 | -0.484 |
+| 28 um by 19.6 um, element switches 2 um by 2 um | 549 um2 | 0.0732 | 0.073 | -0.484 |
+| 42 um by 19.6 um | 823 um2 | 0.0723 | 0.060 | -0.500 |
+| 56 um by 19.6 um | 1098 um2 | 0.0720 | 0.055 | -0.487 |
+
+The error falls more slowly than the inverse square root of the area, so about 0.03 to 0.05 LSB of it does not come from the splitter's units. The larger element switches did not change it. Without mismatch at tt the 42 um splitter gave step_pct 0.0700 %, dnl_max_lsb 0.023 and trial_lsb -0.503.
+
+The 42 um splitter then went through signoff sim at tt and ss_hot, 5 samples each. At tt step_pct was 0.0691 to 0.0723 % and trial_lsb -0.500 to -0.503. At ss_hot every segment carry reversed, with step_pct 0.096 to 0.110 %, dnl_max_lsb 2.4 to 2.6 and step_min_pct equal to minus step_pct. The splitter's junction leakage at 125 C grows with its width, and at six times the width it moves each carry by about 2.5 LSB instead of 0.45 LSB. Two runs of sample 4 at ss_hot with an extra off nfet whose drain sits on t2 (16 and 32 fingers of 42 um) made it worse (dnl_max_lsb 3.1 and 3.7), so the t2 side of the splitter is part of the cause. The 14 um unit in sample 4 at ss_hot gave step_pct 0.0738 %, but its carry fell to 0.08 LSB (step_min_pct 0.0058 %), and turning its fingers so that the inner strips sit on t2 left that unchanged (0.0723 %, 0.0054 %). A wider unit trades the step at 27 C against monotonic carries at 125 C, so the splitter was left at 7 um by 16 um. A fix needs the splitter's leakage kept off the carries, for example by drawing the same leakage on both sides of each switch, before its units can grow.
