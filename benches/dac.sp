@@ -34,7 +34,7 @@ xload_rep rep_bias rep_bias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2.5 nf=1 ad
 cw_ib ib 0 3f
 
 * integral pump at the N = 20 code
-* PUMP_CODE_N20 is 8'h66, so Ii is code 6 (code2 and code1 high).
+* PUMP_CODE_N20 is 8'h55, so Ii is code 5 (code2 and code0 high).
 vup up_s 0 dc 0
 vupb upb_s 0 dc {vdd}
 vdn dn_s 0 dc 0
@@ -45,8 +45,8 @@ rdn dn_s dn 1k
 rdnb dnb_s dnb 1k
 rii3 0 ii3 1k
 rii2 vdda ii2 1k
-rii1 vdda ii1 1k
-rii0 0 ii0 1k
+rii1 0 ii1 1k
+rii0 vdda ii0 1k
 rpreset 0 preset 1k
 xpump up upb dn dnb ii3 ii2 ii1 ii0 ib preset v_preset vi_pump i_trim_pump vdda 0 integral_pump
 
