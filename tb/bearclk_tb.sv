@@ -235,6 +235,13 @@ module bearclk_tb;
             reg_write_word(5'h01, 8'(n));
     endtask
 
+    // leakage as a share of the Ii in use
+    // Wait one reference cycle first, so ii_code comes from the pump register of the case's N.
+    task automatic set_leak(input real share);
+        #20;
+        leak_a = share * ii_a();
+    endtask
+
     // lock, trim and read-back after a start from reset
     task automatic expect_lock(input int n, input real limit_us, input real step_limit);
         bit ok;
@@ -306,18 +313,18 @@ module bearclk_tb;
 
         // lock at three moduli
         start_case("lock at N = 20, leakage +1% of Ii", 20, 1'b1);
-        leak_a = 0.01 * 8 * II_STEP_A;
+        set_leak(0.01);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
 
         start_case("lock at N = 15, no leakage", 15, 1'b1);
         expect_lock(15, LOCK_LIMIT_US, 1.0);
 
         start_case("lock at N = 10, leakage -1% of Ii", 10, 1'b1);
-        leak_a = -0.01 * 8 * II_STEP_A;
+        set_leak(-0.01);
         expect_lock(10, LOCK_LIMIT_US, 1.0);
 
         start_case("lock at N = 20 with the 512-cycle SAR period, leakage -1.5% of Ii", 20, 1'b0);
-        leak_a = -0.015 * 8 * II_STEP_A;
+        set_leak(-0.015);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
 
         // target 1% past a band centre in the R3 band table
@@ -332,25 +339,25 @@ module bearclk_tb;
         start_case("acquisition step of 200 mV on vi, default settle wait, leakage -2% of Ii", 16, 1'b1);
         r3_table = 1'b1;
         r3_centre = 0.8e9 / 1.08;
-        leak_a = -0.02 * 8 * II_STEP_A;
+        set_leak(-0.02);
         expect_lock(16, LOCK_LIMIT_US, 1.0);
         check(vi - V_PRESET > 0.15, $sformatf("vi stepped %.0f mV from v_preset", (vi - V_PRESET) * 1e3));
         r3_centre = 0.8e9 / 1.01;
 
         // trim of either sign
         start_case("leakage +3% of Ii trimmed", 20, 1'b1);
-        leak_a = 0.03 * 8 * II_STEP_A;
+        set_leak(0.03);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
         check(trim < 7'd64, $sformatf("trim below midscale for leakage into vi: %0d", trim));
 
         start_case("leakage -3% of Ii trimmed", 20, 1'b1);
-        leak_a = -0.03 * 8 * II_STEP_A;
+        set_leak(-0.03);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
         check(trim > 7'd64, $sformatf("trim above midscale for leakage out of vi: %0d", trim));
 
         // past the trim range
         start_case("leakage +6% of Ii, past the trim range", 20, 1'b1);
-        leak_a = 0.06 * 8 * II_STEP_A;
+        set_leak(0.06);
         expect_lock(20, LOCK_LIMIT_US, 0.0);
         reg_read(5'h02, data);
         check(data[2] === 1'b1, $sformatf("out-of-range flag set, trim %0d", trim));
@@ -385,7 +392,7 @@ module bearclk_tb;
 
         // pump write while locked
         start_case("write of the active pump register in lock", 20, 1'b1);
-        leak_a = 0.02 * 8 * II_STEP_A;
+        set_leak(0.02);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
         reg_write_word(5'h14, 8'h8c);
         wait_state(5, 1.0, ok);
@@ -403,9 +410,9 @@ module bearclk_tb;
 
         // leakage drift after lock, tracked in half steps
         start_case("leakage ramp of +0.4% of Ii over 60 us after lock", 20, 1'b1);
-        leak_a = 0.01 * 8 * II_STEP_A;
+        set_leak(0.01);
         expect_lock(20, LOCK_LIMIT_US, 1.0);
-        leak_ramp = 0.004 * 8 * II_STEP_A / 60e-6;
+        leak_ramp = 0.004 * ii_a() / 60e-6;
         moves = 0;
         half_steps_ok = 1;
         last_code = real'(trim) - 0.5 * trial;
@@ -461,7 +468,7 @@ module bearclk_tb;
 
         // reset in the middle of the trim
         start_case("reset during the trim", 20, 1'b1);
-        leak_a = 0.02 * 8 * II_STEP_A;
+        set_leak(0.02);
         wait_state(6, LOCK_LIMIT_US, ok);
         #(300 * 20);
         rst_n = 1'b0;

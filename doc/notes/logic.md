@@ -151,6 +151,11 @@ tb/loop_params.py writes from the typical results of the VCO, pump and DAC bench
 band table is fitted through the top of band 0 and the 1.0 GHz point, and it gives
 0.295 GHz for band 15 at 0.75 V, where the VCO bench gives 0.247 GHz.
 
+A case's leakage is a share of the Ii in use, taken from the pump register of its N one
+reference cycle after the case starts. It was a share of the code 8 current until the
+pump table moved N = 20 to Ii code 5, when the 3% cases became 4.8% of the Ii in use,
+past the trim range, and failed their residual check.
+
 You run it with `make logic`, or through sign-off as the logic and reset benches. It
 prints each check, then `failures` and `cases`, in about 13 CPU-seconds including the build.
 
@@ -166,7 +171,7 @@ prints each check, then `failures` and `cases`, in about 13 CPU-seconds includin
 | REF_CLK stopped in lock | LOCK low and preset high within 10 fb cycles, lock regained, flags set |
 | Write of the active pump register in lock | trim restarts, residual within one step after it |
 | Write of N in lock | search restarts, lock at N = 12 |
-| Leakage ramp of +0.4% of Ii over 60 us after lock | LOCK held, every tracking move half a step (19 moves), residual within one step |
+| Leakage ramp of +0.4% of Ii over 60 us after lock | LOCK held, every tracking move half a step (18 moves with the pump table of the drawn VCO), residual within one step |
 | Oscillator drift of -60% in 20 us | LOCK falls within two windows, lock regained in another band |
 | Oscillator drift of -30% in 20 us | frequency held with vi at its limit, LOCK cleared by the phase check, lock regained |
 | Reset during the trim | outputs at reset values while RESET_N is low, lock after release |
