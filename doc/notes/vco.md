@@ -19,7 +19,7 @@ The band code also steps the tail current. `band2` adds 25% and `band3` adds 50%
 
 ## Results
 
-The table gives the VCO testbench on the schematic with estimated wire loads, run with `signoff sim signoff/bearclk.toml vco --corner C`. The ss_cold column is the ss_hot corner with `--at temp=-40`, that is ss at -40 C and 1.71 V. `ib` and `v_pref` come from the bias block at the corner, and the lock points use the band that the search keeps (the one whose frequency at v_preset is nearest the target). Kp and Ki are taken by steps of 10 mV on either side of the lock point.
+The table was measured before the VCO was drawn, on the schematic with 96 um input devices, full-size band switches and estimated wire loads. The drawn VCO's figures, taken on its extraction, are in Layout below and supersede it where they differ. The table gives the VCO testbench run with `signoff sim signoff/bearclk.toml vco --corner C`. The ss_cold column is the ss_hot corner with `--at temp=-40`, that is ss at -40 C and 1.71 V. `ib` and `v_pref` come from the bias block at the corner, and the lock points use the band that the search keeps (the one whose frequency at v_preset is nearest the target). Kp and Ki are taken by steps of 10 mV on either side of the lock point.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|
@@ -48,6 +48,117 @@ The least reach down is always the step from band 3 to band 4, where `band2` add
 Note that Kp and Ki spread widely over the corners. At 1.0 GHz Ki runs from 0.49 GHz/V (ss_hot) to 2.08 GHz/V (ss_cold), and at 0.5 GHz from 0.20 GHz/V (ff_hot) to 0.74 GHz/V (ss_cold). The bias current follows the corner (6.7 uA at ss_cold, 15.6 uA at ff_hot), and more tail current lowers this ring's gains. At ss_cold the review of the first loop (finding R14) measured Kp 0.76 and Ki 1.78 GHz/V with an ideal 10 uA against 0.92 and 2.07 GHz/V with the bias block, so flattening the bias would remove only about a fifth of the spread there. The VCO holds its rows with the real current at every corner, so the bias is left as it is, and the loop is centred on these measured gains through the fitted model.
 
 The output buffer testbenches were run once at tt with the bias block in place of the ideal current. With sine drive at 1.0 GHz the duty is 49.56% on clk_out and 49.55% on clk_div. Driven by the ring in band 3 at `vi` = 0.972 V (1.004 GHz with the buffer as its load) the duty is 50.66% and 50.70%, and in band 0 at `vi` = 1.25 V (2.06 GHz) it is 49.80% and 49.73%.
+
+## Layout
+
+The VCO is drawn by `layout/vco.tcl`, which `make layout` runs in Magic with the kit's rc file. It writes `build/layout/vco.gds` and the Magic cells beside it, and nothing it builds is committed. Every device comes from the kit's generators (`sky130::*_draw`), and the wiring is plain paint. `$PYTHON_EXE layout/render.py` (that Python has the KLayout module) draws `doc/plots/vco_layout.png` from the GDS.
+
+![VCO layout](../plots/vco_layout.png)
+
+### Floorplan
+
+One stage cell is drawn once and placed three times side by side, 100 um wide with a 3 um gap. The tail diode and the two band inverters sit in a 16 um column at the left, on the same rows as the stages. From the bottom, a stage holds these rows:
+
+| Row | Contents |
+|---|---|
+| capacitors | the band bank as four slices, one a bit, each with its p and n capacitors side by side |
+| plate holders | the eight pfet holders in one n-well strip with its own tap ring |
+| plate channel | metal2 tracks for the plates, the band bits and the supplies |
+| switches | each bit's switch between its two plate pull-downs |
+| loads | the p loads left of the centre, the n loads right of it, the cross-coupled pair in the middle |
+| links | the metal4 and metal5 lines from one stage to the next |
+| input pair | 16 fingers, drains alternating A B B A so that both halves share one centroid |
+| bias channel | metal2 tracks for `ib`, `vp`, `vi`, the tails, the inverted band bits and the supplies |
+| tail row | the 28 tail fingers, drains in a T E T A T E T pattern (main tail, band2 step, band3 step), and the two step switches |
+
+A p-tap ring with a bar between the switches and the loads surrounds the nfet rows and the bank, and an n-tap ring with a bar under the tail row surrounds the pfet rows. Each ring is tied to its supply track where its sides cross it.
+
+### Wiring
+
+Bias, supply, band and plate nets run on horizontal metal2 tracks in the two channels. Every terminal reaches its track by its own vertical metal3 drop, and the script stops if two drops of different nets come closer than 0.7 um where they overlap. The plate nets stay inside their bit's slice.
+
+The ring nets never enter the channels. The p side of the ring (op of a stage, gb of the next) runs on metal4 and the n side (on, ga) on metal5, so the two never meet. In each stage the p top plates join on a metal4 bus above the capacitors and the n top plates on a metal5 bus below them. A vertical spine on each side carries the bus up through the load row, where the load drains join it, to the input pair's drain bar. A link leaves each spine and runs to the next stage's lower gate bar, the p link over the tap bar under the loads and the n link between the loads and the input pair. The gate landings lie left of the spines, so no link meets its neighbours' links. The third stage returns above the tail row to the first stage's upper gate bars, op to ga and on to gb, so the ring closes without a crossing there. The p link runs 92 um across and rises 16 um to its gate bar, the n link 98.5 um across and 5 um up.
+
+All ports of `.subckt vco` are labelled on metal in the top cell: the supplies, `ib`, `vp`, `vi` and the band bits at the left end of their tracks, `outp` on the metal4 return and `outn` on the metal5 return.
+
+### Changes to the circuit for the drawn ring
+
+The first drawn ring ran at 0.55 of its schematic in band 0 at tt, and its fastest band reached only 0.82 GHz at ss_hot against the 1.0 GHz of `range_high`. Moving the ring nets out of the channels and giving each bit its own slice brought it to 0.91 GHz, which was still short, so two devices were changed and the bank's band-0 load was cut:
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| input pair (each side) | 96 um, 12 fingers | 72 um, 8 fingers | its gate is the largest load on the previous node |
+| band switches | 4, 8, 16, 32 um | 2, 4, 8, 16 um | with its bit off, a switch's junctions load both plates, and through the capacitors the ring |
+| tail mirrors | 40, 10, 20 fingers | 16, 4, 8 fingers | the same widths in 22.5 um fingers, so that the extraction holds 275 device instances instead of 425 |
+
+With these changes the extracted band 0 at `vi` = 1.25 V runs at 1.078 GHz at ss_hot (`vco_drawn`, run below) and 1.079 GHz in the bearclk VCO testbench. The narrower pair gives less stage gain, so the start-up at ss, -40 C and 1.71 V, where `ib` is lowest, must be checked again. The switches keep their 4 um fingers above one finger (see the ff_cold failure below), and bit 0's switch is one 2 um finger. The schematic Results table above predates these changes, and the model must be refitted on the extraction.
+
+### Checks and figures
+
+`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (134 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. It prints `fmax_ghz` for band 0 with `vi` at 1.25 V and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the tables below were taken. A run of all 16 bands costs 3.7 CPU minutes at tt, ss_hot and ff_cold. CI's three bands make four of its seventeen runs, so about 1.2 CPU minutes a corner by that measure (a five-band run at tt took 2.0), but the three-band run was not timed on its own.
+
+| Figure | Value | Run |
+|---|---|---|
+| vco.area_um2 | 34 524 | `signoff run signoff/vco.toml --only drc,lvs,pex` |
+| vco.wiring_fF | 3 662 (every net, supplies included) | same run |
+| wiring on a ring node | 76 to 104 fF | extraction, s1p 76, s1n 81, outp 93, outn 104 |
+| device instances in the extraction | 275 | `signoff extract signoff/vco.toml vco` |
+
+Of each ring node's wiring, 31 fF lies between its top plates and their bottom plates beyond the kit's own model, which matters only while a bit is on. The returns make outp and outn about 20 fF heavier than the other four nodes, and the metal5 side carries about 5 fF more than the metal4 side.
+
+The drawn bench gives these figures with `VCO_DRAWN_BANDS=all signoff sim signoff/vco.toml vco --corner C` (3.7 CPU minutes a corner). fmax is band 0 with `vi` at 1.25 V, and the ratio is the drawn ring's frequency over its schematic's.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmax, drawn (GHz) | 1.659 | 1.079 | 2.408 |
+| fmax, schematic (GHz) | 2.595 | 1.719 | 3.985 |
+| ratio at fmax | 0.639 | 0.627 | 0.604 |
+
+At ff_hot the bench stops at its first run. Band 0 with `vi` at 1.25 V starts from ngspice's transient fallback operating point, with every drawn ring node at 3.62 V, above the 1.89 V supply, and the ring is not seen to oscillate, while the schematic beside it runs at 2.31 GHz. In the bench, a hundred gmin steps instead of forty and nodesets at 0.4 V on the ring nodes left the same operating point. At v_preset the same corner gives band 0 at 1.318 GHz (ratio 0.633), band 7 at 0.696 GHz (0.809) and band 15 at 0.406 GHz (0.888). It stays open in the project's pending list.
+
+At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in band 15, because the added wiring weighs less against a node that carries more bank capacitance:
+
+| Band | tt f (GHz) | tt ratio | ss_hot f (GHz) | ss_hot ratio | ff_cold f (GHz) | ff_cold ratio |
+|---|---|---|---|---|---|---|
+| 0 | 1.200 | 0.630 | 0.835 | 0.611 | 2.007 | 0.646 |
+| 1 | 1.084 | 0.678 | 0.734 | 0.672 | 1.854 | 0.681 |
+| 2 | 0.965 | 0.714 | 0.637 | 0.716 | 1.683 | 0.712 |
+| 3 | 0.887 | 0.744 | 0.576 | 0.750 | 1.571 | 0.741 |
+| 4 | 0.711 | 0.763 | 0.448 | 0.768 | 1.244 | 0.754 |
+| 5 | 0.666 | 0.781 | 0.410 | 0.792 | 1.171 | 0.774 |
+| 6 | 0.615 | 0.797 | 0.371 | 0.809 | 1.088 | 0.791 |
+| 7 | 0.582 | 0.810 | 0.344 | 0.825 | 1.031 | 0.808 |
+| 8 | 0.464 | 0.816 | 0.288 | 0.831 | 0.831 | 0.809 |
+| 9 | 0.445 | 0.826 | 0.271 | 0.845 | 0.796 | 0.821 |
+| 10 | 0.420 | 0.834 | 0.252 | 0.856 | 0.754 | 0.831 |
+| 11 | 0.403 | 0.846 | 0.238 | 0.868 | 0.724 | 0.844 |
+| 12 | 0.330 | 0.845 | 0.218 | 0.870 | 0.621 | 0.836 |
+| 13 | 0.317 | 0.858 | 0.208 | 0.881 | 0.602 | 0.847 |
+| 14 | 0.301 | 0.864 | 0.197 | 0.887 | 0.578 | 0.854 |
+| 15 | 0.289 | 0.879 | 0.188 | 0.897 | 0.560 | 0.870 |
+
+The bearclk VCO testbench on the extraction (`signoff sim signoff/bearclk.toml vco --corner C`, now with the drawn VCO) gives:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ib_ua | 9.80 | 10.89 | 9.90 |
+| fmin_ghz | 0.229 | 0.172 | 0.412 |
+| fmax_ghz | 1.663 | 1.079 | 2.420 |
+| overlap_min_pct | 63.6 | 48.3 | 77.0 |
+| reach_up_min | 1.64 | 1.20 | 1.44 |
+| reach_down_min | 0.95 | 0.58 | 1.44 |
+| band_1g0 | 2 | not run | 7 |
+| vi_1g0_v | 1.022 | not run | 1.029 |
+| kp_1g0_ghz_per_v | 0.618 | not run | 0.849 |
+| ki_1g0_ghz_per_v | 1.363 | not run | 1.756 |
+| band_0g5 | 8 | not run | 15 |
+| vi_0g5_v | 1.055 | not run | 0.943 |
+| kp_0g5_ghz_per_v | 0.277 | not run | 0.288 |
+| ki_0g5_ghz_per_v | 0.634 | not run | 0.504 |
+| startup_swing_v (band 7) | 0.67 | 1.15 | 0.35 |
+| startup_f_ghz (band 7) | 0.546 | 0.316 | 0.982 |
+
+The ss_hot run stopped after its band sweep, before the testbench allowed its sweep's retried measures, so its lock points were not taken. ff_hot was not run with this testbench. At ss_hot 1.0 GHz now lies in band 0 only, near `vi` = 1.15 V by the sweep, where the schematic needed 0.81 V.
 
 ## Using the testbench
 
@@ -83,11 +194,19 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 
 **The ring stayed still when started from rest with the bias block.** v_pref rises through the 2 pF divider filter and the 10 pF decoupling, and it reaches 0.69 V only after 300 ns. Until vp and vi are up, the ring has too little gain to grow from a kick. The start-up check now runs 1 us and kicks the ring at 700 ns.
 
+**The first drawn ring ran at 0.55 of its schematic.** Its ring nets ran on dense metal2 tracks in the channels next to their complements, and each bit's p and n plates lay 40 to 60 um apart across the stage, so the plate nets spanned the channel too. In band 0 every off plate loads its node through its capacitor, so plate wiring costs almost as much as ring wiring. The bank is now cut into slices with each bit's two capacitors, switch and holders together, and the ring nets run on metal4 (p side) and metal5 (n side) outside the channels. That brought band 0 at tt to 0.65 of the schematic, and the circuit changes in Layout did the rest.
+
+**Metal5 and metal4 rules around the ring.** A via4 drawn on a MIM top plate overlaps the capacitor's own contact cut, which Magic refuses, so the n plates reach down past their bottom plate on metal4 before the via. A riser narrower than its via4 left notches next to the plate, which the wide-metal4 spacing rule (0.4 um) flags, so the riser is as wide as the via. Lone metal5 and metal4 landing pads fall under the minimum areas (4 and 0.24 um²) and are enlarged.
+
+**The extracted VCO testbench ran past its time limit.** Magic extracts every finger as its own device, and the first layout held 425 instances against the schematic's 134, so the bearclk VCO testbench took well over its 20 minutes at ss_hot and ff_cold. The tail mirrors now use 22.5 um fingers and the input pair 9 um fingers, which leaves 275 instances. The longer tail fingers put parts of the tail row more than 15 um from an n-tap (rule LU.3), so the n-tap ring has a bar under the tail row. The testbench's sweep also retries a band whose first window holds too few periods, which the drawn ring's lower frequencies now trigger, so `tfirst` and `tlast` are listed as `may_fail` for that bench.
+
 ## Open issues
 
 - Ki at 1.0 GHz is 1.15 GHz/V at tt, about twice the planned 0.6 fout/V, and Kp 0.56 GHz/V is about 1.4 times the planned 0.4 fout/V. Over the corners Ki runs from 0.49 to 2.08 GHz/V at 1.0 GHz and from 0.20 to 0.74 GHz/V at 0.5 GHz, which the pump codes per N and corner must absorb.
-- fmax at ff_cold is 3.13 GHz (band 0, `vi` = 1.25 V), well above the 2 GHz the divider was run at.
-- fmax at ss_hot is 1.37 GHz on the schematic, just under the 1.38 GHz that leaves 10% margin for a layout at 0.8 of the schematic.
+- fmax at ff_cold is 2.42 GHz on the extraction (band 0, `vi` = 1.25 V), above the 2 GHz the divider was run at.
+- fmax at ss_hot is 1.078 GHz on the extraction, 8% above the 1.0 GHz row, and a lock at 1.0 GHz there needs band 0 with `vi` near 1.15 V.
+- The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
+- Start-up with the narrower input pair at ss, -40 C and 1.71 V, where `ib` is 6.7 uA, is STARTUP.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
 - Mismatch and phase noise have not been simulated.
