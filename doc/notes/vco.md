@@ -91,7 +91,7 @@ The first drawn ring ran at 0.55 of its schematic in band 0 at tt, and its faste
 | band switches | 4, 8, 16, 32 um | 2, 4, 8, 16 um | with its bit off, a switch's junctions load both plates, and through the capacitors the ring |
 | tail mirrors | 40, 10, 20 fingers | 16, 4, 8 fingers | the same widths in 22.5 um fingers, so that the extraction holds 275 device instances instead of 425 |
 
-With these changes the extracted band 0 at `vi` = 1.25 V runs at 1.078 GHz at ss_hot (`vco_drawn`, run below) and 1.079 GHz in the bearclk VCO testbench. The narrower pair gives less stage gain, so the start-up at ss, -40 C and 1.71 V, where `ib` is lowest, must be checked again. The switches keep their 4 um fingers above one finger (see the ff_cold failure below), and bit 0's switch is one 2 um finger. The schematic Results table above predates these changes, and the model must be refitted on the extraction.
+With these changes the extracted band 0 at `vi` = 1.25 V runs at 1.078 GHz at ss_hot (`vco_drawn`, run below) and 1.079 GHz in the bearclk VCO testbench. The narrower pair gives less stage gain, so the start-up was checked where `ib` is lowest, at ss, -40 C and 1.71 V (`--corner ss_hot --at temp=-40`, `ib` 6.68 uA): the extracted ring starts in band 7 with 0.52 V of swing at 0.397 GHz, against 0.57 V on the first schematic. The switches keep their 4 um fingers above one finger (see the ff_cold failure below), and bit 0's switch is one 2 um finger. The schematic Results table above predates these changes, and the model must be refitted on the extraction.
 
 ### Checks and figures
 
@@ -206,7 +206,6 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 - fmax at ff_cold is 2.42 GHz on the extraction (band 0, `vi` = 1.25 V), above the 2 GHz the divider was run at.
 - fmax at ss_hot is 1.078 GHz on the extraction, 8% above the 1.0 GHz row, and a lock at 1.0 GHz there needs band 0 with `vi` near 1.15 V.
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
-- Start-up with the narrower input pair at ss, -40 C and 1.71 V, where `ib` is 6.7 uA, is STARTUP.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
 - Mismatch and phase noise have not been simulated.
