@@ -1,11 +1,5 @@
 # VCO layout
 
-# Lengths are in um. Every device comes from the kit's generators, and the wiring is
-# plain paint. Bias, supply and control nets run on metal2 tracks in two routing
-# channels, each terminal reaching its track by its own metal3 drop at an x that no
-# other drop uses. The ring nets stay out of the channels: the p side runs on metal4
-# and the n side on metal5, so that they never meet.
-
 set build build/layout
 file delete -force $build
 file mkdir $build
@@ -85,8 +79,10 @@ proc place {name x y} {
 }
 
 # Channel drops
-# Every drop is recorded with its x and y span, and two drops of one channel that come
-# closer than 0.7 um where their spans overlap stop the script.
+# Bias, supply, band and plate nets run on metal2 tracks in two channels, and each
+# terminal reaches its track by its own metal3 drop. Every drop is recorded with its x
+# and y span, and two drops of one channel that come closer than 0.7 um where their
+# spans overlap stop the script. Lengths are in um.
 set drops {}
 proc clash {channel net x y1 y2} {
     global drops
@@ -274,9 +270,10 @@ foreach net {gb vi ga vp vssa band3b tail band2b extra added ib vdda} {
 # The p top plates join on a metal4 bus above the capacitors, the n top plates on a
 # metal5 bus below them. The links reach up to the next stage's lower gate bars, the p
 # link from over the tap bar below the load row, the n link from between the load row
-# and the input pairs. The gate landings lie left of the output
-# spines, so a link never meets its neighbours' links. The return from the third stage
-# runs above the tail row to the first stage's upper gate bars.
+# and the input pairs. The p side of the ring stays on metal4 and the n side on metal5,
+# and the gate landings lie left of the output spines, so a link never meets its
+# neighbours' links. The return from the third stage runs above the tail row to the
+# first stage's upper gate bars.
 set yBusN 3.0
 set yBusP 20.5
 set yLinkP $yMid
@@ -387,7 +384,7 @@ stack 5 $xOn [expr {$yB-0.8}]
 # loads and load resistors, mirrored about the centre
 # Drains join on a metal4 line (p) or a metal5 line (n) through the output spine, and
 # sources drop straight onto the tap bar below. The cross-coupled pair sits between the
-# spines, with its gates on short metal2 tracks.
+# spines, each gate on a line straight to the other side's spine.
 foreach side {-1 1} out {op on} other {on op} metal {4 5} {
     set xs {}
     foreach kind {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} w {1 2.3 1.1} l {0.15 0.35 0.35} dx {3.0 10.0 13.0} gate [list $other vi vp] {
@@ -574,8 +571,8 @@ save vco_bias
 
 # Top cell
 # Each stage's outputs run to the next stage's gates, op to gb on metal4 and on to ga on
-# metal5, which crosses the ring over. The third stage returns uncrossed above the links:
-# op to ga and on to gb.
+# metal5, which crosses the ring over. The third stage returns uncrossed above the tail
+# row: op to ga and on to gb.
 set top vco
 load vco -silent
 set gap 3.0
