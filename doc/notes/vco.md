@@ -83,7 +83,7 @@ All ports of `.subckt vco` are labelled on metal in the top cell: the supplies, 
 
 ### Changes to the circuit for the drawn ring
 
-The first drawn ring ran at 0.55 of its schematic in band 0 at tt, and its fastest band reached only 0.82 GHz at ss_hot against the 1.0 GHz of `range_high`. Moving the ring nets out of the channels and giving each bit its own slice brought it to 0.91 GHz, which was still short, so two devices were changed and the bank's band-0 load was cut:
+The first drawn ring ran at 0.55 of its schematic in band 0 at tt, and its fastest band reached only 0.82 GHz at ss_hot against the 1.0 GHz of `range_high`. Moving the ring nets out of the channels and giving each bit its own slice brought it to 0.91 GHz, which was still short. The input pair and the band switches were therefore made smaller, and the tail mirrors were redrawn in fewer fingers to keep the extraction quick to simulate:
 
 | Device | Before | Now | Reason |
 |---|---|---|---|
