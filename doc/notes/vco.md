@@ -137,28 +137,29 @@ At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in ba
 | 14 | 0.301 | 0.864 | 0.197 | 0.887 | 0.578 | 0.854 |
 | 15 | 0.289 | 0.879 | 0.188 | 0.897 | 0.560 | 0.870 |
 
-The bearclk VCO testbench on the extraction (`signoff sim signoff/bearclk.toml vco --corner C`, now with the drawn VCO) gives:
+The bearclk VCO testbench on the extraction (`signoff sim signoff/bearclk.toml vco --corner C`, now with the drawn VCO; ss_cold is `--corner ss_hot --at temp=-40`) gives:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ib_ua | 9.80 | 10.89 | 9.90 |
-| fmin_ghz | 0.229 | 0.172 | 0.412 |
-| fmax_ghz | 1.663 | 1.079 | 2.420 |
-| overlap_min_pct | 63.6 | 48.3 | 77.0 |
-| reach_up_min | 1.64 | 1.20 | 1.44 |
-| reach_down_min | 0.95 | 0.58 | 1.44 |
-| band_1g0 | 2 | not run | 7 |
-| vi_1g0_v | 1.022 | not run | 1.029 |
-| kp_1g0_ghz_per_v | 0.618 | not run | 0.849 |
-| ki_1g0_ghz_per_v | 1.363 | not run | 1.756 |
-| band_0g5 | 8 | not run | 15 |
-| vi_0g5_v | 1.055 | not run | 0.943 |
-| kp_0g5_ghz_per_v | 0.277 | not run | 0.288 |
-| ki_0g5_ghz_per_v | 0.634 | not run | 0.504 |
-| startup_swing_v (band 7) | 0.67 | 1.15 | 0.35 |
-| startup_f_ghz (band 7) | 0.546 | 0.316 | 0.982 |
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| ib_ua | 9.80 | 10.89 | 9.90 | 6.68 |
+| fmin_ghz | 0.229 | 0.172 | 0.412 | 0.155 |
+| fmax_ghz | 1.663 | 1.079 | 2.420 | 1.732 |
+| overlap_min_pct | 63.6 | 48.3 | 77.0 | 74.5 |
+| reach_up_min | 1.64 | 1.20 | 1.44 | 3.17 |
+| reach_down_min | 0.95 | 0.58 | 1.44 | 0.98 |
+| band_1g0 | 2 | 0 | 7 | 0 |
+| vi_1g0_v | 1.022 | 1.171 | 1.029 | 0.939 |
+| kp_1g0_ghz_per_v | 0.618 | 0.343 | 0.849 | 0.899 |
+| ki_1g0_ghz_per_v | 1.363 | 0.931 | 1.756 | 1.983 |
+| band_0g5 | 8 | 4 | 15 | 6 |
+| vi_0g5_v | 1.055 | 1.068 | 0.943 | 0.951 |
+| kp_0g5_ghz_per_v | 0.277 | 0.188 | 0.288 | 0.406 |
+| ki_0g5_ghz_per_v | 0.634 | 0.481 | 0.504 | 0.914 |
+| idd_1g0_ma | 2.19 | 2.52 | 2.62 | 1.39 |
+| startup_swing_v (band 7) | 0.67 | 1.15 | 0.35 | 0.52 |
+| startup_f_ghz (band 7) | 0.546 | 0.316 | 0.982 | 0.397 |
 
-The ss_hot run stopped after its band sweep, before the testbench allowed its sweep's retried measures, so its lock points were not taken. ff_hot was not run with this testbench. At ss_hot 1.0 GHz now lies in band 0 only, near `vi` = 1.15 V by the sweep, where the schematic needed 0.81 V.
+ff_hot was not run with this testbench. At ss_hot 1.0 GHz now lies in band 0 only, at `vi` = 1.171 V, where the first schematic needed 0.807 V, and the least reach down (0.58, from band 3 to band 4) still meets the 0.55 rule.
 
 ## Using the testbench
 
@@ -204,7 +205,7 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 
 - Ki at 1.0 GHz is 1.15 GHz/V at tt, about twice the planned 0.6 fout/V, and Kp 0.56 GHz/V is about 1.4 times the planned 0.4 fout/V. Over the corners Ki runs from 0.49 to 2.08 GHz/V at 1.0 GHz and from 0.20 to 0.74 GHz/V at 0.5 GHz, which the pump codes per N and corner must absorb.
 - fmax at ff_cold is 2.42 GHz on the extraction (band 0, `vi` = 1.25 V), above the 2 GHz the divider was run at.
-- fmax at ss_hot is 1.078 GHz on the extraction, 8% above the 1.0 GHz row, and a lock at 1.0 GHz there needs band 0 with `vi` near 1.15 V.
+- fmax at ss_hot is 1.078 GHz on the extraction, 8% above the 1.0 GHz row, and a lock at 1.0 GHz there needs band 0 with `vi` at 1.171 V, 79 mV inside the window.
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
