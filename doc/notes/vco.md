@@ -95,7 +95,7 @@ With these changes the extracted band 0 at `vi` = 1.25 V runs at 1.078 GHz at ss
 
 ### Checks and figures
 
-`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (134 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. It prints `fmax_ghz` for band 0 with `vi` at 1.25 V and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the tables below were taken. A run of all 16 bands costs 3.7 CPU minutes at tt, ss_hot and ff_cold. CI's three bands make four of its seventeen runs, so about 1.2 CPU minutes a corner by that measure (a five-band run at tt took 2.0), but the three-band run was not timed on its own.
+`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (134 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. It prints `fmax_ghz` for band 0 with `vi` at 1.25 V and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the tables below were taken. CI's three bands cost 1.8 CPU minutes at tt (`signoff sim`, timed with `/usr/bin/time`), and a run of all 16 bands 3.7 at tt, ss_hot and ff_cold.
 
 | Figure | Value | Run |
 |---|---|---|
