@@ -168,6 +168,7 @@ rusage all
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
         ".include vco_schematic.sp",
+        f".include {ROOT / 'circuits' / 'bias.sp'}",
         ".param b3=0 b2=0 b1=0 b0=0 viofs=0",
         ".option method=trap gminsteps=40",
         "vsupply vdda 0 {vdd}",
