@@ -8,7 +8,7 @@ The proportional pump, integral pump, leakage replica, trim DAC, PFD and sampler
 
     f = 1.0 GHz + Kp (vp - v_pref) + Ki (vi - vi_lock)
 
-with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh` (Ip 6, Ii 6).
+with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh`. The tables below were taken with the schematic VCO's fits and the table of that time (Ip 6, Ii 6). Since the refit on the drawn VCO the entry is Ip 5, Ii 5, the lowest legal Ii, and the figures of the last CI run are in the README.
 
 ## Why two runs
 
