@@ -289,3 +289,9 @@ opening the p latches on the modulus pulse of cell 3 or cell 2 gave one wrong cy
 (for example 8 clk periods when N changed from 10 to 12), because the cells read their
 bits at different edges and the load fell between two of them. The latches now open
 only in a clk period in which no cell reads its bit.
+
+## Drawn VCO at ff_cold
+
+In the last clean-clone CI run the divider bench, now driven by the drawn VCO's extraction, divided all 22 moduli at tt (1.657 GHz), ss_hot (1.074 GHz) and ff_hot (1.538 GHz), and none at ff_cold. There the drawn ring does not keep oscillating in band 0 with vi at 1.25 V. The start kick gives 48 mV of differential swing, which falls to 28, 11, 4.6, 2.0 and 0.9 mV in the following nanoseconds, so clk_div never toggles and fb never rises. The ring timing run still reported 2.41 GHz, because it takes the period from the decaying swing's zero crossings.
+
+The cause is the drawn ring's lower stage gain. Its input pair was narrowed from 96 to 72 um to reach 1.0 GHz at ss_hot after extraction, and at ff_cold with vi at the top of its window the vi loads conduct so hard that the stage gain falls below what a three-stage ring needs. The schematic ring with the wider pair ran at 3.1 GHz in the same place. The fix must give the ring back its gain at the fast end of vi (for example a wider pair with less wiring on the ring nodes), or end vi's window below the point where the ring stops, so that a search or a loss of lock can never drive the loop into a stopped oscillator (R12). The row stays in `signoff/pending` until then.
