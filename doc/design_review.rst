@@ -91,8 +91,12 @@ Plan review
      - Small Ii codes can't be trimmed.
      - medium
      - Ii legal from 5 to 15 uA, a lower write clamped and flagged.
-     - Logic bench case 18 (an Ii code of 3 is stored as 5 and flagged). The trim
-       bench at the lowest legal Ii is not built yet (pending).
+     - Logic bench case 18 (an Ii code of 3 is stored as 5 and flagged).
+       ``make trim-low-ii`` runs the trim bench at ff_hot with Ii code 5: 39.3 ps before
+       and 5.4 ps after trim (transistors with the schematic VCO's fitted gain, outside
+       CI). Since the refit on the drawn VCO the pump table holds Ii code 5 at N = 20, so
+       the ``trim`` bench of every CI run works at the lowest legal Ii at every corner
+       (at most 10.6 ps after trim in the last clean-clone run).
    * - R11
      - The impedance of v_pref adds to R and moves the bandwidth and margin.
      - medium
@@ -105,8 +109,11 @@ Plan review
      - The divider can be overdriven at ff_cold in band 0 with vi at its fast end.
      - medium
      - The divider row is held with the VCO at its fastest.
-     - ``divider`` bench prints ``moduli_ok`` (the locked row's bench with the VCO
-       driving it is pending).
+     - ``divider`` bench (``benches/divider_vco.py``) in every CI run: the extracted VCO
+       in band 0 with vi at 1.25 V drives the divider through the output buffer. In the
+       last clean-clone run it divided all 22 moduli at tt, ss_hot and ff_hot, and none
+       at ff_cold, where the drawn ring stops at that setting, so ``divider_moduli``
+       stays in ``signoff/pending``.
 
 Second review
 -------------
@@ -210,15 +217,16 @@ short runs of its own. Its findings and the runs that now cover them are below.
        and -40 C).
      - medium
      - The divider row is held with the VCO driving it.
-     - ``benches/divider.sp`` divides by all 22 moduli at 3.07 GHz (ff_cold) and
-       2.16 GHz (ss at -40 C) from an ideal clock (schematic, outside CI). The row
-       ``divider_moduli`` with the VCO driving the divider is in ``signoff/pending``.
+     - The ``divider`` bench with the schematic VCO at 3.13 GHz (ff_cold) found the
+       output buffer stalling on the ring's small swing and a glitch in the divider's
+       load strobe, both mended (``doc/notes/divider.md``), and then divided all 22
+       moduli at every corner. With the drawn VCO see R12.
    * - R18
      - A transistor closure costs 58 CPU-minutes a corner, and at ss_hot a failed
        operating point ran a hidden 10 us transient.
      - high
      - Two runs at every corner: the behavioural loop fitted at the corner settles
-       from preset codes with a 1 ns error, then about 20 reference cycles on
+       from preset codes with a 1 ns error, then twelve reference cycles on
        transistors start in lock and take a 200 ps reference step. The operating point
        converges at every corner with the transient fallback off, and KLU is used.
      - ``loop`` bench in ``signoff run`` at every corner (rows ``lock_typical``,
