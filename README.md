@@ -94,10 +94,11 @@ in `model/fits` and plotted by `model/plot_tuning.py` (`make tuning-plot`).
 ### Full closure at tt
 
 `make loop` runs the whole core on transistors at tt from a 1 ns phase error, outside
-`signoff`. On a fresh clone with an empty HOME it chose band 3 and a preset vi of
-0.968 V, closed the loop with REF_CLK 1 ns ahead of fb, and held the last 50 reference
-cycles of its 1.5 us in lock, with 8.8 ps of static error, 1.00000 GHz, 50.55% duty and
-6.20 mW (schematic, 2568 CPU-seconds, 50 minutes of wall time beside a CI run).
+`signoff`, with the VCO's extraction in place of its schematic. On a fresh clone with
+an empty HOME it chose band 2 and a preset vi of 1.019 V, closed the loop with REF_CLK
+1 ns ahead of fb, and held the last 47 reference cycles of its 1.5 us in lock, with
+-0.97 ps of static error, 1.00000 GHz, 50.58% duty and 6.08 mW (extracted VCO,
+schematic elsewhere, 3132 CPU-seconds, 61 minutes of wall time beside a CI run).
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -168,9 +169,11 @@ the whole SAR on transistors at tt and the trim at the lowest legal Ii at ff_hot
 
 ## Run time
 
-`.ci/run` on a clean clone took 2075 s of wall time on an 8-core machine. The runs'
-own CPU figures add up to about 160 CPU-minutes: the loop bench 17 to 22 a corner
-(most of it the transistor step run), the VCO bench about 9 a corner, the model bench
-about 5 a corner and once more in its planted fault, the sampler bench about 3 a corner,
-and the logic and pytest about 2 in all. A 2-core machine should therefore take about
-85 to 95 minutes. The full closure of `make loop` is not part of CI.
+The last `.ci/run` on a clean clone took 3591 s of wall time on an 8-core machine and
+18473 CPU-seconds (308 CPU-minutes, user and system time of the whole run). That is well
+over the 200 CPU-minutes a 2-core machine can give in its 120 minutes, so CI on a 2-core
+machine would not finish in time, and `signoff/pending` lists it. The largest costs are
+the loop bench (about 20 CPU-minutes a corner), the model bench (about 8 a corner, and
+again in its planted fault), the VCO bench on the extraction (15 to 20 minutes a corner on a loaded machine, its CPU not printed), the
+trim bench (24 runs of 1.5 to 2 CPU-minutes) and the DAC bench (20 runs of 1 to 2.5).
+The full closure of `make loop` is not part of CI.

@@ -49,3 +49,7 @@ The sideband comes almost entirely from vp. The integral path moves it by less t
 ## Design failures
 
 **Start transient with the fault applied.** The locked run starts vp at v_pref and moves the first fb edge by the phase that vp gains while it settles to its mean. With the fault, vp's mean sits 45 mV above v_pref, the estimate put the first edge 450 ps early, and the error still moved by 8 ps a cycle after eight cycles, so the bench failed instead of reporting a spur. The spur run now holds 12 cycles, and the error has settled within 1 ps after eight of them even with the fault.
+
+## Hold extension
+
+In the first clean-clone CI run with the planted pump steering fault, the spur bench at ss_hot exited with an error instead of printing a spur, so the fault was not counted as caught. Under the fault vp sits about 50 mV above v_pref, run b starts 367 ps from its balance, and after the 12-cycle hold the error still moved by 3.58 ps a cycle, over the 2 ps limit of a steady lock. The bench now holds a loop that is still settling once more for 36 cycles before it judges the lock, so a slip that moves the balance still gives a spur figure. A clean run settles within the first 12 cycles at every corner and never takes the longer hold, so its cost is unchanged.
