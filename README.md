@@ -29,8 +29,11 @@ and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ### Sign-off rows
 
-The figures below come from one `.ci/run` on a clean clone of the commit before the
-last change to `signoff/pending` (see Run time). Model figures come from the
+The figures below come from one `.ci/run` on a clean clone, made before the spur
+bench's longer hold and the last changes to `signoff/pending` (see Run time). That run
+ended SIGNOFF FAIL on the two items those changes answer: `divider_moduli` at ff_cold,
+now listed, and the planted pump fault, whose spur bench had stopped at ss_hot instead
+of printing a spur. Model figures come from the
 behavioural loop fitted to the blocks, with the extracted VCO, at the same corner.
 
 | Row | Limit | Result | Run |
