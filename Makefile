@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,6 +41,10 @@ fit-crossing: setup
 # Tuning curves of the kept fits
 tuning-plot: setup
 	$(PYTHON) model/plot_tuning.py
+
+# Band table and temperature drift for the datasheet, from the kept fits
+datasheet-tables:
+	$(PYTHON) model/datasheet_tables.py
 
 # Pump codes per N from the kept fits
 PUMP_CORNERS := tt ss_hot ff_cold ff_hot ss_cold
