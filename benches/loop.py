@@ -19,10 +19,11 @@ from model import behavioural, fit  # noqa: E402
 REF_PERIOD = 20e-9
 TARGET_HZ = 1.0e9
 MODULUS = 20
-TRIM_CODE = 64
+TRIM_ZERO = 64
+TRIM_TOP = 127
 MAX_STEP = 20e-12
 RELEASE_AT = 10e-9
-PRE_RUN = 80e-9
+PRE_RUN = 60e-9
 EDGE = 100e-12
 INITIAL_ERROR = 1e-9
 LOCKED_BEFORE_STEP = 2
@@ -162,13 +163,21 @@ def pump_codes():
     return behavioural.pump_codes(MODULUS)
 
 
-def core_deck(environment, band, vi_start, rises, enable_at):
+def balancing_code(fitted):
+    """Trim code that returns the fitted leakage and the pumps' net charge of a cycle in phase.
+
+    This is the code the SAR settles near, so both runs compare the trimmed loop."""
+    current = fitted.leak_a - fitted.cycle_charge_vi_c / REF_PERIOD
+    return int(min(TRIM_TOP, max(0, TRIM_ZERO + round(current / fitted.trim_lsb_a))))
+
+
+def core_deck(environment, band, vi_start, rises, enable_at, trim_code):
     """The whole core with its control bits and vi preset, the divider released from reset."""
     ip_code, ii_code = pump_codes()
     levels = {
         "en": 1, "preset": 0, "trial": 0,
         **bits("band", band, 4), **bits("ip", ip_code, 4), **bits("ii", ii_code, 4),
-        **bits("trim", TRIM_CODE, 7), **bits("p", MODULUS, 5),
+        **bits("trim", trim_code, 7), **bits("p", MODULUS, 5),
     }
     body = [
         "* bearclk core",
@@ -192,12 +201,12 @@ def edges(wave, name, level):
     return measure.crossings(wave["time"], wave[name], level)
 
 
-def pre_run(environment, folder, name, band, vi_start):
+def pre_run(environment, folder, name, band, vi_start, trim_code):
     """Open loop with the PFD off: fb edges after the reset, clock frequency and reference buffer delay."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
     rises = 10e-9 + REF_PERIOD * np.arange(int((PRE_RUN - 10e-9) / REF_PERIOD))
     vectors = ["v(ref_src)", "v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)"]
-    body = core_deck(environment, band, vi_start, rises, None)
+    body = core_deck(environment, band, vi_start, rises, None, trim_code)
     run_ngspice(folder, name, "\n".join(body + control_block(PRE_RUN, vectors, f"{name}.txt")), every=0)
 
     wave = measure.read_table(folder / f"{name}.txt")
@@ -218,12 +227,12 @@ def pre_run(environment, folder, name, band, vi_start):
     return fb, frequency, delay + EDGE / 2
 
 
-def tuned_start(environment, folder, band, vi_start, ki_hz_per_v):
+def tuned_start(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     """Pre-runs at the model's vi, then on a secant until the oscillator is within 1 MHz of the target."""
     tried = []
     volts = vi_start
     for attempt in range(TUNING_TRIES):
-        fb, frequency, delay = pre_run(environment, folder, f"pre_{attempt}", band, volts)
+        fb, frequency, delay = pre_run(environment, folder, f"pre_{attempt}", band, volts, trim_code)
         tried.append((volts, frequency))
         if abs(frequency - TARGET_HZ) <= TUNING_TOLERANCE_HZ:
             return volts, fb, delay, tried
@@ -244,10 +253,10 @@ def step_rises(align, delay):
     return align - delay + REF_PERIOD * cycles + STEP * (cycles >= LOCKED_BEFORE_STEP)
 
 
-def transistor_run(environment, folder, band, vi_start, ki_hz_per_v):
+def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     """Run b: twelve reference cycles on transistors, started in lock, with a reference phase step."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
-    vi_start, fb, delay, tried = tuned_start(environment, folder, band, vi_start, ki_hz_per_v)
+    vi_start, fb, delay, tried = tuned_start(environment, folder, band, vi_start, ki_hz_per_v, trim_code)
 
     # Place REF_CLK on the second fb edge after the reset, and enable the PFD half a period ahead.
     align = fb[1]
@@ -256,7 +265,7 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v):
     stop = align + STEP_RUN_CYCLES * REF_PERIOD + 2e-9
     vectors = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)", "v(clk_out)", "v(xcore.vi)", "v(xcore.vp)",
                "i(vvdda)", "i(vvddd)"]
-    body = core_deck(environment, band, vi_start, step_rises(align, delay), enable_at)
+    body = core_deck(environment, band, vi_start, step_rises(align, delay), enable_at, trim_code)
     body.insert(-1, ".save " + " ".join(vectors))
     log(f"step run: band {band}, vi {vi_start:.4f} V, REF_CLK on fb at {align * 1e9:.3f} ns, "
         f"{STEP * 1e12:.0f} ps step at {step_time * 1e9:.1f} ns, {stop * 1e9:.0f} ns in all")
@@ -293,16 +302,20 @@ def settling_run(environment, folder):
     """Run a: the behavioural loop fitted at this corner, from preset codes with a 1 ns phase error."""
     log("fitting the model at this corner")
     fitted = fit.fit_corner(environment, folder / "fit")
+    trim_code = balancing_code(fitted)
+    log(f"trim code {trim_code} returns the fitted leakage ({fitted.leak_a * 1e9:.2f} nA out of vi) and the pumps' "
+        f"charge of a cycle in phase ({fitted.cycle_charge_vi_c * 1e15:.3f} fC into vi)")
     log("settling the behavioural loop")
-    settled = behavioural.settle(fitted, MODULUS, folder / "model", initial_error_s=INITIAL_ERROR)
-    return fitted, settled
+    settled = behavioural.settle(fitted, MODULUS, folder / "model", initial_error_s=INITIAL_ERROR,
+                                 trim_code=trim_code, cycle_charges=True)
+    return fitted, settled, trim_code
 
 
-def model_step(fitted, folder, run):
+def model_step(fitted, folder, run, trim_code):
     """The fitted model's response to the same step, started from the transistor run's state."""
     offset = run["tried"][-1][1] - TARGET_HZ
     start = behavioural.StartState(vi=run["vi_start"], vp=fitted.v_pref, error_s=float(run["errors"][0, 1]),
-                                   freq_offset_hz=offset)
+                                   freq_offset_hz=offset, trim_code=trim_code, cycle_charges=True)
     log(f"model step run from vi {start.vi:.4f} V, vp {start.vp:.4f} V, error {start.error_s * 1e12:.1f} ps, "
         f"oscillator {offset / 1e6:+.2f} MHz")
     result = behavioural.step_response(fitted, MODULUS, folder / "model", start, step_s=STEP,
@@ -320,19 +333,19 @@ def main():
     corner = environment["SIGNOFF_CORNER"]
 
     # Settle on the model
-    fitted, settled = settling_run(environment, folder)
+    fitted, settled, trim_code = settling_run(environment, folder)
     band = fitted.lock_band[MODULUS]
     log(f"run a: {settled.locked_cycles} locked cycles, band {band}, vi {settled.vi:.4f} V, vp {settled.vp:.4f} V")
 
     # Step on transistors
     # vp starts at its DC level, because the end sample of run a can fall inside a pump pulse
     # and vp's mean in lock is v_pref to within a microvolt.
-    run = transistor_run(environment, folder, band, settled.vi, fitted.ki_hz_per_v[MODULUS])
+    run = transistor_run(environment, folder, band, settled.vi, fitted.ki_hz_per_v[MODULUS], trim_code)
     if run["index"] != LOCKED_BEFORE_STEP or len(run["errors"]) != STEP_RUN_CYCLES + 1:
         raise RuntimeError(f"run b paired {len(run['errors'])} reference edges with fb, the step at edge {run['index']}")
 
     # Compare with the model
-    model, step_cpu = model_step(fitted, folder, run)
+    model, step_cpu = model_step(fitted, folder, run, trim_code)
     mismatch = measure.step_mismatch(model, run["response"], -STEP)
     for cycle, (transistors, behaviour) in enumerate(zip(run["response"], model)):
         log(f"after the step, cycle {cycle:2d}: transistors {transistors * 1e12:8.2f} ps, model {behaviour * 1e12:8.2f} ps")
@@ -349,6 +362,7 @@ def main():
     print(f"model_locked_cycles = {settled.locked_cycles}")
     print(f"locked_cycles = {settled.locked_cycles if held else 0}")
     print(f"band = {band}")
+    print(f"trim_code = {trim_code}")
     print(f"vi_start_v = {run['vi_start']:.4f}")
     print(f"vi_end_v = {run['vi_end']:.4f}")
     print(f"fb_cycles_min = {int(np.min(run['counts']))}")

@@ -45,6 +45,7 @@ class StartState:
     error_s: float                   # first fb edge minus first ref edge
     freq_offset_hz: float = None     # oscillator minus N fref; None takes the band curve
     trim_code: int = 64
+    cycle_charges: bool = False      # the pumps' net charge of a cycle in phase, as DC currents
 
 
 @dataclasses.dataclass
@@ -263,6 +264,17 @@ def control_lines(osdi, body):
     ]
 
 
+def charge_lines(fit, enabled):
+    # Spread each cycle's charge over the reference period, because the loop filters it far below fref.
+    if not enabled:
+        return []
+    return [
+        "* net charge of the pumps in a cycle in phase",
+        f"icharge_vi 0 vi {fit.cycle_charge_vi_c * FREF:.9g}",
+        f"icharge_vp 0 vp {fit.cycle_charge_vp_c * FREF:.9g}",
+    ]
+
+
 # settling and step runs on one band
 def fixed_band_run(fit, n, folder, start, ref_edges, stop_s, max_step, name):
     folder = Path(folder)
@@ -289,6 +301,7 @@ def fixed_band_run(fit, n, folder, start, ref_edges, stop_s, max_step, name):
         *pfd_lines(fit),
         *pump_lines(fit, f"{fit.ip_a[ip_code]:.9g}", f"{fit.ii_a[ii_code]:.9g}"),
         f"itrim 0 vi {(start.trim_code - 64) * fit.trim_lsb_a:.9g}",
+        *charge_lines(fit, start.cycle_charges),
         f".ic v(vi)={start.vi} v(vp)={start.vp}",
         tune,
         *oscillator_lines(fit, n, phase0),
@@ -342,10 +355,11 @@ def loop_result(errors, figures, cpu):
         fb_error_s=float(values[-1]), fb_freq_hz=float(fb_freq), cpu_s=cpu)
 
 
-def settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, max_step=10e-12, trim_code=64):
+def settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, max_step=10e-12, trim_code=64,
+           cycle_charges=False):
     """Run from preset codes and voltages with a phase error until stop_s."""
     start = StartState(vi=fit.v_preset, vp=fit.v_pref, error_s=initial_error_s,
-                       trim_code=trim_code)
+                       trim_code=trim_code, cycle_charges=cycle_charges)
     cycles = int((stop_s - FIRST_EDGE_S) / TREF)
     edges = [FIRST_EDGE_S + k * TREF for k in range(cycles)]
     errors, figures, cpu = fixed_band_run(fit, n, folder, start, edges, stop_s, max_step, "settle")
