@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -75,3 +75,10 @@ trim: setup
 
 trim-low-ii: setup
 	signoff sim benches/trim_long.toml trim_low_ii --corner ff_hot --samples 0
+
+# Jitter estimate at tt and its phase noise plot, outside CI
+NOISE_RUN := build/signoff/bearclk.sim.noise/spec/noise/tt
+noise-plot: setup layout
+	rm -f $(NOISE_RUN)/phase_noise.txt
+	signoff sim signoff/bearclk.toml noise --corner tt
+	$(PYTHON) benches/noise_plot.py $(NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_tt.png

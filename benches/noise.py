@@ -24,6 +24,7 @@ MODULUS = 20
 REF_HZ = 50e6
 BOLTZMANN = 1.380649e-23
 RING_NODES = ("s1p", "s1n", "s2p", "s2n", "outp", "outn")
+PROBED_NODES = ("s1p", "s1n", "s2p", "s2n", "tail1")
 STAGE_NODES = ("s1p", "s1n", "tail1", "added1", "extra1")
 OTHER_STAGES = re.compile(r"(s[23][pn]|out[pn]|tail[23]|added[23]|extra[23]|b[pn][23]\d)")
 
@@ -43,7 +44,10 @@ KICK_WIDTH = 20e-12
 KICK_GAP = 2
 FIRST_KICK = 6.5e-9
 FIT_START = 3.5e-9
-QUIET_TAIL = 3
+QUIET_TAIL = 4
+TAIL_STEP = 20e-6
+TAIL_SETTLE = 2
+TAIL_WINDOW = 5
 SETTLE_PERIODS = 1.0
 ISF_STEPS_PER_PERIOD = 100
 
@@ -86,7 +90,7 @@ def subcircuit(netlist_text, name):
 def probe_subcircuit(netlist_text):
     """The VCO with its inner ring nodes brought out as ports, so the bench can kick and hold them."""
     ports, body = subcircuit(netlist_text, "vco")
-    extra = [node for node in RING_NODES if node not in ports]
+    extra = [node for node in PROBED_NODES if node not in ports]
     missing = [node for node in extra if not re.search(rf"(?m)\s{node}(\s|$)", body)]
     if missing:
         raise BenchError("the VCO netlist has no node " + ", ".join(missing))
@@ -163,7 +167,10 @@ def body_ohm(length, width, sheet, polycd, temperature):
 
 
 def classify(model, nodes):
-    """(role, opposite) of a VCO device for the stage-1 noise, role local, shared or skip."""
+    """(role, opposite) of a VCO device for the stage-1 noise.
+
+    The role is local (a device on the stage's nodes), tail (a device of the stage's tail
+    current), shared (a device that sets every stage's tail) or skip."""
     if "fet" in model:
         channel = {nodes[0], nodes[2]}
     elif "res" in model:
@@ -171,9 +178,11 @@ def classify(model, nodes):
     else:
         return "skip", False
     plates = {node for node in channel if re.fullmatch(r"b[pn]1\d", node)}
-    if channel & set(STAGE_NODES) or plates:
+    if channel & {"s1p", "s1n"} or plates:
         pair = bool(channel & {"s1p", "s1n"}) and "tail1" in channel
         return "local", pair or len(plates) == 2
+    if channel & set(STAGE_NODES):
+        return "tail", False
     if any(OTHER_STAGES.fullmatch(node) for node in channel):
         return "skip", False
     return "shared", False
@@ -303,7 +312,7 @@ SHEET_LINES = ["let sheet = @rsheet[resistance]", "echo \"sheet_ohm = $&sheet\""
 def ring_lines(band, vp_line, vi_line, subcircuit_name="vco"):
     ports = "vp vi band3 band2 band1 band0 ib_vco outp outn vdda vssa"
     if subcircuit_name == "vco_probe":
-        ports += " s1p s1n s2p s2n"
+        ports += " " + " ".join(PROBED_NODES)
     return [
         fit.static_bits({"en": 1, **fit.bits("band", band, 4)}),
         "xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias",
@@ -414,7 +423,8 @@ def kick_sources(schedule):
 
 def kick_deck(bench, band, vi, period):
     schedule = kick_schedule(period)
-    stop = schedule[-1][1] + (KICK_GAP + QUIET_TAIL) * period
+    step_at = schedule[-1][1] + (KICK_GAP + QUIET_TAIL) * period
+    stop = step_at + (TAIL_SETTLE + TAIL_WINDOW) * period
     step = period / ISF_STEPS_PER_PERIOD
     body = [
         "* noise kicks",
@@ -424,6 +434,8 @@ def kick_deck(bench, band, vi, period):
         *ring_lines(band, "evp vp v_pref v_pref v_pref 0", f"vvi vi 0 {vi:.6f}", "vco_probe"),
         "* charge kicks on the two nodes of the first stage, a test stimulus and no part of the IP",
         *kick_sources(schedule),
+        "* steady current step into the first stage's tail, also a test stimulus",
+        f"itail 0 tail1 pwl(0 0 {step_at:.6e} 0 {step_at + 50e-12:.6e} {TAIL_STEP:g})",
         *START_KICK,
         ".control",
         "set num_threads=1",
@@ -438,10 +450,25 @@ def kick_deck(bench, band, vi, period):
         ".endc",
         ".end",
     ]
-    return "\n".join(body), schedule
+    return "\n".join(body), schedule, step_at
 
 
-def sensitivities(wave, schedule, period):
+def fitted_period(rises):
+    if len(rises) < 3:
+        raise BenchError("fewer than three periods to time")
+    return float(np.polyfit(np.arange(len(rises)), rises, 1)[0])
+
+
+def tail_sensitivity(wave, schedule, step_at, period):
+    """Rate error per ampere added to the first stage's tail, from the periods around the step."""
+    rises = measure.crossings(wave["time"], wave["v(outp)-v(outn)"], 0.0, rising=True)
+    before = rises[(rises > schedule[-1][1] + (1 + SETTLE_PERIODS) * period) & (rises < step_at)]
+    after = rises[rises > step_at + TAIL_SETTLE * period]
+    period_before, period_after = fitted_period(before), fitted_period(after)
+    return (period_after - period_before) / period_before / TAIL_STEP
+
+
+def sensitivities(wave, schedule, step_at, period):
     """ISF of s1p and s1n (s/C) at PHASES phases, the measured period, the states there and the fit's residual."""
     difference = wave["v(outp)-v(outn)"]
     rises = measure.crossings(wave["time"], difference, 0.0, rising=True)
@@ -452,6 +479,7 @@ def sensitivities(wave, schedule, period):
         raise BenchError("fewer than three periods before the first kick")
     measured_period = float(np.mean(np.diff(quiet[-3:])))
     edges = np.concatenate([rises, falls])
+    edges = edges[edges < step_at]
     order = np.argsort(edges)
     kick_times = np.array([moment + KICK_WIDTH / 2 for _, moment in schedule])
     phases, shifts, residual = jitter.kick_shifts(edges[order], np.isin(edges[order], rises), kick_times,
@@ -494,8 +522,11 @@ def frozen_deck(bench, band, vi, vp, states):
     return "\n".join(body + [".endc", ".end"])
 
 
-def ring_rate_psd(bench, curves):
-    """PSD of the ring's rate error (1/Hz) by source, from the frozen runs and the ISF."""
+def ring_rate_psd(bench, curves, tail):
+    """PSD of the ring's rate error (1/Hz) by source, from the frozen runs, the ISF and the tail step.
+
+    Slow noise in the tail current counts through the steady tail sensitivity, because the
+    ISF's mean weighted by the pair's steering is a small difference of large terms."""
     frequency, per_phase = None, []
     for index in range(PHASES):
         pair = {}
@@ -525,9 +556,19 @@ def ring_rate_psd(bench, curves):
         for kind, position in (("thermal", 0), ("flicker", 1)):
             for node in ("s1p", "s1n"):
                 stacks[(kind, node)] = np.array([pair[node].get(path, zero)[position] for pair in per_phase])
-        sources[source] = sources[source] + jitter.rate_psd(
-            curves["s1p"], curves["s1n"], stacks[("thermal", "s1p")], stacks[("thermal", "s1n")],
-            stacks[("flicker", "s1p")], stacks[("flicker", "s1n")], opposite, role == "shared")
+        if role == "local":
+            rate = jitter.rate_psd(curves["s1p"], curves["s1n"], stacks[("thermal", "s1p")],
+                                   stacks[("thermal", "s1n")], stacks[("flicker", "s1p")],
+                                   stacks[("flicker", "s1n")], opposite)
+        elif role == "tail":
+            rate = (jitter.rate_psd(curves["s1p"], curves["s1n"], stacks[("thermal", "s1p")],
+                                    stacks[("thermal", "s1n")], 0 * stacks[("flicker", "s1p")],
+                                    0 * stacks[("flicker", "s1n")], False)
+                    + jitter.common_mode_psd(tail, stacks[("flicker", "s1p")], stacks[("flicker", "s1n")], False))
+        else:
+            rate = (jitter.common_mode_psd(tail, stacks[("thermal", "s1p")], stacks[("thermal", "s1n")], True)
+                    + jitter.common_mode_psd(tail, stacks[("flicker", "s1p")], stacks[("flicker", "s1n")], True))
+        sources[source] = sources[source] + rate
         counted += 1
     if counted == 0:
         raise BenchError("no ring device was counted")
@@ -692,20 +733,21 @@ def oscillator_chain(bench, runner):
 
     period = 1 / TARGET_HZ
     log(f"kicking stage 1 {KICKS} times, {KICK_CHARGE * 1e15:g} fC each, {ISF_STEPS_PER_PERIOD} steps a period")
-    deck, schedule = kick_deck(bench, band, vi, period)
+    deck, schedule, step_at = kick_deck(bench, band, vi, period)
     output = runner.run("kicks", deck)
     bench.read_sheet(output)
     vp = fit.printed(output, "v_pref_end")
     wave = measure.read_table(bench.folder / "fit_kicks.txt")
-    curves, measured_period, states, residual, raw_kicks = sensitivities(wave, schedule, period)
+    curves, measured_period, states, residual, raw_kicks = sensitivities(wave, schedule, step_at, period)
+    tail = tail_sensitivity(wave, schedule, step_at, measured_period)
     frequency = 1 / measured_period
     if abs(frequency / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"the kicked ring runs at {frequency / 1e9:.4f} GHz, not {TARGET_HZ / 1e9:g} GHz")
 
     log(f"freezing the ring at {PHASES} phases for .noise")
     runner.run("frozen", frozen_deck(bench, band, vi, vp, states))
-    noise_frequency, ring = ring_rate_psd(bench, curves)
-    return {"band": band, "vi": vi, "ki": ki, "kp": kp, "frequency": frequency, "curves": curves,
+    noise_frequency, ring = ring_rate_psd(bench, curves, tail)
+    return {"tail": tail, "band": band, "vi": vi, "ki": ki, "kp": kp, "frequency": frequency, "curves": curves,
             "residual": residual, "kicks": raw_kicks, "noise_frequency": noise_frequency, "ring": ring}
 
 
@@ -779,6 +821,7 @@ def report(result):
     print(f"isf_s1n_rms_ps_per_fc = {np.sqrt(np.mean(curves['s1n'] ** 2)) * 1e-3:.4f}")
     print(f"isf_s1p_mean_ps_per_fc = {np.mean(curves['s1p']) * 1e-3:.4f}")
     print(f"kick_fit_residual_ps = {ring['residual'] * 1e12:.4f}")
+    print(f"tail_sensitivity_ppm_per_ua = {ring['tail']:.4f}")
     index = int(np.argmin(np.abs(result["frequency"] - 1e6)))
     print(f"vco_free_l_1mhz_dbc = {jitter.single_sideband_dbc(result['free_ring'][index:index + 1])[0]:.2f}")
     for name in SOURCES:

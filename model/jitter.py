@@ -113,35 +113,47 @@ def periodic_interpolation(phases, values, wanted):
 
 # device noise through the sensitivity
 
-def rate_psd(sensitivity_p, sensitivity_n, thermal_p, thermal_n, flicker_p, flicker_n, opposite, shared,
-             stages=STAGES):
+def rate_psd(sensitivity_p, sensitivity_n, thermal_p, thermal_n, flicker_p, flicker_n, opposite, stages=STAGES):
     """One device's share of the PSD of the ring's rate error (1/Hz) at each frequency.
 
     The sensitivities (s/C) are those of the stage's two nodes at the sampled phases (one a
     phase, evenly spread over a period). The contributions (A^2/Hz, phase by frequency) are the
     device's noise current into each held node. A device whose current leaves one node as it
     enters the other (an input pair or a band switch) is opposite. Every stage holds its own copy
-    of a local device; a shared device (bias, the ring's current mirror) drives every stage at once.
-    White noise of a local device counts with the mean square of the weighted sensitivity, flicker
-    with its mean. A shared device counts with the mean alone, because the gate capacitance of the
-    ring's tail mirror filters its noise near the carrier and its harmonics."""
+    of the device. White noise counts with the mean square of the weighted sensitivity, flicker
+    with its mean."""
     sensitivity_p = np.asarray(sensitivity_p, dtype=float)[:, None]
     sensitivity_n = np.asarray(sensitivity_n, dtype=float)[:, None]
     sign = -1.0 if opposite else 1.0
     parts = {}
     for kind, (power_p, power_n) in (("thermal", (thermal_p, thermal_n)), ("flicker", (flicker_p, flicker_n))):
-        power_p = checked(power_p, f"{kind} contribution")
-        power_n = checked(power_n, f"{kind} contribution")
-        if power_p.ndim != 2 or power_p.shape != power_n.shape or power_p.shape[0] != len(sensitivity_p):
-            raise JitterError(f"{kind} contributions do not match the sampled phases")
+        power_p, power_n = paired(power_p, power_n, len(sensitivity_p), kind)
         parts[kind] = sensitivity_p * np.sqrt(power_p) + sign * sensitivity_n * np.sqrt(power_n)
-    if shared:
-        white = (stages * np.mean(parts["thermal"], axis=0)) ** 2
-        flicker = (stages * np.mean(parts["flicker"], axis=0)) ** 2
-    else:
-        white = stages * np.mean(parts["thermal"] ** 2, axis=0)
-        flicker = stages * np.mean(parts["flicker"], axis=0) ** 2
+    white = stages * np.mean(parts["thermal"] ** 2, axis=0)
+    flicker = stages * np.mean(parts["flicker"], axis=0) ** 2
     return white + flicker
+
+
+def common_mode_psd(sensitivity, power_p, power_n, coherent, stages=STAGES):
+    """Rate error PSD (1/Hz) of slow noise in a stage's tail current.
+
+    sensitivity is the rate error per ampere of a steady current added to one stage's tail, and
+    the contributions (A^2/Hz, phase by frequency) are the device's noise into the stage's two
+    held nodes, which together carry its tail noise. A coherent source (the bias block, the
+    ring's current mirror) moves every stage's tail at once."""
+    if not math.isfinite(sensitivity):
+        raise JitterError("the tail sensitivity is not finite")
+    power_p, power_n = paired(power_p, power_n, None, "tail")
+    amplitude = sensitivity * np.mean(np.sqrt(power_p) + np.sqrt(power_n), axis=0)
+    return (stages * amplitude) ** 2 if coherent else stages * amplitude ** 2
+
+
+def paired(power_p, power_n, phases, kind):
+    power_p = checked(power_p, f"{kind} contribution")
+    power_n = checked(power_n, f"{kind} contribution")
+    if power_p.ndim != 2 or power_p.shape != power_n.shape or (phases is not None and power_p.shape[0] != phases):
+        raise JitterError(f"{kind} contributions do not match the sampled phases")
+    return power_p, power_n
 
 
 def switched_psd(thermal, flicker, duty):

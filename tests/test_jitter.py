@@ -110,8 +110,8 @@ def test_rate_of_a_device_on_both_nodes():
     power = np.ones((phases, 1))
     zero = np.zeros((phases, 1))
     # Opposite injection into nodes of opposite sensitivity adds, and like injection cancels.
-    added = jitter.rate_psd(sensitivity, -sensitivity, power, power, zero, zero, True, False, stages=1)
-    cancelled = jitter.rate_psd(sensitivity, -sensitivity, power, power, zero, zero, False, False, stages=1)
+    added = jitter.rate_psd(sensitivity, -sensitivity, power, power, zero, zero, True, stages=1)
+    cancelled = jitter.rate_psd(sensitivity, -sensitivity, power, power, zero, zero, False, stages=1)
     assert added[0] == pytest.approx(4.0)
     assert cancelled[0] == pytest.approx(0.0)
 
@@ -121,36 +121,37 @@ def test_white_and_flicker_see_mean_square_and_mean():
     sensitivity = np.array([1.0, -1.0] * 6)
     power = np.ones((12, 1))
     zero = np.zeros((12, 1))
-    white = jitter.rate_psd(sensitivity, np.zeros(12), power, zero, zero, zero, False, False)
-    flicker = jitter.rate_psd(sensitivity, np.zeros(12), zero, zero, power, zero, False, False)
+    white = jitter.rate_psd(sensitivity, np.zeros(12), power, zero, zero, zero, False)
+    flicker = jitter.rate_psd(sensitivity, np.zeros(12), zero, zero, power, zero, False)
     assert white[0] == pytest.approx(3.0)
     assert flicker[0] == pytest.approx(0.0)
-    biased = jitter.rate_psd(sensitivity + 1, np.zeros(12), zero, zero, power, zero, False, False)
+    biased = jitter.rate_psd(sensitivity + 1, np.zeros(12), zero, zero, power, zero, False)
     assert biased[0] == pytest.approx(3.0)
 
 
-def test_shared_device_adds_its_stages_coherently():
-    print("a bias device drives all three stages at once")
-    sensitivity = np.full(12, 2.0)
+def test_tail_noise_of_one_stage_and_of_all_stages():
+    print("a bias device moves all three tails at once, a tail device one")
+    # 4 A^2/Hz split evenly between the nodes is a 2 A/rtHz tail current in every phase.
     power = np.ones((12, 1))
-    zero = np.zeros((12, 1))
-    shared = jitter.rate_psd(sensitivity, np.zeros(12), zero, zero, power, zero, False, True)
-    local = jitter.rate_psd(sensitivity, np.zeros(12), zero, zero, power, zero, False, False)
-    assert shared[0] == pytest.approx(36.0)
-    assert local[0] == pytest.approx(12.0)
-    alternating = np.array([2.0, -2.0] * 6)
-    assert jitter.rate_psd(alternating, np.zeros(12), power, zero, zero, zero, False, True)[0] == pytest.approx(0.0)
-    assert jitter.rate_psd(alternating, np.zeros(12), power, zero, zero, zero, False, False)[0] == pytest.approx(12.0)
+    coherent = jitter.common_mode_psd(0.5, power, power, True)
+    single = jitter.common_mode_psd(0.5, power, power, False)
+    assert coherent[0] == pytest.approx(9.0)
+    assert single[0] == pytest.approx(3.0)
+    assert jitter.common_mode_psd(-0.5, power, power, True)[0] == pytest.approx(9.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.common_mode_psd(float("nan"), power, power, True)
 
 
 def test_rate_rejects_garbled_contributions():
     print("rejecting garbled contributions")
     with pytest.raises(jitter.JitterError):
         jitter.rate_psd(np.ones(12), np.ones(12), np.full((12, 1), np.nan), np.ones((12, 1)),
-                        np.ones((12, 1)), np.ones((12, 1)), False, False)
+                        np.ones((12, 1)), np.ones((12, 1)), False)
     with pytest.raises(jitter.JitterError):
         jitter.rate_psd(np.ones(12), np.ones(12), np.ones((10, 1)), np.ones((10, 1)),
-                        np.ones((10, 1)), np.ones((10, 1)), False, False)
+                        np.ones((10, 1)), np.ones((10, 1)), False)
+    with pytest.raises(jitter.JitterError):
+        jitter.common_mode_psd(1.0, np.ones((12, 1)), np.ones((12, 2)), False)
 
 
 def synthetic_edges(period, kicks, shifts, count=80):

@@ -85,7 +85,7 @@ def test_ring_devices_are_classified_by_their_channel():
     print("classifying ring devices")
     assert noise.classify("sky130_fd_pr__pfet_01v8", ["s1p", "outp", "tail1", "vdda"]) == ("local", True)
     assert noise.classify("sky130_fd_pr__nfet_01v8_lvt", ["s1n", "vi", "vssa", "vssa"]) == ("local", False)
-    assert noise.classify("sky130_fd_pr__pfet_01v8", ["tail1", "ib", "vdda", "vdda"]) == ("local", False)
+    assert noise.classify("sky130_fd_pr__pfet_01v8", ["tail1", "ib", "vdda", "vdda"]) == ("tail", False)
     assert noise.classify("sky130_fd_pr__nfet_01v8", ["bp12", "band2", "bn12", "vssa"]) == ("local", True)
     assert noise.classify("sky130_fd_pr__res_xhigh_po_1p41", ["s1p", "vssa", "vssa"]) == ("local", False)
     assert noise.classify("sky130_fd_pr__pfet_01v8", ["s2p", "s1n", "tail2", "vdda"]) == ("skip", False)
@@ -109,9 +109,9 @@ def test_resistor_probes_and_body():
 def test_probe_subcircuit_brings_out_the_ring():
     print("bringing the ring nodes out of the VCO")
     body = "".join(f"x{index} {node} g vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1\n"
-                   for index, node in enumerate(("s1p", "s1n", "s2p", "s2n")))
+                   for index, node in enumerate(("s1p", "s1n", "s2p", "s2n", "tail1")))
     text = f".subckt vco vp vi outp outn vdda vssa\n{body}.ends vco\n"
-    assert noise.probe_subcircuit(text).startswith(".subckt vco_probe vp vi outp outn vdda vssa s1p s1n s2p s2n")
+    assert noise.probe_subcircuit(text).startswith(".subckt vco_probe vp vi outp outn vdda vssa s1p s1n s2p s2n tail1")
     with pytest.raises(noise.BenchError):
         noise.probe_subcircuit(text.replace("s2n", "s9n"))
 
