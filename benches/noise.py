@@ -2,7 +2,6 @@
 # Jitter estimate at one corner
 
 import concurrent.futures
-import math
 import os
 import re
 import sys
@@ -22,7 +21,6 @@ import measure  # noqa: E402
 TARGET_HZ = 1.0e9
 MODULUS = 20
 REF_HZ = 50e6
-BOLTZMANN = 1.380649e-23
 RING_NODES = ("s1p", "s1n", "s2p", "s2n", "outp", "outn")
 PROBED_NODES = ("s1p", "s1n", "s2p", "s2n", "tail1")
 STAGE_NODES = ("s1p", "s1n", "tail1", "added1", "extra1")
@@ -32,7 +30,8 @@ OTHER_STAGES = re.compile(r"(s[23][pn]|out[pn]|tail[23]|added[23]|extra[23]|b[pn
 SEARCH_STARTUP = 3e-9
 SEARCH_WINDOW = 2.5e-9
 SEARCH_STEP = 20e-12
-VI_PROBE = 0.05
+VI_PROBE = 0.1
+VI_STEP = 0.02
 VP_PROBE = 0.05
 VI_LOW, VI_HIGH = 0.75, 1.25
 FREQUENCY_TOLERANCE = 0.03
@@ -386,16 +385,21 @@ def band_search(runner, target):
 
 
 def lock_point(runner, band, preset_frequency, v_preset, target):
-    """vi for the target, with Ki between v_preset and a probe toward the target, and Kp at the probe."""
+    """vi for the target in the kept band, with Ki and Kp measured around it.
+
+    A probe 100 mV from v_preset towards the target gives a first vi, and the model fit's
+    three segments around that vi (20 mV either side, then vp raised) give the gains."""
     step = VI_PROBE if target > preset_frequency else -VI_PROBE
-    runs = [(band, fit.band_scale(band), [(None, 0.0), (v_preset + step, 0.0), (v_preset + step, VP_PROBE)])]
+    probe = v_preset + step
+    (frequencies, _, _), = fit.run_tuning(runner, [(band, fit.band_scale(band), [(probe, 0.0)])], "probe")
+    slope = (frequencies[0] - preset_frequency) / step
+    if not slope > 0:
+        raise BenchError(f"band {band} does not speed up with vi ({slope:g} Hz/V)")
+    estimate = min(max(probe + (target - frequencies[0]) / slope, VI_LOW + VI_STEP), VI_HIGH - VI_STEP)
+    runs = [(band, fit.band_scale(band), [(estimate - VI_STEP, 0.0), (estimate + VI_STEP, 0.0),
+                                          (estimate + VI_STEP, VP_PROBE)])]
     (frequencies, _, _), = fit.run_tuning(runner, runs, "lock")
-    at_preset, at_probe, pushed = frequencies
-    ki = (at_probe - at_preset) / step
-    kp = (pushed - at_probe) / VP_PROBE
-    if not ki > 0 or not kp > 0:
-        raise BenchError(f"oscillator gain is not positive (Ki {ki:g}, Kp {kp:g} Hz/V)")
-    vi = v_preset + (target - at_preset) / ki
+    ki, kp, vi = fit.ki_kp(frequencies, estimate - VI_STEP, VI_STEP, VP_PROBE, target)
     if not VI_LOW <= vi <= VI_HIGH:
         raise BenchError(f"band {band} needs vi = {vi:.3f} V for {target / 1e9:g} GHz, outside its window")
     return vi, ki, kp
@@ -489,7 +493,7 @@ def sensitivities(wave, schedule, step_at, period):
     curves = {node: jitter.periodic_interpolation(phases[nodes == node], shifts[nodes == node] / KICK_CHARGE, wanted)
               for node in ("s1p", "s1n")}
 
-    # ring states over the last whole period before the first kick
+    # sample the ring states over the last whole period before the first kick
     start = quiet[quiet + measured_period < first_kick - 0.1 * measured_period][-1]
     moments = start + wanted * measured_period
     states = [{node: float(np.interp(moment, wave["time"], wave[f"v({node})"])) for node in RING_NODES}
@@ -622,20 +626,20 @@ def filter_deck(bench, ip_code, ii_code):
         return [f"alter vctl_up dc = {up * vdd:.4g}", f"alter vctl_upb dc = {(1 - up) * vdd:.4g}",
                 f"alter vctl_dn dc = {dn * vdd:.4g}", f"alter vctl_dnb dc = {(1 - dn) * vdd:.4g}"]
 
-    # pump currents with vp and vi held
+    # measure the pump currents with vp and vi held
     for name, up, dn in (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
         body += requests(up, dn)
         body += ["op", "let ip = i(vvp)", "let ii = i(vvi)",
                  f"echo \"ip_{name} = $&ip\"", f"echo \"ii_{name} = $&ii\""]
 
-    # admittances of the free filter and of vi, pumps idle
+    # measure the admittances of the free filter and of vi, pumps idle
     body += requests(0, 0)
     body += ["alter rhold 1e12", "alter iacvp ac = 1", "alter vvi ac = 1",
              "ac lin 10 2e6 20e6",
              "wrdata fit_filter_ac.txt -imag(i(vvi)) real(1/v(vp)) imag(1/v(vp))",
              "alter iacvp ac = 0", "alter vvi ac = 0", "destroy all"]
 
-    # noise of the free vp and of the current into vi, idle and with both pumps on
+    # take the noise of the free vp and of the current into vi, idle and with both pumps on
     for name, up, dn in (("idle", 0, 0), ("on", 1, 1)):
         body += requests(up, dn)
         for output in ("vp", "ovi"):

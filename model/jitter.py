@@ -55,7 +55,7 @@ def kick_shifts(edges, rising, kicks, period, settle=1.0, start=None):
         keep = edges >= start
         edges, rising = edges[keep], rising[keep]
 
-    # Drop the edges inside each kick's settling window
+    # drop the edges inside each kick's settling window
     used = []
     for index, edge in enumerate(edges):
         before = kicks[kicks < edge]
@@ -72,7 +72,7 @@ def kick_shifts(edges, rising, kicks, period, settle=1.0, start=None):
         if inside == 0:
             raise JitterError(f"no settled edge between kick {number} and the next")
 
-    # Fit the staircase
+    # fit the staircase
     count = np.round((times - times[0]) / (period / 2))
     if np.any(np.diff(count) < 1):
         raise JitterError("two edges fall in one half period")
