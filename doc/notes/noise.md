@@ -27,7 +27,7 @@ The lasting shift per kick charge is the ISF h(θ) of a node in seconds per coul
 | In stage 1's tail (tail sources, band current switches) | as on a ring node, with a plus sign | tail sensitivity times the tail noise, squared |
 | Setting every tail (bias block, the ring's own mirror diode) | tail sensitivity times the tail noise, with the three stages in phase | the same |
 
-C_p and C_n are the device's noise into s1p and s1n at that phase. Stages 2 and 3 are taken as copies of stage 1, so a device of stage 1 counts three times. Slow tail noise uses the steady tail sensitivity, because the ISF's mean weighted by the pair's steering is a small difference of large terms and came out 20 times too small. Noise shared by all tails is counted near DC only, because the ring's tail mirror gates (about 7.5 pF, estimated from the device sizes) filter it at the carrier and its harmonics.
+C_p and C_n are the device's noise into s1p and s1n at that phase. Stages 2 and 3 are taken as copies of stage 1, so a device of stage 1 counts three times. Slow tail noise uses the steady tail sensitivity, because the ISF's mean weighted by the pair's steering is a small difference of large terms and came out about 20 times too small in amplitude against a direct step of the bias current. Noise shared by all tails is counted near DC only, because the ring's tail mirror gates (about 7.5 pF, estimated from the device sizes) filter it at the carrier and its harmonics.
 
 The loop is the linear loop of the model (model/loop_gain.py) with the measured Ip, Ii, R, Cr, Cint, Kp and Ki at N = 20, and each source reaches the output through its own path.
 
@@ -37,7 +37,7 @@ The loop is the linear loop of the model (model/loop_gain.py) with the measured 
 | Proportional pump, filter resistor, v_pref | open-loop voltage noise of vp | (Kp/f)^2 S_v |
 | Integral pump, replica, DAC, their bias | current noise into vi | (Ki/f)^2 S_i / (2 pi f Cint)^2 |
 
-Every free-running PSD is multiplied by |1/(1 + L)|^2. The pumps' on-state noise counts for the overlap of every cycle: white noise with the duty (overlap / 20 ns), flicker with its square. The idle noise counts for the rest of the cycle. The jitter of a source is the square root of its phase PSD integrated from 10 kHz to 25 MHz (each grid interval taken as a power law, 10 points a decade), divided by 2 pi f0. The total is the sum of the sources in quadrature. The arithmetic is in model/jitter.py and its cases are in tests/test_jitter.py and tests/test_noise_bench.py.
+Every free-running PSD is multiplied by |1/(1 + L)|^2. The pumps' on-state noise counts for the overlap of every cycle, its white part weighted by the duty (overlap / 20 ns) and its flicker part by the duty's square. The idle noise counts for the rest of the cycle. The jitter of a source is the square root of its phase PSD integrated from 10 kHz to 25 MHz (each grid interval taken as a power law, 10 points a decade), divided by 2 pi f0. The total is the sum of the sources in quadrature. The arithmetic is in model/jitter.py and its cases are in tests/test_jitter.py and tests/test_noise_bench.py.
 
 ### Kit resistor bodies
 
@@ -94,9 +94,9 @@ Each column is one `signoff sim signoff/bearclk.toml noise --corner CORNER` run 
 
 The CPU of the whole run is that of `signoff sim` (at tt, of `make noise-plot` with its setup and layout steps), taken with about nine loaded cores on the 8-core machine. It stays under 4 CPU-minutes a corner. The kick transient costs about 40% of them and the frozen .noise runs about 15%.
 
-The row is missed at tt, ss_hot and ff_cold. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.7 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.8 ps at ff_cold.
+The row is missed at tt, ss_hot and ff_cold. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.7 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.8 ps at ff_cold. The replica's 50x mirror adds at most 0.97 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
 
-At ff_cold the two nodes' ISF differ by a factor of 2 and the fit of the zero crossings leaves 0.21 ps, against under 0.04 ps at the other corners. A slower recovery of the ring's amplitude after each kick is the likely cause, which was not checked, so the ring's own share at ff_cold is less certain than elsewhere. The tail share does not use the ISF.
+At ff_cold the two nodes' ISF differ by a factor of 2 and the fit of the zero crossings leaves 0.21 ps, against under 0.04 ps at the other corners. A copy of the bench with 3 periods between kicks and 2 periods of settling, run once at ff_cold outside CI, left the same residual (0.213 ps) and gave 7.11 ps for the ring's share and 22.78 ps in all, so a slow recovery of the ring after each kick is not the cause. The cause was not found, and the ring's own share at ff_cold is less certain than elsewhere. The tail share does not use the ISF.
 
 ## What the estimate leaves out
 
