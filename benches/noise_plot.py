@@ -19,7 +19,7 @@ def read_table(path):
     try:
         table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError:
-        raise SystemExit(f"noise_plot: {path}: a value is not a number") from None
+        raise SystemExit(f"noise_plot: {path}: a row is short or not numeric") from None
     if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
         raise SystemExit(f"noise_plot: {path}: garbled table")
     return names, table

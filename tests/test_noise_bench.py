@@ -123,3 +123,28 @@ def test_kick_schedule_spreads_phases():
     phases = np.array([(moment - noise.FIRST_KICK) / 1e-9 % 1 for _, moment in schedule])
     assert sorted(np.round(phases * noise.KICKS).astype(int) % noise.KICKS) == list(range(noise.KICKS))
     assert [node for node, _ in schedule[:2]] == ["s1p", "s1n"]
+
+
+def test_phase_noise_table_round_trip(tmp_path):
+    print("writing and reading the phase noise table")
+    import noise_plot
+    frequency = np.array([1e4, 1e5, 1e6])
+    spectra = {"vco": np.full(3, 2e-10), "pumps": np.full(3, 2e-12)}
+    noise.write_table(tmp_path / "table.txt", frequency, spectra)
+    names, table = noise_plot.read_table(tmp_path / "table.txt")
+    assert names == ["frequency", "vco", "pumps", "total"]
+    assert table[0, 1] == pytest.approx(-100.0, abs=1e-3)
+    assert table[0, 3] == pytest.approx(10 * np.log10(1.01e-10), abs=1e-3)
+
+
+def test_phase_noise_table_missing_or_garbled(tmp_path):
+    print("rejecting a missing or garbled phase noise table")
+    import noise_plot
+    with pytest.raises(SystemExit):
+        noise_plot.read_table(tmp_path / "absent.txt")
+    path = write(tmp_path, "frequency vco total\n1e4 -100 -100\n1e5 nan -110\n", "table.txt")
+    with pytest.raises(SystemExit):
+        noise_plot.read_table(path)
+    path = write(tmp_path, "frequency vco total\n1e4 -100 -100\n1e5 -110\n", "short.txt")
+    with pytest.raises(SystemExit):
+        noise_plot.read_table(path)
