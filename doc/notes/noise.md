@@ -70,33 +70,31 @@ Each column is one `signoff sim signoff/bearclk.toml noise --corner CORNER` run 
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| `jitter_ps` (limit 12, stretch 9) | 15.45 | 13.98 | 22.71 | 7.36 |
-| `jitter_vco_ps` | 5.07 | 4.70 | 6.80 | 3.35 |
-| `jitter_tail_bias_ps` | 13.61 | 12.30 | 20.94 | 5.03 |
+| `jitter_ps` (limit 12, stretch 9) | 15.37 | 13.98 | 22.67 | 7.32 |
+| `jitter_vco_ps` | 5.02 | 4.69 | 6.70 | 3.35 |
+| `jitter_tail_bias_ps` | 13.54 | 12.31 | 20.93 | 4.97 |
 | `jitter_vpref_ps` | 4.35 | 3.52 | 4.72 | 3.28 |
 | `jitter_resistor_ps` | 1.20 | 1.03 | 1.20 | 0.83 |
 | `jitter_pumps_ps` | 1.38 | 1.48 | 1.24 | 0.97 |
 | `jitter_replica_ps` | 0.36 | 0.45 | 0.34 | 0.97 |
 | `jitter_dac_ps` | 2.33 | 2.48 | 2.34 | 2.09 |
 | `jitter_bias_vi_ps` | 0.17 | 0.15 | 0.19 | 0.14 |
-| `vco_free_l_1mhz_dbc` | -81.4 | -84.2 | -76.6 | -91.5 |
+| `vco_free_l_1mhz_dbc` | -81.4 | -84.2 | -76.6 | -91.6 |
 | Band, vi (V) | 2, 1.020 | 0, 1.164 | 7, 1.030 | 3, 1.016 |
 | Kp, Ki (GHz/V) | 0.640, 1.267 | 0.368, 0.938 | 0.882, 1.637 | 0.336, 0.613 |
 | Ip, Ii (uA) | 49.6, 4.95 | 55.0, 5.48 | 49.7, 4.99 | 76.2, 7.91 |
 | R (kOhm), Cr (pF), Cint (pF) | 8.01, 2.01, 7.98 | 9.10, 2.27, 7.86 | 6.81, 1.76, 8.06 | 6.78, 1.76, 7.92 |
 | `bw_mhz`, `pm_deg` | 2.13, 57.8 | 1.62, 54.3 | 2.48, 58.7 | 1.52, 58.5 |
 | `overlap_ps` | 199 | 243 | 164 | 176 |
-| ISF rms of s1p, s1n (ps/fC) | 0.82, 0.90 | 0.63, 0.64 | 0.52, 1.08 | 0.52, 0.53 |
-| `tail_sensitivity_ppm_per_ua` | 99.6 | 67.3 | 141.7 | 21.9 |
-| `kick_fit_residual_ps` | 0.035 | 0.019 | 0.214 | 0.008 |
-| `cpu_s` (ngspice) | 157 | 183 | 185 | 129 |
-| CPU of the whole run (s) | 183 | 204 | 202 | 145 |
+| ISF rms of s1p, s1n (ps/fC) | 0.83, 0.87 | 0.63, 0.64 | 0.76, 0.86 | 0.51, 0.53 |
+| `tail_sensitivity_ppm_per_ua` | 99.1 | 67.4 | 141.6 | 21.7 |
+| `kick_fit_residual_ps` | 0.023 | 0.018 | 0.051 | 0.009 |
+| `cpu_s` (ngspice) | 151 | 144 | 178 | 160 |
+| CPU of the whole run (s) | 176 | 158 | 197 | 180 |
 
 The CPU of the whole run is that of `signoff sim` (at tt, of `make noise-plot` with its setup and layout steps), taken with about nine loaded cores on the 8-core machine. It stays under 4 CPU-minutes a corner. The kick transient costs about 40% of them and the frozen .noise runs about 15%.
 
-The row is missed at tt, ss_hot and ff_cold. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.7 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.8 ps at ff_cold. The replica's 50x mirror adds at most 0.97 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
-
-At ff_cold the two nodes' ISF differ by a factor of 2 and the fit of the zero crossings leaves 0.21 ps, against under 0.04 ps at the other corners. A copy of the bench with 3 periods between kicks and 2 periods of settling, run once at ff_cold outside CI, left the same residual (0.213 ps) and gave 7.11 ps for the ring's share and 22.78 ps in all, so a slow recovery of the ring after each kick is not the cause. The cause was not found, and the ring's own share at ff_cold is less certain than elsewhere. The tail share does not use the ISF.
+The row is missed at tt, ss_hot and ff_cold. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.7 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.7 ps at ff_cold. The replica's 50x mirror adds at most 0.97 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
 
 ## What the estimate leaves out
 
@@ -113,10 +111,12 @@ At ff_cold the two nodes' ISF differ by a factor of 2 and the fit of the zero cr
 
 **Tail sensitivity.** At tt in band 2 with vi at 1.0197 V, drawing 0.1 uA (1%) less through the ring's bias input raised the frequency by 0.32%. That is about 120 ppm per uA of one stage's tail, against the 99.5 ppm per uA that the bench's tail step gives.
 
+**Kick spacing.** A copy of the bench with 3 periods between kicks and 2 periods of settling, run once at ff_cold outside CI with the kicks from 6.5 ns, gave 22.78 ps against the 22.71 ps of the same bench with 2 periods and 1 period, and moved the ring's share from 6.80 to 7.11 ps.
+
 ## Design failures
 
 | What failed | Cause | Fix |
 |---|---|---|
-| The first kicks read 2 ps more shift than later kicks at the same phase, and the fit's residual was 0.27 ps | The ring's period was still settling from its start kick at 4.5 ns, which a quadratic drift could not follow | Kicks start at 6.5 ns, the fit starts at 3.5 ns and allows a cubic drift, which brought the residual to 0.036 ps |
+| The first kicks read 2 ps more shift than later kicks at the same phase, and the fit's residual was 0.27 ps at tt | The ring's period was still settling from its start kick (at ff_cold it runs 25% fast for its first 3 ns), which a quadratic drift could not follow. With kicks from 6.5 ns, ff_cold still left 0.21 ps and its two nodes' ISF differed by a factor of 2 | Kicks start at 8.5 ns, the fit starts at 5 ns and allows a cubic drift. The residual is 0.05 ps or less at every corner, and ff_cold's total moved by 0.2% |
 | The tail bias share came out 71 ps, then 0.75 ps | White noise shared by every tail was counted at the carrier's harmonics, where the mirror gates filter it, and then the ISF's weighted mean nearly cancelled | Shared noise counts near DC only, and slow tail noise uses the measured tail sensitivity, which agrees with a direct bias step within 20% |
 | Load and filter resistors read 16 times too quiet | ngspice gives the kit xhigh_po body no noise | Noise probes across every kit resistor (see Kit resistor bodies) |
