@@ -10,7 +10,7 @@ The bench measures everything it needs at the corner and keeps no cache. Two cha
 |---|---|---|
 | Band search | fit_search_B | The logic's binary search at v_preset for 1.0 GHz, then the neighbour on the other side of the target. Bias block, VCO and output buffer (clk_out 50 fF, clk_div 20 fF), vp following v_pref. |
 | Lock point | fit_probe, fit_lock | In the kept band, a probe 100 mV from v_preset towards the target gives a first vi. The model fit's three segments around it (vi 20 mV either side, then vp raised 50 mV) give Ki, Kp and the vi for 1.0 GHz, with `fit.run_tuning` and `fit.ki_kp`. |
-| Kick response | fit_kicks | The ring at that vi with 24 kicks of 2 fC, alternately into s1p and s1n, 2 periods and 1/24 of a period apart, so each node is kicked at 12 phases. The lasting shift of the output's zero crossings after each kick gives the ISF of both nodes of the first stage. A 20 uA step into the first stage's tail at the end of the run gives the ring's steady tail sensitivity. |
+| Kick response | fit_kicks | The ring at that vi with 24 kicks of 2 fC from 8.5 ns, once the ring has settled from its start kick, alternately into s1p and s1n, 2 periods and 1/24 of a period apart, so each node is kicked at 12 phases. The lasting shift of the output's zero crossings after each kick gives the ISF of both nodes of the first stage. A 20 uA step into the first stage's tail at the end of the run gives the ring's steady tail sensitivity. |
 | Frozen ring | fit_frozen | The six ring nodes are held at their voltages at 12 phases of the last period before the first kick, and a .noise run senses the noise current into s1p and into s1n. Every device's contribution is kept. |
 | Filter | fit_filter | Both pumps at the N = 20 codes of rtl/pump_codes.svh, the replica and the DAC at code 64 on one bias block. Operating points with up, dn and neither asserted give Ip and Ii. An AC run gives R and Cr of the free filter and Cint at 2 MHz, as the model fit defines them. .noise gives the open-loop voltage noise of vp and the noise current into vi held at v_preset, with the pumps idle and with both pumps on. |
 | Pump on-time | fit_pfd | The PFD overlap at zero phase error, from the model fit's PFD run. |
@@ -92,9 +92,9 @@ Each column is one `signoff sim signoff/bearclk.toml noise --corner CORNER` run 
 | `cpu_s` (ngspice) | 151 | 144 | 178 | 160 |
 | CPU of the whole run (s) | 176 | 158 | 197 | 180 |
 
-The CPU of the whole run is that of `signoff sim` (at tt, of `make noise-plot` with its setup and layout steps), taken with about nine loaded cores on the 8-core machine. It stays under 4 CPU-minutes a corner. The kick transient costs about 40% of them and the frozen .noise runs about 15%.
+The CPU of the whole run is that of `signoff sim` (at tt, of `make noise-plot` with its setup and layout steps), taken with about nine loaded cores on the 8-core machine. It stays under 4 CPU-minutes a corner. The kick transient costs about 35% of it and the frozen .noise runs about 15%.
 
-The row is missed at tt, ss_hot and ff_cold. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.7 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.7 ps at ff_cold. The replica's 50x mirror adds at most 0.97 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
+The row is missed at tt, ss_hot and ff_cold, and the stretch goal of 9 ps holds only at ff_hot. The bias block's noise current dominates at every corner. The ring's mirror copies it about 90 times into every tail, and the tail gates filter it only above a few MHz (in the frozen .noise runs at tt its rate error falls by a factor of 30 in power from 1 to 10 MHz), while the loop removes it only below its 1.5 to 2.5 MHz crossover. ff_cold is worst, because its tail sensitivity is the highest (141.6 ppm per uA) and its loop is widest. A low-pass filter on the ring's tail gate line well inside the loop bandwidth, or a quieter reference, is needed before the row can hold. Without the tail share the estimate would be 8.7 ps at ff_cold. The replica's 50x mirror adds at most 0.97 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
 
 ## What the estimate leaves out
 
@@ -109,7 +109,7 @@ The row is missed at tt, ss_hot and ff_cold. The bias block's noise current domi
 
 **Time step.** The kick transient at tt in band 2 with vi at 1.019 V was run with 10 ps and with 5 ps steps (100 and 200 steps a period). The ISF's rms over the 24 kicks differed by 0.3% and its mean by 2.5%, and each 5 ps run costs twice the CPU, so the bench uses 100 steps a period.
 
-**Tail sensitivity.** At tt in band 2 with vi at 1.0197 V, drawing 0.1 uA (1%) less through the ring's bias input raised the frequency by 0.32%. That is about 120 ppm per uA of one stage's tail, against the 99.5 ppm per uA that the bench's tail step gives.
+**Tail sensitivity.** At tt in band 2 with vi at 1.0197 V, drawing 0.1 uA (1%) less through the ring's bias input raised the frequency by 0.32%. That is about 120 ppm per uA of one stage's tail, against the 99.1 ppm per uA that the bench's tail step gives.
 
 **Kick spacing.** A copy of the bench with 3 periods between kicks and 2 periods of settling, run once at ff_cold outside CI with the kicks from 6.5 ns, gave 22.78 ps against the 22.71 ps of the same bench with 2 periods and 1 period, and moved the ring's share from 6.80 to 7.11 ps.
 
