@@ -648,7 +648,7 @@ def filter_deck(bench, ip_code, ii_code):
     return "\n".join(body + [".endc", ".end"])
 
 
-def filter_values(bench, output, ip_code, ii_code):
+def filter_values(bench, output):
     ip_up = fit.printed(output, "ip_up") - fit.printed(output, "ip_idle")
     ip_dn = fit.printed(output, "ip_idle") - fit.printed(output, "ip_dn")
     ii_up = fit.printed(output, "ii_up") - fit.printed(output, "ii_idle")
@@ -761,13 +761,13 @@ def filter_chain(bench, runner, codes):
     output = runner.run("filter", filter_deck(bench, ip_code, ii_code))
     if bench.sheet is None:
         bench.read_sheet(output)
-    values = filter_values(bench, output, ip_code, ii_code)
+    values = filter_values(bench, output)
     runner.run("pfd", fit.pfd_deck(runner, bench.vdd, ip_code, ii_code, fit.printed(output, "v_preset")))
     pfd = measure.read_table(bench.folder / "fit_pfd.txt")
     overlap, _ = fit.pfd_figures(pfd["time"], pfd["v(ref_clk)"], pfd["v(fb)"], pfd["v(up)"], pfd["v(dn)"],
                                  bench.vdd / 2, fit.PFD_FIRST + 1 / REF_HZ - 1e-9, fit.PFD_STOP)
     values["overlap"] = overlap
-    return values, output
+    return values
 
 
 def run(environment):
@@ -782,7 +782,7 @@ def run(environment):
         oscillating = pool.submit(oscillator_chain, bench, oscillator_runner)
         filtering = pool.submit(filter_chain, bench, filter_runner, codes)
         ring = oscillating.result()
-        values, filter_output = filtering.result()
+        values = filtering.result()
     if bench.sheet is None:
         raise BenchError("the kit's sheet resistance was not read")
 
