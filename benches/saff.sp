@@ -1,9 +1,9 @@
 * saff testbench
 .param skew=0
 .param preskew={skew > 0 ? -200p : 200p}
-.param first={5n + preskew}
-.param second={25n + skew}
-.param fbwidth=10n
+.param first={2n + preskew}
+.param second={12n + skew}
+.param fbwidth=5n
 .option method=trap
 
 * set supplies
@@ -13,8 +13,9 @@ vmid mid 0 {vdd/2}
 vensrc ensrc 0 0
 
 * make clocks with 100 ps edges
+* The clocks run at 100 MHz to halve the cost of a run. Both blocks settle within 2 ns of an edge.
 * The first fb edge takes the opposite sign of the measured one, so every point proves that q can change.
-vrefsrc refsrc 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
+vrefsrc refsrc 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
 vfbsrc fbsrc 0 pwl(0 {vdd} {first} {vdd} {first + 100p} 0 {first + fbwidth} 0 {first + fbwidth + 100p} {vdd}
 + {second} {vdd} {second + 100p} 0 {second + fbwidth} 0 {second + fbwidth + 100p} {vdd})
 
@@ -61,7 +62,7 @@ while i < nwide
   let s = wide[i]
   alterparam skew = $&s
   reset
-  tran 5p 30n 0 5p
+  tran 5p 16n 0 5p
   let qwide[i] = v(q)[length(v(q)) - 1] gt v(mid)[0]
   let qv = qwide[i]
   echo "skew $&s  q $&qv"
@@ -70,9 +71,9 @@ while i < nwide
 end
 let sign_ok = qwide[0] and qwide[1] and not(qwide[2]) and not(qwide[3])
 
-* sweep in 1 ps steps
-echo "sweeping skew from -10 ps to +10 ps in 1 ps steps"
-compose fine start=-10e-12 stop=10e-12 step=1e-12
+* sweep in 2 ps steps
+echo "sweeping skew from -10 ps to +10 ps in 2 ps steps"
+compose fine start=-10e-12 stop=10e-12 step=2e-12
 let nfine = length(fine)
 let qfine = vector(nfine)
 let difffine = vector(nfine)
@@ -81,10 +82,10 @@ while i < nfine
   let s = fine[i]
   alterparam skew = $&s
   reset
-  tran 5p 30n 0 5p
+  tran 5p 16n 0 5p
   let half = v(mid)[0]
-  meas tran wu trig v(up) val=$&half rise=1 td=20n targ v(up) val=$&half fall=1 td=20n
-  meas tran wd trig v(dn) val=$&half rise=1 td=20n targ v(dn) val=$&half fall=1 td=20n
+  meas tran wu trig v(up) val=$&half rise=1 td=10n targ v(up) val=$&half fall=1 td=10n
+  meas tran wd trig v(dn) val=$&half rise=1 td=10n targ v(dn) val=$&half fall=1 td=10n
   let difffine[i] = wu - wd
   let qfine[i] = v(q)[length(v(q)) - 1] gt half
   let qv = qfine[i]
@@ -95,8 +96,9 @@ while i < nfine
 end
 
 * bracket the flip of q
-let low = -1
-let high = 1
+* Without a flip inside the sweep the bracket stays at +-11 ps and the result is flagged below.
+let low = -11e-12
+let high = 11e-12
 let i = 0
 while i < nfine - 1
   if qfine[i] and not(qfine[i + 1])
@@ -112,11 +114,11 @@ let bracket = vector(2)
 let bracket[0] = low
 let bracket[1] = high
 let step = 0
-while step < 5
+while step < 6
   let s = 0.5 * (bracket[0] + bracket[1])
   alterparam skew = $&s
   reset
-  tran 5p 30n 0 5p
+  tran 5p 16n 0 5p
   let qv = v(q)[length(v(q)) - 1] gt v(mid)[0]
   echo "skew $&s  q $&qv"
   if qv
@@ -128,6 +130,10 @@ while step < 5
   let step = step + 1
 end
 let saff_zero_ps = 0.5 * (bracket[0] + bracket[1]) * 1e12
+if abs(saff_zero_ps) gt 10
+  echo "q does not flip between -10 and +10 ps"
+  let saff_zero_ps = 1e6
+end
 
 * interpolate the detector zero
 let pfd_zero_ps = 1e6
@@ -148,12 +154,12 @@ let narrow = vector(2)
 alterparam fbwidth = 2n
 alterparam skew = -2e-12
 reset
-tran 5p 30n 0 5p
+tran 5p 16n 0 5p
 let narrow[0] = v(q)[length(v(q)) - 1] gt v(mid)[0]
 destroy all
 alterparam skew = 2e-12
 reset
-tran 5p 30n 0 5p
+tran 5p 16n 0 5p
 let narrow[1] = v(q)[length(v(q)) - 1] gt v(mid)[0]
 destroy all
 let narrow_ok = narrow[0] and not(narrow[1])
