@@ -2,14 +2,14 @@
 .subckt saff ref fb q qb vddd vssd
 
 * arbitrate the first edge
-xmarp1 arbref ref vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size on both sides, symmetry sets the zero
-xmarp2 arbref arbfb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size on both sides
-xmarn1 arbref arbfb arbrefstack vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gain
-xmarn2 arbrefstack ref vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ request at the rail end of the stack
-xmafp1 arbfb fb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the ref side
-xmafp2 arbfb arbref vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the ref side
-xmafn1 arbfb arbref arbfbstack vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the ref side
-xmafn2 arbfbstack fb vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the ref side
+xmarp1 arbref ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.3 on both sides, matching sets the zero
+xmarp2 arbref arbfb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size on both sides
+xmarn1 arbref arbfb arbrefstack vssd sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gain, second in the zero's spread
+xmarn2 arbrefstack ref vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ request at the rail end, its threshold moves the zero most
+xmafp1 arbfb fb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the ref side
+xmafp2 arbfb arbref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the ref side
+xmafn1 arbfb arbref arbfbstack vssd sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the ref side
+xmafn2 arbfbstack fb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the ref side
 cw_arbref arbref vssd 1.5f
 cw_arbfb arbfb vssd 1.5f
 cw_arbrefstack arbrefstack vssd 0.5f
