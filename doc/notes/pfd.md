@@ -12,6 +12,10 @@ cross-coupled inverter pair between them, so up and upb (and dn and dnb) switch
 together. When en is low, rst is held high, which keeps up and dn low and upb and dnb
 high.
 
+The set devices, the inverting and pass branches and the weak cross-coupled pairs are
+larger than speed alone needs, because their threshold mismatch sets the detector's
+timing zero, which must stay within 5 ps of the sampler's (see Mismatch below).
+
 | Port | Direction | Description |
 |---|---|---|
 | ref | in | reference clock, 50 MHz |
@@ -31,22 +35,55 @@ The pfd testbench drives ref and fb from 50 MHz pulse sources with 100 ps edges,
 each through an inverter of kit devices, and loads every output with 20 fF plus 3 fF
 of wire. It sweeps the ref-to-fb skew (positive when fb is late) over +-1 ns and from
 -50 to +50 ps in 5 ps steps, and measures the second cycle. The figures are from the
-schematic with estimated wire loads.
+schematic with estimated wire loads (signoff sim runs of the pfd bench). ff_hot was
+not run again after the resizing, so its column holds the figures of the earlier
+sizes.
 
-| Figure | Limit | tt | ss_hot | ff_cold | ff_hot |
+| Figure | Limit | tt | ss_hot | ff_cold | ff_hot (earlier sizes) |
 |---|---|---|---|---|---|
-| overlap_ps (up and dn width at zero skew) | 150 to 250 | 194.8 | 240.0 | 160.4 | 174.0 |
-| gain (slope over +-50 ps) | 1.0 | 1.028 | 1.045 | 1.017 | 1.032 |
-| gain_wide (slope over +-1 ns) | 1.0 | 1.001 | 1.002 | 1.001 | 1.001 |
-| zero_ps | 0 | 0.006 | 0.011 | 0.008 | 0.023 |
-| pair_skew_ps | a few ps | 1.8 | 5.9 | 1.0 | 6.6 |
+| overlap_ps (up and dn width at zero skew) | 150 to 250 | 202.1 | 242.8 | 161.9 | 174.0 |
+| gain (slope over +-50 ps) | 1.0 | 1.101 | 1.138 | 1.073 | 1.032 |
+| gain_wide (slope over +-1 ns) | 1.0 | 1.005 | 1.009 | 1.003 | 1.001 |
+| zero_ps | 0 | 0.068 | 0.064 | 0.070 | 0.023 |
+| pair_skew_ps | a few ps | 2.0 | 4.9 | 1.0 | 6.6 |
 | disabled_ok (en = 0) | 1 | 1 | 1 | 1 | 1 |
 
-One run of the testbench takes 60 to 80 s of CPU time.
+Before the resizing the same bench gave an overlap of 194.8, 240.0 and 160.4 ps and a
+gain of 1.028, 1.045 and 1.017 at tt, ss_hot and ff_cold. One run of the testbench
+takes 75 to 85 s of CPU time.
 
-The pfd has not been run alone with mismatch. In the one mismatch draw of the saff
-mismatch testbench (tt), its zero moved to +3.07 ps, so the clocked devices of the
-flip-flops will need to be larger to meet the 5 ps budget shared with the sampler.
+## Mismatch
+
+The pfd's zero is measured with mismatch in the saff mismatch testbench, five seeded
+draws at each corner (see the saff note for the method and the offsets). The pfd zero
+ranged from -3.45 to +1.98 ps at ss_hot and from -2.36 to +1.61 ps at tt. Before the
+resizing one draw (tt, sample 4) put it at -5.79 ps.
+
+The sensitivities below were found at tt without mismatch by shifting one gate at a
+time by 10 mV through a series source, in a run made for this purpose and not kept in
+the repository. The sigma is the kit's threshold sigma at the earlier size, which for
+short and narrow devices is well above A/sqrt(WL). Each device has its mirror on the
+fb side, and the shared reset devices moved the zero by less than 0.001 ps/mV.
+
+| Device | Sensitivity (ps/mV) | Sigma before (mV) | Size before | Size after |
+|---|---|---|---|---|
+| xmnu6, xmpu6 (weak cross-couple on uppass) | 0.023, 0.009 | 55, 107 | 0.42/0.15 | 0.42/0.6 |
+| xmnu7, xmpu7 (weak cross-couple on upinv) | 0.002, 0.001 | 55, 107 | 0.42/0.15 | 0.42/0.6 |
+| xmpu3 (ends the pulse) | 0.076 | 14 | 6/0.15 | 7.5/0.2 |
+| xmnu2 (clocked nfet) | 0.090 | 8 | 3/0.15 | 4.5/0.225 |
+| xmnu1 (reset nfet) | 0.059 | 10 | 2.5/0.15 | 3/0.2 |
+| xmnu4, xmpu4 (inverting branch) | 0.022, 0.019 | 17, 19 | 1.2/0.15, 3.75/0.15 | 1.8/0.15, 5.6/0.15 |
+| xmnu5, xmpu5 (pass branch) | 0.021, 0.024 | 21, 19 | 0.96/0.15, 3.75/0.15 | 1.44/0.15, 5.6/0.15 |
+| xmnu8, xmpu8 (up drivers) | 0.063, 0.068 | 10, 14 | 2.5/0.15, 6/0.15 | unchanged |
+| xmpu2 (clocked precharge pfet) | below 0.001 | 53 | 0.84/0.15 | unchanged |
+
+The cross-coupled pairs were made longer at the same width, so they are weaker as
+well as better matched. xmnu3 was widened from 3 to 4.5 um so the longer clocked nfet
+still pulls yu down fast. The drivers were kept, because longer drivers at the same
+drive slowed the up edge and raised the gain near zero further. The added load
+lengthened the reset loop, so the reset pfet xmpr6 was widened from 2.4 to 9 um, the
+NAND nfets from 3 to 6 um and the upset and dnset pfets from 2 to 3 um, which brought
+the overlap back to within 7 ps of its old value.
 
 The gain is the least-squares slope of the up width minus the dn width over the
 fine sweep. gain_wide is the same slope between -1 ns and +1 ns. zero_ps is the skew
@@ -54,6 +91,13 @@ at which the up and dn widths are equal. pair_skew_ps is the largest time betwee
 the 50% crossings of up and upb, or dn and dnb, at zero skew.
 
 ## Design issues met
+
+**Zero moved by 5.8 ps in one mismatch draw.** The minimum-length devices of the
+set and output paths, above all the weak cross-coupled pairs, moved the zero by
+several ps. They were resized as the table in Mismatch shows. The cost is a gain near
+zero of 1.10 at tt, 1.14 at ss_hot and 1.07 at ff_cold instead of 1.03, 1.05 and
+1.02, because the larger devices slow the set path and the later pulse has less time
+to settle before the reset, while the overlap stayed near its old value.
 
 **Overlap of 457 ps in the first cut.** The reset detect was a NOR of the two
 flip-flop states with a series pfet pair, followed by three inverters, and the state

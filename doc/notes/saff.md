@@ -14,7 +14,9 @@ of NAND gates holds the result until the next decision. The arbiter is released 
 ref and fb fall, and the strobe falls with them, which precharges the StrongARM.
 
 The strobe NAND is built as two NAND gates with swapped inputs and a shared output,
-so ref and fb see exactly the same load. If the arbiter is still metastable when
+so ref and fb see exactly the same load. The arbiter devices are 2 um wide and 0.3 um
+long, four times the area of a 1/0.15 device, because their threshold mismatch moves
+the decision skew (see Mismatch below). If the arbiter is still metastable when
 the strobe arrives, the StrongARM resolves the residual difference and acts as the
 metastability filter.
 
@@ -34,56 +36,95 @@ value.
 
 The saff testbench uses the same sources and drivers as the pfd testbench and places
 the pfd on the same ref and fb nodes, with 20 fF on each pfd output and 5 fF on q and
-qb. The first fb edge of each run has the opposite sign to the measured one, so every
-point shows that q can change. The skew is swept from -10 to +10 ps in 1 ps steps,
-and the flip of q is then refined by five bisection steps. The pfd zero is
-interpolated from the up and dn widths of the same sweep.
+qb. The clocks run at 100 MHz (5 ns high), which halves the cost of a run, because
+both blocks settle within 2 ns of an edge. The first fb edge of each run has the
+opposite sign to the measured one, so every point shows that q can change. The skew
+is swept from -10 to +10 ps in 2 ps steps, and the flip of q is then refined by six
+bisection steps. The pfd zero is interpolated from the up and dn widths of the same
+sweep. If q does not flip inside the sweep, saff_zero_ps is printed as 1e6.
+
+The figures are from signoff sim runs of the saff bench on the schematic.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | sign_ok (q right at +-0.1 and +-1 ns) | 1 | 1 | 1 | 1 | 1 |
+| narrow_ok (q right at -2 and +2 ps, 2 ns fb pulse) | 1 | 1 | 1 | 1 | 1 |
 | saff_zero_ps | | 0.016 | 0.016 | 0.016 | 0.016 |
-| pfd_zero_ps | | 0.056 | 0.068 | 0.045 | 0.060 |
-| zero_offset_ps | +-5 | -0.041 | -0.052 | -0.029 | -0.044 |
+| pfd_zero_ps | | 0.098 | 0.086 | 0.089 | 0.074 |
+| zero_offset_ps | +-5 | -0.082 | -0.071 | -0.074 | -0.058 |
 
-These figures have no mismatch, so the two zeros agree by symmetry. The flip of q lies
-between 0 and 0.031 ps at every corner. The check with a 2 ns fb pulse (narrow_ok)
-passes at all four corners. One run takes 165 to 230 s of CPU time.
+These figures have no mismatch, so the two zeros agree by symmetry. One run takes 57
+to 75 s of CPU time, against 165 to 230 s with the earlier 50 MHz clocks and 1 ps
+sweep.
 
 ## Mismatch
 
-The saff mismatch testbench turns on the kit's mismatch (MC_MM_SWITCH) and finds the
-flip of q by eight bisection steps between -20 and +20 ps, then the pfd zero from its
-up and dn widths at -5 and +5 ps. Both ends of the final bracket are run again to
-confirm that the draw is the same in every run (repeat_ok).
+The saff mismatch testbench runs one mismatch draw, and the row
+sampler_zero_offset_mismatch runs it for five fixed seeds at each of the four corners.
+The deck holds no seed of its own. It runs the pfd at -5 and +5 ps, which gives both
+the pfd zero (by interpolating the up and dn widths) and q at those two points. The
+flip of q is then bisected in five steps inside that bracket, or in six steps between
+the bracket and -20 or +20 ps. A flip beyond 20 ps is printed as a zero_offset_ps of
+1e6. Each run costs 20 to 26 CPU-seconds (about 7.4 CPU-minutes for the 20 runs).
 
-| Figure | Limit | tt, one draw |
-|---|---|---|
-| saff zero | | -2.58 ps |
-| pfd zero | | +3.07 ps |
-| zero_offset_ps | +-5 | -5.64 |
-| repeat_ok | 1 | 1 |
+The figures below are zero_offset_ps in ps from the signoff sim runs of the bench on
+the schematic, with the sizes listed in the next section.
 
-With a single draw this is not a distribution, but it shows that mismatch, not the
-symmetric design, sets the offset, and that one draw already misses the 5 ps limit.
-The one-sample run takes 91 s of CPU time.
+| Sample | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | 0.29 | 1.03 | 0.26 | 1.06 |
+| 2 | -2.08 | -2.45 | -1.76 | -1.55 |
+| 3 | 0.67 | 1.30 | 0.29 | 0.02 |
+| 4 | 2.51 | 3.61 | 1.92 | 1.93 |
+| 5 | -0.43 | -0.69 | -0.28 | -0.39 |
+
+Every sample holds the 5 ps limit, and the largest offset is 3.61 ps (ss_hot,
+sample 4). In that draw the pfd zero sits at -3.45 ps and the saff zero at +0.16 ps, so
+the pfd still sets most of the spread. Before the change the same bench gave offsets
+from -0.48 to +5.94 ps at tt (sample 4 over the limit).
+
+## Sizes for matching
+
+A device's share of the zero's spread is its delay sensitivity (ps per mV of threshold
+shift) times its threshold sigma. The sensitivities were found at tt without mismatch
+by shifting one gate at a time by 10 mV (30 mV in the saff) through a series source, in
+a run made for this purpose and not kept in the repository. Note that the kit's
+threshold sigma grows beyond A/sqrt(WL) for short and narrow devices (by 1.4 for an
+nfet and 2.2 for a pfet at 0.15 um length, and by about 4 for a 0.42/0.15 device), so
+length buys more matching than width does.
+
+| Device | Sensitivity (ps/mV) | Size before | Size after |
+|---|---|---|---|
+| xmarn2, xmafn2 (request nfets) | 0.058 | 1/0.15 | 2/0.3 |
+| xmarn1, xmafn1 (cross-coupled nfets) | 0.025 | 1/0.15 | 2/0.3 |
+| xmarp1, xmarp2, xmafp1, xmafp2 | below 0.008 | 1/0.15 | 2/0.3 |
+| xmin1, xmln1, xmlp1, xmpp1, xmpp3 (StrongARM) | below 0.008 | unchanged | unchanged |
+
+The arbiter pfets were grown with the nfets to keep the NAND gates balanced. The
+StrongARM resolves an arbiter that has already decided, so its offset does not move
+the zero. The output latch was not tested this way. The pfd sizes are listed in the pfd note.
+
+Note that every grown input device adds load on ref and fb. The gate area on fb of
+the saff and the pfd together rises from 1.20 to 2.66 um2 (about 12 fF more). The
+divider bench loads fb with copies of these input devices and must use the new sizes
+(xmafp1 and xmafn2 at 2/0.3, and the pfd's xmnd2 at 4.5/0.225).
 
 ## Design issues met
 
-**Zero offset of -5.6 ps with mismatch (open).** The arbiter NAND devices are 1 um
-wide at minimum length, and the pfd's clocked devices are similar, so threshold
-mismatch moves each zero by a few ps in opposite directions. The fix is to enlarge
-the arbiter devices and the pfd's first-stage devices (wider and longer) and to
-measure the spread over several draws.
+**Zero offset of 5.9 ps with mismatch.** The arbiter devices were 1 um wide at
+minimum length, and the pfd's weak cross-coupled pairs, its reset pfet xmpu3 and its
+output branches were minimum-length devices, so threshold mismatch moved the two
+zeros by several ps. The arbiter was grown to 2/0.3 and the pfd as its note
+describes, and the largest offset over 20 draws is now 3.61 ps.
 
 **Every mismatch sample gave the same result.** The kit header sets the seed option,
 which re-seeds the generator at every reset, so `setseed` in the control loop had no
-effect. The testbench now runs one sample until the seed can be changed per run.
+effect. The deck now runs one draw and leaves the seed to the samples of its signoff
+row.
 
 **narrow_ok was empty in three corner runs.** Its two results were made after a
 transient and were deleted with that plot. They are now stored in a vector made
-beforehand. The check itself (q right at -2 and +2 ps with a 2 ns fb pulse) was
-run from the same deck section at tt, ss_hot and ff_cold and passed.
+beforehand.
 
 Note that the first plan, two StrongARM flip-flops each sampling one clock with the
 other, was not built, because each one's aperture offset becomes a dead zone in which
