@@ -35,22 +35,20 @@ The pfd testbench drives ref and fb from 50 MHz pulse sources with 100 ps edges,
 each through an inverter of kit devices, and loads every output with 20 fF plus 3 fF
 of wire. It sweeps the ref-to-fb skew (positive when fb is late) over +-1 ns and from
 -50 to +50 ps in 5 ps steps, and measures the second cycle. The figures are from the
-schematic with estimated wire loads (signoff sim runs of the pfd bench). ff_hot was
-not run again after the resizing, so its column holds the figures of the earlier
-sizes.
+schematic with estimated wire loads (signoff sim runs of the pfd bench).
 
-| Figure | Limit | tt | ss_hot | ff_cold | ff_hot (earlier sizes) |
+| Figure | Limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| overlap_ps (up and dn width at zero skew) | 150 to 250 | 202.1 | 242.8 | 161.9 | 174.0 |
-| gain (slope over +-50 ps) | 1.0 | 1.101 | 1.138 | 1.073 | 1.032 |
-| gain_wide (slope over +-1 ns) | 1.0 | 1.005 | 1.009 | 1.003 | 1.001 |
-| zero_ps | 0 | 0.068 | 0.064 | 0.070 | 0.023 |
-| pair_skew_ps | a few ps | 2.0 | 4.9 | 1.0 | 6.6 |
+| overlap_ps (up and dn width at zero skew) | 150 to 250 | 202.1 | 242.8 | 161.9 | 174.6 |
+| gain (slope over +-50 ps) | 1.0 | 1.101 | 1.138 | 1.073 | 1.121 |
+| gain_wide (slope over +-1 ns) | 1.0 | 1.005 | 1.009 | 1.003 | 1.006 |
+| zero_ps | 0 | 0.068 | 0.064 | 0.070 | 0.059 |
+| pair_skew_ps | a few ps | 2.0 | 4.9 | 1.0 | 5.3 |
 | disabled_ok (en = 0) | 1 | 1 | 1 | 1 | 1 |
 
-Before the resizing the same bench gave an overlap of 194.8, 240.0 and 160.4 ps and a
-gain of 1.028, 1.045 and 1.017 at tt, ss_hot and ff_cold. One run of the testbench
-takes 75 to 85 s of CPU time.
+Before the resizing the same bench gave an overlap of 194.8, 240.0, 160.4 and 174.0 ps
+and a gain of 1.028, 1.045, 1.017 and 1.032 at tt, ss_hot, ff_cold and ff_hot. One run
+of the testbench takes 57 to 85 s of CPU time.
 
 ## Mismatch
 
@@ -95,8 +93,7 @@ the 50% crossings of up and upb, or dn and dnb, at zero skew.
 **Zero moved by 5.8 ps in one mismatch draw.** The minimum-length devices of the
 set and output paths, above all the weak cross-coupled pairs, moved the zero by
 several ps. They were resized as the table in Mismatch shows. The cost is a gain near
-zero of 1.10 at tt, 1.14 at ss_hot and 1.07 at ff_cold instead of 1.03, 1.05 and
-1.02, because the larger devices slow the set path and the later pulse has less time
+zero of 1.07 to 1.14 instead of 1.02 to 1.05, because the larger devices slow the set path and the later pulse has less time
 to settle before the reset, while the overlap stayed near its old value.
 
 **Overlap of 457 ps in the first cut.** The reset detect was a NOR of the two
