@@ -196,6 +196,34 @@ the behavioural settling run at ss_hot ended at +115 ps and counted no locked cy
 at trim code 64, so it does not stand for the trimmed loop, and the SAR trim must
 take up a charge of this size (about 9 LSB at ss_hot).
 
+### Step mismatch, third attempt
+
+Both runs now compare the trimmed loop. The loop bench sets the trim code that returns
+the fitted leakage and the pumps' net charge on vi of a cycle in phase, which is where
+the SAR settles, and runs the transistors and the model at that code. The behavioural
+loop carries both cycle charges as DC currents into vi and vp (`cycle_charges` of its
+start state), so at that code its own vi current is zero to within half an LSB. The
+codes the bench chose agree with the SAR's results in the trim bench (63 at tt and
+ff_cold, 71 at ss_hot, 68 at ff_hot, against 62 to 74 there).
+
+Each figure below is one `signoff sim signoff/bearclk.toml loop --corner C` run on the
+extracted VCO of the ring before its fast-end change. The variants without one or both
+charges were run on the same transistor runs, by editing only the model's step deck.
+
+| `step_mismatch_pct` | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Trim code 64, no charges (second attempt, CI run) | 18.0 | 28.9 | 18.2 | 11.5 |
+| Trimmed, both charges (the bench) | 9.8 | 4.0 | 13.7 | 31.9 |
+| Trimmed, vi charge only | 20.3 | 3.0 | 22.8 | 22.3 |
+| Trimmed, no charges | 19.7 | 26.4 | 19.1 | 15.1 |
+
+The drift that spoilt tt and ss_hot is gone, and the row holds there and at ff_cold.
+At ff_hot the transistors now correct more slowly than the model from the first cycle
+after the step (17 ps against 35 ps in that cycle), so a loop gain term, not a drift,
+is left. The vp charge makes it worse there, as the held fit predicts a larger vp
+shift than the core shows (second attempt). Kp and Ip at loop speed at ff_hot are the
+next things to measure. The row stays listed with its figure at ff_hot.
+
 The full closure at tt (`make loop` on a fresh clone with an empty HOME, schematic
 transistors, pump codes Ip 6 and Ii 6, no shunt) chose band 3 and vi = 0.968 V. From
 REF_CLK 1 ns ahead it held 50 reference cycles in lock at the end of 1.5 us, with
