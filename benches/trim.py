@@ -27,6 +27,13 @@ def log(message):
     print(f"trim: {message}", flush=True)
 
 
+def report(figures):
+    """Print each (name, value) as name = value, and the CPU of the ngspice runs last."""
+    for name, value in figures:
+        print(f"{name} = {value}")
+    print(f"cpu_s = {sum(pump_deck.CPU_SECONDS):.0f}")
+
+
 def compile_logic(folder, fitted, ii_code, top="bearclk_trim_cosim", sources=(COSIM_TOP,)):
     """The logic under a d_cosim wrapper, with the band, settle wait and pump register of the bench."""
     ip_code, _ = behavioural.pump_codes(MODULUS)
@@ -61,18 +68,7 @@ def sar_run(fitted, folder, figures, ii_code):
         f"vref ref 0 pulse(0 {vdd} {first - behavioural.EDGE_S / 2} {behavioural.EDGE_S} {behavioural.EDGE_S} "
         f"{REF_PERIOD / 2 - behavioural.EDGE_S} {REF_PERIOD})",
         f"vrst rst 0 pwl(0 0 {SAR_RELEASE} 0 {SAR_RELEASE + 1e-9} {vdd})",
-        "abridge_rst [rst] [rstd] pfd_in",
-        *behavioural.pfd_lines(model, enable="pfd_en"),
-        "* sampler and logic",
-        "abridge_lag [lag] [lagd] sign",
-        "asampler lagd refd null null null sample sampler_flop",
-        f"actrl [refd rstd fbd sample] [{' '.join(COSIM_OUTPUTS)}] ctrl",
-        f"abridge_ctrl [{' '.join(analog)}] [{' '.join(name + '_a' for name in analog)}] control_level",
-        ".model sign adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
-        ".model sampler_flop d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp.name}"]',
-        f".model control_level dac_bridge(out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)",
+        *behavioural.logic_lines(model, vvp, COSIM_OUTPUTS, analog),
         "* codes",
         f"btrimc trimc 0 v={behavioural.bit_sum('trim', 7, vdd)}",
         f"bsarc sarc 0 v={behavioural.bit_sum('sar', 7, vdd)}",
@@ -147,20 +143,19 @@ def main():
     log("error_before_ps, error_after_ps: run b, schematic transistors with the oscillator's gain, "
         "at code 64 and at the code and trial unit the SAR model left at LOCK")
     log("sar_code, final_code, final_trial: the logic in Icarus around the behavioural loop with run a's figures")
-    print(f"sar_code = {sar['sar_code']}")
-    print(f"final_code = {sar['code']}")
-    print(f"final_trial = {sar['trial']}")
-    print(f"balance_before_ps = {settings[0][2] * 1e12:.2f}")
-    print(f"balance_after_ps = {settings[1][2] * 1e12:.2f}")
-    print(f"drift_before_ps = {drift_before * 1e12:.3f}")
-    print(f"drift_after_ps = {drift_after * 1e12:.3f}")
-    print(f"static_current_na = {figures['static'] * 1e9:.3f}")
-    print(f"cycle_charge_fc = {figures['offset'] * 1e15:.4f}")
-    print(f"error_before_ps = {abs(before) * 1e12:.2f}")
-    print(f"error_after_ps = {abs(after) * 1e12:.2f}")
-    print(f"signed_error_before_ps = {before * 1e12:.2f}")
-    print(f"signed_error_after_ps = {after * 1e12:.2f}")
-    print(f"cpu_s = {sum(pump_deck.CPU_SECONDS):.0f}")
+    report([("sar_code", sar["sar_code"]),
+            ("final_code", sar["code"]),
+            ("final_trial", sar["trial"]),
+            ("balance_before_ps", f"{settings[0][2] * 1e12:.2f}"),
+            ("balance_after_ps", f"{settings[1][2] * 1e12:.2f}"),
+            ("drift_before_ps", f"{drift_before * 1e12:.3f}"),
+            ("drift_after_ps", f"{drift_after * 1e12:.3f}"),
+            ("static_current_na", f"{figures['static'] * 1e9:.3f}"),
+            ("cycle_charge_fc", f"{figures['offset'] * 1e15:.4f}"),
+            ("error_before_ps", f"{abs(before) * 1e12:.2f}"),
+            ("error_after_ps", f"{abs(after) * 1e12:.2f}"),
+            ("signed_error_before_ps", f"{before * 1e12:.2f}"),
+            ("signed_error_after_ps", f"{after * 1e12:.2f}")])
 
 
 if __name__ == "__main__":

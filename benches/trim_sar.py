@@ -106,17 +106,16 @@ def main():
     log(f"transistors: SAR result {sar_code}, code {code} trial {trial} at LOCK ({lock_at * 1e6:.2f} us); "
         f"model: SAR result {sar['sar_code']}, code {sar['code']} trial {sar['trial']}")
 
-    print(f"sar_code = {sar_code}")
-    print(f"final_code = {code}")
-    print(f"final_trial = {trial}")
-    print(f"model_sar_code = {sar['sar_code']}")
-    print(f"model_final_code = {sar['code']}")
-    print(f"model_final_trial = {sar['trial']}")
-    print(f"lock_us = {lock_at * 1e6:.2f}")
-    print(f"error_before_ps = {abs(np.mean(before)) * 1e12:.2f}")
-    print(f"error_after_ps = {abs(static_after) * 1e12:.2f}")
-    print(f"drift_after_ps = {drift * 1e12:.3f}")
-    print(f"cpu_s = {sum(pump_deck.CPU_SECONDS):.0f}")
+    trim.report([("sar_code", sar_code),
+                 ("final_code", code),
+                 ("final_trial", trial),
+                 ("model_sar_code", sar["sar_code"]),
+                 ("model_final_code", sar["code"]),
+                 ("model_final_trial", sar["trial"]),
+                 ("lock_us", f"{lock_at * 1e6:.2f}"),
+                 ("error_before_ps", f"{abs(np.mean(before)) * 1e12:.2f}"),
+                 ("error_after_ps", f"{abs(static_after) * 1e12:.2f}"),
+                 ("drift_after_ps", f"{drift * 1e12:.3f}")])
 
 
 if __name__ == "__main__":

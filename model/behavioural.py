@@ -395,6 +395,25 @@ def compile_logic(folder):
     return vvp
 
 
+def logic_lines(fit, vvp, outputs, analog):
+    """PFD, sampler and the logic through d_cosim, with the outputs in analog bridged to NAME_a."""
+    return [
+        "abridge_rst [rst] [rstd] pfd_in",
+        *pfd_lines(fit, enable="pfd_en"),
+        "* sampler and logic",
+        "abridge_lag [lag] [lagd] sign",
+        # The inverted output is the saff's q, 1 when the fb edge came first.
+        "asampler lagd refd null null null sample sampler_flop",
+        f"actrl [refd rstd fbd sample] [{' '.join(outputs)}] ctrl",
+        f"abridge_ctrl [{' '.join(analog)}] [{' '.join(name + '_a' for name in analog)}] control_level",
+        ".model sign adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model sampler_flop d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp.name}"]',
+        f".model control_level dac_bridge(out_low=0 out_high={fit.vdd} t_rise=100e-12 t_fall=100e-12)",
+    ]
+
+
 def lookup_text(node, values):
     text = f"{values[-1]:.9g}"
     for index in range(len(values) - 2, -1, -1):
@@ -422,26 +441,13 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
     for index in range(len(bands) - 2, -1, -1):
         select = f"(v(bandc)<{index + 0.5}?{bands[index]}:\n+ {select})"
     preset = f"u(v(preset_a)-{half})"
-    analog = " ".join(f"{name}_a" for name in ANALOG_CONTROLS)
 
     deck = [
         f"* bearclk behavioural lock from reset, {fit.corner}, N = {n}",
         f"vref ref 0 pulse(0 {vdd} {FIRST_EDGE_S - EDGE_S / 2} {EDGE_S} {EDGE_S} "
         f"{TREF / 2 - EDGE_S} {TREF})",
         f"vrst rst 0 pwl(0 0 {release_s} 0 {release_s + 1e-9} {vdd})",
-        "abridge_rst [rst] [rstd] pfd_in",
-        *pfd_lines(fit, enable="pfd_en"),
-        "* sampler and logic",
-        "abridge_lag [lag] [lagd] sign",
-        # The inverted output is the saff's q, 1 when the fb edge came first.
-        "asampler lagd refd null null null sample sampler_flop",
-        f"actrl [refd rstd fbd sample] [{' '.join(CONTROL_OUTPUTS)}] ctrl",
-        f"abridge_ctrl [{' '.join(ANALOG_CONTROLS)}] [{analog}] control_level",
-        ".model sign adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
-        ".model sampler_flop d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp.name}"]',
-        f".model control_level dac_bridge(out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)",
+        *logic_lines(fit, vvp, CONTROL_OUTPUTS, ANALOG_CONTROLS),
         "* codes",
         f"bbandc bandc 0 v={' + '.join(f'{1 << b}*u(v(band{b}_a)-{half})' for b in range(4))}",
         f"btrimc trimc 0 v={bit_sum('trim', 7, vdd)}",
