@@ -27,6 +27,7 @@ OPEN_VECTORS = "v(ref_clk) v(fb) i(vvi_hold) v(vp) v(xcore.v_pref)"
 OPEN_CYCLES = 3
 SETTLED_CYCLES = 6
 HOLD_CYCLES = 8
+LONG_HOLD = 3
 DRIFT_LIMIT = 0.5e-12
 SLOPE_CODE = 96
 TRANSIENT_STEP = "200p"
@@ -323,36 +324,62 @@ def predicted_error(figures, code, trial):
     return -(figures["offset"] + current * REF_PERIOD) / figures["slope"]
 
 
-def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log=print, strict=None,
-               cycles=HOLD_CYCLES):
-    """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other.
+def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, name, indices, log=print):
+    """One ngspice run that holds the free loop at each setting in turn, each started in lock.
 
-    Returns the mean error and its drift a cycle for each. A setting whose index is in strict fails
-    when the error still moves by more than DRIFT_LIMIT a cycle; the others are returned as they are."""
+    Writes locked_INDEX.txt for each index and returns the mean error and its drift a cycle for each."""
     commands = []
-    for index, (code, trial, error) in enumerate(settings):
+    for index, (code, trial, error) in zip(indices, settings):
         commands += set_code("trim", code, 7)
         vi, skew = start_state(fitted, figures, error)
         commands += [f"alterparam bit_trial={trial}", f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}",
                      f"alterparam vp_level={figures['v_pref']:.7f}", "reset",
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp) v(xcore.v_pref)"]
-    deck = bench_deck(environment, fitted, "pump bench, run b", False, ii_code)
-    run_ngspice(folder, "run_b", "\n".join(deck + control(folder, commands)), log)
+    deck = bench_deck(environment, fitted, f"pump bench, {name.replace('_', ' ')}", False, ii_code)
+    run_ngspice(folder, name, "\n".join(deck + control(folder, commands)), log)
 
     results = []
-    for index, (code, trial, error) in enumerate(settings):
+    for index, (code, trial, error) in zip(indices, settings):
         wave = measure.read_table(Path(folder) / f"locked_{index}.txt")
         check_start(wave, f"run b, code {code}")
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
-        log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps: errors "
+        log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps, {cycles} cycles: errors "
             + " ".join(f"{value * 1e12:+.2f}" for value in pairs[:, 1]) + " ps")
-        limit = DRIFT_LIMIT if strict is None or index in strict else float("inf")
-        static, drift = pump_measure.settled_error(pairs[:, 1], SETTLED_CYCLES, limit)
-        if abs(drift) > DRIFT_LIMIT:
-            log(f"run b, code {code} trial {trial}: the error still moves by {drift * 1e12:+.2f} ps a cycle")
-        results.append((static, drift))
+        results.append(pump_measure.settled_error(pairs[:, 1], SETTLED_CYCLES, float("inf")))
     return results
 
 
+def locked_run(environment, fitted, folder, vdd, ii_code, figures, settings, log=print, strict=(),
+               cycles=HOLD_CYCLES, drift_limit=DRIFT_LIMIT):
+    """Run b: the free loop started in lock at each (code, trial, predicted error), one after the other.
+
+    Returns the mean error and its drift a cycle for each. A setting whose index is in strict and whose
+    error still moves by more than drift_limit a cycle is held again, LONG_HOLD times as long, and fails
+    when it still moves. The others are returned as they are."""
+    results = hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, "run_b",
+                   range(len(settings)), log)
+    for index, (code, trial, _) in enumerate(settings):
+        if abs(results[index][1]) > drift_limit:
+            log(f"run b, code {code} trial {trial}: the error still moves by {results[index][1] * 1e12:+.2f} ps a cycle")
+
+    # Hold a strict setting that is still settling for longer
+    # A start far from the balance (a sample's own charge offset, or a pump slip) can leave a slow tail.
+    unsettled = [index for index in strict if abs(results[index][1]) > drift_limit]
+    if unsettled:
+        longer = cycles * LONG_HOLD
+        log(f"run b: holding code {', '.join(str(settings[index][0]) for index in unsettled)} again "
+            f"for {longer} cycles")
+        again = hold(environment, fitted, folder, vdd, ii_code, figures, [settings[index] for index in unsettled],
+                     longer, "run_b_long", unsettled, log)
+        for index, result in zip(unsettled, again):
+            results[index] = result
+
+    # Fail on a strict setting that still moves
+    for index in strict:
+        code, trial, _ = settings[index]
+        if abs(results[index][1]) > drift_limit:
+            raise BenchError(f"run b, code {code} trial {trial}: the loop is not in steady lock, the error still "
+                             f"moves by {results[index][1] * 1e12:+.2f} ps a cycle")
+    return results

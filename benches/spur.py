@@ -45,15 +45,8 @@ def main():
     # Hold the trimmed loop on transistors
     # A slow drift of the error hardly moves the ripple, so the lock is checked against a looser limit.
     ((static, drift),) = pump_deck.locked_run(environment, fitted, folder, vdd, None, figures,
-                                             [(code, trial, error)], log, strict=[], cycles=HOLD_CYCLES)
-
-    # Hold a loop that is still settling three times as long, because a pump slip can start it far from its balance
-    if abs(drift) > DRIFT_LIMIT:
-        log(f"the error still moves by {drift * 1e12:+.2f} ps a cycle, so the hold runs again for {3 * HOLD_CYCLES} cycles")
-        ((static, drift),) = pump_deck.locked_run(environment, fitted, folder, vdd, None, figures,
-                                                 [(code, trial, error)], log, strict=[], cycles=3 * HOLD_CYCLES)
-    if abs(drift) > DRIFT_LIMIT:
-        raise BenchError(f"the loop is not in steady lock: the error moves by {drift * 1e12:+.2f} ps a cycle")
+                                             [(code, trial, error)], log, strict=[0], cycles=HOLD_CYCLES,
+                                             drift_limit=DRIFT_LIMIT)
     wave = measure.read_table(folder / "locked_0.txt")
     ref = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                   pump_deck.ENABLE_AT, REF_PERIOD)[:, 0]
