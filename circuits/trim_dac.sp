@@ -16,7 +16,7 @@ xmn_bcas vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 a
 xmn_bsplit vc2 vc2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets t2 near 0.5 V at tt
 xmn_bsplit_off vc2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stops the splitter while disabled
 cw_vcas vcas vssa 30f
-cw_vc2 vc2 vssa 40f
+cw_vc2 vc2 vssa 80f
 
 * segment sources
 xmn_seg0 c0 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers, 32 LSB, area for matching
@@ -58,22 +58,51 @@ cw_y1 y1 vssa 2f
 cw_y2 y2 vssa 2f
 
 * fine splitter
-xmn_split4 e4 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=112 l=16 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 16 units, 16 LSB
-xmn_split3 e3 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=56 l=16 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ 8 units, 8 LSB
-xmn_split2 e2 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=28 l=16 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 4 units, 4 LSB
-xmn_split1 e1 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=14 l=16 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 units, 2 LSB
-xmn_split0 e0 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=7 l=16.3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit, 1 LSB, 2 % longer to offset the higher current of a single finger
-* The two half units are single devices below the 7 um bin, so their width
-* was set by simulation. Their error moves only the trial step and the zero.
-xmn_split_trial etr vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=3.8 l=16 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ half unit, 3.8 um centers the trial step at tt
-xmn_split_fixed vi vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=3.8 l=16 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ same as the trial half, always on vi
-cw_t2 t2 vssa 30f
-cw_e4 e4 vssa 4f
-cw_e3 e3 vssa 4f
-cw_e2 e2 vssa 3f
-cw_e1 e1 vssa 3f
-cw_e0 e0 vssa 3f
-cw_etr etr vssa 3f
+* A unit is four 7 um fingers at L 19.6, the longest length inside the kit's
+* bins, because the 4 nA units sit deep in weak inversion and match only by area.
+xmn_split4 e4 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=448 l=19.6 nf=64 ad=64.96 as=66.99 pd=466.56 ps=481.14 $ 16 units, 16 LSB
+xmn_split3 e3 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=224 l=19.6 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86 $ 8 units, 8 LSB
+xmn_split2 e2 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=112 l=19.6 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 4 units, 4 LSB
+xmn_split1 e1 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=56 l=19.6 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ 2 units, 2 LSB
+xmn_split0 e0 vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=28 l=19.6 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ one unit, 1 LSB
+xmn_split_trial etr vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=14 l=19.6 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ half unit, two of the unit's fingers
+xmn_split_fixed vi vc2 t2 vssa sky130_fd_pr__nfet_01v8 w=14 l=19.6 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as the trial half, always on vi
+
+* leakage dummies
+* Each element's drain junction, and its share of the junctions on t2, leak
+* through the element's own switch, so at 125 C every element carries about 5 %
+* more than its weight and each segment carry comes out short by 1.7 LSB. A
+* dummy node per element is switched the other way, so vi draws that leakage in
+* either state. Each dummy is an off nfet with drain and source on its node, and
+* its finger count was set by simulation at ss, 125 C.
+xmn_dummy4 dummy4 vssa dummy4 vssa sky130_fd_pr__nfet_01v8 w=504 l=19.6 nf=72 ad=73.08 as=75.11 pd=524.88 ps=539.46 $ 72 fingers for split4
+xmn_dummy_on4 vi code4 dummy4 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy_off4 vdump code4b dummy4 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy3 dummy3 vssa dummy3 vssa sky130_fd_pr__nfet_01v8 w=238 l=19.6 nf=34 ad=34.51 as=36.54 pd=247.86 ps=262.44 $ 34 fingers for split3
+xmn_dummy_on3 vi code3 dummy3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy_off3 vdump code3b dummy3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy2 dummy2 vssa dummy2 vssa sky130_fd_pr__nfet_01v8 w=112 l=19.6 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 16 fingers for split2
+xmn_dummy_on2 vi code2 dummy2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy_off2 vdump code2b dummy2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy1 dummy1 vssa dummy1 vssa sky130_fd_pr__nfet_01v8 w=42 l=19.6 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ 6 fingers for split1
+xmn_dummy_on1 vi code1 dummy1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy_off1 vdump code1b dummy1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy0 dummy0 vssa dummy0 vssa sky130_fd_pr__nfet_01v8 w=14 l=19.6 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers for split0
+xmn_dummy_on0 vi code0 dummy0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+xmn_dummy_off0 vdump code0b dummy0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the element's switches
+* The splitter's wires are twice as long as with 7 um units.
+cw_t2 t2 vssa 60f
+cw_e4 e4 vssa 8f
+cw_e3 e3 vssa 8f
+cw_e2 e2 vssa 6f
+cw_e1 e1 vssa 6f
+cw_e0 e0 vssa 6f
+cw_etr etr vssa 6f
+cw_dummy4 dummy4 vssa 3f
+cw_dummy3 dummy3 vssa 3f
+cw_dummy2 dummy2 vssa 3f
+cw_dummy1 dummy1 vssa 3f
+cw_dummy0 dummy0 vssa 3f
 
 * fine switches
 xmn_eon4 vi code4b e4 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch off vi, L 0.5 for leakage

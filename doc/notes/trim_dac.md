@@ -18,7 +18,8 @@ driven with the inverted code.
 | Part | Contents |
 |---|---|
 | Segments | 4 nfet devices of two 7 um by 20 um fingers, each with a weak-inversion cascode. Each segment is steered to vi, to the splitter (t2) or to the dump node. |
-| Splitter | 5 binary elements (16, 8, 4, 2 and 1 LSB, multi-finger devices of 7 um fingers) and two 3.8 um half units, all with common source t2 and common gate vc2. code4..code0 steer the elements, trial steers one half, and the other half always goes to vi. |
+| Splitter | 5 binary elements (16, 8, 4, 2 and 1 LSB) of units made of four 7 um by 19.6 um fingers, and two half units of two such fingers, all with common source t2 and common gate vc2. code4..code0 steer the elements, trial steers one half, and the other half always goes to vi. |
+| Leakage dummies | One off nfet per binary element on its own node, switched to vdump while the element is on vi and to vi while it is dumped. |
 | Offset source | Two segments on vgn with their cascode, turned around by a pfet mirror into vi through a switch that opens when en is low. |
 | Dump follower | 5-transistor follower (nfet pair, lvt pfet mirror, 1.4 uA tail) that holds the dump node vdump at vi. |
 | Decoder | Static CMOS on vdda. code6 and code5 become a 3-step thermometer (on0, on1, on2) with en folded in, and three inverters give the complements. The fine bits need only one inverter each. |
@@ -43,23 +44,23 @@ offset switch opens and vc2 is pulled to vssa.
 
 ### Devices
 
-The netlist has 97 MOSFET instances. Identical units that share all four
+The netlist has 112 MOSFET instances. Identical units that share all four
 terminals are merged into one device with nf fingers of 7 um. With the kit's
 models, the bin is chosen from the total width and evaluated at the finger width,
 and only the bin for 7 um and wider fingers holds both. Units whose ratio sets the
-LSB (pfet reference and copy, nfet diode, segments, offset units) are 7 um fingers.
-Two departures were set by simulation:
+LSB (pfet reference and copy, nfet diode, segments, offset units, splitter units
+and half units) are 7 um fingers. Every splitter element has at least two
+fingers, so the extra current of a single-finger device does not enter the
+binary weights, and the half units are exactly half a unit.
 
-- A single-finger device carries about 1 % (tt) to 3 % (ff) more per finger than
-  a multi-finger one. The 1 LSB element is a single finger, so its length is
-  16.3 um against 16 um for the other elements.
-- The two half units are single 3.8 um devices below the 7 um bin. Their width
-  centers the trial step at tt, and it spreads from -0.45 (ss, -40 C) to
-  -0.55 LSB (125 C) over the corners.
-
-Note that the per-finger difference also grows with the finger count at ff, so
-the binary elements are not exact there. The largest step at ff is 1 to 2 %
-above the average.
+Each splitter element carries, besides its share of the segment current, its
+own drain junction's leakage and its share of the leakage of the junctions on
+t2. Both follow the element's switch, so at 125 C every element is about 5 %
+heavy and the segment carries are short. The leakage dummies cancel that. A
+dummy's finger count (72, 34, 16, 6 and 2 for the 16, 8, 4, 2 and 1 LSB
+elements) was set by simulation at ss, 125 C, because a dummy at 0.95 V leaks
+per finger a little less than what its element moves, and each dummy has a
+fixed part of about 0.03 LSB.
 
 ## Ports
 
@@ -308,3 +309,16 @@ The second attempt made every splitter unit larger. In the kit, mismatch is a th
 The error falls more slowly than the inverse square root of the area, so about 0.03 to 0.05 LSB of it does not come from the splitter's units. The larger element switches did not change it. Without mismatch at tt the 42 um splitter gave step_pct 0.0700 %, dnl_max_lsb 0.023 and trial_lsb -0.503.
 
 The 42 um splitter then went through signoff sim at tt and ss_hot, 5 samples each. At tt step_pct was 0.0691 to 0.0723 % and trial_lsb -0.500 to -0.503. At ss_hot every segment carry reversed, with step_pct 0.096 to 0.110 %, dnl_max_lsb 2.4 to 2.6 and step_min_pct equal to minus step_pct. The splitter's junction leakage at 125 C grows with its width, and at six times the width it moves each carry by about 2.5 LSB instead of 0.45 LSB. Two runs of sample 4 at ss_hot with an extra off nfet whose drain sits on t2 (16 and 32 fingers of 42 um) made it worse (dnl_max_lsb 3.1 and 3.7), so the t2 side of the splitter is part of the cause. The 14 um unit in sample 4 at ss_hot gave step_pct 0.0738 %, but its carry fell to 0.08 LSB (step_min_pct 0.0058 %), and turning its fingers so that the inner strips sit on t2 left that unchanged (0.0723 %, 0.0054 %). A wider unit trades the step at 27 C against monotonic carries at 125 C, so the splitter was left at 7 um by 16 um. A fix needs the splitter's leakage kept off the carries, for example by drawing the same leakage on both sides of each switch, before its units can grow.
+
+The third attempt first balanced the leakage and then grew the units. Each binary element got a dummy node, switched to vdump while the element is on vi and to vi while it is dumped, which carries an off nfet with its drain and source on that node. vi then draws the same junction leakage in either state. The units became four 7 um by 19.6 um fingers (549 um2 of gate a unit, 4.9 times the old area), and the half units two such fingers, so every element is made of the same finger. The dummies' finger counts came from three runs at ss_hot without mismatch, which gave each element's weight from a least-squares fit of the 128 codes. Without dummies the elements were 5.3 to 5.8 % heavy and every segment carry was -0.72 LSB. With dummies copied from their elements the carries were 0.92 LSB but the step from fine code 15 to 16 was 1.09 LSB, because a dummy draws about 0.012 LSB a finger and 0.034 LSB on top, while its element moves about 0.014 LSB a finger. The committed counts (72, 34, 16, 6 and 2) leave every element within 0.01 LSB of its weight at ss_hot.
+
+Every row below is the dac bench deck run outside the configuration on the committed splitter and dummies, with the header of the corner and seed written as signoff writes it.
+
+| Corner | Seed | step_pct | dnl_max_lsb | step_min_pct | trial_lsb | Fine 15 to 16 (LSB) | Segment carries (LSB) | range_pct |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 4 | 0.0697 | 0.022 | 0.0668 | -0.526 | 1.012 to 1.021 | 0.995 to 1.002 | 4.28 |
+| ff_hot | 4 | 0.0703 | 0.030 | 0.0671 | -0.521 | 1.006 to 1.016 | 1.008 to 1.011 | 4.36 |
+| tt | 4 | 0.0719 | 0.053 | 0.0665 | -0.497 | 1.041 to 1.053 | 1.007 to 1.014 | 4.26 |
+| ff_cold | 4 | 0.0724 | 0.055 | 0.0658 | -0.500 | 1.039 to 1.055 | 1.024 to 1.033 | 4.29 |
+
+At tt without mismatch the same netlist gave step_pct 0.0693 %, dnl_max_lsb 0.013 and trial_lsb -0.501. Sample 4 now holds at every corner, and its step from fine code 15 to 16 fell from 1.12 to about 1.05 LSB at 27 C and below. The dummies add 15 instances, so the DAC has 112.
