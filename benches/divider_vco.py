@@ -140,9 +140,9 @@ cload clk_out vssd 50f
 * Copy only the devices whose gates fb drives in the two blocks, drain and source on their own rail,
 * because the rest of the blocks would add a fifth to the cost of every step.
 xpfd_p vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpfd_n vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsaff_p1 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsaff_n1 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfd_n vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=4.5 l=0.225 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xsaff_p1 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsaff_n1 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsaff_p2 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaff_p3 vddd fb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaff_n2 vssd fb vssd vssd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
