@@ -198,3 +198,24 @@ def test_glitch_on_fb_counts_as_wrong():
     table["v(fb)"] = table["v(fb)"] + SUPPLY * (ramp(time, start, 60e-12) - ramp(time, start + 0.5 * PERIOD, 60e-12))
     _, verdict, _ = divider_vco.evaluate(table, SUPPLY)
     assert not verdict[24] and sum(verdict.values()) == 21
+
+
+def gate_devices(text, net):
+    """(model, w, l) of every device whose gate is net, from SPICE instance lines."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[2] != net:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        found.append((fields[5], float(sizes["w"]), float(sizes["l"])))
+    return sorted(found)
+
+
+def test_fb_load_copies_the_phase_detector_and_sampler_inputs():
+    # Check the bench's fb load against the circuits, so that a resized input device shows here.
+    circuits = divider_vco.ROOT / "circuits"
+    expected = gate_devices((circuits / "pfd.sp").read_text() + (circuits / "saff.sp").read_text(), "fb")
+    bench = (divider_vco.ROOT / "benches" / "divider_vco.py").read_text()
+    load = [line for line in bench.splitlines() if line.startswith(("xpfd_", "xsaff_"))]
+    assert expected and gate_devices("\n".join(load), "fb") == expected
