@@ -355,6 +355,7 @@ def main():
     log(f"run b: {'every' if counted else 'not every'} reference cycle holds {MODULUS} clock cycles, "
         f"correction sign {run['sign']:+d}")
     log(f"locked_cycles: run a, the behavioural loop fitted at {corner}, kept only when run b holds the count and the sign")
+    log("vi_offset_mv: the vi run b tuned on the transistors for 1.0 GHz, less the fit's lock point (R20)")
     log(f"duty_pct, power_mw, fb_cycles_min, fb_cycles_max, correction_sign: run b, schematic transistors at {corner}")
     log("fit_cpu_s, model_cpu_s, transistor_cpu_s: the fit, run a with the model's step run, and run b")
     log(f"step_mismatch_pct: run b against the fitted model started from run b's state, on the same {STEP * 1e12:.0f} ps step")
@@ -364,6 +365,8 @@ def main():
     print(f"band = {band}")
     print(f"trim_code = {trim_code}")
     print(f"vi_start_v = {run['vi_start']:.4f}")
+    print(f"vi_fit_v = {fitted.lock_vi[MODULUS]:.4f}")
+    print(f"vi_offset_mv = {(run['vi_start'] - fitted.lock_vi[MODULUS]) * 1e3:.1f}")
     print(f"vi_end_v = {run['vi_end']:.4f}")
     print(f"fb_cycles_min = {int(np.min(run['counts']))}")
     print(f"fb_cycles_max = {int(np.max(run['counts']))}")
