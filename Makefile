@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
+.PHONY: setup loop logic flow test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +17,10 @@ loop: setup layout
 logic:
 	sh tb/run_logic.sh
 	sh tb/run_reset.sh
+
+# Control logic through the stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Model fit at every corner, kept under model/fits
 # signoff sim exits non-zero while a row of the bench has no figure, so the copied fit is checked instead.
