@@ -19,7 +19,8 @@ CORNERS = ("slow", "fast")
 STAGES = ("synth", "floorplan", "place", "cts", "route")
 THREADS = "1"
 
-# The router spends about half its time in glibc's malloc, and jemalloc cuts that by a third.
+# Preload jemalloc where it is installed. The router spends about half its time in glibc's
+# malloc, and jemalloc cut pin access by a third.
 JEMALLOC = Path("/lib/x86_64-linux-gnu/libjemalloc.so.2")
 
 # An unconstrained corner reports an infinite slack
@@ -126,12 +127,12 @@ def figures(work):
     slacks = corner_slacks(read(reports / "6_corners.rpt", "corner report"))
     derate = derate_pct(read(results / "6_1_fill.sdc", "final SDC"))
     return {
-        "flow.route_violations": violations,
-        "flow.setup_slack_slow_ns": slacks["slow", "setup"],
-        "flow.hold_slack_slow_ns": slacks["slow", "hold"],
-        "flow.setup_slack_fast_ns": slacks["fast", "setup"],
-        "flow.hold_slack_fast_ns": slacks["fast", "hold"],
-        "flow.derate_pct": derate,
+        "route_violations": violations,
+        "setup_slack_slow_ns": slacks["slow", "setup"],
+        "hold_slack_slow_ns": slacks["slow", "hold"],
+        "setup_slack_fast_ns": slacks["fast", "setup"],
+        "hold_slack_fast_ns": slacks["fast", "hold"],
+        "derate_pct": derate,
     }
 
 
@@ -156,11 +157,11 @@ def run_flow(flow_home, environment, log):
     make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
             f"NUM_CORES={THREADS}"]
     report = WORK / "logs" / PLATFORM / DESIGN / "base" / "6_report.log"
-    for stage in STAGES + (str(report),):
-        print(f"flow: {Path(stage).stem}", flush=True)
-        status = subprocess.run(make + [stage], env=environment, stdout=log, stderr=subprocess.STDOUT)
+    for stage, target in [(stage, stage) for stage in STAGES] + [("final report", str(report))]:
+        print(f"flow: {stage}", flush=True)
+        status = subprocess.run(make + [target], env=environment, stdout=log, stderr=subprocess.STDOUT)
         if status.returncode != 0:
-            raise FlowError(f"the flow stopped in {Path(stage).stem} (exit {status.returncode}), see {log.name}")
+            raise FlowError(f"the flow stopped in {stage} (exit {status.returncode}), see {log.name}")
 
 
 def main():

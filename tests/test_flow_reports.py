@@ -40,12 +40,12 @@ def test_known_figures(tmp_path):
     print("reading the routed case")
     work, _ = work_folder(tmp_path, "routed")
     figures = run.figures(work)
-    assert figures["flow.route_violations"] == 0
-    assert figures["flow.setup_slack_slow_ns"] == pytest.approx(0.6656)
-    assert figures["flow.hold_slack_slow_ns"] == pytest.approx(0.2166)
-    assert figures["flow.setup_slack_fast_ns"] == pytest.approx(0.9946)
-    assert figures["flow.hold_slack_fast_ns"] == pytest.approx(0.1107)
-    assert figures["flow.derate_pct"] == pytest.approx(5.0)
+    assert figures["route_violations"] == 0
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.6656)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.2166)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(0.9946)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(0.1107)
+    assert figures["derate_pct"] == pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("name", ["5_2_route.log", "5_route_drc.rpt", "6_corners.rpt", "6_1_fill.sdc"])
