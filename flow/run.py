@@ -32,7 +32,7 @@ class FlowError(Exception):
 
 
 def route_violations(route_log, drc_report):
-    """DRC violations after the last detailed-route iteration, checked against the DRC report, and antenna nets."""
+    """Violations left by the last detailed-route iteration, and antenna nets"""
     counts = re.findall(r"Number of violations = (\d+)\.", route_log)
     if not counts:
         raise FlowError("no violation count in the detailed-route log")
@@ -40,14 +40,14 @@ def route_violations(route_log, drc_report):
     listed = len(re.findall(r"^\s*violation type:", drc_report, re.MULTILINE))
     if listed != count:
         raise FlowError(f"the detailed-route log gives {count} violations but its report lists {listed}")
-    antennas = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", route_log)
+    antennas = re.findall(r"\[(?:INFO|WARNING) ANT-0002\] Found (\d+) net violations\.", route_log)
     if not antennas:
         raise FlowError("no antenna check in the detailed-route log")
     return count + int(antennas[-1])
 
 
 def corner_slacks(report):
-    """Worst setup and hold slack in ns for each corner of the flow's corner report."""
+    """Worst setup and hold slack in ns at each corner"""
     slacks = {}
     corner = None
     for line in report.splitlines():
@@ -80,7 +80,7 @@ def covered(flags, *options):
 
 
 def derate_pct(sdc):
-    """Smallest derate in percent over early and late, cell and net, clock and data, rise and fall."""
+    """Smallest derate in percent over early and late, cell and net, clock and data, rise and fall"""
     lines = [line for line in sdc.replace("\\\n", " ").splitlines() if line.startswith("set_timing_derate")]
     if not lines:
         raise FlowError("no set_timing_derate in the flow's SDC")
@@ -118,7 +118,7 @@ def read(path, what):
 
 
 def figures(work):
-    """The six flow figures from the reports under one work folder."""
+    """Flow figures from one work folder"""
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     results = work / "results" / PLATFORM / DESIGN / "base"

@@ -158,3 +158,10 @@ def test_route_log_without_count_fails():
     print("reading a route log cut before its first iteration")
     with pytest.raises(run.FlowError, match="no violation count"):
         run.route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n", "")
+
+
+def test_instance_derate_counts_where_smaller():
+    print("reading a 2% late derate on one instance beside the design-wide 5%")
+    sdc = ("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
+           "set_timing_derate -late 1.0200 [get_cells {counter.edges[0]$_DFFE_PN0P_}]\n")
+    assert run.derate_pct(sdc) == pytest.approx(2.0)
