@@ -90,9 +90,9 @@ change once the clock tree is built.
 | hold_slack_fast_ns | 0.111 | at least 0 | removal of counter.count[9] after the fb reset synchroniser |
 | derate_pct | 5 | at least 5 | |
 
-The run took 387 CPU-seconds (364 user, 22 system) and 6 min 28 s of wall time on a
-loaded machine, measured with `/usr/bin/time -v`. Two earlier runs with the same settings
-printed the same six figures.
+The run took 369 CPU-seconds (350 user, 19 system) and 6 min 11 s of wall time on a
+loaded machine, measured with `/usr/bin/time -v`. Three earlier runs with the same
+settings printed the same six figures and took 387 to 477 CPU-seconds.
 
 ## Failures met
 
@@ -103,7 +103,7 @@ routing iteration took about 2 minutes. A profile of pin access showed about hal
 and free under the router's design-rule checks. One thread, jemalloc, 30% utilisation and
 the incrementer left to ABC gave 1245 CPU-seconds. Looking for one access point a pin instead of three cut pin access from
 214 to 40 CPU-seconds and each early routing iteration from about 2.3 to 1 minute, and
-the route still ends with 0 violations. The whole run then took 387 to 477 CPU-seconds.
+the route still ends with 0 violations. The whole run then took 369 to 477 CPU-seconds.
 
 **Routing without met1 was worse.** On one placed design, routed outside the flow with one
 access point a pin, global routing on met2 to met5 alone left 1972 violations at 70% of
