@@ -52,4 +52,4 @@ The sideband comes almost entirely from vp. The integral path moves it by less t
 
 ## Hold extension
 
-In the first clean-clone CI run with the planted pump steering fault, the spur bench at ss_hot exited with an error instead of printing a spur, so the fault was not counted as caught. Under the fault vp sits about 50 mV above v_pref, run b starts 367 ps from its balance, and after the 12-cycle hold the error still moved by 3.58 ps a cycle, over the 2 ps limit of a steady lock. The bench now holds a loop that is still settling once more for 36 cycles before it judges the lock, so a slip that moves the balance still gives a spur figure. A clean run settles within the first 12 cycles at every corner and never takes the longer hold, so its cost is unchanged.
+In the first clean-clone CI run with the planted pump steering fault, the spur bench at ss_hot exited with an error instead of printing a spur, so the fault was not counted as caught. Under the fault vp sits about 50 mV above v_pref, run b starts 367 ps from its balance, and after the 12-cycle hold the error still moved by 3.58 ps a cycle, over the 2 ps limit of a steady lock. The locked run of `benches/pump_deck.py` now holds a loop that is still settling once more for 36 cycles before it judges the lock, so a slip that moves the balance still gives a spur figure. The trim bench uses the same hold. A clean run settles within the first 12 cycles at every corner and never takes the longer hold, so its cost is unchanged.
