@@ -39,6 +39,10 @@ OSCILLATOR_NETS = ("outp", "outn", "clk_div", "clk_out")
 # A failed gmin or source step is not fatal while a later method converges, and a final failure prints an error.
 FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
                      r"no such|can't find|not found).*$")
+# An expression overflow in a dynamic gmin step is harmless when ngspice drops that method and true gmin
+# stepping then converges, which the filter resistor's model does in some mismatch samples.
+RECOVERED = re.compile(r"(?m)^Error: .* out of range for \^\n\s+in line .*\n\s*\nWarning: Dynamic gmin stepping failed\n"
+                       r"Note: Starting true gmin stepping\nNote: True gmin stepping completed$")
 CPU_SECONDS = []
 OPERATING_POINT = "optran 0 1 1 0 1u 0"
 
@@ -191,6 +195,11 @@ def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=Fal
     ]
 
 
+def failure_in(text):
+    """The first line of an ngspice log that shows a failed run, or None."""
+    return FAILURE.search(RECOVERED.sub("", text))
+
+
 def run_ngspice(folder, name, body, log=print):
     """One deck in its own ngspice process, failing on any error line."""
     deck = Path(folder) / f"{name}.sp"
@@ -204,7 +213,7 @@ def run_ngspice(folder, name, body, log=print):
     spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     CPU_SECONDS.append(spent)
     text = logged.read_text(errors="replace")
-    failure = FAILURE.search(text)
+    failure = failure_in(text)
     if returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {returncode}"
         raise BenchError(f"ngspice run {name} failed: {reason}; see {logged}")
