@@ -81,8 +81,8 @@ whose other outputs end in their consumers' input devices. Include
 circuits/bias.sp, integral_pump.sp and trim_dac.sp when you run it. The bench
 holds vi at 1.0 V and solves an operating point for every code, then codes 64 to
 79 with trial high, codes 60 to 67 at vi = 0.75 V and 1.25 V, and en low at both
-window edges. Each code starts from the previous solution with gmin stepping,
-because plain Newton steps do not converge across a code change in this circuit.
+window edges. Under the hsa reading of the kit each code is solved as a new
+operating point with gmin stepping (see Tolerances and convergence).
 Every figure in % of Ii is taken against the i_trim current the bench measures.
 
 An operating point per code is used rather than a transient with one code every
@@ -199,56 +199,51 @@ Note that the figures are taken against Ii, not against the i_trim copy that set
 
 The deck sets reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8. A step is the difference of two currents of up to 260 nA that differ by about 4 nA, and the largest step must be resolved well inside the 9 % between the nominal LSB and the limit. At tt the 128 codes at default tolerances and at reltol = 1e-6 differed by at most 0.5 pA a code (0.0001 LSB), so the setting is far finer than the figures need.
 
-Plain Newton steps do not converge from one code's solution to the next, and not even to the same code, so every point of the sweep falls back on dynamic gmin stepping. The bias block alone and the DAC alone (with an ideal 6 uA sink on i_trim) show the same. In the bias block it goes away without the v_pref follower, and in the DAC without the dump follower or without the offset source. It also goes away in both when the kit is read without the hsa compatibility mode that signoff sets, so the failure comes with that reading of the kit's models, which the bench cannot change. The gmin stepping sets the cost. A transient that steps the code every second, with large time steps so that the capacitors drop out, needed about two thirds of the Newton iterations but left errors of up to 2 pA a code, and up to 50 pA with a code every millisecond. The bench therefore stays with the DC sweep.
+Under the hsa reading of the kit that signoff sets, ngspice's dc sweep solves every point as a new operating point: plain Newton from the initial junction guesses, then dynamic gmin stepping from zero, instead of Newton from the previous point. That is why every point of the first form of the bench fell back on gmin stepping, at about 430 Newton iterations a point, and why nothing that was tried on the circuit or the options removed it (default tolerances, itl2 up to 1000, rshunt, gmin, klu, gear, bypass, noopiter, gminfactor and spice3 gmin stepping). Without the tail junction of the dump follower, or without the v_pref follower, the fresh operating point happened to converge by plain Newton, which is what the earlier traces saw.
 
-The DAC's share of the fallback was traced with the DAC alone on an ideal 6 uA sink, sweeping codes 60 to 67 at tt. It comes from the drain junction of the dump follower's tail (mn_tail). With that device's ad and pd set to zero, or with an ideal 1.4 uA source in its place, every code converged by Newton steps in about a third of the time, while the source junction and the device's size made no difference. The layout will have that junction, so the netlist keeps it. The bias block falls back on its own as well, and in the full bench a code costs about four times what it costs in the DAC alone. None of these settings removed the fallback: the default tolerances, itl2 up to 1000, rshunt of 1e9 or 1e12 Ohm, gmin = 1e-10, klu, gear and bypass = 0. Without the hsa reading the DAC alone still fell back at half of the codes. A transient with one code every 20 us, read at the end of each code, cost 73 s at tt and gave step_pct 0.0856 % against 0.0771 % from the DC sweep (previous splitter, sample 4), so the DAC had not settled.
+The bench therefore gives every operating point a start state. 100 nodes of the bias block, the integral pump and the DAC carry `.nodeset` values from the parameters seed1 to seed100, whose defaults are the bias point at tt. The 128 codes fall into four segment states of 32 codes. For each state the bench solves the operating point at the state's middle code, copies its node voltages into the seed parameters with `alterparam`, and runs `reset`, which keeps the sample's mismatch, before it sweeps the state's 32 codes and its two codes with trial high. Each point then converges by Newton steps in about 15 iterations. The run fails when the operating point of a state moves i_trim by more than 0.1 % from the first one, which would show a false state of the bias block. Seeding all four states from code 64 was tried first. It converged at tt, ss_hot and ff_hot, but at ff_cold in sample 4 every code from 96 to 127, where no segment is on, fell back, and seeding only the DAC, only the bias block and the pump, or only the three followers did not help.
+
+The seeded bench gives the same figures as the unseeded sweep within the solver tolerance. In sample 4 at ss_hot (same netlist) step_pct was 0.0697195 % against 0.0697195 %, dnl_max_lsb 0.021552 against 0.021551 and trial_lsb -0.52583 against -0.52583. In sample 4 at ff_cold step_pct was 0.0723960 % against 0.0723959 %. A transient sweep was also tried (gear, one code every 100 to 200 us). It agreed within 1 to 20 pA but needed 300 to 770 Newton iterations a code, because every code change still asks Newton for a large step.
 
 ### Results
 
-The table gives the figures of the last run of signoff sim on the dac bench (all four corners in one call with -j 2), schematic with estimated wire loads, 5 mismatch samples a corner. They repeat the earlier runs of the same netlist to the last digit. Both figures are in % of Ii. CPU is each run's ngspice user and system time, read from the process while it ran on a shared machine.
+The table gives the figures of one `signoff sim signoff/bearclk.toml dac --corner CORNER -j 1` run a corner on the committed netlist (leakage dummies, four-finger splitter units), schematic with estimated wire loads, 5 mismatch samples a corner, Ii code 5. Both row figures are in % of Ii.
 
-| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.0688 | 4.15 (4.15 / 4.42) | 0.0675 | 0.019 | 0.0664 | -0.492 | -7.98 | 6.158 | 1.006 | 106 s |
-| tt | 2 | 0.0726 | 4.35 (4.35 / 4.38) | 0.0687 | 0.057 | 0.0669 | -0.495 | -1.14 | 6.300 | 1.005 | 108 s |
-| tt | 3 | 0.0718 | 4.35 (4.35 / 4.39) | 0.0688 | 0.044 | 0.0662 | -0.494 | -1.95 | 6.097 | 0.988 | 79 s |
-| tt | 4 | 0.0771 | 4.27 (4.27 / 4.39) | 0.0682 | 0.130 | 0.0662 | -0.490 | -2.69 | 5.868 | 0.996 | 102 s |
-| tt | 5 | 0.0715 | 4.32 (4.32 / 4.43) | 0.0689 | 0.037 | 0.0668 | -0.498 | -3.26 | 5.994 | 0.991 | 104 s |
-| ss_hot | 1 | 0.0695 | 4.19 (4.19 / 4.43) | 0.0679 | 0.457 | 0.0368 | -0.524 | -7.64 | 6.783 | 0.955 | 90 s |
-| ss_hot | 2 | 0.0733 | 4.35 (4.35 / 4.39) | 0.0689 | 0.431 | 0.0392 | -0.526 | -1.53 | 6.994 | 0.954 | 64 s |
-| ss_hot | 3 | 0.0724 | 4.35 (4.35 / 4.40) | 0.0689 | 0.443 | 0.0384 | -0.526 | -2.16 | 6.711 | 0.937 | 67 s |
-| ss_hot | 4 | 0.0768 | 4.29 (4.29 / 4.40) | 0.0684 | 0.464 | 0.0367 | -0.524 | -2.94 | 6.445 | 0.944 | 85 s |
-| ss_hot | 5 | 0.0721 | 4.33 (4.33 / 4.43) | 0.0690 | 0.448 | 0.0381 | -0.530 | -3.41 | 6.650 | 0.940 | 50 s |
-| ff_cold | 1 | 0.0691 | 4.12 (4.12 / 4.48) | 0.0678 | 0.061 | 0.0636 | -0.477 | -10.95 | 6.244 | 1.057 | 115 s |
-| ff_cold | 2 | 0.0715 | 4.36 (4.36 / 4.43) | 0.0693 | 0.072 | 0.0642 | -0.481 | -2.48 | 6.343 | 1.055 | 139 s |
-| ff_cold | 3 | 0.0726 | 4.36 (4.36 / 4.45) | 0.0693 | 0.074 | 0.0642 | -0.480 | -3.38 | 6.178 | 1.038 | 123 s |
-| ff_cold | 4 | 0.0758 | 4.26 (4.26 / 4.45) | 0.0686 | 0.105 | 0.0634 | -0.474 | -4.37 | 5.953 | 1.047 | 135 s |
-| ff_cold | 5 | 0.0715 | 4.33 (4.33 / 4.49) | 0.0695 | 0.032 | 0.0673 | -0.485 | -5.03 | 6.042 | 1.041 | 150 s |
-| ff_hot | 1 | 0.0702 | 4.25 (4.25 / 4.49) | 0.0688 | 0.254 | 0.0513 | -0.546 | -11.58 | 9.755 | 1.058 | 81 s |
-| ff_hot | 2 | 0.0714 | 4.39 (4.39 / 4.45) | 0.0696 | 0.234 | 0.0534 | -0.548 | -3.10 | 10.087 | 1.054 | 66 s |
-| ff_hot | 3 | 0.0721 | 4.39 (4.39 / 4.46) | 0.0697 | 0.241 | 0.0529 | -0.548 | -3.99 | 9.633 | 1.039 | 77 s |
-| ff_hot | 4 | 0.0735 | 4.33 (4.33 / 4.47) | 0.0693 | 0.256 | 0.0516 | -0.545 | -4.95 | 9.251 | 1.049 | 104 s |
-| ff_hot | 5 | 0.0714 | 4.38 (4.38 / 4.49) | 0.0698 | 0.242 | 0.0529 | -0.551 | -5.71 | 9.630 | 1.043 | 83 s |
+| Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.0683 | 4.27 (4.27 / 4.31) | 0.0675 | 0.019 | 0.0662 | -0.497 | -0.95 | 5.375 | 0.996 |
+| tt | 2 | 0.0701 | 4.36 (4.39 / 4.36) | 0.0689 | 0.023 | 0.0673 | -0.499 | 0.42 | 4.674 | 1.011 |
+| tt | 3 | 0.0699 | 4.30 (4.30 / 4.45) | 0.0689 | 0.025 | 0.0672 | -0.499 | -4.74 | 5.690 | 0.996 |
+| tt | 4 | 0.0719 | 4.26 (4.40 / 4.26) | 0.0682 | 0.053 | 0.0665 | -0.497 | 4.43 | 5.151 | 0.988 |
+| tt | 5 | 0.0698 | 4.26 (4.26 / 4.51) | 0.0690 | 0.011 | 0.0685 | -0.501 | -6.11 | 4.894 | 0.982 |
+| ss_hot | 1 | 0.0684 | 4.18 (4.18 / 4.42) | 0.0677 | 0.029 | 0.0657 | -0.525 | -6.91 | 5.911 | 0.945 |
+| ss_hot | 2 | 0.0700 | 4.26 (4.26 / 4.48) | 0.0688 | 0.021 | 0.0674 | -0.530 | -5.75 | 5.188 | 0.960 |
+| ss_hot | 3 | 0.0701 | 4.21 (4.21 / 4.52) | 0.0687 | 0.038 | 0.0661 | -0.524 | -10.16 | 6.272 | 0.944 |
+| ss_hot | 4 | 0.0697 | 4.28 (4.28 / 4.39) | 0.0682 | 0.022 | 0.0668 | -0.526 | -2.17 | 5.653 | 0.937 |
+| ss_hot | 5 | 0.0698 | 4.16 (4.16 / 4.59) | 0.0689 | 0.025 | 0.0672 | -0.530 | -11.55 | 5.434 | 0.931 |
+| ff_cold | 1 | 0.0694 | 4.26 (4.26 / 4.35) | 0.0677 | 0.033 | 0.0655 | -0.500 | -2.11 | 5.463 | 1.047 |
+| ff_cold | 2 | 0.0715 | 4.40 (4.40 / 4.41) | 0.0694 | 0.038 | 0.0667 | -0.503 | -0.28 | 4.703 | 1.062 |
+| ff_cold | 3 | 0.0716 | 4.30 (4.30 / 4.51) | 0.0693 | 0.041 | 0.0665 | -0.503 | -6.83 | 5.765 | 1.046 |
+| ff_cold | 4 | 0.0724 | 4.29 (4.43 / 4.29) | 0.0686 | 0.055 | 0.0658 | -0.500 | 4.68 | 5.233 | 1.039 |
+| ff_cold | 5 | 0.0716 | 4.24 (4.24 / 4.59) | 0.0695 | 0.030 | 0.0684 | -0.505 | -8.49 | 4.928 | 1.031 |
+| ff_hot | 1 | 0.0696 | 4.26 (4.26 / 4.46) | 0.0687 | 0.035 | 0.0663 | -0.521 | -8.25 | 8.503 | 1.048 |
+| ff_hot | 2 | 0.0707 | 4.34 (4.34 / 4.51) | 0.0697 | 0.029 | 0.0677 | -0.525 | -6.50 | 7.484 | 1.062 |
+| ff_hot | 3 | 0.0708 | 4.29 (4.29 / 4.56) | 0.0696 | 0.041 | 0.0668 | -0.521 | -12.91 | 9.017 | 1.047 |
+| ff_hot | 4 | 0.0703 | 4.36 (4.36 / 4.43) | 0.0692 | 0.030 | 0.0671 | -0.521 | -1.57 | 8.118 | 1.041 |
+| ff_hot | 5 | 0.0709 | 4.25 (4.25 / 4.62) | 0.0698 | 0.028 | 0.0679 | -0.525 | -14.73 | 7.875 | 1.033 |
 
-trim_range holds at every corner and sample, with 4.12 % (ff_cold, sample 1) as its lowest value. In every run the positive full scale is the smaller one, because the output between codes 63 and 64 lies 1.1 to 11.6 nA below zero.
-
-trim_step is missed in sample 4 at tt, ss_hot and ff_cold (0.0771, 0.0768 and 0.0758 %) and holds at ff_hot, whose largest value is 0.0735 %. In that sample the step from fine code 15 to 16 (code4 rising) is 1.12 to 1.13 LSB long in each of the four segments at tt, while every other step lies between 0.97 and 1.03 LSB. The 16 LSB element of the splitter carries about 0.8 % more than the four lower elements together with one LSB. This is a mismatch draw of the splitter and not of the segments, because the step repeats in all four segments and the segment carries stay within 0.004 LSB of the average step. The splitter units run at about 4 nA each, deep in weak inversion, so their mismatch follows the threshold spread almost in full. At ss_hot and ff_hot the shortest step is 0.43 to 0.46 and 0.23 to 0.26 LSB short, which sets dnl_max_lsb there. The runs do not show which codes these are, and the short segment carries at 125 C (see Known limitations) are the likely cause.
+trim_step holds in every run, with 0.0724 % (ff_cold, sample 4) as its largest value, and trim_range holds with 4.16 % (ss_hot, sample 5) as its smallest. The step from fine code 15 to 16 is still the largest in sample 4, at about 1.05 LSB at 27 C and -40 C. At 125 C the dummies leave every segment carry within 0.01 LSB of the average step, so dnl_max_lsb is 0.021 to 0.041 there, against 0.23 to 0.46 with the 7 um splitter. vi now draws the junction leakage of every element or its dummy at every code, so the zero moves negative at 125 C. In the trim bench without mismatch at ss_hot the static current at code 64 fell from +2.69 to -1.79 nA. Note that the 15 new instances change the mismatch draw of every instance that follows them in the netlist, so a sample number before and after the change is not the same draw of the offset source, the follower or the blocks after the DAC.
 
 ### CPU cost
 
-A run costs 79 to 108 s at tt, 50 to 90 s at ss_hot, 115 to 150 s at ff_cold and 66 to 104 s at ff_hot. The 20 runs took 1944 CPU-seconds (32 CPU-minutes, 16 minutes on two cores). An earlier pass took 60 to 124 s a run on average over a corner. Either way a run costs several times the 25 s it is allowed, and almost all of it goes into the gmin stepping at each of the 136 DC points (see Tolerances and convergence).
+A run costs 11 to 12.6 CPU-seconds (55 to 63 s for the 5 runs of a corner, 224 s for all 20), where the unseeded sweep of the same netlist cost 104 to 143 s a run (518 s at ss_hot and 713 s at tt for 5 runs, on a shared machine). Most of a run is now the four parses of the deck (one at the start and one after each `reset`) and the six operating points that still fall back on gmin stepping, two at the start and one for each segment state.
 
 ## Known limitations
 
-- In mismatch sample 4 the step at fine code 15 to 16 is 0.11 to 0.13 LSB long, and the largest step exceeds 0.075 % of Ii at tt, ss_hot and ff_cold (see Sign-off bench). Larger splitter units shorten that step at 27 C, but their junction leakage reverses the segment carries at 125 C (see Fine MSB step long in one mismatch sample).
-- At 125 C every segment carry is 0.30 (ff) to 0.37 (ss) LSB short. The
-  splitter's junction leakage, about 20 pA per 7 um finger at ff_hot, is drawn
-  through t2 and moves with the elements' drains at a carry. Short steps do not
-  raise step_pct, but the error grows as Ii falls.
-- The splitter elements are binary, so the trial step and the largest step
-  depend on how well the kit's multi-finger models scale (see Devices).
-- The settling of t2 after a segment carry has not been simulated on this
-  netlist. The first netlist settled with about 0.8 us at tt.
+- The step from fine code 15 to 16 is still the largest step in sample 4, at about 1.05 LSB at 27 C and -40 C, which leaves 3.4 % of the limit at ff_cold.
+- After a segment carry the current settles slowly. In a gear transient at tt without mismatch (one code every 100 us, outside the configuration), the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us, 0.20 LSB at 10 us, and within 0.01 LSB from 30 us on. Codes without a carry settled within 7 pA in 3 us. The SAR's bit period at reference/512 is about 10 us, so a trial that changes the segment state sees, averaged over its bit period, about 0.45 LSB less than its DC step. The trim bench does not see this, because its SAR model uses run a's LSB and its transistor runs start from operating points. The 7 um splitter, run the same way, was 2.68 LSB short at 0.3 us and 0.75 LSB at 3 us and had settled by 10 us, so the larger splitter starts closer and settles later, with about the same average over a bit period.
+- The splitter elements are binary, so the trial step and the largest step depend on how well the kit's multi-finger models scale (see Devices).
+- The dummies' finger counts were set at ss_hot. At ff_hot they leave the segment carries within 0.01 LSB as well, but their match at other leakage levels was not checked.
 
 ## Design notes
 
