@@ -26,19 +26,19 @@ The bench fails when the error at the PFD still moves by more than 2 ps a cycle 
 
 ## Results
 
-Schematic transistors with estimated wire loads, no mismatch, one `signoff sim signoff/bearclk.toml spur` run a corner.
+Schematic transistors with estimated wire loads, no mismatch, one `signoff sim signoff/bearclk.toml spur --corner CORNER -j 1` run a corner, on the fits of the extracted VCO and the trim DAC with leakage dummies.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| `spur_dbc` | -55.9 | -66.8 | -52.6 | -68.1 |
-| `spur_vp_alone_dbc` | -56.0 | -69.9 | -52.3 | -70.3 |
-| `deviation_khz` | 161 | 46 | 234 | 40 |
-| Kp, Ki of the fit (GHz/V) | 0.60, 1.11 | 0.30, 0.44 | 0.80, 1.58 | 0.26, 0.49 |
-| `trim_code`, `trim_trial` | 65, 1 | 72, 1 | 62, 0 | 68, 0 |
-| `static_error_ps` | -1.6 | -0.5 | -3.4 | -3.6 |
-| `cpu_s` | 71 | 71 | 90 | 70 |
+| `spur_dbc` | -55.9 | -64.7 | -51.3 | -69.3 |
+| `spur_vp_alone_dbc` | -55.7 | -67.6 | -51.1 | -72.2 |
+| `deviation_khz` | 161 | 58 | 273 | 34 |
+| Kp, Ki of the fit (GHz/V) | 0.66, 1.34 | 0.36, 0.90 | 0.91, 1.76 | 0.34, 0.63 |
+| `trim_code`, `trim_trial` | 63, 0 | 71, 0 | 63, 0 | 69, 0 |
+| `static_error_ps` | -1.0 | -3.2 | -5.0 | -0.4 |
+| `cpu_s` | 55 | 61 | 68 | 86 |
 
-The CPU times were taken with about seven loaded cores on the machine. The worst corner is ff_cold, where Kp is highest, at -52.6 dBc, 20 dB inside the limit.
+No run needed the longer hold. The worst corner is ff_cold, where Kp is highest, at -51.3 dBc, 19 dB inside the limit. The CPU times were taken on a shared machine, where the runs on the schematic VCO's fits had cost 70 to 90 s.
 
 The sideband comes almost entirely from vp. The integral path moves it by less than 3 dB, because vi's ripple is a few microvolts. The limit is -32 dBc and the stretch goal -38 dBc.
 
@@ -52,4 +52,4 @@ The sideband comes almost entirely from vp. The integral path moves it by less t
 
 ## Hold extension
 
-In the first clean-clone CI run with the planted pump steering fault, the spur bench at ss_hot exited with an error instead of printing a spur, so the fault was not counted as caught. Under the fault vp sits about 50 mV above v_pref, run b starts 367 ps from its balance, and after the 12-cycle hold the error still moved by 3.58 ps a cycle, over the 2 ps limit of a steady lock. The locked run of `benches/pump_deck.py` now holds a loop that is still settling once more for 36 cycles before it judges the lock, so a slip that moves the balance still gives a spur figure. The trim bench uses the same hold. A clean run settles within the first 12 cycles at every corner and never takes the longer hold, so its cost is unchanged.
+In the first clean-clone CI run with the planted pump steering fault, the spur bench at ss_hot exited with an error instead of printing a spur, so the fault was not counted as caught. Under the fault vp sits about 50 mV above v_pref, run b starts 367 ps from its balance, and after the 12-cycle hold the error still moved by 3.58 ps a cycle, over the 2 ps limit of a steady lock. The locked run of `benches/pump_deck.py` now holds a loop that is still settling once more for 36 cycles before it judges the lock, so a slip that moves the balance still gives a spur figure. The trim bench uses the same hold. A clean run settles within the first 12 cycles at every corner and never takes the longer hold, so its cost is unchanged. With the fault applied, the bench at ss_hot held code 72 again for 36 cycles and gave -24.9 dBc in 151 CPU-seconds, so the fault is caught there.

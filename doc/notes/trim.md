@@ -8,7 +8,7 @@ The proportional pump, integral pump, leakage replica, trim DAC, PFD and sampler
 
     f = 1.0 GHz + Kp (vp - v_pref) + Ki (vi - vi_lock)
 
-with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh`. The tables below were taken with the schematic VCO's fits and the table of that time (Ip 6, Ii 6). Since the refit on the drawn VCO the entry is Ip 5, Ii 5, the lowest legal Ii, and the figures of the last CI run are in the README.
+with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh`. Since the refit on the drawn VCO the entry is Ip 5, Ii 5, the lowest legal Ii, and the Results below use it. The older tables were taken with the schematic VCO's fits and the table of that time (Ip 6, Ii 6).
 
 ## Why two runs
 
@@ -20,7 +20,7 @@ Run a, run b and the SAR model below make up one run of the bench.
 
 1. **Run a (transistors, vi held).** vi is held at vi_lock through 1 Ohm. Operating points at codes 64 and 96 give the static current into vi (leakage, replica, trim DAC and the pumps' off currents) and the trim LSB. Two open-loop transients with the oscillator at exactly 1.0 GHz place fb about 20 ps before and after REF_CLK at the PFD, and give the pumps' net charge on vi a cycle and vp's mean against v_pref. The second skew is placed from the first one's measured skew, because the two kit buffers differ by up to 37 ps in a mismatch sample. A straight line through the two charges gives the charge at zero skew and its slope, and the balance error at a code is the skew at which that charge and the static current leave vi no net charge.
 2. **SAR model (Icarus through d_cosim).** The logic (`rtl/`, top `benches/trim_cosim.sv`) runs with CONTROL.sar_test and band_override set, BAND at the fit's band for N = 20, SETTLE at 1 (16 cycles) and the pump register of N = 20, around the behavioural loop of `model/behavioural.py` (fitted PFD and proportional path). In the integral path, run a's slope stands for the integral pump current, and run a's static current plus its charge at zero skew becomes a current into vi, which the trim code moves by run a's LSB. The loop starts from vi at v_preset, and the run stops when LOCK rises, after CONFIRM. The bench keeps the SAR's own result and the code and trial unit at LOCK.
-3. **Run b (transistors, free loop).** The loop runs 8 reference cycles at code 64 and then 8 at the code and trial unit of step 2, each started in lock at its balance error from run a, with vi placed so that the mean frequency is exact with vp's mean from run a. The static error is the mean error at the PFD over the last six cycles. The figure after trim fails when it still moves by more than 0.5 ps a cycle. The figure before trim is printed with its drift.
+3. **Run b (transistors, free loop).** The loop runs 8 reference cycles at code 64 and then 8 at the code and trial unit of step 2, each started in lock at its balance error from run a, with vi placed so that the mean frequency is exact with vp's mean from run a. The static error is the mean error at the PFD over the last six cycles. When the error after trim still moves by more than 0.5 ps a cycle, that setting is held again for 24 cycles in a second ngspice run, and the figure fails if it still moves. The figure before trim is printed with its drift and never held longer.
 
 The model's short settle wait is allowed because run a's figures are operating points and settled open-loop cycles, so the coarse path's tail ("Review of the first loop", R16) is not in them. The whole transistor SAR starts in lock with the coarse path at its operating point for the same reason.
 
@@ -40,6 +40,39 @@ The model's short settle wait is allowed because run a's figures are operating p
 The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file.
 
 ## Results
+
+Schematic transistors with estimated wire loads and the trim DAC with leakage dummies, on the fits of the extracted VCO (Ip 5, Ii 5 at N = 20). Each corner is one run of `signoff sim signoff/bearclk.toml trim --corner CORNER -j 1`, ff_cold after the change that lets a run through a recovered gmin step (see Design failures). Nominal is the run without mismatch, and samples 1 to 5 use seeds 1 to 5. Errors are at the PFD inputs, positive when fb is late. Hold is the length of the last hold after trim.
+
+| Corner | Sample | Static current at code 64 (nA) | Charge at zero skew (fC) | Balance at code 64 (ps) | Before trim, magnitude (ps, and drift in ps a cycle) | SAR result | Code, trial at LOCK | Balance after trim (ps) | After trim (ps, and drift) | Hold (cycles) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 1.057 | 0.0457 | -7.90 | 8.40 (-0.251) | 64 | 64, 1 | -3.90 | -4.65 (-0.182) | 8 | 90 |
+| tt | 1 | -3.799 | 0.0249 | 5.51 | 4.66 (0.449) | 65 | 65, 0 | -2.56 | -3.15 (0.129) | 8 | 83 |
+| tt | 2 | -3.573 | 0.0178 | 5.71 | 5.32 (-0.208) | 65 | 65, 0 | -2.21 | -2.34 (0.129) | 8 | 102 |
+| tt | 3 | 16.675 | 0.1159 | -60.93 | 61.51 (-0.024) | 57 | 57, 0 | -2.85 | -2.21 (-0.072) | 8 | 80 |
+| tt | 4 | -2.609 | 0.0049 | 5.46 | 4.04 (-0.405) | 65 | 65, 0 | -2.85 | -4.54 (-0.142) | 8 | 86 |
+| tt | 5 | 10.272 | 0.1271 | -34.99 | 35.62 (0.185) | 60 | 60, 0 | -6.10 | -6.01 (-0.052) | 8 | 89 |
+| ss_hot | nominal | -1.787 | -0.4981 | 72.22 | 90.98 (4.280) | 72 | 72, 1 | -3.90 | -6.94 (-0.391) | 8 | 87 |
+| ss_hot | 1 | -6.138 | -0.5871 | 84.51 | 109.54 (5.449) | 73 | 74, 1 | -7.90 | -10.06 (-0.081) | 8 | 94 |
+| ss_hot | 2 | -5.917 | -0.6665 | 90.91 | 118.24 (5.661) | 74 | 74, 0 | -4.26 | -8.75 (-0.077) | 8 | 90 |
+| ss_hot | 3 | 12.262 | -0.4064 | 24.46 | 20.91 (-0.391) | 67 | 67, 0 | -6.63 | -15.18 (-0.106) | 24 | 153 |
+| ss_hot | 4 | -5.063 | -0.5750 | 93.78 | 126.13 (6.819) | 73 | 73, 0 | -6.05 | -8.44 (-0.250) | 8 | 99 |
+| ss_hot | 5 | 6.275 | -0.4876 | 49.02 | 57.66 (2.602) | 69 | 70, 1 | -7.46 | -9.59 (-0.167) | 8 | 86 |
+| ff_cold | nominal | 0.148 | 0.0799 | -9.93 | 11.97 (-0.298) | 63 | 64, 1 | -5.82 | -8.52 (-0.332) | 8 | 95 |
+| ff_cold | 1 | -6.075 | 0.0735 | 5.04 | 2.54 (0.125) | 65 | 65, 0 | -3.03 | -6.29 (-0.031) | 8 | 85 |
+| ff_cold | 2 | -5.782 | 0.0536 | 6.35 | 5.29 (-0.044) | 66 | 66, 1 | -5.26 | -6.94 (0.104) | 8 | 92 |
+| ff_cold | 3 | 19.949 | 0.1350 | -69.93 | 73.53 (1.450) | 56 | 56, 1 | -1.17 | -2.44 (0.082) | 8 | 111 |
+| ff_cold | 4 | -4.469 | 0.0554 | 3.88 | 0.15 (-0.612) | 65 | 65, 0 | -4.41 | -8.43 (-0.374) | 8 | 106 |
+| ff_cold | 5 | 11.745 | 0.1446 | -45.30 | 34.38 (-0.230) | 59 | 59, 0 | -3.68 | -4.44 (-0.202) | 8 | 104 |
+| ff_hot | nominal | -8.838 | -0.3897 | 46.02 | 54.68 (1.407) | 70 | 70, 1 | -3.02 | -4.98 (-0.071) | 8 | 79 |
+| ff_hot | 1 | -19.819 | -0.4409 | 62.97 | 80.26 (2.656) | 71 | 72, 1 | -3.64 | -6.04 (-0.113) | 8 | 89 |
+| ff_hot | 2 | -17.054 | -0.5015 | 60.52 | 76.97 (2.696) | 72 | 72, 1 | -3.96 | -5.98 (0.058) | 8 | 83 |
+| ff_hot | 3 | 19.870 | -0.2767 | -10.61 | 11.58 (-0.033) | 63 | 63, 0 | -1.77 | -2.89 (0.368) | 8 | 113 |
+| ff_hot | 4 | -15.761 | -0.4768 | 59.08 | 75.61 (2.219) | 71 | 71, 0 | -2.13 | -5.36 (-0.121) | 8 | 114 |
+| ff_hot | 5 | 1.087 | -0.3705 | 28.27 | 29.83 (0.235) | 68 | 68, 1 | -3.13 | -5.07 (-0.179) | 8 | 81 |
+
+Every run gives its figure. After trim the error lies between -2.2 and -15.2 ps, and the worst is 15.18 ps (ss_hot, sample 3), against the 25 ps limit. Only that run needed the longer hold. Sample 3 sources 12 to 20 nA into vi at code 64 at every corner, so its SAR ends 7 to 8 codes below 64 at tt and ff_cold. Adding the dummies changed the mismatch draw of every instance after them, so the samples here are not the draws of the table below. A run costs 79 to 114 CPU-seconds, and 153 with the longer hold, about what the same bench cost before the DAC change (85 to 108 s at ss_hot).
+
+## Results on the schematic VCO's fits
 
 Schematic transistors with estimated wire loads. Each row is one run of `signoff sim signoff/bearclk.toml trim --corner CORNER`. The tt rows come from the bench as committed. The other corners were run before the `.nodeset` on vp and the start check were added, which change nothing in a run whose operating point converges. Nominal is the run without mismatch, and samples 1 to 5 use seeds 1 to 5. Errors are at the PFD inputs, positive when fb is late.
 
@@ -136,3 +169,7 @@ At the lowest legal Ii the trim ends 5 codes above 64, so the residual at ff_hot
 **Mismatch moves v_pref.** In a mismatch sample at tt v_pref sat 7.5 mV below the fit's, which the linear oscillator read as 4.5 MHz slow, and the error ran to 280 ps. The sample's own v_pref is now taken from run a. Its first estimate was a plain mean of unevenly spaced samples, which the PFD kicks pulled 0.4 mV low, so it is now a time average over whole cycles.
 
 **False operating points of v_pref and vp.** In one sample at ss_hot, gmin stepping converged with v_pref at -0.91 V and vp at 2.97 V, and run a returned a charge of -473 fC a cycle. In tt sample 4 the second run b segment started with vp at 2.85 V, and the loop never locked. A `.nodeset` of v_pref and vp at the fit's v_pref now steers the operating point, both samples converge, and each run checks that vp starts within 0.1 V of v_pref.
+
+**Hold after trim still settling at ss_hot.** Two clean-clone CI runs on the refitted loop (Ip 5, Ii 5) gave no figure for two of the 20 runs, one of them ss_hot sample 3. The line that signoff quoted, "run b, code 64 trial 0: the error still moves by +2.61 ps a cycle", is the last line of the bench's log and not its failure, because the figure before trim is never judged on its drift. The run failed on the hold after trim (code 71, trial 1), whose error still moved by -0.52 ps a cycle against the 0.5 ps limit. The two CI runs did not differ. Both stopped at the same run with the same drift, and a run of `signoff sim` at ss_hot repeated both drifts to the last digit. The bench has no unseeded or timing-dependent input: the mismatch seed is in the header, the SAR model's seed is fixed and every ngspice run uses one thread. The figures that a README row gave for "every corner and sample" had been taken from the 18 runs of the first of those CI runs that printed one. After trim the free loop settles 2 to 5 ps below run a's balance, where it starts, and at ss_hot that approach still has a tail after 8 cycles. `locked_run` in `benches/pump_deck.py` now holds a strict setting that still moves for 24 cycles in a second ngspice run, and the spur bench uses the same hold instead of its own. On the DAC of that time sample 3 then settled at -13.56 ps, moving by 0.02 ps a cycle, where the 8-cycle hold had read -11.6 ps.
+
+**Expression overflow in a gmin step.** With the leakage dummies in the DAC, run b of ff_cold sample 3 stopped on "Error: 5.37461e+259, 2 out of range for ^" in the filter resistor's model. The error came from a dynamic gmin step that ngspice then dropped, and true gmin stepping converged, so the run itself was sound. `benches/pump_deck.py` now lets exactly that sequence pass, an overflow followed by the failed dynamic stepping and a completed true gmin stepping, and still fails on any other error line. The run then gave -2.44 ps after trim.
