@@ -103,6 +103,8 @@ segment carry, so a 100 ns step would read the settling.
 
 ## Results
 
+The block testbench figures below were taken on the 7 um splitter without leakage dummies and have not been repeated on the present netlist, whose sign-off figures are under Sign-off bench.
+
 With the bias block and the pump, the bench has been run once, at tt (schematic
 with estimated wire loads, no mismatch), where Ii came out at 7.825 uA:
 
@@ -176,7 +178,7 @@ mismatch.
 
 ## Sign-off bench
 
-benches/dac.sp is the dac bench of the sign-off configuration, and it holds the rows trim_step and trim_range. The DAC takes its reference from the integral pump as in the core. The pump runs at Ii code 5, which is the code the loop uses at N = 20 (PUMP_CODE_N20 = 8'h55 in the pump table since the refit on the drawn VCO), and it takes ib and v_preset from the bias block. The per-sample tables below were taken at Ii code 6, the table's entry before that refit. The bias block's other outputs end in their consumers' input devices, as in the block testbench. signoff runs the deck once for each of 5 mismatch samples at every corner, and each run keeps its own draw for all of its analyses.
+benches/dac.sp is the dac bench of the sign-off configuration, and it holds the rows trim_step and trim_range. The DAC takes its reference from the integral pump as in the core. The pump runs at Ii code 5, which is the code the loop uses at N = 20 (PUMP_CODE_N20 = 8'h55 in the pump table since the refit on the drawn VCO), and it takes ib and v_preset from the bias block. The per-sample table below was taken at Ii code 5. The bias block's other outputs end in their consumers' input devices, as in the block testbench. signoff runs the deck once for each of 5 mismatch samples at every corner, and each run keeps its own draw for all of its analyses.
 
 The bench first solves the bias point and holds vi (the DAC's and the pump's output) at the v_preset that the bias block gives. The loop presets vi there, and the fitted models put the locked vi at N = 20 between 0.79 V (ss_hot) and 1.09 V (ff_cold). The window edges were checked outside the configuration (see Fine MSB step long in one mismatch sample). Ii is the mean of the pump's up and dn currents, each measured at that vi with one request asserted. One DC sweep then solves all 128 codes with trial low, and a second one repeats codes 0 to 112 in steps of 16 with trial high, which puts the trial unit on every segment twice.
 
