@@ -170,6 +170,6 @@ At the lowest legal Ii the trim ends 5 codes above 64, so the residual at ff_hot
 
 **False operating points of v_pref and vp.** In one sample at ss_hot, gmin stepping converged with v_pref at -0.91 V and vp at 2.97 V, and run a returned a charge of -473 fC a cycle. In tt sample 4 the second run b segment started with vp at 2.85 V, and the loop never locked. A `.nodeset` of v_pref and vp at the fit's v_pref now steers the operating point, both samples converge, and each run checks that vp starts within 0.1 V of v_pref.
 
-**Hold after trim still settling at ss_hot.** Two clean-clone CI runs on the refitted loop (Ip 5, Ii 5) gave no figure for two of the 20 runs, one of them ss_hot sample 3. The line that signoff quoted, "run b, code 64 trial 0: the error still moves by +2.61 ps a cycle", is the last line of the bench's log and not its failure, because the figure before trim is never judged on its drift. The run failed on the hold after trim (code 71, trial 1), whose error still moved by -0.52 ps a cycle against the 0.5 ps limit. The two CI runs did not differ. Both stopped at the same run with the same drift, and a run of `signoff sim` at ss_hot repeated both drifts to the last digit. The bench has no unseeded or timing-dependent input: the mismatch seed is in the header, the SAR model's seed is fixed and every ngspice run uses one thread. The figures that a README row gave for "every corner and sample" had been taken from the 18 runs of the first of those CI runs that printed one. After trim the free loop settles 2 to 5 ps below run a's balance, where it starts, and at ss_hot that approach still has a tail after 8 cycles. `locked_run` in `benches/pump_deck.py` now holds a strict setting that still moves for 24 cycles in a second ngspice run, and the spur bench uses the same hold instead of its own. On the DAC of that time sample 3 then settled at -13.56 ps, moving by 0.02 ps a cycle, where the 8-cycle hold had read -11.6 ps.
+**Hold after trim still settling at ss_hot.** Two clean-clone CI runs on the refitted loop (Ip 5, Ii 5) gave no figure for two of the 20 runs, one of them ss_hot sample 3. The line that signoff quoted, "run b, code 64 trial 0: the error still moves by +2.61 ps a cycle", is the last line of the bench's log and not its failure, because the figure before trim is never judged on its drift. The run failed on the hold after trim (code 71, trial 1), whose error still moved by -0.52 ps a cycle against the 0.5 ps limit. The two CI runs did not differ. Both stopped at the same run with the same drift, and a run of `signoff sim` at ss_hot repeated both drifts to the last digit. The bench has no unseeded or timing-dependent input: the mismatch seed is in the header, the SAR model's seed is fixed and every ngspice run uses one thread. No logged CI run on the refitted loop gave all 20 figures. The README row that calls the row met at every corner and sample agrees in its other rows with the first of the two runs (trim_step 0.0772 % at tt, model_agreement 28.9 % at ss_hot), which printed 18 of the 20 figures, so it was most likely taken from those. After trim the free loop settles 2 to 5 ps below run a's balance, where it starts, and at ss_hot that approach still has a tail after 8 cycles. `locked_run` in `benches/pump_deck.py` now holds a strict setting that still moves for 24 cycles in a second ngspice run, and the spur bench uses the same hold instead of its own. On the DAC of that time sample 3 then settled at -13.56 ps, moving by 0.02 ps a cycle, where the 8-cycle hold had read -11.6 ps.
 
 **Expression overflow in a gmin step.** With the leakage dummies in the DAC, run b of ff_cold sample 3 stopped on "Error: 5.37461e+259, 2 out of range for ^" in the filter resistor's model. The error came from a dynamic gmin step that ngspice then dropped, and true gmin stepping converged, so the run itself was sound. `benches/pump_deck.py` now lets exactly that sequence pass, an overflow followed by the failed dynamic stepping and a completed true gmin stepping, and still fails on any other error line. The run then gave -2.44 ps after trim.
