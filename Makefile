@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii layout noise-plot
+.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii trim-track layout noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -79,6 +79,10 @@ trim: setup
 
 trim-low-ii: setup
 	signoff sim benches/trim_long.toml trim_low_ii --corner ff_hot --samples 0
+
+# Two tracking moves of the trim on transistors at tt, outside CI
+trim-track: setup
+	signoff sim benches/trim_long.toml trim_track --corner tt --samples 0
 
 # Jitter estimate at tt and its phase noise plot, outside CI
 NOISE_RUN := build/signoff/bearclk.sim.noise/spec/noise/tt
