@@ -83,6 +83,8 @@ def run_streaming(folder, name, body):
 def main():
     parser = argparse.ArgumentParser(description="Trim tracking moves on transistors")
     parser.add_argument("--cycles", type=int, default=STOP_CYCLES, help="reference cycles to simulate")
+    parser.add_argument("--start", type=int, default=None,
+                        help="start setting in half LSB from code 64 with the trial unit off, one LSB from the balance by default")
     args = parser.parse_args()
 
     environment = pump_deck.environment_of("trim_track")
@@ -105,7 +107,7 @@ def main():
     balance = track_measure.balance_steps(figures["static"], figures["offset"], figures["lsb"], REF_PERIOD)
     nearest = int(round(balance))
     direction = 1 if nearest >= -1 else -1
-    code, trial = track_measure.setting_of(nearest + NEEDED_MOVES * direction)
+    code, trial = track_measure.setting_of(nearest + NEEDED_MOVES * direction if args.start is None else args.start)
     log(f"run a balance {balance:+.2f} half LSB from code 64 with the trial unit off, nearest setting "
         f"{track_measure.setting_of(nearest)}, start at code {code} trial {trial}")
     for steps in range(nearest, nearest + (NEEDED_MOVES + 1) * direction, direction):

@@ -116,6 +116,24 @@ One run without mismatch (`make trim-low-ii`, schematic transistors) gave the fo
 
 At the lowest legal Ii the trim ends 5 codes above 64, so the residual at ff_hot is far inside the range, and the error after trim meets the limit with margin. The kit's models give the integrating node only nanoamps of leakage at 125 C (see the leakage replica notes), so this run checks the range against the pumps' own charge rather than against junction leakage.
 
+## Tracking on transistors
+
+`make trim-track` runs `benches/trim_track.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_track`. It shows the half-LSB tracking of CONFIRM and LOCKED on the circuit of the trim bench. The logic has no register setting that skips the SAR and keeps tracking, so the logic runs under the test wrapper `benches/trim_track_cosim.sv`, which skips the SAR. When the sequencer first reaches ACQUIRE, the wrapper forces it into CONFIRM for one reference cycle with the start code and trial unit, cleared vote counters and an in-range SAR, and then releases it. From there the unchanged RTL tracks on its own in the SAR test setting (votes of 32 decisions, a move after 8 agreeing votes). The wrapper prints every vote as the run goes.
+
+The bench does run a and the SAR model as the trim bench does, and takes the balance from run a as a DAC setting in half LSB. The run starts one LSB from the nearest half step to that balance, so that tracking must walk two half steps back to it. It starts from the side that keeps all three settings on one side of the carry from code 63 to 64 (see below). The loop starts in lock at run a's balance for the start setting and runs for 640 reference cycles. The error before a move is the mean error at the PFD over the 64 cycles before it, and the error after is the mean over 64 cycles from one vote after it. A move goes the right way when it is half an LSB toward less current with fb early, or toward more current with fb late. The bench prints `right_way_moves`, and the row `trim_tracking_moves` of `benches/trim_long.toml` asks for 2.
+
+One run at tt without mismatch (`make trim-track`, schematic transistors, oscillator with the gain of the fit on the extracted VCO, Kp 0.659 GHz/V and Ki 1.340 GHz/V at N = 20) gave the following. Run a put the balance at -1.29 half LSB from code 64 with the trial unit off, nearest to code 64 with the trial unit on, so the run started at code 65 with the trial unit on. The SAR model ended at code 64 with the trial unit off.
+
+| Setting | Cycles | Run a balance (ps) | Mean error (ps) | Votes |
+|---|---|---|---|---|
+| Code 65, trial unit on (start) | 10 to 266 | -8.71 | -10.80 | 8, all 32 of 32 early after the first |
+| Code 64, trial unit off (move 1 at cycle 267) | 267 to 522 | -4.91 | -7.07 after, -6.74 before move 2 | 8, all 32 of 32 early |
+| Code 64, trial unit on (move 2 at cycle 523) | 523 to 640 | -1.12 | -3.16 after, -3.08 over the last 40 cycles | 3, all 32 of 32 early |
+
+Both moves went the right way, toward less current with fb early, and each moved the error by 3.6 to 3.7 ps against the 3.8 ps that run a gives for half an LSB. The error settled within about 30 cycles of each move and drifted by less than 0.002 ps a cycle before each one. The free loop sat about 2 ps earlier than run a's balance at every setting, the same offset as in the trim bench's run b. At -3.1 ps the votes were still all early, so the sequencer stayed in CONFIRM and would next move to code 63 with the trial unit off, across the carry. The run took 2505 CPU-seconds, 2469 of them in the 640-cycle transient (3.9 CPU-seconds a cycle with the logic in the deck, on a loaded machine).
+
+Note that the carry from code 63 to 64 kicks the loop. In a 30-cycle trial of the same bench that placed the logic at code 63 from code 64, the error went from +28 ps to +150 ps within 9 cycles and was still +64 ps at the end of the run. Move 1 above, which changes bit 0 and the trial unit, moved the error by only 2 ps more than its static step for about 10 cycles. At tt the balance lies between code 63 with the trial unit off and code 64 with it on, so a trimmed part at tt can track across this carry. A tracking move across it has not been run on transistors.
+
 ## Limitations
 
 - The sampler's own offset against the PFD is not in the SAR model, whose sampler decides on the sign of the error at the PFD. The sampler's mismatch is measured by its own bench.
