@@ -108,8 +108,8 @@ def main():
     nearest = int(round(balance))
     direction = 1 if nearest >= -1 else -1
     code, trial = track_measure.setting_of(nearest + NEEDED_MOVES * direction if args.start is None else args.start)
-    log(f"run a balance {balance:+.2f} half LSB from code 64 with the trial unit off, nearest setting "
-        f"{track_measure.setting_of(nearest)}, start at code {code} trial {trial}")
+    log(f"run a balance {balance:+.2f} half LSB from code 64 with the trial unit off, nearest setting code "
+        f"{' trial '.join(map(str, track_measure.setting_of(nearest)))}, start at code {code} trial {trial}")
     for steps in range(nearest, nearest + (NEEDED_MOVES + 1) * direction, direction):
         setting_code, setting_trial = track_measure.setting_of(steps)
         log(f"run a balance at code {setting_code} trial {setting_trial}: "
@@ -148,7 +148,7 @@ def main():
     # Measure the moves
     wave = measure.read_table(folder / "track_run.txt")
     pump_deck.check_start(wave, "tracking run")
-    found, pairs, steps = track_measure.moves(wave, half, max(placed_at, pump_deck.ENABLE_AT), REF_PERIOD,
+    found, pairs, _ = track_measure.moves(wave, half, max(placed_at, pump_deck.ENABLE_AT), REF_PERIOD,
                                               WINDOW_CYCLES, SETTLE_CYCLES)
     first_edge = pump_deck.FIRST_EDGE
     for match in votes:

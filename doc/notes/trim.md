@@ -132,7 +132,7 @@ One run at tt without mismatch (`make trim-track`, schematic transistors, oscill
 
 Both moves went the right way, toward less current with fb early, and each moved the error by 3.6 to 3.7 ps against the 3.8 ps that run a gives for half an LSB. The error settled within about 30 cycles of each move and drifted by less than 0.002 ps a cycle before each one. The free loop sat about 2 ps earlier than run a's balance at every setting, the same offset as in the trim bench's run b. At -3.1 ps the votes were still all early, so the sequencer stayed in CONFIRM and would next move to code 63 with the trial unit off, across the carry. The run took 2505 CPU-seconds, 2469 of them in the 640-cycle transient (3.9 CPU-seconds a cycle with the logic in the deck, on a loaded machine).
 
-Note that the carry from code 63 to 64 kicks the loop. In a 30-cycle trial of the same bench that placed the logic at code 63 from code 64, the error went from +28 ps to +150 ps within 9 cycles and was still +64 ps at the end of the run. Move 1 above, which changes bit 0 and the trial unit, moved the error by only 2 ps more than its static step for about 10 cycles. At tt the balance lies between code 63 with the trial unit off and code 64 with it on, so a trimmed part at tt can track across this carry. A tracking move across it has not been run on transistors.
+Note that the carry from code 63 to 64 kicks the loop. A second run of the bench with the start at code 63 and the trial unit off (`benches/trim_track.py --start -2 --cycles 120`, same header and netlist, 612 CPU-seconds) placed the logic there from code 64 at cycle 10. The kick pulled vi down by 1.2 mV within three cycles, and the error rose from +28 ps to +150 ps at cycle 18. It was back within 5 ps of its settled value by cycle 40 and settled at +1.1 ps, with all three votes 0 of 32 early. Move 1 above, which changes bit 0 and the trial unit, overshot its static step by only 2 ps for about 15 cycles. On transistors at tt the error is therefore +1.1 ps at code 63 with the trial unit off and -3.1 ps at code 64 with it on, so the tracking at tt is expected to dither across this carry in LOCKED, with a kick of over 100 ps at each crossing. A tracking move across the carry has not been run, the kick in the other direction has not been measured, and the other corners and mismatch samples were not run.
 
 ## Limitations
 
