@@ -3,7 +3,7 @@
 .subckt vco vp vi band3 band2 band1 band0 ib outp outn vdda vssa
 
 * bias mirror
-xmdiode ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 10 uA from bias, L 0.5 um for matching and low flicker
+xmdiode ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ diode for the 10 uA from bias, L 0.5 um for matching and low flicker; 3.2 um rather than 4 um gives each tail 1.25 times the current, which the ring needs for gain at ff_cold
 
 * band inverters for the tail steps
 xminv2n band2b band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
@@ -20,11 +20,13 @@ xmes1 tail1 band3b extra1 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 
 xmi1p s1p outp tail1 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi1n s1n outn tail1 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input
 xmp1p s1p vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv1p s1p vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv1p s1p vi dv1p vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv1p dv1p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx1p s1p s1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr1p s1p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 xmp1n s1n vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv1n s1n vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv1n s1n vi dv1n vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv1n dv1n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx1n s1n s1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr1n s1n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 
@@ -67,11 +69,13 @@ xmes2 tail2 band3b extra2 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 
 xmi2p s2p s1n tail2 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi2n s2n s1p tail2 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input
 xmp2p s2p vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv2p s2p vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv2p s2p vi dv2p vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv2p dv2p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx2p s2p s2n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr2p s2p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 xmp2n s2n vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv2n s2n vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv2n s2n vi dv2n vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv2n dv2n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx2n s2n s2p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr2n s2n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 
@@ -114,11 +118,13 @@ xmes3 tail3 band3b extra3 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 
 xmi3p outp s2n tail3 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi3n outn s2p tail3 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input
 xmp3p outp vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv3p outp vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv3p outp vi dv3p vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv3p dv3p vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx3p outp outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr3p outp vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 xmp3n outn vp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.35 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ proportional load, Kp about half of Ki
-xmv3n outn vi vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ integral load, lvt so it still conducts at vi = 0.75 V
+xmv3n outn vi dv3n vssa sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.35 nf=2 ad=1.334 as=2.668 pd=9.78 ps=19.56 $ integral load, lvt so it still conducts at vi = 0.75 V; four times the old 2.3 um, so that its source resistor sets its conductance at the top of vi
+xrv3n dv3n vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=0.7 $ about 0.9 kOhm at ff_cold; caps the integral load's conductance, which would otherwise stop the ring at ff_cold with vi at 1.25 V and above
 xmx3n outn outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, conducts only near the top of the swing
 xr3n outn vssa vssa sky130_fd_pr__res_xhigh_po_1p41 l=1.55 $ fixed 2.3 kOhm share of the load dilutes Kp and Ki
 

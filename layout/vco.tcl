@@ -247,6 +247,10 @@ set yC 41.1
 set yB 58.5
 set yA 88.0
 
+# Integral load width and its source resistor's length
+set wVi 9.2
+set lVi 0.7
+
 # Tracks, bottom to top
 # The bank's plate tracks are shared by the four bit slices, which lie side by side.
 set pitch 0.9
@@ -387,7 +391,7 @@ stack 5 $xOn [expr {$yB-0.8}]
 # spines, each gate on a line straight to the other side's spine.
 foreach side {-1 1} out {op on} other {on op} metal {4 5} {
     set xs {}
-    foreach kind {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} w {1 2.3 1.1} l {0.15 0.35 0.35} dx {3.0 10.0 13.0} gate [list $other vi vp] {
+    foreach kind {nfet_01v8 nfet_01v8_lvt} w {1 1.1} l {0.15 0.35} dx {3.0 15.3} gate [list $other vp] {
         set x [expr {$xc + $side * $dx}]
         place [devcell $kind $w $l 1] $x $yC
         set h [half $l 1]
@@ -429,7 +433,32 @@ foreach side {-1 1} out {op on} other {on op} metal {4 5} {
         set by [expr {$yC - [gatey nfet $w 1 1]}]
         rect m1 [expr {$x-0.145}] [expr {$by-0.2}] [expr {$x+0.145}] [expr {$by+0.115}]
     }
-    set xr [expr {$xc + $side * 16.0}]
+
+    # integral load on its own source resistor
+    # The middle column is the drain. Both sources join on a metal2 bar at the resistor's
+    # lower head, and the upper head drops onto the tap bar beyond it.
+    set x [expr {$xc + $side * 10.5}]
+    place [devcell nfet_01v8_lvt $wVi 0.35 2] $x $yC
+    via1 $x $yC
+    stack $metal $x $yC
+    lappend xs $x
+    gbar nfet $x $yC $wVi 0.35 2 -1
+    set gy [gbar nfet $x $yC $wVi 0.35 2 1]
+    gdrop ch1 vi $x $gy
+    set xd [expr {$xc + $side * 12.9}]
+    set yh [expr {($lVi - 0.16) / 2.0 + 1.0775}]
+    sdbar $x $yC 0.35 2 {0 2} [expr {-$yh}] [list $xd]
+    place [devcell res_xhigh_po_1p41 1.41 $lVi 1] $xd $yC
+    via1 $xd [expr {$yC-$yh}]
+    via1 $xd [expr {$yC+$yh}]
+    set xq [expr {$xc + $side * 14.0}]
+    rect m2 [expr {min($xd,$xq)-0.14}] [expr {$yC+$yh-0.18}] [expr {max($xd,$xq)+0.14}] [expr {$yC+$yh+0.18}]
+    rect m2 [expr {$xq-0.14}] $yMid [expr {$xq+0.14}] [expr {$yC+$yh+0.18}]
+    via1 $xq $yMid
+
+    # The load resistor's metal4 must end short of the p link that rises 18.5 um left of the
+    # centre, or the p sides of two stages short.
+    set xr [expr {$xc + $side * 17.2}]
     place [devcell res_xhigh_po_1p41 1.41 1.55 1] $xr $yC
     via1 $xr [expr {$yC+1.79}]
     stack $metal $xr [expr {$yC+1.79}]
@@ -546,7 +575,7 @@ set Wm 16.0
 set top vco_bias
 load vco_bias -silent
 set drops {}
-mos1 pfet_01v8 4 0.5 8.0 $yA ch1 ib ib vdda
+mos1 pfet_01v8 3.2 0.5 8.0 $yA ch1 ib ib vdda
 mos1 pfet_01v8 0.84 0.15 2.5 $yB ch1 band2b band2 vdda ch2
 mos1 pfet_01v8 0.84 0.15 13.5 $yB ch1 band3b band3 vdda ch2
 mos1 nfet_01v8 0.42 0.15 5.5 $yC ch1 band2b band2 vssa ch2
