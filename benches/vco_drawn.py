@@ -10,11 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BANDS = 16
 FAST_RUN = BANDS
+OVER_RUN = BANDS + 1
 # Bands whose ratio CI measures; set VCO_DRAWN_BANDS=all (or a list like 0,3,7) for others.
 CI_BANDS = (0, 7, 15)
 VI_FAST = 1.25
+# The integral pump can drive vi past its window during acquisition, so band 0 also runs here.
+VI_OVER = 1.6
 LOAD = "12f"
-RESULT = re.compile(r"^result (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+RESULT = re.compile(r"^result (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
 # A measure that finds no crossing is expected when a window holds too few periods: the deck
 # then retries with a lower frequency guess, and a band that never oscillates fails in figures().
 FAILURE = re.compile(r"(?im)^(?!error: measure)(?!.*meas tran .* failed!).*(\berror\b|simulation interrupted|timestep too small|aborted).*$")
@@ -52,9 +55,8 @@ xrvi_{tag} viset_{tag} vi_{tag} vssa sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 xcint_{tag} vssa vi_{tag} vssa vssa sky130_fd_pr__nfet_01v8 w=66 l=15 nf=4 ad=9.57 as=14.36 pd=67.16 ps=100.7
 coutp_{tag} outp_{tag} 0 {LOAD}
 coutn_{tag} outn_{tag} 0 {LOAD}
-ikickp_{tag} 0 outp_{tag} pulse(0 50u 0.1n 50p 50p 150p 1)
-ikickn_{tag} outn_{tag} 0 pulse(0 50u 0.1n 50p 50p 150p 1)
 xvco_{tag} vp_{tag} vi_{tag} band3 band2 band1 band0 ib_vco_{tag} outp_{tag} outn_{tag} vdda vssa {subcircuit}
+.ic v(outp_{tag})=0.49 v(outn_{tag})=0.41 v(xvco_{tag}.s1p)=0.41 v(xvco_{tag}.s1n)=0.49 v(xvco_{tag}.s2p)=0.45 v(xvco_{tag}.s2n)=0.45
 """
     return lines.strip()
 
@@ -73,20 +75,27 @@ def bands_wanted(text):
 
 
 def deck(environment, bands):
-    # Run 16 is band 0 with vi at the fast end of its window; the others are bands at v_preset.
-    runs = [FAST_RUN] + list(bands)
+    # Run 16 is band 0 with vi at the fast end of its window, run 17 band 0 beyond it, the others bands at v_preset.
+    runs = [FAST_RUN, OVER_RUN] + list(bands)
     listing = "\n".join(f"let runlist[{index}] = {run}" for index, run in enumerate(runs))
     control = f"""
 .control
 set num_threads=1
 set noaskquit
-op
-let level = v(v_preset_d)
+
+* read v_preset
+* A plain op ignores .ic, so the level comes from the first point of a short transient.
+tran 1p 2p
+let level = v(v_preset_d)[0]
 set vpreset = "$&level"
 setplot const
 destroy all
 let vpreset = $vpreset
 echo "v_preset_v = $&vpreset"
+
+* run each band from the ring's start state
+* A run lasts 16 periods of its guess. A ring counts as running when its swing over periods
+* 11 to 16 is at least 0.1 V and no less than 0.95 of that over periods 7 to 10.
 let fprev = 1.5e9
 let runlist = vector({len(runs)})
 {listing}
@@ -98,6 +107,10 @@ while index < {len(runs)}
   if run = {FAST_RUN}
     let band = 0
     let offset = {VI_FAST} - vpreset
+  end
+  if run = {OVER_RUN}
+    let band = 0
+    let offset = {VI_OVER} - vpreset
   end
   let bit3 = floor(band/8)
   let bit2 = floor(band/4) - 2*floor(band/8)
@@ -111,50 +124,71 @@ while index < {len(runs)}
   let attempt = 0
   let fd = 0
   let fs = 0
-  while attempt < 4
+  let swing = 0
+  while attempt < 3
     reset
-    let tmax = 1/(40*fprev)
-    let tsettle = 8/fprev
-    let tstop = 16/fprev
+    let period = 1/fprev
+    let tmax = period/40
+    let tearly = 6*period
+    let tmid = 10*period
+    let tstop = 16*period
     tran $&tmax $&tstop 0 $&tmax
     let vdd_drawn = v(outp_d)-v(outn_d)
     let vdd_schematic = v(outp_s)-v(outn_s)
+    let early_d = 0
+    let late_d = 0
+    let early_s = 0
+    let late_s = 0
     let t1 = -1
     let t2 = -1
     let t3 = -1
     let t4 = -1
-    meas tran t1 when vdd_drawn=0 rise=1 td=$&tsettle
-    meas tran t2 when vdd_drawn=0 rise=5 td=$&tsettle
-    meas tran t3 when vdd_schematic=0 rise=1 td=$&tsettle
-    meas tran t4 when vdd_schematic=0 rise=5 td=$&tsettle
+    meas tran early_d pp vdd_drawn from=$&tearly to=$&tmid
+    meas tran late_d pp vdd_drawn from=$&tmid to=$&tstop
+    meas tran early_s pp vdd_schematic from=$&tearly to=$&tmid
+    meas tran late_s pp vdd_schematic from=$&tmid to=$&tstop
+    meas tran t1 when vdd_drawn=0 rise=1 td=$&tmid
+    meas tran t2 when vdd_drawn=0 rise=3 td=$&tmid
+    meas tran t3 when vdd_schematic=0 rise=1 td=$&tmid
+    meas tran t4 when vdd_schematic=0 rise=3 td=$&tmid
     let fd = 0
     let fs = 0
     if t2 > t1
-      let fd = 4/(t2-t1)
+      let fd = 2/(t2-t1)
     end
     if t4 > t3
-      let fs = 4/(t4-t3)
+      let fs = 2/(t4-t3)
     end
-    if v(outp_d)[0] gt v(vdda)[0]
+    let dead = 0
+    if late_d < 0.1 | late_d < 0.95*early_d
       let fd = 0
+      let dead = 1
     end
-    if v(outp_s)[0] gt v(vdda)[0]
+    if late_s < 0.1 | late_s < 0.95*early_s
       let fs = 0
+      let dead = 1
     end
     set fdnow = "$&fd"
     set fsnow = "$&fs"
+    set swingnow = "$&late_d"
+    set deadnow = "$&dead"
     setplot const
     destroy all
     let fd = $fdnow
     let fs = $fsnow
-    if fd > 0 & fs > 0
-      let attempt = 4
+    let swing = $swingnow
+    if $deadnow = 1
+      let attempt = 3
     else
-      let fprev = fprev/1.6
-      let attempt = attempt + 1
+      if fd > 0 & fs > 0
+        let attempt = 3
+      else
+        let fprev = fprev/1.6
+        let attempt = attempt + 1
+      end
     end
   end
-  echo "result $&run $&offset $&fd $&fs"
+  echo "result $&run $&offset $&fd $&fs $&swing"
   if fd > 0
     let fprev = 1.05*fd
   end
@@ -190,26 +224,32 @@ rusage all
 
 
 def figures(text, bands=range(BANDS)):
-    """Figures from the ngspice log: fmax and the drawn-to-schematic ratio of each band asked for."""
+    """Figures from the ngspice log: fmax, the run beyond the window and the drawn-to-schematic ratio of each band asked for."""
     runs = {}
     for match in RESULT.finditer(text):
-        runs[int(match.group(1))] = (float(match.group(3)), float(match.group(4)))
-    missing = [run for run in list(bands) + [FAST_RUN] if run not in runs]
+        runs[int(match.group(1))] = tuple(float(match.group(index)) for index in (3, 4, 5))
+    missing = [run for run in list(bands) + [FAST_RUN, OVER_RUN] if run not in runs]
     if missing:
         raise RuntimeError(f"no result for runs {missing}")
     values = {}
     for band in bands:
-        drawn, schematic = runs[band]
+        drawn, schematic, _ = runs[band]
         if drawn <= 0 or schematic <= 0:
             raise RuntimeError(f"band {band} did not oscillate at v_preset (drawn {drawn:g}, schematic {schematic:g})")
         values[f"f_band{band}_ghz"] = drawn / 1e9
         values[f"ratio_band{band}"] = drawn / schematic
-    drawn, schematic = runs[FAST_RUN]
+    drawn, schematic, swing = runs[FAST_RUN]
     if drawn <= 0 or schematic <= 0:
         raise RuntimeError("band 0 did not oscillate at the fast end of the vi window")
     values["fmax_ghz"] = drawn / 1e9
     values["fmax_schematic_ghz"] = schematic / 1e9
     values["ratio_fmax"] = drawn / schematic
+    values["swing_fmax_v"] = swing
+    drawn, _, swing = runs[OVER_RUN]
+    if drawn <= 0:
+        raise RuntimeError(f"band 0 of the drawn ring did not keep oscillating with vi at {VI_OVER} V")
+    values["f_over_ghz"] = drawn / 1e9
+    values["swing_over_v"] = swing
     return values
 
 
