@@ -1,15 +1,12 @@
 * vco band sweep on the bias block
 
-.param rest=0 tramp=10p tkick=0.1n
 .param vpofs=0 viofs=0 b3=0 b2=0 b1=0 b0=0
 .option method=trap
-* Finer gmin steps, because the default ones can land on an operating point above the supply at ss_hot.
-.option gminsteps=40
 
 * supplies and enable
-vsupply vdda 0 pwl(0 {(1-rest)*vdd} {tramp} {vdd})
+vsupply vdda 0 {vdd}
 vground vssa 0 0
-venable ensource 0 pwl(0 {(1-rest)*vdd} {tramp} {vdd})
+venable ensource 0 {vdd}
 renable ensource en 1k
 
 * bias block
@@ -59,62 +56,30 @@ rband0 b0source band0 1k
 coutp outp 0 12f
 coutn outn 0 12f
 
-* start kick
-* A 10 fC differential pulse stands in for device noise, because the testbench is perfectly symmetric.
-ikickp 0 outp pulse(0 50u {tkick} 50p 50p 150p 1)
-ikickn outn 0 pulse(0 50u {tkick} 50p 50p 150p 1)
-
 * ammeters on the bias current and the ring supply
 vib ib_vco ib 0
 vring vdda vdda_ring 0
 xvco vp vi band3 band2 band1 band0 ib outp outn vdda_ring vssa vco
 
+* ring start state
+* Hold the ring nodes near their balance while the operating point is found, because without
+* them the solver can land above the supply or fall back to a hidden transient. The 80 mV
+* offsets start the ring. Offsets of 0.3 V left the ring in a static state at ff_hot.
+.ic v(outp)=0.49 v(outn)=0.41 v(xvco.s1p)=0.41 v(xvco.s1n)=0.49 v(xvco.s2p)=0.45 v(xvco.s2n)=0.45
+
 .control
 set num_threads=1
 set noaskquit
 
-* start from rest in band 7
-* The kick comes at 700 ns, because the ring can't run before v_pref and vi have risen through their filters.
-echo "start-up from rest, band 7, vi at v_preset"
-alterparam rest = 1
-alterparam tramp = 20n
-alterparam tkick = 700n
-alterparam b2 = 1
-alterparam b1 = 1
-alterparam b0 = 1
-reset
-tran 20p 1u 0 40p
-let vd = v(outp)-v(outn)
-let late_swing = 0
-let tfirst = -1
-let tlast = -1
-meas tran late_swing pp vd from=950n to=1u
-meas tran tfirst when vd=0 rise=1 td=950n
-meas tran tlast when vd=0 rise=11 td=950n
-let startup_f = 0
-if tlast > tfirst
-  let startup_f = 10/(tlast-tfirst)/1e9
-end
-let startup_swing = late_swing/2
-echo "startup_swing_v = $&startup_swing"
-echo "startup_f_ghz = $&startup_f"
-alterparam rest = 0
-alterparam tramp = 10p
-alterparam tkick = 0.1n
-setplot const
-destroy all
-
 * read the bias levels in band 0
-alterparam b2 = 0
-alterparam b1 = 0
-alterparam b0 = 0
-reset
-op
-let level = v(v_pref)
+* A plain op ignores .ic, so the levels come from the first point of a short transient.
+echo "vco: bias levels"
+tran 1p 2p
+let level = v(v_pref)[0]
 set vpref = "$&level"
-let level = v(v_preset)
+let level = v(v_preset)[0]
 set vpreset = "$&level"
-let current = -i(vib)*1e6
+let current = -i(vib)[0]*1e6
 set ibias = "$&current"
 setplot const
 destroy all
@@ -124,16 +89,19 @@ echo "ib_ua = $ibias"
 echo "v_pref_v = $vpref"
 echo "v_preset_v = $vpreset"
 
-* sweep bands at vi = 0.75 V, v_preset and 1.25 V
+* sweep bands at both ends of the vi window
+* Each run lasts 12 periods of its guess. The swing of periods 8 to 12 must be at least
+* 0.1 V and no less than 0.95 of that of periods 5 to 7, or the band counts as dead.
 * Results are kept in the constants plot, because every tran makes a new current plot.
 let fslow = vector(16)*0
-let fmid = vector(16)*0
 let ffast = vector(16)*0
-let vlevel = vector(3)
+let vlevel = vector(2)
 let vlevel[0] = 1.25
-let vlevel[1] = vpreset
-let vlevel[2] = 0.75
-let fprev = 2.5e9
+let vlevel[1] = 0.75
+let swingmin = 10
+let dead = 0
+let fguess = 1.5e9
+let ratio = 0.5
 let band = 0
 while band < 16
   let bit3 = floor(band/8)
@@ -145,7 +113,7 @@ while band < 16
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
   let point = 0
-  while point < 3
+  while point < 2
     let vint = vlevel[point]
     let offset = vint - vpreset
     alterparam viofs = $&offset
@@ -153,100 +121,111 @@ while band < 16
     let attempt = 0
     while attempt < 3
       reset
-      let tmax = 1/(60*fprev)
-      let tsettle = 10/fprev
-      let tstop = 19/fprev
+      let period = 1/fguess
+      let tmax = period/50
+      let tstop = 12*period
+      let tearly = 4*period
+      let tmid = 7*period
       tran $&tmax $&tstop 0 $&tmax
       let vd = v(outp)-v(outn)
+      let early = 0
+      let late = 0
       let tfirst = -1
       let tlast = -1
-      meas tran tfirst when vd=0 rise=1 td=$&tsettle
-      meas tran tlast when vd=0 rise=5 td=$&tsettle
-      if v(outp)[0] gt v(vdda)[0]
-        echo "operating point above the supply"
-        let tlast = -1
-      end
+      let idd = 0
+      meas tran idd avg i(vring) from=$&tmid to=$&tstop
+      meas tran early pp vd from=$&tearly to=$&tmid
+      meas tran late pp vd from=$&tmid to=$&tstop
+      meas tran tfirst when vd=0 rise=1 td=$&tmid
+      meas tran tlast when vd=0 rise=3 td=$&tmid
       let f = 0
       if tlast > tfirst
-        let f = 4/(tlast-tfirst)
+        let f = 2/(tlast-tfirst)
       end
+      let steady = 0
+      if late >= 0.1 & late >= 0.95*early
+        let steady = 1
+      end
+      let idd = abs(idd)*1e3
       set fnow = "$&f"
+      set iddnow = "$&idd"
+      set swingnow = "$&late"
+      set steadynow = "$&steady"
       setplot const
       destroy all
-      if $fnow > 0
-        let fprev = $fnow
+      let f = $fnow
+      if $steadynow = 0
+        let f = 0
         let attempt = 3
       else
-        let fprev = fprev/1.6
-        let attempt = attempt + 1
+        if f > 0
+          let attempt = 3
+        else
+          let fguess = fguess/1.6
+          let attempt = attempt + 1
+        end
       end
     end
-    if $fnow = 0
-      echo "no oscillation in band $&band at vi = $&vint V"
+    if f = 0
+      echo "vco: no steady oscillation in band $&band at vi = $&vint V (swing $swingnow V)"
+      let dead = dead + 1
+    else
+      if $swingnow < swingmin
+        let swingmin = $swingnow
+      end
     end
+
+    * guess the next run from this one
     if point = 0
-      let ffast[band] = $fnow
-    end
-    if point = 1
-      let fmid[band] = $fnow
-    end
-    if point = 2
-      let fslow[band] = $fnow
+      let ffast[band] = f
+      if band = 0
+        echo "idd_fmax_ma = $iddnow"
+      end
+      if f > 0
+        let fguess = ratio*f
+      end
+    else
+      let fslow[band] = f
+      if f > 0 & ffast[band] > 0
+        let ratio = 0.9*f/ffast[band]
+        let fguess = 0.85*ffast[band]
+      end
     end
     let point = point + 1
   end
   let fs = fslow[band]/1e9
-  let fm = fmid[band]/1e9
   let ff = ffast[band]/1e9
-  echo "band $&band: $&fs $&fm $&ff GHz at vi 0.75, $&vpreset, 1.25 V"
-  let fprev = 1.05*ffast[band]
+  echo "vco: band $&band: $&fs GHz at vi 0.75 V, $&ff GHz at 1.25 V"
   let band = band + 1
 end
 alterparam viofs = 0
+echo "dead_runs = $&dead"
+echo "swing_min_v = $&swingmin"
 
-* range and overlap
-let fmin = vecmin(fslow)/1e9
-let fmax = vecmax(ffast)/1e9
-let overlap = 1000
-let k = 0
-while k < 15
-  let spanfast = ffast[k] - fslow[k]
-  let spanslow = ffast[k+1] - fslow[k+1]
-  let narrow = spanfast
-  if spanslow < spanfast
-    let narrow = spanslow
-  end
-  let share = 100*(ffast[k+1] - fslow[k])/narrow
-  if share < overlap
-    let overlap = share
-  end
-  let k = k + 1
-end
-
-* reach from v_preset
-let reachup = 1000
-let reachdown = 1000
-let k = 0
-while k < 16
-  if k > 0
-    let up = (ffast[k] - fmid[k])/(fmid[k-1] - fmid[k])
-    if up < reachup
-      let reachup = up
+* range and overlap, only when every run oscillated
+if dead = 0
+  let fmin = vecmin(fslow)/1e9
+  let fmax = vecmax(ffast)/1e9
+  let overlap = 1000
+  let k = 0
+  while k < 15
+    let spanfast = ffast[k] - fslow[k]
+    let spanslow = ffast[k+1] - fslow[k+1]
+    let narrow = spanfast
+    if spanslow < spanfast
+      let narrow = spanslow
     end
-  end
-  if k < 15
-    let down = (fmid[k] - fslow[k])/(fmid[k] - fmid[k+1])
-    if down < reachdown
-      let reachdown = down
+    let share = 100*(ffast[k+1] - fslow[k])/narrow
+    if share < overlap
+      let overlap = share
     end
+    let k = k + 1
   end
-  let k = k + 1
+  echo "fmin_ghz = $&fmin"
+  echo "fmax_ghz = $&fmax"
+  echo "overlap_min_pct = $&overlap"
 end
-echo "fmin_ghz = $&fmin"
-echo "fmax_ghz = $&fmax"
-echo "overlap_min_pct = $&overlap"
-echo "reach_up_min = $&reachup"
-echo "reach_down_min = $&reachdown"
+rusage all
 
 .endc
 
