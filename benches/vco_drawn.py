@@ -263,7 +263,7 @@ def main():
     (folder / "vco_schematic.sp").write_text(schematic_copy())
     bands = bands_wanted(environment.get("VCO_DRAWN_BANDS"))
     (folder / "vco_drawn.sp").write_text(deck(environment, bands))
-    log(f"{environment['SIGNOFF_CORNER']}: bands {bands} at v_preset and band 0 at vi = {VI_FAST} V, drawn and schematic")
+    log(f"{environment['SIGNOFF_CORNER']}: bands {bands} at v_preset and band 0 at vi = {VI_FAST} and {VI_OVER} V, drawn and schematic")
     result = subprocess.run(["ngspice", "-b", "vco_drawn.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / "vco_drawn.log").write_text(text)

@@ -292,6 +292,16 @@ only in a clk period in which no cell reads its bit.
 
 ## Drawn VCO at ff_cold
 
-In the last clean-clone CI run the divider bench, now driven by the drawn VCO's extraction, divided all 22 moduli at tt (1.657 GHz), ss_hot (1.074 GHz) and ff_hot (1.538 GHz), and none at ff_cold. There the drawn ring does not keep oscillating in band 0 with vi at 1.25 V. The start kick gives 48 mV of differential swing, which falls to 28, 11, 4.6, 2.0 and 0.9 mV in the following nanoseconds, so clk_div never toggles and fb never rises. The ring timing run still reported 2.41 GHz, because it takes the period from the decaying swing's zero crossings.
+In the last clean-clone CI run before the fix, the divider bench, driven by the drawn VCO's extraction, divided all 22 moduli at tt (1.657 GHz), ss_hot (1.074 GHz) and ff_hot (1.538 GHz), and none at ff_cold. There the drawn ring did not keep oscillating in band 0 with vi at 1.25 V. The start kick gave 48 mV of differential swing, which fell to 28, 11, 4.6, 2.0 and 0.9 mV in the following nanoseconds, so clk_div never toggled and fb never rose. The ring timing run still reported 2.41 GHz, because it took the period from the decaying swing's zero crossings.
 
-The cause is the drawn ring's lower stage gain. Its input pair was narrowed from 96 to 72 um to reach 1.0 GHz at ss_hot after extraction, and at ff_cold with vi at the top of its window the vi loads conduct so hard that the stage gain falls below what a three-stage ring needs. The schematic ring with the wider pair ran at 3.1 GHz in the same place. The fix must give the ring back its gain at the fast end of vi (for example a wider pair with less wiring on the ring nodes), or end vi's window below the point where the ring stops, so that a search or a loss of lock can never drive the loop into a stopped oscillator (R12). The row stays in `signoff/pending` until then.
+The cause was the drawn ring's lower stage gain. Its input pair had been narrowed from 96 to 72 um to reach 1.0 GHz at ss_hot after extraction, and at ff_cold with vi at the top of its window the vi loads conducted so hard that the stage gain fell below what a three-stage ring needs. The ring was mended in the VCO, and vi's window was left as it is. Every tail now carries 1.25 times the current, and each vi load is four times wider on its own source resistor, which caps its conductance at the top of vi (the VCO notes give the trials). The drawn ring then runs at ff_cold up to vi = 1.6 V and beyond, so neither a search nor a loss of lock can drive the loop into a stopped oscillator (R12).
+
+With the mended ring the bench gives these figures (`signoff sim signoff/bearclk.toml divider --corner C`, extracted VCO). CPU time is the user time of the command on a shared machine.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| fvco_ghz (band 0, vi 1.25 V) | 1.478 | 1.052 | 2.092 | 1.554 |
+| moduli_ok (of 22) | 22 | 22 | 22 | 22 |
+| period_error_max (clk periods) | 0.012 | 0.013 | 0.013 | 0.012 |
+| First fb rise after release (ns, release at 4 ns) | 15.07 | 19.98 | 12.24 | 14.82 |
+| CPU time of the command (s) | 347 | 355 | 399 | 347 |

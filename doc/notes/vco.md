@@ -1,6 +1,6 @@
 # VCO design notes
 
-The VCO is a three-stage differential ring. Each stage has a pfet input pair on a pfet tail, which is mirrored from the current that the bias block sinks from `ib` (10 uA nominal, 6.7 to 15.6 uA over the corners). The stage output is pulled to vssa by four elements in parallel: an nfet_01v8_lvt load gated by `vp`, a wider one gated by `vi`, a fixed xhigh_po resistor and a weak cross-coupled nfet. Frequency follows the load conductance over the node capacitance, so it rises with `vp` and with `vi`. The resistor carries about three quarters of the load conductance at the balance point, which keeps Kp and Ki within a factor of two of their plan values.
+The VCO is a three-stage differential ring. Each stage has a pfet input pair on a pfet tail, which is mirrored from the current that the bias block sinks from `ib` (10 uA nominal, 6.7 to 15.6 uA over the corners). The stage output is pulled to vssa by four elements in parallel: an nfet_01v8_lvt load gated by `vp`, a wider one gated by `vi` with its own xhigh_po resistor in its source, a fixed xhigh_po resistor and a weak cross-coupled nfet. Frequency follows the load conductance over the node capacitance, so it rises with `vp` and with `vi`. The source resistor caps the conductance of the `vi` load near 1.1 mS at ff_cold, so the stage gain stays above what the ring needs however far `vi` rises. The resistor carries about three quarters of the load conductance at the balance point, which keeps Kp and Ki within a factor of two of their plan values.
 
 Each stage output pair carries a 4-bit bank of cap_mim_m3_1 capacitors. Each bit places one capacitor from each output to its own plate node, and one nfet switch joins the two plate nodes. For the differential signal the middle of the switch is a virtual ground, so each side sees only half of the switch resistance. Two weak nfet pull-downs hold the plates at vssa while the bit is on, and two pfets gated by the same bit hold them at vdda while it is off. The holders are minimum width and 4 um long, near 250 kOhm at tt, so an off bit adds under 5 uS to a ring node. The model puts about half of an on holder's channel capacitance on its plate, some 7 fF, so each off bit also adds that much to its node, and the top band steps are sized with it. Band 0 adds no capacitance and is the fastest.
 
@@ -93,28 +93,46 @@ The first drawn ring ran at 0.55 of its schematic in band 0 at tt, and its faste
 
 With these changes the extracted band 0 at `vi` = 1.25 V runs at 1.078 GHz at ss_hot (`vco_drawn`, run below) and 1.079 GHz in the bearclk VCO testbench. The narrower pair gives less stage gain, so the start-up was checked where `ib` is lowest, at ss, -40 C and 1.71 V (`--corner ss_hot --at temp=-40`, `ib` 6.68 uA): the extracted ring starts in band 7 with 0.52 V of swing at 0.397 GHz, against 0.57 V on the first schematic. The switches keep their 4 um fingers above one finger (see the ff_cold failure below), and bit 0's switch is one 2 um finger. The schematic Results table above predates these changes, and the model must be refitted on the extraction.
 
+The narrower pair then left the ring without enough gain at ff_cold in band 0 with `vi` at the top of its window, where it stopped (see the design failures below). Two more changes mend that:
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| tail diode | 4 um | 3.2 um | every tail carries 1.25 times the current, for more stage gain |
+| `vi` load (each side) | 2.3 um, one finger, source on vssa | 9.2 um, two fingers, source on a 0.7 um xhigh_po resistor | the resistor caps the load's conductance at the top of `vi`, and the wider load gives back at ss_hot the speed that the larger swing costs |
+
+In the drawing the `vi` load sits 10.5 um from the stage's centre with its resistor beside it, and the `vp` load and the load resistor moved out to 15.3 and 17.2 um. The extraction holds 287 device instances.
+
 ### Checks and figures
 
-`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (134 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. It prints `fmax_ghz` for band 0 with `vi` at 1.25 V and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the tables below were taken. CI's three bands cost 1.8 CPU minutes at tt (`signoff sim`, timed with `/usr/bin/time`), and a run of all 16 bands 3.7 at tt, ss_hot and ff_cold.
+`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (151 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. Both rings start from held nodes with an 80 mV offset, as in the bearclk VCO testbench, and a run counts only when both keep a steady swing by the same rule. The bench prints `fmax_ghz` for band 0 with `vi` at 1.25 V, `f_over_ghz` and `swing_over_v` for band 0 with `vi` at 1.6 V, beyond the window, and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. It fails when the drawn ring stops in any of these runs. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the band table below was taken.
 
 | Figure | Value | Run |
 |---|---|---|
 | vco.area_um2 | 34 524 | `signoff run signoff/vco.toml --only drc,lvs,pex` |
-| vco.wiring_fF | 3 662 (every net, supplies included) | same run |
-| wiring on a ring node | 76 to 104 fF | extraction, s1p 76, s1n 81, outp 93, outn 104 |
-| device instances in the extraction | 275 | `signoff extract signoff/vco.toml vco` |
+| vco.wiring_fF | 3 682 (every net, supplies included) | same run |
+| wiring on a ring node | 77 to 105 fF | extraction, s1p 77, s1n 82, outp 94, outn 105 |
+| device instances in the extraction | 287 | `signoff extract signoff/vco.toml vco` |
 
 Of each ring node's wiring, 31 fF lies between its top plates and their bottom plates beyond the kit's own model, which matters only while a bit is on. The returns make outp and outn about 20 fF heavier than the other four nodes, and the metal5 side carries about 5 fF more than the metal4 side.
 
-The drawn bench gives these figures with `VCO_DRAWN_BANDS=all signoff sim signoff/vco.toml vco --corner C` (3.7 CPU minutes a corner). fmax is band 0 with `vi` at 1.25 V, and the ratio is the drawn ring's frequency over its schematic's.
+The drawn bench gives these figures on the mended ring with `signoff sim signoff/vco.toml vco --corner C`. fmax is band 0 with `vi` at 1.25 V, the ratio is the drawn ring's frequency over its schematic's, and the swings are differential, peak to peak. CPU time is the user time of the command.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| fmax, drawn (GHz) | 1.659 | 1.079 | 2.408 |
-| fmax, schematic (GHz) | 2.595 | 1.719 | 3.985 |
-| ratio at fmax | 0.639 | 0.627 | 0.604 |
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| fmax, drawn (GHz) | 1.471 | 1.061 | 2.069 | 1.566 |
+| fmax, schematic (GHz) | 2.234 | 1.669 | 3.082 | 2.439 |
+| ratio at fmax | 0.658 | 0.636 | 0.671 | 0.642 |
+| swing at fmax (V) | 0.85 | 1.51 | 0.47 | 1.42 |
+| band 0 with `vi` at 1.6 V (GHz) | 1.628 | 1.271 | 2.194 | 1.857 |
+| swing with `vi` at 1.6 V (V) | 0.68 | 1.09 | 0.36 | 0.99 |
+| band 0 at v_preset (GHz, ratio) | 1.186, 0.637 | 0.858, 0.613 | 1.809, 0.658 | 1.387, 0.628 |
+| band 7 at v_preset (GHz, ratio) | 0.570, 0.817 | 0.352, 0.831 | 0.958, 0.812 | 0.719, 0.817 |
+| band 15 at v_preset (GHz, ratio) | 0.286, 0.892 | 0.197, 0.897 | 0.534, 0.876 | 0.425, 0.888 |
+| CPU time of the command (s) | 86 | 82 | 88 | 95 |
 
-At ff_hot the bench stops at its first run. Band 0 with `vi` at 1.25 V starts from ngspice's transient fallback operating point, with every drawn ring node at 3.62 V, above the 1.89 V supply, and the ring is not seen to oscillate, while the schematic beside it runs at 2.31 GHz. In the bench, a hundred gmin steps instead of forty and nodesets at 0.4 V on the ring nodes left the same operating point. At v_preset the same corner gives band 0 at 1.318 GHz (ratio 0.633), band 7 at 0.696 GHz (0.809) and band 15 at 0.406 GHz (0.888). It stays open in the project's pending list.
+Before the held start state, the bench stopped at ff_hot at its first run, where band 0 with `vi` at 1.25 V started from ngspice's transient fallback operating point with every drawn ring node at 3.62 V, above the 1.89 V supply. The held nodes remove that operating point at every corner.
+
+The table of all 16 bands below was taken on the ring before the fast-end change, with `VCO_DRAWN_BANDS=all` (3.7 CPU minutes a corner). The ratios of bands 0, 7 and 15 moved by less than 0.03 with the change.
 
 At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in band 15, because the added wiring weighs less against a node that carries more bank capacitance:
 
@@ -137,7 +155,20 @@ At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in ba
 | 14 | 0.301 | 0.864 | 0.197 | 0.887 | 0.578 | 0.854 |
 | 15 | 0.289 | 0.879 | 0.188 | 0.897 | 0.560 | 0.870 |
 
-The bearclk VCO testbench on the extraction (`signoff sim signoff/bearclk.toml vco --corner C`, now with the drawn VCO; ss_cold is `--corner ss_hot --at temp=-40`) gives:
+The bearclk VCO testbench gives these figures on the extraction of the mended ring (`signoff sim signoff/bearclk.toml vco --corner C`). CPU time is the user time of the command on a machine shared with other simulations. The supply current is the ring's own in band 0 with `vi` at 1.25 V.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| ib_ua | 9.83 | 10.91 | 9.88 | 15.60 |
+| fmin_ghz | 0.234 | 0.178 | 0.409 | 0.377 |
+| fmax_ghz | 1.471 | 1.062 | 2.071 | 1.569 |
+| overlap_min_pct | 55.8 | 48.8 | 64.1 | 45.4 |
+| dead_runs | 0 | 0 | 0 | 0 |
+| swing_min_v | 0.76 | 1.37 | 0.39 | 1.31 |
+| idd_fmax_ma | 2.71 | 3.03 | 2.66 | 4.38 |
+| CPU time of the command (s) | 185 | 192 | 176 | 197 |
+
+Before the fast-end change, the earlier form of the testbench gave these figures on the extraction (ss_cold is `--corner ss_hot --at temp=-40`):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -165,13 +196,11 @@ ff_hot was not run with this testbench. At ss_hot 1.0 GHz now lies in band 0 onl
 
 You run the testbench with `signoff sim` at one corner. It instantiates the bias block and terminates its other outputs in the input diodes of their consumers. `vp` rests at v_pref through the proportional pump's 8 kOhm filter resistor and its 2 pF ripple capacitor, and `vi` sits on a copy of Cint fed from v_preset. Small series sources on both paths set the steps and are 0 V at rest.
 
-The testbench first ramps the supply and the enable from rest in band 7 and reports the swing and frequency after 1 us. It then reads `ib` and v_pref, and sweeps the 16 bands at `vi` = 0.75 V, v_preset and 1.25 V, from which it reports range, overlap and reach. It takes 5.5 CPU minutes at tt (schematic), against 7.8 before the lock points were dropped.
+The testbench reads `ib`, v_pref and v_preset, then runs each of the 16 bands with `vi` at 1.25 V and at 0.75 V, 32 runs in one ngspice process, and reports range and overlap. A run counts only when the ring keeps a steady swing. Its differential swing over periods 8 to 12 must be at least 0.1 V peak to peak and at least 0.95 of the swing over periods 5 to 7, and the frequency is taken from the zero crossings of the later window. A run that fails this is reported with its swing, and the testbench then prints no `fmin_ghz`, `fmax_ghz` or `overlap_min_pct`, so all three rows fail. `dead_runs` and `swing_min_v` (the least late swing of all runs) are printed at every corner. Periods are counted on a guess taken from the band before, and a window that holds too few crossings is run again with a lower guess, which is why `tfirst` and `tlast` are listed as `may_fail`.
 
-The lock points, Kp, Ki and the ring's supply current at 1.0 and 0.5 GHz in the table above came from an earlier form of the testbench, which found `vi` by secant steps and stepped vp and vi by 10 mV. That part was dropped to halve the testbench's CPU time in CI, because the model fit (`model/fit.py`) measures the lock point and both gains at every N itself.
+Every run starts from its own operating point with the six ring nodes held by `.ic` near their balance (0.45 V), with 80 mV between the two sides of the first and third stages. The held nodes keep the solver away from the points above the supply and from the hidden transient fallback that it used before at every corner, and the offset starts the ring in place of a kick. Keep the offset small, because offsets of 0.3 V left the ring in a static state at ff_hot (outputs near 0.63 V, tails near 1.36 V) while the same ring oscillated when started near balance. A plain `op` ignores `.ic`, so the bias levels are read from the first point of a 2 ps transient.
 
-The first operating point of the band sweep still converges only through ngspice's transient fallback at every corner, which `signoff/pending` lists. A nodeset at the ring's balanced point (0.38 V on the stage outputs, 1.27 V on the tails) with `optran 0 1 1 0 1u 0` after every `reset` (a reset clears it) converged every point at tt without the fallback, but at ss_hot dynamic gmin stepping then landed on a solution with the ring nodes at 4.8 V for 36 sweep points, and spice3 gmin stepping and source stepping failed there in every setting tried (1 or 40 steps each). So the bench keeps the fallback for its first point.
-
-Note that every sweep run starts from the dc operating point and is started by a 10 fC differential kick, because the testbench is perfectly symmetric and the ring would otherwise sit at its balance point. Periods are measured after ten estimated cycles, because numerical noise around the balance point makes false zero crossings before the kick has grown. A run whose operating point lies above the supply is counted as not oscillating.
+The start-up check from rest (1 us in band 7) and the sweep at v_preset were dropped, because no row reads them and together they took more than half of the testbench's time. The start-up figures in the tables above were taken with the earlier form of the testbench. The lock points, Kp, Ki and the ring's supply current at 1.0 and 0.5 GHz came from a still earlier form, which found `vi` by secant steps and stepped vp and vi by 10 mV. The model fit (`model/fit.py`) measures the lock point and both gains at every N itself.
 
 The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band plate started at vssa and then at vdda, and prints the frequency difference after 600 ns as `plate_shift_band0_pct` and `plate_shift_band6_pct`. It is not in the sign-off configuration. It was run with plain ngspice, the kit's models at the corner included as signoff includes them, and signoff's .spiceinit, at 7.5 to 8.5 CPU minutes a corner.
 
@@ -205,11 +234,29 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 
 **The extracted VCO testbench ran past its time limit.** Magic extracts every finger as its own device, and the first layout held 425 instances against the schematic's 134, so the bearclk VCO testbench took well over its 20 minutes at ss_hot and ff_cold. The tail mirrors now use 22.5 um fingers and the input pair 9 um fingers, which leaves 275 instances. The longer tail fingers put parts of the tail row more than 15 um from an n-tap (rule LU.3), so the n-tap ring has a bar under the tail row. The testbench's sweep also retries a band whose first window holds too few periods, which the drawn ring's lower frequencies now trigger, so `tfirst` and `tlast` are listed as `may_fail` for that bench.
 
+**The drawn ring stopped at ff_cold with vi at the top of its window.** In the divider bench the start kick's 48 mV decayed to 0.9 mV within 6 ns in band 0 with `vi` at 1.25 V, and the old VCO testbench still read 2.42 GHz from the decaying zero crossings. The narrower input pair of the drawn ring left too little stage gain where the `vi` loads conduct hardest. At ff_cold the output common mode fell to 0.16 V there, so the cross-coupled nfets were off and the loads were deep in triode. The remedies were first tried with plain ngspice on the extraction of the earlier layout, with devices edited in its netlist, band 0 run for 20 ns from a kick:
+
+| Change | ff_cold, vi 1.25 V | ff_cold, vi above 1.25 V | ss_hot fmax (GHz) |
+|---|---|---|---|
+| none | stops | stops at 1.4 V | 1.079 |
+| cross-coupled nfets 4 times wider | stops | stops at 1.4 V | not run |
+| input pair 96 um | 0.12 V | stops at 1.4 V | not run |
+| tail current 1.25 times | 0.28 V | stops at 1.4 V | not run |
+| tail current 1.5 times | 0.56 V | 0.22 V at 1.4 V, stops at 1.6 V | 0.973 |
+| `vi` load 4 times wider on a 0.7 um xhigh_po source resistor | 0.12 V | stops at 1.5 V | 1.115 |
+| both, with 1.25 times the tail current | 0.41 V | 0.32 V at 1.5 V, 0.29 V at 1.65 V | 1.058 |
+
+The figures are the differential swing from 16 to 20 ns. More tail current raises the stage gain but lowers the top frequency at ss_hot, where the swing is already large. A source resistor caps the `vi` load's conductance, and a wider load on it conducts more at ss_hot than the old one, but the resistor's own corners work against it (about 0.67 kOhm at ff_cold and 0.87 kOhm at ss_hot for a 0.5 um length), so it can't do the job alone. The ring now takes both: the tail diode is 3.2 um instead of 4 um, which raises every tail by 1.25 times, and each `vi` load is 9.2 um in two fingers on its own 0.7 um xhigh_po resistor. The ring's supply current in band 0 with `vi` at 1.25 V at ff_cold rises from 2.14 mA in the trial on the old ring to 2.66 mA in the VCO testbench.
+
+**A wide start offset left the ring static at ff_hot.** With `.ic` holding the ring nodes 0.3 V apart, the new ring settled at ff_hot into a static state with its outputs near 0.63 V and its tails near 1.36 V, in every band with `vi` at 1.25 V. Started 40 mV from balance, or from its operating point with a kick, the same ring oscillated at 1.56 GHz with 1.4 V of swing. The testbenches therefore start with 80 mV between the sides. A supply ramp from rest, as the chip starts, is symmetric and was not seen to reach that state, but it was not run at ff_hot.
+
 ## Open issues
 
 - Ki at 1.0 GHz is 1.15 GHz/V at tt, about twice the planned 0.6 fout/V, and Kp 0.56 GHz/V is about 1.4 times the planned 0.4 fout/V. Over the corners Ki runs from 0.49 to 2.08 GHz/V at 1.0 GHz and from 0.20 to 0.74 GHz/V at 0.5 GHz, which the pump codes per N and corner must absorb.
-- fmax at ff_cold is 2.42 GHz on the extraction (band 0, `vi` = 1.25 V), above the 2 GHz the divider was run at.
-- fmax at ss_hot is 1.078 GHz on the extraction, 8% above the 1.0 GHz row, and a lock at 1.0 GHz there needs band 0 with `vi` at 1.171 V, 79 mV inside the window.
+- fmax at ff_cold is 2.07 GHz on the extraction (band 0, `vi` = 1.25 V), and the divider bench divides every modulus there.
+- fmax at ss_hot is 1.062 GHz on the extraction, 6% above the 1.0 GHz row and short of the 1.1 GHz that the frequency plan asks, so a lock at 1.0 GHz there needs band 0 near the top of the window.
+- With 0.3 V between its sides at the start, the ring can settle into a static state at ff_hot (see the design failures). A start from rest with a supply ramp has not been run at ff_hot.
+- The ring's supply current in band 0 with `vi` at 1.25 V is 2.71 mA at tt, 3.03 mA at ss_hot, 2.66 mA at ff_cold and 4.38 mA at ff_hot. The loop's power row has not been rerun on the mended ring.
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
