@@ -157,18 +157,20 @@ At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in ba
 
 The bearclk VCO testbench gives these figures on the extraction of the mended ring (`signoff sim signoff/bearclk.toml vco --corner C`). CPU time is the user time of the command on a machine shared with other simulations. The supply current is the ring's own in band 0 with `vi` at 1.25 V.
 
-| Figure | tt | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| ib_ua | 9.83 | 10.91 | 9.88 | 15.60 |
-| fmin_ghz | 0.234 | 0.178 | 0.409 | 0.377 |
-| fmax_ghz | 1.471 | 1.062 | 2.071 | 1.569 |
-| overlap_min_pct | 55.8 | 48.8 | 64.1 | 45.4 |
-| dead_runs | 0 | 0 | 0 | 0 |
-| swing_min_v | 0.76 | 1.37 | 0.39 | 1.31 |
-| idd_fmax_ma | 2.71 | 3.03 | 2.66 | 4.38 |
-| CPU time of the command (s) | 185 | 192 | 176 | 197 |
+| Figure | tt | ss_hot | ff_cold | ff_hot | ss_cold |
+|---|---|---|---|---|---|
+| ib_ua | 9.83 | 10.91 | 9.88 | 15.60 | 6.67 |
+| fmin_ghz | 0.234 | 0.178 | 0.409 | 0.377 | 0.156 |
+| fmax_ghz | 1.471 | 1.062 | 2.071 | 1.569 | 1.299 |
+| overlap_min_pct | 55.8 | 48.8 | 64.1 | 45.4 | 61.9 |
+| dead_runs | 0 | 0 | 0 | 0 | 0 |
+| swing_min_v | 0.76 | 1.37 | 0.39 | 1.31 | 0.51 |
+| idd_fmax_ma | 2.71 | 3.03 | 2.66 | 4.38 | 1.77 |
+| CPU time of the command (s) | 185 | 192 | 176 | 197 | 140 |
 
-Before the fast-end change, the earlier form of the testbench gave these figures on the extraction (ss_cold is `--corner ss_hot --at temp=-40`):
+ss_cold is ss at -40 C and 1.71 V (`--corner ss_hot --at temp=-40`), where `ib` is lowest. Every band keeps at least 0.51 V of swing there.
+
+Before the fast-end change, the earlier form of the testbench gave these figures on the extraction:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
