@@ -132,28 +132,28 @@ The drawn bench gives these figures on the mended ring with `signoff sim signoff
 
 Before the held start state, the bench stopped at ff_hot at its first run, where band 0 with `vi` at 1.25 V started from ngspice's transient fallback operating point with every drawn ring node at 3.62 V, above the 1.89 V supply. The held nodes remove that operating point at every corner.
 
-The table of all 16 bands below was taken on the ring before the fast-end change, with `VCO_DRAWN_BANDS=all` (3.7 CPU minutes a corner). The ratios of bands 0, 7 and 15 moved by less than 0.03 with the change.
+The table of all 16 bands below was taken on the mended ring with `VCO_DRAWN_BANDS=all` (3.9 to 4.6 CPU minutes a corner).
 
-At `vi` = v_preset the ratio rises from about 0.62 in band 0 to about 0.88 in band 15, because the added wiring weighs less against a node that carries more bank capacitance:
+At `vi` = v_preset the ratio rises from about 0.64 in band 0 to about 0.89 in band 15, because the added wiring weighs less against a node that carries more bank capacitance:
 
 | Band | tt f (GHz) | tt ratio | ss_hot f (GHz) | ss_hot ratio | ff_cold f (GHz) | ff_cold ratio |
 |---|---|---|---|---|---|---|
-| 0 | 1.200 | 0.630 | 0.835 | 0.611 | 2.007 | 0.646 |
-| 1 | 1.084 | 0.678 | 0.734 | 0.672 | 1.854 | 0.681 |
-| 2 | 0.965 | 0.714 | 0.637 | 0.716 | 1.683 | 0.712 |
-| 3 | 0.887 | 0.744 | 0.576 | 0.750 | 1.571 | 0.741 |
-| 4 | 0.711 | 0.763 | 0.448 | 0.768 | 1.244 | 0.754 |
-| 5 | 0.666 | 0.781 | 0.410 | 0.792 | 1.171 | 0.774 |
-| 6 | 0.615 | 0.797 | 0.371 | 0.809 | 1.088 | 0.791 |
-| 7 | 0.582 | 0.810 | 0.344 | 0.825 | 1.031 | 0.808 |
-| 8 | 0.464 | 0.816 | 0.288 | 0.831 | 0.831 | 0.809 |
-| 9 | 0.445 | 0.826 | 0.271 | 0.845 | 0.796 | 0.821 |
-| 10 | 0.420 | 0.834 | 0.252 | 0.856 | 0.754 | 0.831 |
-| 11 | 0.403 | 0.846 | 0.238 | 0.868 | 0.724 | 0.844 |
-| 12 | 0.330 | 0.845 | 0.218 | 0.870 | 0.621 | 0.836 |
-| 13 | 0.317 | 0.858 | 0.208 | 0.881 | 0.602 | 0.847 |
-| 14 | 0.301 | 0.864 | 0.197 | 0.887 | 0.578 | 0.854 |
-| 15 | 0.289 | 0.879 | 0.188 | 0.897 | 0.560 | 0.870 |
+| 0 | 1.186 | 0.637 | 0.858 | 0.613 | 1.809 | 0.657 |
+| 1 | 1.073 | 0.684 | 0.749 | 0.674 | 1.675 | 0.693 |
+| 2 | 0.955 | 0.719 | 0.646 | 0.719 | 1.525 | 0.722 |
+| 3 | 0.879 | 0.750 | 0.580 | 0.755 | 1.425 | 0.748 |
+| 4 | 0.697 | 0.768 | 0.459 | 0.771 | 1.150 | 0.759 |
+| 5 | 0.653 | 0.788 | 0.418 | 0.796 | 1.085 | 0.780 |
+| 6 | 0.602 | 0.803 | 0.378 | 0.814 | 1.008 | 0.796 |
+| 7 | 0.569 | 0.817 | 0.349 | 0.831 | 0.957 | 0.812 |
+| 8 | 0.450 | 0.827 | 0.300 | 0.833 | 0.783 | 0.816 |
+| 9 | 0.428 | 0.837 | 0.281 | 0.847 | 0.752 | 0.827 |
+| 10 | 0.402 | 0.846 | 0.262 | 0.858 | 0.712 | 0.836 |
+| 11 | 0.385 | 0.859 | 0.247 | 0.870 | 0.686 | 0.848 |
+| 12 | 0.326 | 0.857 | 0.228 | 0.871 | 0.589 | 0.843 |
+| 13 | 0.312 | 0.870 | 0.217 | 0.882 | 0.572 | 0.854 |
+| 14 | 0.296 | 0.876 | 0.206 | 0.888 | 0.549 | 0.861 |
+| 15 | 0.283 | 0.891 | 0.197 | 0.897 | 0.532 | 0.876 |
 
 The bearclk VCO testbench gives these figures on the extraction of the mended ring (`signoff sim signoff/bearclk.toml vco --corner C`). CPU time is the user time of the command on a machine shared with other simulations. The supply current is the ring's own in band 0 with `vi` at 1.25 V.
 
