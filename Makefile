@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot trim trim-low-ii layout
+.PHONY: setup loop logic flow test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii layout noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +17,10 @@ loop: setup layout
 logic:
 	sh tb/run_logic.sh
 	sh tb/run_reset.sh
+
+# Control logic through the stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Model fit at every corner, kept under model/fits
 # signoff sim exits non-zero while a row of the bench has no figure, so the copied fit is checked instead.
@@ -41,6 +45,10 @@ fit-crossing: setup
 # Tuning curves of the kept fits
 tuning-plot: setup
 	$(PYTHON) model/plot_tuning.py
+
+# Band table and temperature drift for the datasheet, from the kept fits
+datasheet-tables:
+	$(PYTHON) model/datasheet_tables.py
 
 # Pump codes per N from the kept fits
 PUMP_CORNERS := tt ss_hot ff_cold ff_hot ss_cold
@@ -75,3 +83,11 @@ trim: setup
 
 trim-low-ii: setup
 	signoff sim benches/trim_long.toml trim_low_ii --corner ff_hot --samples 0
+
+# Jitter estimate at tt and its phase noise plot, outside CI
+NOISE_RUN := build/signoff/bearclk.sim.noise/spec/noise/tt
+# signoff sim exits non-zero while the jitter row is missed, so the bench's table is checked instead.
+noise-plot: setup layout
+	rm -f $(NOISE_RUN)/phase_noise.txt
+	-signoff sim signoff/bearclk.toml noise --corner tt
+	$(PYTHON) benches/noise_plot.py $(NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_tt.png
