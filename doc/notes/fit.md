@@ -35,30 +35,32 @@ The model bench evaluates the open loop of the bearclk architecture ("bearclk ar
 
 ## Fitted values
 
-The values below are from the schematics of this revision (band plates held while off, divider with its reset), with estimated wire loads, each from one run of the model bench: `make fits` at tt, ss_hot, ff_cold and ff_hot, and `make fit-crossing` at ss, -40 C and 1.71 V (ss_cold). Kp and Ki at N = 11 to 19 are interpolated, the others measured. The mismatch row was taken at the N = 20 codes of the table before this refit (Ip 7, Ii 6). The records themselves are in model/fits.
+The values below are from the extraction of the drawn VCO after its fast-end change (a tail diode of 3.2 um and degenerated `vi` loads, see the VCO notes) and the schematics of the other blocks, each from one run of the model bench. tt, ff_cold and ff_hot come from the model bench as `make fits` runs it, and ss_cold from `make fit-crossing`, each in its own scratch copy of the tree so that they could run side by side. Kp and Ki at N = 11 to 19 are interpolated, the others measured. The records themselves are in model/fits.
+
+At ss_hot the unchanged fit stops in its tuning run. Its operating point puts every ring node at 3.30 V, above the 1.71 V supply, where the ring stays without oscillating, so band 1 gives fewer than three crossings. The short xhigh_po source resistors of the `vi` loads make that point reachable, because the kit's model lowers their resistance steeply at a few volts across 0.7 um. The ss_hot record was therefore taken with one line added to the tuning deck of model/fit.py, `.ic` on the six ring nodes at 0.45 V, which holds them while the operating point is found (the kick then starts the ring as before). That line is not part of this revision of model/fit.py, so `make fits` does not yet reproduce the ss_hot record.
 
 | Quantity | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|
 | v_pref, v_preset (V) | 0.997, 0.997 | 0.946, 0.946 | 1.047, 1.047 | 1.048, 1.048 | 0.946, 0.946 |
 | Bias current to a consumer (uA) | 9.84 | 10.92 | 9.89 | 15.62 | 6.68 |
-| Band 0 at v_preset (GHz) | 1.507 | 1.086 | 2.380 | 1.719 | 1.256 |
-| Band 15 at v_preset (GHz) | 0.299 | 0.205 | 0.596 | 0.448 | 0.215 |
-| Band and vi at N = 10 (V) | 8, 0.951 | 4, 0.880 | 15, 0.857 | 13, 1.058 | 7, 0.922 |
-| Band and vi at N = 20 (V) | 3, 0.968 | 0, 0.789 | 8, 1.086 | 4, 1.027 | 1, 0.896 |
-| Kp, Ki at N = 10 (GHz/V) | 0.302, 0.553 | 0.171, 0.305 | 0.343, 0.516 | 0.098, 0.194 | 0.412, 0.740 |
-| Kp, Ki at N = 20 (GHz/V) | 0.596, 1.108 | 0.299, 0.445 | 0.802, 1.576 | 0.262, 0.487 | 0.862, 1.452 |
+| Band 0 at v_preset (GHz) | 1.174 | 0.860 | 1.814 | 1.377 | 0.976 |
+| Band 15 at v_preset (GHz) | 0.263 | 0.197 | 0.483 | 0.425 | 0.176 |
+| Band and vi at N = 10 (V) | 7, 0.890 | 4, 1.046 | 14, 0.995 | 12, 1.114 | 5, 0.921 |
+| Band and vi at N = 20 (V) | 2, 1.032 | 0, 1.157 | 6, 1.031 | 3, 0.978 | 0, 0.950 |
+| Kp, Ki at N = 10 (GHz/V) | 0.295, 0.489 | 0.135, 0.317 | 0.350, 0.585 | 0.090, 0.221 | 0.413, 0.684 |
+| Kp, Ki at N = 20 (GHz/V) | 0.548, 1.054 | 0.274, 0.674 | 0.757, 1.313 | 0.278, 0.579 | 0.805, 1.325 |
 | Ip at code 8 (uA) | 79.4 | 88.0 | 79.5 | 118.5 | 53.6 |
-| Ii at code 5 / 8 / 15 (uA) | 4.95 / 7.87 / 14.70 | 5.49 / 8.73 / 16.28 | 4.99 / 7.93 / 14.80 | 7.92 / 12.57 / 23.44 | 3.32 / 5.28 / 9.88 |
-| Ip, Ii up/dn mismatch (%) | -0.71, -0.91 | -0.55, -0.34 | -0.78, -1.44 | -0.19, -0.19 | -0.86, -1.85 |
+| Ii at code 5 / 8 / 15 (uA) | 4.95 / 7.87 / 14.70 | 5.48 / 8.72 / 16.28 | 4.98 / 7.93 / 14.80 | 7.91 / 12.57 / 23.44 | 3.31 / 5.28 / 9.88 |
+| Ip, Ii up/dn mismatch (%) | -0.70, -0.94 | -0.50, -0.33 | -0.77, -1.51 | 0.18, -0.18 | -0.81, -1.93 |
 | R with v_pref at 2 MHz (kOhm) | 8.012 | 9.097 | 6.812 | 6.777 | 9.176 |
 | Cr (pF) | 2.010 | 2.270 | 1.765 | 1.763 | 2.268 |
-| Cint at 0.4 / 2 MHz (pF) | 8.01 / 7.98 | 7.89 / 7.87 | 8.10 / 8.06 | 7.98 / 7.93 | 7.96 / 7.94 |
-| PFD overlap, delay (ps) | 198, 163 | 245, 219 | 163, 124 | 176, 142 | 254, 199 |
-| Net leakage out of vi, trim 64 (nA) | -2.00 | -3.97 | -0.92 | 3.78 | -1.43 |
-| Trim LSB (nA) | 4.053 | 4.490 | 4.108 | 6.562 | 2.662 |
-| Coarse-path settling to one LSB (us) | 11.8 | 12.6 | 10.6 | 9.0 | 14.7 |
+| Cint at 0.4 / 2 MHz (pF) | 8.35 / 8.29 | 8.28 / 8.17 | 8.42 / 8.37 | 8.34 / 8.28 | 8.13 / 7.98 |
+| PFD overlap, delay (ps) | 204, 169 | 249, 222 | 158, 127 | 170, 153 | 275, 200 |
+| Net leakage out of vi, trim 64 (nA) | -1.83 | 0.84 | -0.97 | 8.72 | -1.42 |
+| Trim LSB (nA) | 3.385 | 3.751 | 3.433 | 5.487 | 2.219 |
+| Coarse-path settling to one LSB (us) | 12.8 | 13.6 | 11.5 | 9.9 | 15.5 |
 
-Each fit took 170 to 250 CPU-seconds in the first runs, on a machine shared with other jobs, and the behavioural lock run that the model bench adds takes about 100 CPU-seconds more (97 at ss_cold). At ss_cold the fit's parts were 81 s for the 16 tuning runs, 72 s for the pumps and filter, 12 s each for the lock points and the coarse path, and 5 s for the PFD. The five processes run two at a time, so a fit takes about 110 s of wall time.
+With the pump table of the fit before, the model bench gave at N = 10 0.959 MHz and 47.0 deg at ff_hot, below the rows, and the new table below restores them. Each model bench run took 329 to 489 CPU-seconds of user time (the whole `signoff sim` command, timed with `/usr/bin/time`) on a machine shared with other simulations, the behavioural lock run included.
 
 ## Centring
 
@@ -66,23 +68,23 @@ model/pump_codes.py evaluates the linear loop for every Ip code from 1 to 15 and
 
 | N | Ip code | Ii code | tt (MHz, deg) | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| 10 | 7 | 5 | 2.68, 58.5 | 1.94, 60.9 | 2.62, 62.7 | 1.25, 61.9 | 2.77, 54.6 |
-| 11 | 7 | 5 | 2.70, 57.2 | 1.95, 58.4 | 2.69, 60.6 | 1.30, 61.3 | 2.79, 53.8 |
-| 12 | 7 | 5 | 2.67, 58.8 | 1.89, 61.4 | 2.74, 59.9 | 1.35, 60.4 | 2.80, 53.7 |
-| 13 | 6 | 5 | 2.35, 58.6 | 1.67, 58.2 | 2.42, 60.1 | 1.21, 56.7 | 2.48, 55.1 |
-| 14 | 6 | 5 | 2.35, 58.5 | 1.67, 56.4 | 2.46, 59.8 | 1.24, 57.2 | 2.50, 54.3 |
-| 15 | 7 | 5 | 2.67, 58.2 | 1.85, 59.3 | 2.86, 59.7 | 1.45, 61.6 | 2.81, 54.9 |
-| 16 | 6 | 5 | 2.33, 59.2 | 1.63, 56.7 | 2.54, 59.1 | 1.33, 54.8 | 2.49, 55.9 |
-| 17 | 6 | 5 | 2.34, 58.4 | 1.56, 61.1 | 2.56, 59.7 | 1.35, 56.6 | 2.51, 55.2 |
-| 18 | 6 | 5 | 2.35, 57.9 | 1.56, 58.9 | 2.60, 59.5 | 1.34, 59.9 | 2.51, 55.6 |
-| 19 | 6 | 5 | 2.31, 60.2 | 1.56, 57.3 | 2.64, 59.0 | 1.40, 57.9 | 2.53, 54.9 |
-| 20 | 6 | 6 | 2.35, 57.6 | 1.50, 61.7 | 2.70, 57.3 | 1.43, 57.8 | 2.55, 54.7 |
+| 10 | 7 | 6 | 2.63, 58.5 | 1.61, 58.3 | 2.69, 60.6 | 1.22, 55.1 | 2.79, 54.0 |
+| 11 | 7 | 5 | 2.61, 58.9 | 1.58, 60.7 | 2.71, 61.1 | 1.24, 59.0 | 2.77, 54.6 |
+| 12 | 7 | 5 | 2.59, 58.8 | 1.60, 59.1 | 2.71, 61.8 | 1.28, 61.6 | 2.77, 54.4 |
+| 13 | 7 | 6 | 2.59, 58.2 | 1.62, 57.8 | 2.77, 59.5 | 1.38, 57.1 | 2.75, 55.2 |
+| 14 | 7 | 6 | 2.58, 57.5 | 1.59, 60.5 | 2.80, 59.0 | 1.45, 56.9 | 2.75, 54.8 |
+| 15 | 7 | 5 | 2.55, 58.7 | 1.59, 60.9 | 2.79, 60.4 | 1.46, 60.8 | 2.73, 55.8 |
+| 16 | 7 | 5 | 2.51, 60.5 | 1.60, 59.9 | 2.82, 59.8 | 1.50, 62.7 | 2.73, 55.6 |
+| 17 | 7 | 5 | 2.50, 59.9 | 1.58, 62.1 | 2.81, 61.7 | 1.54, 63.9 | 2.72, 55.7 |
+| 18 | 7 | 5 | 2.49, 59.6 | 1.59, 61.1 | 2.84, 61.0 | 1.61, 62.8 | 2.72, 55.6 |
+| 19 | 7 | 5 | 2.47, 59.8 | 1.60, 60.3 | 2.87, 60.5 | 1.67, 62.2 | 2.71, 55.6 |
+| 20 | 7 | 5 | 2.45, 59.8 | 1.61, 59.9 | 2.88, 60.6 | 1.72, 62.9 | 2.70, 55.6 |
 
-Every corner holds the specification's rows (1 to 4 MHz, at least 50 deg) with these codes, but no code pair meets the centring targets at every corner. The crossover at ff_hot is about half of that at tt, because Kp and Ki there are about 0.4 of their tt values (0.26 and 0.49 GHz/V at N = 20 against 0.60 and 1.11 GHz/V), and the larger bias current (15.6 uA) only partly makes up for it. ff_hot therefore sits at 1.21 to 1.45 MHz, below the 1.5 MHz target, while ss_cold, with about 1.4 times the tt gains and two thirds of the bias current, reaches only 53.7 to 55.9 deg. The targets can be closed by circuit changes only:
+Every corner holds the specification's rows (1 to 4 MHz, at least 50 deg) with these codes, but no code pair meets the centring targets at every corner. ff_hot sits at 1.22 to 1.50 MHz for N = 10 to 16, below the 1.5 MHz target, because Kp there is about a third of its tt value at N = 10 (0.090 against 0.295 GHz/V). ss_cold reaches only 54.0 to 55.8 deg, with about 1.4 times the tt gains and two thirds of the bias current. The targets can be closed by circuit changes only:
 
 - Reduce the VCO's gain spread between ff_hot and the cold corners. The cause of the low gain at ff_hot was not traced; the fixed 2.3 kOhm load share, which dilutes Kp and Ki, is the first candidate.
 - Flatten the bias. Ip and Ii follow the bias current, which runs from 6.7 uA (ss_cold) to 15.6 uA (ff_hot), and at ss_cold the lowest legal Ii code gives only 3.3 uA.
-- One code pair can hold 1.5 to 3 MHz only if Ip R Kp varies by less than 2:1 over the corners. It now varies by about 2.3:1.
+- One code pair can hold 1.5 to 3 MHz only if Ip R Kp varies by less than 2:1 over the corners.
 
 Run `make fits fit-crossing pump-codes` again after any change to the VCO, the pumps or the bias, and commit the fits with the table.
 

@@ -262,4 +262,5 @@ The figures are the differential swing from 16 to 20 ns. More tail current raise
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
+- A deck that finds its operating point without holding the ring nodes can land on a point with every ring node above the supply (3.30 V at ss_hot in the model fit's tuning run), where the ring stays still. The kit's xhigh_po model lowers the resistance of the 0.7 um source resistors steeply at a few volts across them, which makes that point easier to reach than before. Every deck that holds the VCO should hold its ring nodes near 0.45 V while the operating point is found, as the VCO testbenches do. A longer, wider resistor of the same value (xhigh_po_5p73 about 3 um long) would keep that voltage coefficient as small as the load resistor's, at the cost of redrawing the load row.
 - Mismatch and phase noise have not been simulated.
