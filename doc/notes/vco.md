@@ -226,9 +226,9 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 
 **Corner supplies were overridden in the testbench.** A `.param vdd=1.8` line in the testbench came after the corner header, so every earlier corner ran at 1.8 V. The line was removed, and the results above are the first at 1.71 and 1.89 V.
 
-**An operating point landed above the supply.** At ss_hot, after a run at a lower `vi`, ngspice's default gmin stepping settled on outp at 4.8 V for `vi` = 1.25 V, and the sweep reported no oscillation in every band. Forty gmin steps find the right point, and a run that still starts above the supply is counted as not oscillating.
+**An operating point landed above the supply.** At ss_hot, after a run at a lower `vi`, ngspice's default gmin stepping settled on outp at 4.8 V for `vi` = 1.25 V, and the sweep reported no oscillation in every band. Forty gmin steps found the right point for that ring. The testbenches now hold the ring nodes near their balance while the operating point is found (see Using the testbench).
 
-**The ring stayed still when started from rest with the bias block.** v_pref rises through the 2 pF divider filter and the 10 pF decoupling, and it reaches 0.69 V only after 300 ns. Until vp and vi are up, the ring has too little gain to grow from a kick. The start-up check now runs 1 us and kicks the ring at 700 ns.
+**The ring stayed still when started from rest with the bias block.** v_pref rises through the 2 pF divider filter and the 10 pF decoupling, and it reaches 0.69 V only after 300 ns. Until vp and vi are up, the ring has too little gain to grow from a kick. The start-up check ran 1 us and kicked the ring at 700 ns. It was dropped from the testbench later, because no row reads it.
 
 **The first drawn ring ran at 0.55 of its schematic.** Its ring nets ran on dense metal2 tracks in the channels next to their complements, and each bit's p and n plates lay 40 to 60 um apart across the stage, so the plate nets spanned the channel too. In band 0 every off plate loads its node through its capacitor, so plate wiring costs almost as much as ring wiring. The bank is now cut into slices with each bit's two capacitors, switch and holders together, and the ring nets run on metal4 (p side) and metal5 (n side) outside the channels. That brought band 0 at tt to 0.65 of the schematic, and the circuit changes in Layout did the rest.
 
