@@ -305,3 +305,5 @@ With the mended ring the bench gives these figures (`signoff sim signoff/bearclk
 | period_error_max (clk periods) | 0.012 | 0.013 | 0.013 | 0.012 |
 | First fb rise after release (ns, release at 4 ns) | 15.07 | 19.98 | 12.24 | 14.82 |
 | CPU time of the command (s) | 347 | 355 | 399 | 347 |
+
+The phase detector's and the sampler's fb devices grew after these runs, and the bench's copy of them with them. ff_cold and ss_hot were run again with the larger fb load and still divide all 22 moduli, with a period error of 0.012 and 0.007 clk periods at 345 and 313 CPU seconds.
