@@ -5,6 +5,9 @@
 * bias mirror
 xmdiode ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ diode for the 10 uA from bias, L 0.5 um for matching and low flicker; 3.2 um rather than 4 um gives each tail 1.25 times the current, which the ring needs for gain at ff_cold
 
+* tail gate filter
+xrfilter ib tailbias vssa sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm against the 7.5 pF of tail gates, a pole near 200 kHz well inside the loop bandwidth; 0.75 us keeps the tails settled within the 5.12 us bias wait
+
 * band inverters for the tail steps
 xminv2n band2b band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
 xminv2p band2b band2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
@@ -12,10 +15,10 @@ xminv3n band3b band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xminv3p band3b band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
 
 * stage 1 (inputs crossed to close the ring)
-xmt1 tail1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
-xma1 added1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
+xmt1 tail1 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
+xma1 added1 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
 xmas1 tail1 band2b added1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
-xme1 extra1 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
+xme1 extra1 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
 xmes1 tail1 band3b extra1 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
 xmi1p s1p outp tail1 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi1n s1n outn tail1 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input
@@ -61,10 +64,10 @@ xmgn13 bn13 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 
 xmhn13 bn13 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vdda while the bit is off, near 250 kOhm at tt, under 5 uS on the ring; its on channel adds about 7 fF to the plate, which the top band steps count on
 
 * stage 2
-xmt2 tail2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
-xma2 added2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
+xmt2 tail2 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
+xma2 added2 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
 xmas2 tail2 band2b added2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
-xme2 extra2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
+xme2 extra2 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
 xmes2 tail2 band3b extra2 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
 xmi2p s2p s1n tail2 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi2n s2n s1p tail2 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input
@@ -110,10 +113,10 @@ xmgn23 bn23 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 
 xmhn23 bn23 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the plate at vdda while the bit is off, near 250 kOhm at tt, under 5 uS on the ring; its on channel adds about 7 fF to the plate, which the top band steps count on
 
 * stage 3
-xmt3 tail3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
-xma3 added3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
+xmt3 tail3 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ 90x the diode, near 0.8 mA a stage, in 22.5 um fingers to keep the drawn ring small to simulate
+xma3 added3 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.7 $ 22.5x the diode, added when band2 is set
 xmas3 tail3 band2b added3 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V drop at the added current
-xme3 extra3 ib vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
+xme3 extra3 tailbias vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=8 ad=26.1 as=32.63 pd=182.3 ps=227.9 $ 45x the diode, added when band3 is set
 xmes3 tail3 band3b extra3 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ under 0.1 V drop at the added current
 xmi3p outp s2n tail3 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ minimum L for speed; 72 um rather than 96 um, because the drawn ring carries about 60 fF of wiring on each node
 xmi3n outn s2p tail3 vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ matches the other input

@@ -50,7 +50,7 @@ proc devcell {kind w l nf {cover {}}} {
         if {$kind eq "cap_mim_m3_1"} {
             dict set p w $w
             dict set p l $l
-        } elseif {$kind eq "res_xhigh_po_1p41"} {
+        } elseif {[string match res_* $kind]} {
             dict set p l $l
             dict set p guard 0
         } else {
@@ -265,10 +265,11 @@ foreach net {vdda bp bn band3 band2 band1 band0 vssa} {
     set y [expr {$y + $pitch}]
 }
 set y 64.8
-foreach net {gb vi ga vp vssa band3b tail band2b extra added ib vdda} {
+foreach net {gb vi ga vp vssa band3b tail band2b extra added tailbias vdda} {
     dict set tracks ch1 $net $y
     set y [expr {$y + $pitch}]
 }
+dict set tracks ch1 ib [dict get $tracks ch1 tailbias]
 
 # Ring buses, spines and links
 # The p top plates join on a metal4 bus above the capacitors, the n top plates on a
@@ -314,7 +315,7 @@ foreach dx {-8 8} { drop ch1 tail [expr {$xc+$dx}] [expr {$yA+2.0}] }
 foreach dx {-5.5 5.5} { drop ch1 added [expr {$xc+$dx}] [expr {$yA-2.0}] }
 foreach dx {-4 4} { drop ch1 extra [expr {$xc+$dx}] [expr {$yA-6.0}] }
 set gy [gbar pfet $xc $yA 630 0.5 28 1]
-gdrop ch1 ib $xc [expr {$gy}]
+gdrop ch1 tailbias $xc [expr {$gy}]
 
 set xs [expr {$xc - 31.0}]
 place [devcell pfet_01v8 8 0.15 2] $xs $yA
@@ -555,7 +556,7 @@ rect m4 [expr {[tcl::mathfunc::min {*}$busp]-0.3}] [expr {$yBusP-0.3}] [expr {[t
 rect m5 [expr {[tcl::mathfunc::min {*}$busn]-0.8}] [expr {$yBusN-0.8}] [expr {[tcl::mathfunc::max {*}$busn]+0.8}] [expr {$yBusN+0.8}]
 
 # tracks; global nets run the full width
-tracks $W {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
+tracks $W {vdda vssa tailbias vi vp band2b band3b band0 band1 band2 band3}
 
 # guard rings, each tied to its supply track where a side crosses it
 set xr1 0.6
@@ -570,8 +571,13 @@ ring n 2.2 [expr {$yE1-1.6}] [expr {$W-4.6}] [expr {$yE1+1.6}]
 gdrop ch2 vdda 2.2 [expr {$yE1+1.6}]
 save vco_stage
 
-# Bias column: the tail diode and the band inverters
+# Bias column: the tail diode, its filter resistor and the band inverters
+# The tail gate track is cut right of the diode. The resistor sits below the plate
+# channel, and each head reaches its part of the track by its own metal3 line.
 set Wm 16.0
+set lFilter 17.5
+set xFilter 11.5
+set yFilter 12.6
 set top vco_bias
 load vco_bias -silent
 set drops {}
@@ -581,6 +587,16 @@ mos1 pfet_01v8 0.84 0.15 13.5 $yB ch1 band3b band3 vdda ch2
 mos1 nfet_01v8 0.42 0.15 5.5 $yC ch1 band2b band2 vssa ch2
 mos1 nfet_01v8 0.42 0.15 10.5 $yC ch1 band3b band3 vssa ch2
 
+# filter resistor
+place [devcell res_xhigh_po_0p35 0.35 $lFilter 1] $xFilter $yFilter
+set yh [expr {($lFilter - 0.16) / 2.0 + 1.0775}]
+foreach side {1 -1} net {ib tailbias} x {7.2 8.8} {
+    set y [expr {$yFilter + $side * $yh}]
+    via1 $xFilter $y
+    rect m2 [expr {$x-0.14}] [expr {$y-0.18}] [expr {$xFilter+0.14}] [expr {$y+0.18}]
+    drop ch1 $net $x $y
+}
+
 # supply risers between the channels
 foreach net {vssa vdda} rx {0.9 15.2} {
     set y1 [dict get $tracks ch2 $net]
@@ -589,7 +605,7 @@ foreach net {vssa vdda} rx {0.9 15.2} {
     via2 $rx $y2
     rect m3 [expr {$rx-0.15}] $y1 [expr {$rx+0.15}] $y2
 }
-tracks $Wm {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
+tracks $Wm {vdda vssa vi vp band2b band3b band0 band1 band2 band3} {ib} {tailbias}
 ring n 0.3 [expr {$yB-6.0}] [expr {$Wm-0.3}] [expr {$yA+5.6}]
 ring p 0.3 1.0 [expr {$Wm-0.3}] [expr {$yC+3.7}] [list $yMid]
 foreach x [list 0.3 [expr {$Wm-0.3}]] {
@@ -611,12 +627,15 @@ for {set k 0} {$k < 3} {incr k} {
     place vco_stage $X($k) 0
 }
 foreach channel {ch1 ch2} {
-    foreach net {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3} {
+    foreach net {vdda vssa vi vp band2b band3b band0 band1 band2 band3} {
         if {![dict exists $tracks $channel $net]} continue
         set ty [dict get $tracks $channel $net]
         rect m2 0 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
     }
 }
+set ty [dict get $tracks ch1 ib]
+rect m2 0 [expr {$ty-0.2}] 8.2 [expr {$ty+0.2}]
+rect m2 8.6 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
 set yGa [expr {$gay(-1)-0.015}]
 set yGb $gby(-1)
 for {set k 0} {$k < 2} {incr k} {
