@@ -6,7 +6,7 @@
 xmdiode ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ diode for the 10 uA from bias, L 0.5 um for matching and low flicker; 3.2 um rather than 4 um gives each tail 1.25 times the current, which the ring needs for gain at ff_cold
 
 * tail gate filter
-xrfilter ib tailbias vssa sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm against the 7.5 pF of tail gates, a pole near 200 kHz well inside the loop bandwidth; 0.75 us keeps the tails settled within the 5.12 us bias wait
+xrfilter ib tailbias vssa sky130_fd_pr__res_xhigh_po_0p35 l=13.7 $ about 100 kOhm at tt against some 6 pF of tail gates, a pole near 230 kHz inside the loop bandwidth; longer cuts jitter further but leaves the tails unsettled when the band search starts 5.12 us after enable
 
 * band inverters for the tail steps
 xminv2n band2b band2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input

@@ -575,7 +575,7 @@ save vco_stage
 # The tail gate track is cut right of the diode. The resistor sits below the plate
 # channel, and each head reaches its part of the track by its own metal3 line.
 set Wm 16.0
-set lFilter 17.5
+set lFilter 13.7
 set xFilter 11.5
 set yFilter 12.6
 set top vco_bias
@@ -591,7 +591,7 @@ mos1 nfet_01v8 0.42 0.15 10.5 $yC ch1 band3b band3 vssa ch2
 place [devcell res_xhigh_po_0p35 0.35 $lFilter 1] $xFilter $yFilter
 set yh [expr {($lFilter - 0.16) / 2.0 + 1.0775}]
 foreach side {1 -1} net {ib tailbias} x {7.2 8.8} {
-    set y [expr {$yFilter + $side * $yh}]
+    set y [expr {round(($yFilter + $side * $yh) * 100.0) / 100.0}]
     via1 $xFilter $y
     rect m2 [expr {$x-0.14}] [expr {$y-0.18}] [expr {$xFilter+0.14}] [expr {$y+0.18}]
     drop ch1 $net $x $y
