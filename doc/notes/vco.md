@@ -6,6 +6,8 @@ Each stage output pair carries a 4-bit bank of cap_mim_m3_1 capacitors. Each bit
 
 The band code also steps the tail current. `band2` adds 25% and `band3` adds 50% through pfet switches. In this ring more tail current gives more swing, pushes the loads out of triode and lowers the frequency, so the steps stretch the slow end of the range without widening the top steps.
 
+Every tail mirror's gate sits on `tailbias`, which is fed from the diode's gate node `ib` through a 13.7 um xhigh_po_0p35 resistor (`xrfilter`, about 100 kOhm at tt). With the tail gates' own capacitance of some 6 pF it forms a pole near 230 kHz, well inside the loop's crossover. Without it, the noise of the bias block's current and of the diode, which every tail copies about 90 times, reached the ring between the loop's crossover and the few MHz where the tail gates alone filter it, and it set most of the jitter. No dc current flows in the resistor, so the operating point is unchanged.
+
 ## Ports
 
 | Port | Direction | Use |
@@ -49,6 +51,50 @@ Note that Kp and Ki spread widely over the corners. At 1.0 GHz Ki runs from 0.49
 
 The output buffer testbenches were run once at tt with the bias block in place of the ideal current. With sine drive at 1.0 GHz the duty is 49.56% on clk_out and 49.55% on clk_div. Driven by the ring in band 3 at `vi` = 0.972 V (1.004 GHz with the buffer as its load) the duty is 50.66% and 50.70%, and in band 0 at `vi` = 1.25 V (2.06 GHz) it is 49.80% and 49.73%.
 
+## Tail bias filter
+
+The filter resistor's length sets a trade between jitter and the time the tails take to settle after the bias is enabled. The logic waits 256 reference cycles (5.12 us) after enable before the band search starts counting. While the bias is off the tail gates float up to 1.1 to 1.4 V, against 0.47 to 0.66 V in operation, so their first step takes about six time constants to bring the tail current within 1%. Two lengths were compared at ff_cold, the noise bench's worst corner (`signoff sim signoff/bearclk.toml noise --corner ff_cold`, model estimate) and, for settling, at tt:
+
+| Resistor | R at tt (kOhm) | jitter at ff_cold (ps) | ring's own share at ff_cold (ps) | tail current within 1% at tt (us after enable) | error when the search starts at tt |
+|---|---|---|---|---|---|
+| none | | 23.03 | 6.47 | | |
+| 13.7 um | 100 | 10.04 | 4.97 | 4.03 | 0.20% |
+| 17.5 um | 128 | 9.17 | 4.67 | 4.99 | 0.86% |
+
+A longer resistor lowers the ring's own share too, because the diode's noise passes the same pole, so the resistor's own thermal noise is small against what it removes. The length is therefore set by settling, and 13.7 um was kept. A MOS capacitor on `tailbias` was not added, because it would only lengthen the time constant, and the tail gates give the pole with this resistor alone.
+
+The settling was taken from plain ngspice transients of the bias block and the extracted VCO, with the enable rising at 100 ns, the six ring nodes held at 0.4 V and `vp` and `vi` at v_pref and v_preset. The figures below are for the 13.7 um resistor. The ring's supply current stands for the tail current. ss_cold is ss at -40 C and 1.71 V.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| tail gates with the bias off (V) | 1.42 | 1.42 | 1.34 | 1.14 |
+| tail gates in operation (V) | 0.642 | 0.664 | 0.654 | 0.474 |
+| supply current within 1% (us after enable) | 4.03 | 4.35 | 3.58 | 4.78 |
+| supply current error when the search starts | 0.20% | 0.36% | 0.08% | 0.65% |
+
+Without the filter the same current settles within 1% 0.53 us after enable at ff_cold. With the tail sensitivity that the noise bench measures at tt (91 ppm per uA of one stage's tail), every tail 0.65% low makes the ring about 0.16% slow, far less than a band step.
+
+The band sweep of the bearclk VCO testbench at tt (`signoff sim signoff/bearclk.toml vco --corner tt`) was run on this layout and on a copy of the layout without the filter:
+
+| Figure | without filter | with filter |
+|---|---|---|
+| fmin_ghz | 0.2340 | 0.2377 |
+| fmax_ghz | 1.4714 | 1.4712 |
+| overlap_min_pct | 55.77 | 55.91 |
+| swing_min_v | 0.758 | 0.760 |
+| idd_fmax_ma | 2.712 | 2.716 |
+
+Bands 0 to 3 moved by less than 0.03% at both ends of `vi`. With `vi` at 0.75 V, bands 4 to 7 ran up to 0.44% faster, bands 8 to 11 up to 1.3% and bands 12 to 15 up to 1.56%, and with `vi` at 1.25 V up to 1.2% (band 15). The 17.5 um resistor gave the same shifts within 0.05%. The operating point is the same, but each sweep run lasts only 12 periods from it, and the ring's frequency drifts for a while after it starts. The growing swing of the tails couples charge onto their gates, and through the filter the gates shed it more slowly, so the frequency comes within 0.1% of its settled value about 1.3 us after the start instead of about 0.3 us. The shift grows with the band's tail steps, whose mirrors are then joined to the swinging tails. Longer runs of band 15 with `vi` at 0.75 V at tt (plain ngspice, the bias block and the extracted VCO started as in the testbench, 1.5 us) show that the settled frequency does not move:
+
+| Time after start | without filter (GHz) | with filter (GHz) |
+|---|---|---|
+| first 50 ns | 0.2435 | 0.2452 |
+| 0.5 us | 0.2286 | 0.2314 |
+| 1.0 us | 0.2286 | 0.2295 |
+| 1.4 us | 0.2286 | 0.2287 |
+
+The sweep's short runs therefore read band 15 2.4% fast without the filter and 4.0% fast with it. The model fit measures its band curves with runs as short, so its slow bands move by about as much as the sweep's.
+
 ## Layout
 
 The VCO is drawn by `layout/vco.tcl`, which `make layout` runs in Magic with the kit's rc file. It writes `build/layout/vco.gds` and the Magic cells beside it, and nothing it builds is committed. Every device comes from the kit's generators (`sky130::*_draw`), and the wiring is plain paint. `$PYTHON_EXE layout/render.py` (that Python has the KLayout module) draws `doc/plots/vco_layout.png` from the GDS.
@@ -57,7 +103,7 @@ The VCO is drawn by `layout/vco.tcl`, which `make layout` runs in Magic with the
 
 ### Floorplan
 
-One stage cell is drawn once and placed three times side by side, 100 um wide with a 3 um gap. The tail diode and the two band inverters sit in a 16 um column at the left, on the same rows as the stages. From the bottom, a stage holds these rows:
+One stage cell is drawn once and placed three times side by side, 100 um wide with a 3 um gap. The tail diode, its filter resistor and the two band inverters sit in a 16 um column at the left, on the same rows as the stages. The resistor stands upright below the plate channel, inside the column's p-tap ring, so the filter adds no area. From the bottom, a stage holds these rows:
 
 | Row | Contents |
 |---|---|
@@ -76,6 +122,8 @@ A p-tap ring with a bar between the switches and the loads surrounds the nfet ro
 ### Wiring
 
 Bias, supply, band and plate nets run on horizontal metal2 tracks in the two channels. Every terminal reaches its track by its own vertical metal3 drop, and the script stops if two drops of different nets come closer than 0.7 um where they overlap. The plate nets stay inside their bit's slice.
+
+The tail gate track carries `tailbias` through the three stages and is cut 8.2 um from the left edge, where the part left of the cut carries `ib` to the diode and the port label. Each head of the filter resistor reaches its part of the track by its own metal3 line, 7.2 um (`ib`) and 8.8 um (`tailbias`) from the left edge, between the inverters' drops.
 
 The ring nets never enter the channels. The p side of the ring (op of a stage, gb of the next) runs on metal4 and the n side (on, ga) on metal5, so the two never meet. In each stage the p top plates join on a metal4 bus above the capacitors and the n top plates on a metal5 bus below them. A vertical spine on each side carries the bus up through the load row, where the load drains join it, to the input pair's drain bar. A link leaves each spine and runs to the next stage's lower gate bar, the p link over the tap bar under the loads and the n link between the loads and the input pair. The gate landings lie left of the spines, so no link meets its neighbours' links. The third stage returns above the tail row to the first stage's upper gate bars, op to ga and on to gb, so the ring closes without a crossing there. The p link runs 92 um across and rises 16 um to its gate bar, the n link 98.5 um across and 5 um up.
 
@@ -100,18 +148,18 @@ The narrower pair then left the ring without enough gain at ff_cold in band 0 wi
 | tail diode | 4 um | 3.2 um | every tail carries 1.25 times the current, for more stage gain |
 | `vi` load (each side) | 2.3 um, one finger, source on vssa | 9.2 um, two fingers, source on a 0.7 um xhigh_po resistor | the resistor caps the load's conductance at the top of `vi`, and the wider load gives back at ss_hot the speed that the larger swing costs |
 
-In the drawing the `vi` load sits 10.5 um from the stage's centre with its resistor beside it, and the `vp` load and the load resistor moved out to 15.3 and 17.2 um. The extraction holds 287 device instances.
+In the drawing the `vi` load sits 10.5 um from the stage's centre with its resistor beside it, and the `vp` load and the load resistor moved out to 15.3 and 17.2 um. The extraction then held 287 device instances.
 
 ### Checks and figures
 
-`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (151 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. Both rings start from held nodes with an 80 mV offset, as in the bearclk VCO testbench, and a run counts only when both keep a steady swing by the same rule. The bench prints `fmax_ghz` for band 0 with `vi` at 1.25 V, `f_over_ghz` and `swing_over_v` for band 0 with `vi` at 1.6 V, beyond the window, and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. It fails when the drawn ring stops in any of these runs. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the band table below was taken.
+`signoff run signoff/vco.toml` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS (152 devices and 11 ports match), and extracts capacitance only. The bench of that configuration (`benches/vco_drawn.py`) feeds the drawn VCO and its schematic each from its own copy of the bias block, with `vp` at v_pref through the filter and `vi` from v_preset, and loads each output with 12 fF as the bearclk VCO testbench does. Both rings start from held nodes with an 80 mV offset, as in the bearclk VCO testbench, and a run counts only when both keep a steady swing by the same rule. The bench prints `fmax_ghz` for band 0 with `vi` at 1.25 V, `f_over_ghz` and `swing_over_v` for band 0 with `vi` at 1.6 V, beyond the window, and, for bands 0, 7 and 15 at v_preset, the ratio of drawn to schematic frequency. It fails when the drawn ring stops in any of these runs. `VCO_DRAWN_BANDS=all` makes it measure all 16 bands, which is how the band table below was taken.
 
 | Figure | Value | Run |
 |---|---|---|
 | vco.area_um2 | 34 524 | `signoff run signoff/vco.toml --only drc,lvs,pex` |
-| vco.wiring_fF | 3 682 (every net, supplies included) | same run |
+| vco.wiring_fF | 3 695 (every net, supplies included) | same run |
 | wiring on a ring node | 77 to 105 fF | extraction, s1p 77, s1n 82, outp 94, outn 105 |
-| device instances in the extraction | 287 | `signoff extract signoff/vco.toml vco` |
+| device instances in the extraction | 288 | `signoff extract signoff/vco.toml vco` |
 
 Of each ring node's wiring, 31 fF lies between its top plates and their bottom plates beyond the kit's own model, which matters only while a bit is on. The returns make outp and outn about 20 fF heavier than the other four nodes, and the metal5 side carries about 5 fF more than the metal4 side.
 
@@ -259,6 +307,7 @@ The figures are the differential swing from 16 to 20 ns. More tail current raise
 - fmax at ss_hot is 1.062 GHz on the extraction, 6% above the 1.0 GHz row and short of the 1.1 GHz that the frequency plan asks, so a lock at 1.0 GHz there needs band 0 near the top of the window.
 - With 0.3 V between its sides at the start, the ring can settle into a static state at ff_hot (see the design failures). A start from rest with a supply ramp has not been run at ff_hot.
 - The ring's supply current in band 0 with `vi` at 1.25 V is 2.71 mA at tt, 3.03 mA at ss_hot, 2.66 mA at ff_cold and 4.38 mA at ff_hot. The loop's power row has not been rerun on the mended ring.
+- The sweep and the model fit read the slow bands during the ring's start, 2.4% (without the tail bias filter) to 4.0% (with it) above the settled frequency in band 15 at tt. In the chip a band change kicks the tail gates in the same way, and the filter lets the kick decay with a time constant near 0.7 us against the band search's 1.28 us wait and 2.56 us count after each change. That kick has not been simulated.
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
