@@ -178,6 +178,8 @@ The drawn bench gives these figures on the mended ring with `signoff sim signoff
 | band 15 at v_preset (GHz, ratio) | 0.286, 0.892 | 0.197, 0.897 | 0.534, 0.876 | 0.425, 0.888 |
 | CPU time of the command (s) | 86 | 82 | 88 | 95 |
 
+The table was taken before the tail bias filter. With the filter the same bench (`signoff sim signoff/vco.toml vco --corner C`, 90 to 121 CPU seconds a corner) gives fmax 1.470 GHz at tt, 1.061 at ss_hot, 2.069 at ff_cold and 1.567 at ff_hot, every swing within 0.01 V of the table, and bands 0 and 7 within 0.3% at v_preset. Band 15 runs 1.3% faster at tt (0.290 GHz) and within 0.2% elsewhere, as the testbench's short runs explain under Tail bias filter.
+
 Before the held start state, the bench stopped at ff_hot at its first run, where band 0 with `vi` at 1.25 V started from ngspice's transient fallback operating point with every drawn ring node at 3.62 V, above the 1.89 V supply. The held nodes remove that operating point at every corner.
 
 The table of all 16 bands below was taken on the mended ring with `VCO_DRAWN_BANDS=all` (3.9 to 4.6 CPU minutes a corner).
