@@ -55,7 +55,7 @@ The output buffer testbenches were run once at tt with the bias block in place o
 
 The filter resistor's length sets a trade between jitter and the time the tails take to settle after the bias is enabled. The logic waits 256 reference cycles (5.12 us) after enable before the band search starts counting. While the bias is off the tail gates float up to 1.1 to 1.4 V, against 0.47 to 0.66 V in operation, so their first step takes about six time constants to bring the tail current within 1%. Two lengths were compared at ff_cold, the noise bench's worst corner (`signoff sim signoff/bearclk.toml noise --corner ff_cold`, model estimate) and, for settling, at tt:
 
-| Resistor | R at tt (kOhm) | jitter at ff_cold (ps) | ring's own share at ff_cold (ps) | tail current within 1% at tt (us after enable) | error when the search starts at tt |
+| Resistor | R at tt, kit equation (kOhm) | jitter at ff_cold (ps) | ring's own share at ff_cold (ps) | tail current within 1% at tt (us after enable) | error when the search starts at tt |
 |---|---|---|---|---|---|
 | none | | 23.03 | 6.47 | | |
 | 13.7 um | 100 | 10.04 | 4.97 | 4.03 | 0.20% |
@@ -309,7 +309,7 @@ The figures are the differential swing from 16 to 20 ns. More tail current raise
 - fmax at ss_hot is 1.062 GHz on the extraction, 6% above the 1.0 GHz row and short of the 1.1 GHz that the frequency plan asks, so a lock at 1.0 GHz there needs band 0 near the top of the window.
 - With 0.3 V between its sides at the start, the ring can settle into a static state at ff_hot (see the design failures). A start from rest with a supply ramp has not been run at ff_hot.
 - The ring's supply current in band 0 with `vi` at 1.25 V is 2.71 mA at tt, 3.03 mA at ss_hot, 2.66 mA at ff_cold and 4.38 mA at ff_hot. The loop's power row has not been rerun on the mended ring.
-- The sweep and the model fit read the slow bands during the ring's start, 2.4% (without the tail bias filter) to 4.0% (with it) above the settled frequency in band 15 at tt. In the chip a band change kicks the tail gates in the same way, and the filter lets the kick decay with a time constant near 0.7 us against the band search's 1.28 us wait and 2.56 us count after each change. That kick has not been simulated.
+- The sweep and the model fit read the slow bands during the ring's start, 2.4% (without the tail bias filter) to 4.0% (with it) above the settled frequency in band 15 at tt. A band change kicks the tail gates in the same way. In a plain ngspice run at tt that changed from band 7 to band 8 0.6 us after the start, the tail gates stepped by about 4 mV and band 8 stayed within 0.2% of its first frequency over the next 1 us, against the band search's 1.28 us wait and 2.56 us count after each change. Larger steps of the band code have not been run.
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
