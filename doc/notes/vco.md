@@ -276,9 +276,9 @@ The plate testbench (`benches/vco_plates.sp`) runs bands 0 and 6 with every band
 
 **Corner supplies were overridden in the testbench.** A `.param vdd=1.8` line in the testbench came after the corner header, so every earlier corner ran at 1.8 V. The line was removed, and the results above are the first at 1.71 and 1.89 V.
 
-**An operating point landed above the supply.** At ss_hot, after a run at a lower `vi`, ngspice's default gmin stepping settled on outp at 4.8 V for `vi` = 1.25 V, and the sweep reported no oscillation in every band. Forty gmin steps find the right point, and a run that still starts above the supply is counted as not oscillating.
+**An operating point landed above the supply.** At ss_hot, after a run at a lower `vi`, ngspice's default gmin stepping settled on outp at 4.8 V for `vi` = 1.25 V, and the sweep reported no oscillation in every band. Forty gmin steps found the right point for that ring. The testbenches now hold the ring nodes near their balance while the operating point is found (see Using the testbench).
 
-**The ring stayed still when started from rest with the bias block.** v_pref rises through the 2 pF divider filter and the 10 pF decoupling, and it reaches 0.69 V only after 300 ns. Until vp and vi are up, the ring has too little gain to grow from a kick. The start-up check now runs 1 us and kicks the ring at 700 ns.
+**The ring stayed still when started from rest with the bias block.** v_pref rises through the 2 pF divider filter and the 10 pF decoupling, and it reaches 0.69 V only after 300 ns. Until vp and vi are up, the ring has too little gain to grow from a kick. The start-up check ran 1 us and kicked the ring at 700 ns. It was dropped from the testbench later, because no row reads it.
 
 **The first drawn ring ran at 0.55 of its schematic.** Its ring nets ran on dense metal2 tracks in the channels next to their complements, and each bit's p and n plates lay 40 to 60 um apart across the stage, so the plate nets spanned the channel too. In band 0 every off plate loads its node through its capacitor, so plate wiring costs almost as much as ring wiring. The bank is now cut into slices with each bit's two capacitors, switch and holders together, and the ring nets run on metal4 (p side) and metal5 (n side) outside the channels. That brought band 0 at tt to 0.65 of the schematic, and the circuit changes in Layout did the rest.
 
@@ -313,4 +313,5 @@ The figures are the differential swing from 16 to 20 ns. More tail current raise
 - The returns of the third stage make outp and outn about 20 fF heavier than s1p to s2n, and the metal5 side of the ring carries about 5 fF more than the metal4 side. Neither has been balanced with dummy wiring.
 - With all band bits set, the tails sit at about 0.18 V of drain-source voltage at the dc balance point, because of the input pair's body effect. Tying each pair's n-well to its tail node or using pfet_01v8_lvt inputs would give the tails headroom.
 - At `vi` = v_preset a band moves by 2.2 times (band 0) to 3.0 times (band 15) from ss_hot to ff_cold, far more than the +-25% assumed in the frequency plan. The split of this spread between the lvt loads and the input pair's output conductance has not been worked out.
+- A deck that finds its operating point without holding the ring nodes can land on a point with every ring node above the supply (3.30 V at ss_hot in the model fit's tuning run), where the ring stays still. The kit's xhigh_po model lowers the resistance of the 0.7 um source resistors steeply at a few volts across them, which makes that point easier to reach than before. Every deck that holds the VCO should hold its ring nodes near 0.45 V while the operating point is found, as the VCO testbenches do. A longer, wider resistor of the same value (xhigh_po_5p73 about 3 um long) would keep that voltage coefficient as small as the load resistor's, at the cost of redrawing the load row.
 - Mismatch and phase noise have not been simulated.
