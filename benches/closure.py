@@ -130,6 +130,7 @@ def tuning_deck(environment, band, volts):
         "rpp ib_pp vdda 60k",
         "rip ib_ip vdda 60k",
         "rrep ib_rep vdda 60k",
+        loop.fit.ring_start(),
     ]
     return "\n".join(body + loop.control_block(TUNE_TIME, ["v(clk_out)"], f"tune_{band}_{volts}.txt"))
 
@@ -218,7 +219,7 @@ def main():
     log(f"band {band}, vi {vi_start:.4f} V")
 
     # Run open loop to place the reference
-    fb, frequency, offset = loop.pre_run(environment, folder, "open", band, vi_start)
+    fb, frequency, offset = loop.pre_run(environment, folder, "open", band, vi_start, loop.TRIM_ZERO)
     align = fb[1]
     enable_at = align - REF_PERIOD / 2
     stop = enable_at + arguments.settle
@@ -228,7 +229,7 @@ def main():
 
     # Close the loop
     vectors = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(xcore.vi)", "v(xcore.vp)", "i(vvdda)", "i(vvddd)"]
-    body = loop.core_deck(environment, band, vi_start, rises, enable_at)
+    body = loop.core_deck(environment, band, vi_start, rises, enable_at, loop.TRIM_ZERO)
     body.append(".save " + " ".join(vectors))
     log(f"closing the loop for {arguments.settle * 1e6:.2f} us, to {stop * 1e9:.0f} ns")
     loop.run_ngspice(folder, "closed", "\n".join(body + loop.control_block(stop, vectors, "closed.txt")), every=100e-9)

@@ -193,6 +193,7 @@ def core_deck(environment, band, vi_start, rises, enable_at, trim_code):
         "cload_sample sample vssd 5f",
         "cload_sampleb sampleb vssd 5f",
         f".ic v(xcore.vi)={vi_start:.5f}",
+        fit.ring_start("xcore."),
     ]
     return body
 

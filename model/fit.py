@@ -243,6 +243,16 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
+def ring_start(prefix=""):
+    """Initial conditions that hold the ring nodes near their balance while the operating point is found.
+
+    Without them the solver can place the ring above the supply, where it never starts.
+    The 80 mV offsets start the ring; offsets of 0.3 V left it static at ff_hot."""
+    levels = (("outp", 0.49), ("outn", 0.41), ("xvco.s1p", 0.41), ("xvco.s1n", 0.49),
+              ("xvco.s2p", 0.45), ("xvco.s2n", 0.45))
+    return ".ic " + " ".join(f"v({prefix}{node})={volts}" for node, volts in levels)
+
+
 def tuning_deck(runner, runs, name):
     """Oscillator with bias and output buffer, one transient for each run.
 
@@ -285,6 +295,7 @@ def tuning_deck(runner, runs, name):
         "* start kicks, because the ring is symmetric and a stalled ring has nothing to grow from",
         f"ikickp 0 outp pwl({kicks})",
         f"ikickn outn 0 pwl({kicks})",
+        ring_start(),
         ".save v(outp) v(outn) v(v_pref) v(v_preset)",
         ".control",
         "set num_threads=1",
