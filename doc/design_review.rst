@@ -35,8 +35,10 @@ Plan review
      - high
      - The schematic with wire loads must reach 1.38 GHz at ss_hot and 0.45 GHz at
        ff_cold until the layout gives the measured ratio.
-     - ``vco`` bench, ``fmax_ghz`` and ``fmin_ghz`` at every corner (schematic now,
-       extracted later).
+     - ``vco`` bench, ``fmax_ghz`` and ``fmin_ghz`` at every corner on the drawn VCO's
+       extraction. With the ring mended for its fast end the top of the range at ss_hot
+       is 1.062 GHz (``signoff sim`` of the ``vco`` bench, extracted), so the row holds
+       with 6% margin but the plan's 1.1 GHz is not reached.
    * - R3
      - A 4-bit band search can leave vi a whole step to pull, past its window.
      - high
@@ -86,7 +88,10 @@ Plan review
      - The 50 times mirror multiplies the replica's noise.
      - high
      - Coarse path near 50 kHz, its noise a line of the jitter budget.
-     - Noise bench (pending).
+     - ``noise`` bench in every CI run: the replica and its 50 times mirror are a line
+       of the jitter estimate, at most 1.03 ps at ff_hot against 8.4 to 10.0 ps in all
+       at the other corners (model estimate on the extracted VCO, ``signoff sim`` at
+       each corner).
    * - R10
      - Small Ii codes can't be trimmed.
      - medium
@@ -110,10 +115,12 @@ Plan review
      - medium
      - The divider row is held with the VCO at its fastest.
      - ``divider`` bench (``benches/divider_vco.py``) in every CI run: the extracted VCO
-       in band 0 with vi at 1.25 V drives the divider through the output buffer. In the
-       last clean-clone run it divided all 22 moduli at tt, ss_hot and ff_hot, and none
-       at ff_cold, where the drawn ring stops at that setting, so ``divider_moduli``
-       stays in ``signoff/pending``.
+       in band 0 with vi at 1.25 V drives the divider through the output buffer. The
+       first drawn ring stopped there at ff_cold. With more tail current and a
+       degenerated integral load it keeps a steady swing up to vi = 1.6 V at every
+       corner, and the divider divides all 22 moduli at 1.478 (tt), 1.052 (ss_hot),
+       2.092 (ff_cold) and 1.554 GHz (ff_hot) (``signoff sim`` of the ``divider``
+       bench, extracted VCO).
 
 Second review
 -------------
@@ -134,8 +141,12 @@ Second review
      - high
      - Tracking moves in half-LSB steps with the DAC's trial unit. The trim bench must
        start from a preset final code and cover at least two tracking moves.
-     - Logic bench case 14 shows the tracking moving in half-LSB steps. The
-       transistor trim bench with two tracking moves is not built yet (pending).
+     - Logic bench case 14 shows the tracking moving in half-LSB steps.
+       ``make trim-track`` places the logic past the SAR through a test wrapper and
+       runs the trim circuit on transistors at tt: two moves from code 65 with the trial
+       unit on, each the right way, each moving the error by 3.6 to 3.7 ps (schematic,
+       the extracted VCO's fitted gain, outside CI). The same run found a kick of over
+       100 ps at the DAC's carry from 63 to 64, which ``signoff/pending`` lists.
    * - S2
      - The lock detector checks only frequency, so LOCK stays high while the
        proportional path holds a nanosecond-scale phase error after vi leaves its
@@ -154,9 +165,10 @@ Second review
      - A symmetric arbiter decides which edge came first, and a StrongARM flip-flop
        samples its output later in the same cycle.
      - Row ``sampler_zero_offset`` of ``signoff/bearclk.toml`` (``saff`` bench, within
-       5 ps at every corner): -0.05 to -0.03 ps without mismatch (schematic). One
-       mismatch draw at tt gives -5.64 ps, so the mismatch case is listed in
-       ``signoff/pending``.
+       5 ps at every corner, -0.08 to -0.06 ps without mismatch, schematic) and row
+       ``sampler_zero_offset_mismatch`` (``saff_mismatch`` bench, five seeded draws at
+       every corner). With the arbiter and the PFD's clocked devices grown, the draws
+       lie within 3.61 ps (ss_hot, sample 4), where one draw had given 5.64 ps before.
 
 Review of the first loop
 ------------------------
@@ -199,10 +211,12 @@ short runs of its own. Its findings and the runs that now cover them are below.
      - The pump codes per N are chosen from the fits at all five corners
        (``model/pump_codes.py``, ``rtl/pump_codes.svh``).
      - Rows ``bandwidth_n10``, ``bandwidth_n20``, ``phase_margin_n10`` and
-       ``phase_margin_n20`` of the ``model`` bench at every corner. The centring
-       targets of 1.5 to 3 MHz and 55 deg are missed at ff_hot (1.21 to 1.45 MHz) and
-       at ss and -40 C (53.7 to 55.9 deg), so ``loop_centring`` stays in
-       ``signoff/pending``.
+       ``phase_margin_n20`` of the ``model`` bench at every corner. With the mended
+       ring the refitted table (Ip code 7, Ii code 5 or 6) gives 1.22 to 2.88 MHz and
+       54.0 to 62.9 deg over the five fitted corners (``make fits``, ``make
+       fit-crossing``, model). The centring targets of 1.5 to 3 MHz and 55 deg are
+       still missed at ff_hot (1.22 MHz at N = 10) and at ss and -40 C (54.0 deg), so
+       ``loop_centring`` stays in ``signoff/pending``.
    * - R16
      - The coarse path's tail after the acquisition step lands in the SAR decisions,
        and the replica bench's peak figure took the maximum of a negative waveform.
@@ -246,7 +260,9 @@ short runs of its own. Its findings and the runs that now cover them are below.
      - medium
      - A pfet driven by the bit holds each plate at vdda while the bit is off.
      - ``benches/vco_plates.sp`` (schematic, outside CI). Bands started from plates at
-       0 V and at vdda agree within 0.013% at tt and ss_hot, about 0.3 mV of vi.
+       0 V and at vdda agree within 0.013% at tt and ss_hot, about 0.3 mV of vi. The
+       ``loop`` bench prints ``vi_offset_mv``, the vi its transistor run needs for
+       1.0 GHz less the fit's lock point, at every corner.
    * - R21
      - The divider had no defined start state, so the operating point failed at
        ss_hot.
