@@ -37,7 +37,7 @@ The model bench evaluates the open loop of the bearclk architecture ("bearclk ar
 
 The values below are from the extraction of the drawn VCO after its fast-end change (a tail diode of 3.2 um and degenerated `vi` loads, see the VCO notes) and the schematics of the other blocks, each from one run of the model bench. tt, ff_cold and ff_hot come from the model bench as `make fits` runs it, and ss_cold from `make fit-crossing`, each in its own scratch copy of the tree so that they could run side by side. Kp and Ki at N = 11 to 19 are interpolated, the others measured. The records themselves are in model/fits.
 
-At ss_hot the unchanged fit stops in its tuning run. Its operating point puts every ring node at 3.30 V, above the 1.71 V supply, where the ring stays without oscillating, so band 1 gives fewer than three crossings. The short xhigh_po source resistors of the `vi` loads make that point reachable, because the kit's model lowers their resistance steeply at a few volts across 0.7 um. The ss_hot record was therefore taken with one line added to the tuning deck of model/fit.py, `.ic` on the six ring nodes at 0.45 V, which holds them while the operating point is found (the kick then starts the ring as before). That line is not part of this revision of model/fit.py, so `make fits` does not yet reproduce the ss_hot record.
+At ss_hot the unchanged fit stops in its tuning run. Its operating point puts every ring node at 3.30 V, above the 1.71 V supply, where the ring stays without oscillating, so band 1 gives fewer than three crossings. The short xhigh_po source resistors of the `vi` loads make that point reachable, because the kit's model lowers their resistance steeply at a few volts across 0.7 um. The tuning deck now holds the six ring nodes near their balance with `.ic` while the operating point is found (`ring_start` in model/fit.py, 0.41 to 0.49 V, the same start state as the VCO benches), and the kick then starts the ring as before. The loop bench's core decks use the same start state. The ss_hot record in model/fits is the model bench run at ss_hot with that deck, and the pump table made from it is unchanged.
 
 | Quantity | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|
