@@ -20,6 +20,21 @@ You build the VCO's GDS with `make layout` first, because the VCO testbench simu
 
 Run them one at a time. A whole `signoff run` of this file is never needed.
 
+The runs below took 7094 CPU-seconds (118 CPU-minutes) on a shared machine, measured with `/usr/bin/time` around each command.
+
+| Testbench | CPU a run (s) |
+|---|---|
+| leak_replica | 30 to 57 |
+| trim_dac | 42 to 93 |
+| pfd | 62 to 77 |
+| saff | 65 to 75 |
+| bias | 68 to 94 |
+| proportional_pump | 96 to 143 |
+| output_buffer | 150 to 199 |
+| integral_pump | 250 to 364 |
+| vco | 421 to 589 |
+| divider | 590 to 698 |
+
 ## Results
 
 Every run below is a schematic run with estimated wire loads and no mismatch, except the VCO testbench, which simulates the drawn VCO's capacitance extraction. A figure fails where it misses a row of the sign-off configuration or the target that the block's own notes give. The ff_rc_high column names the temperature that each block was run at.
@@ -44,9 +59,10 @@ Every run below is a schematic run with estimated wire loads and no mismatch, ex
 The model bench has run at ss_cold only (`make fit-crossing`), and its phase margins hold there (the fitted model's notes, Fitted values and Centring). The VCO testbench and the divider testbench had also run at ss_cold before this pass (the VCO's notes, Layout, and the divider's notes, Block testbench), and their figures are quoted rather than repeated.
 
 The trim, spur, dac and loop benches were not run at the crossings, because each costs several CPU-minutes a run or more. Mismatch was not simulated at any crossing.
+
 ## Figures of the blocks
 
-The tables give the main figures of each testbench at each crossing, schematic runs with estimated wire loads and no mismatch. Each block's own notes describe its testbench and define its figures.
+The tables give the main figures of each testbench at each crossing, from the same runs as above. Each block's own notes describe its testbench and define its figures.
 
 ### Bias
 
@@ -184,10 +200,10 @@ At ss_cold the same testbench gave 0.155 and 1.732 GHz, 74.5% overlap and a leas
 
 **Replica settling at ff_rc_high_hot.** After vi returns from 1.25 V to 1.0 V, the coarse path's tail falls below half an LSB only after 82.1 us, just past the longest settle wait that the logic can hold (4080 reference cycles, 81.6 us). The rebound is as large as at ff_hot (-8.4 nA, time constant 61 us), but the high resistors cut ib to 11.5 uA, so half an LSB is only 3.2 nA. The first SAR decision can then see about half an LSB of tail.
 
-**DAC step at the bottom of the vi window.** With vi at 0.75 V the largest step over codes 60 to 67 is 0.174% of Ii at ss_rc_low (2.5 LSB) and 0.0795% at ff_hot_low, and the output over those codes moves by 2.7 and 0.21 LSB from its value at 1.0 V. At vi = 1.0 V every crossing holds the limit. Before the leakage dummies were added to the splitter the same run at ss_rc_low gave 0.100% and -0.82 LSB, so the dummies, whose size was set at 0.95 V, make the low end of the window worse at 125 C.
+**DAC step at the bottom of the vi window.** With vi at 0.75 V the largest step over codes 60 to 67 is 0.174% of Ii at ss_rc_low (2.5 LSB) and 0.0795% at ff_hot_low, and the output over those codes moves by 2.7 and 0.21 LSB from its value at 1.0 V. At vi = 1.0 V every crossing holds the limit. The same run on the earlier splitter, with 7 um units and no leakage dummies, gave 0.100% and -0.82 LSB at ss_rc_low and 0.0717% at ff_hot_low, so the dummies, whose size was set at 0.95 V, make the low end of the window worse at 125 C.
 
 **Divider run void at ff_rc_high_hot.** The divider testbench printed 22 of 22 moduli, but ngspice reported three overflows in the body expression of the output buffer's 400 kOhm xhigh_po resistors (xr1, xr2) during the Newton steps of three operating points, and one of those fell back from dynamic to true gmin stepping. signoff voids a run with any ngspice error, so the row has no figure there. The same overflow can reach every testbench that holds the output buffer at this crossing.
 
 **VCO stops at the top of the vi window at ff_rc_high_cold.** With ff devices at -40 C and high resistors the bias block gives only 7.2 uA, and in bands 0 to 7 the drawn ring does not oscillate with vi at 1.25 V. The fastest band left is band 8 at 0.984 GHz, and the failed period measurements of the stopped bands void the run. At v_preset band 0 still runs at 1.93 GHz and 1.0 GHz lies inside band 6, so the loop can lock there, but a vi pushed to the top of its window in a fast band stops the ring. This is the case listed for the divider at ff_cold, made worse by the lower bias current. Note that this testbench does not check the swing, so a band that decays after its kick can still give a frequency.
 
-**Band reach at 125 C with low resistors.** The step from band 3 down to band 4 is reached to only 0.540 (ff_hot_low) and 0.522 (ss_rc_low) of its size from v_preset, under the 0.55 that the band search needs (design review, R3). Both crossings sit at 125 C with low resistors, and ss_hot, with high resistors, reached 0.58.
+**Band reach at 125 C with low resistors.** The step from band 3 down to band 4 is reached to only 0.540 (ff_hot_low) and 0.522 (ss_rc_low) of its size from v_preset, under the 0.55 that the band search needs ("Design review of the bearclk plan", R3). Both crossings sit at 125 C with low resistors, and ss_hot, with high resistors, reached 0.58.
