@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners pair slow devices with high passives at 125 C and fast devices with low passives at both ends of the temperature range, each at the supply that matches the device speed. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) also allow the crossings below, and every block's shortest testbench has been run once at each of them. These runs are outside CI and are configured in `benches/crossing.toml`, which carries the library of the sign-off configuration, the drawn VCO's layout key and the rows of the sign-off configuration that the block testbenches print.
+The sign-off corners pair slow devices with high passives at 125 C and fast devices with low passives at both ends of the temperature range, each at the supply that matches the device speed. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) also allow the crossings below, and every block's shortest testbench has been run once at each of them, apart from two earlier runs at ss_cold that are quoted below. These runs are outside CI and are configured in `benches/crossing.toml`, which carries the library of the sign-off configuration, the drawn VCO's layout key and the rows of the sign-off configuration that the block testbenches print.
 
 | Crossing | Devices | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
