@@ -50,7 +50,7 @@ proc devcell {kind w l nf {cover {}}} {
         if {$kind eq "cap_mim_m3_1"} {
             dict set p w $w
             dict set p l $l
-        } elseif {$kind eq "res_xhigh_po_1p41"} {
+        } elseif {[string match res_* $kind]} {
             dict set p l $l
             dict set p guard 0
         } else {
@@ -247,6 +247,10 @@ set yC 41.1
 set yB 58.5
 set yA 88.0
 
+# Integral load width and its source resistor's length
+set wVi 9.2
+set lVi 0.7
+
 # Tracks, bottom to top
 # The bank's plate tracks are shared by the four bit slices, which lie side by side.
 set pitch 0.9
@@ -261,10 +265,11 @@ foreach net {vdda bp bn band3 band2 band1 band0 vssa} {
     set y [expr {$y + $pitch}]
 }
 set y 64.8
-foreach net {gb vi ga vp vssa band3b tail band2b extra added ib vdda} {
+foreach net {gb vi ga vp vssa band3b tail band2b extra added tailbias vdda} {
     dict set tracks ch1 $net $y
     set y [expr {$y + $pitch}]
 }
+dict set tracks ch1 ib [dict get $tracks ch1 tailbias]
 
 # Ring buses, spines and links
 # The p top plates join on a metal4 bus above the capacitors, the n top plates on a
@@ -310,7 +315,7 @@ foreach dx {-8 8} { drop ch1 tail [expr {$xc+$dx}] [expr {$yA+2.0}] }
 foreach dx {-5.5 5.5} { drop ch1 added [expr {$xc+$dx}] [expr {$yA-2.0}] }
 foreach dx {-4 4} { drop ch1 extra [expr {$xc+$dx}] [expr {$yA-6.0}] }
 set gy [gbar pfet $xc $yA 630 0.5 28 1]
-gdrop ch1 ib $xc [expr {$gy}]
+gdrop ch1 tailbias $xc [expr {$gy}]
 
 set xs [expr {$xc - 31.0}]
 place [devcell pfet_01v8 8 0.15 2] $xs $yA
@@ -387,7 +392,7 @@ stack 5 $xOn [expr {$yB-0.8}]
 # spines, each gate on a line straight to the other side's spine.
 foreach side {-1 1} out {op on} other {on op} metal {4 5} {
     set xs {}
-    foreach kind {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} w {1 2.3 1.1} l {0.15 0.35 0.35} dx {3.0 10.0 13.0} gate [list $other vi vp] {
+    foreach kind {nfet_01v8 nfet_01v8_lvt} w {1 1.1} l {0.15 0.35} dx {3.0 15.3} gate [list $other vp] {
         set x [expr {$xc + $side * $dx}]
         place [devcell $kind $w $l 1] $x $yC
         set h [half $l 1]
@@ -429,7 +434,32 @@ foreach side {-1 1} out {op on} other {on op} metal {4 5} {
         set by [expr {$yC - [gatey nfet $w 1 1]}]
         rect m1 [expr {$x-0.145}] [expr {$by-0.2}] [expr {$x+0.145}] [expr {$by+0.115}]
     }
-    set xr [expr {$xc + $side * 16.0}]
+
+    # integral load on its own source resistor
+    # The middle column is the drain. Both sources join on a metal2 bar at the resistor's
+    # lower head, and the upper head drops onto the tap bar beyond it.
+    set x [expr {$xc + $side * 10.5}]
+    place [devcell nfet_01v8_lvt $wVi 0.35 2] $x $yC
+    via1 $x $yC
+    stack $metal $x $yC
+    lappend xs $x
+    gbar nfet $x $yC $wVi 0.35 2 -1
+    set gy [gbar nfet $x $yC $wVi 0.35 2 1]
+    gdrop ch1 vi $x $gy
+    set xd [expr {$xc + $side * 12.9}]
+    set yh [expr {($lVi - 0.16) / 2.0 + 1.0775}]
+    sdbar $x $yC 0.35 2 {0 2} [expr {-$yh}] [list $xd]
+    place [devcell res_xhigh_po_1p41 1.41 $lVi 1] $xd $yC
+    via1 $xd [expr {$yC-$yh}]
+    via1 $xd [expr {$yC+$yh}]
+    set xq [expr {$xc + $side * 14.0}]
+    rect m2 [expr {min($xd,$xq)-0.14}] [expr {$yC+$yh-0.18}] [expr {max($xd,$xq)+0.14}] [expr {$yC+$yh+0.18}]
+    rect m2 [expr {$xq-0.14}] $yMid [expr {$xq+0.14}] [expr {$yC+$yh+0.18}]
+    via1 $xq $yMid
+
+    # The load resistor's metal4 must end short of the p link that rises 18.5 um left of the
+    # centre, or the p sides of two stages short.
+    set xr [expr {$xc + $side * 17.2}]
     place [devcell res_xhigh_po_1p41 1.41 1.55 1] $xr $yC
     via1 $xr [expr {$yC+1.79}]
     stack $metal $xr [expr {$yC+1.79}]
@@ -526,7 +556,7 @@ rect m4 [expr {[tcl::mathfunc::min {*}$busp]-0.3}] [expr {$yBusP-0.3}] [expr {[t
 rect m5 [expr {[tcl::mathfunc::min {*}$busn]-0.8}] [expr {$yBusN-0.8}] [expr {[tcl::mathfunc::max {*}$busn]+0.8}] [expr {$yBusN+0.8}]
 
 # tracks; global nets run the full width
-tracks $W {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
+tracks $W {vdda vssa tailbias vi vp band2b band3b band0 band1 band2 band3}
 
 # guard rings, each tied to its supply track where a side crosses it
 set xr1 0.6
@@ -541,16 +571,31 @@ ring n 2.2 [expr {$yE1-1.6}] [expr {$W-4.6}] [expr {$yE1+1.6}]
 gdrop ch2 vdda 2.2 [expr {$yE1+1.6}]
 save vco_stage
 
-# Bias column: the tail diode and the band inverters
+# Bias column: the tail diode, its filter resistor and the band inverters
+# The tail gate track is cut right of the diode. The resistor sits below the plate
+# channel, and each head reaches its part of the track by its own metal3 line.
 set Wm 16.0
+set lFilter 13.7
+set xFilter 11.5
+set yFilter 12.6
 set top vco_bias
 load vco_bias -silent
 set drops {}
-mos1 pfet_01v8 4 0.5 8.0 $yA ch1 ib ib vdda
+mos1 pfet_01v8 3.2 0.5 8.0 $yA ch1 ib ib vdda
 mos1 pfet_01v8 0.84 0.15 2.5 $yB ch1 band2b band2 vdda ch2
 mos1 pfet_01v8 0.84 0.15 13.5 $yB ch1 band3b band3 vdda ch2
 mos1 nfet_01v8 0.42 0.15 5.5 $yC ch1 band2b band2 vssa ch2
 mos1 nfet_01v8 0.42 0.15 10.5 $yC ch1 band3b band3 vssa ch2
+
+# filter resistor
+place [devcell res_xhigh_po_0p35 0.35 $lFilter 1] $xFilter $yFilter
+set yh [expr {($lFilter - 0.16) / 2.0 + 1.0775}]
+foreach side {1 -1} net {ib tailbias} x {7.2 8.8} {
+    set y [expr {round(($yFilter + $side * $yh) * 100.0) / 100.0}]
+    via1 $xFilter $y
+    rect m2 [expr {$x-0.14}] [expr {$y-0.18}] [expr {$xFilter+0.14}] [expr {$y+0.18}]
+    drop ch1 $net $x $y
+}
 
 # supply risers between the channels
 foreach net {vssa vdda} rx {0.9 15.2} {
@@ -560,7 +605,7 @@ foreach net {vssa vdda} rx {0.9 15.2} {
     via2 $rx $y2
     rect m3 [expr {$rx-0.15}] $y1 [expr {$rx+0.15}] $y2
 }
-tracks $Wm {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3}
+tracks $Wm {vdda vssa vi vp band2b band3b band0 band1 band2 band3} {ib} {tailbias}
 ring n 0.3 [expr {$yB-6.0}] [expr {$Wm-0.3}] [expr {$yA+5.6}]
 ring p 0.3 1.0 [expr {$Wm-0.3}] [expr {$yC+3.7}] [list $yMid]
 foreach x [list 0.3 [expr {$Wm-0.3}]] {
@@ -582,12 +627,15 @@ for {set k 0} {$k < 3} {incr k} {
     place vco_stage $X($k) 0
 }
 foreach channel {ch1 ch2} {
-    foreach net {vdda vssa ib vi vp band2b band3b band0 band1 band2 band3} {
+    foreach net {vdda vssa vi vp band2b band3b band0 band1 band2 band3} {
         if {![dict exists $tracks $channel $net]} continue
         set ty [dict get $tracks $channel $net]
         rect m2 0 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
     }
 }
+set ty [dict get $tracks ch1 ib]
+rect m2 0 [expr {$ty-0.2}] 8.2 [expr {$ty+0.2}]
+rect m2 8.6 [expr {$ty-0.2}] [expr {$X(2) + $W}] [expr {$ty+0.2}]
 set yGa [expr {$gay(-1)-0.015}]
 set yGb $gby(-1)
 for {set k 0} {$k < 2} {incr k} {
