@@ -20,7 +20,7 @@ You build the VCO's GDS with `make layout` first, because the VCO testbench simu
 
 Run them one at a time. A whole `signoff run` of this file is never needed.
 
-The runs below took 7094 CPU-seconds (118 CPU-minutes) on a shared machine, measured with `/usr/bin/time` around each command.
+The runs below took 6251 CPU-seconds (104 CPU-minutes) on a shared machine, measured with `/usr/bin/time` around each command.
 
 | Testbench | CPU a run (s) |
 |---|---|
@@ -32,7 +32,7 @@ The runs below took 7094 CPU-seconds (118 CPU-minutes) on a shared machine, meas
 | proportional_pump | 96 to 143 |
 | output_buffer | 150 to 199 |
 | integral_pump | 250 to 364 |
-| vco | 421 to 589 |
+| vco | 222 to 234 |
 | divider | 590 to 698 |
 
 ## Results
@@ -51,10 +51,9 @@ Every run below is a schematic run with estimated wire loads and no mismatch, ex
 | saff | zero_offset_ps, within +-5 | -0.128, pass | -0.062, pass | -0.058 at 125 C, pass | -0.071, pass |
 | output_buffer | duty_pct at 1 GHz, 45 to 55 | 50.7, pass | 49.8, pass | 49.8 at -40 C, pass | 49.1, pass |
 | divider | moduli_ok at 2.0 GHz, 22 | 22 (earlier run), pass | 22, pass | 22 at 125 C, run void, fail | 22, pass |
-| vco | fmin_ghz, at most 0.5 | 0.155, pass | 0.344, pass | 0.306 at -40 C, run void, fail | 0.262, pass |
-| vco | fmax_ghz, at least 1.0 | 1.732, pass | 1.493, pass | 0.984 at -40 C, run void, fail | 1.207, pass |
-| vco | overlap_min_pct, at least 10 | 74.5, pass | 43.5, pass | bands 0 to 7 stop, fail | 37.0, pass |
-| vco | reach_down_min, at least 0.55 | 0.98, pass | 0.540, fail | bands 0 to 7 stop, fail | 0.522, fail |
+| vco | fmin_ghz, at most 0.5 | 0.156, pass | 0.355, pass | 0.300 at -40 C, pass | 0.271, pass |
+| vco | fmax_ghz, at least 1.0 | 1.299, pass | 1.526, pass | 1.740 at -40 C, pass | 1.267, pass |
+| vco | overlap_min_pct, at least 10 | 61.9, pass | 48.3, pass | 68.5 at -40 C, pass | 51.7, pass |
 
 The model bench has run at ss_cold only (`make fit-crossing`), and its phase margins hold there (the fitted model's notes, Fitted values and Centring). The VCO testbench and the divider testbench had also run at ss_cold before this pass (the VCO's notes, Layout, and the divider's notes, Block testbench), and their figures are quoted rather than repeated.
 
@@ -180,19 +179,20 @@ The block testbench takes Ii from the integral pump at code 8 and holds vi at 1.
 
 ### VCO
 
-The drawn VCO's extraction, with the bias block's schematic, as the sign-off configuration simulates it.
+The drawn VCO's extraction, with the bias block's schematic, as the sign-off configuration simulates it. A band counts only with a steady swing.
 
 | Figure | ff_hot_low | ff_rc_high_cold | ss_rc_low |
 |---|---|---|---|
-| ib_ua | 15.25 | 7.21 | 14.86 |
-| fmin_ghz | 0.344 | 0.306 | 0.262 |
-| fmax_ghz | 1.493 | 0.984 (band 8) | 1.207 |
-| Band 0 at 0.75 V / v_preset / 1.25 V (GHz) | 1.125 / 1.218 / 1.493 | 1.175 / 1.929 / stopped | 0.912 / 0.997 / 1.207 |
-| overlap_min_pct | 43.5 | | 37.0 |
-| reach_up_min, reach_down_min | 1.14, 0.540 | | 0.96, 0.522 |
-| Start-up in band 7, swing (V) and frequency (GHz) | 0.95, 0.618 | 0.31, 0.677 | 1.13, 0.475 |
+| ib_ua | 15.24 | 7.21 | 14.85 |
+| fmin_ghz (band 15 at vi = 0.75 V) | 0.355 | 0.300 | 0.271 |
+| fmax_ghz (band 0 at vi = 1.25 V) | 1.526 | 1.740 | 1.267 |
+| Band 0 at vi = 0.75 V (GHz) | 1.153 | 1.153 | 0.922 |
+| overlap_min_pct | 48.3 | 68.5 | 51.7 |
+| dead_runs | 0 | 0 | 0 |
+| swing_min_v | 1.26 | 0.25 | 1.63 |
+| idd_fmax_ma | 4.19 | 1.93 | 4.06 |
 
-At ss_cold the same testbench gave 0.155 and 1.732 GHz, 74.5% overlap and a least reach of 0.98 down and 3.17 up (the VCO's notes, Layout).
+At ss_cold the same testbench gave 0.156 and 1.299 GHz, 61.9% overlap and at least 0.51 V of swing (the VCO's notes, Layout). ff_rc_high_cold gives the least swing met so far (0.25 V), because the high resistors cut ib to 7.2 uA.
 
 ## Failures
 
@@ -204,6 +204,8 @@ At ss_cold the same testbench gave 0.155 and 1.732 GHz, 74.5% overlap and a leas
 
 **Divider run void at ff_rc_high_hot.** The divider testbench printed 22 of 22 moduli, but ngspice reported three overflows in the body expression of the output buffer's 400 kOhm xhigh_po resistors (xr1, xr2) during the Newton steps of three operating points, and one of those fell back from dynamic to true gmin stepping. signoff voids a run with any ngspice error, so the row has no figure there. The same overflow can reach every testbench that holds the output buffer at this crossing.
 
-**VCO stops at the top of the vi window at ff_rc_high_cold.** With ff devices at -40 C and high resistors the bias block gives only 7.2 uA, and in bands 0 to 7 the drawn ring does not oscillate with vi at 1.25 V. The fastest band left is band 8 at 0.984 GHz, and the failed period measurements of the stopped bands void the run. At v_preset band 0 still runs at 1.93 GHz and 1.0 GHz lies inside band 6, so the loop can lock there, but a vi pushed to the top of its window in a fast band stops the ring. This is the case listed for the divider at ff_cold, made worse by the lower bias current. Note that this testbench does not check the swing, so a band that decays after its kick can still give a frequency.
+**Band reach not measured.** The VCO testbench no longer prints the reach of each band towards its neighbours, so the rule that every band reaches 0.55 of the step to each neighbour from v_preset ("Design review of the bearclk plan", R3) was not checked at the crossings on the present ring. On the ring before its fast-end change, the step from band 3 down to band 4 was reached to only 0.540 at ff_hot_low and 0.522 at ss_rc_low, where ss_hot reached 0.58.
 
-**Band reach at 125 C with low resistors.** The step from band 3 down to band 4 is reached to only 0.540 (ff_hot_low) and 0.522 (ss_rc_low) of its size from v_preset, under the 0.55 that the band search needs ("Design review of the bearclk plan", R3). Both crossings sit at 125 C with low resistors, and ss_hot, with high resistors, reached 0.58.
+## Earlier ring
+
+The drawn ring before its fast-end change (less tail current, no degeneration of the integral load) stopped at ff_rc_high_cold. With ib at 7.2 uA, bands 0 to 7 did not oscillate with vi at 1.25 V, fmax fell to 0.984 GHz (band 8), and the failed period measurements voided the run. The present ring keeps at least 0.25 V of swing in every band there.
