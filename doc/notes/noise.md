@@ -66,39 +66,39 @@ The body of the kit's xhigh_po resistor is an expression of its own voltage, whi
 
 ## Results
 
-The ring's tail gates are fed through the tail bias filter, a 13.7 um xhigh_po resistor of about 100 kOhm at tt that forms a pole near 230 kHz with the gates (see the VCO design notes, Tail bias filter). Each column is one `signoff sim signoff/bearclk.toml noise --corner CORNER` run of this revision: the extracted VCO from `make layout`, the other blocks as schematics, pump codes 5 and 5 at N = 20. doc/plots/phase_noise_tt.png is drawn from the tt column's run by benches/noise_plot.py, as `make noise-plot` does. Every jitter and phase noise figure is a model estimate.
+The ring's tail gates are fed through the tail bias filter, a 13.7 um xhigh_po resistor of about 100 kOhm at tt that forms a pole near 230 kHz with the gates (see the VCO design notes, Tail bias filter). Each column is one `signoff sim signoff/bearclk.toml noise --corner CORNER` run of this revision: the extracted VCO from `make layout`, the other blocks as schematics, pump codes 7 and 5 at N = 20 from the pump table of the refit on the mended ring. doc/plots/phase_noise_tt.png is drawn from the tt column's run by benches/noise_plot.py, as `make noise-plot` does. Every jitter and phase noise figure is a model estimate.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| `jitter_ps` (limit 12, stretch 9) | 8.50 | 6.94 | 10.15 | 4.93 |
-| `jitter_vco_ps` | 4.50 | 3.84 | 5.01 | 2.68 |
-| `jitter_tail_bias_ps` | 5.19 | 3.76 | 7.11 | 0.60 |
-| `jitter_vpref_ps` | 4.07 | 3.20 | 4.42 | 3.03 |
-| `jitter_resistor_ps` | 1.08 | 0.89 | 1.06 | 0.74 |
-| `jitter_pumps_ps` | 1.31 | 1.39 | 1.13 | 0.95 |
-| `jitter_replica_ps` | 0.34 | 0.43 | 0.31 | 1.00 |
-| `jitter_dac_ps` | 2.33 | 2.46 | 2.28 | 2.24 |
-| `jitter_bias_vi_ps` | 0.26 | 0.23 | 0.29 | 0.22 |
+| `jitter_ps` (limit 12, stretch 9) | 7.05 | 5.78 | 8.33 | 4.10 |
+| `jitter_vco_ps` | 3.75 | 3.21 | 4.11 | 2.27 |
+| `jitter_tail_bias_ps` | 4.22 | 3.07 | 5.78 | 0.48 |
+| `jitter_vpref_ps` | 3.36 | 2.65 | 3.64 | 2.46 |
+| `jitter_resistor_ps` | 0.93 | 0.76 | 0.92 | 0.63 |
+| `jitter_pumps_ps` | 1.28 | 1.31 | 1.12 | 0.89 |
+| `jitter_replica_ps` | 0.28 | 0.36 | 0.26 | 0.84 |
+| `jitter_dac_ps` | 1.95 | 2.07 | 1.91 | 1.86 |
+| `jitter_bias_vi_ps` | 0.25 | 0.23 | 0.28 | 0.21 |
 | `vco_free_l_1mhz_dbc` | -90.6 | -95.4 | -87.0 | -100.4 |
 | Band, vi (V) | 2, 1.034 | 0, 1.167 | 6, 1.032 | 3, 0.979 |
 | Kp, Ki (GHz/V) | 0.529, 1.017 | 0.281, 0.692 | 0.719, 1.228 | 0.271, 0.559 |
-| Ip, Ii (uA) | 49.6, 4.95 | 55.0, 5.48 | 49.7, 4.99 | 76.2, 7.91 |
+| Ip, Ii (uA) | 69.4, 4.95 | 77.1, 5.48 | 69.6, 4.99 | 109.1, 7.91 |
 | R (kOhm), Cr (pF), Cint (pF) | 8.01, 2.01, 8.29 | 9.10, 2.27, 8.17 | 6.81, 1.76, 8.37 | 6.78, 1.76, 8.28 |
-| `bw_mhz`, `pm_deg` | 1.77, 59.5 | 1.27, 54.9 | 2.03, 61.2 | 1.27, 55.5 |
-| `overlap_ps` | 204 | 249 | 158 | 170 |
+| `bw_mhz`, `pm_deg` | 2.37, 60.3 | 1.65, 59.8 | 2.74, 61.5 | 1.68, 63.0 |
+| `overlap_ps` | 204 | 249 | 156 | 171 |
 | ISF rms of s1p, s1n (ps/fC) | 0.66, 0.78 | 0.51, 0.54 | 0.62, 0.71 | 0.42, 0.44 |
 | `tail_sensitivity_ppm_per_ua` | 91.3 | 49.7 | 108.1 | 5.5 |
 | `kick_fit_residual_ps` | 0.026 | 0.017 | 0.042 | 0.006 |
-| `cpu_s` (ngspice) | 158 | 122 | 177 | 147 |
-| CPU of the whole run (s) | 168 | 134 | 188 | 160 |
+| `cpu_s` (ngspice) | 194 | 202 | 263 | 209 |
+| CPU of the whole run (s) | 210 | 217 | 278 | 225 |
 
-The CPU of the whole run is the user time of `signoff sim`, taken on the shared 8-core machine. It stays under 4 CPU-minutes a corner.
+The CPU of the whole run is the user time of `signoff sim`, taken on the shared 8-core machine. It stays under 5 CPU-minutes a corner.
 
-The row holds at every corner, and the stretch goal of 9 ps holds at tt, ss_hot and ff_hot. ff_cold remains the worst corner, because its tail sensitivity is the highest and its loop is the widest, and there the bias block's share (7.1 ps) is still the largest, ahead of the ring's own devices (5.0 ps) and v_pref (4.4 ps). A longer filter resistor lowers it further (9.17 ps in all at ff_cold with 17.5 um against 10.04 ps with 13.7 um, both before the PFD, sampler and trim DAC changes below), but it leaves the tails less settled when the band search starts. The replica's 50x mirror adds at most 1.00 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
+The row and the stretch goal of 9 ps hold at every corner. ff_cold remains the worst corner, because its tail sensitivity is the highest and its loop is the widest, and there the bias block's share (5.8 ps) is still the largest, ahead of the ring's own devices (4.1 ps) and v_pref (3.6 ps). A longer filter resistor lowers it further (9.17 ps in all at ff_cold with 17.5 um against 10.04 ps with 13.7 um, both with the earlier pump codes, see below), but it leaves the tails less settled when the band search starts. The replica's 50x mirror adds at most 0.84 ps, at ff_hot, so the coarse path's filter keeps it small ("Design review of the bearclk plan", R9).
 
 ### Before the filter
 
-The same bench on a copy of the revision before the filter, with the diode's gate node driving the tail gates directly, gave these figures. That revision also predates the latest PFD, sampler and trim DAC changes, which moved the estimate with the filter from 8.42 to 8.50 ps at tt, 6.88 to 6.94 at ss_hot and 10.04 to 10.15 at ff_cold and 4.92 to 4.93 at ff_hot. At ss_hot that copy stopped at its lock point, because the first of the three tuning runs around the probed vi showed fewer than three crossings between 15.5 and 18.5 ns. On the ring before the changes for its fast end (VCO design notes, Changes to the circuit for the drawn ring), the same bench gave 15.37 ps at tt, 13.98 at ss_hot, 22.67 at ff_cold and 7.32 at ff_hot.
+The same bench on a copy of the revision before the filter, with the diode's gate node driving the tail gates directly, gave these figures. That revision also predates the latest PFD, sampler and trim DAC changes and the refitted pump table, and ran pump codes 5 and 5 at N = 20. With the filter it gave 8.42 ps at tt, 6.88 at ss_hot, 10.04 at ff_cold and 4.92 at ff_hot, and the PFD, sampler and DAC changes alone moved these to 8.50, 6.94, 10.15 and 4.93 ps. The new pump codes widen the loop (1.65 to 2.74 MHz against 1.27 to 2.03 MHz), which removes more of the ring's and the tail's noise. At ss_hot that copy stopped at its lock point, because the first of the three tuning runs around the probed vi showed fewer than three crossings between 15.5 and 18.5 ns. On the ring before the changes for its fast end (VCO design notes, Changes to the circuit for the drawn ring), the same bench gave 15.37 ps at tt, 13.98 at ss_hot, 22.67 at ff_cold and 7.32 at ff_hot.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -131,4 +131,4 @@ The same bench on a copy of the revision before the filter, with the diode's gat
 | The first kicks read 2 ps more shift than later kicks at the same phase, and the fit's residual was 0.27 ps at tt | The ring's period was still settling from its start kick (at ff_cold it runs 25% fast for its first 3 ns), which a quadratic drift could not follow. With kicks from 6.5 ns, ff_cold still left 0.21 ps and its two nodes' ISF differed by a factor of 2 | Kicks start at 8.5 ns, the fit starts at 5 ns and allows a cubic drift. The residual is 0.05 ps or less at every corner, and ff_cold's total moved by 0.2% |
 | The tail bias share came out 71 ps, then 0.75 ps | White noise shared by every tail was counted at the carrier's harmonics, where the mirror gates filter it, and then the ISF's weighted mean nearly cancelled | Shared noise counts near DC only, and slow tail noise uses the measured tail sensitivity, which agrees with a direct bias step within 20% |
 | Load and filter resistors read 16 times too quiet | ngspice gives the kit xhigh_po body no noise | Noise probes across every kit resistor (see Kit resistor bodies) |
-| The row was missed at tt, ss_hot and ff_cold, with 22.7 ps at ff_cold, of which 20.9 ps came from the bias block | The ring's tail mirror copies the bias current's noise about 90 times into every tail. The tail gates alone filter it only above a few MHz, and the loop removes it only below its 1.5 to 2.5 MHz crossover | A 13.7 um xhigh_po resistor between the mirror diode's gate and the tail gates puts a pole near 230 kHz. The bias block's share at ff_cold fell from 21.5 to 7.1 ps, and the row holds at every corner |
+| The row was missed at tt, ss_hot and ff_cold, with 22.7 ps at ff_cold, of which 20.9 ps came from the bias block | The ring's tail mirror copies the bias current's noise about 90 times into every tail. The tail gates alone filter it only above a few MHz, and the loop removes it only below its 1.5 to 2.5 MHz crossover | A 13.7 um xhigh_po resistor between the mirror diode's gate and the tail gates puts a pole near 230 kHz. With the same pump codes the bias block's share at ff_cold fell from 21.5 to 7.0 ps, and the row holds at every corner |

@@ -53,7 +53,7 @@ The output buffer testbenches were run once at tt with the bias block in place o
 
 ## Tail bias filter
 
-The filter resistor's length sets a trade between jitter and the time the tails take to settle after the bias is enabled. The logic waits 256 reference cycles (5.12 us) after enable before the band search starts counting. While the bias is off the tail gates float up to 1.1 to 1.4 V, against 0.47 to 0.66 V in operation, so their first step takes about six time constants to bring the tail current within 1%. Two lengths were compared at ff_cold, the noise bench's worst corner (`signoff sim signoff/bearclk.toml noise --corner ff_cold`, model estimate, before the latest PFD, sampler and trim DAC changes), and, for settling, at tt:
+The filter resistor's length sets a trade between jitter and the time the tails take to settle after the bias is enabled. The logic waits 256 reference cycles (5.12 us) after enable before the band search starts counting. While the bias is off the tail gates float up to 1.1 to 1.4 V, against 0.47 to 0.66 V in operation, so their first step takes about six time constants to bring the tail current within 1%. Two lengths were compared at ff_cold, the noise bench's worst corner (`signoff sim signoff/bearclk.toml noise --corner ff_cold`, model estimate, with the earlier pump codes 5 and 5 at N = 20), and, for settling, at tt:
 
 | Resistor | R at tt, kit equation (kOhm) | jitter at ff_cold (ps) | ring's own share at ff_cold (ps) | tail current within 1% at tt (us after enable) | error when the search starts at tt |
 |---|---|---|---|---|---|
