@@ -98,7 +98,7 @@ The row and the stretch goal of 9 ps hold at every corner. ff_cold remains the w
 
 ### Before the filter
 
-The same bench on a copy of the revision before the filter, with the diode's gate node driving the tail gates directly, gave these figures. That revision also predates the latest PFD, sampler and trim DAC changes and the refitted pump table, and ran pump codes 5 and 5 at N = 20. With the filter it gave 8.42 ps at tt, 6.88 at ss_hot, 10.04 at ff_cold and 4.92 at ff_hot, and the PFD, sampler and DAC changes alone moved these to 8.50, 6.94, 10.15 and 4.93 ps. The new pump codes widen the loop (1.65 to 2.74 MHz against 1.27 to 2.03 MHz), which removes more of the ring's and the tail's noise. At ss_hot that copy stopped at its lock point, because the first of the three tuning runs around the probed vi showed fewer than three crossings between 15.5 and 18.5 ns. On the ring before the changes for its fast end (VCO design notes, Changes to the circuit for the drawn ring), the same bench gave 15.37 ps at tt, 13.98 at ss_hot, 22.67 at ff_cold and 7.32 at ff_hot.
+The same bench on a copy of the revision before the filter, with the diode's gate node driving the tail gates directly, gave these figures. That revision also predates the latest PFD, sampler and trim DAC changes and the refitted pump table, and ran pump codes 5 and 5 at N = 20. With the filter added, that revision gave 8.42 ps at tt, 6.88 at ss_hot, 10.04 at ff_cold and 4.92 at ff_hot, and the PFD, sampler and DAC changes alone moved these to 8.50, 6.94, 10.15 and 4.93 ps. The new pump codes widen the loop (1.65 to 2.74 MHz against 1.27 to 2.03 MHz), which removes more of the ring's and the tail's noise. At ss_hot that copy stopped at its lock point, because the first of the three tuning runs around the probed vi showed fewer than three crossings between 15.5 and 18.5 ns. On the ring before the changes for its fast end (VCO design notes, Changes to the circuit for the drawn ring), the same bench gave 15.37 ps at tt, 13.98 at ss_hot, 22.67 at ff_cold and 7.32 at ff_hot.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
