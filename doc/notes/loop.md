@@ -224,6 +224,16 @@ is left. The vp charge makes it worse there, as the held fit predicts a larger v
 shift than the core shows (second attempt). Kp and Ip at loop speed at ff_hot are the
 next things to measure. The row stays listed with its figure at ff_hot.
 
+The ring was then mended for its fast end and its tail bias low-passed for the jitter
+row (VCO design notes). On that ring the loop bench at ss_hot gave 84.8%. Run b held
+20 clock cycles in every reference cycle with the right sign, but after the step its
+error rose through zero and kept rising by about 20 ps a cycle to +194 ps, while the
+model settled near +24 ps. The ring's start kicks its tail bias, which now relaxes
+with a time constant of about 0.69 us against about 0.3 us of settling before the
+filter, so the oscillator is still slowing by about 1 MHz through the 290 ns step run.
+In the IP the tail bias settles during the logic's bias wait, so the transistor run
+must start with it settled before the comparison means anything again.
+
 The full closure at tt (`make loop` on a fresh clone with an empty HOME, schematic
 transistors, pump codes Ip 6 and Ii 6, no shunt) chose band 3 and vi = 0.968 V. From
 REF_CLK 1 ns ahead it held 50 reference cycles in lock at the end of 1.5 us, with
