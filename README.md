@@ -29,63 +29,74 @@ and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ### Sign-off rows
 
-The figures below come from one `.ci/run` on a clean clone, made before the spur
-bench's longer hold and the last changes to `signoff/pending` (see Run time). That run
-ended SIGNOFF FAIL on the two items those changes answer: `divider_moduli` at ff_cold,
-now listed, and the planted pump fault, whose spur bench had stopped at ss_hot instead
-of printing a spur. Model figures come from the
-behavioural loop fitted to the blocks, with the extracted VCO, at the same corner.
+The figures below come from one `.ci/run` on a clean clone of commit 25d4380 with an
+empty HOME (see Run time). Its `signoff/bearclk.toml` run ended SIGNOFF OPEN, with
+every row met but `model_agreement`, which `signoff/pending` lists. Model figures come
+from the behavioural loop fitted to the blocks, with the extracted VCO, at the same
+corner.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.412 GHz at ff_cold (worst), met at every corner | `vco` bench, extracted VCO, bias from the bias block |
-| Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.079 GHz at ss_hot (worst), met at every corner. The bench does not check the swing, and at ff_cold its 2.419 GHz comes from a ring that dies out (listed) | `vco` bench, extracted |
-| Least band overlap (`band_overlap`) | at least 10% | 43.4% at ff_hot (worst), met at every corner | `vco` bench, extracted |
-| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.22 (ff_hot) to 2.03 MHz (tt), met at every corner | `model` bench, model fitted at the corner |
-| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.54 (ff_hot) to 2.57 MHz (ff_cold), met at every corner | `model` bench, model |
-| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 55.6 deg at ss_hot (worst), met at every corner | `model` bench, model |
-| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 54.5 deg at ss_hot (worst), met at every corner | `model` bench, model |
-| Reset to trimmed lock (`lock_time`) | at most 250 us | 190.8 to 199.8 us, met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, model |
-| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 10.6 ps at ss_hot (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
-| Static error before trim (`static_error_untrimmed`, stretch) | printed | 1.8 to 13.0 ps at tt, up to 104.9 ps at ss_hot | `trim` bench |
-| Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0772% in sample 4 at tt, 0.0769% at ss_hot, 0.0760% at ff_cold, missed (listed). 0.0736% at ff_hot | `dac` bench, schematic |
-| Trim range (`trim_range`) | at least 4%, 5 samples | 4.12% at ff_cold (worst), met everywhere | `dac` bench, schematic |
-| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -52.3 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
-| Divider moduli with the VCO at its fastest (`divider_moduli`) | at least 22 | 22 at tt, ss_hot and ff_hot. 0 at ff_cold, where the drawn ring stops in band 0 with vi at 1.25 V (listed) | `divider` bench, extracted VCO through the output buffer |
-| Locked reference cycles at tt (`lock_typical`) | at least 32 | 133 | `loop` bench, run a (model) held by run b (transistors) |
-| Locked reference cycles (`lock_corners`) | at least 32 | 127 at ss_hot (worst), met at every corner | `loop` bench |
-| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.20 to 51.17%, met at every corner | `loop` bench, run b, transistors |
-| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.09 mW | `loop` bench, run b |
-| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 18.0% at tt, 28.9% at ss_hot, 18.2% at ff_cold, 11.5% at ff_hot, missed at ss_hot (listed) | `loop` bench, run b against the model on the same step |
+| Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.415 GHz at ff_cold (worst), met at every corner | `vco` bench, extracted VCO, bias from the bias block, every band with a steady swing |
+| Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.062 GHz at ss_hot (worst), met at every corner | `vco` bench, extracted |
+| Least band overlap (`band_overlap`) | at least 10% | 45.7% at ff_hot (worst), met at every corner | `vco` bench, extracted |
+| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.30 (ff_hot) to 2.29 MHz (tt), met at every corner | `model` bench, model fitted at the corner |
+| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.61 (ss_hot) to 2.77 MHz (ff_cold), met at every corner | `model` bench, model |
+| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 55.9 deg at ff_hot (worst), met at every corner | `model` bench, model |
+| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 59.9 deg at ss_hot (worst), met at every corner | `model` bench, model |
+| Reset to trimmed lock (`lock_time`) | at most 250 us | 197.3 to 201.1 us, met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, model |
+| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 9.5 ps at ff_cold, sample 4 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
+| Static error before trim (`static_error_untrimmed`, printed) | no limit | 6.5 ps at tt, 9.7 at ff_cold, 69.4 at ss_hot and 69.7 at ff_hot | `trim` bench, no mismatch |
+| Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0724% at ff_cold, sample 4 (worst), met at every corner and sample | `dac` bench, schematic |
+| Trim range (`trim_range`) | at least 4%, 5 samples | 4.16% at ss_hot, sample 5 (worst), met everywhere | `dac` bench, schematic |
+| Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 8.63 ps at ff_cold (worst, estimate), 3.92 to 7.00 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
+| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -50.1 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
+| Divider moduli with the VCO at its fastest (`divider_moduli`) | at least 22 | 22 at every corner | `divider` bench, extracted VCO in band 0 with vi at 1.25 V through the output buffer |
+| Locked reference cycles at tt (`lock_typical`) | at least 32 | 107 | `loop` bench, run a (model) held by run b (transistors) |
+| Locked reference cycles (`lock_corners`) | at least 32 | 91 at ff_cold (worst), met at every corner | `loop` bench |
+| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.26%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
+| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.98 mW | `loop` bench, run b |
+| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 16.0% at tt, 84.8% at ss_hot, 1134% at ff_cold, 77.2% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
 | Logic testbench failures (`logic_bench`) | 0 | 0 | `logic` bench, RTL in Icarus around the testbench's behavioural loop |
 | Logic testbench cases (`logic_cases`) | at least 10 | 19 | `logic` bench |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | `reset` bench, RTL in Icarus |
-| Sampler zero against the PFD's (`sampler_zero_offset`, own row) | within 5 ps | -0.052 to -0.029 ps without mismatch, met at every corner. One mismatch draw at tt gives -5.64 ps, which is listed | `saff` bench, schematic |
-| Drawn VCO top of range (`range_high_extracted`, `signoff/vco.toml`) | at least 1.0 GHz | 1.659 GHz at tt, 1.078 at ss_hot, 2.408 at ff_cold. At ff_hot the bench's operating point fails (listed) | `vco` bench of `signoff/vco.toml`, extracted |
+| Routing violations (`flow_routing`) | 0 | 0 | `flow` bench, control logic through OpenROAD-flow-scripts on sky130hd |
+| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.615 and 0.233 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
+| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.986 and 0.116 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
+| Derate (`flow_derate`) | at least 5% | 5% | `flow` bench |
+| Sampler zero against the PFD's (`sampler_zero_offset`, own row) | within 5 ps | -0.082 to -0.058 ps without mismatch, met at every corner | `saff` bench, schematic |
+| Sampler zero with mismatch (`sampler_zero_offset_mismatch`, own row) | within 5 ps, 5 samples | -2.45 to 3.61 ps (ss_hot, sample 4), met at every corner and sample | `saff_mismatch` bench, schematic |
 
 In run b of the loop bench every reference cycle held exactly 20 clk_div cycles and the
 correction after the step had the right sign at every corner, so `locked_cycles` is run
-a's count. The trim and spur benches read the VCO's gain from the fits kept in
-`model/fits`, which `make fits` made on the extracted VCO. The jitter and flow rows have
-no bench yet and are listed.
+a's count. Both runs now compare the trimmed loop, at the trim code that returns the
+fitted leakage and the pumps' net charge of a cycle. The step mismatch is missed,
+because the VCO's tail bias, low-passed for the jitter row, is still relaxing from the
+ring's start through the 290 ns transistor run (`doc/notes/loop.md`). The trim and spur
+benches read the VCO's gain from the fits kept in `model/fits`, which `make fits` made
+on the extracted VCO.
 
 ### Drawn VCO
 
-`layout/vco.tcl` draws the oscillator with its band bank in Magic from the kit's device
-generators (`make layout`). `signoff run signoff/vco.toml` passes the kit's DRC decks
-and LVS (134 devices, 11 ports), and extracts capacitance. The figures are from
-`signoff run signoff/vco.toml --only drc,lvs,pex` (see `doc/notes/vco.md`).
+`layout/vco.tcl` draws the oscillator with its band bank and its tail bias filter in
+Magic from the kit's device generators (`make layout`). In the CI run above,
+`signoff run signoff/vco.toml` ended SIGNOFF PASS: the kit's DRC decks clean, LVS
+matched (141 devices and 11 ports), capacitance extracted, the drawn bench met and the
+planted layout fault caught.
 
 | Figure | Value |
 |---|---|
 | Area (`vco.area_um2`) | 34 524 um2 |
-| Extracted wiring capacitance (`vco.wiring_fF`), every net with the supplies | 3 662 fF |
-| Wiring on a ring node | 76 to 104 fF |
-| Extracted over schematic frequency, band 0 at vi = 1.25 V | 0.639 (tt), 0.627 (ss_hot), 0.604 (ff_cold) |
+| Extracted wiring capacitance (`vco.wiring_fF`), every net with the supplies | 3 695 fF |
+| Top of the range on the extraction (`range_high_extracted`) | 1.061 GHz at ss_hot (worst), 2.069 GHz at ff_cold |
+| Extracted over schematic frequency, band 0 at vi = 1.25 V | 0.637 (tt), 0.613 (ss_hot), 0.657 (ff_cold), 0.628 (ff_hot) |
+| Extracted over schematic frequency, band 15 | 0.876 to 0.897 |
 
-To reach 1.0 GHz at ss_hot after extraction, the input pair was narrowed from 96 to 72 um
-and the band switches halved. The narrower pair costs gain, and at ff_cold the ring stops
-in band 0 with vi at its fast end, which `signoff/pending` lists.
+To reach 1.0 GHz at ss_hot after extraction, the input pair was narrowed from 96 to
+72 um and the band switches halved. That cost gain, and the first drawn ring stopped in
+band 0 with vi at the top of its window at ff_cold. Each tail now carries 1.25 times the
+current, and each integral load is four times wider on its own source resistor, so the
+ring keeps a steady swing up to vi = 1.6 V at every corner (`doc/notes/vco.md`).
 
 ![VCO layout](doc/plots/vco_layout.png)
 
@@ -94,22 +105,43 @@ in `model/fits` and plotted by `model/plot_tuning.py` (`make tuning-plot`).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
+### Jitter estimate
+
+The noise bench estimates the integrated jitter of the locked loop at 1.0 GHz from
+10 kHz to 25 MHz at every corner. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so every figure is an estimate: the ring's impulse
+sensitivity comes from 24 small charge kicks in one transient on the extracted VCO,
+its device noise from .noise runs at 12 points of its cycle, and the pumps, v_pref
+through R, the trim DAC, the replica's 50x mirror and the bias from .noise runs of their
+schematics, each taken through the loop measured at the corner. In the CI run above it
+gave 7.00 ps at tt, 5.78 at ss_hot, 8.63 at ff_cold and 3.92 at ff_hot. The VCO's tail
+bias is low-passed by a 100 kOhm kit resistor against the tail gates (a pole near
+230 kHz), which took the estimate at ff_cold from 23 ps to under 9 ps
+(`doc/notes/noise.md`). The plot below is from a tt run of the noise bench on this
+revision, drawn by `benches/noise_plot.py` as `make noise-plot` does.
+
+![phase noise by source](doc/plots/phase_noise_tt.png)
+
 ### Full closure at tt
 
 `make loop` runs the whole core on transistors at tt from a 1 ns phase error, outside
-`signoff`, with the VCO's extraction in place of its schematic. On a fresh clone with
-an empty HOME it chose band 2 and a preset vi of 1.019 V, closed the loop with REF_CLK
-1 ns ahead of fb, and held the last 47 reference cycles of its 1.5 us in lock, with
--0.97 ps of static error, 1.00000 GHz, 50.58% duty and 6.08 mW (extracted VCO,
-schematic elsewhere, 3132 CPU-seconds, 61 minutes of wall time beside a CI run).
+`signoff`, with the VCO's extraction in place of its schematic and the trim at code 64.
+On a fresh clone of commit 25d4380 with an empty HOME it chose band 2 and a preset vi
+of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb, and held the last 56
+reference cycles of its 1.5 us in lock, with -18.7 ps of static error before trim,
+0.99997 GHz, 50.53% duty and 6.94 mW (extracted VCO, schematic elsewhere,
+3484 CPU-seconds, 64 minutes of wall time beside the CI run).
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
 ### Block testbenches
 
 These come from each block's own testbench, run outside CI at the corner shown, with
-every bias current and reference taken from the bias block (schematic, before the VCO
-was drawn). They are not sign-off rows.
+every bias current and reference taken from the bias block (schematic). The PFD and
+trim DAC rows are from their present circuits, and the others from runs before the VCO
+was drawn. They are not sign-off rows. The corner crossings (ss at -40 C, ff at 125 C
+and 1.71 V, and passives against transistors) are in `doc/notes/crossings.md`, and the
+five blocks that miss a target there are listed in `signoff/pending`.
 
 | Figure | Value | Testbench | Corner |
 |---|---|---|---|
@@ -119,9 +151,9 @@ was drawn). They are not sign-off rows.
 | Cint over vi 0.75 to 1.25 V | at least 90% of its inversion value | `benches/integral_pump.sp` | ss at -40 C |
 | Capacitance vi shows at 0.4 MHz, pump, replica and DAC | 8.00 pF | `benches/leak_replica_dac.sp` | tt |
 | Coarse path settling to half an LSB after a 250 mV vi step | 13.5, 14.7, 12.0 and 61.7 us | `benches/leak_replica.sp` | tt, ss_hot, ff_cold, ff_hot |
-| Trim DAC largest step and range | 0.0703% and 4.35% of Ii | `benches/trim_dac.sp` | tt |
+| Trim DAC largest step and range with vi at 1.0 V, after its splitter grew | 0.0688 to 0.0705% and 4.29 to 4.33% of Ii | `benches/trim_dac.sp` | the four corner crossings |
 | Band plates started at 0 V and at vdda | same frequency within 0.013% | `benches/vco_plates.sp` | tt, ss_hot |
-| PFD up/dn overlap | 160 to 240 ps | `benches/pfd.sp` | tt, ss_hot, ff_cold, ff_hot |
+| PFD up/dn overlap, after its clocked devices grew for mismatch | 161.9 to 242.8 ps | `benches/pfd.sp` | tt, ss_hot, ff_cold, ff_hot |
 | Divider moduli 10 to 31 from reset at 2.0 GHz, clocked through the output buffer, fb loaded by the PFD and the sampler | 22 of 22 | `benches/divider.sp` | tt |
 | Divider moduli with the schematic VCO at its fastest (3.13 GHz at ff_cold) | 22 of 22 at every corner | `divider` bench before the VCO was drawn | tt, ss_hot, ff_cold, ff_hot |
 | Output buffer duty at 1 GHz | 49.6% | `benches/output_buffer.sp` | tt |
@@ -131,15 +163,17 @@ was drawn). They are not sign-off rows.
 The model bench fits the behavioural loop to the blocks at each corner. The pump codes
 per N, which the logic loads at reset, come from `make pump-codes`, which evaluates the
 linear loop on the fits kept in `model/fits` (tt, ss_hot, ff_cold, ff_hot, and ss at
--40 C and 1.71 V), all made on the extracted VCO. The table holds Ip code 5 and Ii code 5
-(the lowest legal Ii) at every N but N = 13 (Ip code 6). The centring targets of the
-design review (1.5 to 3 MHz, 55 degrees) are missed at ff_hot (down to 1.42 MHz) and at
-ss, -40 C (down to 53.8 degrees), as `signoff/pending` says, while the rows hold.
+-40 C and 1.71 V), all made on the extracted VCO after its fast-end mend. The table
+holds Ip code 7 at every N, and Ii code 6 at N = 10, 13 and 14 and code 5 (the lowest
+legal Ii) elsewhere. The centring targets of the design review (1.5 to 3 MHz, 55
+degrees) are missed at ff_hot (1.22 MHz at N = 10) and at ss, -40 C (54.0 degrees at
+N = 10), as `signoff/pending` says, while the rows hold.
 
 ## Set-up and use
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog 13,
-Magic, netgen, Python 3.11 and `signoff`, the project's sign-off tool. Only a run whose last line is
+Magic, netgen, Yosys, OpenROAD with OpenROAD-flow-scripts (under `$FLOW_HOME`, or
+/opt/orfs/flow), Python 3.11 and `signoff`, the project's sign-off tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the
 pending list.
 
@@ -150,11 +184,21 @@ Two commands do all set-up on a fresh machine:
 | `make loop` | Installs the Python packages, draws the VCO, runs the typical closed loop on transistors with the extracted VCO from a 1 ns phase error (about an hour of CPU, with the simulated time printed every 100 ns) and writes `doc/plots/lock_transient_tt.png` |
 | `make test` | Installs the Python packages, runs the pytest cases, prints `signoff/pending`, draws the VCO and runs `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
-Other targets: `make layout` draws the VCO into `build/layout`, `make logic` runs the
-logic testbench and the reset test, `make fits` and `make fit-crossing` refit the model
-at the corners, `make pump-codes` writes the pump code table from the fits,
-`make tuning-plot` plots their band curves, and `make trim` and `make trim-low-ii` run
-the whole SAR on transistors at tt and the trim at the lowest legal Ii at ff_hot.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the VCO into `build/layout` |
+| `make logic` | Runs the logic testbench and the reset test |
+| `make flow` | Takes the control logic through the OpenROAD flow into `build/flow` |
+| `make fits`, `make fit-crossing` | Refit the model at the sign-off corners and at ss, -40 C, 1.71 V |
+| `make pump-codes` | Writes the pump code table from the fits |
+| `make tuning-plot`, `make datasheet-tables` | Plot the band curves of the fits, and write the datasheet's band and drift tables |
+| `make noise-plot` | Runs the noise bench at tt and plots its phase noise by source |
+| `make trim`, `make trim-low-ii`, `make trim-track` | Run the whole SAR on transistors at tt, the trim at the lowest legal Ii at ff_hot, and two tracking moves on transistors at tt |
+
+The datasheet (`doc/datasheet.md`) gives the pins, start-up timing, band table, trim,
+loop and output figures for designing the IP in.
 
 ## Project layout
 
@@ -163,20 +207,23 @@ the whole SAR on transistors at tt and the trim at the lowest legal Ii at ff_hot
 | `circuits/` | One hand-written SPICE subcircuit a block, and `bearclk.sp`, which wires them |
 | `layout/` | The VCO's Magic script and the script that renders its picture |
 | `rtl/` | The control logic in SystemVerilog, and the pump code table it includes |
+| `flow/` | The script, configuration and constraints that take the logic through OpenROAD |
 | `tb/` | The logic testbench, the reset test and the generator of the testbench's loop figures |
 | `benches/` | ngspice testbenches, the loop bench, the full closure and the measurements |
 | `model/` | Block fit, Verilog-A oscillators, behavioural loop, pump code choice and the kept fits |
 | `signoff/` | The sign-off configurations (`bearclk.toml`, and `vco.toml` for the drawn VCO), the copies of the locked limits and the pending list |
-| `doc/` | Design review, register map, design notes and plots |
+| `doc/` | Datasheet, design review, register map, design notes (one a block, with its failures) and plots |
 | `tests/` | pytest cases, `cases/` (inputs written here), `fixtures/` (inputs taken from elsewhere) and `faults/` (planted test bugs) |
 
 ## Run time
 
-The last `.ci/run` on a clean clone took 3591 s of wall time on an 8-core machine and
-18473 CPU-seconds (308 CPU-minutes, user and system time of the whole run). That is well
-over the 200 CPU-minutes a 2-core machine can give in its 120 minutes, so CI on a 2-core
-machine would not finish in time, and `signoff/pending` lists it. The largest costs are
-the loop bench (about 20 CPU-minutes a corner), the model bench (about 8 a corner, and
-again in its planted fault), the VCO bench on the extraction (15 to 20 minutes a corner on a loaded machine, its CPU not printed), the
-trim bench (24 runs of 1.5 to 2 CPU-minutes) and the DAC bench (20 runs of 1 to 2.5).
-The full closure of `make loop` is not part of CI.
+The `.ci/run` on a clean clone of commit 25d4380 took 3752 s of wall time on an
+8-core machine, beside a `make loop` run, and 17 602 CPU-seconds (293 CPU-minutes, user
+and system time of the whole run). That is still over the 200 CPU-minutes a 2-core
+machine can give in its 120 minutes, so CI on a 2-core machine would not finish in time,
+and `signoff/pending` lists it. The largest costs are the loop bench (about 17
+CPU-minutes a corner, of which about 5 are its own fit), the trim bench (24 runs of 1.3
+to 2.5 CPU-minutes), the model bench and its planted fault (about 5 CPU-minutes a
+corner each), the divider bench (about 6 a corner) and the noise bench (about 4 a
+corner). The VCO bench now costs about 3 CPU-minutes a corner and the DAC bench about
+12 CPU-seconds a run. The full closure of `make loop` is not part of CI.

@@ -1,0 +1,165 @@
+# bearclk datasheet
+
+bearclk is an integer-N clock multiplier for SKY130. It takes a 50 MHz reference and
+gives 0.5 to 1.0 GHz in 50 MHz steps (N = 10 to 20) from a three-stage differential
+ring oscillator with a 16-band capacitor bank. The loop is dual-path: a proportional
+charge pump drives a resistor to a buffered reference, and a small integral pump drives
+a MOS capacitor (vi). Leakage on vi would turn into static phase error, so a 1/50
+replica of the integral pump's output stage cancels most of it, and a signed 7-bit
+trim DAC, set by a SAR from a sense-amplifier flip-flop that compares fb with the
+reference, nulls the rest. The control logic starts the loop, searches the band,
+detects lock, runs the SAR and tracks the trim afterwards.
+
+Every figure below names the run it comes from and says whether it is model
+(behavioural loop fitted to the blocks at the corner), schematic (transistors with
+junction areas and estimated wire loads) or extracted (the drawn VCO's capacitance
+extraction in place of its schematic). Unless a row says otherwise, a figure comes
+from the clean-clone CI run of commit 25d4380 (`.ci/run`, `signoff run`), at the corners
+tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C) and ff_hot
+(ff, 1.89 V, 125 C). Every bench that holds the VCO simulates its extraction, and the
+other blocks are schematic.
+
+## Summary
+
+| Parameter | Value | Conditions | Source |
+|---|---|---|---|
+| Reference frequency | 50 MHz | REF_CLK, 1.8 V CMOS | design |
+| Output frequency | 0.5 to 1.0 GHz in 50 MHz steps | N = 10 to 20 | design |
+| Divider range | 10 to 31 | N above 20 is outside the specified range | design |
+| Supply | 1.71 to 1.89 V | VDDA and VDDD | specification |
+| Temperature | -40 to 125 C | junction | specification |
+| Loop bandwidth | 1.30 to 2.77 MHz | N = 10 and 20, every corner | model bench, model |
+| Phase margin | at least 55.9 deg | N = 10 and 20, every corner | model bench, model |
+| Reset release to trimmed lock | 197.3 to 201.1 us | every corner | model bench, model with the RTL |
+| Static phase error after trim | within 9.5 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
+| Trim range | at least 4.16% of Ii each way | every corner, 5 samples | dac bench, schematic |
+| Trim step | at most 0.0724% of Ii | every corner, 5 samples | dac bench, schematic |
+| Integrated jitter, 10 kHz to 25 MHz | 3.9 to 8.6 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
+| Reference spur | -50.1 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
+| Output duty cycle | 50.21 to 51.26% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
+| Power | 6.98 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
+| VCO area | 34 524 um2 | reported only | signoff/vco.toml, extracted |
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.8 V | analog supply: bias, pumps, compensation, VCO, buffer input |
+| VDDD, VSSD | supply | 1.8 V | digital supply: PFD, sampler, divider, buffer drivers, control logic |
+| REF_CLK | input | 1.8 V CMOS | 50 MHz reference, rising edges used |
+| RESET_N | input | 1.8 V CMOS | asynchronous reset, active low, released synchronously to REF_CLK |
+| CLK_OUT | output | 1.8 V CMOS | N x REF_CLK, drives up to 50 fF |
+| LOCK | output | 1.8 V CMOS | high while the loop is locked and trimmed |
+| reg_addr[4:0] | input | 1.8 V CMOS | register address |
+| reg_wdata[7:0] | input | 1.8 V CMOS | write data |
+| reg_write | input | 1.8 V CMOS | write strobe, sampled on the rising edge of REF_CLK |
+| reg_rdata[7:0] | output | 1.8 V CMOS | read data, combinational from reg_addr |
+
+The register port is synchronous to REF_CLK. The registers, their reset values and the
+sequencer's states are in the register map (register_map.md).
+
+## Start-up
+
+After RESET_N is released the sequencer runs these steps. Their lengths are set by the
+logic in reference cycles of 20 ns, and the total from the model bench includes the
+handshakes and the acquisition the loop needs at each corner.
+
+| Step | What happens | Length |
+|---|---|---|
+| BIAS | bias settles, vi held at v_preset | 256 cycles (5.1 us) |
+| SEARCH | binary search over the 4 band bits with the loop open, then the neighbour on the other side of the target | 5 counts of 64 + 128 cycles (about 19 us) |
+| ALIGN, ACQUIRE | loop closed, lock declared after four 64-cycle windows with the exact fb count | at least 260 cycles (5.2 us) |
+| SETTLE | wait for the replica path to settle before the SAR | SETTLE register x 16 cycles (81.6 us at reset) |
+| TRIM | 7 SAR decisions, each voting over 64 sampler decisions in a 512-cycle period | 3584 cycles (71.7 us) |
+| LOCKED | LOCK asserted, trim tracking in half-LSB steps | |
+
+Reset release to LOCK took 197.3 to 201.1 us over the four corners (model bench,
+behavioural loop with the RTL through d_cosim, model). The VCO's tail bias is
+low-passed to keep the bias noise out of the loop, and it settles to within 1% in about
+4 us at tt (bench runs of the bias block and the extracted VCO), inside the bias wait.
+
+## Frequency bands
+
+Band 0 is the fastest. The search holds vi at v_preset (about 1.0 V) and keeps the band
+whose count is nearest the target, so in lock vi stays inside its 0.75 to 1.25 V window.
+The span of every band at every corner, and the temperature drift the loop tolerates
+after calibration, are in the generated tables (datasheet_tables.md, from the model
+bench's band sweeps on the extracted VCO, `make fits` and `make fit-crossing`). Over
+all bands the range reaches down to at least 0.415 GHz (ff_cold) and up to at least
+1.062 GHz (ss_hot), and adjacent bands overlap by at least 45.7% of the narrower band
+(vco bench, extracted).
+
+After calibration at -40 C on fast silicon at 1.89 V, the band in use holds every N
+while the die warms by up to 92 C. Every other calibration point tolerates more (model,
+from the fits at the two ends of the temperature range). A larger drift drives vi out of
+its window, and the loop then loses lock and repeats the search.
+
+## Loop dynamics
+
+| Corner | Bandwidth, N = 10 (MHz) | Bandwidth, N = 20 (MHz) | Phase margin, N = 10 (deg) | Phase margin, N = 20 (deg) |
+|---|---|---|---|---|
+| tt | 2.29 | 2.42 | 59.3 | 60.1 |
+| ss_hot | 1.72 | 1.61 | 58.6 | 59.9 |
+| ff_cold | 2.16 | 2.77 | 63.0 | 61.4 |
+| ff_hot | 1.30 | 1.64 | 55.9 | 63.1 |
+
+These are the linear loop of the model bench with the pump codes of the reset table
+(model), and include the PFD's sampling delay.
+
+Pump codes per N are loaded at reset from a table generated from the fits
+(rtl/pump_codes.svh), and can be rewritten through the PUMP_N10 to PUMP_N20 registers.
+The integral pump code is never set below 5, because a smaller Ii raises the static
+error from leakage and the trim step in picoseconds.
+
+## Leakage compensation and trim
+
+The trim DAC is offset binary around code 64. A higher code puts more current into vi,
+and the SAR adds a half-LSB trial unit during each decision, which is removed after the
+last one, so the final code rounds. An end code of 0 or 127 sets trim_out_of_range.
+
+| Corner | Static error before trim, no mismatch (ps) | Static error after trim, 5 samples (ps) | Trim step, 5 samples (% of Ii) | Trim range, 5 samples (% of Ii) |
+|---|---|---|---|---|
+| tt | 6.5 | 2.5 to 4.8 | 0.0683 to 0.0719 | 4.26 to 4.36 |
+| ss_hot | 69.4 | 4.4 to 7.9 | 0.0684 to 0.0701 | 4.16 to 4.28 |
+| ff_cold | 9.7 | 3.7 to 9.5 | 0.0694 to 0.0724 | 4.24 to 4.40 |
+| ff_hot | 69.7 | 4.5 to 5.9 | 0.0696 to 0.0709 | 4.25 to 4.36 |
+
+Static error is the magnitude of the mean error at the PFD inputs over the last six
+reference cycles of a free-running transistor loop (trim bench, run b), at code 64 and
+at the code the SAR chose. The limit is 25 ps after trim. The trim step and range come
+from the dac bench, which sweeps every code and the trial unit of the DAC fed by the
+integral pump at Ii code 5 (schematic).
+
+## Output clock
+
+| Corner | Jitter, 10 kHz to 25 MHz (ps rms, estimate) | Reference spur (dBc) | Duty cycle (%) |
+|---|---|---|---|
+| tt | 7.0 | -55.9 | 50.52 |
+| ss_hot | 5.8 | -65.7 | 50.21 |
+| ff_cold | 8.6 | -50.1 | 50.59 |
+| ff_hot | 3.9 | -63.0 | 51.26 |
+
+The jitter is an estimate (noise bench). ngspice has no periodic noise analysis, so the
+ring's impulse sensitivity comes from small charge kicks in one transient on the
+extracted VCO, its device noise from .noise runs at points of its cycle, and the other
+sources (pumps, v_pref through R, trim DAC, replica, bias) from .noise runs of their
+schematics, each taken through the fitted loop at the corner. The sources are treated
+as independent. The spur comes from the ripple of vp and vi over a reference cycle in a
+trimmed lock on transistors, taken through the extracted VCO's fitted gain (spur bench).
+The duty cycle and the power (6.98 mW at tt) come from the loop bench's transistor run
+at 1.0 GHz with CLK_OUT loaded by 50 fF.
+
+## Limitations
+
+The kit's transistor models carry no gate tunnelling, so the leakage on vi in every
+figure above comes from junctions and off-state channels only. Cint, a MOS capacitor,
+adds none in simulation.
+
+The lock detector sees only the sign of the sampler's decision. It clears LOCK on a
+frequency error of two or more counts in a window, or on 64 equal decisions with the
+trim at an end code, but it bounds no phase error in picoseconds.
+
+## Area
+
+The VCO with its band bank occupies 34 524 um2 (signoff/vco.toml, extracted). The other
+blocks are not drawn.
