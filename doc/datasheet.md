@@ -71,7 +71,7 @@ handshakes and the acquisition the loop needs at each corner.
 | ALIGN, ACQUIRE | loop closed, lock declared after four 64-cycle windows with the exact fb count | at least 260 cycles (5.2 us) |
 | SETTLE | wait for the replica path to settle before the SAR | SETTLE register x 16 cycles (81.6 us at reset) |
 | TRIM | 7 SAR decisions, each voting over 64 sampler decisions in a 512-cycle period | 3584 cycles (71.7 us) |
-| LOCKED | LOCK asserted, trim tracking in half-LSB steps | |
+| LOCKED | LOCK asserted, trim tracking in half-LSB steps | until a loss of lock or a write of N |
 
 Reset release to LOCK took 197.3 to 201.1 us over the four corners (model bench,
 behavioural loop with the RTL through d_cosim, model). The VCO's tail bias is

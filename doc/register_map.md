@@ -33,8 +33,7 @@ clears the bit).
 The pump register in use is the one whose address equals N. For N from 21 to 31 the
 N = 20 register is used. A write to the register in use after acquisition restarts the
 trim (settle wait, then the SAR from code 64). The reset values come from the pump
-table (rtl/pump_codes.svh). The committed table is a placeholder that holds code 8 for
-both pumps at every N, until it is generated from the fitted model.
+table (rtl/pump_codes.svh). The table is generated from the fitted model at five corners by `make pump-codes` (model/pump_codes.py).
 
 | State | Code | LOCK | pfd_en | preset | div_reset |
 |---|---|---|---|---|---|
