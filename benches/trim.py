@@ -34,8 +34,10 @@ def report(figures):
     print(f"cpu_s = {sum(pump_deck.CPU_SECONDS):.0f}")
 
 
-def compile_logic(folder, fitted, ii_code, top="bearclk_trim_cosim", sources=(COSIM_TOP,)):
-    """The logic under a d_cosim wrapper, with the band, settle wait and pump register of the bench."""
+def compile_logic(folder, fitted, ii_code, top="bearclk_trim_cosim", sources=(COSIM_TOP,), parameters=None):
+    """The logic under a d_cosim wrapper, with the band, settle wait and pump register of the bench.
+
+    parameters adds the wrapper's own parameters by name."""
     ip_code, _ = behavioural.pump_codes(MODULUS)
     rtl = behavioural.rtl_folder()
     vvp = Path(folder) / f"{top}.vvp"
@@ -43,6 +45,7 @@ def compile_logic(folder, fitted, ii_code, top="bearclk_trim_cosim", sources=(CO
                f"-P{top}.BAND={fitted.lock_band[MODULUS]}",
                f"-P{top}.SETTLE={SAR_SETTLE}",
                f"-P{top}.PUMP={(ip_code << 4) | ii_code}",
+               *(f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()),
                *map(str, sources), *map(str, sorted(rtl.glob("*.sv")))]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():

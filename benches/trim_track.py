@@ -35,24 +35,6 @@ def log(message):
     print(f"trim_track: {message}", flush=True)
 
 
-def compile_logic(folder, fitted, ii_code, code, trial):
-    """The logic under the tracking wrapper, placed in CONFIRM at code and trial."""
-    ip_code, _ = behavioural.pump_codes(MODULUS)
-    rtl = behavioural.rtl_folder()
-    vvp = Path(folder) / f"{TOP}.vvp"
-    command = ["iverilog", "-g2012", "-I", str(rtl), "-o", str(vvp),
-               f"-P{TOP}.BAND={fitted.lock_band[MODULUS]}",
-               f"-P{TOP}.SETTLE={trim.SAR_SETTLE}",
-               f"-P{TOP}.PUMP={(ip_code << 4) | ii_code}",
-               f"-P{TOP}.START_CODE={code}",
-               f"-P{TOP}.START_TRIAL={trial}",
-               str(COSIM_TOP), str(trim.COSIM_TOP), *map(str, sorted(rtl.glob("*.sv")))]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not vvp.exists():
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
-
-
 def run_streaming(folder, name, body):
     """One deck in its own ngspice process, echoing the wrapper's lines as they come."""
     deck = Path(folder) / f"{name}.sp"
@@ -120,7 +102,9 @@ def main():
     vi, skew = pump_deck.start_state(fitted, figures, error)
 
     # Run the logic on transistors from lock at the start code
-    vvp = compile_logic(folder, fitted, ii_code, code, trial)
+    # Place the logic in CONFIRM at the start code and trial through the tracking wrapper
+    vvp = trim.compile_logic(folder, fitted, ii_code, TOP, (COSIM_TOP, trim.COSIM_TOP),
+                             {"START_CODE": code, "START_TRIAL": trial})
     deck = pump_deck.bench_deck(environment, fitted, "trim tracking on transistors", False, ii_code, logic_trim=True)
     deck += trim_sar.logic_lines(vvp, vdd)
     vectors = ("v(ref_clk) v(fb) v(vi) v(vp) v(xcore.v_pref) v(ctl_lock) v(ctl_trial) "
