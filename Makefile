@@ -1,13 +1,22 @@
 # bearclk
 
-PYTHON ?= python3
+# Python packages go into a virtual environment under build, because a distribution's own Python
+# refuses pip outside one (PEP 668). Benches that signoff starts find it first on PATH.
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup loop logic flow test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii trim-track layout noise-plot
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Typical closed loop on transistors from a 1 ns phase error, with its lock transient plot
 loop: setup layout
@@ -19,7 +28,7 @@ logic:
 	sh tb/run_reset.sh
 
 # Control logic through the stock OpenROAD flow, under build/flow
-flow:
+flow: setup
 	$(PYTHON) flow/run.py
 
 # Model fit at every corner, kept under model/fits
@@ -47,18 +56,18 @@ tuning-plot: setup
 	$(PYTHON) model/plot_tuning.py
 
 # Band table and temperature drift for the datasheet, from the kept fits
-datasheet-tables:
+datasheet-tables: setup
 	$(PYTHON) model/datasheet_tables.py
 
 # Pump codes per N from the kept fits
 PUMP_CORNERS := tt ss_hot ff_cold ff_hot ss_cold
-pump-codes:
+pump-codes: setup
 	$(PYTHON) model/pump_codes.py --corners $(PUMP_CORNERS)
 
 # Unit tests, then the whole sign-off on every configuration
 test: setup pytest pending signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # VCO layout from its Magic script, under build/layout
