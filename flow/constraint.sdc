@@ -40,6 +40,6 @@ set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to [get_cl
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
 
-# The watchdog drives LOCK, preset and the status read straight from fb, because REF_CLK may be gone.
+# The watchdog clears LOCK and sets preset through their flops' asynchronous pins, because REF_CLK may be gone.
 # Bound those outputs by half a REF_CLK period instead of one fb period.
 set_max_delay [expr $ref_period / 2] -ignore_clock_latency -from [get_clocks fb] -to [all_outputs]

@@ -4,6 +4,7 @@
 import itertools
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -25,6 +26,17 @@ JEMALLOC = Path("/lib/x86_64-linux-gnu/libjemalloc.so.2")
 
 # An unconstrained corner reports an infinite slack
 NO_PATH_NS = 1e6
+
+# Glitch check of the routed netlist in Icarus, with the slow corner's late delays and the
+# fast corner's early ones
+GLITCH_TB = ROOT / "tb" / "glitch_tb.sv"
+KIT_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+DELAY_SELECTION = {"slow": "max", "fast": "min"}
+TRANSITIONS = 3
+
+# The kit's timing model of lpflow_bleeder_1 names a VPWR that it never declares, and Icarus
+# stops on it. The design has no such cell, so its include guard is set to skip the model.
+KIT_SKIP = "SKY130_FD_SC_HD__LPFLOW_BLEEDER_1_TIMING_V"
 
 
 class FlowError(Exception):
@@ -136,6 +148,74 @@ def figures(work):
     }
 
 
+def glitch_figures(log):
+    """Glitch count and lock delay from one gate-level run, which must have annotated and finished"""
+    for line in log.splitlines():
+        if line.startswith("SDF WARNING") and line.endswith(": TIMINGCHECK not supported."):
+            continue
+        if line.startswith(("ERROR", "SDF ERROR", "SDF WARNING", "VVP error")):
+            raise FlowError(f"the gate-level run reported: {line!r}")
+    values = {}
+    for name in ("transitions", "glitches", "lock_delay_ns"):
+        found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"expected one '{name}' line in the gate-level log, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise FlowError(f"unreadable {name} in the gate-level log: {found[0]!r}") from None
+    if values["transitions"] != TRANSITIONS:
+        raise FlowError(f"the gate-level run checked {values['transitions']:g} transitions, not {TRANSITIONS}")
+    if not 0 < values["lock_delay_ns"] < 10:
+        raise FlowError(f"LOCK rose {values['lock_delay_ns']:g} ns after a REF edge, so the delays were not applied")
+    if values["glitches"] < 0 or values["glitches"] != int(values["glitches"]):
+        raise FlowError(f"unreadable glitch count {values['glitches']:g}")
+    return int(values["glitches"]), values["lock_delay_ns"]
+
+
+def glitch_check(work):
+    """Glitches on the outputs into the core, summed over the gate-level runs at both corners"""
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    netlist = results / "6_gate.v"
+    if not netlist.is_file():
+        raise FlowError(f"missing routed netlist: {netlist}")
+    for corner in CORNERS:
+        if not (results / f"6_gate_{corner}.sdf").is_file():
+            raise FlowError(f"missing SDF for the {corner} corner: {results / f'6_gate_{corner}.sdf'}")
+    models = Path(os.environ.get("PDK_ROOT", "")) / KIT_VERILOG
+    for name in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (models / name).is_file():
+            raise FlowError(f"missing kit Verilog model: {models / name}")
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise FlowError("Icarus Verilog is not installed")
+
+    total = 0
+    for corner in CORNERS:
+        sdf = results / f"6_gate_{corner}.sdf"
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        vvp = work / f"glitch_{corner}.vvp"
+        compile_log = work / f"glitch_{corner}_compile.log"
+        command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-T", DELAY_SELECTION[corner],
+                   f"-D{KIT_SKIP}", "-o", str(vvp), str(GLITCH_TB), str(netlist),
+                   str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")]
+        with open(compile_log, "w") as log:
+            status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        if status.returncode != 0:
+            raise FlowError(f"iverilog failed on the routed netlist (exit {status.returncode}), see {compile_log}")
+        print(f"glitch check: {corner} corner, {DELAY_SELECTION[corner]} delays", flush=True)
+        run = subprocess.run(["vvp", "-n", str(vvp), f"+sdf={sdf}"], capture_output=True, text=True)
+        (work / f"glitch_{corner}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise FlowError(f"vvp exited with {run.returncode} at the {corner} corner")
+        glitches, lock_delay = glitch_figures(run.stdout + run.stderr)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+        print(f"glitch check: {corner} corner, {glitches} glitches, LOCK {lock_delay:.3f} ns after a REF edge, "
+              f"{seconds:.0f} CPU-seconds", flush=True)
+        total += glitches
+    return total
+
+
 def flow_environment():
     flow_home = Path(os.environ.get("FLOW_HOME") or INSTALLED_FLOW_HOME)
     if not (flow_home / "Makefile").is_file():
@@ -177,6 +257,7 @@ def main():
         with open(WORK / "flow.log", "w") as log:
             run_flow(flow_home, environment, log)
         results = figures(WORK)
+        results["glitches"] = glitch_check(WORK)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

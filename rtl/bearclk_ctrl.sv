@@ -49,8 +49,16 @@ module bearclk_ctrl (
     logic       ref_lost;
     logic       ref_lost_ref;
 
+    logic       seq_arm;
+    logic       seq_en;
+    logic       seq_pfd_en;
     logic       seq_preset;
+    logic       seq_div_reset;
     logic       seq_lock;
+    logic [3:0] seq_band;
+    logic [6:0] seq_trim;
+    logic       seq_trial;
+    logic       force_n;
     logic       loss_of_lock;
     logic       out_of_range;
     logic       search_failed;
@@ -104,7 +112,7 @@ module bearclk_ctrl (
         .enable(enable), .sar_test(sar_test),
         .band_override(band_override), .trim_override(trim_override),
         .band_value(band_value), .trim_value(trim_value), .settle_wait(settle_wait),
-        .n(p), .ip_code(ip_code), .ii_code(ii_code), .ii_clamped(ii_clamped),
+        .p(p), .ip_code(ip_code), .ii_code(ii_code), .ii_clamped(ii_clamped),
         .restart_search(restart_search), .restart_trim(restart_trim),
         .sticky_clear(sticky_clear)
     );
@@ -118,9 +126,9 @@ module bearclk_ctrl (
         .restart_search(restart_search), .restart_trim(restart_trim),
         .sticky_clear(sticky_clear),
         .sample(sample_ref), .ref_lost(ref_lost_ref), .done(done_ref), .count(count),
-        .gate(gate), .arm(arm), .ref_lost_ack(ack),
-        .en(en), .pfd_en(pfd_en), .preset(seq_preset), .div_reset(div_reset),
-        .band(band), .trim(trim), .trial(trial), .lock(seq_lock),
+        .gate(gate), .arm(seq_arm), .ref_lost_ack(ack),
+        .en(seq_en), .pfd_en(seq_pfd_en), .preset(seq_preset), .div_reset(seq_div_reset),
+        .band(seq_band), .trim(seq_trim), .trim_trial(seq_trial), .lock(seq_lock),
         .state_code(state_code),
         .loss_of_lock(loss_of_lock), .out_of_range(out_of_range),
         .search_failed(search_failed), .phase_standing(phase_standing),
@@ -128,9 +136,46 @@ module bearclk_ctrl (
         .ref_stopped(ref_stopped)
     );
 
-    // The watchdog acts straight on the outputs, because REF_CLK may never come back.
-    assign lock = seq_lock && !ref_lost;
-    assign preset = seq_preset || ref_lost;
+    // launch the controls and the watchdog arm on the falling edge
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            arm <= 1'b0;
+            en <= 1'b0;
+            pfd_en <= 1'b0;
+            div_reset <= 1'b1;
+            band <= '0;
+            trim <= 7'd64;
+            trial <= 1'b0;
+        end else begin
+            arm <= seq_arm;
+            en <= seq_en;
+            pfd_en <= seq_pfd_en;
+            div_reset <= seq_div_reset;
+            band <= seq_band;
+            trim <= seq_trim;
+            trial <= seq_trial;
+        end
+    end
+
+    // The watchdog clears LOCK and sets preset through their flops' asynchronous
+    // inputs, because REF_CLK may never come back. ref_lost falls only after the
+    // sequencer has left the closed-loop states, so both flops are released with
+    // their D already at the value they hold.
+    assign force_n = rst_n && !ref_lost;
+
+    always_ff @(negedge ref_clk or negedge force_n) begin
+        if (!force_n)
+            lock <= 1'b0;
+        else
+            lock <= seq_lock;
+    end
+
+    always_ff @(negedge ref_clk or negedge force_n) begin
+        if (!force_n)
+            preset <= 1'b1;
+        else
+            preset <= seq_preset;
+    end
 
     assign status = {ref_stopped, count_timeout, phase_standing, ii_clamped,
                      search_failed, out_of_range, loss_of_lock, lock};

@@ -23,7 +23,7 @@ module bearclk_regs (
     output logic [3:0] band_value,
     output logic [6:0] trim_value,
     output logic [7:0] settle_wait,
-    output logic [4:0] n,
+    output logic [4:0] p,
     output logic [3:0] ip_code,
     output logic [3:0] ii_code,
     output logic       ii_clamped,
@@ -45,6 +45,7 @@ module bearclk_regs (
     localparam logic [4:0] ADDR_PUMP_HI = 5'h14;
     localparam logic [3:0] II_MIN = 4'd5;
 
+    logic [4:0] n;
     logic [7:0] pump [11];
     logic [3:0] pump_index;
     logic [3:0] write_index;
@@ -126,8 +127,18 @@ module bearclk_regs (
         end
     end
 
-    assign ip_code = pump[pump_index][7:4];
-    assign ii_code = (pump[pump_index][3:0] < II_MIN) ? II_MIN : pump[pump_index][3:0];
+    // launch the modulus and pump codes on the falling edge
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            p <= 5'd20;
+            ip_code <= PUMP_CODE_N20[7:4];
+            ii_code <= (PUMP_CODE_N20[3:0] < II_MIN) ? II_MIN : PUMP_CODE_N20[3:0];
+        end else begin
+            p <= n;
+            ip_code <= pump[pump_index][7:4];
+            ii_code <= (pump[pump_index][3:0] < II_MIN) ? II_MIN : pump[pump_index][3:0];
+        end
+    end
 
     // read port
     always_comb begin

@@ -38,14 +38,14 @@ module bearclk_seq #(
     output logic       arm,
     output logic       ref_lost_ack,
 
-    // analog controls
+    // analog controls, before their output flops
     output logic       en,
     output logic       pfd_en,
     output logic       preset,
     output logic       div_reset,
     output logic [3:0] band,
     output logic [6:0] trim,
-    output logic       trial,
+    output logic       trim_trial,
     output logic       lock,
 
     // status
@@ -120,6 +120,7 @@ module bearclk_seq #(
     logic [6:0] ones_next;
     logic [2:0] sar_bit;
     logic [6:0] code;
+    logic       trial;
     logic [6:0] sar_result;
     logic [3:0] track_run;
     logic       track_up;
@@ -133,6 +134,8 @@ module bearclk_seq #(
     logic       sar_in_range;
     logic       ref_lost_seen;
     logic       sample_last;
+    logic       sar_test_last;
+    logic       period_restart;
 
     // restarts
     logic       monitored;
@@ -140,6 +143,7 @@ module bearclk_seq #(
     logic       window_abort;
 
     assign vote_length = sar_test ? 7'd32 : 7'd64;
+    assign period_restart = sar_test != sar_test_last;
     assign period_last = sar_test ? 10'd127 : 10'd511;
     assign ones_next = ones + 7'(sample);
     assign vote_down = ones_next > (vote_length >> 1);
@@ -182,7 +186,8 @@ module bearclk_seq #(
     end
     assign window_abort = go_search || !enable;
 
-    // outputs by state
+    // Decode the controls from the state. The decode glitches while the state bits
+    // resolve, so bearclk_ctrl launches every control from its own flop.
     always_comb begin
         en = 1'b1;
         pfd_en = 1'b0;
@@ -196,7 +201,8 @@ module bearclk_seq #(
                 div_reset = 1'b1;
             end
             BIAS, ALIGN, FAILED: div_reset = 1'b1;
-            SEARCH: ;
+            // SEARCH lasts one cycle under band_override, so the divider stays in reset
+            SEARCH: div_reset = band_override;
             ACQUIRE, SETTLE, TRIM, CONFIRM: begin
                 pfd_en = 1'b1;
                 preset = 1'b0;
@@ -214,6 +220,7 @@ module bearclk_seq #(
 
     assign state_code = state;
     assign trim = trim_override ? trim_value : code;
+    assign trim_trial = trial && !trim_override;
     assign ref_lost_ack = ref_lost_seen;
 
     // count window with handshake time-out
@@ -305,6 +312,7 @@ module bearclk_seq #(
             phase_run <= '0;
             sar_in_range <= 1'b0;
             sample_last <= 1'b0;
+            sar_test_last <= 1'b0;
             loss_of_lock <= 1'b0;
             out_of_range <= 1'b0;
             search_failed <= 1'b0;
@@ -321,6 +329,8 @@ module bearclk_seq #(
                 ref_lost_seen <= 1'b0;
             if (sticky_clear[4])
                 ref_stopped <= 1'b0;
+
+            sar_test_last <= sar_test;
 
             // run of equal sampler decisions
             sample_last <= sample;
@@ -449,8 +459,13 @@ module bearclk_seq #(
                     end
 
                 // rounding SAR, one bit a period, trial unit on during every trial
+                // A change of sar_test restarts the bit's period, because the count
+                // may already be past the new period's end.
                 TRIM:
-                    if (period_count == period_last) begin
+                    if (period_restart) begin
+                        period_count <= '0;
+                        ones <= '0;
+                    end else if (period_count == period_last) begin
                         period_count <= '0;
                         ones <= '0;
                         if (vote_down)
@@ -476,7 +491,10 @@ module bearclk_seq #(
                 // CONFIRM holds LOCK low until the votes change sign, so a SAR result
                 // thrown off by a slow settling tail is walked back before LOCK.
                 CONFIRM, LOCKED: begin
-                    if (period_count == 10'(vote_length - 1)) begin
+                    if (period_restart) begin
+                        period_count <= '0;
+                        ones <= '0;
+                    end else if (period_count == 10'(vote_length - 1)) begin
                         period_count <= '0;
                         ones <= '0;
                         if (!trim_override && (vote_up || vote_down)) begin

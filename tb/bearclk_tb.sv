@@ -18,7 +18,7 @@ module bearclk_tb;
 
     // DUT ports
     logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       fb = 1'b0;
     logic       sample = 1'b0;
     logic [4:0] reg_addr = '0;
@@ -54,6 +54,7 @@ module bearclk_tb;
 
     // bench monitors
     int  fb_edges = 0;
+    int  counter_overruns = 0;
     real net_sum = 0.0;
     int  net_cycles = 0;
     bit  vi_clamped = 1'b0;
@@ -133,6 +134,16 @@ module bearclk_tb;
         scale += scale_ramp * TREF;
     end
 
+    // count SAR counters past the period or vote in use, except on the cycle that restarts them
+    always @(posedge ref_clk) begin
+        if (rst_n && !dut.seq.period_restart
+                && ((dut.seq.state_code == 4'd6 && dut.seq.period_count > dut.seq.period_last)
+                    || ((dut.seq.state_code == 4'd7 || dut.seq.state_code == 4'd8)
+                        && dut.seq.period_count >= 10'(dut.seq.vote_length))
+                    || dut.seq.ones > dut.seq.vote_length))
+            counter_overruns++;
+    end
+
     // divided clock with period jitter
     initial begin
         real period;
@@ -207,6 +218,20 @@ module bearclk_tb;
         while (($realtime - start) < limit_us * 1e3) begin
             #20;
             if (dut.seq.state_code == 4'(state)) begin
+                ok = 1'b1;
+                break;
+            end
+        end
+    endtask
+
+    // wait for a SAR or vote count, polling in REF_CLK periods
+    task automatic wait_period_count(input int count, input real limit_us, output bit ok);
+        real start;
+        start = $realtime;
+        ok = 1'b0;
+        while (($realtime - start) < limit_us * 1e3) begin
+            #20;
+            if (dut.seq.period_count == 10'(count)) begin
                 ok = 1'b1;
                 break;
             end
@@ -303,11 +328,15 @@ module bearclk_tb;
         real fell;
         logic [7:0] data;
         int moves;
+        int overruns;
+        logic [6:0] held_code;
         int half_steps_ok;
         real last_code;
         real code_now;
         real drift_end;
 
+        // Start RESET_N high, so the first case asserts it by an edge that resets every flop
+        #1;
         $display("logic testbench: behavioural loop, F0 %.3f GHz, band step %.4f, Ki %.3f /V",
                  F0_HZ * 1e-9, BAND_STEP, KI_REL);
 
@@ -405,7 +434,8 @@ module bearclk_tb;
         expect_lock(20, LOCK_LIMIT_US, 0.0);
         reg_write_word(5'h01, 8'd12);
         wait_state(2, 1.0, ok);
-        check(ok && lock === 1'b0, "band search restarted");
+        #20;
+        check(ok && lock === 1'b0, "band search restarted, LOCK low");
         expect_lock(12, LOCK_LIMIT_US, 1.0);
 
         // leakage drift after lock, tracked in half steps
@@ -489,6 +519,58 @@ module bearclk_tb;
         check(data == 8'h85 && ii_code == 4'd5, $sformatf("Ii code clamped to %0d, register %h", ii_code, data));
         reg_read(5'h02, data);
         check(data[4] === 1'b1, "Ii clamp flagged");
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+
+        // Settle at code 70 with the trial unit on, then hold that code by override
+        start_case("trim override written in LOCKED with the trial unit on", 20, 1'b1);
+        set_leak(-6.0 / TRIM_DIVIDER);
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+        ok = 1'b0;
+        for (int i = 0; i < 10000 && !ok; i++) begin
+            #20;
+            ok = lock === 1'b1 && trial === 1'b1;
+        end
+        check(ok, $sformatf("trial unit on in lock at code %0d", trim));
+        held_code = trim;
+        reg_write_word(5'h05, {1'b0, held_code});
+        reg_write_word(5'h00, 8'h0b);
+        #40;
+        check(trim == held_code && trial === 1'b0,
+              $sformatf("override drives code %0d with the trial unit off (trial %0d)", trim, trial));
+        #(20e3);
+        check(lock === 1'b1 && trial === 1'b0 && residual_lsb() <= 1.0 && residual_lsb() >= -1.0,
+              $sformatf("LOCK held 20 us under the override, residual %.2f steps", residual_lsb()));
+        reg_write_word(5'h00, 8'h03);
+        #40;
+        check(trim == held_code && trial === 1'b1, "tracked code and trial unit back after the override");
+
+        // sar_test set half-way through a 64-decision vote
+        start_case("sar_test set in LOCKED in the middle of a vote", 20, 1'b0);
+        set_leak(0.01);
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+        wait_period_count(40, 10.0, ok);
+        overruns = counter_overruns;
+        reg_write_word(5'h00, 8'h03);
+        wait_period_count(31, 1.0, ok);
+        check(ok, "next vote closes 32 decisions after the write");
+        #(20e3);
+        check(counter_overruns == overruns && lock === 1'b1,
+              $sformatf("%0d cycles with the vote count past its end, LOCK held", counter_overruns - overruns));
+        check(residual_lsb() <= 1.0 && residual_lsb() >= -1.0,
+              $sformatf("residual %.2f steps after 20 us", residual_lsb()));
+
+        // sar_test set 300 cycles into a 512-cycle SAR period
+        start_case("sar_test set during the trim, past the end of the short period", 20, 1'b0);
+        set_leak(-0.02);
+        wait_state(6, LOCK_LIMIT_US, ok);
+        #(600 * 20);
+        wait_period_count(300, 20.0, ok);
+        overruns = counter_overruns;
+        reg_write_word(5'h00, 8'h03);
+        wait_period_count(127, 4.0, ok);
+        check(ok && counter_overruns == overruns,
+              $sformatf("bit decided 128 cycles after the write, %0d cycles with the count past its period",
+                        counter_overruns - overruns));
         expect_lock(20, LOCK_LIMIT_US, 1.0);
 
         // band that can't reach the target

@@ -165,3 +165,69 @@ def test_instance_derate_counts_where_smaller():
     sdc = ("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
            "set_timing_derate -late 1.0200 [get_cells {counter.edges[0]$_DFFE_PN0P_}]\n")
     assert run.derate_pct(sdc) == pytest.approx(2.0)
+
+
+GLITCH_CASES = CASES / "glitch"
+
+
+def test_glitch_figures_of_the_decoded_outputs():
+    print("reading the gate-level run of the netlist that decoded its outputs from the state")
+    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "decoded_slow.log").read_text())
+    assert glitches == 6
+    assert lock_delay == pytest.approx(4.776)
+
+
+def test_glitch_figures_of_the_registered_outputs():
+    print("reading the gate-level run of the netlist with an output flop on every control")
+    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "registered_fast.log").read_text())
+    assert glitches == 0
+    assert 0 < lock_delay < 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("glitches = 6\n", ""),
+    ("glitches = 6\n", "glitches = 6\nglitches = 6\n"),
+    ("glitches = 6\n", "glitches = six\n"),
+    ("glitches = 6\n", "glitches = 1.5\n"),
+    ("transitions = 3\n", "transitions = 2\n"),
+    ("transitions = 3\n", ""),
+    ("lock_delay_ns = 4.776\n", "lock_delay_ns = 0.000\n"),
+    ("lock_delay_ns = 4.776\n", "lock_delay_ns = 14.776\n"),
+    ("state 1 at", "ERROR: state 8 not reached within 60000 ns, state 6\nstate 1 at"),
+    ("state 1 at", "SDF WARNING: 6_gate_slow.sdf:3457: Unable to match ModPath A -> X in bench.dut.cell_1\nstate 1 at"),
+    ("state 1 at", "SDF ERROR: 6_gate_slow.sdf:3457: Submodule ANTENNA_1 in port path not found!\nstate 1 at"),
+])
+def test_garbled_glitch_log_fails(old, new):
+    log = (GLITCH_CASES / "decoded_slow.log").read_text()
+    assert old in log
+    print(f"replacing {old!r} by {new!r}")
+    with pytest.raises(run.FlowError):
+        run.glitch_figures(log.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("name", ["6_gate.v", "6_gate_slow.sdf", "6_gate_fast.sdf"])
+def test_missing_gate_level_input_fails(tmp_path, monkeypatch, name):
+    print(f"running the glitch check without {name}")
+    results = tmp_path.joinpath("results", "sky130hd", "bearclk_ctrl", "base")
+    results.mkdir(parents=True)
+    for present in ("6_gate.v", "6_gate_slow.sdf", "6_gate_fast.sdf"):
+        if present != name:
+            (results / present).write_text("")
+    models = tmp_path / "pdk" / run.KIT_VERILOG
+    models.mkdir(parents=True)
+    for model in ("primitives.v", "sky130_fd_sc_hd.v"):
+        (models / model).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(run.FlowError, match="missing"):
+        run.glitch_check(tmp_path)
+
+
+def test_missing_kit_model_fails(tmp_path, monkeypatch):
+    print("running the glitch check with no kit Verilog models")
+    results = tmp_path.joinpath("results", "sky130hd", "bearclk_ctrl", "base")
+    results.mkdir(parents=True)
+    for present in ("6_gate.v", "6_gate_slow.sdf", "6_gate_fast.sdf"):
+        (results / present).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    with pytest.raises(run.FlowError, match="kit Verilog model"):
+        run.glitch_check(tmp_path)

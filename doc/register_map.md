@@ -7,12 +7,18 @@ on the rising edge of REF_CLK at which `reg_write` is high, with `reg_addr` and
 ignored. Access is R (read only), RW (read and write) or W1C (read, and a write of 1
 clears the bit).
 
+Every output into the analog core (en, pfd_en, preset, div_reset, p, band, ip_code,
+ii_code, trim, trial) and LOCK comes from its own flip-flop, clocked on the falling edge
+of REF_CLK and reset to its IDLE value. A write or a change of state therefore reaches
+the core half a REF_CLK period after the rising edge that took it. The BAND and TRIM
+registers and the lock bit of STATUS read those flops.
+
 | Address | Register | Bits | Field | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|
 | 0x00 | CONTROL | 0 | enable | 1 | RW | 1 runs the sequencer, and 0 turns the bias, DAC and PFD off and asserts preset |
-| | | 1 | sar_test | 0 | RW | SAR period of 128 reference cycles with a vote over 32 decisions, instead of 512 and 64 |
+| | | 1 | sar_test | 0 | RW | SAR period of 128 reference cycles with a vote over 32 decisions, instead of 512 and 64, and a change restarts the SAR period or the vote in progress |
 | | | 2 | band_override | 0 | RW | skip the band search and use BAND.value |
-| | | 3 | trim_override | 0 | RW | skip the SAR and tracking and drive TRIM.value with the trial unit off |
+| | | 3 | trim_override | 0 | RW | skip the SAR and tracking and drive TRIM.value with the trial unit off, and clearing it returns the tracked code and trial unit |
 | 0x01 | N | 4:0 | n | 20 | RW | divider modulus (a write below 10 stores 10), and every write restarts at the band search |
 | 0x02 | STATUS | 0 | lock | 0 | R | LOCK pin |
 | | | 1 | loss_of_lock | 0 | W1C | a window off by 2 or more, a standing phase error or a REF_CLK stop after lock |
@@ -39,7 +45,7 @@ table (rtl/pump_codes.svh). The table is generated from the fitted model at five
 |---|---|---|---|---|---|
 | IDLE | 0 | 0 | 0 | 1 | 1 |
 | BIAS | 1 | 0 | 0 | 1 | 1 |
-| SEARCH | 2 | 0 | 0 | 1 | 0 |
+| SEARCH | 2 | 0 | 0 | 1 | 0 (1 with band_override) |
 | ALIGN | 3 | 0 | 0 | 1 | 1 |
 | ACQUIRE | 4 | 0 | 1 | 0 | 0 |
 | SETTLE | 5 | 0 | 1 | 0 | 0 |
@@ -48,5 +54,7 @@ table (rtl/pump_codes.svh). The table is generated from the fitted model at five
 | LOCKED | 8 | 1 | 1 | 0 | 0 |
 | FAILED | 9 | 0 | 0 | 1 | 1 |
 
-`en` is high in every state but IDLE. While the REF_CLK watchdog has fired, LOCK is
-forced low and preset high whatever the state.
+`en` is high in every state but IDLE. Each control takes its value for the state on the
+falling edge of REF_CLK after the state changes. While the REF_CLK watchdog has fired,
+LOCK is held low and preset high whatever the state, through their flops' asynchronous
+clear and set, so this needs no REF_CLK edge.

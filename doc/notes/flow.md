@@ -21,8 +21,9 @@ The flow runs on one thread, because pin access took 5.5 CPU-minutes on two thre
 against 4 on one. Where /lib/x86_64-linux-gnu/libjemalloc.so.2 exists it is preloaded,
 because the router spends about half of its pin access in glibc's malloc.
 
-The script prints six figures as `name = value` and exits non-zero when a stage fails,
-a report is missing or a line it needs cannot be read.
+The script then simulates the routed netlist (see Glitch check below), prints seven
+figures as `name = value` and exits non-zero when a stage fails, a report is missing or
+a line it needs cannot be read.
 
 | Figure | Read from | Rule |
 |---|---|---|
@@ -30,11 +31,46 @@ a report is missing or a line it needs cannot be read.
 | setup_slack_slow_ns, hold_slack_slow_ns | reports/.../6_corners.rpt | worst slack at the slow corner after routing |
 | setup_slack_fast_ns, hold_slack_fast_ns | reports/.../6_corners.rpt | worst slack at the fast corner after routing |
 | derate_pct | results/.../6_1_fill.sdc | smallest early or late derate over cell and net delays, clock and data, rise and fall, in the SDC the final report times with |
+| glitches | build/flow/glitch_slow.log, glitch_fast.log | sum over the two gate-level runs of the pulses on the outputs into the core and the changes on the held ports |
 
 flow/corners.tcl writes 6_corners.rpt in the final report step, after the flow has read
 the SPEF that OpenRCX extracted from the routed design. A corner whose slack is infinite
-has no constrained path, and the script fails on it. The parsing is tested in
-tests/test_flow_reports.py on reports kept under tests/cases/flow.
+has no constrained path, and the script fails on it. The same hook then writes the gate
+netlist (6_gate.v) and one SDF for each corner (6_gate_slow.sdf, 6_gate_fast.sdf) from
+the routed design and its extracted parasitics. The parsing is tested in
+tests/test_flow_reports.py on reports and logs kept under tests/cases/flow.
+
+## Glitch check
+
+Every control into the analog core must change from a flip-flop, with no pulse. The
+flow bench checks this on the routed netlist in Icarus, with the kit's sky130_fd_sc_hd
+Verilog models and the delays of the flow annotated by `$sdf_annotate`: the late (max)
+delays of the slow corner in one run and the early (min) delays of the fast corner in
+the other. Both the cell delays and the wire delays are applied (`-gspecify
+-ginterconnect`). Icarus does not simulate the timing checks in the SDF, so setup and
+hold remain the job of the slack rows.
+
+tb/glitch_tb.sv drives REF_CLK at 50 MHz, a free-running fb and an alternating sampler
+decision, and reads the state through the STATE register in the middle of each cycle.
+It takes the sequencer through the three transitions that the decoded outputs got
+wrong:
+
+| Step | fb period | Transition checked | Port that must change once |
+|---|---|---|---|
+| Two failed acquisitions at band 8 (band_override) | 18 ns | FAILED to SEARCH, after a write of N | div_reset |
+| Acquisition, one-step settle wait, SAR at 128 cycles, a tied vote | 20 ns | CONFIRM to LOCKED | lock |
+| Write of the pump register in use | 20 ns | LOCKED to SETTLE | lock |
+
+A glitch is counted for every change of a bit into the core (en, pfd_en, preset,
+div_reset, lock, band, trim, trial, p, ip_code, ii_code) that comes less than one
+REF_CLK period after that bit's last change, and for every change more or less than
+expected on the five held ports (en, pfd_en, preset, div_reset, lock) within 1.5
+periods of a checked transition. The run prints `glitches`, `transitions` and
+`lock_delay_ns`, the time from the last REF_CLK edge to the rise of LOCK. The script
+fails when a run does not check all three transitions, when LOCK rose with no delay
+(the SDF was not applied), or when Icarus reports anything on the SDF other than the
+timing checks it skips. The two runs cost about 5 CPU-seconds each, compilation of the
+kit's models included.
 
 ## Constraints
 
@@ -54,8 +90,9 @@ tests/test_flow_reports.py on reports kept under tests/cases/flow.
 
 Every crossing between the two clocks goes through a two-flop synchroniser or through the
 count handshake, which holds its data, so a crossing is bounded rather than cut. The
-watchdog drives LOCK, preset and the status read straight from the fb domain, because
-REF_CLK may have stopped, and those outputs are given half a reference period.
+watchdog clears LOCK and sets preset from the fb domain, through the asynchronous
+inputs of their flops, and so reaches the status read, because REF_CLK may have stopped.
+Those outputs are given half a reference period.
 
 ## Floorplan and settings
 
@@ -63,7 +100,7 @@ REF_CLK may have stopped, and those outputs are given half a reference period.
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
 | ADDER_MAP_FILE | empty | ABC builds the fb counter's incrementer |
-| CORE_UTILIZATION | 30% | square core of 56,400 um2, 36% used after CTS |
+| CORE_UTILIZATION | 30% | square core of 56,400 um2, 37% used after CTS |
 | PLACE_DENSITY | 0.50 | |
 | CORNERS | slow, fast | timing repair and reports at both corners in one session |
 | SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | the kit has no hd Liberty at 1.71 V and 125 C, and this is its slowest ss view at the hot end |
@@ -72,27 +109,36 @@ REF_CLK may have stopped, and those outputs are given half a reference period.
 | PRE_GLOBAL_ROUTE_TCL | flow/pin_access.tcl | one access point a pin in pin access before global routing |
 | DETAILED_ROUTE_ARGS | -droute_end_iter 64 -min_access_points 1 -verbose 1 | the same in the detailed router |
 
-Synthesis gives 1794 cells (17,071 um2). CTS builds a tree of 34 buffers for the 258
+Synthesis gives 1858 cells (17,672 um2). CTS builds a tree of 37 buffers for the 289
 registers on ref_clk and 5 for the 38 on fb. The stock CTS timing repair is kept, because the SDC has no port budgets that
 change once the clock tree is built.
 
 ## Results
 
-`signoff sim signoff/bearclk.toml flow --corner tt` in a clean environment
-(`env -i PATH HOME PDK_ROOT PDK`, FLOW_HOME unset) printed every row met:
+`signoff sim signoff/bearclk.toml flow` on the logic with an output flop on every
+control printed every row met:
 
 | Figure | Value | Limit | Worst path |
 |---|---|---|---|
 | route_violations | 0 | at most 0 | |
-| setup_slack_slow_ns | 0.666 | at least 0 | fb counter, counter.edges[0] to counter.edges[3] |
-| hold_slack_slow_ns | 0.217 | at least 0 | |
-| setup_slack_fast_ns | 0.995 | at least 0 | rst_n to the fb reset synchroniser, 5 ns bound |
-| hold_slack_fast_ns | 0.111 | at least 0 | removal of counter.count[9] after the fb reset synchroniser |
+| setup_slack_slow_ns | 0.558 | at least 0 | fb counter, counter.edges[0] to counter.edges[5] |
+| hold_slack_slow_ns | 0.342 | at least 0 | |
+| setup_slack_fast_ns | 0.958 | at least 0 | rst_n to the fb reset synchroniser, 5 ns bound |
+| hold_slack_fast_ns | 0.096 | at least 0 | removal of counter.edges[3] after the fb reset synchroniser |
 | derate_pct | 5 | at least 5 | |
+| glitches | 0 | at most 0 | |
 
-The run took 369 CPU-seconds (350 user, 19 system) and 6 min 11 s of wall time on a
-loaded machine, measured with `/usr/bin/time -v`. Three earlier runs with the same
-settings printed the same six figures and took 387 to 477 CPU-seconds.
+The run took 386 CPU-seconds (362 user, 24 system) and 6 min 25 s of wall time,
+measured with `/usr/bin/time -v`. The two gate-level runs took 5 and 6 CPU-seconds of
+that. In the gate-level runs LOCK rose 2.82 ns (slow) and 1.04 ns (fast) after the
+falling edge of REF_CLK.
+
+The same glitch check on the routed netlist of the earlier logic, whose controls were
+decoded from the state, gave 6 glitches at each corner, 12 in all. At CONFIRM to LOCKED
+pfd_en and preset each fell and came back, 1.16 and 1.14 ns wide with the slow delays
+and 0.42 and 0.35 ns with the fast ones. FAILED to SEARCH and LOCKED to SETTLE gave no
+pulse on that netlist. Its slack figures were 0.615 and 0.233 ns (slow) and 0.986 and
+0.116 ns (fast).
 
 ## Failures met
 
@@ -123,3 +169,15 @@ reference period.
 found one net, inserted one diode and ran the detailed router again, pin access included,
 for another 4 CPU-minutes. The runs with the committed settings found no antenna net
 after routing.
+
+**Gate-level run without delays or without a netlist.** Four things stopped the first
+glitch runs. The kit's timing model of sky130_fd_sc_hd__lpflow_bleeder_1 names a VPWR
+that it never declares, and Icarus stopped on it, so the script defines that model's
+include guard and the model is skipped (the design holds no such cell). Icarus splits
+SDF instance names at every dot and does not read escapes, so no flattened name such as
+`counter.edges[0]$_DFFE_PN0P_` was found, and the hook now renames every such instance
+to `cell_N` before it writes the netlist and the SDFs. The flow's physical-only cell
+list removes the antenna diodes, whose wires the SDF still gives, so the diodes are kept
+in the netlist. OpenSTA writes each delay as (min::max) with no typical value, and
+Icarus picks the typical one by default, so a first trial on a three-cell netlist ran
+with zero delays until `-T max` was given. The check on lock_delay_ns catches that case.

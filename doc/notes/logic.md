@@ -7,15 +7,15 @@ run on fb. The registers are described in the register map.
 
 | Module | Contents |
 |---|---|
-| bearclk_ctrl | top level, falling-edge capture of the crossings, output gating by the watchdog |
+| bearclk_ctrl | top level, falling-edge capture of the crossings, output flops of the sequencer's controls and LOCK, forcing by the watchdog |
 | bearclk_seq | sequencer, count windows with their handshake, band search, lock detector, SAR, confirmation, tracking, phase check |
-| bearclk_regs | register port, pump registers and the Ii clamp |
+| bearclk_regs | register port, pump registers, the Ii clamp and the output flops of the modulus and pump codes |
 | bearclk_fb_counter | fb edge counter and its half of the handshake |
 | bearclk_watchdog | REF_CLK watchdog on fb |
 | bearclk_sync | two-flop synchroniser |
 
 The RTL is clean in `verilator --lint-only -Wall`, and Yosys reads it with `read_slang`
-and synthesises it to 1767 generic cells (flattened), 296 of them flip-flops.
+and synthesises it to 1838 generic cells (flattened), 327 of them flip-flops.
 
 ## Sequence
 
@@ -23,7 +23,7 @@ and synthesises it to 1767 generic cells (flattened), 296 of them flip-flops.
 |---|---|---|
 | BIAS | 256 | bias on, vi preset, PFD off, divider held in reset |
 | SEARCH | 6 x (64 + 128 + handshake) | loop open with vi at v_preset, 4-bit binary search, then the neighbour |
-| ALIGN | 4 | divider reset, released on a REF_CLK edge so the first fb edge comes one period later |
+| ALIGN | 4 | divider reset, released on a falling edge of REF_CLK |
 | ACQUIRE | 4 to 16 windows of 64 | loop closed, waits for four exact windows in a row |
 | SETTLE | SETTLE register x 16, default 4080 | coarse path settles from the acquisition step |
 | TRIM | 7 x 512, or 7 x 128 in the test setting | SAR from code 64 |
@@ -51,8 +51,42 @@ the search from any state after BIAS. A write to the pump register in use restar
 trim from SETTLE.
 
 In the logic testbench (behavioural loop, typical figures) the start-up from the
-release of RESET_N to LOCK is 136.3 us at N = 20 with the test setting and 199.7 us
+release of RESET_N to LOCK is 135.7 us at N = 20 with the test setting and 199.8 us
 with the 512-cycle SAR period, both with the default settle wait.
+
+## Outputs
+
+The state is a binary code, and its decode glitches while the state bits resolve
+(CONFIRM to LOCKED flips all four). Every output into the analog core and LOCK is
+therefore taken from its own flip-flop, reset to its IDLE value and clocked on the
+falling edge of REF_CLK, half a period away from the rising edge at which the pumps
+switch and the state changes.
+
+| Output | Flop in | Reset | Taken from |
+|---|---|---|---|
+| en, pfd_en, div_reset | bearclk_ctrl | 0, 0, 1 | decode of the state |
+| preset | bearclk_ctrl | 1 | decode of the state, set asynchronously by the watchdog |
+| lock | bearclk_ctrl | 0 | decode of the state, cleared asynchronously by the watchdog |
+| band | bearclk_ctrl | 0 | band register of the search |
+| trim, trial | bearclk_ctrl | 64, 0 | SAR code and trial unit, or TRIM.value with the trial unit off under trim_override |
+| p | bearclk_regs | 20 | N register |
+| ip_code, ii_code | bearclk_regs | pump table at N = 20 | pump register in use, Ii clamped at 5 |
+
+The watchdog arm, which crosses into the fb domain, is launched from a falling-edge flop
+as well. The watchdog's ref_lost is itself a flop on fb, and it clears only after the
+sequencer has left the closed-loop states, so the LOCK and preset flops leave their
+forced state with their D input already equal to it.
+
+Because the divider's reset is now released on a falling edge, the first fb edge of
+ACQUIRE comes about half a reference period from a rising edge of REF_CLK instead of on
+it. The tri-state PFD pulls that in within the first lock windows, and the start-up
+times above moved by less than 1 us. Under band_override SEARCH lasts one cycle, and
+div_reset is held high through it, so the divider is not released for one period
+between BIAS and ALIGN.
+
+The flow bench simulates the routed netlist with the flow's delays across CONFIRM to
+LOCKED, FAILED to SEARCH and LOCKED to SETTLE and counts every pulse on these outputs
+(`doc/notes/flow.md`, Glitch check). It prints 0 for this logic.
 
 ## Trim
 
@@ -84,6 +118,12 @@ removes the trial unit if it is on, or raises the code by one and turns the tria
 on. A move toward less current does the opposite. The code therefore dithers within
 half a step.
 
+trim_override stops the tracking and puts TRIM.value on the DAC with the trial unit off
+in every state. The sequencer keeps its own code and trial unit, and they return to the
+DAC when the override is cleared. A change of sar_test restarts the SAR period in
+progress, or the vote in progress in CONFIRM and LOCKED, from a count of zero, because
+the count may already be past the end of the shorter period.
+
 ## Phase check
 
 The only phase information the logic gets is the sign from the sampler. In a trimmed
@@ -110,6 +150,7 @@ delayed by about 150 ps each way, and the circuits have none.
 | done toggle | fb | REF_CLK | two flops, time-out of 16 cycles after the gate closes |
 | sample | sampler | REF_CLK | falling-edge flop, then a rising-edge flop |
 | watchdog toggle | REF_CLK | fb | flips on the falling edge of REF_CLK, two flops on fb |
+| watchdog arm | REF_CLK | fb | launched on the falling edge of REF_CLK, two flops on fb |
 | ref_lost and its acknowledge | fb and REF_CLK | each other | four-phase handshake through two flops each way |
 
 In lock the fb edges sit on the rising edge of REF_CLK, so every signal that fb samples
@@ -119,7 +160,8 @@ as well. An acknowledge that arrives while a gate is open is left over from an e
 window (fb stopped and came back), so that window is marked bad.
 
 The watchdog counts fb cycles with no change of the REF_CLK toggle. After 8 it forces
-LOCK low and preset high straight at the outputs, because REF_CLK may never come back.
+LOCK low and preset high through the asynchronous clear and set of their output flops,
+because REF_CLK may never come back.
 It is armed only while the loop is closed, where fb is close to REF_CLK. During the
 search fb can run at an exact multiple of the toggle's period and would see no change.
 When REF_CLK returns, the sequencer sees the flag, sets loss_of_lock and ref_stopped and
@@ -157,7 +199,7 @@ pump table moved N = 20 to Ii code 5, when the 3% cases became 4.8% of the Ii in
 past the trim range, and failed their residual check.
 
 You run it with `make logic`, or through sign-off as the logic and reset benches. It
-prints each check, then `failures` and `cases`, in about 13 CPU-seconds including the build.
+prints each check, then `failures` and `cases`, in about 9 CPU-seconds including the build.
 
 | Case | Checks |
 |---|---|
@@ -176,14 +218,21 @@ prints each check, then `failures` and `cases`, in about 13 CPU-seconds includin
 | Oscillator drift of -30% in 20 us | frequency held with vi at its limit, LOCK cleared by the phase check, lock regained |
 | Reset during the trim | outputs at reset values while RESET_N is low, lock after release |
 | Write of Ii code 3 | stored as 5, ii_clamped set, lock after the restarted trim |
+| trim_override set in LOCKED at code 70 with the trial unit on (leakage -6 steps) | DAC at TRIM.value with the trial unit off two cycles later, LOCK held 20 us, code and trial unit back when it is cleared |
+| sar_test set in LOCKED 40 decisions into a 64-decision vote | next vote closes 32 decisions after the write, no cycle with the count past the vote, LOCK held |
+| sar_test set 300 cycles into a 512-cycle SAR period | bit decided 128 cycles after the write, no cycle with the count past the period, residual within one step |
 | Band 15 forced at N = 20 | no LOCK, search_failed within 250 us |
+
+A monitor counts every cycle on which the SAR's period count or vote count is past the
+period or vote in use, except the cycle that restarts them, and the sar_test cases check
+that it stays still.
 
 tb/reset_test.sv holds RESET_N low with both clocks running, then releases it, and
 counts the outputs that hold an X or Z bit at either point (`unknown_outputs`). With the
 reset of `trial` removed from a scratch copy it printed 1, and the committed RTL gives 0.
 
 The planted fault (tests/faults/sar_sign.patch) clears the trial bit on a majority of
-zeros, as if the sampler were 1 for a lagging fb. The testbench then reports 32
+zeros, as if the sampler were 1 for a lagging fb. The testbench then reports 38
 failed checks. Every SAR ends far from its code, and most cases miss LOCK within 250 us
 because the confirmation has to walk the trim back in half steps.
 
@@ -214,3 +263,32 @@ case that checks the two-window fall uses 60%, past what the proportional path c
 **Testbench run took minutes.** The drift case waited for a negative time after LOCK
 fell late, so the drift ran on until the model oscillator reached its 1 ns floor and the
 run took over 4 CPU-minutes. The drift now stops from its own forked timer.
+
+**Controls decoded from the binary state.** The analog controls and LOCK were a
+combinational decode of the four state bits, so a transition that flips several bits
+could pass through codes that assert preset or div_reset, or drop en or pfd_en, just
+after REF_CLK rose. The glitch check of the flow bench on the routed netlist of that
+logic found pfd_en and preset each pulsing at CONFIRM to LOCKED, 1.16 and 1.14 ns wide
+with the slow corner's delays, 6 glitches at each corner (`doc/notes/flow.md`). Every
+output into the core and LOCK now comes from its own falling-edge flop, and the same
+check gives 0.
+
+**Divider released for one cycle under band_override.** The RTL run of the glitch
+testbench showed SEARCH lasting one cycle between BIAS and ALIGN when band_override is
+set, which released div_reset for exactly one reference period. SEARCH now holds
+div_reset high under band_override.
+
+**SAR left wrong by register writes in LOCKED.** Setting trim_override in LOCKED
+stopped the tracking with the trial unit still on, half a step from TRIM.value. Setting
+sar_test part-way through a period left the count past the new period's end, so it
+wrapped through 1023 while the vote counter overflowed. On the RTL before the fix the
+three cases above failed five checks: the trial unit stayed on under the override, the
+vote count ran 1015 cycles past the end of the 32-decision vote, and the SAR bit was not
+decided within 200 cycles of the write. The override now turns the DAC's trial unit
+off, and a change of sar_test restarts the period or vote.
+
+**First case started without a reset edge.** Once the outputs came from flops, the
+first testbench case searched with every count window bad and failed to lock. RESET_N
+started low at time 0, so no falling edge reached the asynchronous resets, and the fb
+domain, whose clock is stopped while div_reset is high, stayed unknown until fb ran.
+The testbench now starts RESET_N high and asserts it 1 ns later.

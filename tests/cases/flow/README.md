@@ -9,3 +9,10 @@ The reports under unfinished/ come from a detailed route on the same placed desi
 was stopped after its second iteration with `detailed_route -droute_end_iter`. Its log
 ends at 392 violations and its DRC report lists all 392. It has no antenna check, so it
 must fail unless a test adds one.
+
+The logs under glitch/ come from the gate-level glitch check of flow/run.py, with all but
+the first three of Icarus's warnings about the SDF timing checks it skips cut, and the
+paths cut to the project's root. decoded_slow.log is the slow-corner run on the routed
+netlist of the logic that decoded its outputs from the state, which pulsed pfd_en and
+preset at CONFIRM to LOCKED. registered_fast.log is the fast-corner run on the netlist
+with an output flop on every control.
