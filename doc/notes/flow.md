@@ -69,7 +69,7 @@ periods of a checked transition. The run prints `glitches`, `transitions` and
 `lock_delay_ns`, the time from the last REF_CLK edge to the rise of LOCK. The script
 fails when a run does not check all three transitions, when LOCK rose with no delay
 (the SDF was not applied), or when Icarus reports anything on the SDF other than the
-timing checks it skips. The two runs cost about 5 CPU-seconds each, compilation of the
+timing checks it skips. The two runs cost 5 to 7 CPU-seconds each, compilation of the
 kit's models included.
 
 ## Constraints
@@ -128,9 +128,9 @@ control printed every row met:
 | derate_pct | 5 | at least 5 | |
 | glitches | 0 | at most 0 | |
 
-The run took 386 CPU-seconds (362 user, 24 system) and 6 min 25 s of wall time,
-measured with `/usr/bin/time -v`. The two gate-level runs took 5 and 6 CPU-seconds of
-that. In the gate-level runs LOCK rose 2.82 ns (slow) and 1.04 ns (fast) after the
+Two such runs printed the same seven figures and took 386 and 409 CPU-seconds, and
+6 min 25 s and 6 min 54 s of wall time on a loaded machine, measured with
+`/usr/bin/time -v`. The two gate-level runs took 11 and 13 CPU-seconds of that. In the gate-level runs LOCK rose 2.82 ns (slow) and 1.04 ns (fast) after the
 falling edge of REF_CLK.
 
 The same glitch check on the routed netlist of the earlier logic, whose controls were
