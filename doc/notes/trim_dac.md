@@ -240,8 +240,46 @@ trim_step holds in every run, with 0.0724 % (ff_cold, sample 4) as its largest v
 
 A run costs 11 to 12.6 CPU-seconds (55 to 63 s for the 5 runs of a corner, 224 s for all 20), where the unseeded sweep of the same netlist cost 104 to 143 s a run (518 s at ss_hot and 713 s at tt for 5 runs, on a shared machine). Most of a run is now the four parses of the deck (one at the start and one after each `reset`) and the six operating points that still fall back on gmin stepping, two at the start and one for each segment state.
 
+## Start bench
+
+The start bench (`benches/dac_start.sp`, bench `dac_start`) starts the DAC the way the logic does. The bias block, the integral pump at Ii code 5 and the DAC take en from one pin, which rises at 1 us with a 200 ps edge through 1 kOhm. The pump's preset is high, as in the BIAS state, and vi is held at v_preset. The code is 64 with the trial unit off, where the logic leaves the trim after reset. The bench first solves the running state with en high, which gives the final current and the LSB (i_trim/1456). It then runs a 150 us gear transient from the operating point with en low.
+
+| Figure | Meaning |
+|---|---|
+| settle_us | time after en rises at which the current at code 64 was last more than half an LSB from its running value |
+| error_vote_lsb | error 12.28 us after en rises, in LSB |
+| tail_lsb | error at the end of the run, in LSB |
+| lsb_na, ifinal_na, i_trim_ua, vi_v | LSB, running current, i_trim and the held vi |
+
+A run fails when the current is still more than half an LSB off at the end. The row `trim_dac_start` holds settle_us to at most 12 us, which is the earliest first MSB decision the logic allows. That comes with the band search skipped, SETTLE at 0 and sar_test set, and the table counts it from the cycle at which the sequencer enters BIAS and raises en.
+
+| State | Reference cycles |
+|---|---|
+| BIAS | 256 |
+| SEARCH with band_override | 1 |
+| ALIGN | 4 |
+| ACQUIRE, four lock windows without their count handshake | 256 |
+| SETTLE at 0 | 1 |
+| TRIM, up to the first decision counted with sar_test | 96 |
+| Total | 614 (12.28 us at 50 MHz) |
+
+### Results
+
+Each row below is one `signoff sim signoff/bearclk.toml dac_start --corner CORNER` run on the committed netlist, schematic with estimated wire loads and no mismatch. The ss_cold row (ss, 1.71 V, -40 C) ran the same bench in a configuration that held that crossing corner as written in `benches/crossing.toml`. That configuration is not committed. A run costs about 12 CPU-seconds.
+
+| Corner | settle_us | error_vote_lsb | lsb_na | i_trim_ua | vi_v |
+|---|---|---|---|---|---|
+| tt | 59.43 | 51.3 | 3.372 | 4.910 | 0.9995 |
+| ss_hot | 50.07 | 52.9 | 3.749 | 5.458 | 0.9904 |
+| ff_cold | 57.12 | 46.7 | 3.389 | 4.935 | 1.0051 |
+| ff_hot | 40.08 | 49.9 | 5.413 | 7.882 | 1.0063 |
+| ss_cold | 83.62 | 34.1 | 2.248 | 3.272 | 0.9860 |
+
+The row is missed at every corner. Until the DAC starts faster, SETTLE must hold the first MSB decision back until the DAC has settled. The first decision comes at the earliest 614 + 16 SETTLE reference cycles after en rises, so SETTLE must be at least 148 for the sign-off corners and at least 223 for ss_cold. The reset value of 255 puts the first decision at 93.9 us, 10.3 us after the ss_cold figure. None of these runs has mismatch.
+
 ## Known limitations
 
+- After en rises the DAC takes 40 to 60 us at the sign-off corners, and 84 us at ss, 1.71 V, -40 C, to come within half an LSB at code 64, so `trim_dac_start` is missed and SETTLE must not be set below 223 (see Slow start from enable).
 - The step from fine code 15 to 16 is still the largest step in sample 4, at about 1.05 LSB at 27 C and -40 C, which leaves 3.4 % of the limit at ff_cold.
 - After a segment carry the current settles slowly. In a gear transient at tt without mismatch (one code every 100 us, outside the configuration), the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us, 0.20 LSB at 10 us, and within 0.01 LSB from 30 us on. Codes without a carry settled within 7 pA in 3 us. The SAR's bit period at reference/512 is about 10 us, so a trial that changes the segment state sees, averaged over its bit period, about 0.45 LSB less than its DC step. The trim bench does not see this, because its SAR model uses run a's LSB and its transistor runs start from operating points. The 7 um splitter, run the same way, was 2.68 LSB short at 0.3 us and 0.75 LSB at 3 us and had settled by 10 us, so the larger splitter starts closer and settles later, with about the same average over a bit period.
 - The splitter elements are binary, so the trial step and the largest step depend on how well the kit's multi-finger models scale (see Devices).
@@ -319,3 +357,25 @@ Every row below is the dac bench deck run outside the configuration on the commi
 | ff_cold | 4 | 0.0724 | 0.055 | 0.0658 | -0.500 | 1.039 to 1.055 | 1.024 to 1.033 | 4.29 |
 
 At tt without mismatch the same netlist gave step_pct 0.0693 %, dnl_max_lsb 0.013 and trial_lsb -0.501. Sample 4 now holds at every corner, and its step from fine code 15 to 16 fell from 1.12 to about 1.05 LSB at 27 C and below. The dummies add 15 instances, so the DAC has 112.
+
+### Slow start from enable
+
+While en is low every bias in the DAC is off and vc2 is pulled to vssa. After en rises the current at code 64 was 40 to 52 LSB high from 10 to 25 us at tt and came within half an LSB only at 59 us (Start bench). vc2 recharges from Ii/7 through the splitter's gates and was still at 0.77 V, against 0.91 V running, 39 us after en rose. The design review ("Review of the built design", R23) proposed keeping the splitter bias up while disabled or precharging vc2. The first cannot work as drawn, because en also turns off the bias block and i_trim.
+
+The slow node is the splitter's common source t2. In the kit's model the splitter is deep in weak inversion, yet its source node carries about 25 pF at tt (12.8 pF on the 16 LSB element, which is half the splitter's width). Only the feeding segment's 32 LSB (108 nA at tt) moves it. While vc2 rises, the gate charge pulls t2 above its running value and the splitter turns off, so the segment has to pull t2 down alone. Near its running value t2 settles with the splitter's C/gm, about 8 us at tt with gm near 3 uS. A millivolt of t2 is worth about 1.5 LSB at code 64.
+
+The runs below were scratch copies of the tt run deck of the start bench, with ideal sources placed inside the DAC, outside the configuration and not committed.
+
+| Case | settle_us | error_vote_lsb |
+|---|---|---|
+| As drawn | 59.4 | 51.3 |
+| vgn and vc2 forced to their running values within 0.3 us of en rising | 65.0 | 48.8 |
+| vgn forced at en, vc2 forced from 2 to 2.5 us after en | 65.4 | 49.0 |
+| vgn forced at en, vc2 ramped to its running value over 4, 8 or 16 us | 65.3 | not read |
+| vgn and vc2 forced, t2 held at its running value until 2 us after en | 2.5 | 0.34 |
+| the same, t2 held 2 mV low | 12.2 | -0.50 |
+| the same, t2 held 2 mV high | 23.6 | 1.19 |
+| the same, t2 held 10 mV low | 23.5 | -3.72 |
+| the same, t2 held 10 mV high | 35.6 | 4.70 |
+
+A fast vc2, or a fast vgn, leaves the start as slow as before, because t2 still has to settle through the splitter. A start within 12 us needs t2 placed within about 2 mV of its running value by the time the bias is up, which a small replica of the splitter cannot promise against mismatch. The circuit has therefore not been changed. Two fixes remain untried. An amplifier could hold t2 at a reference by driving vc2, so that the splitter's gate moves instead of its source, but that loop has two nodes of tens of pF and must stay stable at every corner. A smaller splitter settles faster (the 7 um unit settled a carry by 10 us) but gives back the trim_step margin.
