@@ -32,9 +32,17 @@ registers and the lock bit of STATUS read those flops.
 | 0x04 | BAND | 3:0 | band / value | 0 | RW | reads the band in use, and a write sets the override value |
 | 0x05 | TRIM | 6:0 | trim / value | 64 | RW | reads the trim code in use, and a write sets the override value |
 | | | 7 | trial | 0 | R | trial unit (-1/2 LSB) in use |
-| 0x06 | SETTLE | 7:0 | settle | 255 | RW | wait before the SAR, in units of 16 reference cycles (4080 cycles, 81.6 us) |
+| 0x06 | SETTLE | 7:0 | settle | 255 | RW | wait before the SAR, in units of 16 reference cycles (4080 cycles, 81.6 us), at least 223 (see below) |
 | 0x0a to 0x14 | PUMP_N10 to PUMP_N20 | 7:4 | ip | from the pump table | RW | proportional pump code for N = address |
 | | | 3:0 | ii | from the pump table | RW | integral pump code for N = address, where a code below 5 is stored as 5 and flags ii_clamped |
+
+Keep SETTLE at 223 or more. After en rises the trim DAC takes up to 84 us to come within
+half an LSB at code 64 (ss, 1.71 V, -40 C, `dac_start` bench, schematic), and the coarse
+path up to 62 us at ff_hot after the acquisition step. The first SAR vote comes
+614 + 16 x SETTLE reference cycles after en at the earliest, so a smaller value lets the SAR
+decide its MSB on a DAC that is still tens of LSBs off. The register does not enforce the
+floor, because the benches run the SAR from a DAC already at its operating point with
+SETTLE at 1.
 
 The pump register in use is the one whose address equals N. For N from 21 to 31 the
 N = 20 register is used. A write to the register in use after acquisition restarts the
