@@ -219,7 +219,7 @@ def main():
     log(f"band {band}, vi {vi_start:.4f} V")
 
     # Run open loop to place the reference
-    fb, frequency, offset = loop.pre_run(environment, folder, "open", band, vi_start, loop.TRIM_ZERO)
+    fb, frequency, offset, _, _ = loop.pre_run(environment, folder, "open", band, vi_start, loop.TRIM_ZERO)
     align = fb[1]
     enable_at = align - REF_PERIOD / 2
     stop = enable_at + arguments.settle

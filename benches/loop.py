@@ -30,7 +30,10 @@ LOCKED_BEFORE_STEP = 2
 STEP = 200e-12
 STEP_RUN_CYCLES = 12
 TUNING_TOLERANCE_HZ = 1e6
-TUNING_TRIES = 3
+TAIL_TOLERANCE = 0.3e-3
+TUNING_TRIES = 4
+TAIL_NODE = "v(xcore.xvco.tailbias)"
+DIODE_NODE = "v(xcore.ib_vco)"
 PROGRESS_EVERY = 50e-9
 REFERENCE_VALUE = r"Reference value\s*:\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s"
 CPU_SECONDS = []
@@ -171,8 +174,10 @@ def balancing_code(fitted):
     return int(min(TRIM_TOP, max(0, TRIM_ZERO + round(current / fitted.trim_lsb_a))))
 
 
-def core_deck(environment, band, vi_start, rises, enable_at, trim_code):
-    """The whole core with its control bits and vi preset, the divider released from reset."""
+def core_deck(environment, band, vi_start, rises, enable_at, trim_code, tail_level=None):
+    """The whole core with its control bits and vi preset, the divider released from reset.
+
+    tail_level, when given, starts the VCO's tail gates there instead of at their diode's level."""
     ip_code, ii_code = pump_codes()
     levels = {
         "en": 1, "preset": 0, "trial": 0,
@@ -195,6 +200,8 @@ def core_deck(environment, band, vi_start, rises, enable_at, trim_code):
         f".ic v(xcore.vi)={vi_start:.5f}",
         fit.ring_start("xcore."),
     ]
+    if tail_level is not None:
+        body.append(f".ic v(xcore.xvco.tailbias)={tail_level:.6f}")
     return body
 
 
@@ -202,15 +209,31 @@ def edges(wave, name, level):
     return measure.crossings(wave["time"], wave[name], level)
 
 
-def pre_run(environment, folder, name, band, vi_start, trim_code):
-    """Open loop with the PFD off: fb edges after the reset, clock frequency and reference buffer delay."""
+def tail_offset(wave, start, stop):
+    """Mean of the tail gates less their diode from start to stop."""
+    missing = [name for name in ("time", TAIL_NODE, DIODE_NODE) if name not in wave]
+    if missing:
+        raise RuntimeError("the run wrote no " + ", ".join(missing))
+    window = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise RuntimeError(f"no samples of the tail bias from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    difference = wave[TAIL_NODE][window] - wave[DIODE_NODE][window]
+    if not np.all(np.isfinite(difference)):
+        raise RuntimeError("the tail bias holds values that are not finite")
+    time = wave["time"][window]
+    return float(np.trapezoid(difference, time) / (time[-1] - time[0]))
+
+
+def pre_run(environment, folder, name, band, vi_start, trim_code, tail_level=None):
+    """Open loop with the PFD off: fb edges after the reset, clock frequency, reference buffer delay and tail bias."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
     rises = 10e-9 + REF_PERIOD * np.arange(int((PRE_RUN - 10e-9) / REF_PERIOD))
-    vectors = ["v(ref_src)", "v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)"]
-    body = core_deck(environment, band, vi_start, rises, None, trim_code)
+    vectors = ["v(ref_src)", "v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)", TAIL_NODE, DIODE_NODE]
+    body = core_deck(environment, band, vi_start, rises, None, trim_code, tail_level)
     run_ngspice(folder, name, "\n".join(body + control_block(PRE_RUN, vectors, f"{name}.txt")), every=0)
 
     wave = measure.read_table(folder / f"{name}.txt")
+    tail = tail_offset(wave, PRE_RUN / 2, PRE_RUN)
     fb = edges(wave, "v(xcore.fb)", level)
     fb = fb[fb > RELEASE_AT]
     clock = edges(wave, "v(xcore.clk_div)", level)
@@ -224,27 +247,37 @@ def pre_run(environment, folder, name, band, vi_start, trim_code):
     delay = float(np.mean(buffered - source))
     log(f"{name}: clk_div {frequency / 1e9:.4f} GHz at vi {vi_start:.4f} V, fb edges at "
         + ", ".join(f"{edge * 1e9:.2f}" for edge in fb) + f" ns, {counts.tolist()} clock cycles between them, "
-        f"reference buffer {delay * 1e12:.0f} ps")
-    return fb, frequency, delay + EDGE / 2
+        f"reference buffer {delay * 1e12:.0f} ps, tail gates {tail * 1e3:+.3f} mV off their diode over the second half")
+    return fb, frequency, delay + EDGE / 2, tail, float(wave[TAIL_NODE][0])
 
 
 def tuned_start(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
-    """Pre-runs at the model's vi, then on a secant until the oscillator is within 1 MHz of the target."""
+    """Pre-runs at the model's vi, then until the oscillator is within 1 MHz of the target and its tail gates settled.
+
+    The ring's start kicks its tail gates, which then relax through the tail bias filter for microseconds.
+    Each pre-run after the first starts the tail gates where the run before started them, less the offset
+    that run left over its second half, so that the kick brings them to their diode's level."""
     tried = []
-    volts = vi_start
+    volts, tail_level = vi_start, None
     for attempt in range(TUNING_TRIES):
-        fb, frequency, delay = pre_run(environment, folder, f"pre_{attempt}", band, volts, trim_code)
-        tried.append((volts, frequency))
-        if abs(frequency - TARGET_HZ) <= TUNING_TOLERANCE_HZ:
-            return volts, fb, delay, tried
-        if len(tried) == 1:
-            volts += (TARGET_HZ - frequency) / ki_hz_per_v
-        else:
-            (v0, f0), (v1, f1) = tried[-2:]
+        fb, frequency, delay, tail, tail_at_start = pre_run(environment, folder, f"pre_{attempt}", band, volts,
+                                                            trim_code, tail_level)
+        tried.append((volts, tail_level, frequency))
+        if abs(frequency - TARGET_HZ) <= TUNING_TOLERANCE_HZ and abs(tail) <= TAIL_TOLERANCE:
+            return volts, fb, delay, tried, tail_level
+
+        # Move vi on a secant when the last two runs started their tail gates alike, otherwise by the fitted Ki.
+        if len(tried) > 1 and tried[-2][1] == tail_level and tried[-2][2] != frequency:
+            (v0, _, f0), (v1, _, f1) = tried[-2:]
             volts = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        log(f"oscillator {(frequency - TARGET_HZ) / 1e6:+.1f} MHz off the target, vi moved to {volts:.4f} V")
-    raise RuntimeError(f"the oscillator stays {(frequency - TARGET_HZ) / 1e6:+.1f} MHz off the target after "
-                       f"{TUNING_TRIES} pre-runs")
+        else:
+            volts += (TARGET_HZ - frequency) / ki_hz_per_v
+        if abs(tail) > TAIL_TOLERANCE:
+            tail_level = tail_at_start - tail
+        log(f"oscillator {(frequency - TARGET_HZ) / 1e6:+.1f} MHz off the target and tail gates {tail * 1e3:+.3f} mV "
+            f"off, vi moved to {volts:.4f} V and the tail start to {tail_level:.4f} V")
+    raise RuntimeError(f"after {TUNING_TRIES} pre-runs the oscillator stays {(frequency - TARGET_HZ) / 1e6:+.1f} MHz "
+                       f"off the target, its tail gates {tail * 1e3:+.3f} mV off their diode")
 
 
 def step_rises(align, delay):
@@ -257,7 +290,7 @@ def step_rises(align, delay):
 def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     """Run b: twelve reference cycles on transistors, started in lock, with a reference phase step."""
     level = 0.5 * float(environment["SIGNOFF_VDD"])
-    vi_start, fb, delay, tried = tuned_start(environment, folder, band, vi_start, ki_hz_per_v, trim_code)
+    vi_start, fb, delay, tried, tail_level = tuned_start(environment, folder, band, vi_start, ki_hz_per_v, trim_code)
 
     # Place REF_CLK on the second fb edge after the reset, and enable the PFD half a period ahead.
     align = fb[1]
@@ -266,9 +299,11 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     stop = align + STEP_RUN_CYCLES * REF_PERIOD + 2e-9
     vectors = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)", "v(clk_out)", "v(xcore.vi)", "v(xcore.vp)",
                "i(vvdda)", "i(vvddd)"]
-    body = core_deck(environment, band, vi_start, step_rises(align, delay), enable_at, trim_code)
+    vectors += [TAIL_NODE, DIODE_NODE]
+    body = core_deck(environment, band, vi_start, step_rises(align, delay), enable_at, trim_code, tail_level)
     body.insert(-1, ".save " + " ".join(vectors))
-    log(f"step run: band {band}, vi {vi_start:.4f} V, REF_CLK on fb at {align * 1e9:.3f} ns, "
+    tail_text = "at its diode" if tail_level is None else f"at {tail_level:.4f} V"
+    log(f"step run: band {band}, vi {vi_start:.4f} V, tail gates {tail_text}, REF_CLK on fb at {align * 1e9:.3f} ns, "
         f"{STEP * 1e12:.0f} ps step at {step_time * 1e9:.1f} ns, {stop * 1e9:.0f} ns in all")
     run_ngspice(folder, "step", "\n".join(body + control_block(stop, vectors, "step.txt")))
 
@@ -286,6 +321,9 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     power = measure.average_power(time, current, float(environment["SIGNOFF_VDD"]), align, stop)
 
     index = measure.step_index(errors, step_time)
+    tail = [tail_offset(wave, align, align + REF_PERIOD), tail_offset(wave, stop - REF_PERIOD, stop)]
+    log(f"tail gates {tail[0] * 1e3:+.3f} mV off their diode in the first reference cycle and {tail[1] * 1e3:+.3f} mV "
+        f"in the last")
     for cycle, ((edge, error), count) in enumerate(zip(errors, counts)):
         vp = np.mean(wave["v(xcore.vp)"][(time >= edge) & (time < edge + REF_PERIOD)])
         marker = " step" if cycle == index else ""
@@ -295,7 +333,7 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
         "band": band, "vi_start": vi_start, "tried": tried, "align": align,
         "errors": errors, "counts": counts, "response": response, "sign": sign, "index": index,
         "duty": duty, "fout": fout, "power": power, "vi_end": float(wave["v(xcore.vi)"][-1]),
-        "baseline": float(np.mean(errors[:index, 1])),
+        "baseline": float(np.mean(errors[:index, 1])), "tail": tail,
     }
 
 
@@ -314,7 +352,7 @@ def settling_run(environment, folder):
 
 def model_step(fitted, folder, run, trim_code):
     """The fitted model's response to the same step, started from the transistor run's state."""
-    offset = run["tried"][-1][1] - TARGET_HZ
+    offset = run["tried"][-1][2] - TARGET_HZ
     start = behavioural.StartState(vi=run["vi_start"], vp=fitted.v_pref, error_s=float(run["errors"][0, 1]),
                                    freq_offset_hz=offset, trim_code=trim_code, cycle_charges=True)
     log(f"model step run from vi {start.vi:.4f} V, vp {start.vp:.4f} V, error {start.error_s * 1e12:.1f} ps, "
@@ -336,12 +374,15 @@ def main():
     # Settle on the model
     fitted, settled, trim_code = settling_run(environment, folder)
     band = fitted.lock_band[MODULUS]
-    log(f"run a: {settled.locked_cycles} locked cycles, band {band}, vi {settled.vi:.4f} V, vp {settled.vp:.4f} V")
+    vi_offset = settled.vi_mean - fitted.lock_vi[MODULUS]
+    vp_offset = settled.vp_mean - fitted.v_pref
+    log(f"run a: {settled.locked_cycles} locked cycles, band {band}, over the last ten cycles vi {settled.vi_mean:.4f} V "
+        f"({vi_offset * 1e3:+.2f} mV off the fit's lock point) and vp {vp_offset * 1e3:+.3f} mV off v_pref")
 
     # Step on transistors
     # vp starts at its DC level, because the end sample of run a can fall inside a pump pulse
     # and vp's mean in lock is v_pref to within a microvolt.
-    run = transistor_run(environment, folder, band, settled.vi, fitted.ki_hz_per_v[MODULUS], trim_code)
+    run = transistor_run(environment, folder, band, settled.vi_mean, fitted.ki_hz_per_v[MODULUS], trim_code)
     if run["index"] != LOCKED_BEFORE_STEP or len(run["errors"]) != STEP_RUN_CYCLES + 1:
         raise RuntimeError(f"run b paired {len(run['errors'])} reference edges with fb, the step at edge {run['index']}")
 
@@ -357,6 +398,8 @@ def main():
         f"correction sign {run['sign']:+d}")
     log(f"locked_cycles: run a, the behavioural loop fitted at {corner}, kept only when run b holds the count and the sign")
     log("vi_offset_mv: the vi run b tuned on the transistors for 1.0 GHz, less the fit's lock point (R20)")
+    log("model_vi_offset_mv, model_vp_offset_mv: run a's means over its last ten cycles, less the fit's lock vi and v_pref")
+    log("tail_start_mv, tail_end_mv: run b's tail gates less their diode over its first and last reference cycle")
     log(f"duty_pct, power_mw, fb_cycles_min, fb_cycles_max, correction_sign: run b, schematic transistors at {corner}")
     log("fit_cpu_s, model_cpu_s, transistor_cpu_s: the fit, run a with the model's step run, and run b")
     log(f"step_mismatch_pct: run b against the fitted model started from run b's state, on the same {STEP * 1e12:.0f} ps step")
@@ -369,6 +412,10 @@ def main():
     print(f"vi_fit_v = {fitted.lock_vi[MODULUS]:.4f}")
     print(f"vi_offset_mv = {(run['vi_start'] - fitted.lock_vi[MODULUS]) * 1e3:.1f}")
     print(f"vi_end_v = {run['vi_end']:.4f}")
+    print(f"model_vi_offset_mv = {vi_offset * 1e3:.2f}")
+    print(f"model_vp_offset_mv = {vp_offset * 1e3:.3f}")
+    print(f"tail_start_mv = {run['tail'][0] * 1e3:.3f}")
+    print(f"tail_end_mv = {run['tail'][1] * 1e3:.3f}")
     print(f"fb_cycles_min = {int(np.min(run['counts']))}")
     print(f"fb_cycles_max = {int(np.max(run['counts']))}")
     print(f"correction_sign = {run['sign']}")

@@ -45,7 +45,7 @@ class StartState:
     error_s: float                   # first fb edge minus first ref edge
     freq_offset_hz: float = None     # oscillator minus N fref; None takes the band curve
     trim_code: int = 64
-    cycle_charges: bool = False      # the pumps' net charge of a cycle in phase, as DC currents
+    cycle_charges: bool = False      # the pumps' net charge on vi of a cycle in phase, as a DC current
 
 
 @dataclasses.dataclass
@@ -58,6 +58,8 @@ class LoopResult:
     vp: float
     fb_error_s: float                # last fb edge minus its ref edge
     fb_freq_hz: float                # over the last ten fb cycles
+    vi_mean: float                   # over the last ten reference cycles
+    vp_mean: float
     cpu_s: float
 
 
@@ -110,6 +112,23 @@ def polynomial_text(centre, coefficients, node="v(vi)"):
 def band_frequency(fit, band, vi):
     centre, coefficients = band_polynomial(fit.bands[band])
     return float(np.polyval(coefficients[::-1], vi - centre))
+
+
+# lock band's curve through the fit's own lock point
+def lock_polynomial(fit, n):
+    """The lock band's cubic, moved to give N fref at the fit's lock vi with the fitted Ki there.
+
+    The band curve comes from three short tuning segments, while the lock vi and Ki come from
+    the fit's own runs at the lock point. They differ by up to 25 mV, and the loop settles
+    where the tuning law gives N fref, so the law is corrected by a line through that point."""
+    centre, coefficients = band_polynomial(fit.bands[fit.lock_band[n]])
+    vi = fit.lock_vi[n] - centre
+    frequency = np.polynomial.polynomial.polyval(vi, coefficients)
+    slope = np.polynomial.polynomial.polyval(vi, np.polynomial.polynomial.polyder(coefficients))
+    moved = list(coefficients)
+    moved[1] += fit.ki_hz_per_v[n] - slope
+    moved[0] += n * FREF - frequency - (fit.ki_hz_per_v[n] - slope) * vi
+    return centre, [float(value) for value in moved]
 
 
 def compile_oscillator(folder):
@@ -265,13 +284,14 @@ def control_lines(osdi, body):
 
 
 def charge_lines(fit, enabled):
-    # Spread each cycle's charge over the reference period, because the loop filters it far below fref.
+    # Spread the cycle's charge over the reference period, because the loop filters it far below fref.
+    # The fit's charge on vp is left out. With vp held by a source, it counts current that circulates
+    # through the source while both pumps switch (236 fC at ff_cold), which the core's vp never sees.
     if not enabled:
         return []
     return [
-        "* net charge of the pumps in a cycle in phase",
+        "* net charge of the pumps on vi in a cycle in phase",
         f"icharge_vi 0 vi {fit.cycle_charge_vi_c * FREF:.9g}",
-        f"icharge_vp 0 vp {fit.cycle_charge_vp_c * FREF:.9g}",
     ]
 
 
@@ -282,16 +302,21 @@ def fixed_band_run(fit, n, folder, start, ref_edges, stop_s, max_step, name):
     osdi = compile_oscillator(folder)
     ip_code, ii_code = pump_codes(n)
     band = fit.lock_band[n]
-    centre, coefficients = band_polynomial(fit.bands[band])
+    centre, coefficients = lock_polynomial(fit, n)
     kp = fit.kp_hz_per_v[n]
 
     # start frequency and the matching oscillator phase
-    model_hz = band_frequency(fit, band, start.vi) + kp * (start.vp - fit.v_pref)
+    model_hz = float(np.polyval(coefficients[::-1], start.vi - centre)) + kp * (start.vp - fit.v_pref)
     offset_hz = 0.0
     if start.freq_offset_hz is not None:
         offset_hz = n * FREF + start.freq_offset_hz - model_hz
     start_hz = model_hz + offset_hz
     phase0 = n - start_hz * (ref_edges[0] + start.error_s)
+
+    # Average the last ten whole cycles, ending half a period after the last ref edge.
+    window_end = ref_edges[-1] + TREF / 2
+    if window_end > stop_s * (1 + 1e-9) or window_end - 10 * TREF < 0:
+        raise SimulationError(f"{name}: the run holds no ten whole cycles before {stop_s * 1e9:.1f} ns")
 
     tune = (f"btune tune 0 v=1e-9*({polynomial_text(centre, coefficients)}"
             f"+{kp:.9g}*(v(vp)-{fit.v_pref})+{offset_hz:.9g})")
@@ -317,12 +342,16 @@ def fixed_band_run(fit, n, folder, start, ref_edges, stop_s, max_step, name):
             "let final_vp = v(vp)[length(v(vp)) - 1]",
             'echo "final_vi = $&final_vi"',
             'echo "final_vp = $&final_vp"',
+            f"meas tran mean_vi avg v(vi) from={window_end - 10 * TREF:.9g} to={window_end:.9g}",
+            f"meas tran mean_vp avg v(vp) from={window_end - 10 * TREF:.9g} to={window_end:.9g}",
+            'echo "cycle_vi = $&mean_vi"',
+            'echo "cycle_vp = $&mean_vp"',
         ]),
     ]
     print(f"{name}: N = {n}, band {band}, Ip code {ip_code}, Ii code {ii_code}, "
           f"trim code {start.trim_code}, start {start_hz / 1e9:.5f} GHz", flush=True)
     log, cpu = run_ngspice("\n".join(deck) + "\n", folder, name)
-    figures = parse_figures(log, ("final_vi", "final_vp"))
+    figures = parse_figures(log, ("final_vi", "final_vp", "cycle_vi", "cycle_vp"))
     errors = cycle_errors(folder / "edges.txt", fit.vdd / 2)
     return errors, figures, cpu
 
@@ -352,7 +381,8 @@ def loop_result(errors, figures, cpu):
         locked_cycles=measure.locked_cycles(values),
         static_error_s=float(np.mean(values[-10:])),
         vi=figures["final_vi"], vp=figures["final_vp"],
-        fb_error_s=float(values[-1]), fb_freq_hz=float(fb_freq), cpu_s=cpu)
+        fb_error_s=float(values[-1]), fb_freq_hz=float(fb_freq),
+        vi_mean=figures["cycle_vi"], vp_mean=figures["cycle_vp"], cpu_s=cpu)
 
 
 def settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, max_step=10e-12, trim_code=64,
@@ -360,7 +390,8 @@ def settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, max_step=10e-12, t
     """Run from preset codes and voltages with a phase error until stop_s."""
     start = StartState(vi=fit.v_preset, vp=fit.v_pref, error_s=initial_error_s,
                        trim_code=trim_code, cycle_charges=cycle_charges)
-    cycles = int((stop_s - FIRST_EDGE_S) / TREF)
+    # Give ref edges up to the stop, so that the run never ends inside a dn pulse.
+    cycles = int((stop_s - FIRST_EDGE_S) / TREF) + 1
     edges = [FIRST_EDGE_S + k * TREF for k in range(cycles)]
     errors, figures, cpu = fixed_band_run(fit, n, folder, start, edges, stop_s, max_step, "settle")
     result = loop_result(errors, figures, cpu)

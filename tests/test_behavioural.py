@@ -102,6 +102,33 @@ def test_band_polynomial_needs_rising_points():
         behavioural.band_polynomial(BandCurve(0, [1.0, 0.9], [1e9, 0.9e9]))
 
 
+def test_lock_polynomial_meets_the_fitted_lock_point(fit):
+    print("lock vi moved 15 mV above the band curve's own point, Ki raised by a tenth")
+    moved = dataclasses.replace(fit, lock_vi={**fit.lock_vi, 20: fit.lock_vi[20] + 0.015},
+                                ki_hz_per_v={**fit.ki_hz_per_v, 20: 1.1 * fit.ki_hz_per_v[20]})
+    centre, coefficients = behavioural.lock_polynomial(moved, 20)
+
+    # Read the law at the lock point and 1 mV either side.
+    def law(vi):
+        return np.polynomial.polynomial.polyval(vi - centre, coefficients)
+
+    vi = moved.lock_vi[20]
+    slope = (law(vi + 1e-3) - law(vi - 1e-3)) / 2e-3
+    print(f"{law(vi) / 1e9:.6f} GHz at {vi:.4f} V, slope {slope / 1e9:.4f} GHz/V")
+    assert law(vi) == pytest.approx(1e9, rel=1e-9)
+    assert slope == pytest.approx(moved.ki_hz_per_v[20], rel=1e-3)
+    assert law(vi - 0.015) < 0.99e9
+
+
+def test_lock_polynomial_keeps_a_curve_through_its_lock_point(fit):
+    centre, coefficients = behavioural.lock_polynomial(fit, 20)
+    print(f"the first cut's band 3 gives {behavioural.band_frequency(fit, 3, fit.lock_vi[20]) / 1e9:.5f} GHz "
+          f"at its lock vi")
+    for vi in (0.8, 1.0, 1.2):
+        moved = np.polynomial.polynomial.polyval(vi - centre, coefficients)
+        assert moved == pytest.approx(behavioural.band_frequency(fit, 3, vi), rel=2e-3)
+
+
 def test_pump_codes_split_ip_and_ii(rtl):
     assert behavioural.pump_codes(10) == (6, 10)
     assert behavioural.pump_codes(15) == (7, 9)
@@ -157,6 +184,27 @@ def test_settle_at_a_trim_code(fit, rtl, tmp_path):
     expected = (net * behavioural.TREF + (down - up) * fit.pfd_overlap_s) / up
     print(f"static error {1e12 * result.static_error_s:.2f} ps, expected {1e12 * expected:.2f} ps")
     assert expected < -20e-12
+    assert result.static_error_s == pytest.approx(expected, abs=5e-12)
+
+
+def test_settle_ends_at_the_fitted_lock_point(fit, rtl, tmp_path):
+    print("lock vi 12 mV below the band curve's point, 236 fC of vp charge and 0.5 fC of vi charge a cycle")
+    moved = dataclasses.replace(fit, lock_vi={**fit.lock_vi, 20: fit.lock_vi[20] - 0.012},
+                                cycle_charge_vp_c=236e-15, cycle_charge_vi_c=0.5e-15)
+    result = behavioural.settle(moved, 20, tmp_path / "settle", stop_s=2e-6, cycle_charges=True)
+    vi_offset = result.vi_mean - moved.lock_vi[20]
+    vp_offset = result.vp_mean - moved.v_pref
+    print(f"vi {1e3 * vi_offset:+.3f} mV off the lock point, vp {1e3 * vp_offset:+.3f} mV off v_pref, "
+          f"static error {1e12 * result.static_error_s:.2f} ps")
+    assert abs(vi_offset) < 1e-3
+    assert abs(vp_offset) < 1e-3
+    assert result.vi == pytest.approx(result.vi_mean, abs=1e-3)
+
+    # The vi charge must show as a static error of its own sign.
+    up = fit.ii_a[8] * (1 + fit.ii_mismatch / 2)
+    down = fit.ii_a[8] * (1 - fit.ii_mismatch / 2)
+    net = fit.leak_a - moved.cycle_charge_vi_c / behavioural.TREF
+    expected = (net * behavioural.TREF + (down - up) * fit.pfd_overlap_s) / up
     assert result.static_error_s == pytest.approx(expected, abs=5e-12)
 
 

@@ -26,6 +26,8 @@ f = f_band(vi) + Kp (v(vp) - v_pref)
 
 f_band is a cubic in vi, fitted by least squares to the measured points of the band about their middle. A band whose cubic misses one of its points by more than 1% is refused. Kp is the fitted Kp at the lock point of N (`kp_hz_per_v[n]`).
 
+In the settling and step runs the lock band's curve is moved by a straight line, so that it gives exactly N x 50 MHz at the fit's lock vi (`lock_vi[n]`) with the fitted Ki there (`ki_hz_per_v[n]`) as its slope (`lock_polynomial`). This is needed because the band curves come from three short tuning segments, while the lock vi and Ki come from the fit's own runs at the lock point, and the two put 1.0 GHz up to 24 mV apart (band 6 at ff_cold). The loop settles where its tuning law gives N x 50 MHz, so without the line it ends at the curve's point and not at the fit's. The lock run keeps the plain band curves, because the logic chooses among all of them.
+
 | Port | Direction | Meaning |
 |---|---|---|
 | tune | in | oscillator frequency in GHz |
@@ -54,6 +56,7 @@ While reset is high the divided phase relaxes to the hold point instead of count
 | PFD | ref and fb each through 1 kOhm and 20 fF, adc_bridge, two d_dff with D high, d_and reset. The flip-flop delay is the fitted PFD delay less 10 ps, and the reset gate's rising delay makes the up and dn overlap equal the fitted overlap |
 | Proportional pump | B-sources of the fitted Ip at the code in use, up and dn split by the fitted mismatch, R to v_pref, Cr to ground |
 | Integral pump | the same with Ii, into Cint, with a constant sink of the fitted leakage (taken at trim code 64) |
+| Cycle charge (settling and step runs, when asked) | the fit's net charge on vi of a cycle in phase, as a constant current into vi. The fit's charge on vp is not used, because with vp held by a source it also counts current that circulates through that source while both pumps switch (236 fC at ff_cold in a model bench run, against -2.6 fC at tt), which moved vp's mean by 80 mV in the model and never in the core |
 | Preset (lock run) | 1.5 kOhm from vi to v_preset while preset is high, integral pump switched off |
 | Trim DAC | ((code - 64) - 0.5 trial) times the fitted trim LSB into vi, constant at the start code in the settling and step runs |
 | Sampler (lock run) | d_dff clocked by ref, fed with the sign of the lag node. Its inverted output is `sample`, 1 when the fb edge came first, as the saff gives it |
@@ -68,11 +71,11 @@ The error of a reference cycle is the fb edge minus the ref edge, at the 50% cro
 
 | Call | Starts from | Returns |
 |---|---|---|
-| `settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, trim_code=64)` | vi at v_preset, vp at v_pref, trim at `trim_code`, band `lock_band[n]`, first fb edge `initial_error_s` after the first ref edge | `LoopResult` |
-| `step_response(fit, n, folder, start, step_s=200e-12, step_after_cycles=2, cycles=20)` | `StartState(vi, vp, error_s, freq_offset_hz, trim_code=64)` | `LoopResult` with cycles + 1 errors |
+| `settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, trim_code=64, cycle_charges=False)` | vi at v_preset, vp at v_pref, trim at `trim_code`, band `lock_band[n]`, first fb edge `initial_error_s` after the first ref edge | `LoopResult` |
+| `step_response(fit, n, folder, start, step_s=200e-12, step_after_cycles=2, cycles=20)` | `StartState(vi, vp, error_s, freq_offset_hz, trim_code=64, cycle_charges=False)` | `LoopResult` with cycles + 1 errors |
 | `lock_time(fit, folder, n=20)` | reset released at 1 us | `LockResult` |
 
-`LoopResult` holds the errors and their reference edge times, `locked_cycles`, the static error (mean of the last ten cycles), and the end state (vi, vp, the last error and the fb frequency over the last ten cycles).
+`LoopResult` holds the errors and their reference edge times, `locked_cycles`, the static error (mean of the last ten cycles), the end state (vi, vp, the last error and the fb frequency over the last ten cycles), and the means of vi and vp over the last ten whole reference cycles (`vi_mean`, `vp_mean`). Use the means rather than the end samples to compare with a lock point, because the end samples carry the pump pulse of their cycle. The settling run gives reference edges up to its stop, so that it never ends inside an unanswered dn pulse.
 
 In the step run every ref edge from cycle `step_after_cycles` on comes `step_s` later. A positive step therefore makes the error fall by `step_s` at that cycle, and the loop brings it back. When `freq_offset_hz` is given, a constant is added to the tuning so that the oscillator starts at N x 50 MHz plus that offset at the given vi and vp. This lets the model start from the same frequency as a transistor run whose band curve differs slightly from the fit. Without it, the band curve sets the start frequency.
 
@@ -108,7 +111,7 @@ The leakage and the pump overlap call for 67.9 LSB of trim, so code 68 is the ri
 
 The logic was compiled from `rtl/` as it stood on the logic branch at the time of each run. The second run inverts the sampler in the deck, to show what the opposite sense does to the SAR. It walks away from the leakage and ends at code 0, the end of its range, so a wrong sense shows as a trim code at a rail and a static error of hundreds of ps rather than as a missing LOCK.
 
-The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover the per-cycle measurement on written clocks with fb 37 ps late and early, a missing column, a garbled and a missing file, the band cubic, the pump table, garbled, missing and non-finite figures, 2 us settling runs at trim codes 64 and 72 that must lock at the error the leakage and the trim call for, within 5 ps, a step whose jump is -200 ps within 15 ps and which recovers within 40 ps, and an openvaf and an ngspice failure that must raise. Three short lock runs use the stand-in logic in `tests/cases/standin_rtl/`, which is not the product logic. It presets the loop for 20 cycles, closes it in band 3 with pump codes 7 and 11 and trim code 68, and raises LOCK after 100 cycles. The runs check that the band, pump and trim codes arrive in the right bit order, that a run without LOCK raises, and that `sample` is 0 while fb lags (with 100 nA of leakage the stand-in picks code 70 only when it sees `sample` low).
+The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover the per-cycle measurement on written clocks with fb 37 ps late and early, a missing column, a garbled and a missing file, the band cubic, the pump table, garbled, missing and non-finite figures, 2 us settling runs at trim codes 64 and 72 that must lock at the error the leakage and the trim call for, within 5 ps, the lock band's law moved to a lock point 15 mV off its curve with a tenth more Ki, a 2 us settling run that must end within 1 mV of a lock point moved 12 mV off the curve and within 1 mV of v_pref with 236 fC of vp charge, a step whose jump is -200 ps within 15 ps and which recovers within 40 ps, and an openvaf and an ngspice failure that must raise. Three short lock runs use the stand-in logic in `tests/cases/standin_rtl/`, which is not the product logic. It presets the loop for 20 cycles, closes it in band 3 with pump codes 7 and 11 and trim code 68, and raises LOCK after 100 cycles. The runs check that the band, pump and trim codes arrive in the right bit order, that a run without LOCK raises, and that `sample` is 0 while fb lags (with 100 nA of leakage the stand-in picks code 70 only when it sees `sample` low).
 
 ### Limitations
 
