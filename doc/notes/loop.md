@@ -19,19 +19,26 @@ Run a, the model, works in three steps.
    corner and returns its fitted parameters.
 2. `model.behavioural.settle` runs the behavioural loop in the band that the fit keeps
    for N = 20, from vi at v_preset and vp at v_pref, with REF_CLK 1 ns ahead of fb, for
-   4 us.
-3. Its locked-cycle count and its end vi are kept.
+   4 us. The band's curve is moved to pass through the fit's lock point with the fitted
+   Ki (loop model notes, Divided oscillator), and the trim code is the one that returns
+   the fitted leakage and the pumps' net charge on vi of a cycle in phase.
+3. Its locked-cycle count and the means of vi and vp over its last ten reference cycles
+   are kept. The mean vi less the fit's lock vi must be within 2 mV (row
+   `model_lock_point`).
 
 Run b, the transistors, runs the whole core of `circuits/bearclk.sp` with every block
 as kit transistors.
 
-1. vi is preset by `.ic` to run a's end vi, and vp starts at its DC level (v_pref).
+1. vi is preset by `.ic` to run a's mean vi, and vp starts at its DC level (v_pref).
    The divider is held in reset through the operating point and released at 10 ns, once
    the ring runs. The PFD stays off.
-2. An 80 ns pre-run gives the fb edges, the clk_div frequency over its second half and
-   the delay of the REF_CLK buffer. If the oscillator is more than 1 MHz off 1.0 GHz,
-   vi is moved (first by the fitted Ki, then on a secant) and the pre-run repeated, up
-   to three times.
+2. A 60 ns pre-run gives the fb edges, the clk_div frequency over its second half, the
+   delay of the REF_CLK buffer and the mean of the VCO's tail gates (`tailbias`) less
+   their diode (`ib_vco`) over its second half. The pre-run is repeated, up to five
+   times in all, until the oscillator is within 1 MHz of 1.0 GHz and the tail gates
+   within 0.3 mV of their diode. Each repeat moves vi (by the fitted Ki, or on a secant
+   when the last two runs started the tail gates alike) and starts the tail gates by
+   `.ic` at their start level in the run before, less the offset that run left.
 3. The same deck runs again with REF_CLK, from a source with 100 ps edges through
    `sky130_fd_sc_hd__clkbuf_4`, placed on the second fb edge after the reset, and the
    PFD enabled half a reference period before it. After two reference cycles every
@@ -51,6 +58,9 @@ error and oscillator offset, beside run b's.
 | `model_locked_cycles` | a | Run a's locked cycles as run a gave them |
 | `fb_cycles_min`, `fb_cycles_max` | b | Fewest and most clk_div cycles in a reference cycle |
 | `correction_sign` | b | 1 when the error of the cycle after the step is smaller than the step and the mean of vp over that cycle moves from the cycle before with the sign of the error, otherwise -1 |
+| `model_vi_offset_mv` | a | Run a's mean vi over its last ten cycles less the fit's lock vi |
+| `model_vp_offset_mv` | a | Run a's mean vp over its last ten cycles less v_pref |
+| `tail_start_mv`, `tail_end_mv` | b | Tail gates less their diode, mean over the first and the last reference cycle of the step run |
 | `static_error_ps` | b | Mean error of the two cycles before the step |
 | `duty_pct`, `fout_ghz` | b | CLK_OUT over the last 100 ns |
 | `power_mw` | b | Both supplies, from the first REF_CLK edge to the end |
@@ -77,7 +87,7 @@ It writes the kit's combined model section for the corner, the cell netlists of 
 loop bench and a `.spiceinit` with the same settings as sign-off (except
 `norefvalue`, so that ngspice reports the simulated time) into `build/closure/tt/`.
 It then chooses band and vi on transistors as the band search does (a binary search at
-vi = 1.0 V, the nearer neighbour, a secant 10 mV either side), runs the 80 ns pre-run,
+vi = 1.0 V, the nearer neighbour, a secant 10 mV either side), runs the 60 ns pre-run,
 and closes the loop with REF_CLK 1 ns ahead of the second fb edge for 1.5 us
 (`--settle` sets another time). It prints the simulated time every 100 ns, the same
 figures as before (`locked_cycles`, `static_error_ps`, `fout_ghz`, `duty_pct`,
@@ -234,6 +244,48 @@ filter, so the oscillator is still slowing by about 1 MHz through the 290 ns ste
 In the IP the tail bias settles during the logic's bias wait, so the transistor run
 must start with it settled before the comparison means anything again.
 
+### Step mismatch, fourth attempt
+
+Run b now starts with the tail gates settled. The ring's start kicks the tail gates
+below their diode (-1.19 mV over the second half of the first pre-run at tt), so the
+later pre-runs and the step run start them by `.ic` above the diode by the offset left
+(see Loop bench at a corner). The model takes the lock band's curve through the fit's
+lock point and no vp charge (Settling run away from the lock point). Each column below
+is one `signoff sim signoff/bearclk.toml loop --corner C` run of this revision
+(schematic blocks with the extracted VCO for run b, the model fitted in the same run
+for run a).
+
+| Figure | tt | ff_cold | ss_hot |
+|---|---|---|---|
+| `model_vi_offset_mv` | -0.05 | -0.04 | 0.00 |
+| `model_vp_offset_mv` | +0.090 | +0.080 | +0.015 |
+| `vi_offset_mv` | -0.2 | -7.6 | +9.6 |
+| Tail gates less diode, first pre-run (mV) | -1.187 | -1.717 | +0.698 |
+| `tail_start_mv`, `tail_end_mv` | -0.260, -0.197 | -0.062, -0.049 | +0.100, +0.051 |
+| Pre-runs | 3 | 4 | 2 |
+| Error in the last cycle after the step, transistors / model (ps) | 58 / 25 | 60 / 23 | 235 / 59 |
+| `step_mismatch_pct` | 17.2 | 18.3 | 87.8 |
+| `locked_cycles` | 120 | 150 | 102 |
+| CPU of the fit, model runs, run b (s) | 243, 7.8, 744 | 324, 7.1, 891 | 140, 7.3, 547 |
+
+The row now holds at tt and ff_cold, where the CI run of commit 25d4380 gave 16.0% and
+1134%. At tt the transistor error levels off after the step (57.5 and 57.7 ps in the
+last two cycles). The transistors still overshoot about twice as far as the model at
+both corners, so a difference in the integral path is left.
+
+At ss_hot the settled tail gates did not help. The tail gates moved by only 0.05 mV
+through the step run, yet the transistor error still rose by 15 to 20 ps a cycle at
+the end, to +235 ps, after -1.0 and +14.5 ps in the two cycles before the step. The
+tail bias drift is therefore not the cause there. A vi current that trim code 72 leaves
+unbalanced on transistors, or the coarse path's slow tail, which the model leaves out,
+are the next suspects. Neither was measured. ff_hot was not run.
+
+`vi_offset_mv` holds at tt only. With the tail gates settled, the transistors need
+7.6 mV less than the fit's lock vi at ff_cold and 9.6 mV more at ss_hot. The fit reads
+its lock point from short runs that start the ring as the first pre-run does, so the
+kick on its tail gates is the first suspect. One step of the tail start cancelled about three quarters of the kick (from
+-1.187 to -0.285 mV at tt), and the reason for the rest was not traced.
+
 The full closure at tt (`make loop` on a fresh clone with an empty HOME, schematic
 transistors, pump codes Ip 6 and Ii 6, no shunt) chose band 3 and vi = 0.968 V. From
 REF_CLK 1 ns ahead it held 50 reference cycles in lock at the end of 1.5 us, with
@@ -388,3 +440,46 @@ of the behavioural run can fall inside a pump pulse. Preset by `.ic`, it slowed 
 transistor oscillator by over 100 MHz for the first 16 ns, and the model, started from
 the same vp, drifted by 3 ns. Run b now starts vp at its DC level, which is its mean in
 lock to within a microvolt, and the model starts at v_pref.
+
+### Settling run away from the lock point
+
+In the clean-clone CI run of commit 25d4380, run a ended with vi at 0.9734 V at ff_cold,
+65 mV below the lock vi of the fit made in the same run. The model's step run, started
+from the transistors' vi with vp at v_pref, then left the transistors by 1.2 ns in its
+first cycle (-1394 ps against -211 ps), which gave the 1134% `step_mismatch_pct` at
+ff_cold ("Review of the built design", R31). Three terms of the behavioural loop held
+vi off the fit's lock point.
+
+- The fit's charge on vp of a cycle in phase was +236 fC at ff_cold. As 11.8 uA into
+  vp it raised vp's mean by 80 mV through R, so vi settled 65 mV low, and in the step
+  run it pulled vp up within the first cycle. The fit holds vp at v_pref with a source,
+  and while both pumps switch about 1.5 mA circulates through that source for 150 ps.
+  The core's vp never sees that current.
+- The tuning law was the lock band's curve through three short tuning segments. It put
+  1.0 GHz between 1.4 and 11 mV above the lock vi that the fit measures at the lock
+  point.
+- The end vi was the last sample of a run whose last fb edge had no reference edge
+  after it, so it fell inside an unanswered dn pulse, about 6 mV low.
+
+The behavioural loop now leaves out the vp charge and keeps the vi charge. The lock
+band's curve is moved by a line through the fit's lock vi with the fitted Ki as its
+slope. The settling run gives reference edges up to its stop, and the bench takes vi
+and vp as means over the last ten whole cycles. The row `model_lock_point` holds run
+a's mean vi within 2 mV of the fit's lock vi at every corner.
+
+The figures below come from `model.behavioural.settle` run by hand at the bench's trim
+code on the fits of `signoff sim signoff/bearclk.toml model --corner C` of this
+revision (model, blocks from the schematic with the extracted VCO). Note that the
+committed fit records, made before the tail bias filter, put the lock vi at 1.0312 V
+at ff_cold and 0.9779 V at ff_hot.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Fit's lock vi (V) | 1.0357 | 1.1568 | 1.0386 | 0.9626 |
+| 1.0 GHz on the band curve (V) | 1.0445 | 1.1678 | 1.0400 | 0.9660 |
+| Fit's Ki, band curve's slope there (GHz/V) | 1.036, 0.901 | 0.674, 0.715 | 1.235, 1.010 | 0.541, 0.573 |
+| Fit's charge on vp of a cycle (fC) | -2.57 | -1.49 | +235.96 | -2.93 |
+| Run a's end vi less the lock vi, before (mV) | +3.5 | +4.7 | -65.2 | -5.5 |
+| Run a's mean vi less the lock vi, now (mV) | -0.05 | 0.00 | -0.04 | -0.01 |
+| Run a's mean vp less v_pref, now (mV) | +0.09 | +0.02 | +0.08 | +0.02 |
+| Locked cycles of run a, now | 120 | 102 | 150 | 134 |

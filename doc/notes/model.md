@@ -93,6 +93,8 @@ python3 model/behavioural.py tests/cases/fit_tt_first_cut.json lock
 
 The run stops when LOCK rises, and then runs 4 us more. It returns the time from the release of RESET_N to LOCK (`lock_time_us`), the band and trim code at the end, and the static error as the mean of the lag node over the last microsecond. It also returns the pump codes and the trial bit that the logic drives at the end, because the logic tracks in half steps with the trial unit once locked. It fails when LOCK never rises within 300 us or falls again.
 
+The lock run holds N at 20, the reset value of the logic's N register, because the wrapper writes no register. Its divider gives the first fb edge 0.98 of a divided period after div_reset falls, so it stands for a divider whose first period is N. In the model bench runs of this revision (`signoff sim signoff/bearclk.toml model --corner C`) one lock run took 79.5 CPU-seconds at tt, 91.9 at ss_hot, 91.0 at ff_cold and 82.0 at ff_hot, for lock times of 201.1, 197.3, 199.7 and 199.8 us. Runs at N = 10 and 15 would add about 3 CPU-minutes a corner, and the model bench also runs once more at every corner under its planted filter fault. They are therefore not in the bench, and they would need the wrapper to write the N register after reset.
+
 The maximum time step is 1 ns. The band search counts fb edges, which the RC on the PFD inputs resolves at any step. The sampler reads the continuous lag node, so its decisions do not depend on the time step. The loop itself nulls the error that the PFD's bridges see. Near zero error, where the SAR decides, that differs from the true edge error by less than 2 ps at any maximum step from 20 ps to 1 ns. Settling runs at trim code 68 give -1.9, 0.0 and 0.0 ps at 1 ns, 200 ps and 20 ps, against -0.85 ps from the pump charge balance. Further from zero the difference grows to about 10 ps. With fb leading by 56 ps (trim code 72), maximum steps of 20 ps to 1 ns give -45 to -48 ps, and only a 10 ps step gives -54.5 ps. The settling run therefore uses a 10 ps maximum step and the lock run 1 ns. The same lock run at a 200 ps maximum step reached LOCK at the same time with the same band and trim code.
 
 ### Results
