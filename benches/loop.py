@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+import pump_measure  # noqa: E402
 from model import behavioural, fit  # noqa: E402
 
 REF_PERIOD = 20e-9
@@ -29,6 +30,8 @@ INITIAL_ERROR = 1e-9
 LOCKED_BEFORE_STEP = 2
 STEP = 200e-12
 STEP_RUN_CYCLES = 12
+SAMPLER_RESOLUTION = 5e-12
+AGREEMENT_CYCLES = 6
 TUNING_TOLERANCE_HZ = 1e6
 TUNING_TRIES = 3
 PROGRESS_EVERY = 50e-9
@@ -265,7 +268,7 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     step_time = align + (LOCKED_BEFORE_STEP - 0.5) * REF_PERIOD
     stop = align + STEP_RUN_CYCLES * REF_PERIOD + 2e-9
     vectors = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.clk_div)", "v(clk_out)", "v(xcore.vi)", "v(xcore.vp)",
-               "i(vvdda)", "i(vvddd)"]
+               "v(sample)", "i(vvdda)", "i(vvddd)"]
     body = core_deck(environment, band, vi_start, step_rises(align, delay), enable_at, trim_code)
     body.insert(-1, ".save " + " ".join(vectors))
     log(f"step run: band {band}, vi {vi_start:.4f} V, REF_CLK on fb at {align * 1e9:.3f} ns, "
@@ -284,6 +287,9 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     fout = measure.frequency(time, wave["v(clk_out)"], level, stop - 100e-9)
     current = -(wave["i(vvdda)"] + wave["i(vvddd)"])
     power = measure.average_power(time, current, float(environment["SIGNOFF_VDD"]), align, stop)
+    tally = pump_measure.sampler_decisions(time, wave["v(ref_clk)"], wave["v(xcore.fb)"], wave["v(sample)"], level,
+                                           enable_at, REF_PERIOD, SAMPLER_RESOLUTION)
+    agreement = pump_measure.sampler_agreement([tally], AGREEMENT_CYCLES)
 
     index = measure.step_index(errors, step_time)
     for cycle, ((edge, error), count) in enumerate(zip(errors, counts)):
@@ -296,6 +302,7 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
         "errors": errors, "counts": counts, "response": response, "sign": sign, "index": index,
         "duty": duty, "fout": fout, "power": power, "vi_end": float(wave["v(xcore.vi)"][-1]),
         "baseline": float(np.mean(errors[:index, 1])),
+        "agreement": agreement,
     }
 
 
@@ -358,6 +365,8 @@ def main():
     log(f"locked_cycles: run a, the behavioural loop fitted at {corner}, kept only when run b holds the count and the sign")
     log("vi_offset_mv: the vi run b tuned on the transistors for 1.0 GHz, less the fit's lock point (R20)")
     log(f"duty_pct, power_mw, fb_cycles_min, fb_cycles_max, correction_sign: run b, schematic transistors at {corner}")
+    log(f"sampler_agree_pct: run b, the sampler's q at each falling REF_CLK edge against the sign of the edge error, "
+        f"in cycles beyond {SAMPLER_RESOLUTION * 1e12:.0f} ps")
     log("fit_cpu_s, model_cpu_s, transistor_cpu_s: the fit, run a with the model's step run, and run b")
     log(f"step_mismatch_pct: run b against the fitted model started from run b's state, on the same {STEP * 1e12:.0f} ps step")
 
@@ -376,6 +385,8 @@ def main():
     print(f"fout_ghz = {run['fout'] / 1e9:.5f}")
     print(f"duty_pct = {run['duty']:.2f}")
     print(f"power_mw = {run['power'] * 1e3:.3f}")
+    print(f"sampler_agree_pct = {run['agreement'][0]:.1f}")
+    print(f"sampler_cycles = {run['agreement'][1]}")
     print(f"step_mismatch_pct = {mismatch:.1f}")
     print(f"fit_cpu_s = {sum(getattr(fit.fit_corner, 'cpu', {}).values()):.0f}")
     print(f"model_cpu_s = {settled.cpu_s + step_cpu:.1f}")

@@ -23,7 +23,11 @@ REF_PERIOD = 1 / REF_HZ
 MODULUS = 20
 EDGE = 100e-12
 SKEW = 20e-12
-OPEN_VECTORS = "v(ref_clk) v(fb) i(vvi_hold) v(vp) v(xcore.v_pref)"
+# Follow the divider's fb pulse, 0.88 clk periods at N = 20 (0.88 ns at 1.0 GHz).
+FB_HIGH = 0.88e-9
+SAMPLER_RESOLUTION = 5e-12
+AGREEMENT_CYCLES = 3
+OPEN_VECTORS = "v(ref_clk) v(fb) v(sample) i(vvi_hold) v(vp) v(xcore.v_pref)"
 OPEN_CYCLES = 3
 SETTLED_CYCLES = 6
 HOLD_CYCLES = 8
@@ -44,6 +48,7 @@ FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too sm
 RECOVERED = re.compile(r"(?m)^Error: .* out of range for \^\n\s+in line .*\n\s*\nWarning: Dynamic gmin stepping failed\n"
                        r"Note: Starting true gmin stepping\nNote: True gmin stepping completed$")
 CPU_SECONDS = []
+DECISIONS = []
 OPERATING_POINT = "optran 0 1 1 0 1u 0"
 
 
@@ -146,7 +151,7 @@ def oscillator(fitted):
         "nosc tune 0 div lag divosc",
         f".model divosc divided_oscillator n={MODULUS} vdd={fitted.vdd} "
         f"phase0={{{MODULUS}-{start}*({FIRST_EDGE:.6g}+skew)}} "
-        f"sharpness={behavioural.SHARPNESS} fref={REF_HZ} ref_edge={FIRST_EDGE}",
+        f"sharpness={behavioural.SHARPNESS} high={FB_HIGH * REF_HZ:.6g} fref={REF_HZ} ref_edge={FIRST_EDGE}",
         "xfbbuf div vssd vssd vclk vclk fb sky130_fd_sc_hd__clkbuf_4",
     ]
 
@@ -287,6 +292,7 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     for index in range(2):
         wave = measure.read_table(Path(folder) / f"open_{index}.txt")
         check_start(wave, f"run a, skew {index}")
+        tally_decisions(wave, vdd, f"run a, skew {index}", log)
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
         if len(pairs) < OPEN_CYCLES:
@@ -312,6 +318,17 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     return {"static": static, "lsb": lsb, "offset": offset, "slope": slope, "error": error,
             "vp_offset": float(vp_offset), "vp_slope": float(vp_slope),
             "buffer_skew": skews[0] + SKEW, "v_pref": float(np.mean(levels))}
+
+
+def tally_decisions(wave, vdd, name, log=print):
+    """Count the sampler's decisions beyond its resolution, and those that agree with the PFD's edge error."""
+    if "v(sample)" not in wave:
+        raise BenchError(f"{name}: the sampler's q was not written")
+    agreeing, counted = pump_measure.sampler_decisions(wave["time"], wave["v(ref_clk)"], wave["v(fb)"],
+                                                       wave["v(sample)"], vdd / 2, ENABLE_AT, REF_PERIOD,
+                                                       SAMPLER_RESOLUTION)
+    DECISIONS.append((agreeing, counted))
+    log(f"{name}: the sampler agrees in {agreeing} of {counted} cycles beyond {SAMPLER_RESOLUTION * 1e12:.0f} ps")
 
 
 def start_state(fitted, figures, error):
@@ -344,7 +361,7 @@ def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, n
         commands += [f"alterparam bit_trial={trial}", f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}",
                      f"alterparam vp_level={figures['v_pref']:.7f}", "reset",
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
-                     f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(vi) v(vp) v(xcore.v_pref)"]
+                     f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(sample) v(vi) v(vp) v(xcore.v_pref)"]
     deck = bench_deck(environment, fitted, f"pump bench, {name.replace('_', ' ')}", False, ii_code)
     run_ngspice(folder, name, "\n".join(deck + control(folder, commands)), log)
 
@@ -352,6 +369,7 @@ def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, n
     for index, (code, trial, error) in zip(indices, settings):
         wave = measure.read_table(Path(folder) / f"locked_{index}.txt")
         check_start(wave, f"run b, code {code}")
+        tally_decisions(wave, vdd, f"run b, code {code} trial {trial}", log)
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
         log(f"run b, code {code} trial {trial}, started at {error * 1e12:+.2f} ps, {cycles} cycles: errors "

@@ -47,6 +47,53 @@ def pfd_errors(time, ref, fb, level, after, period):
     return pairs
 
 
+def sampler_decisions(time, ref, fb, sample, level, after, period, resolution):
+    """Sampler decisions that agree in sign with the fb edge error at the PFD, and the decisions counted.
+
+    Each decision is q at the falling REF_CLK edge after the rising edge it belongs to, where the logic
+    takes it, and q high means that fb came first. Only cycles whose error lies beyond resolution count,
+    and a q between the logic levels counts as a wrong decision."""
+    # Reject garbled waves
+    time, ref, fb, sample = (np.asarray(wave, dtype=float) for wave in (time, ref, fb, sample))
+    if not len(time) == len(ref) == len(fb) == len(sample) or len(time) < 2:
+        raise MeasurementError("the sampler's waveforms differ in length or hold fewer than two samples")
+    if not all(np.all(np.isfinite(wave)) for wave in (time, ref, fb, sample)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the sampler's waveforms are not finite or their time does not increase")
+    if np.min(sample) < -0.5 * level or np.max(sample) > 2.5 * level:
+        raise MeasurementError(f"q runs from {np.min(sample):.3f} to {np.max(sample):.3f} V, outside the supply")
+
+    # Find each cycle's sampling edge
+    pairs = pfd_errors(time, ref, fb, level, after, period)
+    falls = crossings(time, ref, level, rising=False)
+    agreeing = counted = 0
+    for rise, error in pairs:
+        if abs(error) <= resolution:
+            continue
+        later = falls[(falls > rise) & (falls < rise + period)]
+        if len(later) == 0:
+            # A cycle cut off by the end of the run has not been sampled yet, so it is left out.
+            if rise + period > time[-1]:
+                continue
+            raise MeasurementError(f"REF_CLK does not fall within a period of its edge at {rise * 1e9:.3f} ns")
+
+        # Read q with a margin on each level
+        q = float(np.interp(later[0], time, sample))
+        agreeing += int((error < 0 and q > 1.6 * level) or (error > 0 and q < 0.4 * level))
+        counted += 1
+    return agreeing, counted
+
+
+def sampler_agreement(tallies, least):
+    """Agreeing share in percent over (agreeing, counted) tallies, and the decisions it rests on."""
+    agreeing = sum(tally[0] for tally in tallies)
+    counted = sum(tally[1] for tally in tallies)
+    if least < 1:
+        raise MeasurementError("the agreement needs at least one decision")
+    if counted < least:
+        raise MeasurementError(f"{counted} sampler decisions beyond the resolution where the agreement needs {least}")
+    return 100.0 * agreeing / counted, counted
+
+
 def settled_error(errors, cycles, drift_limit):
     """Mean error of the last cycles, and its drift a cycle; fails when it still moves."""
     errors = np.asarray(errors, dtype=float)

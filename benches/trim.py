@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import pump_deck  # noqa: E402
+import pump_measure  # noqa: E402
 from pump_deck import BenchError, MODULUS, REF_PERIOD  # noqa: E402
 from model import behavioural  # noqa: E402
 
@@ -143,9 +144,14 @@ def main():
     (before, drift_before), (after, drift_after) = pump_deck.locked_run(environment, fitted, folder, vdd, ii_code,
                                                                         figures, settings, log, strict=[1])
 
+    agreement, decisions = pump_measure.sampler_agreement(pump_deck.DECISIONS, pump_deck.AGREEMENT_CYCLES)
+
     log("error_before_ps, error_after_ps: run b, schematic transistors with the oscillator's gain, "
         "at code 64 and at the code and trial unit the SAR model left at LOCK")
     log("sar_code, final_code, final_trial: the logic in Icarus around the behavioural loop with run a's figures")
+    log(f"sampler_agree_pct: the transistor sampler's q at each falling REF_CLK edge against the sign of the "
+        f"edge error at the PFD, over run a's two transients and run b, in cycles beyond "
+        f"{pump_deck.SAMPLER_RESOLUTION * 1e12:.0f} ps")
     report([("sar_code", sar["sar_code"]),
             ("final_code", sar["code"]),
             ("final_trial", sar["trial"]),
@@ -158,7 +164,9 @@ def main():
             ("error_before_ps", f"{abs(before) * 1e12:.2f}"),
             ("error_after_ps", f"{abs(after) * 1e12:.2f}"),
             ("signed_error_before_ps", f"{before * 1e12:.2f}"),
-            ("signed_error_after_ps", f"{after * 1e12:.2f}")])
+            ("signed_error_after_ps", f"{after * 1e12:.2f}"),
+            ("sampler_agree_pct", f"{agreement:.1f}"),
+            ("sampler_cycles", decisions)])
 
 
 if __name__ == "__main__":

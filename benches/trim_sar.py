@@ -71,7 +71,7 @@ def main():
     stop = pump_deck.transient_stop(STOP_CYCLES)
     commands = [
         f"alterparam skew={skew:.4g}", f"alterparam vi_start={vi:.7f}", "reset",
-        "save ref_clk fb vi vp ctl_lock ctl_sar_done ctl_trial " + " ".join(f"ctl_trim{bit} ctl_sar{bit}" for bit in range(7)),
+        "save ref_clk fb sample vi vp ctl_lock ctl_sar_done ctl_trial " + " ".join(f"ctl_trim{bit} ctl_sar{bit}" for bit in range(7)),
         f"stop when v(ctl_lock) > {half}",
         f"tran 10p {stop:.6e} 0 {pump_deck.TRANSIENT_STEP}",
         "let lock_at = time[length(time) - 1]",
@@ -81,7 +81,7 @@ def main():
         "delete all",
         "stop when time > $&until",
         "resume",
-        "wrdata sar_run.txt v(ref_clk) v(fb) v(vi) v(vp) v(ctl_lock) v(ctl_sar_done) v(ctl_trial) "
+        "wrdata sar_run.txt v(ref_clk) v(fb) v(sample) v(vi) v(vp) v(ctl_lock) v(ctl_sar_done) v(ctl_trial) "
         + " ".join(f"v(ctl_trim{bit})" for bit in range(7)) + " " + " ".join(f"v(ctl_sar{bit})" for bit in range(7)),
     ]
     log(f"run from lock at code 64 (predicted {error * 1e12:+.2f} ps), logic released at {RELEASE * 1e9:.0f} ns, "
@@ -100,6 +100,9 @@ def main():
     before = pairs[(pairs[:, 0] > 40 * REF_PERIOD) & (pairs[:, 0] < 80 * REF_PERIOD), 1]
     after = pairs[pairs[:, 0] > lock_at, 1]
     static_after, drift = pump_measure.settled_error(after, 20, pump_deck.DRIFT_LIMIT)
+    run_a = len(pump_deck.DECISIONS)
+    pump_deck.tally_decisions(wave, vdd, "whole SAR", log)
+    agreement, decisions = pump_measure.sampler_agreement(pump_deck.DECISIONS[run_a:], pump_deck.AGREEMENT_CYCLES)
     for start in range(0, len(pairs), 50):
         chunk = pairs[start:start + 50]
         log(f"cycles {start} to {start + len(chunk) - 1}: mean error {np.mean(chunk[:, 1]) * 1e12:+.2f} ps")
@@ -115,7 +118,9 @@ def main():
                  ("lock_us", f"{lock_at * 1e6:.2f}"),
                  ("error_before_ps", f"{abs(np.mean(before)) * 1e12:.2f}"),
                  ("error_after_ps", f"{abs(static_after) * 1e12:.2f}"),
-                 ("drift_after_ps", f"{drift * 1e12:.3f}")])
+                 ("drift_after_ps", f"{drift * 1e12:.3f}"),
+                 ("sampler_agree_pct", f"{agreement:.1f}"),
+                 ("sampler_cycles", decisions)])
 
 
 if __name__ == "__main__":

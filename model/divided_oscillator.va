@@ -14,6 +14,7 @@ module divided_oscillator(tune, reset, div, lag);
     parameter real ref_edge = 10e-9;
     parameter real hold = 0.02 from [0:1);
     parameter real relax = 2e9 from (0:inf);
+    parameter real high = 0.5 from (0:1);
 
     real f, held, divided, slip, error;
 
@@ -34,7 +35,10 @@ module divided_oscillator(tune, reset, div, lag);
 
         // shape the divided clock
         // The rising edge of div marks the divided phase crossing an integer.
-        V(div) <+ 0.5*vdd*(1 + tanh(sharpness*n*sin(2*`M_PI*divided)));
+        // div is high for the share high of its period, with the same slope
+        // at its rising edge for every share.
+        V(div) <+ 0.5*vdd*(1 + tanh(sharpness*n/sin(`M_PI*high)
+            *(cos(2*`M_PI*(divided - 0.5*high)) - cos(`M_PI*high))));
 
         // give the fb lag behind ref in ns, wrapped to half a reference period
         error = ($abstime - ref_edge)*fref - divided;

@@ -122,6 +122,130 @@ def test_balance_with_a_reversed_pump_fails():
         pump_measure.balance_error([-30e-12, 30e-12], [0.18e-15, -0.18e-15], 0, PERIOD)
 
 
+# sampler agreement
+
+def sampler_waves(errors, decisions=None, width=0.88e-9):
+    """REF_CLK, an fb pulse at each error, and q settling 1 ns after the later edge of each cycle."""
+    time = np.arange(0, (len(errors) + 1) * PERIOD, 5e-12)
+    rises = 5e-9 + PERIOD * np.arange(len(errors))
+    errors = np.asarray(errors)
+    decisions = errors < 0 if decisions is None else np.asarray(decisions)
+    sample = np.zeros_like(time)
+    for rise, error, decision in zip(rises, errors, decisions):
+        settled = time > rise + max(error, 0) + 1e-9
+        sample[settled] = VDD * decision
+    return time, clock(time, rises), clock(time, rises + errors, width=width), sample
+
+
+def test_sampler_agreement_of_a_known_signal():
+    print("five cycles beyond 5 ps on both sides of zero, one inside, every decision right")
+    time, ref, fb, sample = sampler_waves([20e-12, -20e-12, 3e-12, 200e-12, -8e-12, 6e-12])
+    tally = pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+    assert tally == (5, 5)
+    share, counted = pump_measure.sampler_agreement([tally], 3)
+    assert share == pytest.approx(100.0)
+    assert counted == 5
+
+
+def test_swapped_sampler_gives_no_agreement():
+    print("q and qb swapped, so every decision beyond the resolution is wrong")
+    errors = [20e-12, -20e-12, 3e-12, 200e-12, -8e-12, 6e-12]
+    time, ref, fb, sample = sampler_waves(errors)
+    tally = pump_measure.sampler_decisions(time, ref, fb, VDD - sample, VDD / 2, 0, PERIOD, 5e-12)
+    assert tally == (0, 5)
+    assert pump_measure.sampler_agreement([tally], 3) == (0.0, 5)
+
+
+def test_one_wrong_decision_in_either_order():
+    print("one wrong decision of four, first on a late fb and then on an early one")
+    errors = [20e-12, -20e-12, 30e-12, -30e-12]
+    late_wrong = [True, True, False, True]
+    early_wrong = [False, False, False, True]
+    for decisions in (late_wrong, early_wrong):
+        time, ref, fb, sample = sampler_waves(errors, decisions)
+        tally = pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+        assert tally == (3, 4)
+        assert pump_measure.sampler_agreement([tally], 3)[0] == pytest.approx(75.0)
+
+
+def test_decision_read_at_the_falling_reference_edge():
+    print("q right only until 8 ns after the edge, then wrong when the logic samples it at 10 ns")
+    errors = [20e-12, -20e-12, 20e-12, -20e-12]
+    time, ref, fb, sample = sampler_waves(errors)
+    rises = 5e-9 + PERIOD * np.arange(len(errors))
+    for rise, error in zip(rises, errors):
+        sample[(time > rise + 8e-9) & (time < rise + 12e-9)] = VDD * (error > 0)
+    tally = pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+    assert tally == (0, 4)
+
+
+def test_resolution_bounds_the_cycles_counted():
+    print("errors of 4, 6 and -6 ps against resolutions of 5 and 7 ps")
+    time, ref, fb, sample = sampler_waves([4e-12, 6e-12, -6e-12], [True, False, True])
+    assert pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12) == (2, 2)
+    assert pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 7e-12) == (0, 0)
+
+
+def test_undecided_q_is_a_wrong_decision():
+    print("q at half the supply when the logic samples it")
+    time, ref, fb, sample = sampler_waves([20e-12, -20e-12, 20e-12])
+    sample[time > 25e-9] = VDD / 2
+    tally = pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+    assert tally == (1, 3)
+
+
+def test_tallies_add_up_across_runs():
+    share, counted = pump_measure.sampler_agreement([(3, 3), (2, 3), (0, 0)], 3)
+    assert counted == 6
+    assert share == pytest.approx(500 / 6)
+
+
+def test_too_few_decisions_fail():
+    print("two cycles beyond the resolution where three are needed, and none at all")
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_agreement([(2, 2)], 3)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_agreement([(0, 0), (0, 0)], 3)
+    time, ref, fb, sample = sampler_waves([1e-12, -2e-12, 3e-12])
+    tally = pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_agreement([tally], 3)
+
+
+def test_missing_q_fails():
+    print("no q written, and no fb edge near REF_CLK")
+    time, ref, fb, sample = sampler_waves([20e-12, -20e-12, 20e-12])
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_decisions(time, ref, fb, sample[:10], VDD / 2, 0, PERIOD, 5e-12)
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_decisions(time, ref, np.zeros_like(time), sample, VDD / 2, 0, PERIOD, 5e-12)
+
+
+def test_garbled_sampler_waves_fail(tmp_path):
+    print("q beyond the supply, a q that is not a number, and a table with a broken row")
+    time, ref, fb, sample = sampler_waves([20e-12, -20e-12, 20e-12])
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_decisions(time, ref, fb, sample * 3, VDD / 2, 0, PERIOD, 5e-12)
+    broken = sample.copy()
+    broken[500] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_decisions(time, ref, fb, broken, VDD / 2, 0, PERIOD, 5e-12)
+    lines = ["time v(ref_clk) v(fb) v(sample)"] + [f"{t:.12e} {r:.6e} {f:.6e} {q:.6e}"
+                                                   for t, r, f, q in zip(time, ref, fb, sample)]
+    lines[300] = lines[300].rsplit(" ", 1)[0]
+    (tmp_path / "open_0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "open_0.txt")
+
+
+def test_reference_that_stops_falling_fails():
+    print("REF_CLK stuck high after its second edge while the run goes on")
+    time, ref, fb, sample = sampler_waves([20e-12, -20e-12, 20e-12, -20e-12])
+    ref[time > 25e-9] = VDD
+    with pytest.raises(measure.MeasurementError):
+        pump_measure.sampler_decisions(time, ref, fb, sample, VDD / 2, 0, PERIOD, 5e-12)
+
+
 # spur
 
 def modulated(kp_volts, ki_volts, cycles=4, phase=0.3):
