@@ -8,7 +8,7 @@ The proportional pump, integral pump, leakage replica, trim DAC, PFD and sampler
 
     f = 1.0 GHz + Kp (vp - v_pref) + Ki (vi - vi_lock)
 
-with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh`. Since the refit on the drawn VCO the entry is Ip 5, Ii 5, the lowest legal Ii, and the Results below use it. The older tables were taken with the schematic VCO's fits and the table of that time (Ip 6, Ii 6).
+with Kp, Ki, v_pref and vi_lock of N = 20 from the corner's fit (`model/fits/CORNER.json`). Its divided edge drives fb through a second `clkbuf_4`, so both PFD inputs see real edges and the wire loads of the top netlist. The divided clock is high for `FB_HIGH` in `benches/pump_deck.py`, 0.88 ns, which is the divider's pulse at N = 20 (0.88 clk periods at 1.0 GHz), so the sampler sees the pulse it gets in the core. When the divider's pulse changes (the design review, "Review of the built design", R24), you must change `FB_HIGH` with it. The trim and spur benches both take fb from this constant. The oscillator's and the output buffer's bias outputs end in their bias diodes, vp and vi carry 30 fF for the oscillator's inputs, and the sampler's outputs carry 5 fF. The pump codes are the N = 20 entry of `rtl/pump_codes.svh`. Since the refit on the drawn VCO the entry is Ip 5, Ii 5, the lowest legal Ii, and the Results below use it. The older tables were taken with the schematic VCO's fits and the table of that time (Ip 6, Ii 6).
 
 ## Why two runs
 
@@ -35,9 +35,30 @@ The model's short settle wait is allowed because run a's figures are operating p
 | `cycle_charge_fc` | a | Pumps' net charge on vi a cycle at zero skew |
 | `sar_code` | model | SAR result, before the confirmation |
 | `final_code`, `final_trial` | model | Code and trial unit at LOCK |
+| `sampler_agree_pct` | a and b | Share of the transistor sampler's decisions that agree with the sign of the edge error, in cycles beyond 5 ps |
+| `sampler_cycles` | a and b | Decisions that share is taken over |
 | `cpu_s` | all | CPU of the ngspice runs |
 
-The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file.
+The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file. For the sampler it checks a known set of decisions, a swapped sampler (0%), one wrong decision on either side of zero, the moment q is read, the resolution, an undecided q, too few decisions, and a missing or garbled q.
+
+## Sampler agreement
+
+The SAR model decides from the sign of the error at the PFD, so the bench reads the transistor sampler (saff) in its own transistor runs. For each rising REF_CLK edge that has an fb edge within half a period, the bench reads the sampler's q (net `sample`) at the next falling REF_CLK edge, which is where `bearclk_ctrl` takes it, and compares it with the sign of that cycle's edge error at the PFD. q high means that fb came first, so q must be high when the error is negative and low when it is positive. Only cycles whose error lies beyond 5 ps are counted, because that is the sampler's resolution against the PFD in its own rows (`sampler_zero_offset` and `sampler_zero_offset_mismatch`). A q between 20% and 80% of the supply at the sampling edge counts as a wrong decision.
+
+The decisions come from run a's two open-loop transients, three cycles each at about 20 ps either side of REF_CLK, and from every cycle of run b beyond 5 ps. A cycle whose falling REF_CLK edge lies past the end of a run is left out. The bench prints `sampler_agree_pct` and `sampler_cycles`, and it fails when fewer than 3 decisions are counted, when REF_CLK does not fall within a period of a rising edge, or when q is missing, not finite or outside the supply.
+
+The row `sampler_agreement` of `signoff/bearclk.toml` asks for 100% at every corner, on the run without mismatch. Every decision beyond the resolution must be right, because the SAR and the lock detector take each one as it comes. The planted fault `tests/faults/sampler_swap.patch` swaps sample and sampleb at the sampler's instance in `circuits/bearclk.sp`. `benches/pump_deck.py` builds its deck from that file's wiring, so the patch reaches the bench, and the row must then fail. The fault reruns the bench at the four corners, which costs about 5.5 CPU-minutes (the runs below took 61 to 107 CPU-seconds each). Reading q adds only one saved vector to each run.
+
+The runs below are `signoff sim signoff/bearclk.toml trim --samples 0 -j 1` on this revision (schematic transistors, fb high for 0.88 ns, no mismatch, Ip code 7 and Ii code 5 from the present pump table for N = 20).
+
+| Corner | Run a (agree of counted) | Run b at code 64 | Run b after trim | sampler_agree_pct | Error before and after trim (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 6 of 6 | 6 of 6 | 0 of 0 (code 64, trial 1) | 100 | -6.95, -3.05 | 107 |
+| ss_hot | 6 of 6 | 8 of 8 | 7 of 7 (code 72, trial 1) | 100 | +70.19, -8.27 | 61 |
+| ff_cold | 6 of 6 | 7 of 7 | 5 of 5 (code 64, trial 1) | 100 | -9.26, -5.65 | 90 |
+| ff_hot | 6 of 6 | 8 of 8 | 7 of 7 (code 72, trial 1) | 100 | +68.66, -8.91 | 74 |
+
+Every decision agreed at every corner. With the patch applied, the same bench printed 0% at tt (12 decisions) and at ss_hot (21 decisions), and every other figure was unchanged. At tt the bench was also run with fb at 50% (`FB_HIGH` at 10 ns). The sampler agreed in 12 of 12 decisions there too, and the error was -6.51 ps before trim and -2.88 ps after, so the 0.88 ns pulse moves the static error by about 0.4 ps. Run b at tt after trim sits within 5 ps, so it adds no decision. Run b of the loop bench prints the same figure, with the divider's own fb. Its run at tt (`signoff sim signoff/bearclk.toml loop --corner tt`, extracted VCO) agreed in 11 of 11 decisions.
 
 ## Results
 
@@ -169,12 +190,14 @@ Note that the carry from code 63 to 64 kicks the loop. A second run of the bench
 
 ## Limitations
 
-- The sampler's own offset against the PFD is not in the SAR model, whose sampler decides on the sign of the error at the PFD. The sampler's mismatch is measured by its own bench.
+- The sampler's own offset against the PFD is not in the SAR model, whose sampler decides on the sign of the error at the PFD, so it does not enter `error_after_ps`. The sampler's mismatch is measured by its own bench, the transistor sampler's decisions are checked in the same runs (see Sampler agreement), and the whole SAR on transistors decides from it at tt.
 - Run a holds vi at the fit's vi_lock, while a mismatch sample's own v_pref moves the lock point by a few millivolts. The replica and the trim DAC change little over that range.
 - The balance is a straight line through two skews near zero, so it is least accurate far from zero. Before trim at ss_hot, where the error is 60 to 100 ps, run b started at the balance and the error still rose by 1.2 to 2.2 ps a cycle at the end, so `error_before_ps` there is a lower bound.
 - The integral pump's charge rises by 9 to 12 uA x skew near zero skew, against an Ii of 6 uA, so a trim LSB moves the static error by about 7.5 ps instead of the 13.7 ps that Ii alone gives.
 
 ## Design failures
+
+**fb pulse read back from lag broke the operating point.** The first 0.88 ns fb was made by a B source from the oscillator's lag output. With any dependence on v(lag) in that source, gmin and source stepping both failed at tt, even with a far softer pulse. The pulse is now shaped inside the Verilog-A model by its `high` parameter, so the matrix has the same structure as before, and the operating point converges.
 
 **Edges blurred by the time step.** With the default tolerances and a 200 ps largest step, ref and fb edges less than 3 ps apart fell into one time step, the up and dn widths came out equal, and the charge against skew had a dead band of 6 ps. A 20 ps step removed it at four times the cost. reltol = 1e-4 with the 200 ps step put the balance within 0.2 ps of the 20 ps run at twice the cost of the default, and the decks use it.
 
