@@ -205,8 +205,10 @@ def failure_in(text):
     return FAILURE.search(RECOVERED.sub("", text))
 
 
-def run_ngspice(folder, name, body, log=print):
-    """One deck in its own ngspice process, failing on any error line."""
+def run_ngspice(folder, name, body, log=print, expected=None):
+    """One deck in its own ngspice process, failing on any error line.
+
+    expected is a pattern of log lines that the deck's own commands make, which the check leaves out."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(body)
     logged = deck.with_suffix(".log")
@@ -218,7 +220,7 @@ def run_ngspice(folder, name, body, log=print):
     spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     CPU_SECONDS.append(spent)
     text = logged.read_text(errors="replace")
-    failure = failure_in(text)
+    failure = failure_in(expected.sub("", text) if expected else text)
     if returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {returncode}"
         raise BenchError(f"ngspice run {name} failed: {reason}; see {logged}")
@@ -329,6 +331,7 @@ def tally_decisions(wave, vdd, name, log=print):
                                                        SAMPLER_RESOLUTION)
     DECISIONS.append((agreeing, counted))
     log(f"{name}: the sampler agrees in {agreeing} of {counted} cycles beyond {SAMPLER_RESOLUTION * 1e12:.0f} ps")
+    return agreeing, counted
 
 
 def start_state(fitted, figures, error):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Whole SAR on transistors at one corner
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,11 @@ COSIM_TOP = ROOT / "benches" / "trim_sar_cosim.sv"
 RELEASE = 2e-9
 STOP_CYCLES = 1500
 AFTER_LOCK_CYCLES = 60
+# Each stop prints an interrupted run. At the LOCK stop ngspice also names an iteration limit, and the run
+# still resumes from that point to the second stop.
+STOPPED = re.compile(r"(?m)^\d+: condition met: stop +when .*\n"
+                     r"doAnalyses: (?:pause requested|Too many iterations without convergence)\n\s*\n"
+                     r"(?:tran )?simulation interrupted$")
 LOGIC_OUTPUTS = ["lock", "sar_done", "trial", *(f"trim{bit}" for bit in range(6, -1, -1)),
                  *(f"sar{bit}" for bit in range(6, -1, -1))]
 
@@ -86,41 +92,57 @@ def main():
     ]
     log(f"run from lock at code 64 (predicted {error * 1e12:+.2f} ps), logic released at {RELEASE * 1e9:.0f} ns, "
         f"up to {STOP_CYCLES} reference cycles and {AFTER_LOCK_CYCLES} after LOCK")
-    text = pump_deck.run_ngspice(folder, "sar_run", "\n".join(deck + pump_deck.control(folder, commands)), log)
-    lock_at = pump_deck.printed(text, "lock_at")
+    text = pump_deck.run_ngspice(folder, "sar_run", "\n".join(deck + pump_deck.control(folder, commands)), log,
+                                 expected=STOPPED)
+    if len(STOPPED.findall(text)) != 2:
+        raise BenchError(f"the run met {len(STOPPED.findall(text))} of its two stops")
+    trim.report(results(folder, vdd, pump_deck.printed(text, "lock_at"), sar))
 
-    wave = measure.read_table(folder / "sar_run.txt")
+
+def results(folder, vdd, lock_at, sar):
+    """Figures of the whole SAR run from its waveform, beside the SAR model's."""
+    half = vdd / 2
+    wave = measure.read_table(Path(folder) / "sar_run.txt")
     time = wave["time"]
     if time[-1] < lock_at + (AFTER_LOCK_CYCLES - 1) * REF_PERIOD or wave["v(ctl_lock)"][-1] < half:
         raise BenchError("LOCK did not rise, or fell again, on transistors")
+
+    # Read the codes at LOCK and at the end
+    at_lock = int(np.searchsorted(time, lock_at))
     code = sum((wave[f"v(ctl_trim{bit})"][-1] > half) << bit for bit in range(7))
     trial = int(wave["v(ctl_trial)"][-1] > half)
+    lock_code = sum((wave[f"v(ctl_trim{bit})"][at_lock] > half) << bit for bit in range(7))
+    lock_trial = int(wave["v(ctl_trial)"][at_lock] > half)
     sar_code = sum((wave[f"v(ctl_sar{bit})"][-1] > half) << bit for bit in range(7))
+
+    # Measure the error and the sampler's decisions
     pairs = pump_measure.pfd_errors(time, wave["v(ref_clk)"], wave["v(fb)"], vdd / 2, pump_deck.ENABLE_AT, REF_PERIOD)
     before = pairs[(pairs[:, 0] > 40 * REF_PERIOD) & (pairs[:, 0] < 80 * REF_PERIOD), 1]
     after = pairs[pairs[:, 0] > lock_at, 1]
     static_after, drift = pump_measure.settled_error(after, 20, pump_deck.DRIFT_LIMIT)
-    run_a = len(pump_deck.DECISIONS)
-    pump_deck.tally_decisions(wave, vdd, "whole SAR", log)
-    agreement, decisions = pump_measure.sampler_agreement(pump_deck.DECISIONS[run_a:], pump_deck.AGREEMENT_CYCLES)
+    tally = pump_deck.tally_decisions(wave, vdd, "whole SAR", log)
+    agreement, decisions = pump_measure.sampler_agreement([tally], pump_deck.AGREEMENT_CYCLES)
     for start in range(0, len(pairs), 50):
         chunk = pairs[start:start + 50]
         log(f"cycles {start} to {start + len(chunk) - 1}: mean error {np.mean(chunk[:, 1]) * 1e12:+.2f} ps")
-    log(f"transistors: SAR result {sar_code}, code {code} trial {trial} at LOCK ({lock_at * 1e6:.2f} us); "
-        f"model: SAR result {sar['sar_code']}, code {sar['code']} trial {sar['trial']}")
+    log(f"transistors: SAR result {sar_code}, code {lock_code} trial {lock_trial} at LOCK ({lock_at * 1e6:.2f} us), "
+        f"code {code} trial {trial} at the end; model: SAR result {sar['sar_code']}, code {sar['code']} "
+        f"trial {sar['trial']} at LOCK")
 
-    trim.report([("sar_code", sar_code),
-                 ("final_code", code),
-                 ("final_trial", trial),
-                 ("model_sar_code", sar["sar_code"]),
-                 ("model_final_code", sar["code"]),
-                 ("model_final_trial", sar["trial"]),
-                 ("lock_us", f"{lock_at * 1e6:.2f}"),
-                 ("error_before_ps", f"{abs(np.mean(before)) * 1e12:.2f}"),
-                 ("error_after_ps", f"{abs(static_after) * 1e12:.2f}"),
-                 ("drift_after_ps", f"{drift * 1e12:.3f}"),
-                 ("sampler_agree_pct", f"{agreement:.1f}"),
-                 ("sampler_cycles", decisions)])
+    return [("sar_code", sar_code),
+            ("lock_code", lock_code),
+            ("lock_trial", lock_trial),
+            ("final_code", code),
+            ("final_trial", trial),
+            ("model_sar_code", sar["sar_code"]),
+            ("model_final_code", sar["code"]),
+            ("model_final_trial", sar["trial"]),
+            ("lock_us", f"{lock_at * 1e6:.2f}"),
+            ("error_before_ps", f"{abs(np.mean(before)) * 1e12:.2f}"),
+            ("error_after_ps", f"{abs(static_after) * 1e12:.2f}"),
+            ("drift_after_ps", f"{drift * 1e12:.3f}"),
+            ("sampler_agree_pct", f"{agreement:.1f}"),
+            ("sampler_cycles", decisions)]
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import pump_deck  # noqa: E402
 import pump_measure  # noqa: E402
+import trim_sar  # noqa: E402
 
 PERIOD = 20e-9
 VDD = 1.8
@@ -304,3 +306,28 @@ def test_spur_table_garbled_fails(tmp_path):
     (tmp_path / "locked_0.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_table(tmp_path / "locked_0.txt")
+
+
+# whole SAR log
+
+STOPS = ("23: condition met: stop  when v(ctl_lock) > 0.9\n"
+         "doAnalyses: Too many iterations without convergence\n\n"
+         "tran simulation interrupted\n"
+         "24: condition met: stop  when time > 2.36462e-05\n"
+         "doAnalyses: pause requested\n\n"
+         "simulation interrupted\n"
+         "lock_at = 2.24462E-05\n")
+
+
+def test_both_stops_of_the_whole_sar_run_pass():
+    print("the LOCK stop and the time stop, each with its interrupted run")
+    assert len(trim_sar.STOPPED.findall(STOPS)) == 2
+    assert pump_deck.failure_in(trim_sar.STOPPED.sub("", STOPS)) is None
+
+
+def test_interruption_without_a_stop_fails():
+    print("an interrupted run with no stop met, and a time step failure beside the stops")
+    lone = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert "interrupted" in pump_deck.failure_in(trim_sar.STOPPED.sub("", lone)).group(0)
+    late = STOPS + "doAnalyses: TRAN:  Timestep too small; time = 2.3e-05\n"
+    assert "Timestep too small" in pump_deck.failure_in(trim_sar.STOPPED.sub("", late)).group(0)

@@ -39,7 +39,7 @@ The model's short settle wait is allowed because run a's figures are operating p
 | `sampler_cycles` | a and b | Decisions that share is taken over |
 | `cpu_s` | all | CPU of the ngspice runs |
 
-The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file. For the sampler it checks a known set of decisions, a swapped sampler (0%), one wrong decision on either side of zero, the moment q is read, the resolution, an undecided q, too few decisions, and a missing or garbled q.
+The error measurement (`benches/pump_measure.py`) pairs each REF_CLK edge at the PFD with the nearest fb edge, and the balance fails when the charge does not rise as fb gets later. `tests/test_pump_measure.py` checks a known offset, the swapped edge order, a moving error, a known charge balance and its sign, and a missing and a garbled waveform file. For the sampler it checks a known set of decisions, a swapped sampler (0%), one wrong decision on either side of zero, the moment q is read, the resolution, an undecided q, too few decisions, and a missing or garbled q. It also checks that the two stop messages of the whole SAR run pass, while an interrupted run without a stop or a later error still fails.
 
 ## Sampler agreement
 
@@ -136,21 +136,21 @@ The CPU times were taken with about seven loaded cores on the machine. The same 
 
 `make trim` runs `benches/trim_sar.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_sar`. It does run a and the SAR model as above, then runs the logic itself in d_cosim inside the transistor deck, fed from REF_CLK, fb and the sampler's q and driving the trim DAC's code and trial inputs through 1 kOhm. The loop starts in lock at run a's balance for code 64. So that the run reaches the SAR quickly, the wrapper `benches/trim_sar_cosim.sv` cuts the bias wait to 4 cycles and the acquisition to one exact window, and SETTLE is 1. The run stops 60 cycles after LOCK.
 
-One run at tt without mismatch was made with `benches/trim_sar.py` and the header and netlist that `signoff sim` wrote for the trim bench at that corner, which is the command `make trim` runs. It took 94 CPU-minutes for 1282 reference cycles, about 4.4 CPU-seconds a cycle with the logic and its bridges in the deck. Its run a and SAR model came from an earlier revision of the bench (fixed skews of 20 ps either side), so the table also gives the bench's own run at tt from the Results above.
+The script also reads the sampler's q in the same run and prints `sampler_agree_pct` over every cycle beyond 5 ps, as the trim bench does. It prints the code and trial unit at LOCK (`lock_code`, `lock_trial`) and at the end of the run (`final_code`, `final_trial`).
+
+One run at tt without mismatch (`make trim`, schematic transistors, fb high for 0.88 ns, Ip code 7 and Ii code 5) gave the following. The transient covered 1182 reference cycles, and the whole `make trim` took 4172 CPU-seconds (70 CPU-minutes, about 3.5 CPU-seconds a cycle with the logic in the deck). The script stopped on the interrupted-run message that ngspice prints at each `stop` (see Design failures), after the run had finished and written its waveform, so the figures below come from the script's own measurement run afterwards on that waveform and log. The two-run column is the trim bench's run at tt in Sampler agreement above.
 
 | Step | Cycle | Transistors, whole SAR | Two runs, bench at tt |
 |---|---|---|---|
-| Error at code 64 before the SAR | 50 to 98 | -2.0 ps | +2.2 ps (run b) |
-| Error at code 64, trial unit off, after the SAR | 1050 to 1250 | +1.8 ps, moving under 0.01 ps a cycle | |
-| SAR trials | 98 to 995 | 64, 96, 80, 72, 68, 66, 65, each cleared but the first | |
-| SAR result | 995 | 64 | 64 (model) |
-| Tracking move in CONFIRM | 1250 | 64 to 65 with the trial unit on | |
-| Code and trial at LOCK | 1282 | 65 and 1 | 65 and 1 (model) |
-| Error at LOCK | 1282 | -1.7 ps, still moving by -0.05 ps a cycle | -1.5 ps (run b) |
+| Error at code 64 before the SAR | 40 to 80 | -8.34 ps | -6.95 ps (run b) |
+| SAR trials, trial unit on | 97 to 993 | 64, 32, 48, 56, 60, 62, 63 | |
+| Largest error during the search | 352 | +367 ps (trial at code 32) | |
+| SAR result | 994 | 63 | 63 (model) |
+| Code and trial unit at LOCK | 1121 (22.45 us) | 63 and 0, no tracking move in CONFIRM | 64 and 1 (model) |
+| Error after LOCK, last 20 cycles | 1162 to 1181 | -0.12 ps, moving by -0.002 ps a cycle | -3.05 ps at code 64 with the trial unit on (run b) |
+| Sampler decisions beyond 5 ps that agree | 0 to 1181 | 890 of 890 (100%) | 12 of 12 |
 
-The SAR's result and the code at LOCK agree with the two-run bench, and the errors at the same settings agree within 0.5 ps once settled. The earlier run a and SAR model of the same run ended at code 65 with the trial unit off. The error at code 64 before the SAR is the one figure that differs (-2.0 against +2.2 ps), because the logic's outputs are low through the operating point, so the run starts at code 0 and steps to 64 after 1 ns. The error peaked at +34 ps and was still moving by about 0.05 ps a cycle when the bias wait ended, and the tail's source was not traced. Use the figure after the SAR at code 64 instead.
-
-The run stopped at LOCK, so the 60 cycles after it were not simulated. The script's `resume` halted at once on the LOCK condition it had just met, which ngspice reported as an interrupted run. The script now deletes that stop before resuming, and that change has not been run yet.
+The SAR on transistors reached the same result as the SAR model (63). The model then moved to code 64 with the trial unit on in CONFIRM, while the transistor run stayed at code 63 with it off, where the free loop sits within 0.35 ps of zero. Run a's balance puts code 63 with the trial unit off at about +0.9 ps and code 64 with it on at -3.0 ps, so the two final settings are neighbours on either side of the balance. The error at code 64 before the SAR is 1.4 ps more negative than in run b, because the tail of the start (code 0 through the operating point, then 64 after 1 ns) has not fully settled by cycle 40. Every one of the 890 decisions agreed, with errors from -9 ps to +367 ps.
 
 ## Lowest legal Ii at ff_hot
 
@@ -196,6 +196,8 @@ Note that the carry from code 63 to 64 kicks the loop. A second run of the bench
 - The integral pump's charge rises by 9 to 12 uA x skew near zero skew, against an Ii of 6 uA, so a trim LSB moves the static error by about 7.5 ps instead of the 13.7 ps that Ii alone gives.
 
 ## Design failures
+
+**Each stop of the whole SAR run reads as a failure.** The first `make trim` after the resume fix ran its whole transient and wrote its waveform, but the script failed on "tran simulation interrupted", which ngspice prints at every `stop` it meets. At the LOCK stop ngspice also printed "doAnalyses: Too many iterations without convergence", and the run still resumed from that point to the second stop without a step in vi or vp. `benches/trim_sar.py` now removes exactly these two stop messages from the log before the check, fails unless it finds both, and measures the waveform in a function of its own. The fixed script has been run only on that run's log and waveform, not end to end.
 
 **fb pulse read back from lag broke the operating point.** The first 0.88 ns fb was made by a B source from the oscillator's lag output. With any dependence on v(lag) in that source, gmin and source stepping both failed at tt, even with a far softer pulse. The pulse is now shaped inside the Verilog-A model by its `high` parameter, so the matrix has the same structure as before, and the operating point converges.
 
