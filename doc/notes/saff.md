@@ -111,7 +111,7 @@ divider bench loads fb with copies of these input devices and must use the new s
 
 ## Decisions in the core's benches
 
-The trim bench and run b of the loop bench read q in their transistor runs. Each prints `sampler_agree_pct`, the share of decisions that agree with the sign of the fb edge error at the PFD, counted over cycles whose error lies beyond 5 ps. q is read at the falling REF_CLK edge, where the logic samples it. The trim note describes the measurement, and the row `sampler_agreement` asks for 100% in the trim bench at every corner. In these runs fb is high for 0.88 ns, the divider's pulse at N = 20, which is shorter than the 2 ns of the port table. The trim bench takes it from `FB_HIGH` in `benches/pump_deck.py`, and the loop bench from the divider itself.
+The trim bench, run b of the loop bench and the whole SAR on transistors read q in their transistor runs. Each prints `sampler_agree_pct`, the share of decisions that agree with the sign of the fb edge error at the PFD, counted over cycles whose error lies beyond 5 ps. q is read at the falling REF_CLK edge, where the logic samples it. The trim note describes the measurement, and the row `sampler_agreement` asks for 100% in the trim bench at every corner. In these runs fb is high for 0.88 ns, the divider's pulse at N = 20, which is shorter than the 2 ns of the port table. The trim benches take it from `FB_HIGH` in `benches/pump_deck.py`, and the loop bench from the divider itself.
 
 | Run | Corner | Decisions beyond 5 ps | Agreeing |
 |---|---|---|---|
@@ -120,8 +120,9 @@ The trim bench and run b of the loop bench read q in their transistor runs. Each
 | trim bench, run a and run b | ff_cold | 18 | 18 |
 | trim bench, run a and run b | ff_hot | 21 | 21 |
 | loop bench, run b (extracted VCO) | tt | 11 | 11 |
+| whole SAR on transistors (`make trim`) | tt | 890 | 890 |
 
-All of these are schematic runs without mismatch on this revision. In the loop run every counted cycle has fb early, while the trim bench's run a gives three cycles on each side at every corner. The runs keep fb within about 225 ps of REF_CLK, so they do not cover the case of the design review ("Review of the built design", R24) in which a 0.85 ns fb 1 ns early at ss_hot leaves q stale.
+All of these are schematic runs without mismatch on this revision. In the loop run every counted cycle has fb early, while the trim bench's run a gives three cycles on each side at every corner. The runs keep fb within about 370 ps of REF_CLK, so they do not cover the case of the design review ("Review of the built design", R24) in which a 0.85 ns fb 1 ns early at ss_hot leaves q stale.
 
 ## Design issues met
 
