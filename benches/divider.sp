@@ -172,9 +172,10 @@ while index < count
     let narrowest = width
   end
 
-* compare with N clock periods and the fixed start
-* The first fb edge comes 9 clk_div falls after release when p4 is low and 17 when it is high.
-  let start = 9 + 8*bit4
+* compare with N clock periods and the first period
+* Reset falls a quarter period before a clk_div fall, and clk0 follows about half a period later, so the
+* first fb edge comes about N clk periods after release.
+  let start = n
   let right = 0
   if e1 > 0 & e3 > 0
     if abs(cycles1 - n) < 0.3 & abs(cycles2 - n) < 0.3 & abs(first - start) < 0.8

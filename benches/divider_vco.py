@@ -16,6 +16,12 @@ import measure  # noqa: E402
 
 # Step the moduli with p4 set first, so the only change across 16 is the clean one from 31 down to 10.
 MODULI = tuple(range(16, 32)) + tuple(range(10, 16))
+
+# Release the reset once for each of these. They stop the release ripple at every cell, or skip it (p0 high),
+# and the first one is the start of the stepped run.
+FIRST_MODULI = (16, 10, 13, 15, 20, 24, 31)
+RESET_HOLD = 1e-9
+FULL_SWING = 0.9
 VI_FAST = 1.25
 RELEASE_AT = 4e-9
 RING_CHECK = 6e-9
@@ -38,6 +44,9 @@ SETTLED = 0.1
 # Keep the hidden transient operating point off, so a failed one stops the run.
 OPERATING_POINT = "optran 0 1 1 0 1u 0"
 PROBES = "v(outp) v(outn) v(fb) v(clk_div) v(p4) v(p3) v(p2) v(p1) v(p0)"
+
+# Count on the divider's own clock and fb flip-flop, whose clk-to-Q is a small part of a clk period.
+RELEASE_PROBES = "v(outp) v(outn) v(fb) v(div_reset) v(xdiv.clk0) v(xdiv.fb_q)"
 FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
                      r"gmin stepping failed|source stepping failed|\bfailed\b).*$")
 
@@ -82,13 +91,56 @@ def bit_sources(moduli, lag=CHANGE_LAG):
     return "\n".join(lines)
 
 
-def circuit(environment, moduli, first, period, release):
-    """The blocks, their supplies and the logic's bits, with p stepped from the fb rise at first."""
+def stepped_controls(moduli, release):
+    """div_reset released once, then p stepped after the fb rises, timed by the parameters tfirst and ts."""
+    return f"""* divider reset, released once the ring runs
+vctl_div_reset ctl_div_reset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)
+rctl_div_reset ctl_div_reset div_reset 1k
+
+* modulus steps
+{bit_sources(moduli)}
+"""
+
+
+def release_schedule(guess, moduli=FIRST_MODULI, release=RELEASE_AT):
+    """(modulus, release, stop) for each release of the reset, the first one run to its second fb rise."""
+    schedule = []
+    for index, modulus in enumerate(moduli):
+        cycles = 2 * modulus + 4 if index == 0 else modulus + 3
+        stop = release + cycles * guess + 0.5e-9
+        schedule.append((modulus, release, stop))
+        release = stop + RESET_HOLD
+    return schedule
+
+
+def release_controls(schedule):
+    """div_reset set again after each first fb rise, and p changed while it is set."""
+    reset = [f"0 {{vdd}}"]
+    bits = [[f"0 {{{(schedule[0][0] >> bit) & 1}*vdd}}"] for bit in range(5)]
+    for index, (modulus, release, stop) in enumerate(schedule):
+        reset += [f"{release:.6e} {{vdd}}", f"{release + EDGE:.6e} 0", f"{stop:.6e} 0", f"{stop + EDGE:.6e} {{vdd}}"]
+        if index + 1 < len(schedule):
+            change = stop + 2 * EDGE
+            following = schedule[index + 1][0]
+            for bit in range(5):
+                bits[bit] += [f"{change:.6e} {{{(modulus >> bit) & 1}*vdd}}",
+                              f"{change + EDGE:.6e} {{{(following >> bit) & 1}*vdd}}"]
+    lines = ["* divider reset, set again after each first fb rise",
+             f"vctl_div_reset ctl_div_reset 0 pwl({' '.join(reset)})",
+             "rctl_div_reset ctl_div_reset div_reset 1k", "", "* modulus for each release"]
+    for bit in range(5):
+        lines.append(f"vctl_p{bit} ctl_p{bit} 0 pwl({' '.join(bits[bit])})")
+        lines.append(f"rctl_p{bit} ctl_p{bit} p{bit} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def circuit(environment, controls, first=1.0, period=1e-9):
+    """The blocks, their supplies and the logic's bits, with the reset and p sources given."""
     return f"""* divider on the fastest vco
 .include {environment['SIGNOFF_HEADER']}
 .include {environment['SIGNOFF_NETLIST']}
 .option num_threads=1 method=trap klu
-.param tfirst={first:.6e} ts={period:.6e} release={release:.6e}
+.param tfirst={first:.6e} ts={period:.6e}
 
 * supplies
 vvdda vdda 0 {{vdd}}
@@ -105,13 +157,7 @@ rctl_band2 ctl_band band2 1k
 rctl_band1 ctl_band band1 1k
 rctl_band0 ctl_band band0 1k
 
-* divider reset, released once the ring runs
-vctl_div_reset ctl_div_reset 0 pwl(0 {{vdd}} {{release}} {{vdd}} {{release+{EDGE:g}}} 0)
-rctl_div_reset ctl_div_reset div_reset 1k
-
-* modulus steps
-{bit_sources(moduli)}
-
+{controls}
 * bias and the input devices of its other consumers
 xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias
 xdpp ib_pp ib_pp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ proportional pump unit source
@@ -170,13 +216,13 @@ cw_ib_buf ib_buf vssa 3f
 ikickp 0 outp pulse(0 50u 0.1n 50p 50p 150p 1)
 ikickn outn 0 pulse(0 50u 0.1n 50p 50p 150p 1)
 
-.save {PROBES}
 """
 
 
 def ring_deck(environment, moduli=MODULI):
-    """The ring with the divider held in reset, to size the start run."""
-    return circuit(environment, moduli, 1.0, 1e-9, 1.0) + f""".control
+    """The ring with the divider held in reset, to size the release run."""
+    return circuit(environment, stepped_controls(moduli, 1.0)) + f""".save {PROBES}
+.control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
@@ -190,17 +236,19 @@ quit
 """
 
 
-def start_deck(environment, guess, moduli=MODULI):
-    """The divider released, up to its second fb rise."""
-    stop = RELEASE_AT + (4 + 2 * moduli[0]) * guess
-    return circuit(environment, moduli, 1.0, 1e-9, RELEASE_AT) + f""".control
+def release_deck(environment, guess, moduli=FIRST_MODULI):
+    """The divider released once for each modulus, up to its first fb rise, the first up to its second."""
+    schedule = release_schedule(guess, moduli)
+    stop = schedule[-1][2]
+    return circuit(environment, release_controls(schedule)) + f""".save {RELEASE_PROBES}
+.control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
 {OPERATING_POINT}
-echo "divider: releasing the reset, run to {stop * 1e9:.1f} ns"
+echo "divider: releasing the reset {len(schedule)} times, run to {stop * 1e9:.1f} ns"
 tran 10p {stop:.6e} 0 {guess / STEPS_PER_PERIOD:.4e}
-wrdata divider_start.txt {PROBES}
+wrdata divider_release.txt {RELEASE_PROBES}
 quit
 .endc
 .end
@@ -208,9 +256,10 @@ quit
 
 
 def steps_deck(environment, first, period, moduli=MODULI):
-    """From reset through every modulus, p stepped after the fb rises the start run predicts."""
+    """From reset through every modulus, p stepped after the fb rises the release run predicts."""
     stop = first + (run_length(moduli) + 1.5) * period
-    return circuit(environment, moduli, first, period, RELEASE_AT) + f""".control
+    return circuit(environment, stepped_controls(moduli, RELEASE_AT), first, period) + f""".save {PROBES}
+.control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
@@ -320,6 +369,80 @@ def first_cycle(table, supply, release=RELEASE_AT):
     return float(fb_rises[0]), float((inside[-1] - inside[0]) / (len(inside) - 1))
 
 
+def require(table, names):
+    """Stop on a waveform the run did not write."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"no {', '.join(missing)} in the run's waveforms")
+
+
+def first_edges(table, schedule, supply):
+    """(modulus, counted edges, clk periods, runts) from each release to its first fb rise.
+
+    The count is of clk0 pulses from the release up to the fb flip-flop's rise, so the edge that raised fb is
+    the last one counted. A pulse that does not reach FULL_SWING of the supply, which a release just before a
+    clk_div rise can leave, is not counted but reported. None stands for a release with no fb rise in time."""
+    require(table, ("time", "v(div_reset)", "v(xdiv.clk0)", "v(xdiv.fb_q)", "v(fb)", "v(outp)", "v(outn)"))
+    time = table["time"]
+    releases = measure.crossings(time, table["v(div_reset)"], supply / 2, rising=False)
+    clock = measure.crossings(time, table["v(xdiv.clk0)"], supply / 2)
+    clock_falls = measure.crossings(time, table["v(xdiv.clk0)"], supply / 2, rising=False)
+    flip_flop = measure.crossings(time, table["v(xdiv.fb_q)"], supply / 2)
+    fb_rises = measure.crossings(time, table["v(fb)"], supply / 2)
+    ring_rises = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0)
+    if len(releases) != len(schedule):
+        raise measure.MeasurementError(f"{len(releases)} releases of the reset where the schedule has {len(schedule)}")
+    if len(ring_rises) < 3:
+        raise measure.MeasurementError("fewer than three ring edges")
+    period = float(np.median(np.diff(ring_rises)))
+
+    # Find the peak of each clk0 pulse
+    wave = table["v(xdiv.clk0)"]
+    starts = np.searchsorted(time, clock)
+    ends = np.searchsorted(time, np.append(clock_falls, np.inf)[np.searchsorted(clock_falls, clock)])
+    full = np.array([wave[start:max(end, start + 1)].max() >= FULL_SWING * supply for start, end in zip(starts, ends)],
+                    dtype=bool)
+
+    found = []
+    for (modulus, _, stop), release in zip(schedule, releases):
+        set_at = flip_flop[(flip_flop > release) & (flip_flop < stop)]
+        rises = fb_rises[(fb_rises > release) & (fb_rises < stop)]
+        if len(set_at) == 0 or len(rises) == 0:
+            found.append((modulus, None, None, 0))
+            continue
+        inside = (clock > release) & (clock < set_at[0])
+        count = int(np.count_nonzero(inside & full))
+        runts = int(np.count_nonzero(inside & ~full))
+        found.append((modulus, count, float((rises[0] - release) / period), runts))
+    return found
+
+
+def fb_pulses(table, supply, start):
+    """Width of each whole fb pulse after start in clk periods, and the median delay from a clk_div fall to fb."""
+    require(table, ("time", "v(fb)", "v(clk_div)", "v(outp)", "v(outn)"))
+    time = table["time"]
+    rises = measure.crossings(time, table["v(fb)"], supply / 2)
+    falls = measure.crossings(time, table["v(fb)"], supply / 2, rising=False)
+    clock_falls = measure.crossings(time, table["v(clk_div)"], supply / 2, rising=False)
+    ring_rises = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0)
+    rises = rises[rises > start]
+    if len(rises) < 2 or len(ring_rises) < 3:
+        raise measure.MeasurementError("fewer than two fb rises or three ring edges to time fb by")
+    period = float(np.median(np.diff(ring_rises)))
+    widths = []
+    delays = []
+    for rise in rises:
+        ends = falls[falls > rise]
+        before = clock_falls[clock_falls < rise]
+        if len(ends) == 0 or len(before) == 0:
+            continue
+        widths.append(float((ends[0] - rise) / period))
+        delays.append(float(rise - before[-1]))
+    if not widths:
+        raise measure.MeasurementError("no whole fb pulse")
+    return widths, float(np.median(delays))
+
+
 def ring_frequency(table, start):
     """Mean ring frequency from its rising zero crossings after start."""
     return measure.frequency(table["time"], table["v(outp)"] - table["v(outn)"], 0.0, start)
@@ -348,38 +471,56 @@ def main():
     supply = float(environment["SIGNOFF_VDD"])
     log(f"{environment['SIGNOFF_CORNER']}: band 0, vi {VI_FAST} V, moduli {' '.join(map(str, MODULI))}, one fb cycle each")
 
-    # Time the ring, then find the first fb cycle after release
+    # Time the ring
     _, ring_seconds = run_ngspice(folder, "divider_ring", ring_deck(environment))
     guess = 1 / ring_frequency(measure.read_table(folder / "divider_ring.txt"), RING_CHECK / 2)
     log(f"ring at {1e-9 / guess:.3f} GHz with the divider in reset")
-    _, start_seconds = run_ngspice(folder, "divider_start", start_deck(environment, guess))
-    start_seconds += ring_seconds
-    start = measure.read_table(folder / "divider_start.txt")
+
+    # Release the reset for each first-edge modulus
+    _, release_seconds = run_ngspice(folder, "divider_release", release_deck(environment, guess))
+    release_seconds += ring_seconds
+    start = measure.read_table(folder / "divider_release.txt")
+    edges = first_edges(start, release_schedule(guess), supply)
+    for modulus, count, periods, runts in edges:
+        if count is None:
+            log(f"N {modulus}: fb did not rise after release, WRONG")
+            continue
+        runt = f", {runts} clk0 runt not counted" if runts else ""
+        log(f"N {modulus}: first fb rise on counted edge {count}, {periods:.2f} clk periods after release{runt}, "
+            f"{'right' if count == modulus else 'WRONG'}")
+    print(f"first_period_ok = {sum(count == modulus for modulus, count, _, _ in edges)}")
+    print(f"first_period_tried = {len(edges)}")
+
+    # Take the first cycle of the first release
     found = first_cycle(start, supply)
-    if found is None:
+    if found is None or found[0] > release_schedule(guess)[0][2]:
         frequency = ring_frequency(start, RELEASE_AT)
         log(f"fb did not rise twice after release with the ring at {frequency / 1e9:.3f} GHz, so no modulus divides")
         print("moduli_ok = 0")
         print(f"fvco_ghz = {frequency / 1e9:.4f}")
-        print(f"cpu_s = {start_seconds:.0f}")
+        print(f"cpu_s = {release_seconds:.0f}")
         return
     first, period = found
-    log(f"first fb rise at {first * 1e9:.3f} ns, ring at {1e-9 / period:.3f} GHz, {start_seconds:.0f} CPU-s")
+    log(f"first fb rise at {first * 1e9:.3f} ns, ring at {1e-9 / period:.3f} GHz, {release_seconds:.0f} CPU-s")
 
     # Step through every modulus
     _, steps_seconds = run_ngspice(folder, "divider_run", steps_deck(environment, first, period))
-    periods, verdict, frequency = evaluate(measure.read_table(folder / "divider_run.txt"), supply)
+    run = measure.read_table(folder / "divider_run.txt")
+    periods, verdict, frequency = evaluate(run, supply)
     for modulus in MODULI:
         ratios = [ratio for _, held, ratio in periods if held == modulus]
         shown = ", ".join(f"{ratio:.3f}" for ratio in ratios) or "none"
         log(f"N {modulus}: fb periods of {shown} clk periods, {'right' if verdict[modulus] else 'WRONG'}")
+    widths, delay = fb_pulses(run, supply, first)
     log(f"steps run {steps_seconds:.0f} CPU-s")
 
     print(f"moduli_ok = {sum(verdict.values())}")
     print(f"fvco_ghz = {frequency / 1e9:.4f}")
     if periods:
         print(f"period_error_max = {max(abs(ratio - held) for _, held, ratio in periods):.4f}")
-    print(f"cpu_s = {start_seconds + steps_seconds:.0f}")
+    print(f"fb_width_min = {min(widths):.3f}")
+    print(f"fb_delay_ps = {delay * 1e12:.1f}")
+    print(f"cpu_s = {release_seconds + steps_seconds:.0f}")
 
 
 if __name__ == "__main__":

@@ -164,8 +164,31 @@ let narrow[1] = v(q)[length(v(q)) - 1] gt v(mid)[0]
 destroy all
 let narrow_ok = narrow[0] and not(narrow[1])
 
+* check the divider's narrowest fb 1 ns early and 1 ns late
+* The divider holds fb for at least 4 clk periods, which at N = 20 and 1.0 GHz is 3.9 ns once its edge delays are taken off.
+echo "checking a 3.9 ns fb pulse 1 ns early and 1 ns late"
+let wide_skew = vector(2)
+let wide_skew[0] = -1e-9
+let wide_skew[1] = 1e-9
+let divider_fb = vector(2)
+alterparam fbwidth = 3.9n
+let i = 0
+while i < 2
+  let s = wide_skew[i]
+  alterparam skew = $&s
+  reset
+  tran 5p 16n 0 5p
+  let divider_fb[i] = v(q)[length(v(q)) - 1] gt v(mid)[0]
+  let qv = divider_fb[i]
+  echo "skew $&s  q $&qv"
+  destroy all
+  let i = i + 1
+end
+let narrow_fb_right = divider_fb[0] + not(divider_fb[1])
+
 echo "sign_ok = $&sign_ok"
 echo "narrow_ok = $&narrow_ok"
+echo "narrow_fb_right = $&narrow_fb_right"
 echo "saff_zero_ps = $&saff_zero_ps"
 echo "pfd_zero_ps = $&pfd_zero_ps"
 echo "zero_offset_ps = $&zero_offset_ps"

@@ -219,3 +219,148 @@ def test_fb_load_copies_the_phase_detector_and_sampler_inputs():
     bench = (divider_vco.ROOT / "benches" / "divider_vco.py").read_text()
     load = [line for line in bench.splitlines() if line.startswith(("xpfd_", "xsaff_"))]
     assert expected and gate_devices("\n".join(load), "fb") == expected
+
+
+def pwl_points(line):
+    """(time, text) pairs of a PWL source line."""
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(fields[index]), fields[index + 1]) for index in range(0, len(fields), 2)]
+
+
+def test_release_schedule_known_answer():
+    print("two releases on a 1 ns ring")
+    schedule = divider_vco.release_schedule(1e-9, moduli=(16, 10))
+    assert schedule[0] == pytest.approx((16, 4e-9, 40.5e-9))
+    assert schedule[1] == pytest.approx((10, 41.5e-9, 55e-9))
+
+
+def test_release_controls_change_p_in_reset():
+    print("p moves from 16 to 10 only while div_reset is set")
+    schedule = divider_vco.release_schedule(1e-9, moduli=(16, 10))
+    lines = divider_vco.release_controls(schedule).splitlines()
+    reset = pwl_points(next(line for line in lines if line.startswith("vctl_div_reset")))
+    assert [round(time * 1e9, 1) for time, _ in reset[1:]] == [4.0, 4.1, 40.5, 40.6, 41.5, 41.6, 55.0, 55.1]
+    for bit in range(5):
+        points = pwl_points(next(line for line in lines if line.startswith(f"vctl_p{bit} ")))
+        assert points[0][1] == f"{{{(16 >> bit) & 1}*vdd}}" and points[-1][1] == f"{{{(10 >> bit) & 1}*vdd}}"
+        assert all(40.6e-9 < time < 41.5e-9 for time, _ in points[1:])
+
+
+def release_run(counts, clock_period=0.5e-9, schedule=None, runt=None):
+    """Waveforms of a divider released per schedule, whose fb flip-flop rises on the given counted edge.
+
+    runt is the peak in volts of a short clk0 pulse added just after each release."""
+    schedule = schedule or divider_vco.release_schedule(clock_period, moduli=(16, 10, 13))
+    time = np.arange(0.0, schedule[-1][2] + 1e-9, clock_period / 40)
+    reset = np.ones_like(time)
+    clock = np.zeros_like(time)
+    flip_flop = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for (_, release, stop), count in zip(schedule, counts):
+        reset -= ramp(time, release + 50e-12, 100e-12) - ramp(time, stop + 50e-12, 100e-12)
+
+        # clk0 runs from a quarter period after the release
+        edges = release + clock_period * (0.25 + np.arange(0, (stop - release) / clock_period - 1))
+        for edge in edges:
+            clock += ramp(time, edge, 30e-12) - ramp(time, edge + clock_period / 2, 30e-12)
+        if runt:
+            clock += (runt / SUPPLY) * (ramp(time, release + 70e-12, 20e-12) - ramp(time, release + 110e-12, 20e-12))
+        if count is not None:
+            set_at = edges[count - 1] + 60e-12
+            flip_flop += ramp(time, set_at, 30e-12) - ramp(time, set_at + 4 * clock_period, 30e-12)
+            fb += ramp(time, set_at + 100e-12, 40e-12) - ramp(time, set_at + 100e-12 + 4 * clock_period, 40e-12)
+    ring = 0.2 * np.sin(2 * np.pi * (time - 0.1e-9) / clock_period)
+    table = {"time": time, "v(div_reset)": SUPPLY * reset, "v(xdiv.clk0)": SUPPLY * clock,
+             "v(xdiv.fb_q)": SUPPLY * flip_flop, "v(fb)": SUPPLY * fb, "v(outp)": 0.4 + ring, "v(outn)": 0.4 - ring}
+    return table, schedule
+
+
+def test_first_edges_known_answer():
+    print("first fb rises on counted edges 16, 10 and 13")
+    table, schedule = release_run([16, 10, 13])
+    found = divider_vco.first_edges(table, schedule, SUPPLY)
+    assert [(modulus, count) for modulus, count, _, _ in found] == [(16, 16), (10, 10), (13, 13)]
+    # The edge that raised fb comes count - 0.75 clk periods after the release starts, fb 160 ps after
+    # that edge, and div_reset crosses half supply 50 ps after the release starts.
+    for modulus, _, periods, _ in found:
+        assert periods == pytest.approx(modulus - 0.75 + 0.22, abs=0.01)
+
+
+def test_first_edges_catch_one_early_or_late():
+    print("counted edges 17, 9 and 13")
+    table, schedule = release_run([17, 9, 13])
+    found = divider_vco.first_edges(table, schedule, SUPPLY)
+    assert [count for _, count, _, _ in found] == [17, 9, 13]
+    assert sum(count == modulus for modulus, count, _, _ in found) == 1
+
+
+def test_first_edges_skip_a_release_runt():
+    print("a clk0 pulse to 1.2 V after every release")
+    table, schedule = release_run([16, 10, 13], runt=1.2)
+    found = divider_vco.first_edges(table, schedule, SUPPLY)
+    assert [(count, runts) for _, count, _, runts in found] == [(16, 1), (10, 1), (13, 1)]
+
+
+def test_first_edges_count_a_short_full_pulse():
+    print("a clk0 pulse to the supply after every release")
+    table, schedule = release_run([16, 10, 13], runt=SUPPLY)
+    found = divider_vco.first_edges(table, schedule, SUPPLY)
+    assert [(count, runts) for _, count, _, runts in found] == [(17, 0), (11, 0), (14, 0)]
+
+
+def test_first_edges_without_fb_is_none():
+    print("no fb after the second release")
+    table, schedule = release_run([16, None, 13])
+    found = divider_vco.first_edges(table, schedule, SUPPLY)
+    assert found[1] == (10, None, None, 0) and found[2][1] == 13
+
+
+def test_first_edges_need_every_release():
+    print("div_reset released twice where the schedule has three")
+    table, schedule = release_run([16, 10, 13])
+    table["v(div_reset)"] = np.where(table["time"] > schedule[2][1] - 0.5e-9, SUPPLY, table["v(div_reset)"])
+    with pytest.raises(measure.MeasurementError):
+        divider_vco.first_edges(table, schedule, SUPPLY)
+
+
+def test_first_edges_need_the_clock_probe():
+    print("no clk0 waveform")
+    table, schedule = release_run([16, 10, 13])
+    del table["v(xdiv.clk0)"]
+    with pytest.raises(measure.MeasurementError):
+        divider_vco.first_edges(table, schedule, SUPPLY)
+
+
+def pulse_run(widths, delay=190e-12):
+    """fb pulses of the given widths in clk periods, each rising delay after a clk_div fall."""
+    time = np.arange(0.0, 40 * PERIOD, PERIOD / 40)
+    clock = np.zeros_like(time)
+    for edge in np.arange(0.5, 40) * PERIOD:
+        clock += ramp(time, edge - PERIOD / 2, 30e-12) - ramp(time, edge, 30e-12)
+    fb = np.zeros_like(time)
+    for index, width in enumerate(widths):
+        rise = (10 * index + 5.5) * PERIOD + delay
+        fb += ramp(time, rise, 40e-12) - ramp(time, rise + width * PERIOD, 40e-12)
+    ring = 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    return {"time": time, "v(fb)": SUPPLY * fb, "v(clk_div)": SUPPLY * clock, "v(outp)": 0.4 + ring, "v(outn)": 0.4 - ring}
+
+
+def test_fb_pulses_known_answer():
+    print("fb 7 then 4 clk periods wide, 190 ps after clk_div falls")
+    widths, delay = divider_vco.fb_pulses(pulse_run([7, 4, 5]), SUPPLY, 0.0)
+    assert widths == pytest.approx([7, 4, 5], abs=0.01)
+    assert delay == pytest.approx(190e-12, abs=2e-12)
+
+
+def test_fb_pulses_narrowest_in_either_order():
+    print("fb 4 then 7 clk periods wide")
+    assert min(divider_vco.fb_pulses(pulse_run([4, 7, 5]), SUPPLY, 0.0)[0]) == pytest.approx(4, abs=0.01)
+    assert min(divider_vco.fb_pulses(pulse_run([7, 5, 4]), SUPPLY, 0.0)[0]) == pytest.approx(4, abs=0.01)
+
+
+def test_fb_pulses_without_fb_fail():
+    print("fb never rises")
+    table = pulse_run([4, 7, 5])
+    table["v(fb)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasurementError):
+        divider_vco.fb_pulses(table, SUPPLY, 0.0)
