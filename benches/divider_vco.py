@@ -376,12 +376,18 @@ def require(table, names):
         raise measure.MeasurementError(f"no {', '.join(missing)} in the run's waveforms")
 
 
+def first_period_right(modulus, count, runts):
+    """Whether the first fb rise came on the Nth edge, a clk0 runt counted or not."""
+    return count is not None and count <= modulus <= count + runts
+
+
 def first_edges(table, schedule, supply):
     """(modulus, counted edges, clk periods, runts) from each release to its first fb rise.
 
     The count is of clk0 pulses from the release up to the fb flip-flop's rise, so the edge that raised fb is
     the last one counted. A pulse that does not reach FULL_SWING of the supply, which a release just before a
-    clk_div rise can leave, is not counted but reported. None stands for a release with no fb rise in time."""
+    clk_div rise can leave, is not counted but reported, because the divider may or may not count it. None
+    stands for a release with no fb rise in time."""
     require(table, ("time", "v(div_reset)", "v(xdiv.clk0)", "v(xdiv.fb_q)", "v(fb)", "v(outp)", "v(outn)"))
     time = table["time"]
     releases = measure.crossings(time, table["v(div_reset)"], supply / 2, rising=False)
@@ -487,8 +493,8 @@ def main():
             continue
         runt = f", {runts} clk0 runt not counted" if runts else ""
         log(f"N {modulus}: first fb rise on counted edge {count}, {periods:.2f} clk periods after release{runt}, "
-            f"{'right' if count == modulus else 'WRONG'}")
-    print(f"first_period_ok = {sum(count == modulus for modulus, count, _, _ in edges)}")
+            f"{'right' if first_period_right(modulus, count, runts) else 'WRONG'}")
+    print(f"first_period_ok = {sum(first_period_right(*edge[:2], edge[3]) for edge in edges)}")
     print(f"first_period_tried = {len(edges)}")
 
     # Take the first cycle of the first release

@@ -301,6 +301,14 @@ def test_first_edges_skip_a_release_runt():
     assert [(count, runts) for _, count, _, runts in found] == [(16, 1), (10, 1), (13, 1)]
 
 
+def test_a_runt_may_count_or_not():
+    print("N = 13 on edge 12 or 13 with one runt, and on 12 or 14 without")
+    assert divider_vco.first_period_right(13, 13, 1) and divider_vco.first_period_right(13, 12, 1)
+    assert not divider_vco.first_period_right(13, 11, 1)
+    assert not divider_vco.first_period_right(13, 12, 0) and not divider_vco.first_period_right(13, 14, 0)
+    assert not divider_vco.first_period_right(13, None, 0)
+
+
 def test_first_edges_count_a_short_full_pulse():
     print("a clk0 pulse to the supply after every release")
     table, schedule = release_run([16, 10, 13], runt=SUPPLY)

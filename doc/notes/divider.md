@@ -1,8 +1,8 @@
 # Divider
 
 The divider is a chain of four 2/3 cells in true single-phase clock (TSPC) logic,
-clocked by clk_div from the output buffer. A NOR gate of clk and reset forms the
-internal clock clk0, so the divider counts the falling edges of clk_div (the rising
+clocked by clk_div from the output buffer. A NOR gate of clk and a delayed reset forms
+the internal clock clk0, so the divider counts the falling edges of clk_div (the rising
 edges of clk_out). Cell 0 runs on clk0, and each later cell runs on the count output
 of the cell before it, buffered by two inverters. A cell holds two positive-edge
 flip-flops: a count flip-flop (Q1, the cell's output clock) and a delay flip-flop (Q2,
@@ -21,27 +21,40 @@ window of cell 2 holds it high, cell 3 drops out of the count, and the chain div
 every N from 10 to 31.
 
 The window that reaches cell 0 (mod0) is high for two or three clk periods once per
-output cycle. A flip-flop clocked by clk0 samples it while cell 0 is in its delay or
-swallow state, and two inverters drive fb. The rising edge of fb is therefore one
-flip-flop after a clk0 edge, and the ripple through the later cells never reaches it.
-fb is high for one clk period when p0 is 0 and two when p0 is 1. Note that mod0 rises
-late in the clk period before it is sampled (at 3 GHz only just before the next
-edge), so it must not be sampled on that edge.
+output cycle. A flip-flop clocked by clk0 sets fb when it finds mod0 high while cell 0
+is in its delay state (Q2 of cell 0 high), and two inverters drive fb. The rising edge
+of fb is therefore one flip-flop after a clk0 edge, and the ripple through the later
+cells never reaches it. Note that mod0 rises late in the clk period before it is
+sampled (at 3 GHz only just before the next edge), so it must not be sampled on that
+edge.
 
-The count and delay flip-flops of cells 1 to 3 take their own Q1 back through two
-inverters (the clock buffer of the next cell, or an added inverter in cell 3). Cell 0
-takes Q1 back directly, to keep its loop short at 3 GHz.
+The same flip-flop holds fb high until it finds Q2 of cell 0 and Q2 of cell 1 high
+together. fb is then high for 4 + p0 + 2 p1 clk periods, 4 to 7, less the difference
+of its edge delays. At N = 20 and 1.0 GHz that is at least 3.9 ns, and every lower N
+gives more. The sampler needs 2 ns.
+Both edges of fb come from the one flip-flop, and the hold adds nothing to the path of
+the rising edge. Q2 of cell 0 falls on the edge that raises fb, well before Q2 of
+cell 1 can change, so the hold has no gap after that edge.
 
-The netlist holds 180 MOSFETs: 165 for the divider itself and 15 for the reset. The
-earlier version, with a modulus flip-flop in every cell, static swallow gates and
-static p latches, held 224 without a reset.
+The count and delay flip-flops of every cell take their own Q1 back through two
+inverters (the clock buffer of the next cell, or an added inverter in cell 3). In each
+swallow stack Q2 sits at the ground end, with the static bit at the top and the window
+in the middle. A rise of Q2 can then only discharge the stack, and the window from the
+cell above changes only after Q1 of the cell has risen, while Q1 holds the first stage
+low (see Design failures). The delayed Q1 of cell 0 limits the divider to about
+2.6 GHz at ff_cold, against 2.09 GHz for the drawn ring at its fastest.
+
+The netlist holds 199 MOSFETs: 173 for the divider itself and 26 for the reset and its
+release. The earlier version, with a modulus flip-flop in every cell, static swallow
+gates and static p latches, held 224 without a reset. The version before the fb hold
+and the reset from p held 180 (165 and 15).
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | clk_div, full-swing CMOS clock, falling edges are counted |
 | p4 .. p0 | in | modulus N in binary, static CMOS levels, legal 10 to 31 |
 | reset | in | div_reset, active high, 1.8 V CMOS from the logic, asynchronous |
-| fb | out | high for one (p0 = 0) or two (p0 = 1) clk periods each N clk periods, drives the PFD and the sampler |
+| fb | out | rises every N clk periods and stays high for 4 + p0 + 2 p1 of them, drives the PFD and the sampler |
 | vddd, vssd | supply | digital supply |
 
 ## Loading the modulus
@@ -76,38 +89,45 @@ starts or accept one phase error on a change upward across 16.
 
 ## Reset
 
-While reset is high the NOR gate holds clk0 low. Cell 0 and the fb flip-flop then sit
-with their first stage following its input and their second stage precharged, and
-because every Q1 is cleared, every later cell clock is low too. Each flip-flop output
-is then held only by its own charge, so one minimum nfet per output clears it without a
-fight (nine in all: Q1 and Q2 of each cell, and the fb flip-flop). A series pfet and a
-pull-down on the load strobe open the modulus latches, so bit0 to bit4 follow p. In
-reset every storage node of the divider is therefore driven, fb is low, and the DC
-operating point has one solution whatever level clk_div sits at.
+While reset is high the clock gate holds clk0 low and a second NOR gate holds clk1
+low. Cell 0 is set to the state that follows an fb edge, Q1 = not p0 and Q2 = 0.
+Cells 1 to 3 wait in their delay state (Q1 = 0, Q2 = 1), and the fb flip-flop is
+cleared. Every cell clock is low, so each flip-flop output is held only by its own
+charge, and a minimum device sets it without a fight (a p0-steered pair on Q1 of cell 0,
+pfets on Q2 of cells 1 to 3 and nfets elsewhere). A series pfet and a pull-down on the
+load strobe open the modulus latches, so bit0 to bit4 follow p. In reset every storage
+node of the divider is therefore driven, fb is low, and the DC operating point has one
+solution whatever level clk_div sits at.
 
-With every Q low, each cell is in the state that follows a swallow, and its next
-clock moves it onto its normal cycle with p already loaded. The first rising edge of
-fb comes on the 9th counted edge after the release when p4 is low and on the 17th when
-p4 is high, and every fb period from there on is N clk_div periods. A cycle-level model
-of the logic gives this for every N from 10 to 31, and the transistor runs below agree.
-The same model, started without a reset from each of the 512 flip-flop states, gave at
-most three wrong fb periods before settling, so the reset serves the operating point
-and a known first edge rather than an escape from a lockup.
+The release runs in two steps. clk1 is freed at once, and clk0 200 to 330 ps later,
+through an inverter with a 0.5 um pfet and a sharpening inverter (the delay is
+330 ps at ss_hot and 200 ps at ff_cold and ff_hot). When p0 is low, Q1 of cell 0 is
+high, so the release raises clk1, and cells 1 to 3 ripple into the state that follows
+an fb edge. Each cell that sees a clock takes Q1 = not p and Q2 = 0, and the ripple
+stops at the first cell whose p bit is high. When p0 is high nothing moves, which is
+the state that follows an fb edge already. Cell 1 must see a whole clock pulse before
+the first clk0 edge takes Q1 of cell 0 low again, which the delay of clk0 gives it.
 
-| After release | p4 = 0 (N = 10 to 15) | p4 = 1 (N = 16 to 31) |
-|---|---|---|
-| Counted edges to the first fb rise | 9 | 17 |
-| First fb period | N | N |
+From there the first fb rise comes on the Nth counted edge. A cycle-level model of the
+logic gives this for every N from 10 to 31, and the transistor runs below agree. The
+same model, started without a reset from each of the 512 states of the nine
+flip-flops, gave at most two wrong fb periods before settling, so the reset serves the
+operating point and the first edge rather than an escape from a lockup.
 
-The release is asynchronous to clk_div. If reset falls while clk_div is high, the
-first counted edge is the next fall of clk_div. If it falls while clk_div is low, clk0
-rises at the release, and the release itself is the first counted edge. If it falls
-together with a falling edge of clk_div, that edge may or may not be counted, so the
-first fb edge moves by one clk_div period. The state is not corrupted, because at the
-first edge only the count flip-flop of cell 0 changes (its delay flip-flop and the fb
-flip-flop load the zero they already hold). The logic should hold div_reset while the
-loop is preset and release it once clk_div runs. fb stays low from the release to its
-first edge.
+| After release | Every N from 10 to 31 |
+|---|---|
+| Counted edges to the first fb rise | N |
+| Every later fb period | N |
+
+The first counted edge is the first rise of clk0 once clk0 is freed. If clk_div is low
+at that moment, clk0 rises then. Otherwise it rises at the next fall of clk_div. The
+first fb edge therefore comes between N - 1 and N clk periods after the release, plus
+the release delay and the delay from clk to fb. If clk0 is freed just before clk_div
+rises, clk0 carries a short pulse, which the divider may or may not count, so the
+first fb edge can move by one clk period. Whether such a pulse can leave cell 0 half
+switched was not simulated. The logic should hold div_reset while the loop is preset
+and release it on the reference edge from which fb should follow one reference period
+later. fb stays low from the release to its first edge.
 
 ## Results
 
@@ -125,11 +145,25 @@ left out because it would add a fifth to the cost of every step. If you resize t
 input devices of either block, you must copy them into the script.
 
 The script makes three runs at each corner. The first times the ring with the divider
-in reset, and the second releases the reset and finds the first two fb rises. The
-third runs from the same reset through every modulus, 16 to 31 and then 10 to 15, one
-fb cycle each, with every change of p placed 2.5 clk periods after an fb rise by the
-ring period and the first rise just measured. Each fb period is then judged from the
-waveforms alone:
+in reset. The second releases the reset seven times, with N = 16, 10, 13, 15, 20, 24
+and 31. It sets the reset again about three clk periods after each first fb rise and
+holds it for 1 ns, changing p while it is set.
+These moduli stop the release ripple at every cell or skip it. The first release runs
+on to its second fb rise. The third run starts from the same reset with the same first
+release and goes through every modulus, 16 to 31 and then 10 to 15, one fb cycle each,
+with every change of p placed 2.5 clk periods after an fb rise by the ring period and
+the first rise just measured.
+
+For each release the script counts the rises of clk0 from the release up to the rise
+of the fb flip-flop's output, both probed inside the divider (xdiv.clk0 and xdiv.fb_q).
+The edge that raised fb is thus the last one counted, and its clk-to-Q delay is a small
+part of a clk period. A clk0 pulse that does not reach 90% of the supply is reported
+and not counted. Such a runt comes from a release just before a rise of clk_div, and
+the divider may or may not count it (on the deck described at the end of this note, a
+runt to 1.39 V was counted at tt and 0.5 GHz). A release with a runt is therefore right on either count.
+first_period_ok is the number of releases whose first fb rise came on the Nth edge.
+
+Each fb period of the third run is then judged from the waveforms alone:
 
 - Its modulus is the value that p held, every bit within 10% of a rail, for the 5 ring
   periods before its first edge. The latches close one to two clk periods before that
@@ -143,7 +177,13 @@ waveforms alone:
 
 When a cycle is wrong, the later changes of p fall at other points of their cycles and
 some moduli get no judged period, so a moduli_ok under 22 is a lower bound. The script
-prints moduli_ok = 0 with the ring frequency if fb does not rise twice after release.
+prints moduli_ok = 0 with the ring frequency if fb does not rise twice after the first
+release. It also prints the narrowest fb pulse of the third run in clk periods
+(fb_width_min) and the median delay from a fall of clk_div to the rise of fb
+(fb_delay_ps).
+
+The tables below come from earlier versions of the divider. The present figures are
+under "With the fb hold and the reset from p" at the end of this note.
 
 The table gives the schematic VCO (the drawn VCO was not in this configuration yet)
 with the current output buffer and divider, each run by
@@ -181,7 +221,9 @@ divider, the buffer and the two detectors each have their own vddd source, so th
 power is the divider's alone. The deck needs the kit's standard cell netlist loaded with
 the models.
 
-The run at tt (2.0 GHz, schematic netlist) gave these figures. It was made with
+The testbench now expects the first fb edge about N clk periods after release. It was
+not run again after the fb hold and the reset from p, so the figures below are from the
+netlist before them. The run at tt (2.0 GHz, schematic netlist) gave these figures. It was made with
 `signoff sim` from a configuration, not committed, that lists the deck as a bench with
 the divider, output buffer, bias, PFD and sampler as cells and the standard cell
 netlist as an include, and it took 924 CPU seconds.
@@ -216,6 +258,49 @@ The fb widths fall short of whole clk periods by 45 to 80 ps, the difference bet
 the rising and falling delays from clk to fb.
 
 ## Design failures
+
+**fb was narrower than the sampler needs.** The fb flip-flop sampled the window of
+cell 0 only, so fb was high for one clk period (two with p0 high), less the difference
+of its edge delays (0.85 to 0.91 clk periods). At N = 20 that is 0.88 ns, while the
+sampler decides only while ref and fb are both high, and at ss_hot with fb 1 ns early
+its output never updated (the design review, "Review of the built design", R24). The
+flip-flop now holds fb until Q2 of cells 0 and 1 are both high, 4 to 7 clk periods,
+which adds eight devices (an inverter for Q2 of cell 0 and the hold branch).
+
+**A hold on Q1 of cell 0 dropped fb after one period at 3 GHz.** The first hold term
+was "Q1 of cell 0 and Q2 of cell 1 not both high". In a cycle-level model it gave 3 to
+6 clk periods, but at ff_cold and 3.13 GHz fb was 0.86 clk periods wide. On the edge
+that raises fb, Q1 of cell 0 rises at once while Q2 of cell 1 falls only about 160 ps
+later, after cell 1 has been clocked, so the hold term was false for that time and the
+first stage of the flip-flop was discharged. It could not recharge in the 130 ps of
+clk-low time left. The hold now uses Q2 of cell 0, which falls on that edge within one
+flip-flop delay and stays low for a clk period.
+
+**The first fb came after 9 or 17 counts.** Reset cleared every Q, which is the state
+after the last swallow of a cycle. From there the first fb rise came on the 9th counted
+edge (p4 low) or the 17th (p4 high) for every N, so after the logic's alignment fb was
+early by up to 8 clk periods (R25). The state that follows an fb edge needs Q1 of cell 0
+high when p0 is low, which would hold clk1 high in reset and leave the first two stages
+of cell 1 without a DC level. Reset now sets cell 0 from p0, holds clk1 low, and frees
+clk1 before clk0, so that the release itself clocks cells 1 to 3 into place (see
+Reset). The fb flip-flop sets only in the delay state of cell 0, not in its swallow
+state, because with p0 high the swallow state is the reset state and fb would have
+risen on the first edge. This added eleven devices.
+
+**The cells lost their swallows at ff_hot below 1.5 GHz.** Found while the above was
+checked on a deck made for this purpose (not kept), with an ideal clock of 60 ps edges
+into the divider's clk and 25 fF on fb. At ff_hot, with the clock at N x 50 MHz, the
+earlier netlist divided by 9, 11, 12, 14 and 15 for N = 11, 13, 15, 17 and 19, and at
+2.0 GHz it was right. Each swallow stack had Q2 next to the first stage. While Q2 was low, the nodes below it charged to
+about 1.2 V, and when Q2 rose after a clock edge it shared that charge into the first
+stage, which floats while the clock is high, lifting it to 0.6 to 0.8 V. At ff_hot the
+second stage then discharged within a long clock high phase, and Q1 rose half way. In
+cell 0, which took Q1 straight back, this happened every cycle with p0 high. Cells 1 to 3
+took Q1 back through two inverters, which held the first stage low only until about
+the moment Q2 rose. With only cell 0 changed to take Q1 from clk1, N = 14 and 15 still
+failed at 0.70 and 0.75 GHz, through cell 1. The loop runs there (N x 50 MHz), while the
+sign-off bench runs at the fastest ring, which is why no row saw it. Q2 now sits at the ground end of every stack,
+and cell 0 takes Q1 back from clk1, as cells 1 to 3 do.
 
 **The output buffer stopped at the fastest VCO.** At ff_cold, with the VCO in band 0,
 vi at 1.25 V and vp at v_pref (1.046 V), the ring runs at 3.14 GHz with 0.16 V peak to
@@ -307,3 +392,43 @@ With the mended ring the bench gives these figures (`signoff sim signoff/bearclk
 | CPU time of the command (s) | 347 | 355 | 399 | 347 |
 
 The phase detector's and the sampler's fb devices grew after these runs, and the bench's copy of them with them. ff_cold and ss_hot were run again with the larger fb load and still divide all 22 moduli, with a period error of 0.012 and 0.007 clk periods at 345 and 313 CPU seconds.
+
+## With the fb hold and the reset from p
+
+The present netlist (199 MOSFETs) gives these figures on the drawn VCO's extraction,
+each from `signoff sim signoff/bearclk.toml divider --corner C`. CPU time is the user
+time of the command on a shared machine.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| fvco_ghz (band 0, vi 1.25 V) | 1.477 | 1.050 | 2.092 | 1.553 |
+| moduli_ok (of 22) | 22 | 22 | 22 | 22 |
+| first_period_ok (of 7) | 7 | 7 | 7 | 7 |
+| period_error_max (clk periods) | 0.012 | 0.011 | 0.012 | 0.009 |
+| fb_width_min (clk periods) | 3.930 | 3.935 | 3.921 | 3.941 |
+| fb_delay_ps (clk_div fall to fb rise) | 242.4 | 310.0 | 193.6 | 206.4 |
+| CPU time of the command (s) | 316 | 359 | 403 | 370 |
+
+The release run replaces the earlier start run. The bench took 316 to 403 CPU-seconds
+a corner, against 347 to 399 before the change, on the same kind of shared machine.
+
+The divider was also run at the loop's own clock rates on the deck made for this
+purpose (ideal clock with 60 ps edges, 25 fF on fb, schematic). For every N from 10 to
+20, with the clock at N x 50 MHz, the first fb rise came on the Nth edge and the next
+fb period was N clk periods, at tt, ss_hot, ff_cold and ff_hot. Three of these releases
+left a clk0 runt. The divider counted it at tt (N = 10) and ff_cold (N = 12), and
+ignored it at ff_hot (N = 13). The same deck
+gave the figures below at N = 20 and 1.0 GHz. The earlier netlist's delays come from
+the same deck.
+
+| Figure at N = 20, 1.0 GHz | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| fb width (ns) | 3.96 | 3.94 | 3.96 | 3.96 |
+| Delay from a clk fall to the fb rise (ps) | 239 | 302 | 201 | 205 |
+| The same delay before the change (ps) | 240 | 306 | 200 | 206 |
+| Release delay, clk1 to clk0 (ps) | 264 | 331 | 204 | 202 |
+
+The rising edge of fb moved by -4 to +1 ps. The fbn inverter's nfet grew from 1 to
+1.5 um for the two hold inputs it now drives, which kept the edge where it was. At
+ff_cold the divider still divided right with the clock at 2.6 GHz, and at 3.13 GHz it
+failed for odd N, because Q1 of cell 0 now comes back through clk1.

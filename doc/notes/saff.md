@@ -29,8 +29,12 @@ metastability filter.
 | vddd, vssd | supply | 1.8 V digital supply |
 
 A decision is made only in cycles where ref and fb are high at the same time, which
-is always the case near lock. In a cycle without that overlap, q keeps its previous
-value.
+is always the case near lock as long as fb is wide enough. In a cycle without that
+overlap, q keeps its previous value. With fb 0.88 ns wide, as the divider gave at N = 20
+before its fb hold, a 1 ns lead of fb left no overlap, and the SAR's votes repeated a
+stale decision (the design review, "Review of the built design", R24). The divider
+now holds fb for at least 4 clk periods, and the testbench checks the sampler at the
+narrowest of these.
 
 ## Results
 
@@ -41,7 +45,10 @@ both blocks settle within 2 ns of an edge. The first fb edge of each run has the
 opposite sign to the measured one, so every point shows that q can change. The skew
 is swept from -10 to +10 ps in 2 ps steps, and the flip of q is then refined by six
 bisection steps. The pfd zero is interpolated from the up and dn widths of the same
-sweep. If q does not flip inside the sweep, saff_zero_ps is printed as 1e6.
+sweep. If q does not flip inside the sweep, saff_zero_ps is printed as 1e6. Last, fb is
+narrowed to 3.9 ns, the divider's narrowest pulse in the loop (4 clk periods at N = 20
+and 1.0 GHz, less the difference of its edge delays), and placed 1 ns before and 1 ns
+after ref. narrow_fb_right counts the two decisions that came out right.
 
 The figures are from signoff sim runs of the saff bench on the schematic.
 
@@ -49,13 +56,16 @@ The figures are from signoff sim runs of the saff bench on the schematic.
 |---|---|---|---|---|---|
 | sign_ok (q right at +-0.1 and +-1 ns) | 1 | 1 | 1 | 1 | 1 |
 | narrow_ok (q right at -2 and +2 ps, 2 ns fb pulse) | 1 | 1 | 1 | 1 | 1 |
+| narrow_fb_right (q right at -1 and +1 ns, 3.9 ns fb pulse) | 2 | 2 | 2 | 2 | 2 |
 | saff_zero_ps | | 0.016 | 0.016 | 0.016 | 0.016 |
 | pfd_zero_ps | | 0.098 | 0.086 | 0.089 | 0.074 |
 | zero_offset_ps | +-5 | -0.082 | -0.071 | -0.074 | -0.058 |
 
-These figures have no mismatch, so the two zeros agree by symmetry. One run takes 57
-to 75 s of CPU time, against 165 to 230 s with the earlier 50 MHz clocks and 1 ps
-sweep.
+These figures have no mismatch, so the two zeros agree by symmetry. The last runs, with
+the narrow fb check, gave the same zeros and took 61 to 77 s of CPU time, against 165
+to 230 s with the earlier 50 MHz clocks and 1 ps sweep. The check adds two 16 ns runs,
+about 5 s a corner. With fb narrowed to 0.85 ns in a copy of the deck (not kept), it gave
+narrow_fb_right = 1 at ss_hot, because the decision with fb 1 ns early was stale.
 
 ## Mismatch
 
