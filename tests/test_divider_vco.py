@@ -176,7 +176,7 @@ def test_run_without_fb_fails():
 
 
 def test_first_cycle_known_answer():
-    print("first fb rise and ring period from the start run")
+    print("first fb rise and ring period from the first release")
     first, period = divider_vco.first_cycle(synthetic_run(), SUPPLY)
     assert first == pytest.approx(FIRST_RISE, abs=1e-12)
     assert period == pytest.approx(PERIOD, rel=1e-4)
