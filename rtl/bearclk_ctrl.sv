@@ -142,7 +142,6 @@ module bearclk_ctrl (
             arm <= 1'b0;
             en <= 1'b0;
             pfd_en <= 1'b0;
-            div_reset <= 1'b1;
             band <= '0;
             trim <= 7'd64;
             trial <= 1'b0;
@@ -150,11 +149,20 @@ module bearclk_ctrl (
             arm <= seq_arm;
             en <= seq_en;
             pfd_en <= seq_pfd_en;
-            div_reset <= seq_div_reset;
             band <= seq_band;
             trim <= seq_trim;
             trial <= seq_trial;
         end
+    end
+
+    // Release the divider on a rising edge of REF_CLK, so that its first fb, N clk periods
+    // later, lands on a rising edge too. The pumps are idle in ALIGN, and pfd_en rises half
+    // a period after the release.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            div_reset <= 1'b1;
+        else
+            div_reset <= seq_div_reset;
     end
 
     // The watchdog clears LOCK and sets preset through their flops' asynchronous

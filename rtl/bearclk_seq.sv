@@ -200,7 +200,10 @@ module bearclk_seq #(
                 en = 1'b0;
                 div_reset = 1'b1;
             end
-            BIAS, ALIGN, FAILED: div_reset = 1'b1;
+            BIAS, FAILED: div_reset = 1'b1;
+            // Release the divider in ALIGN's last cycle, which its rising-edge flop turns
+            // into a release on the edge that starts ACQUIRE.
+            ALIGN: div_reset = timer != 12'd0 || window_abort;
             // SEARCH lasts one cycle under band_override, so the divider stays in reset
             SEARCH: div_reset = band_override;
             ACQUIRE, SETTLE, TRIM, CONFIRM: begin
