@@ -46,7 +46,7 @@ other blocks are schematic.
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.8 V | analog supply: bias, pumps, compensation, VCO, buffer input |
 | VDDD, VSSD | supply | 1.8 V | digital supply: PFD, sampler, divider, buffer drivers, control logic |
-| REF_CLK | input | 1.8 V CMOS | 50 MHz reference, rising edges used |
+| REF_CLK | input | 1.8 V CMOS | 50 MHz reference. The loop compares rising edges, and the controls and LOCK change on falling edges |
 | RESET_N | input | 1.8 V CMOS | asynchronous reset, active low, released synchronously to REF_CLK |
 | CLK_OUT | output | 1.8 V CMOS | N x REF_CLK, drives up to 50 fF |
 | LOCK | output | 1.8 V CMOS | high while the loop is locked and trimmed |

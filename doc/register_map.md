@@ -8,9 +8,11 @@ ignored. Access is R (read only), RW (read and write) or W1C (read, and a write 
 clears the bit).
 
 Every output into the analog core (en, pfd_en, preset, div_reset, p, band, ip_code,
-ii_code, trim, trial) and LOCK comes from its own flip-flop, clocked on the falling edge
-of REF_CLK and reset to its IDLE value. A write or a change of state therefore reaches
-the core half a REF_CLK period after the rising edge that took it. The BAND and TRIM
+ii_code, trim, trial) and LOCK comes from its own flip-flop, reset to its IDLE value. All
+but div_reset are clocked on the falling edge of REF_CLK, so a write or a change of state
+reaches the core half a REF_CLK period after the rising edge that took it. div_reset is
+released on the rising edge that starts ACQUIRE, so the divider's first fb, N clk periods
+later, lands on the next rising edge. The BAND and TRIM
 registers and the lock bit of STATUS read those flops.
 
 | Address | Register | Bits | Field | Reset | Access | Meaning |
@@ -62,7 +64,7 @@ table (rtl/pump_codes.svh). The table is generated from the fitted model at five
 | LOCKED | 8 | 1 | 1 | 0 | 0 |
 | FAILED | 9 | 0 | 0 | 1 | 1 |
 
-`en` is high in every state but IDLE. Each control takes its value for the state on the
-falling edge of REF_CLK after the state changes. While the REF_CLK watchdog has fired,
+`en` is high in every state but IDLE. Each control but div_reset takes its value for the
+state on the falling edge of REF_CLK after the state changes. While the REF_CLK watchdog has fired,
 LOCK is held low and preset high whatever the state, through their flops' asynchronous
 clear and set, so this needs no REF_CLK edge.

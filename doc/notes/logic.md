@@ -23,7 +23,7 @@ and synthesises it to 1838 generic cells (flattened), 327 of them flip-flops.
 |---|---|---|
 | BIAS | 256 | bias on, vi preset, PFD off, divider held in reset |
 | SEARCH | 6 x (64 + 128 + handshake) | loop open with vi at v_preset, 4-bit binary search, then the neighbour |
-| ALIGN | 4 | divider reset, released on a falling edge of REF_CLK |
+| ALIGN | 4 | divider reset, released on the rising edge of REF_CLK that starts ACQUIRE |
 | ACQUIRE | 4 to 16 windows of 64 | loop closed, waits for four exact windows in a row |
 | SETTLE | SETTLE register x 16, default 4080 | coarse path settles from the acquisition step |
 | TRIM | 7 x 512, or 7 x 128 in the test setting | SAR from code 64 |
@@ -64,7 +64,8 @@ switch and the state changes.
 
 | Output | Flop in | Reset | Taken from |
 |---|---|---|---|
-| en, pfd_en, div_reset | bearclk_ctrl | 0, 0, 1 | decode of the state |
+| en, pfd_en | bearclk_ctrl | 0, 0 | decode of the state |
+| div_reset | bearclk_ctrl, rising edge | 1 | decode of the state, released one cycle early in ALIGN |
 | preset | bearclk_ctrl | 1 | decode of the state, set asynchronously by the watchdog |
 | lock | bearclk_ctrl | 0 | decode of the state, cleared asynchronously by the watchdog |
 | band | bearclk_ctrl | 0 | band register of the search |
@@ -77,10 +78,14 @@ as well. The watchdog's ref_lost is itself a flop on fb, and it clears only afte
 sequencer has left the closed-loop states, so the LOCK and preset flops leave their
 forced state with their D input already equal to it.
 
-Because the divider's reset is now released on a falling edge, the first fb edge of
-ACQUIRE comes about half a reference period from a rising edge of REF_CLK instead of on
-it. The tri-state PFD pulls that in within the first lock windows, and the start-up
-times above moved by less than 1 us. Under band_override SEARCH lasts one cycle, and
+div_reset is the exception to the falling edge. The divider's first period after its
+release is N clk periods ("Review of the built design", R25), so a release on a falling
+edge would put the first fb of ACQUIRE half a reference period from REF_CLK's rising
+edge. Its flop is therefore clocked on the rising edge, and the decode releases it in
+ALIGN's last cycle, so the divider starts on the edge that starts ACQUIRE and its first
+fb lands on the next rising edge. The pumps are idle in ALIGN, and pfd_en rises half a
+period after the release. In every other state div_reset follows the state one full
+cycle late, where the divider's timing does not matter. Under band_override SEARCH lasts one cycle, and
 div_reset is held high through it, so the divider is not released for one period
 between BIAS and ALIGN.
 
