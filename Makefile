@@ -9,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop logic flow test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii trim-track layout noise-plot
+.PHONY: setup loop logic flow test pytest signoff pending clean fits fit-crossing pump-codes tuning-plot datasheet-tables trim trim-low-ii trim-track layout noise-plot lock-times
 
 setup: $(VENV)/installed
 
@@ -58,6 +58,10 @@ tuning-plot: setup
 # Band table and temperature drift for the datasheet, from the kept fits
 datasheet-tables: setup
 	$(PYTHON) model/datasheet_tables.py
+
+# Behavioural lock time at N = 10, 15 and 20 on the kept fits, outside CI
+lock-times: setup
+	$(PYTHON) model/lock_times.py
 
 # Pump codes per N from the kept fits
 PUMP_CORNERS := tt ss_hot ff_cold ff_hot ss_cold

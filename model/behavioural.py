@@ -72,6 +72,7 @@ class LockResult:
     pump_codes: tuple                # Ip and Ii codes the logic drove
     static_error_ps: float           # lag node, mean over 3 to 4 us after LOCK
     cpu_s: float
+    modulus: int                     # p the logic drove at the end
 
 
 # pump codes of the logic's reset table
@@ -416,8 +417,8 @@ def step_response(fit, n, folder, start, step_s=200e-12, step_after_cycles=2, cy
 CONTROL_OUTPUTS = ("en pfd_en preset div_reset p4 p3 p2 p1 p0 band3 band2 band1 band0 "
                    "ip3 ip2 ip1 ip0 ii3 ii2 ii1 ii0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 "
                    "trial lock").split()
-ANALOG_CONTROLS = ("preset div_reset band3 band2 band1 band0 ip3 ip2 ip1 ip0 ii3 ii2 ii1 ii0 "
-                   "trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial lock").split()
+ANALOG_CONTROLS = ("preset div_reset p4 p3 p2 p1 p0 band3 band2 band1 band0 ip3 ip2 ip1 ip0 "
+                   "ii3 ii2 ii1 ii0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial lock").split()
 
 
 def rtl_folder():
@@ -427,13 +428,13 @@ def rtl_folder():
     return folder
 
 
-def compile_logic(folder):
+def compile_logic(folder, n=20):
     rtl = rtl_folder()
     sources = sorted(rtl.glob("*.sv"))
     vvp = folder / "bearclk_cosim.vvp"
-    print(f"compiling the logic from {rtl}", flush=True)
+    print(f"compiling the logic from {rtl} to write N = {n}", flush=True)
     result = subprocess.run(["iverilog", "-g2012", "-I", str(rtl), "-o", str(vvp),
-                             str(COSIM_TOP), *map(str, sources)],
+                             f"-Pbearclk_cosim.N={n}", str(COSIM_TOP), *map(str, sources)],
                             capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -471,11 +472,13 @@ def bit_sum(prefix, width, vdd):
 
 
 def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
-    """Reset release to LOCK with the logic through d_cosim; fails without lock."""
-    folder = Path(folder)
+    """Reset release to LOCK with the logic through d_cosim, which writes N after reset; fails without lock."""
+    if n not in fit.kp_hz_per_v or n not in fit.lock_band:
+        raise SimulationError(f"the fit of {fit.corner} has no lock point for N = {n}")
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = compile_oscillator(folder)
-    vvp = compile_logic(folder)
+    vvp = compile_logic(folder, n)
     vdd = fit.vdd
     half = vdd / 2
     kp = fit.kp_hz_per_v[n]
@@ -495,6 +498,7 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
         *logic_lines(fit, vvp, CONTROL_OUTPUTS, ANALOG_CONTROLS),
         "* codes",
         f"bbandc bandc 0 v={' + '.join(f'{1 << b}*u(v(band{b}_a)-{half})' for b in range(4))}",
+        f"bpc pc 0 v={bit_sum('p', 5, vdd)}",
         f"btrimc trimc 0 v={bit_sum('trim', 7, vdd)}",
         f"bipc ipc 0 v={bit_sum('ip', 4, vdd)}",
         f"biic iic 0 v={bit_sum('ii', 4, vdd)}",
@@ -510,7 +514,7 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
         f"btune tune 0 v=1e-9*({select}\n+ +{kp:.9g}*(v(vp)-{fit.v_pref}))",
         *oscillator_lines(fit, n, 0.0, reset="div_reset_a"),
         *control_lines(osdi, [
-            "save lock_a trial_a trimc bandc ipc iic lag vi vp",
+            "save lock_a trial_a trimc bandc ipc iic pc lag vi vp",
             f"stop when v(lock_a) > {half}",
             f"tran 100p {stop_s:.6g} 0 {max_step:.4g}",
             "let lock_at = time[length(time) - 1]",
@@ -530,6 +534,7 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
             "let final_trial = v(trial_a)[last]",
             "let final_ip = v(ipc)[last]",
             "let final_ii = v(iic)[last]",
+            "let final_p = v(pc)[last]",
             'echo "final_time = $&final_time"',
             'echo "final_lock = $&final_lock"',
             'echo "final_trim = $&final_trim"',
@@ -538,24 +543,27 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
             'echo "static_lag = $&static_lag"',
             'echo "final_ip = $&final_ip"',
             'echo "final_ii = $&final_ii"',
+            'echo "final_p = $&final_p"',
         ]),
     ]
     log, cpu = run_ngspice("\n".join(deck) + "\n", folder, "lock")
     figures = parse_figures(log, ("final_time", "final_lock", "final_trim", "final_band",
-                                  "final_trial", "static_lag", "final_ip", "final_ii"))
+                                  "final_trial", "static_lag", "final_ip", "final_ii", "final_p"))
     if figures["final_time"] >= stop_s * (1 - 1e-9):
         raise SimulationError(f"LOCK never rose within {stop_s * 1e6:.0f} us")
     if figures["final_lock"] < half:
         raise SimulationError("LOCK fell again after it rose")
     if figures["final_time"] + LOCKED_RUN_S > stop_s:
         raise SimulationError("the run stopped before the locked stretch was over")
+    if round(figures["final_p"]) != n:
+        raise SimulationError(f"the logic drove p = {round(figures['final_p'])} and the divider ran at N = {n}")
     result = LockResult(
         lock_time_us=1e6 * (figures["final_time"] - release_s),
         trim_code=round(figures["final_trim"]), trial=int(figures["final_trial"] > half),
         band=round(figures["final_band"]),
         pump_codes=(round(figures["final_ip"]), round(figures["final_ii"])),
-        static_error_ps=1e3 * figures["static_lag"], cpu_s=cpu)
-    print(f"lock: {result.lock_time_us:.2f} us, band {result.band}, trim {result.trim_code}",
+        static_error_ps=1e3 * figures["static_lag"], cpu_s=cpu, modulus=round(figures["final_p"]))
+    print(f"lock: N = {n}, {result.lock_time_us:.2f} us, band {result.band}, trim {result.trim_code}",
           flush=True)
     return result
 
@@ -567,6 +575,8 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "behavioural")
     args = parser.parse_args(argv)
+    # Resolve the folder, because ngspice runs inside it and loads the model by its path
+    args.folder = args.folder.resolve()
     fit = Fit.from_json(args.fit)
     try:
         if args.run == "settle":

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import behavioural  # noqa: E402
+import lock_times  # noqa: E402
 import measure  # noqa: E402
 from params import BandCurve, Fit  # noqa: E402
 
@@ -282,3 +283,143 @@ def test_sample_is_low_while_fb_lags(fit, tmp_path, monkeypatch):
     print(result)
     assert result.static_error_ps > 50
     assert result.trim_code == 70
+
+
+def standin_with_modulus_register(folder):
+    shutil.copytree(STANDIN, folder)
+    source = folder / "bearclk_ctrl.sv"
+    text = source.read_text().replace("    assign p = 5'd20;\n", "    assign p = modulus;\n")
+    text = text.replace("    logic [7:0] cycles;\n", """    logic [7:0] cycles;
+    logic [4:0] modulus;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            modulus <= 5'd20;
+        else if (reg_write && reg_addr == 5'h01)
+            modulus <= reg_wdata[4:0];
+    end
+""")
+    source.write_text(text)
+    return folder
+
+
+def test_lock_run_writes_the_modulus(fit, tmp_path, monkeypatch):
+    monkeypatch.setenv("BEARCLK_RTL", str(standin_with_modulus_register(tmp_path / "rtl")))
+    result = behavioural.lock_time(fit, tmp_path / "lock", n=15, stop_s=10e-6)
+    print(result)
+    assert result.modulus == 15
+    assert result.lock_time_us == pytest.approx(1.99, abs=0.03)
+
+
+def test_lock_run_fails_when_the_logic_keeps_n_20(fit, tmp_path, monkeypatch):
+    monkeypatch.setenv("BEARCLK_RTL", str(STANDIN))
+    with pytest.raises(behavioural.SimulationError, match="p = 20"):
+        behavioural.lock_time(fit, tmp_path / "lock", n=15, stop_s=10e-6)
+
+
+def test_lock_run_needs_a_lock_point_for_n(fit, tmp_path, monkeypatch):
+    monkeypatch.setenv("BEARCLK_RTL", str(STANDIN))
+    with pytest.raises(behavioural.SimulationError, match="N = 21"):
+        behavioural.lock_time(fit, tmp_path / "lock", n=21, stop_s=10e-6)
+
+
+# lock-time table with a stand-in run
+def fits_folder(tmp_path, corners=lock_times.CORNERS):
+    folder = tmp_path / "fits"
+    folder.mkdir()
+    for corner in corners:
+        shutil.copy(FIRST_CUT, folder / f"{corner}.json")
+    return folder
+
+
+def stand_in_run(times_us, calls=None):
+    def run(fit, folder, n):
+        key = (Path(folder).name.rsplit("_n", 1)[0], n)
+        if calls is not None:
+            calls.append(key)
+        value = times_us.get(key, 100.0 + n)
+        if isinstance(value, Exception):
+            raise value
+        return behavioural.LockResult(lock_time_us=value, trim_code=64 + n % 3, trial=1, band=n % 16,
+                                      pump_codes=(7, 5), static_error_ps=1.5, cpu_s=2.0, modulus=n)
+    return run
+
+
+def test_lock_times_known_values(tmp_path, capsys):
+    calls = []
+    code = lock_times.main(["--fits", str(fits_folder(tmp_path)), "--folder", str(tmp_path / "runs")],
+                           run=stand_in_run({}, calls))
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    assert len(calls) == 12
+    assert "| ss_hot | 15 | 115.0 | 15 | 64 | 1 | 1.5 | 2.0 |" in output
+    assert "longest: 120.0 us at tt, N = 20" in output
+    assert "ngspice CPU: 24 s" in output
+
+
+def test_lock_times_fail_over_the_limit(tmp_path, capsys):
+    run = stand_in_run({("ff_hot", 10): 250.4, ("tt", 20): 250.0})
+    code = lock_times.main(["--fits", str(fits_folder(tmp_path)), "--folder", str(tmp_path / "runs")],
+                           run=run)
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    assert "FAIL ff_hot, N = 10: 250.4 us is over 250 us" in output
+    assert "FAIL tt, N = 20" not in output
+
+
+def test_lock_times_fail_on_a_non_finite_time(tmp_path):
+    run = stand_in_run({("tt", 10): float("nan")})
+    code = lock_times.main(["--fits", str(fits_folder(tmp_path)), "--corners", "tt",
+                            "--folder", str(tmp_path / "runs")], run=run)
+    assert code == 1
+
+
+def test_lock_times_go_on_after_a_failed_run(tmp_path, capsys):
+    calls = []
+    run = stand_in_run({("ss_hot", 10): behavioural.SimulationError("LOCK never rose within 300 us")}, calls)
+    code = lock_times.main(["--fits", str(fits_folder(tmp_path)), "--folder", str(tmp_path / "runs")],
+                           run=run)
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    assert len(calls) == 12
+    assert "FAIL ss_hot, N = 10: LOCK never rose within 300 us" in output
+
+
+def test_lock_times_fail_on_a_missing_fit(tmp_path, capsys):
+    calls = []
+    folder = fits_folder(tmp_path)
+    (folder / "ff_cold.json").unlink()
+    code = lock_times.main(["--fits", str(folder), "--folder", str(tmp_path / "runs")],
+                           run=stand_in_run({}, calls))
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    assert len(calls) == 9
+    assert "FAIL ff_cold, N = 15: no fit (FileNotFoundError)" in output
+
+
+def test_lock_times_fail_on_a_garbled_fit(tmp_path, capsys):
+    folder = fits_folder(tmp_path)
+    text = (folder / "tt.json").read_text()
+    (folder / "tt.json").write_text(text[: len(text) // 2])
+    code = lock_times.main(["--fits", str(folder), "--folder", str(tmp_path / "runs")], run=stand_in_run({}))
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 1
+    assert "FAIL tt, N = 10: no fit (JSONDecodeError)" in output
+
+
+@pytest.mark.parametrize("first, second", [(180.0, 95.0), (95.0, 180.0)])
+def test_lock_times_name_the_longest_in_either_order(first, second):
+    def row(corner, value):
+        result = behavioural.LockResult(lock_time_us=value, trim_code=64, trial=0, band=2, pump_codes=(7, 5),
+                                        static_error_ps=0.0, cpu_s=1.0, modulus=20)
+        return lock_times.Row(corner, 20, result=result)
+
+    rows = [row("tt", first), row("ff_hot", second), lock_times.Row("ss_hot", 20, error="no fit")]
+    longest = lock_times.worst(rows)
+    assert longest.result.lock_time_us == 180.0
+    assert longest.corner == ("tt" if first > second else "ff_hot")

@@ -73,7 +73,7 @@ The error of a reference cycle is the fb edge minus the ref edge, at the 50% cro
 |---|---|---|
 | `settle(fit, n, folder, initial_error_s=1e-9, stop_s=4e-6, trim_code=64, cycle_charges=False)` | vi at v_preset, vp at v_pref, trim at `trim_code`, band `lock_band[n]`, first fb edge `initial_error_s` after the first ref edge | `LoopResult` |
 | `step_response(fit, n, folder, start, step_s=200e-12, step_after_cycles=2, cycles=20)` | `StartState(vi, vp, error_s, freq_offset_hz, trim_code=64, cycle_charges=False)` | `LoopResult` with cycles + 1 errors |
-| `lock_time(fit, folder, n=20)` | reset released at 1 us | `LockResult` |
+| `lock_time(fit, folder, n=20)` | reset released at 1 us, N written once after the release | `LockResult` |
 
 `LoopResult` holds the errors and their reference edge times, `locked_cycles`, the static error (mean of the last ten cycles), the end state (vi, vp, the last error and the fb frequency over the last ten cycles), and the means of vi and vp over the last ten whole reference cycles (`vi_mean`, `vp_mean`). Use the means rather than the end samples to compare with a lock point, because the end samples carry the pump pulse of their cycle. The settling run gives reference edges up to its stop, so that it never ends inside an unanswered dn pulse.
 
@@ -84,22 +84,51 @@ You can run each from the command line:
 ```
 python3 model/behavioural.py tests/cases/fit_tt_first_cut.json settle --n 20
 python3 model/behavioural.py tests/cases/fit_tt_first_cut.json step
-python3 model/behavioural.py tests/cases/fit_tt_first_cut.json lock
+python3 model/behavioural.py tests/cases/fit_tt_first_cut.json lock --n 15
 ```
 
 ### Lock from reset
 
-`lock_time` compiles `rtl/*.sv` with `model/bearclk_cosim.sv` in Icarus (`iverilog -g2012`) and runs the logic in the loop through d_cosim. The wrapper ties the register port idle, so the logic runs at its reset settings, which include the product SAR period of 512 reference cycles. The logic drives preset, div_reset, pfd_en, the band, the pump codes and the trim code with its trial unit. The sampler gives it `sample` on every reference edge, with the sense of the saff and of the top level (1 when the fb edge came first, so 0 while fb lags).
+`lock_time` compiles `rtl/*.sv` with `model/bearclk_cosim.sv` in Icarus (`iverilog -g2012`) and runs the logic in the loop through d_cosim. The wrapper's parameter `N` is set from the run's `n`. On the first falling REF_CLK edge after RESET_N rises, the wrapper writes N into the N register (address 0x01) for one cycle, and it leaves the register port idle after that. Every other setting keeps its reset value, which includes the product SAR period of 512 reference cycles. The logic drives preset, div_reset, pfd_en, the band, the pump codes and the trim code with its trial unit. The sampler gives it `sample` on every reference edge, with the sense of the saff and of the top level (1 when the fb edge came first, so 0 while fb lags).
 
-The run stops when LOCK rises, and then runs 4 us more. It returns the time from the release of RESET_N to LOCK (`lock_time_us`), the band and trim code at the end, and the static error as the mean of the lag node over the last microsecond. It also returns the pump codes and the trial bit that the logic drives at the end, because the logic tracks in half steps with the trial unit once locked. It fails when LOCK never rises within 300 us or falls again.
+The write is taken while the sequencer is in BIAS. A write to N asks for a restart at the band search, but the sequencer ignores that request in IDLE and BIAS, because the band search that follows BIAS is the first one anyway. The new p reaches the divider half a REF_CLK period after the write, while div_reset is still high, so the first band search already counts at N. The oscillator model takes N from the deck and does not read p. The run therefore reads p back at the end and fails when it differs from N.
 
-The lock run holds N at 20, the reset value of the logic's N register, because the wrapper writes no register. Its divider gives the first fb edge 0.98 of a divided period after div_reset falls, so it stands for a divider whose first period is N. In the model bench runs of this revision (`signoff sim signoff/bearclk.toml model --corner C`) one lock run took 79.5 CPU-seconds at tt, 91.9 at ss_hot, 91.0 at ff_cold and 82.0 at ff_hot, for lock times of 201.1, 197.3, 199.7 and 199.8 us. Runs at N = 10 and 15 would add about 3 CPU-minutes a corner, and the model bench also runs once more at every corner under its planted filter fault. They are therefore not in the bench, and they would need the wrapper to write the N register after reset.
+The run stops when LOCK rises, and then runs 4 us more. It returns the time from the release of RESET_N to LOCK (`lock_time_us`), the band and trim code at the end, and the static error as the mean of the lag node over the last microsecond. It also returns the pump codes, the trial bit and p that the logic drives at the end, because the logic tracks in half steps with the trial unit once locked. It fails when the fit has no lock point for N, when LOCK never rises within 300 us or falls again, and when p is not N.
+
+The model's divider gives the first fb edge 0.98 of a divided period after div_reset falls at every N, so it stands for a divider whose first period is N. The model bench runs the lock at N = 20 only. In its runs of this revision (`signoff sim signoff/bearclk.toml model --corner C`) one lock run took 79.5 CPU-seconds at tt, 91.9 at ss_hot, 91.0 at ff_cold and 82.0 at ff_hot, for lock times of 201.1, 197.3, 199.7 and 199.8 us. Runs at N = 10 and 15 would add about 3 CPU-minutes a corner, and the model bench runs once more at every corner under its planted filter fault, so those are left to `make lock-times` (below), outside CI.
 
 The maximum time step is 1 ns. The band search counts fb edges, which the RC on the PFD inputs resolves at any step. The sampler reads the continuous lag node, so its decisions do not depend on the time step. The loop itself nulls the error that the PFD's bridges see. Near zero error, where the SAR decides, that differs from the true edge error by less than 2 ps at any maximum step from 20 ps to 1 ns. Settling runs at trim code 68 give -1.9, 0.0 and 0.0 ps at 1 ns, 200 ps and 20 ps, against -0.85 ps from the pump charge balance. Further from zero the difference grows to about 10 ps. With fb leading by 56 ps (trim code 72), maximum steps of 20 ps to 1 ns give -45 to -48 ps, and only a 10 ps step gives -54.5 ps. The settling run therefore uses a 10 ps maximum step and the lock run 1 ns. The same lock run at a 200 ps maximum step reached LOCK at the same time with the same band and trim code.
 
-### Results
+### Lock time over N
 
-All runs use the first-cut tt fit in `tests/cases/fit_tt_first_cut.json` (N = 20, band 3, pump codes 8 and 8 from the placeholder table). The first-cut fit is not a fitted corner. Its band curves are a smooth family placed through the VCO bench's fmin, fmax, band at 1 GHz, vi at 1 GHz and Ki at tt, and its pump, PFD and leakage values come from the block notes. The fit's leakage of 21 nA is the integral pump's overlap charge at tt expressed as a current. `tests/cases/fit_tt_first_cut.py` writes the file.
+You run the lock at N = 10, 15 and 20 on the kept fits of the four sign-off corners (`model/fits/tt.json`, `ss_hot.json`, `ff_cold.json` and `ff_hot.json`) with `make lock-times`, which calls `model/lock_times.py`. It runs one ngspice at a time, prints each run as it goes, and ends with a table, the longest lock time, the total ngspice CPU and the commit that last changed the fits. It exits non-zero when a fit cannot be read, a run fails or a lock time is over 250 us, and it finishes the other runs after a failure. It is not part of CI, because the twelve runs take about 19 CPU-minutes.
+
+The table comes from one `make lock-times` on the fits of commit 3f8ca9d with the logic of this revision (model, behavioural loop with the RTL through d_cosim). Every run locked in its fit's lock band for that N, and every lock time is within 250 us.
+
+| Corner | N | Lock time (us) | Band | Trim code | Trial unit | Static error (ps) | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 10 | 199.7 | 7 | 64 | on | 3.9 | 94.0 |
+| tt | 15 | 198.6 | 4 | 64 | off | -2.5 | 90.4 |
+| tt | 20 | 201.3 | 2 | 64 | on | 1.7 | 101.2 |
+| ss_hot | 10 | 201.2 | 4 | 65 | on | -2.7 | 106.0 |
+| ss_hot | 15 | 202.5 | 1 | 65 | on | -1.6 | 86.7 |
+| ss_hot | 20 | 200.0 | 0 | 65 | on | 0.2 | 93.2 |
+| ff_cold | 10 | 189.5 | 14 | 64 | off | 2.2 | 92.9 |
+| ff_cold | 15 | 190.7 | 8 | 64 | off | 0.2 | 88.4 |
+| ff_cold | 20 | 190.8 | 6 | 64 | off | 1.6 | 97.8 |
+| ff_hot | 10 | 202.4 | 12 | 66 | on | 2.4 | 98.2 |
+| ff_hot | 15 | 202.5 | 6 | 66 | on | 3.4 | 92.0 |
+| ff_hot | 20 | 199.8 | 3 | 66 | on | 6.0 | 83.7 |
+
+The longest is 202.5 us at ss_hot with N = 15. At one corner the lock time moves by at most 2.7 us over N, because the bias wait, the settle wait and the SAR periods are counted in reference cycles whatever N is. The twelve runs took 1125 CPU-seconds.
+
+At ff_cold the committed fit gives 190.8 us at N = 20, while the model bench's own fit gave 199.7 us in the clean-clone CI run of commit 25d4380. The bench refits at the corner, so its figure can differ from a run on the kept fit.
+
+The write of N leaves the N = 20 run unchanged. On the committed tt fit (`python3 model/behavioural.py model/fits/tt.json lock --n 20`) the run gave 201.26 us, band 2, trim code 64 with the trial unit on and 1.7 ps of static error, both before and after the wrapper wrote N. Both decks took 2 592 178 Newton iterations over 891 187 time points, so the bridges added to read p back cost nothing measurable. Six runs of this N = 20 deck, three without and three with the write, took 76.5 to 101.2 CPU-seconds. That spread comes from the load on the shared machine, as the equal iteration counts show. With and without the start-up file that signoff writes (`ngbehavior=hsa`) the figures were the same.
+
+### Results on the first-cut fit
+
+The runs below use the first-cut tt fit in `tests/cases/fit_tt_first_cut.json` (N = 20, band 3, pump codes 8 and 8 from the placeholder table). The first-cut fit is not a fitted corner. Its band curves are a smooth family placed through the VCO bench's fmin, fmax, band at 1 GHz, vi at 1 GHz and Ki at tt, and its pump, PFD and leakage values come from the block notes. The fit's leakage of 21 nA is the integral pump's overlap charge at tt expressed as a current. `tests/cases/fit_tt_first_cut.py` writes the file.
 
 | Run | Result | ngspice CPU |
 |---|---|---|
@@ -113,7 +142,7 @@ The leakage and the pump overlap call for 67.9 LSB of trim, so code 68 is the ri
 
 The logic was compiled from `rtl/` as it stood on the logic branch at the time of each run. The second run inverts the sampler in the deck, to show what the opposite sense does to the SAR. It walks away from the leakage and ends at code 0, the end of its range, so a wrong sense shows as a trim code at a rail and a static error of hundreds of ps rather than as a missing LOCK.
 
-The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover the per-cycle measurement on written clocks with fb 37 ps late and early, a missing column, a garbled and a missing file, the band cubic, the pump table, garbled, missing and non-finite figures, 2 us settling runs at trim codes 64 and 72 that must lock at the error the leakage and the trim call for, within 5 ps, the lock band's law moved to a lock point 15 mV off its curve with a tenth more Ki, a 2 us settling run that must end within 1 mV of a lock point moved 12 mV off the curve and within 1 mV of v_pref with 236 fC of vp charge, a step whose jump is -200 ps within 15 ps and which recovers within 40 ps, and an openvaf and an ngspice failure that must raise. Three short lock runs use the stand-in logic in `tests/cases/standin_rtl/`, which is not the product logic. It presets the loop for 20 cycles, closes it in band 3 with pump codes 7 and 11 and trim code 68, and raises LOCK after 100 cycles. The runs check that the band, pump and trim codes arrive in the right bit order, that a run without LOCK raises, and that `sample` is 0 while fb lags (with 100 nA of leakage the stand-in picks code 70 only when it sees `sample` low).
+The tests in `tests/test_behavioural.py` take about 40 CPU-seconds. They cover the per-cycle measurement on written clocks with fb 37 ps late and early, a missing column, a garbled and a missing file, the band cubic, the pump table, garbled, missing and non-finite figures, 2 us settling runs at trim codes 64 and 72 that must lock at the error the leakage and the trim call for, within 5 ps, the lock band's law moved to a lock point 15 mV off its curve with a tenth more Ki, a 2 us settling run that must end within 1 mV of a lock point moved 12 mV off the curve and within 1 mV of v_pref with 236 fC of vp charge, a step whose jump is -200 ps within 15 ps and which recovers within 40 ps, and an openvaf and an ngspice failure that must raise. The short lock runs use the stand-in logic in `tests/cases/standin_rtl/`, which is not the product logic. It presets the loop for 20 cycles, closes it in band 3 with pump codes 7 and 11 and trim code 68, and raises LOCK after 100 cycles. The runs check that the band, pump and trim codes arrive in the right bit order, that a run without LOCK raises, and that `sample` is 0 while fb lags (with 100 nA of leakage the stand-in picks code 70 only when it sees `sample` low). A copy of the stand-in whose p follows the N register must end with p = 15 after a run at N = 15, the unchanged stand-in (p held at 20) must fail at N = 15, and a run at N = 21, for which the fit has no lock point, must fail. The cases for `model/lock_times.py` replace the lock run with a stand-in that returns known times. They check the table's figures, a time over 250 us, a non-finite time, a failed run that must not stop the others, a missing and a garbled fit, and the longest time picked from unequal times in both orders.
 
 ### Limitations
 
@@ -122,8 +151,8 @@ The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover t
 - The pumps are ideal controlled sources. They have no vbuf dip, no v_pref ripple and no change with vi.
 - The bias enable is ignored. The oscillator runs from the start, and the sampler has no aperture offset or noise.
 - The preset resistance is a fixed 1.5 kOhm (the integral pump bench gives 1.35 to 1.62 kOhm over the window at tt).
-- The divider's first edge after div_reset is placed at 0.98 of a divided period. This has not been compared with the divider bench.
-- The lock run holds N at its reset value and does not follow a change of the logic's p output.
+- The divider's first edge after div_reset is placed at 0.98 of a divided period. This has not been compared with the divider bench. The built divider's first fb comes after 9 or 17 counts instead of N (the design review, "Review of the built design", R25), so the model's lock times hold for a divider whose first period is N.
+- The oscillator runs at the deck's N from the start. The lock run reads p only at its end and does not follow a change of p during the run.
 
 ### Design failures of the fitted loop
 
@@ -133,4 +162,5 @@ The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover t
 | The lock run took 2.6 CPU-seconds a simulated microsecond, about 650 s for 250 us | A 50 ps maximum step everywhere, and a bridge on every logic output | An equal RC on both PFD inputs lets the step grow to 1 ns between edges, and only the 23 outputs that drive analog parts are bridged. The run now takes about 0.5 CPU-s a microsecond |
 | `resume` after the LOCK stop returned at once | The `stop when` condition was still met | `delete all` clears it before the second stop |
 | A record written with `linearize` after the LOCK stop was padded with zeros to the stop time | `linearize` uses the analysis stop time | The run prints its figures and writes no record |
+| A lock run from the command line with a relative `--folder` could not load the oscillator model | ngspice runs inside the folder and was given the model's path relative to the project root | The folder is made absolute before the run |
 
