@@ -126,6 +126,8 @@ At ff_cold the committed fit gives 190.8 us at N = 20, while the model bench's o
 
 The write of N leaves the N = 20 run unchanged. On the committed tt fit (`python3 model/behavioural.py model/fits/tt.json lock --n 20`) the run gave 201.26 us, band 2, trim code 64 with the trial unit on and 1.7 ps of static error, both before and after the wrapper wrote N. Both decks took 2 592 178 Newton iterations over 891 187 time points, so the bridges added to read p back cost nothing measurable. Six runs of this N = 20 deck, three without and three with the write, took 76.5 to 101.2 CPU-seconds. That spread comes from the load on the shared machine, as the equal iteration counts show. With and without the start-up file that signoff writes (`ngbehavior=hsa`) the figures were the same.
 
+After the change, `signoff sim signoff/bearclk.toml model --corner tt` refitted the blocks and gave 201.261 us, band 2, trim code 64 with the trial unit on and 2.33 ps of static error, with 87.6 CPU-seconds in the lock run, and the lock_time row was met.
+
 ### Results on the first-cut fit
 
 The runs below use the first-cut tt fit in `tests/cases/fit_tt_first_cut.json` (N = 20, band 3, pump codes 8 and 8 from the placeholder table). The first-cut fit is not a fitted corner. Its band curves are a smooth family placed through the VCO bench's fmin, fmax, band at 1 GHz, vi at 1 GHz and Ki at tt, and its pump, PFD and leakage values come from the block notes. The fit's leakage of 21 nA is the integral pump's overlap charge at tt expressed as a current. `tests/cases/fit_tt_first_cut.py` writes the file.
