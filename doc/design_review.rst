@@ -274,3 +274,113 @@ short runs of its own. Its findings and the runs that now cover them are below.
        (``signoff sim`` at each corner, outside CI): the operating point converges in
        1.4 to 5.3 CPU-seconds. ``benches/divider.sp`` from reset at every corner (22 of
        22 moduli at 2.0 GHz, schematic).
+
+Review of the built design
+--------------------------
+
+The design was read again after the VCO was drawn and the trim, spur, noise and flow
+benches came in, with short block runs of its own. Its findings and the runs that now
+cover them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The analog controls and LOCK were a combinational decode of the binary state, so
+       CONFIRM to LOCKED could pulse preset, div_reset, en or pfd_en, and FAILED to SEARCH
+       could pulse LOCK.
+     - high
+     - Every output into the core (en, pfd_en, preset, div_reset, lock, band, trim, trial,
+       p and the pump codes) comes from its own flip-flop, reset to its IDLE value. All
+       but div_reset are clocked on the falling edge of REF_CLK. div_reset is released on
+       the rising edge that starts ACQUIRE (see R25).
+     - Row ``flow_glitches`` (``flow`` bench in every CI run): the routed netlist runs in
+       Icarus with the flow's SDF at the slow and fast corners across CONFIRM to LOCKED,
+       FAILED to SEARCH and LOCKED to SETTLE. It counts 0 pulses on this logic, and 12
+       on the routed netlist of the decoded logic (``doc/notes/flow.md``, Glitch check).
+   * - R23
+     - The trim DAC's splitter bias starts 60 to 90 us after en rises, so a short SETTLE
+       puts the MSB vote on a DAC tens of LSBs off.
+     - medium
+     - Not fixed in the circuit. Holding vc2 or vgn at their running values does not
+       help, because the slow node is the splitter's common source (about 25 pF, moved by
+       108 nA). The register map gives SETTLE a floor of 223.
+     - Row ``trim_dac_start`` (``dac_start`` bench, schematic, every corner): 40.1 to
+       59.4 us against the 12 us the logic allows at SETTLE 0, and 83.6 us at ss, 1.71 V,
+       -40 C. Missed and listed in ``signoff/pending``.
+   * - R24
+     - fb was high for 0.88 VCO periods, while the sampler needs 2 ns. At ss_hot a
+       0.85 ns fb 1 ns early left the sampler's output stale.
+     - medium
+     - The divider's fb flip-flop holds fb high for 4 + p0 + 2 p1 clk periods (3.9 ns at
+       N = 20 and 1.0 GHz, 12 ns at N = 10 and 0.5 GHz). Its rising edge moved by at
+       most 4 ps. The trim and spur decks draw fb 4 clk periods wide.
+     - Row ``sampler_narrow_fb`` (``saff`` bench, every corner): a 3.9 ns fb 1 ns early
+       and 1 ns late is decided right both times. The ``divider`` bench prints
+       ``fb_width_min``, 3.92 to 3.94 clk periods at every corner (extracted VCO).
+   * - R25
+     - ALIGN did not align. The divider's first fb after release came after 9 or 17
+       counts, not N.
+     - medium
+     - The divider's reset state is set from p, so that its first period is N, and
+       div_reset is released on REF_CLK's rising edge, so that the first fb lands on the
+       next rising edge. The model's divider already restarts at N.
+     - Row ``divider_first_period`` (``divider`` bench, every corner): seven releases at
+       N = 10, 13, 15, 16, 20, 24 and 31 give their first fb on the Nth counted edge.
+       ``make lock-times`` runs the model's lock at N = 10, 15 and 20 on the kept fits
+       (``doc/notes/model.md``).
+   * - R26
+     - No bench in CI read the transistor sampler, so swapping sample and sampleb passed
+       every row.
+     - high
+     - The trim bench's runs a and b and the loop bench's run b read the sampler's q
+       where the logic takes it and compare it with the sign of the edge error at the
+       PFD, beyond 5 ps. The swap is planted as a fault. ``make trim`` runs the whole
+       SAR from the transistor sampler at tt.
+     - Rows ``sampler_agreement`` (trim bench) and ``sampler_agreement_loop`` (loop
+       bench), 100% at every corner, and the fault ``tests/faults/sampler_swap.patch``,
+       which gives 0%. ``make trim`` at tt (schematic): SAR result 63, code 63 at LOCK,
+       -0.12 ps after trim, 890 of 890 decisions agreeing (``doc/notes/trim.md``).
+   * - R27
+     - FIT_R27
+     - high
+     - FIT_R27_FIX
+     - FIT_R27_COVER
+   * - R28
+     - trim_override in LOCKED left the trial unit on, and a sar_test write mid-period
+       decided a bit at random.
+     - low
+     - trim_override turns the trial unit off in every state, and a change of sar_test
+       restarts the SAR period or the vote in progress.
+     - Logic bench cases 20 to 22 (``logic`` bench, Icarus).
+   * - R29
+     - The README's set-up installed into the system Python, which a distribution's
+       Python refuses (PEP 668).
+     - low
+     - ``make setup`` makes a virtual environment under ``build/venv``, and ``.ci/run``
+       installs ``python3-venv``.
+     - ``make setup`` and ``make pytest`` with only the distribution's Python 3.13 on
+       PATH and an empty HOME (all cases passed), and every ``.ci/run``.
+   * - R30
+     - The trim, spur and noise benches read the oscillator's gains from committed fit
+       records that no CI run checked.
+     - medium
+     - FIT_R30_FIX
+     - FIT_R30_COVER
+   * - R31
+     - The behavioural settling run ended away from the fit's own lock point (-21 mV at
+       ff_cold), which alone made most of the step mismatch there.
+     - high
+     - Three terms were found. The fit's held-vp charge (a current through the source
+       that holds vp during the fit, which the core never sees) is no longer fed into
+       vp, the lock band's curve is moved onto the fit's lock vi with the fitted Ki, and
+       the end vi is averaged over the last ten cycles.
+     - Row ``model_lock_point`` (``loop`` bench, every corner), within 2 mV: -0.05 mV
+       at tt, -0.04 at ff_cold and 0.00 at ss_hot (``signoff sim``), -0.01 at ff_hot
+       (run a on the fit by hand). The bench also prints ``model_vp_offset_mv``.
