@@ -45,10 +45,17 @@ MEASURE_HOLD = 20e-9
 AC_STEP = 0.4e6
 AC_POINTS = 50
 PFD_FIRST = 2e-9
-PFD_STOP = PFD_FIRST + 2 / REF_HZ - 1e-9
 PFD_IDLE = 0.8e-9
+CYCLE_LEAD = 1.5e-9
+SKEWS = tuple(value * 1e-12 for value in (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200))
+GAIN_WINDOW = 10e-12
+LEAD_CYCLES = 3
+IDLE_LIMIT = 1e-6
+SKEW_MAX_STEP = 50e-12
 DIVIDER_CLOCK_LOAD = 20e-15
 PUMP_CODES_HEADER = ROOT / "rtl" / "pump_codes.svh"
+RECORDS = ROOT / "model" / "fits"
+RECORD_MODULUS = 20
 
 
 class FitError(RuntimeError):
@@ -107,12 +114,17 @@ def cycle_charge(time_axis, current, start, stop, idle=PFD_IDLE):
         raise FitError("the pump current is garbled")
     if len(time_axis) < 2 or time_axis[0] > start or time_axis[-1] < stop - 1e-13:
         raise FitError(f"the pump current does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    quiet = (time_axis >= start) & (time_axis <= start + idle)
     inside = (time_axis >= start) & (time_axis <= stop)
+    baseline = idle_current(time_axis, current, start, idle)
+    return float(np.trapezoid(current[inside] - baseline, time_axis[inside]))
+
+
+def idle_current(time_axis, current, start, idle=PFD_IDLE):
+    """Mean of current over the idle stretch after start."""
+    quiet = (time_axis >= start) & (time_axis <= start + idle)
     if np.count_nonzero(quiet) < 2:
         raise FitError("no samples in the idle stretch before the pulses")
-    baseline = np.trapezoid(current[quiet], time_axis[quiet]) / (time_axis[quiet][-1] - time_axis[quiet][0])
-    return float(np.trapezoid(current[inside] - baseline, time_axis[inside]))
+    return float(np.trapezoid(current[quiet], time_axis[quiet]) / (time_axis[quiet][-1] - time_axis[quiet][0]))
 
 
 def capacitance(admittance_imag, frequency):
@@ -518,19 +530,31 @@ def coarse_deck(runner, ii_code):
     return "\n".join(body)
 
 
-def pfd_deck(runner, vdd, ip_code, ii_code, vi_level):
-    """PFD driving both pumps, with ref and fb in phase through kit clock buffers."""
+def skew_stop():
+    return PFD_FIRST + (len(SKEWS) + LEAD_CYCLES) / REF_HZ - 1e-9
+
+
+def skew_deck(runner, vdd, ip_code, ii_code, vi_level, v_pref):
+    """PFD driving both pumps through kit clock buffers, fb placed at each of SKEWS from ref in turn.
+
+    The first LEAD_CYCLES cycles are in phase and are not measured. vp is held at v_pref and vi at
+    the lock point, so each cycle's charge into them is the pumps' own. v_pref is the level the
+    tuning runs gave."""
     levels = {"en": 1, "pfd_en": 1, "preset": 0, **bits("ip", ip_code, 4), **bits("ii", ii_code, 4)}
     period = 1 / REF_HZ
-    source = f"pulse(0 {{vdd}} {PFD_FIRST:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})"
+    ref_source = f"pulse(0 {{vdd}} {PFD_FIRST:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})"
+    points = []
+    for index, skew in enumerate((0.0,) * LEAD_CYCLES + SKEWS):
+        rise = PFD_FIRST + index * period + skew
+        points += [(rise, 0), (rise + 100e-12, vdd), (rise + period / 2, vdd), (rise + period / 2 + 100e-12, 0)]
     body = [
-        "* fit pfd",
+        "* fit skew",
         runner.header(cells=True),
         supplies(),
         "vvclk vclk 0 {vdd}",
         static_bits(levels),
-        f"vref ref_src 0 {source}",
-        f"vfb fb_src 0 {source}",
+        f"vref ref_src 0 {ref_source}",
+        f"vfb fb_src 0 pwl({pwl(points)})",
         "xrefbuf ref_src vssd vssd vclk vclk ref_clk sky130_fd_sc_hd__clkbuf_4",
         "xfbbuf fb_src vssd vssd vclk vclk fb sky130_fd_sc_hd__clkbuf_4",
         "cw_ref ref_clk vssd 12f",
@@ -551,18 +575,69 @@ def pfd_deck(runner, vdd, ip_code, ii_code, vi_level):
         "vvp vp v_pref 0",
         "vvi vi vi_hold 0",
         f"vvi_hold vi_hold 0 {vi_level:.5f}",
+        "* v_pref is held through the operating point, because gmin stepping found a state near -1 V at",
+        "* ff_cold, which .nodeset did not avoid. The bias takes about 40 ns to settle after the release.",
+        f".ic v(v_pref)={v_pref:.4f}",
         ".save v(ref_clk) v(fb) v(up) v(dn) i(vvp) i(vvi)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
-        f"tran 20p {PFD_STOP:.4e} 0 50p",
-        "wrdata fit_pfd.txt v(ref_clk) v(fb) v(up) v(dn) i(vvp) i(vvi)",
+        # The default truncation tolerance let a 50 ps step misplace the pulse charges by up to 0.5 fC.
+        "option method=trap trtol=1",
+        f"tran 20p {skew_stop():.4e} 0 {SKEW_MAX_STEP:.4e}",
+        "wrdata fit_skew.txt v(ref_clk) v(fb) v(up) v(dn) i(vvp) i(vvi)",
         ".endc",
         ".end",
     ]
     return "\n".join(body)
+
+
+def cycle_window(index):
+    """The reference cycle of SKEWS[index], from CYCLE_LEAD before its ref edge."""
+    start = PFD_FIRST + (index + LEAD_CYCLES) / REF_HZ - CYCLE_LEAD
+    return start, start + 1 / REF_HZ
+
+
+def skew_charges(wave, level):
+    """Skew at the PFD and the charge into vp and vi of every cycle of the skew run.
+
+    The skew is the fb edge less the ref edge, both after their buffers, so fb late is positive."""
+    for name in ("time", "v(ref_clk)", "v(fb)", "i(vvp)", "i(vvi)"):
+        if name not in wave:
+            raise FitError(f"the skew run wrote no {name}")
+    for name in ("i(vvp)", "i(vvi)"):
+        held = idle_current(wave["time"], wave[name], cycle_window(0)[0])
+        if abs(held) > IDLE_LIMIT:
+            raise FitError(f"{held * 1e6:.1f} uA flows in {name} with the pumps idle, a false operating point")
+    ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], level)
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level)
+    skews, charge_vp, charge_vi = [], [], []
+    for index in range(len(SKEWS)):
+        start, stop = cycle_window(index)
+        ref = ref_edges[(ref_edges > start) & (ref_edges < stop)]
+        fb = fb_edges[(fb_edges > start) & (fb_edges < stop)]
+        if len(ref) != 1 or len(fb) != 1:
+            raise FitError(f"the cycle of skew {SKEWS[index] * 1e12:+.0f} ps holds {len(ref)} ref and {len(fb)} fb edges")
+        skews.append(float(fb[0] - ref[0]))
+        charge_vp.append(cycle_charge(wave["time"], wave["i(vvp)"], start, stop))
+        charge_vi.append(cycle_charge(wave["time"], wave["i(vvi)"], start, stop))
+    return np.array(skews), np.array(charge_vp), np.array(charge_vi)
+
+
+def skew_gain(skews, charges, window=GAIN_WINDOW):
+    """Charge per unit skew near zero skew, the slope of a line through the points within window."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    if len(skews) != len(charges) or not np.all(np.isfinite(charges)) or not np.all(np.isfinite(skews)):
+        raise FitError("the pump charges are garbled")
+    near = np.abs(skews) <= window * (1 + 1e-3)
+    if np.count_nonzero(near) < 3 or np.ptp(skews[near]) <= 0:
+        raise FitError(f"fewer than three skews within {window * 1e12:.0f} ps of zero")
+    slope = float(np.polyfit(skews[near], charges[near], 1)[0])
+    # A later fb must give more up charge, or the pump, the PFD or the skew is reversed.
+    if not slope > 0:
+        raise FitError(f"the pump charge falls as fb gets later ({slope:.3g} A)")
+    return slope
 
 
 # figures from the runs
@@ -691,16 +766,16 @@ def fit_corner(environment, folder, log=print):
             + f" GHz at vi {VI_LOW}, {v_preset:.3f}, {VI_HIGH} V")
     estimates = {n: lock_point(curves, n * REF_HZ) for n in MODULI}
 
-    # measure the gains at the ends of the range, and the PFD
+    # measure the gains at the ends of the range, and the pumps against skew
     lock_runs = [(estimates[n][0], band_scale(estimates[n][0]),
                   [(estimates[n][1] - VI_STEP, 0.0), (estimates[n][1] + VI_STEP, 0.0),
                    (estimates[n][1] + VI_STEP, VP_STEP)]) for n in MEASURED_MODULI]
     log("fit: measuring Kp and Ki at the lock points of N = "
-        + " and ".join(str(n) for n in MEASURED_MODULI) + ", the PFD and the coarse path")
+        + " and ".join(str(n) for n in MEASURED_MODULI) + ", the pumps against skew and the coarse path")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         locking = pool.submit(run_tuning, runner, lock_runs, "lock")
-        detecting = pool.submit(runner.run, "pfd", pfd_deck(runner, vdd, ip_code, ii_code,
-                                                          estimates[max(MODULI)][1]))
+        detecting = pool.submit(runner.run, "skew", skew_deck(runner, vdd, ip_code, ii_code,
+                                                            estimates[max(MODULI)][1], tuned[0][1]))
         stepping = pool.submit(runner.run, "coarse", coarse_deck(runner, ii_code))
         locked = locking.result()
         detecting.result()
@@ -732,20 +807,27 @@ def fit_corner(environment, folder, log=print):
     low_index, high_index = ac_index(frequency, 0.4e6), ac_index(frequency, 2e6)
     r_ohm, cr_f = filter_values(frequency, table[:, 2], table[:, 3], ac_index(frequency, 20e6), high_index)
 
-    # PFD
-    period = 1 / REF_HZ
-    pfd = measure.read_table(folder / "fit_pfd.txt")
+    # PFD, from the cycle in phase
+    pfd = measure.read_table(folder / "fit_skew.txt")
     overlap, delay = pfd_figures(pfd["time"], pfd["v(ref_clk)"], pfd["v(fb)"], pfd["v(up)"], pfd["v(dn)"],
-                                 vdd / 2, PFD_FIRST + period - 1e-9, PFD_STOP)
+                                 vdd / 2, *cycle_window(SKEWS.index(0.0)))
 
-    # charge of a cycle in phase, beyond what the fitted currents give over the overlap
-    # Both pumps switch every cycle and leave a net charge on vp and vi that the static
+    # pump gains at the lock point
+    # A short pulse carries more than the static current, so the loop's gain is the charge per unit
+    # skew near zero. Other codes take the ratio measured at the code in use.
+    skews, charges_vp, charges_vi = skew_charges(pfd, vdd / 2)
+    ip_static, ii_static = 0.5 * (ip_up + ip_dn), 0.5 * (ii_up + ii_dn)
+    ip_gain = skew_gain(skews, charges_vp) / ip_static[ip_code] * ip_static
+    ii_gain = skew_gain(skews, charges_vi) / ii_static[ii_code] * ii_static
+    ip_mismatch = float((ip_up[ip_code] - ip_dn[ip_code]) / ip_static[ip_code])
+    ii_mismatch = float((ii_up[ii_code] - ii_dn[ii_code]) / ii_static[ii_code])
+
+    # charge of a cycle in phase, beyond what the model's pumps give over the overlap
+    # Both pumps switch every cycle and leave a net charge on vp and vi that the
     # currents miss, so the loop settles to the error that cancels it on vi.
-    window = (PFD_FIRST + period - 1e-9, PFD_STOP)
-    charge_vp = (cycle_charge(pfd["time"], pfd["i(vvp)"], *window)
-                 - (ip_up[ip_code] - ip_dn[ip_code]) * overlap)
-    charge_vi = (cycle_charge(pfd["time"], pfd["i(vvi)"], *window)
-                 - (ii_up[ii_code] - ii_dn[ii_code]) * overlap)
+    in_phase = SKEWS.index(0.0)
+    charge_vp = charges_vp[in_phase] - ip_gain[ip_code] * ip_mismatch * overlap
+    charge_vi = charges_vi[in_phase] - ii_gain[ii_code] * ii_mismatch * overlap
 
     rest = held["rest"]
     fit = Fit(
@@ -753,16 +835,18 @@ def fit_corner(environment, folder, log=print):
         v_pref=rest["v_pref"], v_preset=rest["v_preset"], ib_a=abs(rest["ib"]),
         bands=[BandCurve(band, curves[band].vi, curves[band].freq_hz) for band in BANDS],
         lock_band=lock_band, lock_vi=lock_vi, kp_hz_per_v=kp, ki_hz_per_v=ki,
-        ip_a=list(0.5 * (ip_up + ip_dn)), ii_a=list(0.5 * (ii_up + ii_dn)),
-        ip_mismatch=float((ip_up[ip_code] - ip_dn[ip_code]) / (0.5 * (ip_up[ip_code] + ip_dn[ip_code]))),
-        ii_mismatch=float((ii_up[ii_code] - ii_dn[ii_code]) / (0.5 * (ii_up[ii_code] + ii_dn[ii_code]))),
+        ip_a=[float(value) for value in ip_gain], ii_a=[float(value) for value in ii_gain],
+        ip_mismatch=ip_mismatch, ii_mismatch=ii_mismatch,
         r_ohm=r_ohm, cr_f=cr_f,
         cint_f=capacitance(table[high_index, 1], frequency[high_index]),
         cint_low_f=capacitance(table[low_index, 1], frequency[low_index]),
         pfd_overlap_s=overlap, pfd_delay_s=delay,
-        cycle_charge_vp_c=charge_vp, cycle_charge_vi_c=charge_vi,
+        cycle_charge_vp_c=float(charge_vp), cycle_charge_vi_c=float(charge_vi),
         leak_a=-rest["ii"], trim_lsb_a=trim_lsb,
         coarse_settle_s=coarse_settling(folder / "fit_coarse.txt", trim_lsb),
+        ip_static_a=[float(value) for value in ip_static], ii_static_a=[float(value) for value in ii_static],
+        pump_skew_s=[float(value) for value in skews], pump_charge_vp_c=[float(value) for value in charges_vp],
+        pump_charge_vi_c=[float(value) for value in charges_vi],
     )
     runner.vpref_impedance = vpref_impedance(folder)
     fit_corner.cpu = dict(runner.cpu)
@@ -795,6 +879,44 @@ def band_scale(band):
     return 1 + 0.15 * band
 
 
+# kept record against the fresh fit
+
+def record_fields(fit, ip_code, n=RECORD_MODULUS):
+    """What the trim and spur benches read from a kept fit: gains, currents, filter and PFD
+    timing (compared in percent), levels (in mV) and the band."""
+    relative = {"Kp": fit.kp_hz_per_v[n], "Ki": fit.ki_hz_per_v[n], "Ip": fit.ip_a[ip_code], "R": fit.r_ohm,
+                "Cr": fit.cr_f, "Cint": fit.cint_f, "overlap": fit.pfd_overlap_s, "delay": fit.pfd_delay_s}
+    levels = {"lock vi": fit.lock_vi[n], "v_pref": fit.v_pref, "v_preset": fit.v_preset}
+    return relative, levels, fit.lock_band[n]
+
+
+def record_drift(fresh, kept, ip_code):
+    """Largest difference of the kept record from the fresh fit: (percent, field), (mV, field), band changes.
+
+    The Ip mismatch counts in percent of Ip, as the up and dn currents move by it."""
+    fresh_relative, fresh_levels, fresh_band = record_fields(fresh, ip_code)
+    kept_relative, kept_levels, kept_band = record_fields(kept, ip_code)
+    percent = {name: 100 * abs(kept_relative[name] / value - 1) for name, value in fresh_relative.items()}
+    percent["Ip mismatch"] = 100 * abs(kept.ip_mismatch - fresh.ip_mismatch)
+    millivolts = {name: 1e3 * abs(kept_levels[name] - value) for name, value in fresh_levels.items()}
+    for name, value in (*percent.items(), *millivolts.items()):
+        if not math.isfinite(value):
+            raise FitError(f"the kept record's {name} is not finite")
+    worst_percent = max(percent.items(), key=lambda item: item[1])
+    worst_millivolts = max(millivolts.items(), key=lambda item: item[1])
+    return (worst_percent[1], worst_percent[0]), (worst_millivolts[1], worst_millivolts[0]), int(kept_band != fresh_band)
+
+
+def kept_record(corner, folder=RECORDS):
+    path = Path(folder) / f"{corner}.json"
+    if not path.is_file():
+        raise FitError(f"{path}: no kept fit for corner {corner}; run make fits")
+    try:
+        return Fit.from_json(path)
+    except (ValueError, TypeError, KeyError) as error:
+        raise FitError(f"{path}: not a fit record ({error})") from None
+
+
 # linear loop
 
 def loop_parameters(fit, n, codes):
@@ -824,8 +946,8 @@ def report(fit, log=print):
         log(f"fit_vi_n{n}_v = {fit.lock_vi[n]:.4f}")
         log(f"fit_kp_n{n}_ghz_per_v = {fit.kp_hz_per_v[n] / 1e9:.4f}")
         log(f"fit_ki_n{n}_ghz_per_v = {fit.ki_hz_per_v[n] / 1e9:.4f}")
-    log(f"fit_ip_code8_ua = {fit.ip_a[8] * 1e6:.3f}")
-    log(f"fit_ii_code8_ua = {fit.ii_a[8] * 1e6:.4f}")
+    log(f"fit_ip_code8_ua = {(fit.ip_static_a or fit.ip_a)[8] * 1e6:.3f}")
+    log(f"fit_ii_code8_ua = {(fit.ii_static_a or fit.ii_a)[8] * 1e6:.4f}")
     log(f"fit_ip_mismatch_pct = {fit.ip_mismatch * 100:.3f}")
     log(f"fit_ii_mismatch_pct = {fit.ii_mismatch * 100:.3f}")
     log(f"fit_r_kohm = {fit.r_ohm / 1e3:.4f}")
@@ -852,9 +974,21 @@ def main():
         fit = fit_corner(environment, folder, log=lambda text: print(text, flush=True))
         fit.to_json(folder / f"fit_{fit.corner}.json", generated_by=f"model/fit.py, model bench at {fit.corner} (make fits or make fit-crossing)")
         report(fit)
+        codes = read_pump_codes()
+        ip_code, ii_code = codes[RECORD_MODULUS]
+        print(f"fit_ip_gain_ua = {fit.ip_a[ip_code] * 1e6:.3f}")
+        print(f"fit_ip_static_ua = {fit.ip_static_a[ip_code] * 1e6:.3f}")
+        print(f"fit_ii_gain_ua = {fit.ii_a[ii_code] * 1e6:.4f}")
+        print(f"fit_ii_static_ua = {fit.ii_static_a[ii_code] * 1e6:.4f}")
+
+        # Compare the kept record with this fit
+        (percent, worst), (millivolts, level), band_changes = record_drift(fit, kept_record(fit.corner), ip_code)
+        print(f"fit: model/fits/{fit.corner}.json differs most in {worst} and {level}", flush=True)
+        print(f"record_drift_pct = {percent:.3f}")
+        print(f"record_drift_mv = {millivolts:.3f}")
+        print(f"record_band_changes = {band_changes}")
         for frequency, value in fit_corner.vpref_impedance.items():
             print(f"fit_vpref_impedance_{frequency / 1e6:g}mhz_ohm = {value:.1f}")
-        codes = read_pump_codes()
         for n in (10, 20):
             print(f"fit_codes_n{n} = {codes[n][0] * 16 + codes[n][1]}")
         for name, seconds in fit_corner.cpu.items():

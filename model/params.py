@@ -56,9 +56,9 @@ class Fit:
     lock_vi: dict                     # N -> vi for N x 50 MHz in that band
     kp_hz_per_v: dict                 # N -> Kp at the lock point
     ki_hz_per_v: dict                 # N -> Ki at the lock point
-    ip_a: list                        # 16 codes, mean of up and dn
-    ii_a: list                        # 16 codes, mean of up and dn
-    ip_mismatch: float                # (up - dn) / mean at the code in use
+    ip_a: list                        # 16 codes, loop gain: charge per unit skew at zero skew
+    ii_a: list                        # 16 codes, loop gain
+    ip_mismatch: float                # static (up - dn) / mean at the code in use
     ii_mismatch: float
     r_ohm: float
     cr_f: float
@@ -72,6 +72,13 @@ class Fit:
     # net charge of a PFD cycle at zero error beyond the fitted currents, vi at the N = 20 lock point
     cycle_charge_vp_c: float = 0.0
     cycle_charge_vi_c: float = 0.0
+    # static currents, 16 codes, mean of up and dn
+    ip_static_a: list = dataclasses.field(default_factory=list)
+    ii_static_a: list = dataclasses.field(default_factory=list)
+    # charge a cycle against fb minus ref at the PFD, codes in use for N = 20
+    pump_skew_s: list = dataclasses.field(default_factory=list)
+    pump_charge_vp_c: list = dataclasses.field(default_factory=list)
+    pump_charge_vi_c: list = dataclasses.field(default_factory=list)
 
     def to_json(self, path, generated_by=None):
         record = dataclasses.asdict(self)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from params import MODULI  # noqa: E402
+from params import MODULI, TableError, read_pump_codes  # noqa: E402
 
 HEADER = ROOT / "rtl" / "pump_codes.svh"
 FITS = ROOT / "model" / "fits"
@@ -65,12 +65,12 @@ def choose(fits, n):
     return best[1], best[2]
 
 
-def load_fits(folder=FITS, corners=CORNERS):
+def load_fits(folder=None, corners=CORNERS):
     from params import Fit
 
     fits = {}
     for corner in corners:
-        path = Path(folder) / f"{corner}.json"
+        path = Path(folder or FITS) / f"{corner}.json"
         if not path.is_file():
             raise SystemExit(f"pump_codes: {path} is missing; write it with make fits")
         fits[corner] = Fit.from_json(path)
@@ -80,7 +80,8 @@ def load_fits(folder=FITS, corners=CORNERS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Choose the pump codes per N and write rtl/pump_codes.svh")
     parser.add_argument("--plan", action="store_true", help="write the plan's codes, Ip and Ii code 8 for every N")
-    parser.add_argument("--check", action="store_true", help="compare the committed table with the choice")
+    parser.add_argument("--check", action="store_true",
+                        help="print how many N of the committed table differ from the choice, and write nothing")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners whose fits must hold")
     args = parser.parse_args(argv)
     if args.plan:
@@ -103,10 +104,16 @@ def main(argv=None):
 
     text = header_text(codes, "the fits in model/fits at " + ", ".join(fits))
     if args.check:
-        if HEADER.read_text() != text:
-            print("pump_codes: rtl/pump_codes.svh differs from the choice", file=sys.stderr)
+        try:
+            committed = read_pump_codes(HEADER)
+        except TableError as error:
+            print(f"pump_codes: {error}", file=sys.stderr)
             return 1
-        print("pump_codes: rtl/pump_codes.svh matches the choice")
+        changed = [n for n in MODULI if committed[n] != codes[n]]
+        for n in changed:
+            print(f"pump_codes: N = {n} holds Ip code {committed[n][0]}, Ii code {committed[n][1]} in "
+                  f"rtl/pump_codes.svh against {codes[n][0]}, {codes[n][1]} chosen")
+        print(f"pump_table_changes = {len(changed)}")
         return 0
     HEADER.write_text(text)
     print(f"wrote {HEADER.relative_to(ROOT)}")

@@ -95,6 +95,81 @@ def test_pfd_figures_missing_pulse_fails():
         fit.pfd_figures(time_axis, ref, fb, up, np.zeros_like(dn), 0.9, 21e-9, 30e-9)
 
 
+# pump charge against skew
+
+def skew_run(gain_up=9e-6, gain_dn=8.5e-6, static=5e-6, offset=0.05e-15, knee=30e-12, step=1e-12):
+    """A written skew run whose charge a cycle rises with the given slopes near zero skew and
+    falls back to the static current beyond the knee, into vi and at ten times that into vp."""
+    period = 1 / fit.REF_HZ
+    stop = fit.PFD_FIRST + (len(fit.SKEWS) + fit.LEAD_CYCLES) * period
+    time_axis = np.arange(0, stop, step)
+    ref = np.zeros_like(time_axis)
+    fb = np.zeros_like(time_axis)
+    current = np.zeros_like(time_axis)
+    for index, skew in enumerate((0.0,) * fit.LEAD_CYCLES + fit.SKEWS):
+        edge = fit.PFD_FIRST + index * period + 50e-12
+        ref[(time_axis >= edge) & (time_axis < edge + period / 2)] = 1.8
+        fb[(time_axis >= edge + skew) & (time_axis < edge + skew + period / 2)] = 1.8
+        gain = gain_up if skew > 0 else gain_dn
+        near = min(abs(skew), knee)
+        charge = offset + math.copysign(gain * near + static * (abs(skew) - near), skew)
+        # Spread the cycle's charge over 2 ns after the later edge.
+        pulse = (time_axis >= edge + 0.4e-9) & (time_axis < edge + 2.4e-9)
+        current[pulse] += charge / 2e-9
+    return {"time": time_axis, "v(ref_clk)": ref, "v(fb)": fb, "i(vvp)": 10 * current, "i(vvi)": current}
+
+
+def test_skew_charges_read_every_cycle():
+    skews, charge_vp, charge_vi = fit.skew_charges(skew_run(), 0.9)
+    assert skews == pytest.approx(np.array(fit.SKEWS), abs=2e-12)
+    index = fit.SKEWS.index(100e-12)
+    expected = 0.05e-15 + 9e-6 * 30e-12 + 5e-6 * 70e-12
+    print(f"charge at +100 ps {charge_vi[index] * 1e15:.4f} fC, expected {expected * 1e15:.4f} fC")
+    assert charge_vi[index] == pytest.approx(expected, rel=0.01)
+    assert charge_vp[index] == pytest.approx(10 * expected, rel=0.01)
+
+
+def test_skew_gain_is_the_slope_near_zero():
+    skews, _, charge_vi = fit.skew_charges(skew_run(), 0.9)
+    gain = fit.skew_gain(skews, charge_vi)
+    print(f"gain {gain * 1e6:.3f} uA against 5 uA static")
+    assert gain == pytest.approx(8.75e-6, rel=0.02)
+    _, _, swapped = fit.skew_charges(skew_run(gain_up=8.5e-6, gain_dn=9e-6), 0.9)
+    assert fit.skew_gain(skews, swapped) == pytest.approx(gain, rel=0.02)
+
+
+def test_skew_gain_of_a_reversed_pump_fails():
+    skews, _, charge_vi = fit.skew_charges(skew_run(), 0.9)
+    with pytest.raises(fit.FitError):
+        fit.skew_gain(skews, -charge_vi)
+
+
+def test_skew_gain_needs_points_near_zero_and_finite_charges():
+    skews, _, charge_vi = fit.skew_charges(skew_run(), 0.9)
+    far = np.abs(skews) > 15e-12
+    with pytest.raises(fit.FitError):
+        fit.skew_gain(skews[far], charge_vi[far])
+    charge_vi[3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.skew_gain(skews, charge_vi)
+
+
+def test_skew_charges_missing_wave_edge_or_false_start_fails():
+    wave = skew_run()
+    del wave["i(vvi)"]
+    with pytest.raises(fit.FitError):
+        fit.skew_charges(wave, 0.9)
+    wave = skew_run()
+    wave["i(vvp)"] = wave["i(vvp)"] - 2.7e-3
+    with pytest.raises(fit.FitError):
+        fit.skew_charges(wave, 0.9)
+    wave = skew_run()
+    start, stop = fit.cycle_window(4)
+    wave["v(fb)"][(wave["time"] > start) & (wave["time"] < stop)] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.skew_charges(wave, 0.9)
+
+
 # held values and pump currents
 
 def test_held_value_takes_the_point_at_the_corner():
@@ -315,3 +390,68 @@ def test_choose_holds_the_worst_corner_in_either_order():
     print(f"codes {codes}: {figures}")
     assert low >= 1.05 and high <= 3.8
     assert min(margin for _, margin in figures.values()) >= 51
+
+
+# kept record against the fresh fit
+
+def test_record_drift_finds_the_largest_change_in_either_order():
+    fresh = synthetic_fit("tt", 1.0)
+    kept = synthetic_fit("tt", 1.0)
+    kept.ki_hz_per_v = {n: 1.1 * value for n, value in kept.ki_hz_per_v.items()}
+    kept.r_ohm = 1.04 * fresh.r_ohm
+    kept.lock_vi = {n: value + 3e-3 for n, value in kept.lock_vi.items()}
+    kept.v_pref = fresh.v_pref - 1e-3
+    (percent, worst), (millivolts, level), bands = fit.record_drift(fresh, kept, 7)
+    print(f"{percent:.2f}% in {worst}, {millivolts:.2f} mV in {level}, {bands} band changes")
+    assert worst == "Ki" and percent == pytest.approx(10.0, rel=1e-6)
+    assert level == "lock vi" and millivolts == pytest.approx(3.0, rel=1e-6)
+    assert bands == 0
+    (reverse, _), (reverse_mv, _), _ = fit.record_drift(kept, fresh, 7)
+    assert reverse == pytest.approx(100 * (1 - 1 / 1.1), rel=1e-6)
+    assert reverse_mv == pytest.approx(3.0, rel=1e-6)
+
+
+def test_record_drift_counts_a_band_change_and_the_mismatch():
+    fresh = synthetic_fit("tt", 1.0)
+    kept = synthetic_fit("tt", 1.0)
+    kept.lock_band = {n: 4 for n in fit.MODULI}
+    kept.ip_mismatch = 0.02
+    (percent, worst), _, bands = fit.record_drift(fresh, kept, 7)
+    assert bands == 1
+    assert worst == "Ip mismatch" and percent == pytest.approx(2.0)
+    (same, _), (level, _), none = fit.record_drift(fresh, synthetic_fit("tt", 1.0), 7)
+    assert same == 0 and level == 0 and none == 0
+
+
+def test_kept_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.kept_record("tt", tmp_path)
+    synthetic_fit("tt", 1.0).to_json(tmp_path / "tt.json")
+    assert fit.kept_record("tt", tmp_path).r_ohm == 8e3
+    (tmp_path / "tt.json").write_text((tmp_path / "tt.json").read_text().replace('"r_ohm"', '"resistance"'))
+    with pytest.raises(fit.FitError):
+        fit.kept_record("tt", tmp_path)
+    (tmp_path / "tt.json").write_text("{")
+    with pytest.raises(fit.FitError):
+        fit.kept_record("tt", tmp_path)
+
+
+def test_pump_table_check_counts_changed_moduli(tmp_path, monkeypatch, capsys):
+    fits = {"fast": synthetic_fit("fast", 1.0), "slow": synthetic_fit("slow", 0.5)}
+    for corner, value in fits.items():
+        value.to_json(tmp_path / f"{corner}.json")
+    chosen = {n: pump_codes.choose(fits, n)[0] for n in fit.MODULI}
+    header = tmp_path / "pump_codes.svh"
+    monkeypatch.setattr(pump_codes, "HEADER", header)
+    monkeypatch.setattr(pump_codes, "FITS", tmp_path)
+    header.write_text(pump_codes.header_text({**chosen, 12: (1, 15), 17: (2, 14)}, "a test"))
+    assert pump_codes.main(["--check", "--corners", "fast", "slow"]) == 0
+    assert "pump_table_changes = 2" in capsys.readouterr().out
+    header.write_text(pump_codes.header_text(chosen, "a test"))
+    assert pump_codes.main(["--check", "--corners", "fast", "slow"]) == 0
+    assert "pump_table_changes = 0" in capsys.readouterr().out
+    header.write_text("garbled")
+    assert pump_codes.main(["--check", "--corners", "fast", "slow"]) == 1
+    header.write_text(pump_codes.header_text(chosen, "a test"))
+    with pytest.raises(SystemExit):
+        pump_codes.main(["--check", "--corners", "fast", "slow", "none"])
