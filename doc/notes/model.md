@@ -52,7 +52,7 @@ While reset is high the divided phase relaxes to the hold point instead of count
 |---|---|
 | Reference | PWL with 100 ps edges (settling and step runs), pulse source (lock run) |
 | PFD | ref and fb each through 1 kOhm and 20 fF, adc_bridge, two d_dff with D high, d_and reset. The flip-flop delay is the fitted PFD delay less 10 ps, and the reset gate's rising delay makes the up and dn overlap equal the fitted overlap |
-| Proportional pump | B-sources of the fitted Ip at the code in use, up and dn split by the fitted mismatch, R to v_pref, Cr to ground |
+| Proportional pump | B-sources of the fitted Ip gain (the charge per unit skew near zero skew, see the model fit notes) at the code in use, up and dn split by the fitted mismatch, R to v_pref, Cr to ground |
 | Integral pump | the same with Ii, into Cint, with a constant sink of the fitted leakage (taken at trim code 64) |
 | Preset (lock run) | 1.5 kOhm from vi to v_preset while preset is high, integral pump switched off |
 | Trim DAC | ((code - 64) - 0.5 trial) times the fitted trim LSB into vi, constant at the start code in the settling and step runs |
@@ -115,6 +115,7 @@ The tests in `tests/test_behavioural.py` take about 30 CPU-seconds. They cover t
 - Kp is the fitted value at the lock point of N in every band and at every vi.
 - Cint is the small-signal value at 2 MHz. The coarse compensation path and its slow tail after an acquisition step are not modelled, so the SAR decides on a vi node without that tail.
 - The pumps are ideal controlled sources. They have no vbuf dip, no v_pref ripple and no change with vi.
+- The pump gain is the slope near zero skew at every skew. The transistor pumps deliver less charge per picosecond beyond about 100 ps, so the model corrects a large phase step faster than they do.
 - The bias enable is ignored. The oscillator runs from the start, and the sampler has no aperture offset or noise.
 - The preset resistance is a fixed 1.5 kOhm (the integral pump bench gives 1.35 to 1.62 kOhm over the window at tt).
 - The divider's first edge after div_reset is placed at 0.98 of a divided period. This has not been compared with the divider bench.
