@@ -171,6 +171,7 @@ let idn075 = idn[0]
 let idn125 = idn[10]
 let cdn = 100*(vecmax(idn)-vecmin(idn))/idn100
 let mism = 200*($up100 - idn100)/($up100 + idn100)
+set dn100 = "$&idn100"
 echo "ii_dn_ua = $&idn100"
 echo "ii_dn_ua_0p75 = $&idn075"
 echo "ii_dn_ua_1p25 = $&idn125"
@@ -255,6 +256,47 @@ let qup = q_up*1e15
 let qovl = q_ovl*1e15
 echo "q_up_fc = $&qup"
 echo "q_overlap_fc = $&qovl"
+
+* charge a cycle against skew, with up and dn ending together 200 ps after the later one starts as the PFD gives them
+echo "running skew transients"
+let ii_static_ua = ($up100 + $dn100)/2
+set ii_static = "$&ii_static_ua"
+echo "ii_static_ua = $ii_static"
+set acc_sq = 0
+set acc_ss = 0
+foreach skew -10e-12 -5e-12 0 5e-12 10e-12
+  let late = (abs($skew) + $skew)/2
+  let early = (abs($skew) - $skew)/2
+  let u1 = 1n + early
+  let d1 = 1n + late
+  let e1 = 1n + abs($skew) + 200p
+  let u2 = u1 + 20n
+  let d2 = d1 + 20n
+  let e2 = e1 + 20n
+  let u1r = u1 + 50p
+  let d1r = d1 + 50p
+  let e1r = e1 + 50p
+  let u2r = u2 + 50p
+  let d2r = d2 + 50p
+  let e2r = e2 + 50p
+  alter @vup_n[pwl] = [ 0 $vhigh $&u1 $vhigh $&u1r 0 $&e1 0 $&e1r $vhigh $&u2 $vhigh $&u2r 0 $&e2 0 $&e2r $vhigh ]
+  alter @vup_p[pwl] = [ 0 0 $&u1 0 $&u1r $vhigh $&e1 $vhigh $&e1r 0 $&u2 0 $&u2r $vhigh $&e2 $vhigh $&e2r 0 ]
+  alter @vdn_n[pwl] = [ 0 $vhigh $&d1 $vhigh $&d1r 0 $&e1 0 $&e1r $vhigh $&d2 $vhigh $&d2r 0 $&e2 0 $&e2r $vhigh ]
+  alter @vdn_p[pwl] = [ 0 0 $&d1 0 $&d1r $vhigh $&e1 $vhigh $&e1r 0 $&d2 0 $&d2r $vhigh $&e2 $vhigh $&e2r 0 ]
+  tran 1p 40n 0 5p
+  let iq = i(vpump_meter)
+  meas tran q_cycle integ iq from=20n to=40n
+  let q_fc = 1e15*q_cycle
+  echo "skew $skew s, charge $&q_fc fC"
+  let sq = $acc_sq + $skew*q_cycle
+  let ss = $acc_ss + $skew*$skew
+  set acc_sq = "$&sq"
+  set acc_ss = "$&ss"
+end
+let ii_incremental_ua = 1e6*$acc_sq/$acc_ss
+let ii_incremental_ratio = ii_incremental_ua/$ii_static
+echo "ii_incremental_ua = $&ii_incremental_ua"
+echo "ii_incremental_ratio = $&ii_incremental_ratio"
 
 * time for preset to bring vi within 5 mV of v_preset from both ends of the window
 echo "running preset transient"

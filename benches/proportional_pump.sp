@@ -64,6 +64,7 @@ alter vub dc = 0
 op
 let ip_up_ua = 1e6*(i(vforce) - ($i_idle))
 print ip_up_ua
+set ip_up = $&ip_up_ua
 alter vua dc = 0
 alter vub dc = $vddv
 alter vda dc = 0
@@ -71,6 +72,38 @@ alter vdb dc = $vddv
 op
 let ip_dn_ua = 1e6*(($i_idle) - i(vforce))
 print ip_dn_ua
+let ip_static_ua = ($ip_up + ip_dn_ua)/2
+print ip_static_ua
+set ip_static = $&ip_static_ua
+
+* Pulse pairs as the PFD gives them, up and dn ending together 200 ps after the later one starts
+echo "pump: charge a cycle against skew, code 8, vp = 1.0 V"
+set acc_sq = 0
+set acc_ss = 0
+foreach skew -10e-12 -5e-12 0 5e-12 10e-12
+  let late = (abs($skew) + $skew)/2
+  let early = (abs($skew) - $skew)/2
+  let up_at = 1n + early
+  let dn_at = 1n + late
+  let up_top = 150p + late
+  let dn_top = 150p + early
+  alter @vua[pulse] = [ 0 $vddv $&up_at 50p 50p $&up_top 20n ]
+  alter @vub[pulse] = [ $vddv 0 $&up_at 50p 50p $&up_top 20n ]
+  alter @vda[pulse] = [ $vddv 0 $&dn_at 50p 50p $&dn_top 20n ]
+  alter @vdb[pulse] = [ 0 $vddv $&dn_at 50p 50p $&dn_top 20n ]
+  tran 1p 40n 0 5p
+  let iq = i(vforce) - ($i_idle)
+  meas tran q_cycle integ iq from=20n to=40n
+  let q_fc = 1e15*q_cycle
+  echo "pump: skew $skew s, charge $&q_fc fC"
+  let sq = $acc_sq + $skew*q_cycle
+  let ss = $acc_ss + $skew*$skew
+  set acc_sq = "$&sq"
+  set acc_ss = "$&ss"
+end
+let ip_incremental_ua = 1e6*$acc_sq/$acc_ss
+let ip_incremental_ratio = ip_incremental_ua/$ip_static
+print ip_incremental_ua ip_incremental_ratio
 
 echo "pump: mismatch over vp 0.8 to 1.2 V"
 

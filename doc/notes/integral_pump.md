@@ -77,6 +77,22 @@ The leakage limit is 3% of Ii at ff_hot (240 nA at code 8). Note that the kit mo
 
 The overlap charge (-0.42 fC at tt) comes from a skew of roughly 50 ps between the up and dn switch drives. At 50 MHz it is equivalent to about -21 nA (-0.26% of Ii), which the trim DAC removes together with the leakage.
 
+### Charge per unit skew
+
+The loop sees the pump through the charge it delivers per unit of phase error, which near zero skew is larger than the static current. The bench drives up and dn as the PFD does, both ending together 200 ps after the later one rises, with the later one 0, 5 or 10 ps behind, and integrates the current into vi over the second of two 20 ns cycles. `ii_incremental_ua` is the slope of a line through the five charges, printed beside `ii_static_ua` (the mean of the up and dn currents at vi = 1.0 V). A run at tt (bias block, code 8, `signoff sim` on a configuration that holds this bench at tt) gave:
+
+| Skew, fb late (ps) | -10 | -5 | 0 | 5 | 10 |
+|---|---|---|---|---|---|
+| Charge into vi (fC) | -0.285 | -0.223 | -0.157 | -0.113 | -0.069 |
+
+| Figure (tt, code 8) | Value |
+|---|---|
+| `ii_static_ua` | 7.88 uA |
+| `ii_incremental_ua` | 10.84 uA |
+| `ii_incremental_ratio` | 1.38 |
+
+The model fit measures the same slope with the PFD itself driving the pumps (model fit notes, Pump gains), where the ratio at code 5 is 1.52 to 1.79 over the corners, and the loop uses that figure. The five transients use a 5 ps maximum step and take most of the bench's run time, about 14 minutes at tt. The other corners have not been run with them.
+
 ## Design notes
 
 - The first netlist stopped with BSIM4 fatal errors (negative Vsat) on pfets drawn with nf = 2 to 8. The kit picks the model bin from the total width but evaluates it with the finger width, which lay outside that bin. Matched arrays were then drawn as repeated nf = 1 instances, with widths and lengths kept off bin edges.

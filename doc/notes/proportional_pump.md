@@ -39,6 +39,22 @@ At tt the code steps are linear: up 9.86, 49.3, 78.8 and 147.4 uA at codes 1, 5,
 
 With up held on, vp stops at about 1.57 V (tt) instead of v_pref + Ip R = 1.64 V, because the source array runs out of headroom. The v_pref shift is small in that state, because the idle sink current still returns through v_pref.
 
+### Charge per unit skew
+
+The bench also drives up and dn as the PFD does, both ending together 200 ps after the later one rises, with the later one 0, 5 or 10 ps behind, and integrates the current into vp over the second of two 20 ns cycles with vp forced to 1.0 V. `ip_incremental_ua` is the slope of a line through the five charges, printed beside `ip_static_ua` (the mean of the up and dn currents). A run at tt (code 8, `signoff sim` on a configuration that holds this bench at tt, 95 CPU-seconds for the whole bench) gave:
+
+| Skew, fb late (ps) | -10 | -5 | 0 | 5 | 10 |
+|---|---|---|---|---|---|
+| Charge into vp (fC) | -3.160 | -2.556 | -1.951 | -1.486 | -1.019 |
+
+| Figure (tt, code 8) | Value |
+|---|---|
+| `ip_static_ua` | 79.09 uA |
+| `ip_incremental_ua` | 107.04 uA |
+| `ip_incremental_ratio` | 1.35 |
+
+The loop uses the slope that the model fit measures with the PFD driving the pumps (model fit notes, Pump gains), 1.43 to 1.72 times the static current at code 4 over the corners. The other corners have not been run with these transients.
+
 ## Limitations
 
 - Ip follows the bias current, so it spans about 53 uA (ss_cold) to 118 uA (ff_hot) at code 8. Ip R varies only with absolute temperature, because R and the bias resistor are the same material.
