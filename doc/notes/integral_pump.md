@@ -91,7 +91,7 @@ The loop sees the pump through the charge it delivers per unit of phase error, w
 | `ii_incremental_ua` | 10.84 uA |
 | `ii_incremental_ratio` | 1.38 |
 
-The model fit measures the same slope with the PFD itself driving the pumps (model fit notes, Pump gains), where the ratio at code 5 is 1.52 to 1.79 over the corners, and the loop uses that figure. The five transients use a 5 ps maximum step and take most of the bench's run time, about 14 minutes at tt. The other corners have not been run with them.
+The model fit measures the same slope with the PFD itself driving the pumps (model fit notes, Pump gains), where the ratio at code 5 is 1.52 to 1.79 over the corners, and the loop uses that figure. The five transients use a 5 ps maximum step and take most of the bench's run time, about 11 minutes at tt. The other corners have not been run with them.
 
 ## Design notes
 
