@@ -133,7 +133,7 @@ The limits follow from what those benches can bear. The steady static error in t
 
 The same bench prints which field differs most, and `make fits` then renews the records. A run of `make fits` reports the rows as missed while it compares with the records it is about to replace, which is expected.
 
-The pump code table is checked by its own bench, `pump_table` (`python3 model/pump_codes.py --check`), which evaluates the choice on the kept fits of tt, ss_hot, ff_cold, ff_hot and ss_cold and prints `pump_table_changes`, the number of N whose codes in rtl/pump_codes.svh differ. Its row allows none. It runs once, not at each corner, in about 4 CPU-seconds.
+The pump code table is checked by its own bench, `pump_table` (`python3 model/pump_codes.py --check`), which evaluates the choice on the kept fits of tt, ss_hot, ff_cold, ff_hot and ss_cold and prints `pump_table_changes`, the number of N whose codes in rtl/pump_codes.svh differ. Its row allows none. One run evaluates every corner's fit in about 4 CPU-seconds. The ss_cold record, which only the pump table reads, is compared with a fresh fit only when `make fit-crossing` runs the model bench at that corner.
 
 ## Running
 
