@@ -620,6 +620,8 @@ def filter_deck(bench, ip_code, ii_code):
         "let level = v(v_preset)",
         "alter vvi_held dc = $&level",
         "echo \"v_preset = $&level\"",
+        "let bias_ref = v(v_pref)",
+        "echo \"v_pref = $&bias_ref\"",
     ]
 
     def requests(up, dn):
@@ -762,11 +764,18 @@ def filter_chain(bench, runner, codes):
     if bench.sheet is None:
         bench.read_sheet(output)
     values = filter_values(bench, output)
-    runner.run("pfd", fit.pfd_deck(runner, bench.vdd, ip_code, ii_code, fit.printed(output, "v_preset")))
-    pfd = measure.read_table(bench.folder / "fit_pfd.txt")
+    runner.run("skew", fit.skew_deck(runner, bench.vdd, ip_code, ii_code, fit.printed(output, "v_preset"),
+                                     fit.printed(output, "v_pref")))
+    pfd = measure.read_table(bench.folder / "fit_skew.txt")
     overlap, _ = fit.pfd_figures(pfd["time"], pfd["v(ref_clk)"], pfd["v(fb)"], pfd["v(up)"], pfd["v(dn)"],
-                                 bench.vdd / 2, fit.PFD_FIRST + 1 / REF_HZ - 1e-9, fit.PFD_STOP)
+                                 bench.vdd / 2, *fit.cycle_window(fit.SKEWS.index(0.0)))
     values["overlap"] = overlap
+
+    # take the loop's gains from the charge per unit skew near zero, as the fit does
+    skews, charges_vp, charges_vi = fit.skew_charges(pfd, bench.vdd / 2)
+    values["ip_static"], values["ii_static"] = values["ip"], values["ii"]
+    values["ip"] = fit.skew_gain(skews, charges_vp)
+    values["ii"] = fit.skew_gain(skews, charges_vi)
     return values
 
 
@@ -815,6 +824,8 @@ def report(result):
     print(f"ki_ghz_per_v = {ring['ki'] / 1e9:.4f}")
     print(f"ip_ua = {values['ip'] * 1e6:.3f}")
     print(f"ii_ua = {values['ii'] * 1e6:.3f}")
+    print(f"ip_static_ua = {values['ip_static'] * 1e6:.3f}")
+    print(f"ii_static_ua = {values['ii_static'] * 1e6:.3f}")
     print(f"r_kohm = {values['r'] / 1e3:.4f}")
     print(f"cr_pf = {values['cr'] * 1e12:.4f}")
     print(f"cint_pf = {values['cint'] * 1e12:.4f}")

@@ -58,7 +58,8 @@ The body of the kit's xhigh_po resistor is an expression of its own voltage, whi
 | `jitter_bias_vi_ps` | Share of the bias block's noise that reaches vi through the pump, replica and DAC references |
 | `vco_free_l_1mhz_dbc` | L(1 MHz) of the free ring with its tail bias |
 | `band`, `vi_v`, `kp_ghz_per_v`, `ki_ghz_per_v` | Lock point |
-| `ip_ua`, `ii_ua`, `r_kohm`, `cr_pf`, `cint_pf`, `overlap_ps`, `bw_mhz`, `pm_deg` | Loop at the corner |
+| `ip_ua`, `ii_ua`, `r_kohm`, `cr_pf`, `cint_pf`, `overlap_ps`, `bw_mhz`, `pm_deg` | Loop at the corner, with the pumps' charge per unit skew near zero as their gains |
+| `ip_static_ua`, `ii_static_ua` | The pumps' static currents, for comparison |
 | `isf_s1p_rms_ps_per_fc`, `isf_s1n_rms_ps_per_fc`, `isf_s1p_mean_ps_per_fc` | ISF of stage 1, in ps per fC |
 | `tail_sensitivity_ppm_per_ua` | Period change for 1 uA added to one stage's tail |
 | `kick_fit_residual_ps` | rms residual of the fit of the zero crossings |
@@ -132,3 +133,4 @@ The same bench on a copy of the revision before the filter, with the diode's gat
 | The tail bias share came out 71 ps, then 0.75 ps | White noise shared by every tail was counted at the carrier's harmonics, where the mirror gates filter it, and then the ISF's weighted mean nearly cancelled | Shared noise counts near DC only, and slow tail noise uses the measured tail sensitivity, which agrees with a direct bias step within 20% |
 | Load and filter resistors read 16 times too quiet | ngspice gives the kit xhigh_po body no noise | Noise probes across every kit resistor (see Kit resistor bodies) |
 | The row was missed at tt, ss_hot and ff_cold, with 22.7 ps at ff_cold, of which 20.9 ps came from the bias block | The ring's tail mirror copies the bias current's noise about 90 times into every tail. The tail gates alone filter it only above a few MHz, and the loop removes it only below its 1.5 to 2.5 MHz crossover | A 13.7 um xhigh_po resistor between the mirror diode's gate and the tail gates puts a pole near 230 kHz. With the same pump codes the bias block's share at ff_cold fell from 21.5 to 7.0 ps, and the row holds at every corner |
+| The loop of the estimate crossed over at 1.50 MHz at tt, against 2.15 MHz in the model bench's fit at N = 20, and the estimate rose to 9.57 ps | The bench took the pumps' static currents (39.7 and 4.9 uA) as their loop gains, while a pump's charge per unit skew near zero is 1.4 to 1.8 times its static current ("Review of the built design", R27) | The bench runs the fit's skew sweep (`fit.skew_deck`) for the PFD overlap and takes each pump's gain from its slope within 10 ps of zero skew (57.0 and 8.9 uA at tt). The tt run then crossed over at 2.12 MHz and gave 6.75 ps (`signoff sim signoff/bearclk.toml noise --corner tt`, extracted VCO) |
