@@ -65,3 +65,10 @@ def test_garbled_fit_fails(tmp_path):
     for corner in datasheet_tables.CORNERS:
         (tmp_path / f"{corner}.json").write_text("{\"corner\": ")
     assert datasheet_tables.main(["--fits", str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
+
+
+def test_committed_tables_follow_the_kept_fits(tmp_path):
+    fresh = tmp_path / "tables.md"
+    assert datasheet_tables.main(["--out", str(fresh)]) == 0
+    committed = (ROOT / "doc" / "datasheet_tables.md").read_text()
+    assert fresh.read_text() == committed, "doc/datasheet_tables.md is stale; run make datasheet-tables"
