@@ -348,10 +348,20 @@ cover them are below.
        which gives 0%. ``make trim`` at tt (schematic): SAR result 63, code 63 at LOCK,
        -0.12 ps after trim, 890 of 890 decisions agreeing (``doc/notes/trim.md``).
    * - R27
-     - FIT_R27
+     - The model and the trim bench took the pumps' static currents as their loop gains,
+       while a pump's charge per unit skew near zero is larger.
      - high
-     - FIT_R27_FIX
-     - FIT_R27_COVER
+     - The model fit sweeps fb from -200 to +200 ps against REF_CLK, in steps of 2 ps
+       near zero and up to 100 ps at the ends, and takes each pump's gain from the slope
+       within 10 ps of zero, 1.4 to 1.8 times the static current. The pump table was
+       chosen again from those gains (Ip code 5, or 4 at N = 18 and 20, Ii code 5), and
+       the noise bench takes its loop from the same sweep. The trim bench still places its
+       runs at a balance from a line through about +-20 ps, which
+       ``signoff/pending`` lists.
+     - The ``model`` bench's rows at every corner, and ``model_agreement`` in the
+       ``loop`` bench. ``benches/integral_pump.sp`` and ``benches/proportional_pump.sp``
+       print the incremental and static currents (10.84 against 7.88 uA and 107.0 against
+       79.1 uA at tt, schematic, run outside CI).
    * - R28
      - trim_override in LOCKED left the trial unit on, and a sar_test write mid-period
        decided a bit at random.
@@ -371,8 +381,15 @@ cover them are below.
      - The trim, spur and noise benches read the oscillator's gains from committed fit
        records that no CI run checked.
      - medium
-     - FIT_R30_FIX
-     - FIT_R30_COVER
+     - The model bench compares its fresh fit with ``model/fits`` on every field the trim
+       and spur benches read, and a ``pump_table`` bench checks ``rtl/pump_codes.svh``
+       against a fresh choice on the kept fits.
+     - Rows ``record_drift`` (5%), ``record_drift_levels`` (2 mV) and ``record_band`` at
+       every corner, and ``pump_table``. The planted fault
+       ``tests/faults/integral_load_resistor.patch`` draws the ring's integral load
+       resistors 10% long. At tt it lowered Ki by 5.4% and moved N = 20 into the next band,
+       which all three rows caught. No slip was found that moves Ki by 10% without
+       changing the band.
    * - R31
      - The behavioural settling run ended away from the fit's own lock point (-21 mV at
        ff_cold), which alone made most of the step mismatch there.
