@@ -173,16 +173,17 @@ N = 10), as `signoff/pending` says, while the rows hold.
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog 13,
 Magic, netgen, Yosys, OpenROAD with OpenROAD-flow-scripts (under `$FLOW_HOME`, or
-/opt/orfs/flow), Python 3.11 and `signoff`, the project's sign-off tool. Only a run whose last line is
+/opt/orfs/flow), Python 3.11 or later with its venv module and `signoff`, the project's sign-off tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the
-pending list.
+pending list. The benches start `python3`, so when you run `signoff sim` yourself, put
+`build/venv/bin` first on your PATH after `make setup`, as the Makefile does.
 
 Two commands do all set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, draws the VCO, runs the typical closed loop on transistors with the extracted VCO from a 1 ns phase error (about an hour of CPU, with the simulated time printed every 100 ns) and writes `doc/plots/lock_transient_tt.png` |
-| `make test` | Installs the Python packages, runs the pytest cases, prints `signoff/pending`, draws the VCO and runs `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
+| `make loop` | Installs the Python packages into a virtual environment under `build/venv`, draws the VCO, runs the typical closed loop on transistors with the extracted VCO from a 1 ns phase error (about an hour of CPU, with the simulated time printed every 100 ns) and writes `doc/plots/lock_transient_tt.png` |
+| `make test` | Installs the Python packages into the same environment, runs the pytest cases, prints `signoff/pending`, draws the VCO and runs `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
 Other targets:
 
@@ -193,6 +194,7 @@ Other targets:
 | `make flow` | Takes the control logic through the OpenROAD flow into `build/flow` |
 | `make fits`, `make fit-crossing` | Refit the model at the sign-off corners and at ss, -40 C, 1.71 V |
 | `make pump-codes` | Writes the pump code table from the fits |
+| `make lock-times` | Runs the model's lock from reset at N = 10, 15 and 20 on the kept fits of the four sign-off corners |
 | `make tuning-plot`, `make datasheet-tables` | Plot the band curves of the fits, and write the datasheet's band and drift tables |
 | `make noise-plot` | Runs the noise bench at tt and plots its phase noise by source |
 | `make trim`, `make trim-low-ii`, `make trim-track` | Run the whole SAR on transistors at tt, the trim at the lowest legal Ii at ff_hot, and two tracking moves on transistors at tt |
