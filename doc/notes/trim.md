@@ -138,19 +138,20 @@ The CPU times were taken with about seven loaded cores on the machine. The same 
 
 The script also reads the sampler's q in the same run and prints `sampler_agree_pct` over every cycle beyond 5 ps, as the trim bench does. It prints the code and trial unit at LOCK (`lock_code`, `lock_trial`) and at the end of the run (`final_code`, `final_trial`).
 
-One run at tt without mismatch (`make trim`, schematic transistors, fb high for 0.88 ns, Ip code 7 and Ii code 5) gave the following. The transient covered 1182 reference cycles, and the whole `make trim` took 4172 CPU-seconds (70 CPU-minutes, about 3.5 CPU-seconds a cycle with the logic in the deck). The script stopped on the interrupted-run message that ngspice prints at each `stop` (see Design failures), after the run had finished and written its waveform, so the figures below come from the script's own measurement run afterwards on that waveform and log. The two-run column is the trim bench's run at tt in Sampler agreement above.
+The last run (`make trim` at tt without mismatch, schematic transistors, fb high for 4 clk periods, Ip code 4 and Ii code 5 from the pump table refitted on the pumps' gains) ran end to end in 2326 CPU-seconds over 1118 reference cycles, about 2.1 CPU-seconds a cycle. The two-run column is the trim bench's own run at tt on the same revision (`signoff sim signoff/bearclk.toml trim --corner tt --samples 0`).
 
-| Step | Cycle | Transistors, whole SAR | Two runs, bench at tt |
-|---|---|---|---|
-| Error at code 64 before the SAR | 40 to 80 | -8.34 ps | -6.95 ps (run b) |
-| SAR trials, trial unit on | 97 to 993 | 64, 32, 48, 56, 60, 62, 63 | |
-| Largest error during the search | 352 | +367 ps (trial at code 32) | |
-| SAR result | 994 | 63 | 63 (model) |
-| Code and trial unit at LOCK | 1121 (22.45 us) | 63 and 0, no tracking move in CONFIRM | 64 and 1 (model) |
-| Error after LOCK, last 20 cycles | 1162 to 1181 | -0.12 ps, moving by -0.002 ps a cycle | -3.05 ps at code 64 with the trial unit on (run b) |
-| Sampler decisions beyond 5 ps that agree | 0 to 1181 | 890 of 890 (100%) | 12 of 12 |
+| Step | Transistors, whole SAR | Two runs, bench at tt |
+|---|---|---|
+| Error at code 64 before the SAR (magnitude) | 9.69 ps | 7.11 ps (run b) |
+| Largest mean error over 50 cycles during the search | +375.7 ps (cycles 250 to 299) | |
+| SAR result | 63 | 64 (model) |
+| Code and trial unit at LOCK | 63 and 0, LOCK 21.18 us after reset | 64 and 0 (model) |
+| Error after LOCK (magnitude) | 0.47 ps, moving by -0.004 ps a cycle | 7.11 ps at code 64 (run b) |
+| Sampler decisions beyond 5 ps that agree | 880 of 880 (100%) | 18 of 18 |
 
-The SAR on transistors reached the same result as the SAR model (63). The model then moved to code 64 with the trial unit on in CONFIRM, while the transistor run stayed at code 63 with it off, where the free loop sits within 0.35 ps of zero. Run a's balance puts code 63 with the trial unit off at about +0.9 ps and code 64 with it on at -3.0 ps, so the two final settings are neighbours on either side of the balance. The error at code 64 before the SAR is 1.4 ps more negative than in run b, because the tail of the start (code 0 through the operating point, then 64 after 1 ns) has not fully settled by cycle 40. Every one of the 890 decisions agreed, with errors from -9 ps to +367 ps.
+The SAR on transistors ended one code below the SAR model, on the other side of the balance, and its error after trim is the smaller. Both lie well inside the 25 ps limit. The model decides from the sign of the phase at its PFD and the transistor run from the sampler, whose zero lies within 0.1 ps of the PFD's at tt (`saff` bench), so the sampler is not the first suspect. The difference has not been traced. The SAR model's balance and integral gain come from run a's line through two charges (trim_balance_curve in `signoff/pending`), which is.
+
+An earlier run on the previous pump table (Ip code 7) stopped after its transient on the interrupted-run message that ngspice prints at each `stop` (see Design failures). Its figures, taken from the finished waveform, were SAR result 63, code 63 at LOCK and -0.12 ps after trim, with 890 of 890 decisions agreeing.
 
 ## Lowest legal Ii at ff_hot
 
