@@ -149,7 +149,7 @@ The last run (`make trim` at tt without mismatch, schematic transistors, fb high
 | Error after LOCK (magnitude) | 0.47 ps, moving by -0.004 ps a cycle | 7.11 ps at code 64 (run b) |
 | Sampler decisions beyond 5 ps that agree | 880 of 880 (100%) | 18 of 18 |
 
-The SAR on transistors ended one code below the SAR model, on the other side of the balance, and its error after trim is the smaller. Both lie well inside the 25 ps limit. The model decides from the sign of the phase at its PFD and the transistor run from the sampler, whose zero lies within 0.1 ps of the PFD's at tt (`saff` bench), so the sampler is not the first suspect. The difference has not been traced. The SAR model's balance and integral gain come from run a's line through two charges (trim_balance_curve in `signoff/pending`), which is.
+The SAR on transistors ended one code below the SAR model, on the other side of the balance, and its error after trim is the smaller. Both lie well inside the 25 ps limit. The model decides from the sign of the phase at its PFD and the transistor run from the sampler, whose zero lies within 0.1 ps of the PFD's at tt (`saff` bench), so the sampler is not the first suspect. The difference has not been traced. The first suspect is the SAR model's balance and integral gain, which come from run a's line through two charges (trim_balance_curve in `signoff/pending`).
 
 An earlier run on the previous pump table (Ip code 7) stopped after its transient on the interrupted-run message that ngspice prints at each `stop` (see Design failures). Its figures, taken from the finished waveform, were SAR result 63, code 63 at LOCK and -0.12 ps after trim, with 890 of 890 decisions agreeing.
 
