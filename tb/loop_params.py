@@ -15,9 +15,9 @@ KP_HZ_PER_V = 0.566e9        # VCO, at 1.0 GHz
 KI_HZ_PER_V = 1.183e9        # VCO, at 1.0 GHz
 V_PRESET = 1.0               # bias, 5/9 of 1.8 V
 VI_LOW, VI_HIGH = 0.75, 1.25 # integral window
-IP_STEP_A = 9.86e-6          # proportional pump, code 1
+IP_STEP_A = 14.29e-6         # proportional pump, loop gain a code (charge per unit skew, model fit at tt)
 R_OHM = 8e3                  # proportional pump filter
-II_STEP_A = 0.9975e-6        # integral pump, 7.98 uA at code 8
+II_STEP_A = 1.764e-6         # integral pump, loop gain a code, 8.82 uA at code 5 (model fit at tt)
 CINT_F = 7.52e-12            # integral pump, at vi = 1.0 V
 TRIM_DIVIDER = 1456          # trim DAC, LSB = Ii / 1456
 TRIAL_LSB = 0.497            # trim DAC, trial unit at tt

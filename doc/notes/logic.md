@@ -247,6 +247,14 @@ dynamics, which the fitted model covers.
 
 ## Design failures met
 
+**Relock after a 60% drift took over 250 us.** When the pump table was chosen again on the
+pumps' measured gains (Ip code 4 and Ii code 5 at N = 20), case 15 missed its 250 us limit
+for the relock in band 0. The testbench's loop still took each pump's static current a
+code as its gain (9.86 and 1.0 uA), while the charge per unit skew near zero, which is the
+loop's gain, is 14.29 and 1.76 uA a code at tt (model fit, "Review of the built design",
+R27). With those figures in tb/loop_params.py the case relocks in 132.7 us, and every other
+case still passes.
+
 **SAR 3.4 steps off in the test setting.** With a 200 mV acquisition step in a loop
 whose oscillator gain is 0.4 fout/V, the SAR at 128 cycles ended at code 96 against
 92.6. Each trial step moves vi briefly, and the coarse path answers with a tail of
