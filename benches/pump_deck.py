@@ -56,6 +56,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class FalseStart(BenchError):
+    """An operating point that left vp far from v_pref."""
+
+
 def corner_fit(corner):
     """The committed fit of the corner, for the oscillator's gains and the pump codes' currents."""
     path = FITS / f"{corner}.json"
@@ -253,10 +257,30 @@ def control(folder, commands):
             "quit", ".endc", ".end"]
 
 
+def checked_run(folder, name, deck, commands, starts, log=print):
+    """Run the deck, and once more with v_pref and vp held through the operating point on a false start.
+
+    starts pairs each wave file the commands write with the name its check reports."""
+    # Gmin stepping can settle on the false states above with mismatch or a slip in the pumps, and
+    # source stepping alone does not converge. Hold the nodes only in the retry, because v_pref starts
+    # at vp_level and relaxes from it over several cycles where vp_level is not the sample's own level.
+    hold = [".ic v(xcore.v_pref)={vp_level} v(vp)={vp_level}"]
+    for attempt in (deck, deck + hold):
+        text = run_ngspice(folder, name, "\n".join(attempt + control(folder, commands)), log)
+        try:
+            for path, label in starts:
+                check_start(measure.read_table(Path(folder) / path), label)
+            return text
+        except FalseStart as error:
+            if len(attempt) > len(deck):
+                raise
+            log(f"{error}; running {name} again with v_pref and vp held at vp_level through the operating point")
+
+
 def check_start(wave, name):
     """Fail on a false operating point, which leaves vp far from v_pref."""
     if abs(wave["v(vp)"][0] - wave["v(xcore.v_pref)"][0]) > 0.1:
-        raise BenchError(f"{name}: false operating point, vp {wave['v(vp)'][0]:.3f} V and "
+        raise FalseStart(f"{name}: false operating point, vp {wave['v(vp)'][0]:.3f} V and "
                          f"v_pref {wave['v(xcore.v_pref)'][0]:.3f} V at the start")
 
 
@@ -286,14 +310,14 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
                  f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
                  f"wrdata open_1.txt {OPEN_VECTORS}"]
     deck = bench_deck(environment, fitted, "pump bench, run a", True, ii_code)
-    text = run_ngspice(folder, "run_a", "\n".join(deck + control(folder, commands)), log)
+    text = checked_run(folder, "run_a", deck, commands,
+                       [(f"open_{index}.txt", f"run a, skew {index}") for index in range(2)], log)
 
     static = printed(text, "dc_64")
     lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)
     skews, charges, offsets, levels = [], [], [], []
     for index in range(2):
         wave = measure.read_table(Path(folder) / f"open_{index}.txt")
-        check_start(wave, f"run a, skew {index}")
         tally_decisions(wave, vdd, f"run a, skew {index}", log)
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
@@ -366,12 +390,12 @@ def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, n
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(sample) v(vi) v(vp) v(xcore.v_pref)"]
     deck = bench_deck(environment, fitted, f"pump bench, {name.replace('_', ' ')}", False, ii_code)
-    run_ngspice(folder, name, "\n".join(deck + control(folder, commands)), log)
+    checked_run(folder, name, deck, commands,
+                [(f"locked_{index}.txt", f"run b, code {code}") for index, (code, _, _) in zip(indices, settings)], log)
 
     results = []
     for index, (code, trial, error) in zip(indices, settings):
         wave = measure.read_table(Path(folder) / f"locked_{index}.txt")
-        check_start(wave, f"run b, code {code}")
         tally_decisions(wave, vdd, f"run b, code {code} trial {trial}", log)
         pairs = pump_measure.pfd_errors(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], vdd / 2,
                                         ENABLE_AT, REF_PERIOD)
