@@ -142,7 +142,7 @@ while index < count
   alter vp4 dc = $&level
 
 * run from reset to the third fb edge
-  let tstop = release + (18 + 2.2*n)*tin
+  let tstop = release + (4 + 3.2*n)*tin
   tran $&tstep $&tstop 0 $&tstep
 
 * measure the first two fb periods after release
@@ -173,12 +173,13 @@ while index < count
   end
 
 * compare with N clock periods and the first period
-* Reset falls a quarter period before a clk_div fall, and clk0 follows about half a period later, so the
-* first fb edge comes about N clk periods after release.
-  let start = n
+* Reset falls a quarter period before a clk_div fall, and clk0 is freed 200 to 330 ps after release, so
+* that fall is not counted. The Nth counted fall comes N + 0.25 periods after release, and fb follows
+* it by about half a period at 2 GHz.
+  let start = n + 0.75
   let right = 0
   if e1 > 0 & e3 > 0
-    if abs(cycles1 - n) < 0.3 & abs(cycles2 - n) < 0.3 & abs(first - start) < 0.8
+    if abs(cycles1 - n) < 0.3 & abs(cycles2 - n) < 0.3 & abs(first - start) < 0.4
       let right = 1
     end
   end

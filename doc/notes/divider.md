@@ -214,19 +214,28 @@ the real PFD and sampler, with REF_CLK at 50 MHz through the kit clock buffer, p
 high and the pump switch gates on the PFD outputs. The bias block feeds the buffer. A
 first run times clk_div, and reset is then released in the middle of a clk_div high
 phase. A modulus counts as right when the first two fb periods after release are both
-N clk periods and the first fb edge comes 9 (p4 low) or 17 (p4 high) clk periods after
-the release, within 0.8 of a period. The bench also reports the narrowest and widest
+N clk periods and the first fb edge comes N + 0.75 clk periods after the release, within
+0.4 of a period. Reset falls a quarter period before a clk_div fall, clk0 is freed 200 to
+330 ps after the release, so that fall is not counted, and fb follows the Nth counted fall
+by about half a period at 2 GHz. The bench also reports the narrowest and widest
 fb pulse in clk periods and the divider's own power at 1.0 GHz with N = 20. The
 divider, the buffer and the two detectors each have their own vddd source, so the
 power is the divider's alone. The deck needs the kit's standard cell netlist loaded with
 the models.
 
-The testbench now expects the first fb edge about N clk periods after release. It was
-not run again after the fb hold and the reset from p, so the figures below are from the
-netlist before them. The run at tt (2.0 GHz, schematic netlist) gave these figures. It was made with
-`signoff sim` from a configuration, not committed, that lists the deck as a bench with
-the divider, output buffer, bias, PFD and sampler as cells and the standard cell
-netlist as an include, and it took 924 CPU seconds.
+The runs are made with `signoff sim` from a configuration, not committed, that lists the
+deck as a bench with the divider, output buffer, bias, PFD and sampler as cells and the
+standard cell netlist as an include. With the fb hold and the reset from p, the run at
+tt (2.0 GHz, schematic netlist) gave 22 of 22 moduli. Every first fb edge came
+N + 0.81 to N + 0.82 clk periods after the release, every period after it was within
+0.0009 of N, fb was 3.91 to 6.93 clk periods wide (4 + p0 + 2 p1, less the difference of
+its edge delays), and the divider drew 0.35 mW at 1.0 GHz with N = 20. Its first run
+failed, because the transient stopped 18 + 2.2 N periods after release, before the third
+fb edge for N above 22. The stop is now 4 + 3.2 N periods. The other corners were not
+rerun.
+
+The table below is the tt run on the netlist before the fb hold and the reset from p,
+with the same drive, which took 924 CPU seconds.
 
 | Figure | tt |
 |---|---|
