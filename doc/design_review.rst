@@ -323,7 +323,7 @@ cover them are below.
        most 4 ps. The trim and spur decks draw fb 4 clk periods wide.
      - Row ``sampler_narrow_fb`` (``saff`` bench, every corner): a 3.9 ns fb 1 ns early
        and 1 ns late is decided right both times. The ``divider`` bench prints
-       ``fb_width_min``, 3.92 to 3.94 clk periods at every corner (extracted VCO).
+       ``fb_width_min``, 3.92 to 3.94 clk periods at every corner (extracted VCO, the clean-clone CI run of commit 3b33ba5).
    * - R25
      - ALIGN did not align. The divider's first fb after release came after 9 or 17
        counts, not N.

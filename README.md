@@ -29,52 +29,68 @@ and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ### Sign-off rows
 
-The figures below come from one `.ci/run` on a clean clone of commit 25d4380 with an
-empty HOME (see Run time). Its `signoff/bearclk.toml` run ended SIGNOFF OPEN, with
-every row met but `model_agreement`, which `signoff/pending` lists. Model figures come
-from the behavioural loop fitted to the blocks, with the extracted VCO, at the same
-corner.
+The figures below come from one `.ci/run` on a clean clone of commit 3b33ba5 with an
+empty HOME (see Run time). Its `signoff/bearclk.toml` run ended SIGNOFF OPEN, with every
+row met but `model_agreement` and `trim_dac_start`, which `signoff/pending` lists. Model
+figures come from the behavioural loop fitted to the blocks, with the extracted VCO, at
+the same corner. Rows marked "own" are the project's, beside the specification's.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.415 GHz at ff_cold (worst), met at every corner | `vco` bench, extracted VCO, bias from the bias block, every band with a steady swing |
 | Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.062 GHz at ss_hot (worst), met at every corner | `vco` bench, extracted |
 | Least band overlap (`band_overlap`) | at least 10% | 45.7% at ff_hot (worst), met at every corner | `vco` bench, extracted |
-| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.30 (ff_hot) to 2.29 MHz (tt), met at every corner | `model` bench, model fitted at the corner |
-| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.61 (ss_hot) to 2.77 MHz (ff_cold), met at every corner | `model` bench, model |
-| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 55.9 deg at ff_hot (worst), met at every corner | `model` bench, model |
-| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 59.9 deg at ss_hot (worst), met at every corner | `model` bench, model |
-| Reset to trimmed lock (`lock_time`) | at most 250 us | 197.3 to 201.1 us, met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, model |
-| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 9.5 ps at ff_cold, sample 4 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
-| Static error before trim (`static_error_untrimmed`, printed) | no limit | 6.5 ps at tt, 9.7 at ff_cold, 69.4 at ss_hot and 69.7 at ff_hot | `trim` bench, no mismatch |
+| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.46 (ff_hot) to 2.42 MHz (tt), met at every corner | `model` bench, model fitted at the corner with the pumps' gains from their charge against skew |
+| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.57 (ff_hot) to 2.42 MHz (ff_cold), met at every corner | `model` bench, model |
+| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.5 deg at ff_hot (worst), met at every corner | `model` bench, model |
+| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 51.7 deg at ff_hot (worst), met at every corner | `model` bench, model |
+| Reset to trimmed lock (`lock_time`) | at most 250 us | 192.1 to 199.8 us, met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
+| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 11.7 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
+| Static error before trim (`static_error_untrimmed`, printed) | no limit | 7.1 ps at tt, 11.3 at ff_cold, 69.3 at ss_hot and 71.2 at ff_hot | `trim` bench, no mismatch |
 | Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0724% at ff_cold, sample 4 (worst), met at every corner and sample | `dac` bench, schematic |
 | Trim range (`trim_range`) | at least 4%, 5 samples | 4.16% at ss_hot, sample 5 (worst), met everywhere | `dac` bench, schematic |
-| Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 8.63 ps at ff_cold (worst, estimate), 3.92 to 7.00 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
-| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -50.1 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
+| Trim DAC start after en (`trim_dac_start`, own) | at most 12 us | 40.1 (ff_hot) to 59.4 us (tt), missed (listed) | `dac_start` bench, schematic |
+| Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 8.22 ps at ff_cold (worst, estimate), 3.88 to 6.75 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
+| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -50.7 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
 | Divider moduli with the VCO at its fastest (`divider_moduli`) | at least 22 | 22 at every corner | `divider` bench, extracted VCO in band 0 with vi at 1.25 V through the output buffer |
-| Locked reference cycles at tt (`lock_typical`) | at least 32 | 107 | `loop` bench, run a (model) held by run b (transistors) |
-| Locked reference cycles (`lock_corners`) | at least 32 | 91 at ff_cold (worst), met at every corner | `loop` bench |
-| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.26%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
-| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.98 mW | `loop` bench, run b |
-| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 16.0% at tt, 84.8% at ss_hot, 1134% at ff_cold, 77.2% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
+| First divider period after release (`divider_first_period`, own) | 7 of 7 releases | 7 at every corner | `divider` bench, N = 10, 13, 15, 16, 20, 24 and 31 |
+| Locked reference cycles at tt (`lock_typical`) | at least 32 | 160 | `loop` bench, run a (model) held by run b (transistors) |
+| Locked reference cycles (`lock_corners`) | at least 32 | 141 at ss_hot and ff_hot (worst), met at every corner | `loop` bench |
+| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.25%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
+| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.92 mW | `loop` bench, run b |
+| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 14.0% at tt and 17.3% at ff_cold, 106.4% at ss_hot and 68.6% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
+| Settling run at the fit's lock point (`model_lock_point`, own) | within 2 mV | -0.04 to 0.04 mV, met at every corner | `loop` bench, run a, model |
+| Sampler against the edge error (`sampler_agreement`, own) | 100% beyond 5 ps | 100% at every corner | `trim` bench, runs a and b, transistor sampler |
+| Sampler against the edge error in the loop (`sampler_agreement_loop`, own) | 100% beyond 5 ps | 100% at every corner (10 or 11 decisions) | `loop` bench, run b |
+| Kept fits against the fresh fit (`record_drift`, `record_drift_levels`, `record_band`, own) | 5%, 2 mV, 0 | 0%, 0 mV and 0 at every corner | `model` bench against `model/fits` |
+| Pump table against the kept fits (`pump_table`, own) | 0 changes | 0 | `pump_table` bench |
 | Logic testbench failures (`logic_bench`) | 0 | 0 | `logic` bench, RTL in Icarus around the testbench's behavioural loop |
-| Logic testbench cases (`logic_cases`) | at least 10 | 19 | `logic` bench |
+| Logic testbench cases (`logic_cases`) | at least 10 | 22 | `logic` bench |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | `reset` bench, RTL in Icarus |
 | Routing violations (`flow_routing`) | 0 | 0 | `flow` bench, control logic through OpenROAD-flow-scripts on sky130hd |
-| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.615 and 0.233 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
-| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.986 and 0.116 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
+| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.927 and 0.342 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
+| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.963 and 0.094 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
 | Derate (`flow_derate`) | at least 5% | 5% | `flow` bench |
-| Sampler zero against the PFD's (`sampler_zero_offset`, own row) | within 5 ps | -0.082 to -0.058 ps without mismatch, met at every corner | `saff` bench, schematic |
-| Sampler zero with mismatch (`sampler_zero_offset_mismatch`, own row) | within 5 ps, 5 samples | -2.45 to 3.61 ps (ss_hot, sample 4), met at every corner and sample | `saff_mismatch` bench, schematic |
+| Pulses on the controls into the core (`flow_glitches`, own) | 0 | 0 | `flow` bench, routed netlist in Icarus with the flow's SDF at the slow and fast corners |
+| Sampler zero against the PFD's (`sampler_zero_offset`, own) | within 5 ps | -0.082 to -0.058 ps without mismatch, met at every corner | `saff` bench, schematic |
+| Sampler with the divider's narrowest fb (`sampler_narrow_fb`, own) | 2 of 2 | 2 at every corner | `saff` bench, a 3.9 ns fb 1 ns early and 1 ns late |
+| Sampler zero with mismatch (`sampler_zero_offset_mismatch`, own) | within 5 ps, 5 samples | -2.45 to 3.61 ps (ss_hot, sample 4), met at every corner and sample | `saff_mismatch` bench, schematic |
 
 In run b of the loop bench every reference cycle held exactly 20 clk_div cycles and the
 correction after the step had the right sign at every corner, so `locked_cycles` is run
-a's count. Both runs now compare the trimmed loop, at the trim code that returns the
-fitted leakage and the pumps' net charge of a cycle. The step mismatch is missed,
-because the VCO's tail bias, low-passed for the jitter row, is still relaxing from the
-ring's start through the 290 ns transistor run (`doc/notes/loop.md`). The trim and spur
+a's count. Run a now ends within 0.04 mV of the fit's lock vi, and run b starts with the
+VCO's low-passed tail bias settled. The step mismatch is met at tt and ff_cold and
+missed at ss_hot and ff_hot, where the transistors' error keeps rising after the step
+with the tail bias settled (`doc/notes/loop.md`, fourth attempt). The trim and spur
 benches read the VCO's gain from the fits kept in `model/fits`, which `make fits` made
-on the extracted VCO.
+on the extracted VCO, and the model bench fails when a fresh fit moves away from them.
+The trim DAC takes 40 to 84 us to settle after en rises, so the SETTLE register must stay
+at 223 or more (`doc/register_map.md`).
+
+In the same run every planted fault was caught: the swapped SAR decision
+(`logic_bench`), the long proportional filter resistor (`phase_margin_n10`), the pump's
+dump phase (`reference_spur`), the swapped sampler outputs (`sampler_agreement`) and
+the long integral load resistors of the drawn ring (`record_drift`).
 
 ### Drawn VCO
 
@@ -113,8 +129,9 @@ devices are silent in a transient, so every figure is an estimate: the ring's im
 sensitivity comes from 24 small charge kicks in one transient on the extracted VCO,
 its device noise from .noise runs at 12 points of its cycle, and the pumps, v_pref
 through R, the trim DAC, the replica's 50x mirror and the bias from .noise runs of their
-schematics, each taken through the loop measured at the corner. In the CI run above it
-gave 7.00 ps at tt, 5.78 at ss_hot, 8.63 at ff_cold and 3.92 at ff_hot. The VCO's tail
+schematics, each taken through the loop measured at the corner, with the pumps' gains
+from their charge against skew. In the CI run above it gave 6.75 ps at tt, 4.96 at
+ss_hot, 8.22 at ff_cold and 3.88 at ff_hot. The VCO's tail
 bias is low-passed by a 100 kOhm kit resistor against the tail gates (a pole near
 230 kHz), which took the estimate at ff_cold from 23 ps to under 9 ps
 (`doc/notes/noise.md`). The plot below is from a tt run of the noise bench on this
@@ -126,11 +143,13 @@ revision, drawn by `benches/noise_plot.py` as `make noise-plot` does.
 
 `make loop` runs the whole core on transistors at tt from a 1 ns phase error, outside
 `signoff`, with the VCO's extraction in place of its schematic and the trim at code 64.
-On a fresh clone of commit 25d4380 with an empty HOME it chose band 2 and a preset vi
-of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb, and held the last 56
-reference cycles of its 1.5 us in lock, with -18.7 ps of static error before trim,
-0.99997 GHz, 50.53% duty and 6.94 mW (extracted VCO, schematic elsewhere,
-3484 CPU-seconds, 64 minutes of wall time beside the CI run).
+On a fresh clone of commit 067ff5f with an empty HOME it chose band 2 and a preset vi
+of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb, overshot to about -200 ps
+and held the last 31 reference cycles of its 1.5 us in lock, with -14.8 ps of static
+error before trim, 0.99998 GHz, 50.53% duty and 6.91 mW (extracted VCO, schematic
+elsewhere, 1518 CPU-seconds, 29 minutes of wall time beside a CI run). The later
+commits change no file that this run reads but the pump deck of the trim and spur
+benches, the noise bench and documents.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -146,15 +165,17 @@ five blocks that miss a target there are listed in `signoff/pending`.
 | Figure | Value | Testbench | Corner |
 |---|---|---|---|
 | Proportional pump, code 8, up and dn | 78.8 and 79.4 uA, mismatch at most 1.4% over vp 0.8 to 1.2 V | `benches/proportional_pump.sp` | tt |
+| Proportional pump, code 8, charge per unit skew near zero against static current | 107.0 against 79.1 uA | `benches/proportional_pump.sp` | tt |
 | v_pref impedance at 0.4, 2 and 10 MHz | 22, 45 and 215 Ohm (297 Ohm at 10 MHz at ss_hot) | `benches/proportional_pump.sp` | tt, ss_hot |
 | Integral pump, code 8, up and dn | 7.85 and 7.92 uA | `benches/integral_pump.sp` | tt |
+| Integral pump, code 8, charge per unit skew near zero against static current | 10.84 against 7.88 uA | `benches/integral_pump.sp` | tt |
 | Cint over vi 0.75 to 1.25 V | at least 90% of its inversion value | `benches/integral_pump.sp` | ss at -40 C |
 | Capacitance vi shows at 0.4 MHz, pump, replica and DAC | 8.00 pF | `benches/leak_replica_dac.sp` | tt |
 | Coarse path settling to half an LSB after a 250 mV vi step | 13.5, 14.7, 12.0 and 61.7 us | `benches/leak_replica.sp` | tt, ss_hot, ff_cold, ff_hot |
 | Trim DAC largest step and range with vi at 1.0 V, after its splitter grew | 0.0688 to 0.0705% and 4.29 to 4.33% of Ii | `benches/trim_dac.sp` | the four corner crossings |
 | Band plates started at 0 V and at vdda | same frequency within 0.013% | `benches/vco_plates.sp` | tt, ss_hot |
 | PFD up/dn overlap, after its clocked devices grew for mismatch | 161.9 to 242.8 ps | `benches/pfd.sp` | tt, ss_hot, ff_cold, ff_hot |
-| Divider moduli 10 to 31 from reset at 2.0 GHz, clocked through the output buffer, fb loaded by the PFD and the sampler | 22 of 22 | `benches/divider.sp` | tt |
+| Divider moduli 10 to 31 from reset at 2.0 GHz, clocked through the output buffer, fb loaded by the PFD and the sampler, with the fb hold and the reset from p | 22 of 22, fb 3.91 to 6.93 clk periods wide, first fb on the Nth counted edge | `benches/divider.sp` | tt |
 | Divider moduli with the schematic VCO at its fastest (3.13 GHz at ff_cold) | 22 of 22 at every corner | `divider` bench before the VCO was drawn | tt, ss_hot, ff_cold, ff_hot |
 | Output buffer duty at 1 GHz | 49.6% | `benches/output_buffer.sp` | tt |
 
@@ -163,11 +184,15 @@ five blocks that miss a target there are listed in `signoff/pending`.
 The model bench fits the behavioural loop to the blocks at each corner. The pump codes
 per N, which the logic loads at reset, come from `make pump-codes`, which evaluates the
 linear loop on the fits kept in `model/fits` (tt, ss_hot, ff_cold, ff_hot, and ss at
--40 C and 1.71 V), all made on the extracted VCO after its fast-end mend. The table
-holds Ip code 7 at every N, and Ii code 6 at N = 10, 13 and 14 and code 5 (the lowest
-legal Ii) elsewhere. The centring targets of the design review (1.5 to 3 MHz, 55
-degrees) are missed at ff_hot (1.22 MHz at N = 10) and at ss, -40 C (54.0 degrees at
-N = 10), as `signoff/pending` says, while the rows hold.
+-40 C and 1.71 V), all made on the extracted VCO after its fast-end mend. The fit
+takes each pump's loop gain from the slope of its charge against skew within 10 ps of
+zero, 1.4 to 1.8 times its static current. The table holds Ip code 5 (4 at N = 18 and
+20) and Ii code 5, the lowest legal Ii, at every N. The model bench checks the kept fits
+against its fresh fit, and the `pump_table` bench checks the table against the kept
+fits. The centring targets of the design review (1.5 to 3 MHz, 55 degrees) are missed
+at ff_hot (1.46 MHz at N = 10, 51.7 degrees at N = 20) and at ss, -40 C (50.0 degrees at
+N = 12), as `signoff/pending` says, while the rows hold. `make lock-times` runs the
+model's lock at N = 10, 15 and 20 on the kept fits (`doc/notes/model.md`).
 
 ## Set-up and use
 
@@ -219,13 +244,14 @@ loop and output figures for designing the IP in.
 
 ## Run time
 
-The `.ci/run` on a clean clone of commit 25d4380 took 3752 s of wall time on an
-8-core machine, beside a `make loop` run, and 17 602 CPU-seconds (293 CPU-minutes, user
-and system time of the whole run). That is still over the 200 CPU-minutes a 2-core
-machine can give in its 120 minutes, so CI on a 2-core machine would not finish in time,
-and `signoff/pending` lists it. The largest costs are the loop bench (about 17
-CPU-minutes a corner, of which about 5 are its own fit), the trim bench (24 runs of 1.3
-to 2.5 CPU-minutes), the model bench and its planted fault (about 5 CPU-minutes a
-corner each), the divider bench (about 6 a corner) and the noise bench (about 4 a
-corner). The VCO bench now costs about 3 CPU-minutes a corner and the DAC bench about
-12 CPU-seconds a run. The full closure of `make loop` is not part of CI.
+The `.ci/run` on a clean clone of commit 3b33ba5 with an empty HOME took 1962 s of wall
+time on an 8-core machine, partly beside `make lock-times` and `make noise-plot`, and
+9042 CPU-seconds (151 CPU-minutes, user and system time of the whole run). That is within
+the 200 CPU-minutes a 2-core machine gives CI in 120 minutes. The run was not repeated
+on two cores. An earlier 2-core run (`taskset -c 0,1`) took 0.62 s of wall time a
+CPU-second, which would give about 94 minutes here. The largest costs are the loop bench
+(about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the trim bench
+(24 runs of 0.7 to 1.5 CPU-minutes, 19 in all), the model bench and its two planted
+faults (about 3 to 5 CPU-minutes a corner each), the divider bench and the noise bench.
+The whole SAR on transistors (`make trim`, 39 CPU-minutes) and the full closure of
+`make loop` (25 CPU-minutes) are not part of CI.

@@ -14,7 +14,7 @@ Every figure below names the run it comes from and says whether it is model
 (behavioural loop fitted to the blocks at the corner), schematic (transistors with
 junction areas and estimated wire loads) or extracted (the drawn VCO's capacitance
 extraction in place of its schematic). Unless a row says otherwise, a figure comes
-from the clean-clone CI run of commit 25d4380 (`.ci/run`, `signoff run`), at the corners
+from the clean-clone CI run of commit 3b33ba5 (`.ci/run`, `signoff run`), at the corners
 tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C) and ff_hot
 (ff, 1.89 V, 125 C). Every bench that holds the VCO simulates its extraction, and the
 other blocks are schematic.
@@ -28,16 +28,16 @@ other blocks are schematic.
 | Divider range | 10 to 31 | N above 20 is outside the specified range | design |
 | Supply | 1.71 to 1.89 V | VDDA and VDDD | specification |
 | Temperature | -40 to 125 C | junction | specification |
-| Loop bandwidth | 1.30 to 2.77 MHz | N = 10 and 20, every corner | model bench, model |
-| Phase margin | at least 55.9 deg | N = 10 and 20, every corner | model bench, model |
-| Reset release to trimmed lock | 197.3 to 201.1 us | every corner | model bench, model with the RTL |
-| Static phase error after trim | within 9.5 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
+| Loop bandwidth | 1.46 to 2.42 MHz | N = 10 and 20, every corner | model bench, model |
+| Phase margin | at least 51.7 deg | N = 10 and 20, every corner | model bench, model |
+| Reset release to trimmed lock | 192.1 to 199.8 us | every corner, N = 20 | model bench, model with the RTL |
+| Static phase error after trim | within 11.7 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
 | Trim range | at least 4.16% of Ii each way | every corner, 5 samples | dac bench, schematic |
 | Trim step | at most 0.0724% of Ii | every corner, 5 samples | dac bench, schematic |
-| Integrated jitter, 10 kHz to 25 MHz | 3.9 to 8.6 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
-| Reference spur | -50.1 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
-| Output duty cycle | 50.21 to 51.26% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
-| Power | 6.98 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
+| Integrated jitter, 10 kHz to 25 MHz | 3.9 to 8.2 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
+| Reference spur | -50.7 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
+| Output duty cycle | 50.21 to 51.25% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
+| Power | 6.92 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
 | VCO area | 34 524 um2 | reported only | signoff/vco.toml, extracted |
 
 ## Pins
@@ -69,12 +69,16 @@ handshakes and the acquisition the loop needs at each corner.
 | BIAS | bias settles, vi held at v_preset | 256 cycles (5.1 us) |
 | SEARCH | binary search over the 4 band bits with the loop open, then the neighbour on the other side of the target | 5 counts of 64 + 128 cycles (about 19 us) |
 | ALIGN, ACQUIRE | loop closed, lock declared after four 64-cycle windows with the exact fb count | at least 260 cycles (5.2 us) |
-| SETTLE | wait for the replica path to settle before the SAR | SETTLE register x 16 cycles (81.6 us at reset) |
+| SETTLE | wait for the replica path and the trim DAC to settle before the SAR | SETTLE register x 16 cycles (81.6 us at reset, keep the register at 223 or more) |
 | TRIM | 7 SAR decisions, each voting over 64 sampler decisions in a 512-cycle period | 3584 cycles (71.7 us) |
 | LOCKED | LOCK asserted, trim tracking in half-LSB steps | until a loss of lock or a write of N |
 
-Reset release to LOCK took 197.3 to 201.1 us over the four corners (model bench,
-behavioural loop with the RTL through d_cosim, model). The VCO's tail bias is
+Reset release to LOCK took 192.1 to 199.8 us at N = 20 over the four corners (model
+bench, behavioural loop with the RTL through d_cosim, model), and 190.8 to 206.1 us at
+N = 10, 15 and 20 on the kept fits (`make lock-times`, model). The trim DAC takes 40 to
+60 us after en rises to come within half an LSB at the sign-off corners, and 84 us at
+ss, 1.71 V, -40 C (`dac_start` bench, schematic). The SAR's first vote comes
+614 + 16 x SETTLE cycles after en at the earliest, so keep SETTLE at 223 or more. The VCO's tail bias is
 low-passed to keep the bias noise out of the loop, and it settles to within 1% in about
 4 us at tt (bench runs of the bias block and the extracted VCO), inside the bias wait.
 
@@ -90,7 +94,7 @@ all bands the range reaches down to at least 0.415 GHz (ff_cold) and up to at le
 (vco bench, extracted).
 
 After calibration at -40 C on fast silicon at 1.89 V, the band in use holds every N
-while the die warms by up to 92 C. Every other calibration point tolerates more (model,
+while the die warms by up to 79.5 C. Every other calibration point tolerates more (model,
 from the fits at the two ends of the temperature range). A larger drift drives vi out of
 its window, and the loop then loses lock and repeats the search.
 
@@ -98,13 +102,16 @@ its window, and the loop then loses lock and repeats the search.
 
 | Corner | Bandwidth, N = 10 (MHz) | Bandwidth, N = 20 (MHz) | Phase margin, N = 10 (deg) | Phase margin, N = 20 (deg) |
 |---|---|---|---|---|
-| tt | 2.29 | 2.42 | 59.3 | 60.1 |
-| ss_hot | 1.72 | 1.61 | 58.6 | 59.9 |
-| ff_cold | 2.16 | 2.77 | 63.0 | 61.4 |
-| ff_hot | 1.30 | 1.64 | 55.9 | 63.1 |
+| tt | 2.42 | 2.15 | 54.9 | 52.8 |
+| ss_hot | 2.08 | 1.66 | 56.5 | 53.8 |
+| ff_cold | 2.27 | 2.42 | 58.6 | 54.7 |
+| ff_hot | 1.46 | 1.57 | 52.5 | 51.7 |
 
 These are the linear loop of the model bench with the pump codes of the reset table
-(model), and include the PFD's sampling delay.
+(model), and include the PFD's sampling delay. Each pump's gain is its charge per unit
+of skew within 10 ps of zero skew, measured on transistors at the corner, which is 1.4
+to 1.8 times its static current. The reset table holds Ip code 5 (4 at N = 18 and 20)
+and Ii code 5.
 
 Pump codes per N are loaded at reset from a table generated from the fits
 (rtl/pump_codes.svh), and can be rewritten through the PUMP_N10 to PUMP_N20 registers.
@@ -119,10 +126,10 @@ last one, so the final code rounds. An end code of 0 or 127 sets trim_out_of_ran
 
 | Corner | Static error before trim, no mismatch (ps) | Static error after trim, 5 samples (ps) | Trim step, 5 samples (% of Ii) | Trim range, 5 samples (% of Ii) |
 |---|---|---|---|---|
-| tt | 6.5 | 2.5 to 4.8 | 0.0683 to 0.0719 | 4.26 to 4.36 |
-| ss_hot | 69.4 | 4.4 to 7.9 | 0.0684 to 0.0701 | 4.16 to 4.28 |
-| ff_cold | 9.7 | 3.7 to 9.5 | 0.0694 to 0.0724 | 4.24 to 4.40 |
-| ff_hot | 69.7 | 4.5 to 5.9 | 0.0696 to 0.0709 | 4.25 to 4.36 |
+| tt | 7.1 | 1.6 to 4.4 | 0.0683 to 0.0719 | 4.26 to 4.36 |
+| ss_hot | 69.3 | 4.8 to 11.7 | 0.0684 to 0.0701 | 4.16 to 4.28 |
+| ff_cold | 11.3 | 4.7 to 10.9 | 0.0694 to 0.0724 | 4.24 to 4.40 |
+| ff_hot | 71.2 | 3.2 to 7.1 | 0.0696 to 0.0709 | 4.25 to 4.36 |
 
 Static error is the magnitude of the mean error at the PFD inputs over the last six
 reference cycles of a free-running transistor loop (trim bench, run b), at code 64 and
@@ -134,10 +141,10 @@ integral pump at Ii code 5 (schematic).
 
 | Corner | Jitter, 10 kHz to 25 MHz (ps rms, estimate) | Reference spur (dBc) | Duty cycle (%) |
 |---|---|---|---|
-| tt | 7.0 | -55.9 | 50.52 |
-| ss_hot | 5.8 | -65.7 | 50.21 |
-| ff_cold | 8.6 | -50.1 | 50.59 |
-| ff_hot | 3.9 | -63.0 | 51.26 |
+| tt | 6.8 | -56.2 | 50.53 |
+| ss_hot | 5.0 | -66.3 | 50.21 |
+| ff_cold | 8.2 | -50.7 | 50.59 |
+| ff_hot | 3.9 | -60.5 | 51.25 |
 
 The jitter is an estimate (noise bench). ngspice has no periodic noise analysis, so the
 ring's impulse sensitivity comes from small charge kicks in one transient on the
@@ -146,7 +153,7 @@ sources (pumps, v_pref through R, trim DAC, replica, bias) from .noise runs of t
 schematics, each taken through the fitted loop at the corner. The sources are treated
 as independent. The spur comes from the ripple of vp and vi over a reference cycle in a
 trimmed lock on transistors, taken through the extracted VCO's fitted gain (spur bench).
-The duty cycle and the power (6.98 mW at tt) come from the loop bench's transistor run
+The duty cycle and the power (6.92 mW at tt) come from the loop bench's transistor run
 at 1.0 GHz with CLK_OUT loaded by 50 fF.
 
 ## Limitations

@@ -95,7 +95,7 @@ The write is taken while the sequencer is in BIAS. A write to N asks for a resta
 
 The run stops when LOCK rises, and then runs 4 us more. It returns the time from the release of RESET_N to LOCK (`lock_time_us`), the band and trim code at the end, and the static error as the mean of the lag node over the last microsecond. It also returns the pump codes, the trial bit and p that the logic drives at the end, because the logic tracks in half steps with the trial unit once locked. It fails when the fit has no lock point for N, when LOCK never rises within 300 us or falls again, and when p is not N.
 
-The model's divider gives the first fb edge 0.98 of a divided period after div_reset falls at every N, so it stands for a divider whose first period is N. The model bench runs the lock at N = 20 only. In its runs of this revision (`signoff sim signoff/bearclk.toml model --corner C`) one lock run took 79.5 CPU-seconds at tt, 91.9 at ss_hot, 91.0 at ff_cold and 82.0 at ff_hot, for lock times of 201.1, 197.3, 199.7 and 199.8 us. Runs at N = 10 and 15 would add about 3 CPU-minutes a corner, and the model bench runs once more at every corner under its planted filter fault, so those are left to `make lock-times` (below), outside CI.
+The model's divider gives the first fb edge 0.98 of a divided period after div_reset falls at every N, so it stands for a divider whose first period is N. The model bench runs the lock at N = 20 only. In the clean-clone CI run of commit 3b33ba5 it gave lock times of 192.1, 195.9, 199.8 and 192.1 us at tt, ss_hot, ff_cold and ff_hot, and one lock run takes 50 to 100 CPU-seconds. Runs at N = 10 and 15 would add about 3 CPU-minutes a corner, and the model bench runs once more at every corner under its planted filter fault, so those are left to `make lock-times` (below), outside CI.
 
 The maximum time step is 1 ns. The band search counts fb edges, which the RC on the PFD inputs resolves at any step. The sampler reads the continuous lag node, so its decisions do not depend on the time step. The loop itself nulls the error that the PFD's bridges see. Near zero error, where the SAR decides, that differs from the true edge error by less than 2 ps at any maximum step from 20 ps to 1 ns. Settling runs at trim code 68 give -1.9, 0.0 and 0.0 ps at 1 ns, 200 ps and 20 ps, against -0.85 ps from the pump charge balance. Further from zero the difference grows to about 10 ps. With fb leading by 56 ps (trim code 72), maximum steps of 20 ps to 1 ns give -45 to -48 ps, and only a 10 ps step gives -54.5 ps. The settling run therefore uses a 10 ps maximum step and the lock run 1 ns. The same lock run at a 200 ps maximum step reached LOCK at the same time with the same band and trim code.
 
@@ -103,26 +103,26 @@ The maximum time step is 1 ns. The band search counts fb edges, which the RC on 
 
 You run the lock at N = 10, 15 and 20 on the kept fits of the four sign-off corners (`model/fits/tt.json`, `ss_hot.json`, `ff_cold.json` and `ff_hot.json`) with `make lock-times`, which calls `model/lock_times.py`. It runs one ngspice at a time, prints each run as it goes, and ends with a table, the longest lock time, the total ngspice CPU and the commit that last changed the fits. It exits non-zero when a fit cannot be read, a run fails or a lock time is over 250 us, and it finishes the other runs after a failure. It is not part of CI, because the twelve runs take about 19 CPU-minutes.
 
-The table comes from one `make lock-times` on the fits of commit 3f8ca9d with the logic of this revision (model, behavioural loop with the RTL through d_cosim). Every run locked in its fit's lock band for that N, and every lock time is within 250 us.
+The table comes from one `make lock-times` on the fits of commit d34d4b3 (refitted with the pumps' gains from their charge against skew) with the logic of commit 3b33ba5, where div_reset is released on a rising edge of REF_CLK (model, behavioural loop with the RTL through d_cosim). Every run locked in its fit's lock band for that N, and every lock time is within 250 us.
 
 | Corner | N | Lock time (us) | Band | Trim code | Trial unit | Static error (ps) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 199.7 | 7 | 64 | on | 3.9 | 94.0 |
-| tt | 15 | 198.6 | 4 | 64 | off | -2.5 | 90.4 |
-| tt | 20 | 201.3 | 2 | 64 | on | 1.7 | 101.2 |
-| ss_hot | 10 | 201.2 | 4 | 65 | on | -2.7 | 106.0 |
-| ss_hot | 15 | 202.5 | 1 | 65 | on | -1.6 | 86.7 |
-| ss_hot | 20 | 200.0 | 0 | 65 | on | 0.2 | 93.2 |
-| ff_cold | 10 | 189.5 | 14 | 64 | off | 2.2 | 92.9 |
-| ff_cold | 15 | 190.7 | 8 | 64 | off | 0.2 | 88.4 |
-| ff_cold | 20 | 190.8 | 6 | 64 | off | 1.6 | 97.8 |
-| ff_hot | 10 | 202.4 | 12 | 66 | on | 2.4 | 98.2 |
-| ff_hot | 15 | 202.5 | 6 | 66 | on | 3.4 | 92.0 |
-| ff_hot | 20 | 199.8 | 3 | 66 | on | 6.0 | 83.7 |
+| tt | 10 | 206.1 | 8 | 64 | on | 0.3 | 65.2 |
+| tt | 15 | 190.8 | 4 | 64 | off | 0.2 | 59.2 |
+| tt | 20 | 192.1 | 2 | 64 | off | -1.0 | 52.9 |
+| ss_hot | 10 | 199.8 | 4 | 65 | on | -1.4 | 58.3 |
+| ss_hot | 15 | 199.8 | 1 | 65 | on | -1.4 | 51.2 |
+| ss_hot | 20 | 195.9 | 0 | 65 | on | 1.3 | 50.5 |
+| ff_cold | 10 | 205.9 | 15 | 64 | off | 0.2 | 65.0 |
+| ff_cold | 15 | 190.8 | 9 | 64 | off | 0.7 | 55.1 |
+| ff_cold | 20 | 199.8 | 6 | 65 | on | 0.5 | 54.3 |
+| ff_hot | 10 | 190.8 | 12 | 66 | off | 0.3 | 61.2 |
+| ff_hot | 15 | 201.0 | 6 | 66 | on | 1.4 | 65.8 |
+| ff_hot | 20 | 192.1 | 3 | 66 | off | -0.7 | 54.5 |
 
-The longest is 202.5 us at ss_hot with N = 15. At one corner the lock time moves by at most 2.7 us over N, because the bias wait, the settle wait and the SAR periods are counted in reference cycles whatever N is. The twelve runs took 1125 CPU-seconds.
+The longest is 206.1 us at tt with N = 10. At one corner the lock time moves by at most 15.3 us over N. The bias wait, the settle wait and the SAR periods are counted in reference cycles whatever N is, so the spread comes from the band search and the acquisition. The twelve runs took 693 CPU-seconds. The N = 20 figures agree with the model bench's own fits in the clean-clone CI run of commit 3b33ba5 to 0.1 us.
 
-At ff_cold the committed fit gives 190.8 us at N = 20, while the model bench's own fit gave 199.7 us in the clean-clone CI run of commit 25d4380. The bench refits at the corner, so its figure can differ from a run on the kept fit.
+An earlier run on the fits of commit 3f8ca9d, with div_reset released on a falling edge, gave 189.5 to 202.5 us.
 
 The write of N leaves the N = 20 run unchanged. On the committed tt fit (`python3 model/behavioural.py model/fits/tt.json lock --n 20`) the run gave 201.26 us, band 2, trim code 64 with the trial unit on and 1.7 ps of static error, both before and after the wrapper wrote N. Both decks took 2 592 178 Newton iterations over 891 187 time points, so the bridges added to read p back cost nothing measurable. Six runs of this N = 20 deck, three without and three with the write, took 76.5 to 101.2 CPU-seconds. That spread comes from the load on the shared machine, as the equal iteration counts show. With and without the start-up file that signoff writes (`ngbehavior=hsa`) the figures were the same.
 
