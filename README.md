@@ -147,9 +147,8 @@ On a fresh clone of commit 067ff5f with an empty HOME it chose band 2 and a pres
 of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb, overshot to about -200 ps
 and held the last 31 reference cycles of its 1.5 us in lock, with -14.8 ps of static
 error before trim, 0.99998 GHz, 50.53% duty and 6.91 mW (extracted VCO, schematic
-elsewhere, 1518 CPU-seconds, 29 minutes of wall time beside a CI run). The later
-commits change no file that this run reads but the pump deck of the trim and spur
-benches, the noise bench and documents.
+elsewhere, 1518 CPU-seconds, 29 minutes of wall time beside a CI run). No later commit changed a file
+that this run reads.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
