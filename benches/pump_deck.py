@@ -265,14 +265,14 @@ def checked_run(folder, name, deck, commands, starts, log=print):
     # source stepping alone does not converge. Hold the nodes only in the retry, because v_pref starts
     # at vp_level and relaxes from it over several cycles where vp_level is not the sample's own level.
     hold = [".ic v(xcore.v_pref)={vp_level} v(vp)={vp_level}"]
-    for attempt in (deck, deck + hold):
-        text = run_ngspice(folder, name, "\n".join(attempt + control(folder, commands)), log)
+    for retry in (False, True):
+        text = run_ngspice(folder, name, "\n".join(deck + (hold if retry else []) + control(folder, commands)), log)
         try:
             for path, label in starts:
                 check_start(measure.read_table(Path(folder) / path), label)
             return text
         except FalseStart as error:
-            if len(attempt) > len(deck):
+            if retry:
                 raise
             log(f"{error}; running {name} again with v_pref and vp held at vp_level through the operating point")
 

@@ -38,3 +38,46 @@ def test_clean_log_passes():
 def test_garbled_log_is_not_read_as_recovered():
     print("an overflow whose recovery lines are cut off")
     assert pump_deck.failure_in(OVERFLOW[:60]) is not None
+
+
+def fake_runs(monkeypatch, starts_vp):
+    """Stand in for ngspice: each run writes a start with vp at the next level and v_pref at 1.0 V."""
+    decks = []
+
+    def run(folder, name, body, log=print, expected=None):
+        decks.append(body)
+        return "ran"
+
+    def read(path):
+        return {"v(vp)": [starts_vp[len(decks) - 1]], "v(xcore.v_pref)": [1.0]}
+
+    monkeypatch.setattr(pump_deck, "run_ngspice", run)
+    monkeypatch.setattr(pump_deck.measure, "read_table", read)
+    monkeypatch.setattr(pump_deck, "osdi_line", lambda folder: "pre_osdi x.osdi")
+    return decks
+
+
+def test_false_start_runs_again_with_the_hold(monkeypatch, tmp_path):
+    print("a false start, then a true one with v_pref and vp held through the operating point")
+    decks = fake_runs(monkeypatch, [2.92, 1.0])
+    assert pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")]) == "ran"
+    assert len(decks) == 2
+    assert ".ic v(xcore.v_pref)" not in decks[0] and ".ic v(xcore.v_pref)" in decks[1]
+
+
+def test_true_start_runs_once(monkeypatch, tmp_path):
+    print("a true start needs no second run")
+    decks = fake_runs(monkeypatch, [1.02])
+    pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")])
+    assert len(decks) == 1
+
+
+def test_two_false_starts_fail(monkeypatch, tmp_path):
+    print("the held run lands on a false start too, so the bench fails")
+    fake_runs(monkeypatch, [2.92, 2.92])
+    try:
+        pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")])
+    except pump_deck.FalseStart as error:
+        assert "false operating point" in str(error)
+    else:
+        raise AssertionError("a second false start must fail")
