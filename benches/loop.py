@@ -30,7 +30,6 @@ INITIAL_ERROR = 1e-9
 LOCKED_BEFORE_STEP = 2
 STEP = 200e-12
 STEP_RUN_CYCLES = 12
-SAMPLER_RESOLUTION = 5e-12
 AGREEMENT_CYCLES = 6
 TUNING_TOLERANCE_HZ = 1e6
 TAIL_TOLERANCE = 0.3e-3
@@ -323,7 +322,7 @@ def transistor_run(environment, folder, band, vi_start, ki_hz_per_v, trim_code):
     current = -(wave["i(vvdda)"] + wave["i(vvddd)"])
     power = measure.average_power(time, current, float(environment["SIGNOFF_VDD"]), align, stop)
     tally = pump_measure.sampler_decisions(time, wave["v(ref_clk)"], wave["v(xcore.fb)"], wave["v(sample)"], level,
-                                           enable_at, REF_PERIOD, SAMPLER_RESOLUTION)
+                                           enable_at, REF_PERIOD, pump_measure.SAMPLER_RESOLUTION)
     agreement = pump_measure.sampler_agreement([tally], AGREEMENT_CYCLES)
 
     index = measure.step_index(errors, step_time)
@@ -409,7 +408,7 @@ def main():
     log("tail_start_mv, tail_end_mv: run b's tail gates less their diode over its first and last reference cycle")
     log(f"duty_pct, power_mw, fb_cycles_min, fb_cycles_max, correction_sign: run b, schematic transistors at {corner}")
     log(f"sampler_agree_pct: run b, the sampler's q at each falling REF_CLK edge against the sign of the edge error, "
-        f"in cycles beyond {SAMPLER_RESOLUTION * 1e12:.0f} ps")
+        f"in cycles beyond {pump_measure.SAMPLER_RESOLUTION * 1e12:.0f} ps")
     log("fit_cpu_s, model_cpu_s, transistor_cpu_s: the fit, run a with the model's step run, and run b")
     log(f"step_mismatch_pct: run b against the fitted model started from run b's state, on the same {STEP * 1e12:.0f} ps step")
 

@@ -25,7 +25,6 @@ EDGE = 100e-12
 SKEW = 20e-12
 # Follow the divider's fb pulse, 4 clk periods at N = 20 (3.93 to 3.96 ns on transistors at 1.0 GHz).
 FB_HIGH = 4 / (MODULUS * REF_HZ)
-SAMPLER_RESOLUTION = 5e-12
 AGREEMENT_CYCLES = 3
 OPEN_VECTORS = "v(ref_clk) v(fb) v(sample) i(vvi_hold) v(vp) v(xcore.v_pref)"
 OPEN_CYCLES = 3
@@ -352,9 +351,10 @@ def tally_decisions(wave, vdd, name, log=print):
         raise BenchError(f"{name}: the sampler's q was not written")
     agreeing, counted = pump_measure.sampler_decisions(wave["time"], wave["v(ref_clk)"], wave["v(fb)"],
                                                        wave["v(sample)"], vdd / 2, ENABLE_AT, REF_PERIOD,
-                                                       SAMPLER_RESOLUTION)
+                                                       pump_measure.SAMPLER_RESOLUTION)
     DECISIONS.append((agreeing, counted))
-    log(f"{name}: the sampler agrees in {agreeing} of {counted} cycles beyond {SAMPLER_RESOLUTION * 1e12:.0f} ps")
+    log(f"{name}: the sampler agrees in {agreeing} of {counted} cycles beyond "
+        f"{pump_measure.SAMPLER_RESOLUTION * 1e12:.0f} ps")
     return agreeing, counted
 
 

@@ -7,6 +7,8 @@ import numpy as np
 from measure import MeasurementError, crossings, edge_errors, finite
 
 SAMPLES_PER_CYCLE = 2048
+# Sampler zero against the PFD's, the limit of its own rows
+SAMPLER_RESOLUTION = 5e-12
 
 
 def cycle_integrals(time, wave, starts, period):

@@ -151,7 +151,7 @@ def main():
     log("sar_code, final_code, final_trial: the logic in Icarus around the behavioural loop with run a's figures")
     log(f"sampler_agree_pct: the transistor sampler's q at each falling REF_CLK edge against the sign of the "
         f"edge error at the PFD, over run a's two transients and run b, in cycles beyond "
-        f"{pump_deck.SAMPLER_RESOLUTION * 1e12:.0f} ps")
+        f"{pump_measure.SAMPLER_RESOLUTION * 1e12:.0f} ps")
     report([("sar_code", sar["sar_code"]),
             ("final_code", sar["code"]),
             ("final_trial", sar["trial"]),
