@@ -15,8 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import pump_measure  # noqa: E402
-from model import behavioural  # noqa: E402
-from params import Fit  # noqa: E402
+from model import behavioural, fit  # noqa: E402
 
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
@@ -36,7 +35,6 @@ SLOPE_CODE = 96
 TRANSIENT_STEP = "200p"
 FIRST_EDGE = 25e-9
 ENABLE_AT = 15e-9
-FITS = ROOT / "model" / "fits"
 OSCILLATOR_BLOCKS = ("xvco", "xbuf", "xdiv")
 OSCILLATOR_NETS = ("outp", "outn", "clk_div", "clk_out")
 # A failed gmin or source step is not fatal while a later method converges, and a final failure prints an error.
@@ -61,10 +59,10 @@ class FalseStart(BenchError):
 
 def corner_fit(corner):
     """The committed fit of the corner, for the oscillator's gains and the pump codes' currents."""
-    path = FITS / f"{corner}.json"
-    if not path.is_file():
-        raise BenchError(f"{path}: no fit for corner {corner}; run make fits")
-    return Fit.from_json(path)
+    try:
+        return fit.kept_record(corner)
+    except fit.FitError as error:
+        raise BenchError(str(error)) from None
 
 
 def environment_of(bench):
