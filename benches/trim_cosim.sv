@@ -28,6 +28,8 @@ module bearclk_trim_cosim #(
 
     bearclk_ctrl ctrl (
         .ref_clk(ref_clk), .rst_n(rst_n), .fb(inputs[1]), .sample(inputs[0]),
+        // Tie the flag low, because the deck has no lock detector and the check acts only in LOCKED
+        .phase_flag(1'b0),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
         .en(en), .pfd_en(pfd_en), .preset(preset), .div_reset(div_reset), .p(p),
         .band(band), .ip_code(ip_code), .ii_code(ii_code), .trim(trim), .trial(trial),

@@ -29,6 +29,10 @@ set_input_delay -clock ref_clk -min 0.5 $bus_inputs
 set_input_delay -clock ref_clk -max 2.0 [get_ports sample]
 set_input_delay -clock ref_clk -min 0.2 [get_ports sample]
 
+# The lock detector's flag settles up to 5 ns after REF_CLK rises, for a 5 ns late fb, and is taken on the falling edge.
+set_input_delay -clock ref_clk -max 6.0 [get_ports phase_flag]
+set_input_delay -clock ref_clk -min 0.2 [get_ports phase_flag]
+
 # Outputs to the analog blocks and the register port
 set_output_delay -clock ref_clk -max 2.0 [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]

@@ -32,7 +32,7 @@ NO_PATH_NS = 1e6
 GLITCH_TB = ROOT / "tb" / "glitch_tb.sv"
 KIT_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 DELAY_SELECTION = {"slow": "max", "fast": "min"}
-TRANSITIONS = 3
+TRANSITIONS = 5
 
 # The kit's timing model of lpflow_bleeder_1 names a VPWR that it never declares, and Icarus
 # stops on it. The design has no such cell, so its include guard is set to skip the model.
@@ -148,7 +148,7 @@ def figures(work):
     }
 
 
-def glitch_figures(log):
+def glitch_figures(log, transitions=TRANSITIONS):
     """Glitch count and lock delay from one gate-level run, which must have annotated and finished"""
     for line in log.splitlines():
         if line.startswith("SDF WARNING") and line.endswith(": TIMINGCHECK not supported."):
@@ -164,8 +164,8 @@ def glitch_figures(log):
             values[name] = float(found[0])
         except ValueError:
             raise FlowError(f"unreadable {name} in the gate-level log: {found[0]!r}") from None
-    if values["transitions"] != TRANSITIONS:
-        raise FlowError(f"the gate-level run checked {values['transitions']:g} transitions, not {TRANSITIONS}")
+    if values["transitions"] != transitions:
+        raise FlowError(f"the gate-level run checked {values['transitions']:g} transitions, not {transitions}")
     if not 0 < values["lock_delay_ns"] < 10:
         raise FlowError(f"LOCK rose {values['lock_delay_ns']:g} ns after a REF edge, so the delays were not applied")
     if values["glitches"] < 0 or values["glitches"] != int(values["glitches"]):

@@ -6,12 +6,12 @@
 module bearclk_cosim #(
     parameter int N = 20
 ) (
-    input  wire [3:0]  inputs,
+    input  wire [4:0]  inputs,
     output wire [29:0] outputs
 );
 
-    wire        ref_clk = inputs[3];
-    wire        rst_n = inputs[2];
+    wire        ref_clk = inputs[4];
+    wire        rst_n = inputs[3];
     wire [7:0]  reg_rdata;
     wire        en, pfd_en, preset, div_reset, trial, lock;
     wire [4:0]  p;
@@ -21,7 +21,7 @@ module bearclk_cosim #(
     logic       written;
 
     bearclk_ctrl ctrl (
-        .ref_clk(ref_clk), .rst_n(rst_n), .fb(inputs[1]), .sample(inputs[0]),
+        .ref_clk(ref_clk), .rst_n(rst_n), .fb(inputs[2]), .sample(inputs[1]), .phase_flag(inputs[0]),
         .reg_addr(5'h01), .reg_wdata(8'(N)), .reg_write(reg_write), .reg_rdata(reg_rdata),
         .en(en), .pfd_en(pfd_en), .preset(preset), .div_reset(div_reset), .p(p),
         .band(band), .ip_code(ip_code), .ii_code(ii_code), .trim(trim), .trial(trial),

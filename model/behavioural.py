@@ -30,6 +30,7 @@ FIRST_EDGE_S = 10e-9
 EDGE_S = 100e-12
 PRESET_OHM = 1.5e3
 LOCKED_RUN_S = 4e-6
+PHASE_WINDOW_S = 200e-12
 SHARPNESS = 5
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -441,16 +442,36 @@ def compile_logic(folder, n=20):
     return vvp
 
 
-def logic_lines(fit, vvp, outputs, analog):
-    """PFD, sampler and the logic through d_cosim, with the outputs in analog bridged to NAME_a."""
+def detector_lines():
+    """Lock detector on the oscillator's lag, taken on REF_CLK's rising edge and held low while the PFD is off."""
+    return [
+        "* lock detector",
+        "blag_size lag_size 0 v=abs(v(lag))",
+        "abridge_window [lag_size] [outside] window",
+        "aflag_off pfd_en flag_off flag_not",
+        "aflag outside refd null flag_off phase_flag null flag_flop",
+        f".model window adc_bridge(in_low={PHASE_WINDOW_S * 1e9:.4g} in_high={PHASE_WINDOW_S * 1e9:.4g} "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        ".model flag_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model flag_flop d_dff(clk_delay=300e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+    ]
+
+
+def logic_lines(fit, vvp, outputs, analog, detector=False):
+    """PFD, sampler and the logic through d_cosim, with the outputs in analog bridged to NAME_a.
+
+    With detector the logic's phase_flag comes from detector_lines, for a wrapper with five inputs."""
+    inputs = "refd rstd fbd sample phase_flag" if detector else "refd rstd fbd sample"
     return [
         "abridge_rst [rst] [rstd] pfd_in",
         *pfd_lines(fit, enable="pfd_en"),
+        *(detector_lines() if detector else []),
         "* sampler and logic",
         "abridge_lag [lag] [lagd] sign",
         # The inverted output is the saff's q, 1 when the fb edge came first.
         "asampler lagd refd null null null sample sampler_flop",
-        f"actrl [refd rstd fbd sample] [{' '.join(outputs)}] ctrl",
+        f"actrl [{inputs}] [{' '.join(outputs)}] ctrl",
         f"abridge_ctrl [{' '.join(analog)}] [{' '.join(name + '_a' for name in analog)}] control_level",
         ".model sign adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
         ".model sampler_flop d_dff(clk_delay=50e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
@@ -495,7 +516,7 @@ def lock_time(fit, folder, n=20, release_s=1e-6, stop_s=300e-6, max_step=1e-9):
         f"vref ref 0 pulse(0 {vdd} {FIRST_EDGE_S - EDGE_S / 2} {EDGE_S} {EDGE_S} "
         f"{TREF / 2 - EDGE_S} {TREF})",
         f"vrst rst 0 pwl(0 0 {release_s} 0 {release_s + 1e-9} {vdd})",
-        *logic_lines(fit, vvp, CONTROL_OUTPUTS, ANALOG_CONTROLS),
+        *logic_lines(fit, vvp, CONTROL_OUTPUTS, ANALOG_CONTROLS, detector=True),
         "* codes",
         f"bbandc bandc 0 v={' + '.join(f'{1 << b}*u(v(band{b}_a)-{half})' for b in range(4))}",
         f"bpc pc 0 v={bit_sum('p', 5, vdd)}",

@@ -5,6 +5,7 @@ module bearclk_ctrl (
     input  logic       rst_n,       // RESET_N, asynchronous assert
     input  logic       fb,          // divided clock
     input  logic       sample,      // sampler decision, 1 when the fb edge came first
+    input  logic       phase_flag,  // lock detector, 1 for a cycle past its window
     input  logic [4:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_write,
@@ -43,6 +44,7 @@ module bearclk_ctrl (
     logic       done_ref;
     logic       sample_fall;
     logic       sample_ref;
+    logic       phase_fall;
     logic       toggle_fall;
     logic       arm;
     logic       ack;
@@ -66,17 +68,19 @@ module bearclk_ctrl (
     logic       count_timeout;
     logic       ref_stopped;
 
-    // Launch the gate and the watchdog toggle, and take the sampler decision, on the
-    // falling edge. In lock the fb edges sit on the rising edge of REF_CLK, so this keeps
-    // every crossing half a period away from the edge that samples it.
+    // Launch the gate and the watchdog toggle, and take the sampler decision and the phase
+    // flag, on the falling edge. In lock the fb edges sit on the rising edge of REF_CLK, so
+    // this keeps every crossing half a period away from the edge that samples it.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_fall <= 1'b0;
             sample_fall <= 1'b0;
+            phase_fall <= 1'b0;
             toggle_fall <= 1'b0;
         end else begin
             gate_fall <= gate;
             sample_fall <= sample;
+            phase_fall <= phase_flag;
             toggle_fall <= ~toggle_fall;
         end
     end
@@ -125,7 +129,8 @@ module bearclk_ctrl (
         .settle_wait(settle_wait),
         .restart_search(restart_search), .restart_trim(restart_trim),
         .sticky_clear(sticky_clear),
-        .sample(sample_ref), .ref_lost(ref_lost_ref), .done(done_ref), .count(count),
+        .sample(sample_ref), .phase_flag(phase_fall), .ref_lost(ref_lost_ref), .done(done_ref),
+        .count(count),
         .gate(gate), .arm(seq_arm), .ref_lost_ack(ack),
         .en(seq_en), .pfd_en(seq_pfd_en), .preset(seq_preset), .div_reset(seq_div_reset),
         .band(seq_band), .trim(seq_trim), .trim_trial(seq_trial), .lock(seq_lock),

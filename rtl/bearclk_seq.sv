@@ -10,7 +10,9 @@ module bearclk_seq #(
     parameter int ACK_TIMEOUT = 16,
     parameter int ALIGN_CYCLES = 4,
     parameter int TRACK_VOTES = 8,
-    parameter int PHASE_RUN = 64
+    parameter int PHASE_RUN = 64,
+    parameter int PHASE_WINDOW = 64,
+    parameter int PHASE_FLAGS = 16
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -29,6 +31,7 @@ module bearclk_seq #(
 
     // synchronised inputs
     input  logic       sample,
+    input  logic       phase_flag,
     input  logic       ref_lost,
     input  logic       done,
     input  logic [9:0] count,
@@ -131,6 +134,10 @@ module bearclk_seq #(
     logic       pinned_down;
     logic [6:0] phase_run;
     logic       phase_stuck;
+    logic [5:0] flag_cycle;
+    logic [4:0] flag_count;
+    logic       phase_out;
+    logic       phase_restart;
     logic       sar_in_range;
     logic       ref_lost_seen;
     logic       sample_last;
@@ -168,6 +175,14 @@ module bearclk_seq #(
     assign phase_stuck = state == LOCKED && !trim_override && phase_run >= 7'(PHASE_RUN)
                          && ((sample && pinned_down) || (!sample && pinned_up));
 
+    // Fire on the flag that passes PHASE_FLAGS in a window, not at the window's end, so that
+    // a standing error clears LOCK within one window of its start wherever it falls.
+    assign phase_out = state == LOCKED && phase_flag && flag_count == 5'(PHASE_FLAGS);
+
+    // Only flag an error after an out-of-range trim or under trim_override, because a new
+    // search would end at the same code.
+    assign phase_restart = (phase_stuck || phase_out) && sar_in_range && !trim_override;
+
     // back to the band search
     assign monitored = state == SETTLE || state == TRIM || state == CONFIRM || state == LOCKED;
     always_comb begin
@@ -181,7 +196,7 @@ module bearclk_seq #(
             go_search = 1'b1;
         if (restart_search && state != IDLE && state != BIAS)
             go_search = 1'b1;
-        if (phase_stuck && sar_in_range)
+        if (phase_restart)
             go_search = 1'b1;
     end
     assign window_abort = go_search || !enable;
@@ -313,6 +328,8 @@ module bearclk_seq #(
             track_up <= 1'b0;
             voted <= 1'b0;
             phase_run <= '0;
+            flag_cycle <= '0;
+            flag_count <= '0;
             sar_in_range <= 1'b0;
             sample_last <= 1'b0;
             sar_test_last <= 1'b0;
@@ -341,6 +358,18 @@ module bearclk_seq #(
                 phase_run <= 7'd1;
             else if (phase_run != 7'd127)
                 phase_run <= phase_run + 7'd1;
+
+            // flagged cycles in each phase window of LOCKED
+            if (state != LOCKED) begin
+                flag_cycle <= '0;
+                flag_count <= '0;
+            end else begin
+                flag_cycle <= (flag_cycle == 6'(PHASE_WINDOW - 1)) ? 6'd0 : flag_cycle + 6'd1;
+                if (flag_cycle == 6'(PHASE_WINDOW - 1))
+                    flag_count <= '0;
+                else if (phase_flag && flag_count != 5'(PHASE_FLAGS + 1))
+                    flag_count <= flag_count + 5'd1;
+            end
 
             case (state)
                 IDLE:
@@ -539,13 +568,10 @@ module bearclk_seq #(
                         ones <= ones_next;
                     end
 
-                    // After an in-range trim this is loss of lock; after an
-                    // out-of-range trim it is only flagged, or the search would repeat.
-                    if (phase_stuck) begin
+                    if (phase_stuck || phase_out)
                         phase_standing <= 1'b1;
-                        if (sar_in_range)
-                            loss_of_lock <= 1'b1;
-                    end
+                    if (phase_restart)
+                        loss_of_lock <= 1'b1;
                 end
 
                 FAILED: ;

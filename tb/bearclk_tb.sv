@@ -10,6 +10,11 @@ module bearclk_tb;
     localparam real LOCK_LIMIT_US = 250.0;
     localparam int WINDOW_CYCLES = 64;
 
+    // Window of the lock detector, the edge spacing past which it flags a cycle
+    localparam real PHASE_WINDOW_S = 200e-12;
+    localparam real FLAG_DELAY_NS = 1.0;
+    localparam int  PHASE_LIMIT_CYCLES = 64;
+
     // bands 20% apart whose spans overlap by exactly 10% ("Design review of the bearclk plan", R3)
     localparam int R3_BAND = 7;
     localparam real R3_KI_REL = 0.4;
@@ -21,6 +26,7 @@ module bearclk_tb;
     logic       rst_n = 1'b1;
     logic       fb = 1'b0;
     logic       sample = 1'b0;
+    wire        phase_flag;
     logic [4:0] reg_addr = '0;
     logic [7:0] reg_wdata = '0;
     logic       reg_write = 1'b0;
@@ -34,6 +40,10 @@ module bearclk_tb;
 
     // loop state
     bit  ref_run = 1'b1;
+    real ref_late_ns = 0.0;
+    logic phase_model = 1'b0;
+    bit  flag_force = 1'b0;
+    bit  flag_off = 1'b0;
     bit  fb_alive = 1'b1;
     bit  r3_table = 1'b0;
     real vi = V_PRESET;
@@ -58,6 +68,13 @@ module bearclk_tb;
     real net_sum = 0.0;
     int  net_cycles = 0;
     bit  vi_clamped = 1'b0;
+    real lag_s = 0.0;
+    int  flagged_cycles = 0;
+    real largest_lag_s = 0.0;
+    real first_error_ns = -1.0;
+    real error_vi = 0.0;
+    bit  error_clamped = 1'b0;
+    real lock_fell_ns = -1.0;
 
     function automatic real now_s();
         return $realtime * 1e-9;
@@ -90,8 +107,49 @@ module bearclk_tb;
         return (leak_a + trim_a()) / lsb_a();
     endfunction
 
-    // reference clock
-    always #10 if (ref_run) ref_clk = ~ref_clk;
+    assign phase_flag = (phase_model && !flag_off) || flag_force;
+
+    // reference clock, with one rising edge late by ref_late_ns when it is set
+    always begin
+        real late;
+        if (!ref_clk && ref_late_ns > 0.0) begin
+            late = ref_late_ns;
+            ref_late_ns = 0.0;
+            #(10.0 + late);
+            if (ref_run) ref_clk = ~ref_clk;
+            #(10.0 - late);
+            if (ref_run) ref_clk = ~ref_clk;
+        end else begin
+            #10;
+            if (ref_run) ref_clk = ~ref_clk;
+        end
+    end
+
+    // lock detector, set at the later edge of each cycle and held low while the PFD is off
+    task automatic detect_phase(input real lag);
+        bit outside;
+        lag_s = lag;
+        if (lag > largest_lag_s || -lag > largest_lag_s)
+            largest_lag_s = lag < 0.0 ? -lag : lag;
+        outside = pfd_en && (lag > PHASE_WINDOW_S || -lag > PHASE_WINDOW_S);
+        if (outside && first_error_ns < 0.0) begin
+            first_error_ns = $realtime;
+            error_vi = vi;
+            error_clamped = vi_clamped;
+        end
+        phase_model <= #(FLAG_DELAY_NS) outside;
+    endtask
+
+    always @(negedge pfd_en)
+        phase_model <= 1'b0;
+
+    // count the flagged cycles as the logic takes them
+    always @(negedge ref_clk)
+        if (phase_flag === 1'b1)
+            flagged_cycles++;
+
+    always @(negedge lock)
+        lock_fell_ns = $realtime;
 
     // PFD, pumps, integrator and coarse path, once a reference cycle
     always @(posedge ref_clk) begin
@@ -102,6 +160,7 @@ module bearclk_tb;
             sample <= #0.3 1'b1;
         if (pfd_state == -1) begin
             dn_acc += t - pfd_start;
+            detect_phase(pfd_start - t);
             pfd_state = 0;
         end else if (pfd_state == 0 && pfd_en) begin
             pfd_state = 1;
@@ -162,6 +221,7 @@ module bearclk_tb;
                     sample <= #0.3 1'b0;
                 if (pfd_state == 1) begin
                     up_acc += now_s() - pfd_start;
+                    detect_phase(now_s() - pfd_start);
                     pfd_state = 0;
                 end else if (pfd_state == 0 && pfd_en) begin
                     pfd_state = -1;
@@ -211,6 +271,20 @@ module bearclk_tb;
         took_us = ($realtime - start) * 1e-3;
     endtask
 
+    // Raise the flag after the rising edge that starts cycle position of a phase window, and
+    // lower it count cycles later, or leave it high for a count of 0
+    task automatic force_flags(input int position, input int count);
+        do begin
+            @(posedge ref_clk);
+            #1;
+        end while (dut.seq.flag_cycle != 6'(position));
+        flag_force = 1'b1;
+        if (count > 0) begin
+            repeat (count) @(posedge ref_clk);
+            #1 flag_force = 1'b0;
+        end
+    endtask
+
     task automatic wait_state(input int state, input real limit_us, output bit ok);
         real start;
         start = $realtime;
@@ -244,6 +318,9 @@ module bearclk_tb;
         $display("case %0d: %s", cases, name);
         rst_n = 1'b0;
         ref_run = 1'b1;
+        ref_late_ns = 0.0;
+        flag_force = 1'b0;
+        flag_off = 1'b0;
         fb_alive = 1'b1;
         r3_table = 1'b0;
         leak_a = 0.0;
@@ -334,6 +411,9 @@ module bearclk_tb;
         real last_code;
         real code_now;
         real drift_end;
+        real drift_start;
+        real flag_start;
+        int  flags;
 
         // Start RESET_N high, so the first case asserts it by an edge that resets every flop
         #1;
@@ -390,9 +470,11 @@ module bearclk_tb;
         expect_lock(20, LOCK_LIMIT_US, 0.0);
         reg_read(5'h02, data);
         check(data[2] === 1'b1, $sformatf("out-of-range flag set, trim %0d", trim));
+        flags = flagged_cycles;
         #(20e3);
         reg_read(5'h02, data);
-        check(lock === 1'b1 && data[0] === 1'b1, "LOCK holds 20 us later");
+        check(lock === 1'b1 && data[0] === 1'b1 && flagged_cycles - flags > 0,
+              $sformatf("LOCK holds 20 us later, with %0d of 1000 cycles flagged", flagged_cycles - flags));
         check(data[5] === 1'b1, "standing phase error flagged");
 
         // stopped fb
@@ -478,7 +560,10 @@ module bearclk_tb;
         check(data[1] === 1'b1, "sticky loss-of-lock set");
 
         // hold the frequency on the proportional path with vi at the end of its window
-        start_case("oscillator drift of -30% in 20 us after lock, held by the proportional path", 20, 1'b1);
+        // Hold the detector's flag low, so that only the pinned trim can clear LOCK
+        start_case("oscillator drift of -30% in 20 us after lock, held by the proportional path, flag held low",
+                   20, 1'b1);
+        flag_off = 1'b1;
         expect_lock(20, LOCK_LIMIT_US, 0.0);
         scale_ramp = -0.30 / 20e-6;
         #20e3;
@@ -580,6 +665,79 @@ module bearclk_tb;
         wait_lock(LOCK_LIMIT_US, ok, took);
         reg_read(5'h02, data);
         check(!ok && data[3] === 1'b1, $sformatf("no LOCK and search failure flagged, status %b", data));
+
+        // drift slowly until vi reaches the end of its window, with the detector
+        start_case("oscillator drift of -30% over 300 us after lock, cleared by the phase check", 20, 1'b1);
+        expect_lock(20, LOCK_LIMIT_US, 0.0);
+        first_error_ns = -1.0;
+        lock_fell_ns = -1.0;
+        drift_start = $realtime;
+        scale_ramp = -0.30 / 300e-6;
+        fork
+            #300e3 scale_ramp = 0.0;
+        join_none
+        wait_state(2, 400.0, ok);
+        #20;
+        check(ok && first_error_ns > drift_start && error_clamped,
+              $sformatf("first error past the window %.2f us into the drift, with vi at its limit (%.3f V)",
+                        (first_error_ns - drift_start) * 1e-3, error_vi));
+        check(lock_fell_ns > first_error_ns && lock_fell_ns - first_error_ns <= PHASE_LIMIT_CYCLES * 20.0,
+              $sformatf("LOCK low %.1f cycles (%.2f us) after the error passed the window (limit %0d cycles)",
+                        (lock_fell_ns - first_error_ns) / 20.0, (lock_fell_ns - first_error_ns) * 1e-3,
+                        PHASE_LIMIT_CYCLES));
+        reg_read(5'h02, data);
+        check(data[1] === 1'b1 && data[5] === 1'b1, $sformatf("loss-of-lock and standing phase error flagged, status %b", data));
+        wait (scale_ramp == 0.0);
+        wait_lock(LOCK_LIMIT_US, ok, took);
+        check(ok, $sformatf("lock regained %.1f us after the drift ended, in band %0d", took, band));
+
+        // standing error inside the window
+        start_case("leakage step of +0.5% of Ii in lock, a standing error inside the window", 20, 1'b1);
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+        leak_a += 0.005 * ii_a();
+        #(2e3);
+        flags = flagged_cycles;
+        largest_lag_s = 0.0;
+        net_sum = 0.0;
+        net_cycles = 0;
+        #(20e3);
+        reg_read(5'h02, data);
+        check(lock === 1'b1 && flagged_cycles == flags && data[1] === 1'b0,
+              $sformatf("LOCK held 20 us with a mean error of %.0f ps, largest %.0f ps, %0d flagged cycles",
+                        net_sum / (net_cycles > 0 ? net_cycles : 1) * 1e12, largest_lag_s * 1e12,
+                        flagged_cycles - flags));
+        check(largest_lag_s > 0.4 * PHASE_WINDOW_S, $sformatf("largest error %.0f ps", largest_lag_s * 1e12));
+
+        // one REF_CLK edge late
+        start_case("REF_CLK rising edge 400 ps late once in lock", 20, 1'b1);
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+        flags = flagged_cycles;
+        ref_late_ns = 0.4;
+        #(3 * WINDOW_CYCLES * 20);
+        reg_read(5'h02, data);
+        check(lock === 1'b1 && flagged_cycles - flags == 1 && data[1] === 1'b0,
+              $sformatf("LOCK held with %0d flagged cycle, status %b", flagged_cycles - flags, data));
+
+        // the count of flagged cycles at its limit, then past it across two windows
+        start_case("16 flagged cycles in a window, then the flag held from the window's cycle 48", 20, 1'b1);
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
+        force_flags(10, dut.seq.PHASE_FLAGS);
+        #(2 * WINDOW_CYCLES * 20);
+        reg_read(5'h02, data);
+        check(lock === 1'b1 && data[1] === 1'b0,
+              $sformatf("LOCK held after %0d flagged cycles in one window, status %b", dut.seq.PHASE_FLAGS, data));
+        lock_fell_ns = -1.0;
+        force_flags(48, 0);
+        flag_start = $realtime - 1.0;
+        wait_state(2, 5.0, ok);
+        #20;
+        flag_force = 1'b0;
+        check(ok && lock_fell_ns > flag_start && lock_fell_ns - flag_start <= PHASE_LIMIT_CYCLES * 20.0,
+              $sformatf("LOCK low %.1f cycles after the flag rose (limit %0d cycles)",
+                        (lock_fell_ns - flag_start) / 20.0, PHASE_LIMIT_CYCLES));
+        reg_read(5'h02, data);
+        check(data[1] === 1'b1 && data[5] === 1'b1, $sformatf("loss-of-lock and standing phase error flagged, status %b", data));
+        expect_lock(20, LOCK_LIMIT_US, 1.0);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

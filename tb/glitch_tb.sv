@@ -10,6 +10,7 @@ module bearclk_glitch_tb;
 
     // state codes
     localparam logic [3:0] SETTLE = 4'd5;
+    localparam logic [3:0] TRIM = 4'd6;
     localparam logic [3:0] CONFIRM = 4'd7;
     localparam logic [3:0] LOCKED = 4'd8;
     localparam logic [3:0] FAILED = 4'd9;
@@ -20,6 +21,7 @@ module bearclk_glitch_tb;
     logic       rst_n = 1'b1;
     logic       fb = 1'b0;
     logic       sample = 1'b0;
+    logic       phase_flag = 1'b0;
     logic [4:0] reg_addr = 5'h03;
     logic [7:0] reg_wdata = '0;
     logic       reg_write = 1'b0;
@@ -65,6 +67,7 @@ module bearclk_glitch_tb;
     realtime ref_edge = 0.0;
     realtime lock_delay = -1.0;
     logic [3:0] state = '0;
+    bit      sample_high = 1'b0;
 
     // annotate the routed delays
     initial begin
@@ -91,7 +94,7 @@ module bearclk_glitch_tb;
     end
 
     always @(posedge ref_clk)
-        sample <= #1 ~sample;
+        sample <= #1 sample_high || !sample;
 
     // count changes and pulses on every bit into the core
     always @(core) begin
@@ -129,8 +132,9 @@ module bearclk_glitch_tb;
         reg_addr = 5'h03;
     endtask
 
-    // Compare the held ports' changes over 1.5 REF periods with the one change expected
-    task automatic check_transition(input logic [3:0] from, input logic [3:0] to, input int moving);
+    // Compare the held ports' changes over 1.5 REF periods with one change on each port in moving,
+    // whose bit i stands for names[i]
+    task automatic check_transition(input logic [3:0] from, input logic [3:0] to, input logic [HELD-1:0] moving);
         int previous [HELD];
         for (int i = 0; i < HELD; i++)
             previous[i] = at_edge[BITS - 1 - i];
@@ -140,7 +144,7 @@ module bearclk_glitch_tb;
             int count;
             int expected;
             count = changes[BITS - 1 - i] - previous[i];
-            expected = i == moving ? 1 : 0;
+            expected = moving[i] ? 1 : 0;
             if (count != expected) begin
                 held_changes += count > expected ? count - expected : expected - count;
                 $display("%s changed %0d times from state %0d to %0d", names[i], count, from, to);
@@ -157,11 +161,13 @@ module bearclk_glitch_tb;
             if (next != state) begin
                 $display("state %0d at %.1f ns", next, $realtime);
                 if (state == CONFIRM && next == LOCKED)
-                    check_transition(state, next, 4);
+                    check_transition(state, next, 5'b10000);
                 else if (state == FAILED && next == SEARCH)
-                    check_transition(state, next, 3);
+                    check_transition(state, next, 5'b01000);
                 else if (state == LOCKED && next == SETTLE)
-                    check_transition(state, next, 4);
+                    check_transition(state, next, 5'b10000);
+                else if (state == LOCKED && next == SEARCH)
+                    check_transition(state, next, 5'b11110);
                 state = next;
             end
         end
@@ -212,6 +218,19 @@ module bearclk_glitch_tb;
         #(10 * TREF);
         reg_write_word(5'h14, 8'h75);
         wait_state(SETTLE, 1e3);
+
+        // Clear the SAR's first bit, so that it ends in range and the phase check restarts the search
+        wait_state(TRIM, 2e3);
+        sample_high = 1'b1;
+        #(128 * TREF);
+        sample_high = 1'b0;
+
+        // lock again, then flag every cycle until the phase check leaves LOCKED
+        wait_state(LOCKED, 60e3);
+        #(10 * TREF);
+        phase_flag = 1'b1;
+        wait_state(SEARCH, 2e3);
+        phase_flag = 1'b0;
         #(4 * TREF);
 
         $display("transitions = %0d", transitions_seen);

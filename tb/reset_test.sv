@@ -8,6 +8,7 @@ module reset_test;
     logic       rst_n;
     logic       fb = 1'b0;
     logic       sample = 1'b0;
+    logic       phase_flag = 1'b0;
     logic [4:0] reg_addr = '0;
     logic [7:0] reg_wdata = '0;
     logic       reg_write = 1'b0;

@@ -285,6 +285,57 @@ def test_sample_is_low_while_fb_lags(fit, tmp_path, monkeypatch):
     assert result.trim_code == 70
 
 
+def standin_with_flag_seen(folder, first_cycle, last_cycle):
+    """The stand-in with trim 60 once phase_flag was high on a falling edge from first_cycle to last_cycle."""
+    shutil.copytree(STANDIN, folder)
+    source = folder / "bearclk_ctrl.sv"
+    text = source.read_text().replace("assign trim = 7'd68;", "assign trim = flag_seen ? 7'd60 : 7'd70;")
+    text = text.replace("    logic [7:0] cycles;\n", f"""    logic [7:0] cycles;
+    logic       flag_seen;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            flag_seen <= 1'b0;
+        else if (phase_flag && cycles >= 8'd{first_cycle} && cycles <= 8'd{last_cycle})
+            flag_seen <= 1'b1;
+    end
+""")
+    source.write_text(text)
+    return folder
+
+
+def test_phase_flag_is_low_inside_the_window(fit, tmp_path, monkeypatch):
+    monkeypatch.setenv("BEARCLK_RTL", str(standin_with_flag_seen(tmp_path / "rtl", 150, 255)))
+
+    # 100 nA of leakage leaves fb about 120 ps late
+    leaky = dataclasses.replace(fit, leak_a=100e-9)
+    result = behavioural.lock_time(leaky, tmp_path / "lock", stop_s=10e-6)
+    print(result)
+    assert 100 < result.static_error_ps < 200
+    assert result.trim_code == 70
+
+
+@pytest.mark.parametrize("leak_a", [210e-9, -210e-9])
+def test_phase_flag_is_high_past_the_window(fit, tmp_path, monkeypatch, leak_a):
+    monkeypatch.setenv("BEARCLK_RTL", str(standin_with_flag_seen(tmp_path / "rtl", 150, 255)))
+
+    # 210 nA of leakage either way leaves fb about 280 ps from ref at code 70
+    print(f"leakage {leak_a * 1e9:+.0f} nA")
+    leaky = dataclasses.replace(fit, leak_a=leak_a)
+    result = behavioural.lock_time(leaky, tmp_path / "lock", stop_s=10e-6)
+    print(result)
+    assert abs(result.static_error_ps) > 200
+    assert result.trim_code == 60
+
+
+def test_phase_flag_is_low_while_the_pfd_is_off(fit, tmp_path, monkeypatch):
+    print("divider held in reset for the first 20 cycles, far from ref")
+    monkeypatch.setenv("BEARCLK_RTL", str(standin_with_flag_seen(tmp_path / "rtl", 2, 19)))
+    result = behavioural.lock_time(fit, tmp_path / "lock", stop_s=10e-6)
+    print(result)
+    assert result.trim_code == 70
+
+
 def standin_with_modulus_register(folder):
     shutil.copytree(STANDIN, folder)
     source = folder / "bearclk_ctrl.sv"

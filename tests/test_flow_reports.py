@@ -169,19 +169,37 @@ def test_instance_derate_counts_where_smaller():
 
 GLITCH_CASES = CASES / "glitch"
 
+# The kept logs of the earlier logic come from the glitch testbench with three transitions
+EARLIER_TRANSITIONS = 3
+
 
 def test_glitch_figures_of_the_decoded_outputs():
     print("reading the gate-level run of the netlist that decoded its outputs from the state")
-    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "decoded_slow.log").read_text())
+    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "decoded_slow.log").read_text(),
+                                              EARLIER_TRANSITIONS)
     assert glitches == 6
     assert lock_delay == pytest.approx(4.776)
 
 
 def test_glitch_figures_of_the_registered_outputs():
     print("reading the gate-level run of the netlist with an output flop on every control")
-    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "registered_fast.log").read_text())
+    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "registered_fast.log").read_text(),
+                                              EARLIER_TRANSITIONS)
     assert glitches == 0
     assert 0 < lock_delay < 2
+
+
+def test_glitch_figures_with_the_phase_check():
+    print("reading the gate-level run that leaves LOCKED through the phase check as well")
+    glitches, lock_delay = run.glitch_figures((GLITCH_CASES / "phase_check_slow.log").read_text())
+    assert glitches == 0
+    assert lock_delay == pytest.approx(2.957)
+
+
+def test_glitch_log_of_fewer_transitions_fails():
+    print(f"reading a log of {EARLIER_TRANSITIONS} transitions against the present {run.TRANSITIONS}")
+    with pytest.raises(run.FlowError, match="transitions"):
+        run.glitch_figures((GLITCH_CASES / "registered_fast.log").read_text())
 
 
 @pytest.mark.parametrize("old, new", [
@@ -202,7 +220,7 @@ def test_garbled_glitch_log_fails(old, new):
     assert old in log
     print(f"replacing {old!r} by {new!r}")
     with pytest.raises(run.FlowError):
-        run.glitch_figures(log.replace(old, new, 1))
+        run.glitch_figures(log.replace(old, new, 1), EARLIER_TRANSITIONS)
 
 
 @pytest.mark.parametrize("name", ["6_gate.v", "6_gate_slow.sdf", "6_gate_fast.sdf"])

@@ -5,6 +5,7 @@ module bearclk_ctrl (
     input  logic       rst_n,
     input  logic       fb,
     input  logic       sample,
+    input  logic       phase_flag,
     input  logic [4:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_write,

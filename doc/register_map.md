@@ -23,11 +23,11 @@ registers and the lock bit of STATUS read those flops.
 | | | 3 | trim_override | 0 | RW | skip the SAR and tracking and drive TRIM.value with the trial unit off, and clearing it returns the tracked code and trial unit |
 | 0x01 | N | 4:0 | n | 20 | RW | divider modulus (a write below 10 stores 10), and every write restarts at the band search |
 | 0x02 | STATUS | 0 | lock | 0 | R | LOCK pin |
-| | | 1 | loss_of_lock | 0 | W1C | a window off by 2 or more, a standing phase error or a REF_CLK stop after lock |
+| | | 1 | loss_of_lock | 0 | W1C | a count window off by 2 or more, a standing phase error after an in-range trim, or a REF_CLK stop after lock |
 | | | 2 | trim_out_of_range | 0 | R | the SAR or tracking ended at code 0 or 127 |
 | | | 3 | search_failed | 0 | W1C | acquisition failed twice in a row, and the sequencer waits in FAILED |
 | | | 4 | ii_clamped | 0 | W1C | a pump register write asked for an Ii code below 5 |
-| | | 5 | phase_standing | 0 | W1C | 64 equal sampler decisions with the trim pinned at its end code |
+| | | 5 | phase_standing | 0 | W1C | a standing phase error in LOCKED, seen by the phase check of the lock detector's flag or by 64 equal sampler decisions with the trim pinned at its end code |
 | | | 6 | count_timeout | 0 | W1C | a count window got no result from the fb counter |
 | | | 7 | ref_stopped | 0 | W1C | the watchdog saw REF_CLK stop for 8 fb cycles |
 | 0x03 | STATE | 3:0 | state | 0 | R | sequencer state (see the table below) |

@@ -53,13 +53,15 @@ hold remain the job of the slack rows.
 tb/glitch_tb.sv drives REF_CLK at 50 MHz, a free-running fb and an alternating sampler
 decision, and reads the state through the STATE register in the middle of each cycle.
 It takes the sequencer through the three transitions that the decoded outputs got
-wrong:
+wrong, and then through the phase check:
 
-| Step | fb period | Transition checked | Port that must change once |
+| Step | fb period | Transition checked | Ports that must change once |
 |---|---|---|---|
 | Two failed acquisitions at band 8 (band_override) | 18 ns | FAILED to SEARCH, after a write of N | div_reset |
 | Acquisition, one-step settle wait, SAR at 128 cycles, a tied vote | 20 ns | CONFIRM to LOCKED | lock |
 | Write of the pump register in use | 20 ns | LOCKED to SETTLE | lock |
+| SAR again, with the sampler held high for its first bit so that it ends in range | 20 ns | CONFIRM to LOCKED | lock |
+| phase_flag held high in LOCKED until the 17th flagged cycle of a window | 20 ns | LOCKED to SEARCH | pfd_en, preset, div_reset (band_override) and lock |
 
 A glitch is counted for every change of a bit into the core (en, pfd_en, preset,
 div_reset, lock, band, trim, trial, p, ip_code, ii_code) that comes less than one
@@ -67,9 +69,9 @@ REF_CLK period after that bit's last change, and for every change more or less t
 expected on the five held ports (en, pfd_en, preset, div_reset, lock) within 1.5
 periods of a checked transition. The run prints `glitches`, `transitions` and
 `lock_delay_ns`, the time from the last REF_CLK edge to the rise of LOCK. The script
-fails when a run does not check all three transitions, when LOCK rose with no delay
+fails when a run does not check all five transitions, when LOCK rose with no delay
 (the SDF was not applied), or when Icarus reports anything on the SDF other than the
-timing checks it skips. The two runs cost 5 to 7 CPU-seconds each, compilation of the
+timing checks it skips. The two runs cost about 4 CPU-seconds each, compilation of the
 kit's models included.
 
 ## Constraints
@@ -83,6 +85,7 @@ kit's models included.
 | Inputs | driven by sky130_fd_sc_hd__buf_2 |
 | reg_addr, reg_wdata, reg_write, rst_n | 4.0 ns max, 0.5 ns min after ref_clk |
 | sample | 2.0 ns max, 0.2 ns min after ref_clk |
+| phase_flag | 6.0 ns max, 0.2 ns min after ref_clk, taken on the falling edge |
 | Outputs | 20 fF, 2.0 ns max and 0 ns min against ref_clk |
 | Max transition | 1.0 ns |
 | ref_clk to fb and fb to ref_clk | at most 5 ns with clock latency ignored, no hold check |
@@ -93,6 +96,12 @@ count handshake, which holds its data, so a crossing is bounded rather than cut.
 watchdog clears LOCK and sets preset from the fb domain, through the asynchronous
 inputs of their flops, and so reaches the status read, because REF_CLK may have stopped.
 Those outputs are given half a reference period.
+
+The lock detector's flag settles up to 5 ns after REF_CLK rises when fb is 5 ns late,
+and its own flop adds up to about 1 ns. It is taken on the falling edge, so its 6 ns
+input delay leaves 4 ns to that edge. In the routed design at the slow corner the path
+from phase_flag to its flop has 4.04 ns of setup slack and 9.38 ns of hold slack
+(OpenSTA on 6_final.odb with the final SDC, no parasitics).
 
 ## Floorplan and settings
 
@@ -109,36 +118,32 @@ Those outputs are given half a reference period.
 | PRE_GLOBAL_ROUTE_TCL | flow/pin_access.tcl | one access point a pin in pin access before global routing |
 | DETAILED_ROUTE_ARGS | -droute_end_iter 64 -min_access_points 1 -verbose 1 | the same in the detailed router |
 
-Synthesis gives 1858 cells (17,672 um2). CTS builds a tree of 37 buffers for the 289
+Synthesis gives 1886 cells (18,266 um2). CTS builds a tree of 37 buffers for the 301
 registers on ref_clk and 5 for the 38 on fb. The stock CTS timing repair is kept, because the SDC has no port budgets that
 change once the clock tree is built.
 
 ## Results
 
-`signoff sim signoff/bearclk.toml flow` on the logic with an output flop on every
-control printed every row met:
+`signoff sim signoff/bearclk.toml flow` on the logic with the phase check (the lock
+detector's flag counted in LOCKED) printed every row met:
 
-| Figure | Value | Limit | Worst path |
-|---|---|---|---|
-| route_violations | 0 | at most 0 | |
-| setup_slack_slow_ns | 0.558 | at least 0 | fb counter, counter.edges[0] to counter.edges[5] |
-| hold_slack_slow_ns | 0.342 | at least 0 | |
-| setup_slack_fast_ns | 0.958 | at least 0 | rst_n to the fb reset synchroniser, 5 ns bound |
-| hold_slack_fast_ns | 0.096 | at least 0 | removal of counter.edges[3] after the fb reset synchroniser |
-| derate_pct | 5 | at least 5 | |
-| glitches | 0 | at most 0 | |
+| Figure | Value | Limit |
+|---|---|---|
+| route_violations | 0 | at most 0 |
+| setup_slack_slow_ns | 0.973 | at least 0 |
+| hold_slack_slow_ns | 0.300 | at least 0 |
+| setup_slack_fast_ns | 0.987 | at least 0 |
+| hold_slack_fast_ns | 0.132 | at least 0 |
+| derate_pct | 5 | at least 5 |
+| glitches | 0 | at most 0 |
 
-Two such runs printed the same seven figures and took 386 and 409 CPU-seconds, and
-6 min 25 s and 6 min 54 s of wall time on a loaded machine, measured with
-`/usr/bin/time -v`. The two gate-level runs took 11 and 13 CPU-seconds of that. In the gate-level runs LOCK rose 2.82 ns (slow) and 1.04 ns (fast) after the
-falling edge of REF_CLK.
-
-The same glitch check on the routed netlist of the earlier logic, whose controls were
-decoded from the state, gave 6 glitches at each corner, 12 in all. At CONFIRM to LOCKED
-pfd_en and preset each fell and came back, 1.16 and 1.14 ns wide with the slow delays
-and 0.42 and 0.35 ns with the fast ones. FAILED to SEARCH and LOCKED to SETTLE gave no
-pulse on that netlist. Its slack figures were 0.615 and 0.233 ns (slow) and 0.986 and
-0.116 ns (fast).
+The run took 220 CPU-seconds and 3 min 45 s of wall time on one core, of which the two
+gate-level runs took 4 CPU-seconds each. In the gate-level runs LOCK rose 2.96 ns (slow)
+and 1.09 ns (fast) after the falling edge of REF_CLK. Earlier runs of the logic without
+the phase check took 386 and 409 CPU-seconds on a loaded machine, with the worst setup
+path at the slow corner in the fb counter (counter.edges[0] to counter.edges[5]) and the
+worst hold path at the fast corner in the removal of counter.edges[3] after the fb reset
+synchroniser.
 
 ## Failures met
 

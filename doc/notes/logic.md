@@ -15,7 +15,7 @@ run on fb. The registers are described in the register map.
 | bearclk_sync | two-flop synchroniser |
 
 The RTL is clean in `verilator --lint-only -Wall`, and Yosys reads it with `read_slang`
-and synthesises it to 1838 generic cells (flattened), 327 of them flip-flops.
+and synthesises it to 1898 generic cells (flattened), 339 of them flip-flops.
 
 ## Sequence
 
@@ -131,20 +131,36 @@ the count may already be past the end of the shorter period.
 
 ## Phase check
 
-The only phase information the logic gets is the sign from the sampler. In a trimmed
-lock the tracking keeps moving the DAC until the decisions change sign, so a long run
-of equal decisions with the trim pinned at its end code (code 127 with the trial unit
-off, or code 0 with it on) means a standing error that the trim cannot remove. When
-64 equal decisions meet a pinned trim in LOCKED, phase_standing is set. If the SAR had
-ended in range, the error appeared after calibration, so LOCK is cleared, loss_of_lock
-is set and the search runs again. If the SAR itself ended out of range, the loop is
-only flagged, because a new search would end the same way.
+The lock detector (`lock_detect`) compares the rising edges of REF_CLK and fb in every
+reference cycle and raises `phase_flag` for a cycle in which they are further apart than
+its window, either way. The flag is taken again at the later edge of the cycle, so it
+changes within about 1 ns of REF_CLK's rising edge (up to 5 ns after it when fb is 5 ns
+late) and holds for the rest of the cycle. It is held low while pfd_en is low. bearclk_ctrl takes it
+on the falling edge of REF_CLK, where it has settled, and the sequencer counts it on the
+rising edge.
 
-Note that this check bounds no error in ps. It catches only an error that outlasts the
-tracking's run to the end code, which can take up to 128 half steps, 0.66 ms in the
-test setting and 1.3 ms with the 512-cycle period. A window of about 300 ps over 64
-cycles needs a detector of the error's size, for example a second sampler pair on ref
-delayed by about 150 ps each way, and the circuits have none.
+In LOCKED the sequencer counts the flagged cycles in consecutive windows of 64 reference
+cycles (PHASE_WINDOW), which start when LOCKED is entered. When the count in a window
+passes 16 (PHASE_FLAGS), LOCK is cleared, loss_of_lock and phase_standing are set, vi is
+preset and the search runs again, as after a bad count window. The check fires on the
+17th flagged cycle, not at the window's end. A standing error therefore clears LOCK
+within 34 cycles of its start when it begins in the last 16 cycles of a window, and
+within 18 cycles otherwise, counted from the cycle's rising edge to the fall of LOCK. A
+single flagged cycle, such as a late REF_CLK edge, never clears LOCK, and neither do 16
+flagged cycles within one window.
+
+The second check runs beside it on the sampler alone. In a trimmed lock the tracking
+keeps moving the DAC until the decisions change sign, so a long run of equal decisions
+with the trim pinned at its end code (code 127 with the trial unit off, or code 0 with
+it on) means a standing error that the trim cannot remove. When 64 equal decisions meet
+a pinned trim in LOCKED, it acts as the window check does. This check bounds no error in
+ps and takes up to 128 half steps of tracking (0.66 ms in the test setting), so it covers
+only a loop whose detector flag stays low.
+
+If the SAR itself ended out of range, or trim_override is set, either check only sets
+phase_standing and LOCK stays high, because a new search would end at the same code.
+The status bits trim_out_of_range and phase_standing then show you that the loop holds a
+static error the trim cannot remove.
 
 ## Crossings
 
@@ -154,6 +170,7 @@ delayed by about 150 ps each way, and the circuits have none.
 | count result | fb | REF_CLK | held on fb, read after the done toggle crosses through two flops |
 | done toggle | fb | REF_CLK | two flops, time-out of 16 cycles after the gate closes |
 | sample | sampler | REF_CLK | falling-edge flop, then a rising-edge flop |
+| phase_flag | lock detector | REF_CLK | falling-edge flop, counted on the rising edge |
 | watchdog toggle | REF_CLK | fb | flips on the falling edge of REF_CLK, two flops on fb |
 | watchdog arm | REF_CLK | fb | launched on the falling edge of REF_CLK, two flops on fb |
 | ref_lost and its acknowledge | fb and REF_CLK | each other | four-phase handshake through two flops each way |
@@ -192,7 +209,10 @@ tri-state PFD, moves vi by the integral charge, the leakage, the DAC current and
 coarse path's tail (a 2.62 pF copy behind a 3.2 us low-pass), and shifts the next fb
 edge by the proportional path's charge (Kp R Ip times the pulse). fb is a real clock
 with 2 ps of period jitter, and `sample` is set from which rising edge came first. vi is
-held inside 0.75 to 1.25 V. The figures come from tb/loop_params.svh, which
+held inside 0.75 to 1.25 V. The lock detector is modelled at the later edge of each
+cycle, where `phase_flag` is set 1 ns later when the edges were more than 200 ps apart
+(PHASE_WINDOW_S), and cleared while pfd_en is low. The detector aims at a window of 150
+to 300 ps, and 200 ps stands in until its own figure is measured. The figures come from tb/loop_params.svh, which
 tb/loop_params.py writes from the typical results of the VCO, pump and DAC benches
 (schematic) and the coarse-path tail given in the review of the first loop (R16). Its
 band table is fitted through the top of band 0 and the 1.0 GHz point, and it gives
@@ -206,27 +226,36 @@ past the trim range, and failed their residual check.
 You run it with `make logic`, or through sign-off as the logic and reset benches. It
 prints each check, then `failures` and `cases`, in about 9 CPU-seconds including the build.
 
-| Case | Checks |
-|---|---|
-| Lock at N = 20, 15 and 10 with leakage +1%, 0 and -1% of Ii | LOCK within 250 us, modulus, 100 fb edges in 100 cycles, vi in its window, residual within one step |
-| Lock at N = 20 with the 512-cycle period | the same |
-| Target 1% past a band centre, bands 20% apart overlapping by exactly 10% (0.4 fout/V) | the search ends next door and the neighbour count keeps the nearer band, vi pulled 25 mV |
-| Acquisition step of 200 mV on vi in the same band table, leakage -2% of Ii | residual within one step at LOCK |
-| Leakage +3% and -3% of Ii | residual within one step, code on the right side of 64 |
-| Leakage +6% of Ii, past the trim range | LOCK held, trim_out_of_range, phase_standing |
-| fb stopped in lock | LOCK falls within two windows, search_failed and count_timeout within 250 us |
-| REF_CLK stopped in lock | LOCK low and preset high within 10 fb cycles, lock regained, flags set |
-| Write of the active pump register in lock | trim restarts, residual within one step after it |
-| Write of N in lock | search restarts, lock at N = 12 |
-| Leakage ramp of +0.4% of Ii over 60 us after lock | LOCK held, every tracking move half a step (18 moves with the pump table of the drawn VCO), residual within one step |
-| Oscillator drift of -60% in 20 us | LOCK falls within two windows, lock regained in another band |
-| Oscillator drift of -30% in 20 us | frequency held with vi at its limit, LOCK cleared by the phase check, lock regained |
-| Reset during the trim | outputs at reset values while RESET_N is low, lock after release |
-| Write of Ii code 3 | stored as 5, ii_clamped set, lock after the restarted trim |
-| trim_override set in LOCKED at code 70 with the trial unit on (leakage -6 steps) | DAC at TRIM.value with the trial unit off two cycles later, LOCK held 20 us, code and trial unit back when it is cleared |
-| sar_test set in LOCKED 40 decisions into a 64-decision vote | next vote closes 32 decisions after the write, no cycle with the count past the vote, LOCK held |
-| sar_test set 300 cycles into a 512-cycle SAR period | bit decided 128 cycles after the write, no cycle with the count past the period, residual within one step |
-| Band 15 forced at N = 20 | no LOCK, search_failed within 250 us |
+| Case | Stimulus | Checks |
+|---|---|---|
+| 1 to 3 | Lock at N = 20, 15 and 10 with leakage +1%, 0 and -1% of Ii | LOCK within 250 us, modulus, 100 fb edges in 100 cycles, vi in its window, residual within one step |
+| 4 | Lock at N = 20 with the 512-cycle period | the same |
+| 5 | Target 1% past a band centre, bands 20% apart overlapping by exactly 10% (0.4 fout/V) | the search ends next door and the neighbour count keeps the nearer band, vi pulled 25 mV |
+| 6 | Acquisition step of 200 mV on vi in the same band table, leakage -2% of Ii | residual within one step at LOCK |
+| 7, 8 | Leakage +3% and -3% of Ii | residual within one step, code on the right side of 64 |
+| 9 | Leakage +6% of Ii, past the trim range | LOCK held with every cycle flagged, trim_out_of_range, phase_standing |
+| 10 | fb stopped in lock | LOCK falls within two windows, search_failed and count_timeout within 250 us |
+| 11 | REF_CLK stopped in lock | LOCK low and preset high within 10 fb cycles, lock regained, flags set |
+| 12 | Write of the active pump register in lock | trim restarts, residual within one step after it |
+| 13 | Write of N in lock | search restarts, lock at N = 12 |
+| 14 | Leakage ramp of +0.4% of Ii over 60 us after lock | LOCK held, every tracking move half a step (18 moves with the pump table of the drawn VCO), residual within one step |
+| 15 | Oscillator drift of -60% in 20 us | LOCK falls within two windows, lock regained in another band |
+| 16 | Oscillator drift of -30% in 20 us with the detector's flag held low | frequency held with vi at its limit, LOCK cleared by the pinned trim, lock regained |
+| 17 | Reset during the trim | outputs at reset values while RESET_N is low, lock after release |
+| 18 | Write of Ii code 3 | stored as 5, ii_clamped set, lock after the restarted trim |
+| 19 | trim_override set in LOCKED at code 70 with the trial unit on (leakage -6 steps) | DAC at TRIM.value with the trial unit off two cycles later, LOCK held 20 us, code and trial unit back when it is cleared |
+| 20 | sar_test set in LOCKED 40 decisions into a 64-decision vote | next vote closes 32 decisions after the write, no cycle with the count past the vote, LOCK held |
+| 21 | sar_test set 300 cycles into a 512-cycle SAR period | bit decided 128 cycles after the write, no cycle with the count past the period, residual within one step |
+| 22 | Band 15 forced at N = 20 | no LOCK, search_failed within 250 us |
+| 23 | Oscillator drift of -30% over 300 us, which the loop tracks until vi reaches its limit | first error past the window with vi at its limit, LOCK low within 64 cycles of it, loss_of_lock and phase_standing, lock regained |
+| 24 | Leakage step of +0.5% of Ii in lock | a standing error of about 90 ps, no flagged cycle and LOCK held for 20 us |
+| 25 | One rising edge of REF_CLK 400 ps late in lock | exactly one flagged cycle, LOCK held, no loss_of_lock |
+| 26 | Flag forced for 16 cycles in one window, then held from cycle 48 of a window | LOCK held after the 16, LOCK low within 64 cycles of the held flag, loss_of_lock and phase_standing, lock regained |
+
+The phase cases were run against altered copies of the RTL. With PHASE_FLAGS at 0,
+cases 25 and 26 failed. With the check made at the window's end, case 26 failed with LOCK
+low 80.5 cycles after the flag rose. Without the window check, cases 23 and 26 failed,
+and without the exception for an out-of-range trim, case 9 failed.
 
 A monitor counts every cycle on which the SAR's period count or vote count is past the
 period or vote in use, except the cycle that restarts them, and the sar_test cases check
@@ -237,7 +266,7 @@ counts the outputs that hold an X or Z bit at either point (`unknown_outputs`). 
 reset of `trial` removed from a scratch copy it printed 1, and the committed RTL gives 0.
 
 The planted fault (tests/faults/sar_sign.patch) clears the trial bit on a majority of
-zeros, as if the sampler were 1 for a lagging fb. The testbench then reports 38
+zeros, as if the sampler were 1 for a lagging fb. The testbench then reports 48
 failed checks. Every SAR ends far from its code, and most cases miss LOCK within 250 us
 because the confirmation has to walk the trim back in half steps.
 
@@ -269,9 +298,14 @@ typical 1.18 fout/V it can report an error a few steps larger than the logic lea
 **Frequency held with a 4.6 ns phase error.** With the oscillator drifting by 30% after
 lock, vi reached 1.25 V and the proportional path held the count exact with a mean
 error of 4.6 ns, so the first lock detector, which checked frequency only, kept LOCK
-high. The phase check above now clears LOCK once the tracking has pinned the trim,
-629 us after the drift in the test setting. A drift of 40% was held the same way, so the
-case that checks the two-window fall uses 60%, past what the proportional path can hold.
+high. The pinned-trim check then cleared LOCK only once the tracking had pinned the
+trim, 629 us after the drift in the test setting. With the pump table of the drawn VCO
+the same case (16) holds 6.4 ns and clears after 628 us. The logic now takes the lock
+detector's flag, and in case 23, where the drift runs over 300 us, LOCK falls 17.5
+cycles (0.35 us) after the error first passes the 200 ps window with vi at its limit.
+With the flag held from cycle 48 of a window (case 26), LOCK falls 33.5 cycles (0.67 us)
+after the flag rose. A drift of 40% was held the same way, so the case that checks the
+two-window fall uses 60%, past what the proportional path can hold.
 
 **Testbench run took minutes.** The drift case waited for a negative time after LOCK
 fell late, so the drift ran on until the model oscillator reached its 1 ns floor and the

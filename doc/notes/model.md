@@ -89,7 +89,7 @@ python3 model/behavioural.py tests/cases/fit_tt_first_cut.json lock --n 15
 
 ### Lock from reset
 
-`lock_time` compiles `rtl/*.sv` with `model/bearclk_cosim.sv` in Icarus (`iverilog -g2012`) and runs the logic in the loop through d_cosim. The wrapper's parameter `N` is set from the run's `n`. On the first falling REF_CLK edge after RESET_N rises, the wrapper writes N into the N register (address 0x01) for one cycle, and it leaves the register port idle after that. Every other setting keeps its reset value, which includes the product SAR period of 512 reference cycles. The logic drives preset, div_reset, pfd_en, the band, the pump codes and the trim code with its trial unit. The sampler gives it `sample` on every reference edge, with the sense of the saff and of the top level (1 when the fb edge came first, so 0 while fb lags).
+`lock_time` compiles `rtl/*.sv` with `model/bearclk_cosim.sv` in Icarus (`iverilog -g2012`) and runs the logic in the loop through d_cosim. The wrapper's parameter `N` is set from the run's `n`. On the first falling REF_CLK edge after RESET_N rises, the wrapper writes N into the N register (address 0x01) for one cycle, and it leaves the register port idle after that. Every other setting keeps its reset value, which includes the product SAR period of 512 reference cycles. The logic drives preset, div_reset, pfd_en, the band, the pump codes and the trim code with its trial unit. The sampler gives it `sample` on every reference edge, with the sense of the saff and of the top level (1 when the fb edge came first, so 0 while fb lags). A lock detector in the deck gives it `phase_flag`, which is 1 for a cycle whose lag node at the rising REF_CLK edge lies more than 200 ps (`PHASE_WINDOW_S`) from zero and 0 while pfd_en is low, so the logic's phase check acts in the lock run too.
 
 The write is taken while the sequencer is in BIAS. A write to N asks for a restart at the band search, but the sequencer ignores that request in IDLE and BIAS, because the band search that follows BIAS is the first one anyway. The new p reaches the divider half a REF_CLK period after the write, while div_reset is still high, so the first band search already counts at N. The oscillator model takes N from the deck and does not read p. The run therefore reads p back at the end and fails when it differs from N.
 

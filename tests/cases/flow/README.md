@@ -15,4 +15,6 @@ the first three of Icarus's warnings about the SDF timing checks it skips cut, a
 paths cut to the project's root. decoded_slow.log is the slow-corner run on the routed
 netlist of the logic that decoded its outputs from the state, which pulsed pfd_en and
 preset at CONFIRM to LOCKED. registered_fast.log is the fast-corner run on the netlist
-with an output flop on every control.
+with an output flop on every control. Both come from the testbench of three transitions.
+phase_check_slow.log is the slow-corner run of the testbench that also locks a second
+time and leaves LOCKED through the phase check, five transitions in all.
