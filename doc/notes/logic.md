@@ -162,6 +162,10 @@ phase_standing and LOCK stays high, because a new search would end at the same c
 The status bits trim_out_of_range and phase_standing then show you that the loop holds a
 static error the trim cannot remove.
 
+The circuits do not hold lock_detect yet. Until they do, the flag comes from the logic
+testbench's model and from the model bench's lock deck, and the trim benches' wrappers
+tie it low.
+
 ## Crossings
 
 | Signal | From | To | How |
@@ -301,8 +305,9 @@ error of 4.6 ns, so the first lock detector, which checked frequency only, kept 
 high. The pinned-trim check then cleared LOCK only once the tracking had pinned the
 trim, 629 us after the drift in the test setting. With the pump table of the drawn VCO
 the same case (16) holds 6.4 ns and clears after 628 us. The logic now takes the lock
-detector's flag, and in case 23, where the drift runs over 300 us, LOCK falls 17.5
-cycles (0.35 us) after the error first passes the 200 ps window with vi at its limit.
+detector's flag. In `signoff sim signoff/bearclk.toml logic` (RTL in Icarus around the
+testbench's behavioural loop), case 23, where the drift runs over 300 us, has LOCK fall
+17.5 cycles (0.35 us) after the error first passes the 200 ps window with vi at its limit.
 With the flag held from cycle 48 of a window (case 26), LOCK falls 33.5 cycles (0.67 us)
 after the flag rose. A drift of 40% was held the same way, so the case that checks the
 two-window fall uses 60%, past what the proportional path can hold.
