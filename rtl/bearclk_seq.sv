@@ -179,8 +179,8 @@ module bearclk_seq #(
     // a standing error clears LOCK within one window of its start wherever it falls.
     assign phase_out = state == LOCKED && phase_flag && flag_count == 5'(PHASE_FLAGS);
 
-    // Only flag an error after an out-of-range trim or under trim_override, because a new
-    // search would end at the same code.
+    // Restart only after an in-range trim without trim_override. Otherwise the error is only
+    // flagged, because a new search would end at the same code.
     assign phase_restart = (phase_stuck || phase_out) && sar_in_range && !trim_override;
 
     // back to the band search
