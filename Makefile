@@ -75,10 +75,15 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # VCO layout from its Magic script, under build/layout
+# Magic exits 0 even when its technology fails to load, so the GDS itself is checked.
+PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 layout:
+	rm -f build/layout/vco.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	@test -s build/layout/vco.gds || { echo "layout: magic wrote no build/layout/vco.gds"; exit 1; }
 
 signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
