@@ -27,7 +27,7 @@ REF_AT = 18e-9
 IC_TOLERANCE = 1e-3
 SOLVERS = ("sparse", "klu")
 PORTS = ("vdda vssa vddd vssd ref_clk clk_out en pfd_en preset div_reset band3 band2 band1 band0 ip3 ip2 ip1 ip0 "
-         "ii3 ii2 ii1 ii0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial p4 p3 p2 p1 p0 sample sampleb")
+         "ii3 ii2 ii1 ii0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial p4 p3 p2 p1 p0 sample sampleb phase_flag")
 PROBES = ("v(xcore.vi)", "v(xcore.vp)", "v(xcore.fb)", "v(clk_out)", "v(xcore.clk_div)", "v(ref_clk)")
 
 # Go straight to gmin stepping and turn the hidden transient operating point off.
@@ -92,6 +92,7 @@ def deck(environment, solver, shunt, run_time=RUN_TIME, tag=None, preset=0):
         "cload clk_out vssd 50f",
         "cload_sample sample vssd 5f",
         "cload_sampleb sampleb vssd 5f",
+        "cload_phase_flag phase_flag vssd 5f",
         f".ic v(xcore.vi)={VI_START:.4f}",
         ".save " + " ".join(PROBES),
         ".control",

@@ -24,8 +24,9 @@ cw_fb fb 0 3f
 cw_en en 0 2f
 
 xpfd ref fb en up upb dn dnb vddd vssd pfd
+xlock up dn en flag vddd vssd lock_detect
 
-* load with the pump switch gates
+* load with the pump switch gates and the phase-window detector
 cup up 0 20f
 cupb upb 0 20f
 cdn dn 0 20f
@@ -34,6 +35,7 @@ cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
+cflag flag 0 5f
 
 .control
 set num_threads=1

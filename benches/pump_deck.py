@@ -37,6 +37,9 @@ FIRST_EDGE = 25e-9
 ENABLE_AT = 15e-9
 OSCILLATOR_BLOCKS = ("xvco", "xbuf", "xdiv")
 OSCILLATOR_NETS = ("outp", "outn", "clk_div", "clk_out")
+# The phase-window detector only loads up and dn by a few fF and drives the logic, so the pump decks leave it out.
+DETECTOR_BLOCKS = ("xlock",)
+DETECTOR_NETS = ("phase_flag",)
 # A failed gmin or source step is not fatal while a later method converges, and a final failure prints an error.
 FAILURE = re.compile(r"(?im)^.*(\berror\b|simulation interrupted|timestep too small|aborted|transient op started|"
                      r"no such|can't find|not found).*$")
@@ -78,22 +81,22 @@ def bits(name, value, width):
 
 
 def core_lines():
-    """The top wiring less the oscillator, output buffer and divider, as subcircuit pump_core."""
+    """The top wiring less the oscillator, output buffer, divider and phase-window detector, as subcircuit pump_core."""
     text = (ROOT / "circuits" / "bearclk.sp").read_text()
     found = re.search(r"(?ims)^\.subckt\s+bearclk\s+(.*?)^\.ends", text)
     if not found:
         raise BenchError("circuits/bearclk.sp holds no .subckt bearclk")
     lines = found.group(1).replace("\n+", " ").splitlines()
-    ports = [port for port in lines[0].split() if port != "clk_out"]
+    ports = [port for port in lines[0].split() if port != "clk_out" and port not in DETECTOR_NETS]
     body = []
     for line in lines[1:]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         name = fields[0].lower()
-        if name in OSCILLATOR_BLOCKS:
+        if name in OSCILLATOR_BLOCKS + DETECTOR_BLOCKS:
             continue
-        if name.startswith("c") and fields[1] in OSCILLATOR_NETS:
+        if name.startswith("c") and fields[1] in OSCILLATOR_NETS + DETECTOR_NETS:
             continue
         body.append(line)
     return [f".subckt pump_core {' '.join(ports)} fb vp vi ib_vco ib_buf", *body, ".ends pump_core"], ports

@@ -8,13 +8,14 @@
 .include leak_replica.sp
 .include trim_dac.sp
 .include saff.sp
+.include lock_detect.sp
 .include vco.sp
 .include output_buffer.sp
 .include divider.sp
 
 .subckt bearclk vdda vssa vddd vssd ref_clk clk_out en pfd_en preset div_reset
 + band3 band2 band1 band0 ip3 ip2 ip1 ip0 ii3 ii2 ii1 ii0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial p4 p3 p2 p1 p0 sample sampleb
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 trial p4 p3 p2 p1 p0 sample sampleb phase_flag
 
 * bias
 xbias en ib_pp ib_ip ib_rep ib_vco ib_buf v_pref v_preset vdda vssa bias
@@ -36,6 +37,9 @@ xvco vp vi band3 band2 band1 band0 ib_vco outp outn vdda vssa vco
 xbuf outp outn ib_buf clk_out clk_div vdda vssa vddd vssd output_buffer
 xdiv clk_div p4 p3 p2 p1 p0 div_reset fb vddd vssd divider
 
+* phase window for the lock detector
+xlock up dn pfd_en phase_flag vddd vssd lock_detect
+
 * wire loads between blocks
 cw_ref ref_clk vssd 12f $ ref runs to the pfd and the sampler
 cw_div_reset div_reset vssd 3f $ from the logic
@@ -44,6 +48,7 @@ cw_up up vssa 6f $ up and dn reach both pumps
 cw_upb upb vssa 6f
 cw_dn dn vssa 6f
 cw_dnb dnb vssa 6f
+cw_phase_flag phase_flag vssd 5f $ from the detector to the logic
 cw_vp vp vssa 4f
 cw_vi vi vssa 6f $ vi joins pump, replica, trim and oscillator
 cw_outp outp vssa 3f
