@@ -1,10 +1,10 @@
 # Phase-window detector
 
 The lock_detect block gives the logic's phase check a bounded phase error. In every
-reference cycle it compares the pfd's up and dn pulses and sets flag when one pulse
+reference cycle it compares the pfd's up and dn pulses and sets its flag when one pulse
 started more than its window before the other, that is, when REF_CLK and fb reached the
-pfd further apart than the window, with either sign. The logic counts flagged cycles in
-the locked state (the design review, "Review of the built design", S2).
+pfd further apart than the window, with either sign. The logic's phase check counts
+flagged cycles in the locked state (the design review, "Review of the built design", S2).
 
 The block is made of kit transistors, as the pfd and the divider are. It works in four
 steps.
@@ -38,8 +38,8 @@ either side. The block holds 52 devices.
 ## Timing of the flag
 
 The flag changes only after the later of the cycle's two rising edges, REF_CLK's or
-fb's. It reaches 90% of the supply 0.46 to 0.82 ns after that edge and then holds until
-the same point of the next cycle, whatever its new value. With fb early the later edge
+fb's. With a 5 ns error it reached 90% of the supply 0.46 to 0.82 ns after that edge,
+and it then holds until the same point of the next cycle. With fb early the later edge
 is REF_CLK's, so the flag is settled 0.46 to 0.82 ns after REF_CLK rises. With fb late
 by e it is settled e + 0.46 to e + 0.82 ns after REF_CLK rises. The logic samples the
 flag on REF_CLK's falling edge, 10 ns after its rise, so every error within +-5 ns
@@ -55,18 +55,20 @@ through an inverter of kit devices as in the pfd testbench, with the same 20 fF 
 3 fF on every pfd output, and places the detector on up and dn with 8 fF on flag. en is
 held low through the operating point and rises at 1 ns, because the pfd's operating
 point can leave dn high. Each fb edge has its own skew, so one run carries several
-cycles of 4 ns. The first run checks the flag after 1 ns, 0, 1 ns early, 25 ps late,
-1 ns early, 25 ps early and 1 ns late, and then 1.3 ns after en falls. Every 0 or 25 ps
+cycles of 4 ns. The first run checks the flag after cycles with fb 1 ns late, in phase,
+1 ns early, 25 ps late, 1 ns early, 25 ps early and 1 ns late, and then 1.3 ns after
+en falls. Every 0 or 25 ps
 cycle follows a 1 ns cycle, so it proves that the flag clears. The window is then
 bisected in eight runs between 25 ps and 1 ns, fb early and fb late in the same run,
 each after a zero cycle that must leave the flag at 0, to a resolution of 3.8 ps. A
 last run at 50 MHz times the flag with fb 5 ns late and 5 ns early. A window whose flag
 was already set at 25 ps, or not set at 1 ns, is printed as 0 (window_max_ps as 1e6),
 and a flag that never rises in the last run gives flag_settle_ns = 1e6. A run costs
-10 to 12 CPU-seconds at each corner.
+10 to 14 CPU-seconds at each corner.
 
-The figures below are from signoff sim runs of the lock_detect bench on the
-schematic, without mismatch, on this revision.
+The figures below are from one run of `signoff sim signoff/bearclk.toml lock_detect
+--corner tt,ss_hot,ff_cold,ff_hot` on commit 2c1947b, on the schematic and without
+mismatch.
 
 | Figure | Row | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -86,7 +88,7 @@ The window is symmetric within the bisection's resolution at every corner. It sp
 gates alone (see Design issues met).
 
 The rows bound the window from both sides. It must exceed the static phase error after
-trim (at most 25 ps by its row, 11.7 ps measured), the ripple in lock, a tracking move
+trim (at most 25 ps by its row, 11.7 ps in the last clean-clone CI run), the ripple in lock, a tracking move
 of half an LSB (about 4 ps) and a trim step in transit, so the row asks for at least
 100 ps. It must stay well under a VCO period at 1.0 GHz (1000 ps), so the row allows at
 most 400 ps. The flag must be settled 1 ns before REF_CLK falls, to leave time for the
@@ -99,10 +101,12 @@ flag at zero skew, 1 ns early, 25 ps late, 1 ns late and 25 ps early, and the wi
 then bisected in seven runs, to 7.6 ps. It prints a window of 0 where a bracket end did
 not hold or a zero cycle set the flag. The rows phase_window_min_mismatch and
 phase_window_max_mismatch run it for five fixed seeds at each of the four corners. A
-draw costs about 6.3 CPU-seconds (31 a corner, 2.1 CPU-minutes for the 20 draws).
+draw costs 6.3 to 7.6 CPU-seconds (2.1 to 2.5 CPU-minutes for the 20 draws, the more on a
+loaded machine).
 
-The figures are fb early / fb late in ps, from a signoff sim run of the bench on the
-schematic on this revision.
+The figures are fb early / fb late in ps, from one run of `signoff sim
+signoff/bearclk.toml lock_detect_mismatch --samples 5` at the four corners on commit
+2c1947b, on the schematic.
 
 | Sample | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -123,15 +127,15 @@ of the gates behind them. No sensitivity of the window to single devices was mea
 pair. late then rises before ck even at zero skew, so the flag is set in every cycle,
 the bench prints window_min_ps = 0 and the row phase_window_min fails. In a
 configuration holding only this bench, `signoff run --only faults` reported the fault
-caught at all four corners (0 ps at each), for 210 CPU-seconds of clean and planted
-runs.
+caught at all four corners (0 ps at each), for 210 to 238 CPU-seconds of clean and
+planted runs.
 
 ## Load on the pfd and cost in the core
 
 The detector loads up and dn with 1.46 fF each at tt, measured from the charge drawn on
 a 100 ps step into either input in a deck made for this purpose and not kept. The pfd
-testbench now places the detector on up and dn. signoff sim runs of it on this revision
-gave the figures below, against the pfd note's figures without the detector.
+testbench now places the detector on up and dn. signoff sim runs of it with this
+detector gave the figures below, against the pfd note's figures without it.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -148,9 +152,8 @@ The whole core gains the 52 devices of the detector. The core_op bench's 20 ns
 transient at tt took 22.3 CPU-seconds with the detector and 20.3 without it, run side by
 side on two cores (the same deck with the detector replaced by a resistor, run by hand
 and not kept), so the transistor runs of the loop bench and of `make loop` cost about
-10% more. The pump decks
-of the trim and spur benches (`benches/pump_deck.py`) leave the detector out with the
-oscillator, because it only loads up and dn and drives the logic.
+10% more. The pump decks of the trim and spur benches (`benches/pump_deck.py`) leave the
+detector out with the oscillator, because it only loads up and dn and drives the logic.
 
 Not run: the loop bench and the full closure with the detector in the core, any corner
 crossing, and the detector with the logic's phase check, whose phase_flag input is
@@ -183,8 +186,9 @@ and with 0.42/2 their gate load slowed the master so much that the window grew t
 **Load on up.** The first detector took up and dn straight into its NAND and NOR, 4.4 fF
 on each, and moved the pfd's up-to-upb skew at tt from 2.0 to 6.4 ps in the pfd
 testbench. The small input inverters reduced the load to 1.46 fF. A plain NAND behind
-them then gave windows 27 ps apart for the two signs at tt, because the stack's inner
-node loads any only when dn comes first, so the NAND's stacks are swapped as well.
+them then gave windows 27 ps apart for the two signs at tt. The inner node of its
+nfet stack loaded any only when dn came first, and the NAND's stacks are now swapped as
+well.
 
 **First cycle after the operating point.** In one mismatch draw at ss_hot the pfd's
 operating point held dn high, so the first cycle of every run set the flag and the
