@@ -155,9 +155,13 @@ and not kept), so the transistor runs of the loop bench and of `make loop` cost 
 10% more. The pump decks of the trim and spur benches (`benches/pump_deck.py`) leave the
 detector out with the oscillator, because it only loads up and dn and drives the logic.
 
-Not run: the loop bench and the full closure with the detector in the core, any corner
-crossing, and the detector with the logic's phase check, whose phase_flag input is
-connected when the logic is merged.
+The loop bench ran once at tt with the detector in the core (`signoff sim
+signoff/bearclk.toml loop --corner tt` on commit 2c1947b, extracted VCO). Every row it
+feeds was met, with 160 locked cycles, 50.53% duty, 6.929 mW, a step mismatch of 14.7%
+and 100% sampler agreement over 10 decisions, for 464 CPU-seconds of transistor runs.
+Its flag was not read there. Not run: the loop bench at the other corners, the full
+closure, any corner crossing, and the detector with the logic's phase check, whose
+phase_flag input is connected when the logic is merged.
 
 ## Design issues met
 
