@@ -160,10 +160,85 @@ signoff/bearclk.toml loop --corner tt` on commit 2c1947b, extracted VCO). Every 
 feeds was met, with 160 locked cycles, 50.53% duty, 6.929 mW, a step mismatch of 14.7%
 and 100% sampler agreement over 10 decisions, for 464 CPU-seconds of transistor runs.
 Its flag was not read there. Not run: the loop bench at the other corners, the full
-closure, any corner crossing, and the detector with the logic's phase check, whose
-phase_flag input is connected when the logic is merged.
+closure and any corner crossing. The detector with the logic's phase check is run by
+the lock_clear bench below.
+
+## Clearing LOCK through the logic
+
+The lock_clear bench (`benches/lock_clear.py`) checks the whole phase check, with the flag
+from the detector on transistors and the decision from the RTL. REF_CLK and fb come from
+sources with 100 ps edges, each through a kit clock buffer (sky130_fd_sc_hd__clkbuf_4)
+with 12 fF of wire. The pfd and the detector are placed as in the core, with 20 fF of
+pump switch gates and 6 fF of wire on each pfd output and 5 fF on phase_flag. The logic
+runs in Icarus through d_cosim and drives pfd_en through 1 kOhm. fb runs at REF_CLK's
+rate, so every count window holds 64 fb edges. The bench reads LOCK, loss_of_lock,
+phase_standing and the flag from the deck.
+
+A test wrapper (`benches/lock_clear_cosim.sv`) places the sequencer in LOCKED at code 64
+after an in-range trim when it first reaches ACQUIRE, on the falling edge of reference
+cycle 9, and the RTL then runs unchanged. It also sets the phase window's cycle count, so
+that the error's first flag is counted at cycle 48 of the 64-cycle window. From cycle 48
+on, fewer than 17 flags fit before the window ends, and an error starting at cycle 48
+leaves the most cycles to the 17th flag of the next window, so its clear takes longest.
+The wrapper ties the logic's sampler input low. It feeds only the tracking votes, whose
+first move needs eight votes of 32 cycles, and the check for a trim pinned at code 0 or
+127. Neither can act within the runs, which end 94 cycles after the placement at most.
+
+Each corner runs three cases, each in its own transient from reset. fb is in phase up to
+cycle 13.
+
+| Case | fb from cycle 14 | Stop | Figure |
+|---|---|---|---|
+| late | 1 ns late, standing | LOCK low with loss_of_lock set, or cycle 80 | cycles from cycle 14's REF_CLK edge to LOCK at half supply |
+| early | 1 ns early, standing | as above | as above |
+| inside | 60 ps early for 80 cycles, then one cycle 400 ps late, then 60 ps early for 8 cycles | cycle 103 | LOCK high and loss_of_lock low from cycle 14 to the end |
+
+`lock_clear_cycles` is the larger of the two clears (1e6 where LOCK stayed high), and
+`lock_kept` is 1 when the inside run kept LOCK. The bench fails when the skew at the pfd
+is more than 20 ps from the case's, when the flag was set before cycle 14, when LOCK was
+low at the error or fell without loss_of_lock and phase_standing, or when the detector
+did not flag the 400 ps cycle, since that case would then test nothing. The first count
+window of LOCKED closed at cycle 81 in an Icarus run of the wrapper with ideal clocks
+(made for this purpose and not kept), so the inside run also shows that the count
+windows hold LOCK with fb at REF_CLK's rate.
+
+The figures below are from one run of `signoff sim signoff/bearclk.toml lock_clear
+--corner tt,ss_hot,ff_cold,ff_hot` on commit 47e9fae, on the schematic and without
+mismatch.
+
+| Figure | Row | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| fb skew at the pfd in cycle 14, late / early (ps) | | +1000.4 / -1000.4 | +1000.5 / -1000.4 | +1000.3 / -1000.4 | +1000.1 / -1000.1 |
+| clear_late_cycles (fb 1 ns late) | | 33.6 | 33.6 | 33.6 | 33.6 |
+| clear_early_cycles (fb 1 ns early) | | 33.6 | 33.6 | 33.6 | 33.6 |
+| lock_clear_cycles | at most 64 | 33.6 | 33.6 | 33.6 | 33.6 |
+| inside_flags (flagged 60 ps cycles) | | 0 | 0 | 0 | 0 |
+| lock_kept | at least 1 | 1 | 1 | 1 | 1 |
+| CPU-seconds, late / early / inside | | 22.8 / 20.3 / 41.4 | 21.0 / 19.2 / 37.5 | 25.1 / 21.0 / 40.7 | 20.1 / 20.4 / 37.6 |
+| cpu_s (the corner) | | 85 | 78 | 87 | 78 |
+
+Every clear came 33.6 cycles after the error's first edge, as the RTL predicts for an
+error starting at window cycle 48. The first window counts 15 flags before it ends, and
+the error's 33rd cycle gives the 17th flag of the next window. The flag is counted on
+the next rising edge, and LOCK falls on the falling edge after it. An error that starts
+earlier in the window clears within about 18 cycles, which this bench does not run. The
+inside runs flagged no 60 ps cycle and flagged the 400 ps cycle once at every corner.
+The four corners cost 328 CPU-seconds in all. Mismatch and the corner crossings were not
+run.
 
 ## Design issues met
+
+**Flag lost in the lock_clear wrapper.** The first lock_clear run at tt gave
+lock_clear_cycles = 1e6, with 66 flagged cycles on the deck and none counted by the
+logic. The wrapper forced the logic's phase_flag input to the d_cosim input, and Icarus
+evaluates the right side of a force only once, so the logic kept the flag's value from
+time zero. The wrapper now forces a constant again on every change of the flag.
+
+**Stopped run taken for a failure.** The past-window runs stop when LOCK falls. At
+ff_cold ngspice named an iteration limit when it paused there, and the bench's error
+filter failed the run. That line is now accepted directly after the stop's own message,
+as in the trim SAR bench. The run then measured the same 33.6 cycles as the other
+corners.
 
 **Window twice too long.** The first chain had three inverters of 0.42/0.5 devices and
 gave a window of about 480 ps at tt. The stages were shortened, and the delay was later
