@@ -162,9 +162,11 @@ phase_standing and LOCK stays high, because a new search would end at the same c
 The status bits trim_out_of_range and phase_standing then show you that the loop holds a
 static error the trim cannot remove.
 
-The circuits do not hold lock_detect yet. Until they do, the flag comes from the logic
-testbench's model and from the model bench's lock deck, and the trim benches' wrappers
-tie it low.
+In the core, phase_flag comes from lock_detect on transistors, and the `lock_clear`
+bench runs that block with the pfd and this logic through d_cosim (doc/notes/lock_detect.md,
+Clearing LOCK through the logic). The logic testbench and the model bench's lock deck give
+the flag from their own phase error against a 200 ps window, and the trim benches'
+wrappers tie it low, because their decks hold no detector.
 
 ## Crossings
 
