@@ -154,10 +154,18 @@ Second review
      - high
      - A phase-window check (about 300 ps over 64 cycles) in the locked state clears
        LOCK, sets loss-of-lock and returns to the band search.
-     - Partly built. The logic clears LOCK when 64 equal sampler decisions meet a
-       trim pinned at its end code (logic bench case 16, a 4.6 ns standing error
-       cleared in 629 us). The sampler gives only the sign of the error, so no window
-       in picoseconds is guaranteed, and the row stays in ``signoff/pending``.
+     - The ``lock_detect`` block flags each cycle whose edges lie further apart than
+       its window: rows ``phase_window_min``, ``phase_window_max``, ``phase_flag_quiet``
+       and ``phase_flag_settle`` (``lock_detect`` bench, every corner, 160 to 259 ps)
+       and the two mismatch rows (``lock_detect_mismatch`` bench, five draws, 135 to
+       265 ps), schematic. The planted fault ``lock_detect_short_chain`` fails
+       ``phase_window_min``. Logic bench cases 23 to 26 show the count of more than 16
+       flagged cycles in 64 clearing LOCK and a single flagged cycle keeping it. Rows
+       ``lock_clear_cycles`` and ``lock_kept`` (``lock_clear`` bench, the detector on
+       transistors with the RTL through d_cosim) give 33.6 cycles from a standing 1 ns
+       error to LOCK low, and LOCK kept through a 60 ps error and one 400 ps cycle, at
+       every corner. The figures are from ``signoff sim`` runs of the benches; see the
+       README for the CI run.
    * - S3
      - Two cross-sampling StrongARM flip-flops turn their aperture offsets into a dead
        zone of about 30 ps, where the SAR vote ties.

@@ -82,6 +82,40 @@ ss, 1.71 V, -40 C (`dac_start` bench, schematic). The SAR's first vote comes
 low-passed to keep the bias noise out of the loop, and it settles to within 1% in about
 4 us at tt (bench runs of the bias block and the extracted VCO), inside the bias wait.
 
+## Lock detection
+
+LOCK rises in LOCKED and means an exact frequency and a bounded phase error. In LOCKED
+the logic clears it, sets loss_of_lock, presets vi and searches again when any of these
+is seen. The times come from the logic testbench, and the phase window's from the
+`lock_clear` bench as well.
+
+| Check | Condition | Time from the fault to LOCK low |
+|---|---|---|
+| Frequency | a 64-cycle count window off by 2 or more counts | within two windows |
+| Phase window | more than 16 cycles of one 64-cycle window with REF_CLK and fb further apart than the detector's window | 17 to 34 reference cycles (0.34 to 0.67 us) |
+| Pinned trim | 64 equal sampler decisions with the trim at an end code | up to 128 tracking half steps after the error appears |
+| REF_CLK stop | 8 fb cycles without a REF_CLK edge | within 10 fb cycles |
+
+The phase window is set by the lock_detect block behind the PFD, which flags each
+reference cycle whose edges lie further apart than its window, either way. A single
+flagged cycle, such as one late REF_CLK edge, never clears LOCK.
+
+| Corner | Window without mismatch | Window over 5 mismatch draws |
+|---|---|---|
+| tt | 221 ps | 189 to 227 ps |
+| ss_hot | 259 ps | 212 to 265 ps |
+| ff_cold | 172 ps | 151 to 181 ps |
+| ff_hot | 160 ps | 135 to 166 ps |
+
+The windows come from the `lock_detect` and `lock_detect_mismatch` benches (schematic),
+and lie well above the static error after trim (at most 25 ps) and well under a VCO
+period at 1.0 GHz. With the detector on transistors and the RTL through d_cosim, a
+standing 1 ns error of either sign that began at the worst place in the count window
+cleared LOCK after 33.6 reference cycles at every corner, and a standing 60 ps error or
+one 400 ps cycle left LOCK high (`lock_clear` bench, schematic). When the SAR ended out
+of range or trim_override is set, a phase fault only sets phase_standing and LOCK stays
+high, because a new search would end at the same code.
+
 ## Frequency bands
 
 Band 0 is the fastest. The search holds vi at v_preset (about 1.0 V) and keeps the band
@@ -162,9 +196,9 @@ The kit's transistor models carry no gate tunnelling, so the leakage on vi in ev
 figure above comes from junctions and off-state channels only. Cint, a MOS capacitor,
 adds none in simulation.
 
-The lock detector sees only the sign of the sampler's decision. It clears LOCK on a
-frequency error of two or more counts in a window, or on 64 equal decisions with the
-trim at an end code, but it bounds no phase error in picoseconds.
+An fb edge later than about 9 ns after REF_CLK's rise changes the detector's flag after
+the logic has sampled it, so such a cycle is counted one cycle late. The frequency
+check covers cycle slips of that size.
 
 ## Area
 
