@@ -97,9 +97,12 @@ trim: setup
 trim-low-ii: setup
 	signoff sim benches/trim_long.toml trim_low_ii --corner ff_hot --samples 0
 
-# Two tracking moves of the trim on transistors at tt, outside CI
+# Two tracking moves of the trim on transistors, outside CI
+# START is the start setting in half LSB from code 64 with the trial unit off (-2 is code 63, -1 is code 64 with the trial unit on).
+CORNER ?= tt
+START ?= auto
 trim-track: setup
-	signoff sim benches/trim_long.toml trim_track --corner tt --samples 0
+	signoff sim benches/trim_long.toml trim_track --corner $(CORNER) --samples 0 -D track_start=$(START) --out build/signoff/trim_track.$(CORNER).$(START)
 
 # Jitter estimate at tt and its phase noise plot, outside CI
 NOISE_RUN := build/signoff/bearclk.sim.noise/spec/noise/tt

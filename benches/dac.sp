@@ -100,10 +100,10 @@ xdac vi_dac code6 code5 code4 code3 code2 code1 code0 trial i_trim en vdda 0 tri
 + seed21=1.79 seed22=0.00 seed23=1.12 seed24=0.75 seed25=0.05 seed26=0.86 seed27=0.01 seed28=0.23 seed29=0.58 seed30=1.02
 + seed31=0.76 seed32=0.97 seed33=1.00 seed34=1.00 seed35=0.68 seed36=1.80 seed37=0.68 seed38=1.80 seed39=0.51 seed40=0.38
 + seed41=1.80 seed42=0.00 seed43=0.00 seed44=0.36 seed45=0.00 seed46=0.36 seed47=1.80 seed48=0.00 seed49=0.90 seed50=0.68
-+ seed51=0.72 seed52=1.23 seed53=0.70 seed54=1.80 seed55=1.24 seed56=0.99 seed57=0.51 seed58=0.21 seed59=0.72 seed60=0.91
-+ seed61=0.46 seed62=0.98 seed63=0.39 seed64=1.33 seed65=0.21 seed66=0.76 seed67=1.08 seed68=0.21 seed69=0.21 seed70=0.21
-+ seed71=0.21 seed72=1.00 seed73=1.00 seed74=0.99 seed75=0.99 seed76=0.99 seed77=0.98 seed78=0.98 seed79=0.98 seed80=0.98
-+ seed81=0.98 seed82=0.98 seed83=0.98 seed84=0.45 seed85=0.96 seed86=0.97 seed87=0.46 seed88=0.46 seed89=0.97 seed90=1.80
++ seed51=0.72 seed52=1.23 seed53=0.70 seed54=1.80 seed55=1.24 seed56=0.99 seed57=0.51 seed58=0.32 seed59=0.86 seed60=0.91
++ seed61=0.46 seed62=0.98 seed63=0.39 seed64=1.33 seed65=0.21 seed66=0.76 seed67=1.08 seed68=0.22 seed69=0.22 seed70=0.22
++ seed71=0.22 seed72=1.00 seed73=1.00 seed74=0.99 seed75=0.99 seed76=0.99 seed77=0.98 seed78=0.98 seed79=0.98 seed80=0.98
++ seed81=0.98 seed82=0.98 seed83=1.34 seed84=0.00 seed85=0.66 seed86=0.86 seed87=0.00 seed88=0.00 seed89=0.86 seed90=1.80
 + seed91=0.00 seed92=0.00 seed93=0.00 seed94=1.80 seed95=1.80 seed96=1.80 seed97=1.42 seed98=1.80 seed99=1.80 seed100=0.36
 .nodeset v(xbias.ib_buf)={seed1} v(xbias.ib_pp)={seed2} v(xbias.ib_vco)={seed3} v(xbias.r1)={seed4}
 + v(xbias.r2)={seed5} v(xbias.r3)={seed6} v(xbias.vp)={seed7} v(xbias.xbias.c1)={seed8}
@@ -125,9 +125,9 @@ xdac vi_dac code6 code5 code4 code3 code2 code1 code0 trial i_trim en vdda 0 tri
 + v(xdac.c1)={seed69} v(xdac.c2)={seed70} v(xdac.c3)={seed71} v(xdac.e0)={seed72}
 + v(xdac.e1)={seed73} v(xdac.e2)={seed74} v(xdac.e3)={seed75} v(xdac.e4)={seed76}
 + v(xdac.etr)={seed77} v(xdac.dummy0)={seed78} v(xdac.dummy1)={seed79} v(xdac.dummy2)={seed80}
-+ v(xdac.dummy3)={seed81} v(xdac.dummy4)={seed82} v(xdac.s0)={seed83} v(xdac.s1)={seed84}
-+ v(xdac.s2)={seed85} v(xdac.s3)={seed86} v(xdac.y0)={seed87} v(xdac.y1)={seed88}
-+ v(xdac.y2)={seed89} v(xdac.on0)={seed90} v(xdac.on1)={seed91} v(xdac.on2)={seed92}
++ v(xdac.dummy3)={seed81} v(xdac.dummy4)={seed82} v(xdac.fo)={seed83} v(xdac.gd3)={seed84}
++ v(xdac.fsb)={seed85} v(xdac.gvi0)={seed86} v(xdac.gt0)={seed87} v(xdac.gd0)={seed88}
++ v(xdac.gt3)={seed89} v(xdac.on0)={seed90} v(xdac.on1)={seed91} v(xdac.on2)={seed92}
 + v(xdac.on0b)={seed93} v(xdac.on1b)={seed94} v(xdac.on2b)={seed95} v(xdac.on0_p)={seed96}
 + v(xdac.on0_n)={seed97} v(xdac.on1_p)={seed98} v(xdac.on2_p0)={seed99} v(xdac.on2_p1)={seed100}
 
@@ -201,8 +201,8 @@ set seeded = ( $seeded xpump.pu xpump.vbuf xdac.vgn xdac.cref xdac.vcas xdac.vc2
 set seeded = ( $seeded xdac.t2 xdac.vdump xdac.tail xdac.fmir xdac.oc xdac.od )
 set seeded = ( $seeded xdac.so xdac.c0 xdac.c1 xdac.c2 xdac.c3 xdac.e0 )
 set seeded = ( $seeded xdac.e1 xdac.e2 xdac.e3 xdac.e4 xdac.etr xdac.dummy0 )
-set seeded = ( $seeded xdac.dummy1 xdac.dummy2 xdac.dummy3 xdac.dummy4 xdac.s0 xdac.s1 )
-set seeded = ( $seeded xdac.s2 xdac.s3 xdac.y0 xdac.y1 xdac.y2 xdac.on0 )
+set seeded = ( $seeded xdac.dummy1 xdac.dummy2 xdac.dummy3 xdac.dummy4 xdac.fo xdac.gd3 )
+set seeded = ( $seeded xdac.fsb xdac.gvi0 xdac.gt0 xdac.gd0 xdac.gt3 xdac.on0 )
 set seeded = ( $seeded xdac.on1 xdac.on2 xdac.on0b xdac.on1b xdac.on2b xdac.on0_p )
 set seeded = ( $seeded xdac.on0_n xdac.on1_p xdac.on2_p0 xdac.on2_p1 )
 

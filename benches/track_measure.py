@@ -41,8 +41,9 @@ def moves(wave, level, after, period, window, settle):
 
     The error before is the mean over the window cycles that end at the move, and the error after
     the mean over the window cycles that start settle cycles after it (nan past the end of the run).
-    A move goes the right way when it is one half LSB toward more current with fb late (a positive
-    error), or toward less current with fb early."""
+    The excursion is the error's signed largest departure from the error after, from the move to the
+    end of that window or to the next move. A move goes the right way when it is one half LSB toward
+    more current with fb late (a positive error), or toward less current with fb early."""
     for name in ("time", "v(ref_clk)", "v(fb)", "v(ctl_trial)", *(f"v(ctl_trim{bit})" for bit in range(CODE_BITS))):
         if name not in wave:
             raise MeasurementError(f"the waveform has no {name}")
@@ -54,13 +55,19 @@ def moves(wave, level, after, period, window, settle):
     steps = half_steps(code, trial)
 
     found = []
-    for index in np.nonzero(np.diff(steps) != 0)[0] + 1:
+    changes = np.nonzero(np.diff(steps) != 0)[0] + 1
+    for number, index in enumerate(changes):
         before = errors[max(index - window, 0):index]
         start = index + settle
         after_errors = errors[start:start + window] if start + window <= len(errors) else np.array([])
         step = int(steps[index] - steps[index - 1])
         mean_before = float(np.mean(before))
         right = abs(step) == 1 and np.sign(step) == np.sign(mean_before)
+        excursion = float("nan")
+        if len(after_errors):
+            end = start + window if number + 1 == len(changes) else min(start + window, changes[number + 1])
+            departures = errors[index:end] - np.mean(after_errors)
+            excursion = float(departures[np.argmax(np.abs(departures))])
         found.append({
             "cycle": int(index),
             "time": float(pairs[index, 0]),
@@ -70,9 +77,18 @@ def moves(wave, level, after, period, window, settle):
             "before": mean_before,
             "before_cycles": len(before),
             "after": float(np.mean(after_errors)) if len(after_errors) else float("nan"),
+            "excursion": excursion,
             "right_way": bool(right),
         })
     return found, pairs, steps
+
+
+def largest_excursion(found):
+    """The move whose excursion has the largest magnitude, of those with an error after."""
+    settled = [move for move in found if not np.isnan(move["excursion"])]
+    if not settled:
+        raise MeasurementError("no move has an error after it")
+    return max(settled, key=lambda move: abs(move["excursion"]))
 
 
 def read_run(path, level, after, period, window, settle):

@@ -65,9 +65,14 @@ def run_streaming(folder, name, body):
 def main():
     parser = argparse.ArgumentParser(description="Trim tracking moves on transistors")
     parser.add_argument("--cycles", type=int, default=STOP_CYCLES, help="reference cycles to simulate")
-    parser.add_argument("--start", type=int, default=None,
-                        help="start setting in half LSB from code 64 with the trial unit off, one LSB from the balance by default")
+    parser.add_argument("--start", default="auto",
+                        help="start setting in half LSB from code 64 with the trial unit off, or auto for one LSB "
+                             "from the balance")
     args = parser.parse_args()
+    try:
+        start = None if args.start == "auto" else int(args.start)
+    except ValueError:
+        parser.error(f"--start takes auto or a whole number of half LSB, not {args.start}")
 
     environment = pump_deck.environment_of("trim_track")
     folder = Path(environment["SIGNOFF_DIR"])
@@ -89,7 +94,7 @@ def main():
     balance = track_measure.balance_steps(figures["static"], figures["offset"], figures["lsb"], REF_PERIOD)
     nearest = int(round(balance))
     direction = 1 if nearest >= -1 else -1
-    code, trial = track_measure.setting_of(nearest + NEEDED_MOVES * direction if args.start is None else args.start)
+    code, trial = track_measure.setting_of(nearest + NEEDED_MOVES * direction if start is None else start)
     log(f"run a balance {balance:+.2f} half LSB from code 64 with the trial unit off, nearest setting code "
         f"{' trial '.join(map(str, track_measure.setting_of(nearest)))}, start at code {code} trial {trial}")
     for steps in range(nearest, nearest + (NEEDED_MOVES + 1) * direction, direction):
@@ -134,6 +139,17 @@ def main():
     pump_deck.check_start(wave, "tracking run")
     found, pairs, _ = track_measure.moves(wave, half, max(placed_at, pump_deck.ENABLE_AT), REF_PERIOD,
                                               WINDOW_CYCLES, SETTLE_CYCLES)
+
+    # Drop the placement
+    # The code reaches the DAC pins a cycle after the wrapper places the sequencer, so the step from the
+    # reset setting to the start setting can read as a move. Only a change after a vote is a tracking move.
+    if not votes:
+        raise BenchError("the wrapper printed no vote")
+    first_vote = float(votes[0].group(1)) * 1e-6
+    for move in [move for move in found if move["time"] <= first_vote]:
+        log(f"placement at cycle {round((move['time'] - pump_deck.FIRST_EDGE) / REF_PERIOD)}: code "
+            f"{move['from'][0]} trial {move['from'][1]} to code {move['to'][0]} trial {move['to'][1]}, not a move")
+    found = [move for move in found if move["time"] > first_vote]
     first_edge = pump_deck.FIRST_EDGE
     for match in votes:
         at = float(match.group(1)) * 1e-6
@@ -146,9 +162,11 @@ def main():
         log(f"move {number} at cycle {round((move['time'] - first_edge) / REF_PERIOD)}: code {move['from'][0]} "
             f"trial {move['from'][1]} to code {move['to'][0]} trial {move['to'][1]}, error "
             f"{move['before'] * 1e12:+.2f} ps before and {move['after'] * 1e12:+.2f} ps after, "
-            f"{'right' if move['right_way'] else 'wrong'} way")
+            f"largest excursion {move['excursion'] * 1e12:+.2f} ps, {'right' if move['right_way'] else 'wrong'} way")
     if len(found) < NEEDED_MOVES or any(np.isnan(move["after"]) for move in found[:NEEDED_MOVES]):
         raise BenchError(f"{len(found)} tracking moves with their errors after, where the run needs {NEEDED_MOVES}")
+    worst = track_measure.largest_excursion(found)
+    carries = sum({move["from"][0], move["to"][0]} == {63, 64} for move in found)
 
     results = [("start_code", code), ("start_trial", trial), ("balance_half_lsb", f"{balance:.2f}"),
                ("model_final_code", sar["code"]),
@@ -158,8 +176,11 @@ def main():
                     (f"move{number}_code", move["to"][0]),
                     (f"move{number}_trial", move["to"][1]),
                     (f"move{number}_error_before_ps", f"{move['before'] * 1e12:.2f}"),
-                    (f"move{number}_error_after_ps", f"{move['after'] * 1e12:.2f}")]
+                    (f"move{number}_error_after_ps", f"{move['after'] * 1e12:.2f}"),
+                    (f"move{number}_excursion_ps", f"{move['excursion'] * 1e12:.2f}")]
     results.append(("right_way_moves", sum(move["right_way"] for move in found[:NEEDED_MOVES])))
+    results += [("carry_moves", carries), ("track_excursion_ps", f"{abs(worst['excursion']) * 1e12:.2f}"),
+                ("track_excursion_cycle", round((worst["time"] - first_edge) / REF_PERIOD))]
     log("figures: schematic transistors with the oscillator's fitted gain, the logic in Icarus placed past the SAR")
     trim.report(results)
 

@@ -12,9 +12,10 @@ cw_vgn vgn vssa 40f
 cw_cref cref vssa 10f
 
 * bias diodes
-xmn_bcas vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow diode puts the cascode sources near 0.24 V at tt
+xmn_bcas vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long narrow diode puts the cascode sources near 0.23 V at tt
 xmn_bsplit vc2 vc2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets t2 near 0.5 V at tt
 xmn_bsplit_off vc2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stops the splitter while disabled
+xmn_vcas_cap vssa vcas vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MOS capacitor, about 2 pF, holds vcas while the cascode gates charge
 cw_vcas vcas vssa 30f
 cw_vc2 vc2 vssa 80f
 
@@ -23,39 +24,66 @@ xmn_seg0 c0 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06
 xmn_seg1 c1 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers, 32 LSB, area for matching
 xmn_seg2 c2 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers, 32 LSB, area for matching
 xmn_seg3 c3 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers, 32 LSB, area for matching
-xmn_cas0 s0 vcas c0 vssa sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode in weak inversion, keeps the unit current when its drain moves from vi to t2
-xmn_cas1 s1 vcas c1 vssa sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode in weak inversion, keeps the unit current when its drain moves from vi to t2
-xmn_cas2 s2 vcas c2 vssa sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode in weak inversion, keeps the unit current when its drain moves from vi to t2
-xmn_cas3 s3 vcas c3 vssa sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode in weak inversion, keeps the unit current when its drain moves from vi to t2
 cw_c0 c0 vssa 2f
 cw_c1 c1 vssa 2f
 cw_c2 c2 vssa 2f
 cw_c3 c3 vssa 2f
-cw_s0 s0 vssa 4f
-cw_s1 s1 vssa 4f
-cw_s2 s2 vssa 4f
-cw_s3 s3 vssa 4f
 
 * segment steering
-* A segment that is not on passes to y, where the state of the segment below
-* sends it to t2 or to the dump node.
-xmn_on0 vi on0 s0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch off vi, L 0.5 for leakage
-xmn_pass0 y0 on0b s0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_feed0 t2 en y0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, small junction on t2
-xmn_dump0 vdump enb y0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_on1 vi on1 s1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch off vi, L 0.5 for leakage
-xmn_pass1 y1 on1b s1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_feed1 t2 on0 y1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, small junction on t2
-xmn_dump1 vdump on0b y1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_on2 vi on2 s2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch off vi, L 0.5 for leakage
-xmn_pass2 y2 on2b s2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_feed2 t2 on1 y2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, small junction on t2
-xmn_dump2 vdump on1b y2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-xmn_feed3 t2 on2 s3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, small junction on t2
-xmn_dump3 vdump on2b s3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch
-cw_y0 y0 vssa 2f
-cw_y1 y1 vssa 2f
-cw_y2 y2 vssa 2f
+* Each segment has its own cascode to vi, to t2 and to vdda, and only the one in
+* use has its gate at vcas. The cascode drains never move, so a segment that
+* changes sides recharges no node from its own current. Dumped segments go to
+* vdda, so the dump follower carries only the fine current.
+xmn_cvi0 vi gvi0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, because the charge it moves when it turns on or off reaches vi, and long for matching
+xmn_ct0 t2 gt0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cdp0 vdda gd0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cvi1 vi gvi1 c1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, because the charge it moves when it turns on or off reaches vi, and long for matching
+xmn_ct1 t2 gt1 c1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cdp1 vdda gd1 c1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cvi2 vi gvi2 c2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, because the charge it moves when it turns on or off reaches vi, and long for matching
+xmn_ct2 t2 gt2 c2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cdp2 vdda gd2 c2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_ct3 t2 gt3 c3 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_cdp3 vdda gd3 c3 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the vi cascode
+xmn_gvi_up0 vcas on0 gvi0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gvi_dn0 gvi0 on0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_up0 vcas en gtm0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_upb0 gtm0 on0b gt0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dn0 gt0 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dnb0 gt0 on0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_up0 vcas enb gd0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_dn0 gd0 en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gvi_up1 vcas on1 gvi1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gvi_dn1 gvi1 on1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_up1 vcas on0 gtm1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_upb1 gtm1 on1b gt1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dn1 gt1 on0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dnb1 gt1 on1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_up1 vcas on0b gd1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_dn1 gd1 on0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gvi_up2 vcas on2 gvi2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gvi_dn2 gvi2 on2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_up2 vcas on1 gtm2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_upb2 gtm2 on2b gt2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dn2 gt2 on1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dnb2 gt2 on2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_up2 vcas on1b gd2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_dn2 gd2 on1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_up3 vcas on2 gt3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gt_dn3 gt3 on2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_up3 vcas on2b gd3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmn_gd_dn3 gd3 on2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+cw_gvi0 gvi0 vssa 2f
+cw_gt0 gt0 vssa 2f
+cw_gd0 gd0 vssa 2f
+cw_gvi1 gvi1 vssa 2f
+cw_gt1 gt1 vssa 2f
+cw_gd1 gd1 vssa 2f
+cw_gvi2 gvi2 vssa 2f
+cw_gt2 gt2 vssa 2f
+cw_gd2 gd2 vssa 2f
+cw_gt3 gt3 vssa 2f
+cw_gd3 gd3 vssa 2f
 
 * fine splitter
 * A unit is four 7 um fingers at L 19.6, the longest length inside the kit's
@@ -119,14 +147,24 @@ xmn_tron vi trial etr vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=
 xmn_troff vdump trialb etr vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the vi switch so both see one drop
 
 * dump follower
-xmn_tail tail vgn vssa vssa sky130_fd_pr__nfet_01v8 w=112 l=20 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 8 segments, 1.4 uA tail covers the largest dumped current
-xmn_fin_vi fmir vi tail vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for weak inversion, so the tail keeps headroom at vi 0.75 V
-xmn_fin_dump vdump vdump tail vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mn_fin_vi
+* Two stages, so that vdump stays within a fraction of a millivolt of vi while
+* the dumped fine current moves by 31 LSB. Every node that changes sides draws
+* its capacitance times vi - vdump from vi, and the dummies alone hold about 1 pF.
+xmn_tail tail vgn vssa vssa sky130_fd_pr__nfet_01v8 w=112 l=20 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22 $ 8 segments, 1.4 uA tail
+xmn_fin_dump fmir vdump tail vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for weak inversion, so the tail keeps headroom at vi 0.75 V
+xmn_fin_vi fo vi tail vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mn_fin_dump
 xmp_fload_mirror fmir fmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt so the mirror node stays above the tail at vi 1.25 V
-xmp_fload_dump vdump fmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mp_fload_mirror
-xmn_fcap vssa vdump vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor, about 0.13 pF, sets the follower's single pole
+xmp_fload_out fo fmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mp_fload_mirror
+xmp_fout vdump fo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ width set by simulation so that fo sits at fmir at tt, which leaves vdump within 0.1 mV of vi
+xmp_fsink_copy fsb i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=6 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 4 units, 4Ii/7 for the output stage
+xmn_fsink_diode fsb fsb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, low gate load
+xmn_fsink vdump fsb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
+xcc fo vdump sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF Miller capacitor, bandwidth about 2 MHz, below the output pole
+xmn_fcap vssa vdump vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor, about 0.13 pF
 cw_tail tail vssa 4f
 cw_fmir fmir vssa 4f
+cw_fo fo vssa 4f
+cw_fsb fsb vssa 4f
 cw_vdump vdump vssa 30f
 
 * offset source

@@ -124,6 +124,55 @@ def test_a_move_near_the_end_has_no_error_after(tmp_path):
     assert np.isnan(found[0]["after"])
 
 
+def test_kick_after_a_move(tmp_path):
+    print("fb 8 ps late, a move up, then 40 ps for two cycles before it settles at 4 ps")
+    path = tmp_path / "run.txt"
+    errors = np.concatenate([np.full(15, 8e-12), [40e-12, 30e-12], np.full(13, 4e-12)])
+    write_run(path, errors, [(63, 0), (64, 1)], [15])
+    found, _, _ = track_measure.read_run(path, VDD / 2, 0, PERIOD, WINDOW, SETTLE)
+    assert found[0]["after"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert found[0]["excursion"] == pytest.approx(36e-12, abs=0.05e-12)
+
+
+def test_kick_down_keeps_its_sign(tmp_path):
+    print("the same move with fb pulled 30 ps early")
+    path = tmp_path / "run.txt"
+    errors = np.concatenate([np.full(15, 8e-12), [-30e-12, -10e-12], np.full(13, 4e-12)])
+    write_run(path, errors, [(63, 0), (64, 1)], [15])
+    found, _, _ = track_measure.read_run(path, VDD / 2, 0, PERIOD, WINDOW, SETTLE)
+    assert found[0]["excursion"] == pytest.approx(-34e-12, abs=0.05e-12)
+
+
+def test_excursion_stops_at_the_next_move(tmp_path):
+    print("a kick after a second move inside the first move's window counts for the second only")
+    path = tmp_path / "run.txt"
+    errors = np.concatenate([np.full(10, 8e-12), np.full(4, 4e-12), [50e-12], np.full(15, 4e-12)])
+    write_run(path, errors, [(63, 0), (64, 1), (64, 0)], [10, 14])
+    found, _, _ = track_measure.read_run(path, VDD / 2, 0, PERIOD, WINDOW, SETTLE)
+    # The first move's error after is the mean of 4, 4, 50 and 4 ps.
+    assert found[0]["excursion"] == pytest.approx(-11.5e-12, abs=0.05e-12)
+    assert found[1]["excursion"] == pytest.approx(46e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("first, second", [(20e-12, -35e-12), (-35e-12, 20e-12)])
+def test_largest_excursion_in_either_order(tmp_path, first, second):
+    print(f"two moves with excursions {first * 1e12:+.0f} and {second * 1e12:+.0f} ps")
+    path = tmp_path / "run.txt"
+    errors = np.concatenate([np.zeros(8), [first], np.zeros(11), [second], np.zeros(9)])
+    write_run(path, errors, [(63, 0), (64, 1), (63, 0)], [8, 20])
+    found, _, _ = track_measure.read_run(path, VDD / 2, 0, PERIOD, WINDOW, SETTLE)
+    assert track_measure.largest_excursion(found)["excursion"] == pytest.approx(-35e-12, abs=0.05e-12)
+
+
+def test_no_settled_move_has_no_largest_excursion(tmp_path):
+    print("only a move three cycles before the end")
+    path = tmp_path / "run.txt"
+    write_run(path, np.full(CYCLES, 5e-12), [(70, 0), (70, 1)], [CYCLES - 3])
+    found, _, _ = track_measure.read_run(path, VDD / 2, 0, PERIOD, WINDOW, SETTLE)
+    with pytest.raises(measure.MeasurementError):
+        track_measure.largest_excursion(found)
+
+
 def test_missing_file(tmp_path):
     print("no waveform file")
     with pytest.raises(measure.MeasurementError):

@@ -17,34 +17,40 @@ driven with the inverted code.
 
 | Part | Contents |
 |---|---|
-| Segments | 4 nfet devices of two 7 um by 20 um fingers, each with a weak-inversion cascode. Each segment is steered to vi, to the splitter (t2) or to the dump node. |
+| Segments | 4 nfet devices of two 7 um by 20 um fingers. Each feeds three switched cascodes, to vi, to the splitter (t2) and to vdda, and only the one in use has its gate at vcas. |
 | Splitter | 5 binary elements (16, 8, 4, 2 and 1 LSB) of units made of four 7 um by 19.6 um fingers, and two half units of two such fingers, all with common source t2 and common gate vc2. code4..code0 steer the elements, trial steers one half, and the other half always goes to vi. |
 | Leakage dummies | One off nfet per binary element on its own node, switched to vdump while the element is on vi and to vi while it is dumped. |
 | Offset source | Two segments on vgn with their cascode, turned around by a pfet mirror into vi through a switch that opens when en is low. |
-| Dump follower | 5-transistor follower (nfet pair, lvt pfet mirror, 1.4 uA tail) that holds the dump node vdump at vi. |
-| Decoder | Static CMOS on vdda. code6 and code5 become a 3-step thermometer (on0, on1, on2) with en folded in, and three inverters give the complements. The fine bits need only one inverter each. |
+| Dump follower | Two stages (nfet pair with an lvt pfet mirror on a 1.4 uA tail, then an lvt pfet output on a 4Ii/7 sink, 1.5 pF Miller capacitor) that hold the dump node vdump at vi. |
+| Decoder | Static CMOS on vdda. code6 and code5 become a 3-step thermometer (on0, on1, on2) with en folded in, and three inverters give the complements. The fine bits need only one inverter each. nfet pass switches on the thermometer set each cascode gate to vcas or vssa. |
 
 Segment i (numbered from the inverted code) is on when it is below the inverted
-code6..code5, feeds t2 when it equals it, and is dumped above it. Each segment has
-a switch to vi and a pass switch to a node y. The state of the segment below
-(on(i-1), with en in its place for segment 0) sends y to t2 or to the dump node,
-so exactly one segment feeds the splitter and no extra gates are needed. The
-splitter then takes the next segment's current, so a segment carry moves only
-about one LSB of current and the segments' own mismatch only scales the steps
-inside them.
+code6..code5, feeds t2 when it equals it, and is dumped above it. Its vi cascode
+is on with on(i), its t2 cascode with on(i-1) and not on(i), and its vdda
+cascode without on(i-1), with en in place of on(-1) for segment 0. The gates are
+set by nfet pass switches from vcas or to vssa, so exactly one cascode of each
+segment conducts and no logic gates are needed. The cascode drains sit on vi, t2
+and vdda and never move, and the segment's own node (c, near 0.23 V at tt)
+shifts by only a few millivolts between them. A segment that changes sides
+therefore recharges no node from its own current (see Carry kicked the loop).
+The splitter then takes the next segment's current, so a segment carry moves
+only about one LSB of current and the segments' own mismatch only scales the
+steps inside them.
 
 The units and the offset source hang on the same vgn, so the zero tracks the
 array over process and temperature. The pfet mirror length (4 um) puts the diode
 voltage nearest the output's drain voltage at vi = 1.0 V.
 
 Every switch that touches vi has L = 0.5 um. The dump switches are the same
-device, and vdump follows vi within about 20 mV, so an element sees the same drain
-voltage whether it is in use or dumped. With en low every segment is dumped, the
-offset switch opens and vc2 is pulled to vssa.
+device, and vdump follows vi within 0.1 mV at tt, so an element sees the same
+drain voltage whether it is in use or dumped. The follower's output width (32 um)
+was set by simulation so that its first stage's output sits at the mirror node at
+tt, which cancels its systematic offset there. With en low every segment is
+dumped to vdda, the offset switch opens and vc2 is pulled to vssa.
 
 ### Devices
 
-The netlist has 112 MOSFET instances. Identical units that share all four
+The netlist has 138 MOSFET instances and one MIM capacitor. Identical units that share all four
 terminals are merged into one device with nf fingers of 7 um. With the kit's
 models, the bin is chosen from the total width and evaluated at the finger width,
 and only the bin for 7 um and wider fingers holds both. Units whose ratio sets the
@@ -61,6 +67,12 @@ dummy's finger count (72, 34, 16, 6 and 2 for the 16, 8, 4, 2 and 1 LSB
 elements) was set by simulation at ss, 125 C, because a dummy at 0.95 V leaks
 per finger a little less than what its element moves, and each dummy has a
 fixed part of about 0.03 LSB.
+
+The segment cascodes are 0.84 um by 2 um. A narrower vi cascode moves less
+channel charge onto vi when it switches, but the segment current then depends on
+which cascode carries it, through the cascodes' mismatch and the 20 um segment's
+drain conductance. vcas comes from a 0.42 um by 6 um diode, which puts c near
+0.23 V at tt, and a 2 pF MOS capacitor holds vcas while the cascode gates charge.
 
 ## Ports
 
@@ -209,36 +221,36 @@ The seeded bench gives the same figures as the unseeded sweep within the solver 
 
 ### Results
 
-The table gives the figures of one `signoff sim signoff/bearclk.toml dac --corner CORNER -j 1` run a corner on the committed netlist (leakage dummies, four-finger splitter units), schematic with estimated wire loads, 5 mismatch samples a corner, Ii code 5. Both row figures are in % of Ii.
+The table gives the figures of one `signoff sim signoff/bearclk.toml dac --corner CORNER -j 1` run a corner on the committed netlist (switched segment cascodes, two-stage dump follower, leakage dummies, four-finger splitter units), schematic with estimated wire loads, 5 mismatch samples a corner, Ii code 5. Both row figures are in % of Ii.
 
 | Corner | Sample | step_pct | range_pct (+ / -) | lsb_pct | dnl_max_lsb | step_min_pct | trial_lsb | zero_na | ii_ua | vi_v |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.0683 | 4.27 (4.27 / 4.31) | 0.0675 | 0.019 | 0.0662 | -0.497 | -0.95 | 5.375 | 0.996 |
-| tt | 2 | 0.0701 | 4.36 (4.39 / 4.36) | 0.0689 | 0.023 | 0.0673 | -0.499 | 0.42 | 4.674 | 1.011 |
-| tt | 3 | 0.0699 | 4.30 (4.30 / 4.45) | 0.0689 | 0.025 | 0.0672 | -0.499 | -4.74 | 5.690 | 0.996 |
-| tt | 4 | 0.0719 | 4.26 (4.40 / 4.26) | 0.0682 | 0.053 | 0.0665 | -0.497 | 4.43 | 5.151 | 0.988 |
-| tt | 5 | 0.0698 | 4.26 (4.26 / 4.51) | 0.0690 | 0.011 | 0.0685 | -0.501 | -6.11 | 4.894 | 0.982 |
-| ss_hot | 1 | 0.0684 | 4.18 (4.18 / 4.42) | 0.0677 | 0.029 | 0.0657 | -0.525 | -6.91 | 5.911 | 0.945 |
-| ss_hot | 2 | 0.0700 | 4.26 (4.26 / 4.48) | 0.0688 | 0.021 | 0.0674 | -0.530 | -5.75 | 5.188 | 0.960 |
-| ss_hot | 3 | 0.0701 | 4.21 (4.21 / 4.52) | 0.0687 | 0.038 | 0.0661 | -0.524 | -10.16 | 6.272 | 0.944 |
-| ss_hot | 4 | 0.0697 | 4.28 (4.28 / 4.39) | 0.0682 | 0.022 | 0.0668 | -0.526 | -2.17 | 5.653 | 0.937 |
-| ss_hot | 5 | 0.0698 | 4.16 (4.16 / 4.59) | 0.0689 | 0.025 | 0.0672 | -0.530 | -11.55 | 5.434 | 0.931 |
-| ff_cold | 1 | 0.0694 | 4.26 (4.26 / 4.35) | 0.0677 | 0.033 | 0.0655 | -0.500 | -2.11 | 5.463 | 1.047 |
-| ff_cold | 2 | 0.0715 | 4.40 (4.40 / 4.41) | 0.0694 | 0.038 | 0.0667 | -0.503 | -0.28 | 4.703 | 1.062 |
-| ff_cold | 3 | 0.0716 | 4.30 (4.30 / 4.51) | 0.0693 | 0.041 | 0.0665 | -0.503 | -6.83 | 5.765 | 1.046 |
-| ff_cold | 4 | 0.0724 | 4.29 (4.43 / 4.29) | 0.0686 | 0.055 | 0.0658 | -0.500 | 4.68 | 5.233 | 1.039 |
-| ff_cold | 5 | 0.0716 | 4.24 (4.24 / 4.59) | 0.0695 | 0.030 | 0.0684 | -0.505 | -8.49 | 4.928 | 1.031 |
-| ff_hot | 1 | 0.0696 | 4.26 (4.26 / 4.46) | 0.0687 | 0.035 | 0.0663 | -0.521 | -8.25 | 8.503 | 1.048 |
-| ff_hot | 2 | 0.0707 | 4.34 (4.34 / 4.51) | 0.0697 | 0.029 | 0.0677 | -0.525 | -6.50 | 7.484 | 1.062 |
-| ff_hot | 3 | 0.0708 | 4.29 (4.29 / 4.56) | 0.0696 | 0.041 | 0.0668 | -0.521 | -12.91 | 9.017 | 1.047 |
-| ff_hot | 4 | 0.0703 | 4.36 (4.36 / 4.43) | 0.0692 | 0.030 | 0.0671 | -0.521 | -1.57 | 8.118 | 1.041 |
-| ff_hot | 5 | 0.0709 | 4.25 (4.25 / 4.62) | 0.0698 | 0.028 | 0.0679 | -0.525 | -14.73 | 7.875 | 1.033 |
+| tt | 1 | 0.0686 | 4.15 (4.15 / 4.35) | 0.0669 | 0.024 | 0.0656 | -0.498 | -5.55 | 4.955 | 1.005 |
+| tt | 2 | 0.0706 | 4.30 (4.30 / 4.38) | 0.0683 | 0.033 | 0.0676 | -0.498 | -2.29 | 5.177 | 1.003 |
+| tt | 3 | 0.0699 | 4.28 (4.28 / 4.39) | 0.0683 | 0.024 | 0.0669 | -0.504 | -2.29 | 4.768 | 0.981 |
+| tt | 4 | 0.0706 | 4.18 (4.42 / 4.18) | 0.0677 | 0.042 | 0.0667 | -0.497 | 7.48 | 5.498 | 0.992 |
+| tt | 5 | 0.0706 | 4.19 (4.19 / 4.48) | 0.0683 | 0.079 | 0.0629 | -0.496 | -8.42 | 5.511 | 0.993 |
+| ss_hot | 1 | 0.0685 | 4.08 (4.08 / 4.45) | 0.0671 | 0.040 | 0.0645 | -0.528 | -10.63 | 5.452 | 0.954 |
+| ss_hot | 2 | 0.0698 | 4.21 (4.21 / 4.46) | 0.0683 | 0.031 | 0.0661 | -0.526 | -7.66 | 5.742 | 0.952 |
+| ss_hot | 3 | 0.0694 | 4.18 (4.18 / 4.49) | 0.0682 | 0.038 | 0.0656 | -0.534 | -7.68 | 5.260 | 0.931 |
+| ss_hot | 4 | 0.0697 | 4.30 (4.31 / 4.30) | 0.0678 | 0.029 | 0.0664 | -0.524 | 1.06 | 6.034 | 0.941 |
+| ss_hot | 5 | 0.0697 | 4.12 (4.12 / 4.54) | 0.0682 | 0.082 | 0.0626 | -0.523 | -13.13 | 6.116 | 0.942 |
+| ff_cold | 1 | 0.0702 | 4.12 (4.12 / 4.40) | 0.0671 | 0.047 | 0.0647 | -0.501 | -7.94 | 5.031 | 1.056 |
+| ff_cold | 2 | 0.0728 | 4.30 (4.30 / 4.44) | 0.0688 | 0.059 | 0.0672 | -0.501 | -3.93 | 5.216 | 1.053 |
+| ff_cold | 3 | 0.0716 | 4.27 (4.27 / 4.45) | 0.0687 | 0.043 | 0.0662 | -0.509 | -3.82 | 4.819 | 1.031 |
+| ff_cold | 4 | 0.0728 | 4.19 (4.45 / 4.19) | 0.0681 | 0.070 | 0.0663 | -0.500 | 8.33 | 5.591 | 1.043 |
+| ff_cold | 5 | 0.0728 | 4.16 (4.16 / 4.56) | 0.0687 | 0.108 | 0.0613 | -0.498 | -11.60 | 5.562 | 1.043 |
+| ff_hot | 1 | 0.0699 | 4.17 (4.17 / 4.50) | 0.0683 | 0.038 | 0.0656 | -0.523 | -13.84 | 7.842 | 1.057 |
+| ff_hot | 2 | 0.0713 | 4.29 (4.29 / 4.51) | 0.0693 | 0.029 | 0.0673 | -0.521 | -9.72 | 8.284 | 1.052 |
+| ff_hot | 3 | 0.0709 | 4.26 (4.26 / 4.53) | 0.0693 | 0.041 | 0.0664 | -0.528 | -9.65 | 7.559 | 1.033 |
+| ff_hot | 4 | 0.0713 | 4.36 (4.39 / 4.36) | 0.0688 | 0.035 | 0.0673 | -0.520 | 2.37 | 8.665 | 1.045 |
+| ff_hot | 5 | 0.0712 | 4.21 (4.21 / 4.59) | 0.0693 | 0.083 | 0.0635 | -0.518 | -17.54 | 8.863 | 1.044 |
 
-trim_step holds in every run, with 0.0724 % (ff_cold, sample 4) as its largest value, and trim_range holds with 4.16 % (ss_hot, sample 5) as its smallest. The step from fine code 15 to 16 is still the largest in sample 4, at about 1.05 LSB at 27 C and -40 C. At 125 C the dummies leave every segment carry within 0.01 LSB of the average step, so dnl_max_lsb is 0.021 to 0.041 there, against 0.23 to 0.46 with the 7 um splitter. vi now draws the junction leakage of every element or its dummy at every code, so the zero moves negative at 125 C. In the trim bench without mismatch at ss_hot the static current at code 64 fell from +2.69 to -1.79 nA. Note that the 15 new instances change the mismatch draw of every instance that follows them in the netlist, so a sample number before and after the change is not the same draw of the offset source, the follower or the blocks after the DAC.
+trim_step holds in every run, with 0.0728 % (ff_cold, samples 2, 4 and 5) as its largest value, and trim_range holds with 4.08 % (ss_hot, sample 1) as its smallest. Before the segment steering and the follower changed (see Carry kicked the loop) the same bench gave 0.0724 % and 4.16 % at worst. In sample 5 one segment carry is short at every corner (step_min_pct 0.061 to 0.064 %, dnl_max_lsb 0.08 to 0.11), because a segment's current now depends slightly on which of its cascodes carries it. At 125 C the dummies still leave the other carries within a few hundredths of an LSB of the average step. vi draws the junction leakage of every element or its dummy at every code, so the zero moves negative at 125 C. Note that every added instance changes the mismatch draw of every instance that follows it in the netlist, so a sample number before and after a change is not the same draw.
 
 ### CPU cost
 
-A run costs 11 to 12.6 CPU-seconds (55 to 63 s for the 5 runs of a corner, 224 s for all 20), where the unseeded sweep of the same netlist cost 104 to 143 s a run (518 s at ss_hot and 713 s at tt for 5 runs, on a shared machine). Most of a run is now the four parses of the deck (one at the start and one after each `reset`) and the six operating points that still fall back on gmin stepping, two at the start and one for each segment state.
+On the netlist before the segment cascodes a run cost 11 to 12.6 CPU-seconds (55 to 63 s for the 5 runs of a corner, 224 s for all 20), and a run on the present one took 14 CPU-seconds at tt. The unseeded sweep of the earlier netlist cost 104 to 143 s a run (518 s at ss_hot and 713 s at tt for 5 runs, on a shared machine). Most of a run is now the four parses of the deck (one at the start and one after each `reset`) and the six operating points that still fall back on gmin stepping, two at the start and one for each segment state.
 
 ## Start bench
 
@@ -265,7 +277,7 @@ A run fails when the current is still more than half an LSB off at the end. The 
 
 ### Results
 
-Each row below is one `signoff sim signoff/bearclk.toml dac_start --corner CORNER` run on the committed netlist, schematic with estimated wire loads and no mismatch. The ss_cold row (ss, 1.71 V, -40 C) ran the same bench in a configuration that held that crossing corner as written in `benches/crossing.toml`. That configuration is not committed. A run costs about 12 CPU-seconds.
+Each row below is one `signoff sim signoff/bearclk.toml dac_start --corner CORNER` run on the netlist before the segment cascodes, schematic with estimated wire loads and no mismatch. The ss_cold row (ss, 1.71 V, -40 C) ran the same bench in a configuration that held that crossing corner as written in `benches/crossing.toml`. That configuration is not committed. A run costs about 12 CPU-seconds.
 
 | Corner | settle_us | error_vote_lsb | lsb_na | i_trim_ua | vi_v |
 |---|---|---|---|---|---|
@@ -275,13 +287,82 @@ Each row below is one `signoff sim signoff/bearclk.toml dac_start --corner CORNE
 | ff_hot | 40.08 | 49.9 | 5.413 | 7.882 | 1.0063 |
 | ss_cold | 83.62 | 34.1 | 2.248 | 3.272 | 0.9860 |
 
+On the present netlist the same run at tt gave settle_us 59.97, error_vote_lsb 50.9 and lsb_na 3.372, so the segment cascodes and the two-stage follower leave the start as it was, and the other corners were not run again. t2 is still the slow node.
+
 The row is missed at every corner. Until the DAC starts faster, SETTLE must hold the first MSB decision back until the DAC has settled. The first decision comes at the earliest 614 + 16 SETTLE reference cycles after en rises, so SETTLE must be at least 148 for the sign-off corners and at least 223 for ss_cold. The reset value of 255 puts the first decision at 93.9 us, 10.3 us after the ss_cold figure. None of these runs has mismatch.
+
+## Carry bench
+
+The carry bench (`benches/dac_carry.sp`, bench `dac_carry`) measures the charge
+that a segment carry puts on vi. The bias block, the integral pump at Ii code 5
+and the DAC run as in the dac bench, but the pump is idle with its preset off, as
+in lock, so vi carries the pump's own Cint (7.5 pF). A 2 kOhm kit resistor from vi
+to a source at v_preset takes up the DAC's DC current, and a 0 V source meters
+the DAC's current into vi. Sources on the code pins step through codes 31, 32,
+31, 63, 64, 63, 95, 96 and 95 with 100 ps edges, 40 us apart, after 40 us at
+code 31. The trial unit stays off.
+
+For each of the six measured moves the bench integrates the metered current over
+the move's 40 us window and subtracts the new DC current times the window. The DC
+current is the mean over the last 5 us. The run fails when the 5 us before that
+differ from it by more than 0.05 LSB, before or after a move, or when a move does
+not change the current by at least half an LSB the right way. The charge is given
+in steps, where one step is one LSB over a reference cycle (20 ns times
+i_trim/1456, 0.067 fC at tt). One step of charge moves vi as much as an LSB does
+in one cycle, so the row `trim_carry_charge` holds the largest of the six to at
+most 1 step at every corner.
+
+| Figure | Meaning |
+|---|---|
+| carry_charge_ratio_max | largest magnitude of the six moves, in steps |
+| carry_up_31_32, carry_down_32_31 | charge of the carry between codes 31 and 32, in steps, positive into vi |
+| carry_up_63_64, carry_down_64_63 | the same between codes 63 and 64 |
+| carry_up_95_96, carry_down_96_95 | the same between codes 95 and 96 |
+| lsb_na, vi_v | LSB and the held vi |
+
+Three settings of the deck matter for its accuracy. Every millivolt on vi
+charges the DAC's own capacitance on vi (about 1.5 pF) through the metered pin,
+so the hold resistor is small. A first form with 1 MOhm moved vi by 3.4 mV a step
+and read 60 to 80 steps of that charge as carry charge. The kit's charge
+tolerance (10 fC) is 150 steps, so the deck sets chgtol = 1e-17 and trtol = 1.
+With the default, two runs of the same netlist at tt that differed only in trtol
+read the same move up to 5 steps apart. With 1e-17 every figure at tt agreed
+within 0.3 steps with a run at 1e-18, which stopped on a time step too small at ss_hot
+and ff_cold. The deck also gives the dump follower a start state (`.nodeset`),
+because without it the first operating point fell into a false state with vi at
+-1.5 V.
+
+### Results
+
+Each row is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER -j 1`
+run, schematic with estimated wire loads and no mismatch. The rows marked before
+ran the same deck on the DAC before the change (segments steered by switches
+and a one-stage follower), from a copy of the tree without the follower's start state,
+which that netlist does not have. Charges are in steps, positive into vi.
+
+| Corner | Netlist | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | +47.7 | -137.8 | -42.8 | -279.0 | -137.7 | -429.5 | 429.5 |
+| ss_hot | before | -9.0 | -129.2 | -138.6 | -308.9 | -276.6 | -500.1 | 500.1 |
+| ff_cold | before | +79.3 | -135.5 | +6.5 | -243.3 | -68.3 | -355.9 | 355.9 |
+| ff_hot | before | +38.2 | -40.8 | -41.3 | -145.7 | -122.0 | -255.7 | 255.7 |
+| tt | present | -7.8 | +8.5 | -8.3 | +8.5 | -8.8 | +8.3 | 8.8 |
+| ss_hot | present | -8.1 | +10.4 | -10.0 | +10.3 | -10.8 | +10.1 | 10.8 |
+| ff_cold | present | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
+| ff_hot | present | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
+
+The change took the largest carry charge down by a factor of 27 to 53, but
+`trim_carry_charge` is still missed at every corner, by 6.4 to 10.8 steps. A run
+costs about 48 CPU-seconds at ff_cold, which is what the bench adds to CI at
+each corner.
 
 ## Known limitations
 
 - After en rises the DAC takes 40 to 60 us at the sign-off corners, and 84 us at ss, 1.71 V, -40 C, to come within half an LSB at code 64, so `trim_dac_start` is missed and SETTLE must not be set below 223 (see Slow start from enable).
-- The step from fine code 15 to 16 is still the largest step in sample 4, at about 1.05 LSB at 27 C and -40 C, which leaves 3.4 % of the limit at ff_cold.
-- After a segment carry the current settles slowly. In a gear transient at tt without mismatch (one code every 100 us, outside the configuration), the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us, 0.20 LSB at 10 us, and within 0.01 LSB from 30 us on. Codes without a carry settled within 7 pA in 3 us. The SAR's bit period at reference/512 is about 10 us, so a trial that changes the segment state sees, averaged over its bit period, about 0.45 LSB less than its DC step. The trim bench does not see this, because its SAR model uses run a's LSB and its transistor runs start from operating points. The 7 um splitter, run the same way, was 2.68 LSB short at 0.3 us and 0.75 LSB at 3 us and had settled by 10 us, so the larger splitter starts closer and settles later, with about the same average over a bit period.
+- trim_step leaves 2.9 % of the limit at ff_cold (0.0728 % in three samples).
+- A segment carry still puts 6.4 to 10.8 steps of charge on vi, so `trim_carry_charge` is missed (see Carry kicked the loop). The carry bench runs without mismatch. The follower's own mismatch offset draws its value times about 1 pF from vi at every carry and at every change of a fine bit, and that has not been measured.
+- The follower's output width was set at tt, and its systematic offset at the other corners has not been read out. The carry bench's figures include it.
+- On the netlist before the change, the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us and 0.20 LSB at 10 us (gear transient at tt, one code every 100 us, outside the configuration). The present netlist has not been measured in that form. The carry bench only checks that the current is within 0.05 LSB of its final value 35 us after each carry.
 - The splitter elements are binary, so the trial step and the largest step depend on how well the kit's multi-finger models scale (see Devices).
 - The dummies' finger counts were set at ss_hot. At ff_hot they leave the segment carries within 0.01 LSB as well, but their match at other leakage levels was not checked.
 
@@ -379,3 +460,52 @@ The runs below were scratch copies of the tt run deck of the start bench, with i
 | the same, t2 held 10 mV high | 35.6 | 4.70 |
 
 A fast vc2, or a fast vgn, leaves the start as slow as before, because t2 still has to settle through the splitter. A start within 12 us needs t2 placed within about 2 mV of its running value by the time the bias is up, which a small replica of the splitter cannot promise against mismatch. The circuit has therefore not been changed. Two fixes remain untried. An amplifier could hold t2 at a reference by driving vc2, so that the splitter's gate moves instead of its source, but that loop has two nodes of tens of pF and must stay stable at every corner. A smaller splitter settles faster (the 7 um unit settled a carry by 10 us) but gives back the trim_step margin.
+
+### Carry kicked the loop
+
+A tracking move across the carry from code 63 to 64 kicked the loop from +28 to
++150 ps on transistors at tt (the trim bench's note, Tracking on transistors),
+and the carry bench read 256 to 500 steps of charge on vi at the worst carry of
+the netlist of that time (Carry bench). Meters on the groups of devices that
+touch vi, in a scratch copy of the tt deck with a 1 MOhm hold and outside
+signoff's compatibility mode, showed three causes of about that size.
+
+| Cause | Charge (steps, tt) |
+|---|---|
+| A segment moving from t2 to vi charged its own drain node (about 9 fF) by 0.55 V from vi | 65 to 91 |
+| vdump sat 2 to 26 mV from vi, because the follower also carried the dumped segments' current, and each node that changed sides drew its capacitance times that difference from vi (the dummies alone hold about 1 pF) | up to 275 |
+| A segment entering t2 brought its drain charge into t2, which settles over about 10 us through the elements on vi | 20 to 60 |
+
+Each segment now feeds three cascodes whose drains never move, dumped segments
+go to vdda instead of vdump, and a two-stage follower holds vdump within 0.1 mV
+of vi at tt. The cascode gates are charged from vcas, which dipped by 30 mV at a
+carry until a 2 pF MOS capacitor was added. The carry charge fell to 6.4 to 10.8
+steps (Carry bench), and the dac bench still holds trim_step and trim_range at
+every corner and sample.
+
+The attempts on the way are listed here with their figures (dac_carry and dac
+benches through `signoff sim`, schematic).
+
+| Attempt | Result |
+|---|---|
+| Cascodes 0.42 um by 0.5 um | the segment current followed the cascodes' mismatch. With c at 0.12 V trim_step was missed at tt in all 5 samples (0.078 to 0.130 %, segment carries of 0.89 to 1.09 LSB in sample 5), and with c raised to 0.22 V still in 3 of 5 (0.071 to 0.078 %) |
+| vi cascodes 0.42 um by 1 um, c at 0.23 V | carry 4.5 steps at tt, 2.9 at ss_hot, 11.8 at ff_cold and 6.0 at ff_hot, but trim_step 0.0761 % at ff_cold in sample 4 |
+| A half-size off device on vi driven by the t2 gate, to take back the vi cascode's gate charge | changed the charge by less than 1.5 steps, because most of the vi cascode's charge is channel charge. Removed |
+| A 20 kOhm kit resistor in series with the Miller capacitor | the first operating point fell into a false state with vi at -1.5 V. Removed |
+| A vcas capacitor four times larger | no change at ff_cold |
+
+The remaining charge is negative for carries up and positive for carries down,
+and its sign flips with the vi cascode's area, so two parts of similar size
+cancel. One is the vi cascode's channel charge, about 4 steps for 0.42 um by
+1 um and four times that for 0.84 um by 2 um. The other comes from the fine
+switches and from a slow recovery of t2 after carries up (10 to 20 steps at
+ff_cold on the meters), whose source has not been found. By these figures a vi
+cascode of about 1 um2 would leave a few steps at every corner, but its mismatch
+lies between the two sizes tried, one of which missed trim_step. That size has
+not been run.
+
+The trim bench at tt, run on the netlist with the half-size devices, failed in
+sample 2 because the first operating point of run a put vp at -0.99 V and v_pref
+at 2.87 V, the false state described in the trim bench's note. On the present
+netlist that operating point converged in all five tt samples under the kit's hsa
+reading, run alone outside the configuration.
