@@ -173,11 +173,11 @@ At the lowest legal Ii the trim ends 5 codes above 64, so the residual at ff_hot
 
 ## Tracking on transistors
 
-`make trim-track` runs `benches/trim_track.py` at tt without mismatch through `signoff sim benches/trim_long.toml trim_track`. It shows the half-LSB tracking of CONFIRM and LOCKED on the circuit of the trim bench. The logic has no register setting that skips the SAR and keeps tracking, so the logic runs under the test wrapper `benches/trim_track_cosim.sv`, which skips the SAR. When the sequencer first reaches ACQUIRE, the wrapper forces it into CONFIRM for one reference cycle with the start code and trial unit, cleared vote counters and an in-range SAR, and then releases it. From there the unchanged RTL tracks on its own in the SAR test setting (votes of 32 decisions, a move after 8 agreeing votes). The wrapper prints every vote as the run goes.
+`make trim-track` runs `benches/trim_track.py` without mismatch through `signoff sim benches/trim_long.toml trim_track`, at the corner given by CORNER (tt by default) and into its own folder, so that several runs can go at once. It shows the half-LSB tracking of CONFIRM and LOCKED on the circuit of the trim bench. The logic has no register setting that skips the SAR and keeps tracking, so the logic runs under the test wrapper `benches/trim_track_cosim.sv`, which skips the SAR. When the sequencer first reaches ACQUIRE, the wrapper forces it into CONFIRM for one reference cycle with the start code and trial unit, cleared vote counters and an in-range SAR, and then releases it. From there the unchanged RTL tracks on its own in the SAR test setting (votes of 32 decisions, a move after 8 agreeing votes). The wrapper prints every vote as the run goes.
 
-The bench does run a and the SAR model as the trim bench does, and takes the balance from run a as a DAC setting in half LSB. The run starts one LSB from the nearest half step to that balance, so that tracking must walk two half steps back to it. It starts from the side that keeps all three settings on one side of the carry from code 63 to 64 (see below). The loop starts in lock at run a's balance for the start setting and runs for 640 reference cycles. The error before a move is the mean error at the PFD over the 64 cycles before it, and the error after is the mean over 64 cycles from one vote after it. A move goes the right way when it is half an LSB toward less current with fb early, or toward more current with fb late. The bench prints `right_way_moves`, and the row `trim_tracking_moves` of `benches/trim_long.toml` asks for 2.
+The bench does run a and the SAR model as the trim bench does, and takes the balance from run a as a DAC setting in half LSB. By default the run starts one LSB from the nearest half step to that balance, so that tracking must walk two half steps back to it, from the side that keeps all three settings on one side of the carry from code 63 to 64. START sets the start setting instead, in half LSB from code 64 with the trial unit off (-2 is code 63 and -1 is code 64 with the trial unit on). The code reaches the DAC pins a cycle after the wrapper places the sequencer, so the step from the reset setting to the start setting can read as a change of the trim. Only a change after the first vote counts as a move. The loop starts in lock at run a's balance for the start setting and runs for 640 reference cycles. The error before a move is the mean error at the PFD over the 64 cycles before it, and the error after is the mean over 64 cycles from one vote after it. A move goes the right way when it is half an LSB toward less current with fb early, or toward more current with fb late. The excursion of a move is the largest departure of the error from its mean after the move, from the move to the end of that mean's window or to the next move, so it holds the move's own step as well as any kick. The bench prints `right_way_moves`, each move's excursion, `carry_moves` (the moves between codes 63 and 64) and `track_excursion_ps`, the largest excursion. The rows `trim_tracking_moves` and `trim_track_excursion` of `benches/trim_long.toml` ask for 2 moves and at most 25 ps, the static error limit.
 
-One run at tt without mismatch (`make trim-track`, schematic transistors, oscillator with the gain of the fit on the extracted VCO, Kp 0.659 GHz/V and Ki 1.340 GHz/V at N = 20) gave the following. Run a put the balance at -1.29 half LSB from code 64 with the trial unit off, nearest to code 64 with the trial unit on, so the run started at code 65 with the trial unit on. The SAR model ended at code 64 with the trial unit off.
+The runs in this and the next paragraph were made on the DAC before its segment cascodes (see the trim DAC's note, Carry kicked the loop). One run at tt without mismatch (`make trim-track`, schematic transistors, oscillator with the gain of the fit on the extracted VCO, Kp 0.659 GHz/V and Ki 1.340 GHz/V at N = 20) gave the following. Run a put the balance at -1.29 half LSB from code 64 with the trial unit off, nearest to code 64 with the trial unit on, so the run started at code 65 with the trial unit on. The SAR model ended at code 64 with the trial unit off.
 
 | Setting | Cycles | Run a balance (ps) | Mean error (ps) | Votes |
 |---|---|---|---|---|
@@ -187,7 +187,24 @@ One run at tt without mismatch (`make trim-track`, schematic transistors, oscill
 
 Both moves went the right way, toward less current with fb early, and each moved the error by 3.6 to 3.7 ps against the 3.8 ps that run a gives for half an LSB. The error settled within about 30 cycles of each move and drifted by less than 0.002 ps a cycle before each one. The free loop sat about 2 ps earlier than run a's balance at every setting, the same offset as in the trim bench's run b. At -3.1 ps the votes were still all early, so the sequencer stayed in CONFIRM and would next move to code 63 with the trial unit off, across the carry. The run took 2505 CPU-seconds, 2469 of them in the 640-cycle transient (3.9 CPU-seconds a cycle with the logic in the deck, on a loaded machine).
 
-Note that the carry from code 63 to 64 kicks the loop. A second run of the bench with the start at code 63 and the trial unit off (`benches/trim_track.py --start -2 --cycles 120`, same header and netlist, 612 CPU-seconds) placed the logic there from code 64 at cycle 10. The kick pulled vi down by 1.2 mV within three cycles, and the error rose from +28 ps to +150 ps at cycle 18. It was back within 5 ps of its settled value by cycle 40 and settled at +1.1 ps, with all three votes 0 of 32 early. Move 1 above, which changes bit 0 and the trial unit, overshot its static step by only 2 ps for about 15 cycles. On transistors at tt the error is therefore +1.1 ps at code 63 with the trial unit off and -3.1 ps at code 64 with it on, so the tracking at tt is expected to dither across this carry in LOCKED, with a kick of over 100 ps at each crossing. A tracking move across the carry has not been run, the kick in the other direction has not been measured, and the other corners and mismatch samples were not run.
+Note that the carry from code 63 to 64 kicks the loop. A second run of the bench with the start at code 63 and the trial unit off (`benches/trim_track.py --start -2 --cycles 120`, same header and netlist, 612 CPU-seconds) placed the logic there from code 64 at cycle 10. The kick pulled vi down by 1.2 mV within three cycles, and the error rose from +28 ps to +150 ps at cycle 18. It was back within 5 ps of its settled value by cycle 40 and settled at +1.1 ps, with all three votes 0 of 32 early. Move 1 above, which changes bit 0 and the trial unit, overshot its static step by only 2 ps for about 15 cycles. On transistors at tt the error is therefore +1.1 ps at code 63 with the trial unit off and -3.1 ps at code 64 with it on, so the tracking at tt was expected to dither across this carry in LOCKED, with a kick of over 100 ps at each crossing.
+
+### Tracking across the carry
+
+The runs below were made on the present DAC, schematic transistors without mismatch, the oscillator with the fit's gain (Kp 0.539 GHz/V and Ki 1.036 GHz/V at tt), 640 reference cycles, each with `make trim-track START=S CORNER=C`. The moves and excursions of the two tt runs and of the ff_hot run from code 63 were read again from each run's own waveform and log with the script's placement rule, which was added after they had started (their own figures counted the placement as move 1). Run a now puts the tt balance at -2.96 half LSB, next to code 63 with the trial unit on, because the segment cascodes moved the current at code 64 to +2.90 nA.
+
+| Run | Move | Cycle | From, to (code, trial) | Error before, after (ps) | Excursion (ps) |
+|---|---|---|---|---|---|
+| tt, START=-1 | 1 | 267 | 64 1 to 63 0, the carry | -8.10, -4.39 | -6.92 |
+| tt, START=-1 | 2 | 523 | 63 0 to 63 1 | -4.51, -1.04 | -5.26 |
+| tt, START=-2 | 1 | 267 | 63 0 to 63 1 | -4.47, -1.03 | -5.21 |
+| tt, START=-2 | 2 | 523 | 63 1 to 62 0 | -1.00, +2.52 | -3.11 |
+| ff_hot, START=-2 | 1 | 267 | 63 0 to 64 1, the carry | +74.13, +67.90 | +7.03 |
+| ff_hot, START=-2 | 2 | 523 | 64 1 to 64 0 | +68.32, +61.90 | +8.68 |
+| ff_hot, START=-1 | 1 | 267 | 64 1 to 64 0 | +68.37, +61.93 | +8.73 |
+| ff_hot, START=-1 | 2 | 523 | 64 0 to 65 1 | +62.28, +57.10 | +4.85 |
+
+Every move went the right way. After a move toward less current the error first runs about 2 ps further from its new mean for some ten cycles and then settles, so the excursion holds the move's own step of about 3.5 ps. Across the carry the error ran to -11.3 ps from -8.1 ps before the move, against -6.3 ps from -4.5 ps for the move that only switched the trial unit, so the carry added about 1.5 ps. On the DAC before the change the same carry had taken the error from +28 to +150 ps. At ff_hot run a puts the balance at +12.97 half LSB, next to code 71, so both runs walk up from far below it with the error near +60 to +75 ps, and only the run from code 63 crosses the carry, upward. There the error ran 0.8 ps the wrong way before it settled, against 2.3 ps for the moves that only switched the trial unit. The largest excursion over the four runs is 8.73 ps (ff_hot, a move of the trial unit), and the largest at a carry is 7.03 ps. The runs took 1366, 1353, 1420 and 1162 CPU-seconds. The tt balance no longer lies at the carry, so the tt run from code 63 did not cross it, and at either corner the carry is crossed only once, in one direction. A loop that dithers across the carry, and mismatch samples, have not been run.
 
 ## Limitations
 
