@@ -255,7 +255,8 @@ def control(folder, commands):
 
 
 def checked_run(folder, name, deck, commands, starts, log=print):
-    """Run the deck, and once more with v_pref and vp held through the operating point on a false start.
+    """Run the deck, and on a false start again with v_pref and vp held through the operating point, first at
+    vp_level and then at the level where v_pref settled in that run.
 
     starts pairs each wave file the commands write with the name its check reports."""
     # Gmin stepping can settle on the false states above with mismatch or a slip in the pumps, and
@@ -267,11 +268,24 @@ def checked_run(folder, name, deck, commands, starts, log=print):
         try:
             for path, label in starts:
                 check_start(measure.read_table(Path(folder) / path), label)
-            return text
         except FalseStart as error:
             if retry:
                 raise
             log(f"{error}; running {name} again with v_pref and vp held at vp_level through the operating point")
+            continue
+        if not retry:
+            return text
+
+        # Hold again at the settled level
+        # Released from a level tens of millivolts off, v_pref and vp swing by over 0.1 V in the first
+        # cycle, which biases every mean that a short run takes. A run that sets vp_level itself keeps it.
+        settled = float(measure.read_table(Path(folder) / starts[-1][0])["v(xcore.v_pref)"][-1])
+        log(f"running {name} a third time, held at the settled v_pref of {settled:.5f} V")
+        text = run_ngspice(folder, name, "\n".join(deck + hold + control(
+            folder, [f"alterparam vp_level={settled:.7f}", "reset", *commands])), log)
+        for path, label in starts:
+            check_start(measure.read_table(Path(folder) / path), label)
+        return text
 
 
 def check_start(wave, name):

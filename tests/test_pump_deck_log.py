@@ -40,8 +40,8 @@ def test_garbled_log_is_not_read_as_recovered():
     assert pump_deck.failure_in(OVERFLOW[:60]) is not None
 
 
-def fake_runs(monkeypatch, starts_vp):
-    """Stand in for ngspice: each run writes a start with vp at the next level and v_pref at 1.0 V."""
+def fake_runs(monkeypatch, starts_vp, settled=1.0):
+    """Stand in for ngspice: each run writes a start with vp at the next level, and v_pref from 1.0 V to settled."""
     decks = []
 
     def run(folder, name, body, log=print, expected=None):
@@ -49,7 +49,7 @@ def fake_runs(monkeypatch, starts_vp):
         return "ran"
 
     def read(path):
-        return {"v(vp)": [starts_vp[len(decks) - 1]], "v(xcore.v_pref)": [1.0]}
+        return {"v(vp)": [starts_vp[len(decks) - 1], settled], "v(xcore.v_pref)": [1.0, settled]}
 
     monkeypatch.setattr(pump_deck, "run_ngspice", run)
     monkeypatch.setattr(pump_deck.measure, "read_table", read)
@@ -58,11 +58,26 @@ def fake_runs(monkeypatch, starts_vp):
 
 
 def test_false_start_runs_again_with_the_hold(monkeypatch, tmp_path):
-    print("a false start, then a true one with v_pref and vp held through the operating point")
-    decks = fake_runs(monkeypatch, [2.92, 1.0])
+    print("a false start, then true ones held at vp_level and at the level where v_pref settled")
+    decks = fake_runs(monkeypatch, [2.92, 1.0, 1.0], settled=1.0213)
     assert pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")]) == "ran"
-    assert len(decks) == 2
+    assert len(decks) == 3
     assert ".ic v(xcore.v_pref)" not in decks[0] and ".ic v(xcore.v_pref)" in decks[1]
+    assert "alterparam vp_level" not in decks[1]
+    third = decks[2].splitlines()
+    assert ".ic v(xcore.v_pref)={vp_level} v(vp)={vp_level}" in third
+    assert third.index("alterparam vp_level=1.0213000") < third.index("reset") < third.index("op")
+
+
+def test_false_start_in_the_settled_run_fails(monkeypatch, tmp_path):
+    print("the run held at the settled level lands on a false start, so the bench fails")
+    fake_runs(monkeypatch, [2.92, 1.0, 2.92])
+    try:
+        pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")])
+    except pump_deck.FalseStart as error:
+        assert "false operating point" in str(error)
+    else:
+        raise AssertionError("a false start in the third run must fail")
 
 
 def test_true_start_runs_once(monkeypatch, tmp_path):

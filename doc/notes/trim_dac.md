@@ -353,8 +353,8 @@ which that netlist does not have. Charges are in steps, positive into vi.
 
 The change took the largest carry charge down by a factor of 27 to 53, but
 `trim_carry_charge` is still missed at every corner, by 6.4 to 10.8 steps. A run
-costs about 48 CPU-seconds at ff_cold, which is what the bench adds to CI at
-each corner.
+costs 30 CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI
+at each corner.
 
 ## Known limitations
 
@@ -504,8 +504,16 @@ cascode of about 1 um2 would leave a few steps at every corner, but its mismatch
 lies between the two sizes tried, one of which missed trim_step. That size has
 not been run.
 
-The trim bench at tt, run on the netlist with the half-size devices, failed in
-sample 2 because the first operating point of run a put vp at -0.99 V and v_pref
-at 2.87 V, the false state described in the trim bench's note. On the present
-netlist that operating point converged in all five tt samples under the kit's hsa
-reading, run alone outside the configuration.
+The benches that hold the DAC in the loop were run again on the present netlist
+through `signoff sim`, 5 samples a corner for the trim bench. static_error_trimmed
+came out at 0.18 to 3.74 ps at tt, 7.44 to 10.82 ps at ss_hot, 1.18 to 8.25 ps
+at ff_cold and 3.45 to 6.17 ps at ff_hot. The spur bench gave -56.2 dBc at tt,
+and -19.36 dBc with the planted slip of the proportional pump applied to a copy,
+so that fault is still caught. core_op converged at tt with the VCO's schematic,
+because the drawn VCO was not built in this tree. The loop and noise benches were
+not run. Two operating points fell into false states on the way. On the netlist
+with the half-size devices, run a of tt sample 2 put vp at -0.99 V and v_pref at
+2.87 V in its first DC operating point, which no check catches, and on the present
+netlist run a of ff_cold sample 2 landed on the false start that the trim bench
+retries. That retry then biased run b, which is described and fixed in the trim
+bench's note (Biased start after a held retry).
