@@ -322,13 +322,13 @@ most 1 step at every corner.
 
 Three settings of the deck matter for its accuracy. Every millivolt on vi
 charges the DAC's own capacitance on vi (about 1.5 pF) through the metered pin,
-so the hold resistor is small. A first form with 1 MOhm moved vi by 3.4 mV a step
-and read 60 to 80 steps of that charge as carry charge. The kit's charge
+so the hold resistor is small. A first form with 1 MOhm moved vi by 3.4 mV a step,
+which is about 75 steps of such charge a move. The kit's charge
 tolerance (10 fC) is 150 steps, so the deck sets chgtol = 1e-17 and trtol = 1.
 With the default, two runs of the same netlist at tt that differed only in trtol
-read the same move up to 5 steps apart. With 1e-17 every figure at tt agreed
-within 0.3 steps with a run at 1e-18, which stopped on a time step too small at ss_hot
-and ff_cold. The deck also gives the dump follower a start state (`.nodeset`),
+read the same move up to 5 steps apart. On an intermediate netlist at tt every
+figure with 1e-17 agreed within 0.3 steps with a run at 1e-18, and 1e-18
+stopped on a time step too small at ss_hot and ff_cold. The deck also gives the dump follower a start state (`.nodeset`),
 because without it the first operating point fell into a false state with vi at
 -1.5 V.
 
@@ -351,7 +351,7 @@ which that netlist does not have. Charges are in steps, positive into vi.
 | ff_cold | present | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
 | ff_hot | present | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
 
-The change took the largest carry charge down by a factor of 27 to 53, but
+The change took the largest carry charge down by a factor of 27 to 55, but
 `trim_carry_charge` is still missed at every corner, by 6.4 to 10.8 steps. A run
 costs 30 CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI
 at each corner.
