@@ -146,7 +146,12 @@ Second review
        runs the trim circuit on transistors at tt: two moves from code 65 with the trial
        unit on, each the right way, each moving the error by 3.6 to 3.7 ps (schematic,
        the extracted VCO's fitted gain, outside CI). The same run found a kick of over
-       100 ps at the DAC's carry from 63 to 64, which ``signoff/pending`` lists.
+       100 ps at the DAC's carry from 63 to 64. With the segments steered through
+       their own cascodes, ``make trim-track`` from codes 63 and 64 at tt and ff_hot
+       crossed the carry once at each corner, with an excursion of 6.9 and 7.0 ps
+       against 5.3 ps for a move of the trial unit alone. The row
+       ``trim_carry_charge`` (``dac_carry`` bench, at most 1 step) is still missed,
+       6.4 to 10.8 steps, and ``signoff/pending`` lists it.
    * - S2
      - The lock detector checks only frequency, so LOCK stays high while the
        proportional path holds a nanosecond-scale phase error after vi leaves its
