@@ -5,7 +5,7 @@
 xmp_ref i_trim i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=49 l=6 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 7 fingers of the 7 um unit, Ii/7 a finger
 xmp_copy vgn i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=6 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 units, 2Ii/7 into the nfet diode
 xmp_bcas vcas i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit, Ii/7 cascode bias
-xmp_bsplit hx i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit, Ii/7 into the t2 hold amplifier
+xmp_bsplit vc2 i_trim vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit, Ii/7 splitter bias
 xmn_ref cref vgn vssa vssa sky130_fd_pr__nfet_01v8 w=182 l=20 nf=26 ad=26.39 as=28.42 pd=189.54 ps=204.12 $ 26 fingers, Ii/91 a finger
 xmn_ref_cas vgn vcas cref vssa sky130_fd_pr__nfet_01v8 w=91 l=1 nf=13 ad=14.21 as=14.21 pd=102.06 ps=102.06 $ 13 fingers of the segment cascode, puts the diode at the drain voltage of the segments
 cw_vgn vgn vssa 40f
@@ -13,24 +13,11 @@ cw_cref cref vssa 10f
 
 * bias diodes
 xmn_bcas vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long narrow diode puts the cascode sources near 0.23 V at tt
+xmn_bsplit vc2 vc2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets t2 near 0.5 V at tt
 xmn_bsplit_off vc2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stops the splitter while disabled
 xmn_vcas_cap vssa vcas vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MOS capacitor, about 2 pF, holds vcas while the cascode gates charge
 cw_vcas vcas vssa 30f
 cw_vc2 vc2 vssa 80f
-
-* t2 hold amplifier
-* The splitter's gate is driven so that its common source t2 stays at the
-* sense device's gate voltage. The load and degeneration resistors set the gain
-* near 7, which keeps t2 the dominant pole of the loop and vc2 (about 50 pF
-* with the splitter's gate) a few times faster behind the native follower.
-xr_hold_load vdda hx vssa sky130_fd_pr__res_xhigh_po_0p35 l=68 $ about 500 kOhm
-xmn_hold_sense hx t2 hs vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt puts t2 near 0.52 V at tt
-xr_hold_degen hs vssa vssa sky130_fd_pr__res_xhigh_po_0p35 l=4.7 $ about 35 kOhm
-xmn_hold_follow vdda hx vc2 vssa sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ native, so that hx keeps headroom under the load
-xmn_hold_sink vc2 fsb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4Ii/7, as the dump follower's sink
-xmn_hold_off hx enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stops the follower while disabled
-cw_hx hx vssa 10f
-cw_hs hs vssa 5f
 
 * segment sources
 xmn_seg0 c0 vgn vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 2 fingers, 32 LSB, area for matching

@@ -517,3 +517,38 @@ with the half-size devices, run a of tt sample 2 put vp at -0.99 V and v_pref at
 netlist run a of ff_cold sample 2 landed on the false start that the trim bench
 retries. That retry then biased run b, which is described and fixed in the trim
 bench's note (Biased start after a held retry).
+
+#### Attempt 3, t2 held by an amplifier
+
+This attempt replaced the diode that set vc2 with an amplifier that holds t2 by driving the splitter's gate. An lvt nfet of 16 um by 1 um senses t2, with a 35 kOhm kit resistor in its source and a 500 kOhm kit resistor and the Ii/7 copy as its load. Its drain drives vc2 through a native follower (nfet_03v3_nvt, 5 um by 0.9 um) with a 4Ii/7 sink on fsb, and a switch on enb pulls the follower's gate low while the DAC is disabled. The gain from t2 to the follower's gate was 7.3 at tt (AC run), and t2 sat at 0.49 to 0.54 V at the four corners, against 0.46 V with the diode at tt. The change added six devices and two wire loads and removed the diode.
+
+The loop was shown stable with step responses at every corner, in a scratch copy of the start bench with en held high, outside the configuration. A 20 nA current pulse of 0.3 us (6.2 fC) was injected into t2 by an ideal source, which only that scratch deck has. The last column is the integral of the error of the current into vi, at code 64, over the 38 us after the pulse.
+
+| Corner | DAC | Peak rise of t2 (mV) | t2 at 3 us (mV) | t2 at 10 us (mV) | Lowest t2 after the peak (mV) | Charge into vi (fC) |
+|---|---|---|---|---|---|---|
+| tt | present | 0.479 | 0.417 | 0.072 | -0.014 | 6.05 |
+| tt | amplifier | 0.131 | 0.031 | 0.012 | +0.0002 | 6.05 |
+| ss_hot | amplifier | 0.150 | 0.035 | 0.014 | +0.0003 | 6.03 |
+| ff_cold | amplifier | 0.107 | 0.027 | 0.009 | +0.0001 | 6.08 |
+| ff_hot | amplifier | 0.110 | 0.030 | 0.009 | +0.0000 | 6.09 |
+
+Every response with the amplifier decays without undershoot. About 70 % of the jump recovers within 0.2 us, but the rest decays with about 7 us at tt, while without the amplifier t2 decays with about 3.8 us between 5 and 10 us.
+
+Each row below is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER` run with the amplifier, schematic with estimated wire loads and no mismatch. Charges are in steps, positive into vi.
+
+| Corner | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max | Present DAC |
+|---|---|---|---|---|---|---|---|---|
+| tt | -8.2 | +9.1 | -9.2 | +8.6 | -8.9 | +8.6 | 9.2 | 8.8 |
+| ss_hot | -7.4 | +10.0 | -10.2 | +9.8 | -10.4 | +9.5 | 10.4 | 10.8 |
+| ff_cold | -6.0 | +7.8 | -6.0 | +7.4 | -6.8 | +7.2 | 7.8 | 6.4 |
+| ff_hot | -4.4 | +8.9 | -6.2 | +8.8 | -6.1 | +8.7 | 8.9 | 9.4 |
+
+The dac bench (`signoff sim signoff/bearclk.toml dac --corner CORNER -j 1`, 5 mismatch samples a corner) held both rows at every corner. step_pct was 0.0692 to 0.0711 % at tt, 0.0692 to 0.0699 % at ss_hot, 0.0707 to 0.0722 % at ff_cold and 0.0708 to 0.0715 % at ff_hot, and range_pct was at least 4.13 % (ss_hot, sample 3). The samples are not the same draws as in the dac bench's results, because the instance list changed. The start bench (`signoff sim signoff/bearclk.toml dac_start --corner tt`) gave settle_us 64.09 and error_vote_lsb 51.7, against 59.97 and 50.9 without the amplifier. The other corners of the start bench were not run.
+
+Scratch runs of the carry and start decks at tt with the load resistor at a quarter, half and twice its value (gain from about 2 to 14) gave carry_charge_ratio_max 9.8, 9.5 and 9.2 and settle_us 63.5, 63.9 and 64.4, so neither figure depends on the loop gain.
+
+Two properties of the splitter explain the result. An AC run at tt on the present DAC, with t2 held by an ideal source in a scratch deck, put 21 pF of vc2's 25 pF between vc2 and t2, against a transconductance of 2.95 uS. The kit's model therefore gives the splitter a gate-source time constant of about 7 us, and its current can change no faster than that, whatever drives the gate. An amplifier that moves vc2 against t2 with a gain A also loads t2 with about (1 + A) times that capacitance, which is the slow tail of the step response. The second property is that t2 has no path other than the splitter and the feeding segment. Every charge that enters t2 leaves through the splitter elements, and those on vi take their full share whatever holds t2 (last column of the step table). A hold on t2 can only change when that charge arrives.
+
+In a scratch run of the tt carry deck the amplifier brought t2 back to within 10 % of its jump at each carry in 0.1 us, against 0.7 to 3 us without it, yet the carry charge stayed within half a step of the present DAC. The recovery of t2 is therefore not the main part of the charge that remains at tt. At ff_cold the charge rose from 6.4 to 7.8 steps, which fits the earlier meters, where the recovery of t2 partly cancelled the vi cascode's channel charge. The start stays slow for the same reason. vgn comes up about 9 us after en rises, and until then no segment current reaches t2, so the splitter's gate-source voltage stays near 0.18 V. It must then rise to 0.46 V through the 7 us time constant, and vc2 reached its running value only about 50 us after en rose.
+
+The amplifier was not kept, because it made the carry charge larger at tt and ff_cold and did not shorten the start. The charge must be kept from reaching vi where it enters, at the cascodes and the fine switches. A faster start needs a splitter with a shorter gate-source time constant, which means less gate area, or its gate-source voltage kept near the running value while the bias comes up.
