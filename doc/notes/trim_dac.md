@@ -459,7 +459,7 @@ The runs below were scratch copies of the tt run deck of the start bench, with i
 | the same, t2 held 10 mV low | 23.5 | -3.72 |
 | the same, t2 held 10 mV high | 35.6 | 4.70 |
 
-A fast vc2, or a fast vgn, leaves the start as slow as before, because t2 still has to settle through the splitter. A start within 12 us needs t2 placed within about 2 mV of its running value by the time the bias is up, which a small replica of the splitter cannot promise against mismatch. The circuit has therefore not been changed. Two fixes remain untried. An amplifier could hold t2 at a reference by driving vc2, so that the splitter's gate moves instead of its source, but that loop has two nodes of tens of pF and must stay stable at every corner. A smaller splitter settles faster (the 7 um unit settled a carry by 10 us) but gives back the trim_step margin.
+A fast vc2, or a fast vgn, leaves the start as slow as before, because t2 still has to settle through the splitter. A start within 12 us needs t2 placed within about 2 mV of its running value by the time the bias is up, which a small replica of the splitter cannot promise against mismatch. The circuit has therefore not been changed. An amplifier that holds t2 by driving vc2 was tried later and left the start at 64.1 us at tt (see Carry kicked the loop, Attempt 3), because most of vc2's capacitance couples to t2 and vgn itself takes about 9 us to come up. A smaller splitter settles faster (the 7 um unit settled a carry by 10 us) but gives back the trim_step margin, and it has not been tried.
 
 ### Carry kicked the loop
 
