@@ -246,9 +246,11 @@ loop and output figures for designing the IP in.
 The `.ci/run` on a clean clone of commit 3b33ba5 with an empty HOME took 1962 s of wall
 time on an 8-core machine, partly beside `make lock-times` and `make noise-plot`, and
 9042 CPU-seconds (151 CPU-minutes, user and system time of the whole run). That is within
-the 200 CPU-minutes a 2-core machine gives CI in 120 minutes. The run was not repeated
-on two cores. An earlier 2-core run (`taskset -c 0,1`) took 0.62 s of wall time a
-CPU-second, which would give about 94 minutes here. The largest costs are the loop bench
+the 200 CPU-minutes a 2-core machine gives CI in 120 minutes. On two cores
+(`taskset -c 0,1`), a `.ci/run` on a clean clone of commit a7bd205 with an empty HOME
+took 4828 s (80 minutes) of wall time and 153 CPU-minutes, and ended as the 8-core run
+did (SIGNOFF OPEN for `signoff/bearclk.toml` with the same two rows missed, SIGNOFF PASS
+for `signoff/vco.toml`). The largest costs are the loop bench
 (about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the trim bench
 (24 runs of 0.7 to 1.5 CPU-minutes, 19 in all), the model bench and its two planted
 faults (about 3 to 5 CPU-minutes a corner each), the divider bench and the noise bench.
