@@ -22,7 +22,6 @@ driven with the inverted code.
 | Leakage dummies | One off nfet per binary element on its own node, switched to vdump while the element is on vi and to vi while it is dumped. |
 | Offset source | Two segments on vgn with their cascode, turned around by a pfet mirror into vi through a switch that opens when en is low. |
 | Dump follower | Two stages (nfet pair with an lvt pfet mirror on a 1.4 uA tail, then an lvt pfet output on a 4Ii/7 sink, 1.5 pF Miller capacitor) that hold the dump node vdump at vi. |
-| Cancellers | One nfet of 0.55 um by 0.15 um per vi cascode, with source and drain on vi and its gate on the complement of the segment's thermometer bit, which gives back the charge the cascode moves when it switches (see Carry kicked the loop). |
 | Decoder | Static CMOS on vdda. code6 and code5 become a 3-step thermometer (on0, on1, on2) with en folded in, and three inverters give the complements. The fine bits need only one inverter each. nfet pass switches on the thermometer set each cascode gate to vcas or vssa. |
 
 Segment i (numbered from the inverted code) is on when it is below the inverted
@@ -51,7 +50,7 @@ dumped to vdda, the offset switch opens and vc2 is pulled to vssa.
 
 ### Devices
 
-The netlist has 141 MOSFET instances and one MIM capacitor. Identical units that share all four
+The netlist has 138 MOSFET instances and one MIM capacitor. Identical units that share all four
 terminals are merged into one device with nf fingers of 7 um. With the kit's
 models, the bin is chosen from the total width and evaluated at the finger width,
 and only the bin for 7 um and wider fingers holds both. Units whose ratio sets the
@@ -339,9 +338,7 @@ Each row is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER -j 1
 run, schematic with estimated wire loads and no mismatch. The rows marked before
 ran the same deck on the DAC before the change (segments steered by switches
 and a one-stage follower), from a copy of the tree without the follower's start state,
-which that netlist does not have. The rows marked steered are the netlist with
-steered segments before the cancellers, and the rows marked present add the
-cancellers (see Carry kicked the loop, Attempt 2). Charges are in steps, positive into vi.
+which that netlist does not have. Charges are in steps, positive into vi.
 
 | Corner | Netlist | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max |
 |---|---|---|---|---|---|---|---|---|
@@ -349,27 +346,22 @@ cancellers (see Carry kicked the loop, Attempt 2). Charges are in steps, positiv
 | ss_hot | before | -9.0 | -129.2 | -138.6 | -308.9 | -276.6 | -500.1 | 500.1 |
 | ff_cold | before | +79.3 | -135.5 | +6.5 | -243.3 | -68.3 | -355.9 | 355.9 |
 | ff_hot | before | +38.2 | -40.8 | -41.3 | -145.7 | -122.0 | -255.7 | 255.7 |
-| tt | steered | -7.8 | +8.5 | -8.3 | +8.5 | -8.8 | +8.3 | 8.8 |
-| ss_hot | steered | -8.1 | +10.4 | -10.0 | +10.3 | -10.8 | +10.1 | 10.8 |
-| ff_cold | steered | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
-| ff_hot | steered | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
-| tt | present | +0.24 | +0.46 | -0.98 | +0.50 | -0.74 | +0.06 | 0.98 |
-| ss_hot | present | -1.32 | +3.73 | -3.24 | +3.60 | -4.29 | +3.20 | 4.29 |
-| ff_cold | present | +3.95 | -2.26 | +3.12 | -2.60 | +2.88 | -2.73 | 3.95 |
-| ff_hot | present | +1.13 | +3.57 | -0.82 | +3.30 | -0.63 | +3.21 | 3.57 |
+| tt | present | -7.8 | +8.5 | -8.3 | +8.5 | -8.8 | +8.3 | 8.8 |
+| ss_hot | present | -8.1 | +10.4 | -10.0 | +10.3 | -10.8 | +10.1 | 10.8 |
+| ff_cold | present | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
+| ff_hot | present | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
 
-The steering took the largest carry charge down by a factor of 27 to 55, and the
-cancellers by a further factor of 1.6 to 9. `trim_carry_charge` holds at tt (0.98 steps) and
-is still missed at ss_hot, ff_cold and ff_hot, by 3.6 to 4.3 steps. A run costs
-30 CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI at
-each corner. The four corners with the cancellers took 130 CPU-seconds together.
+The change took the largest carry charge down by a factor of 27 to 55, but
+`trim_carry_charge` is still missed at every corner, by 6.4 to 10.8 steps. A run
+costs 30 CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI
+at each corner.
 
 ## Known limitations
 
 - After en rises the DAC takes 40 to 60 us at the sign-off corners, and 84 us at ss, 1.71 V, -40 C, to come within half an LSB at code 64, so `trim_dac_start` is missed and SETTLE must not be set below 223 (see Slow start from enable).
-- trim_step leaves 2.2 % of the limit at ff_cold (0.0733 % in sample 5 with the cancellers).
-- A segment carry still puts up to 4.3 steps of charge on vi at ss_hot, 4.0 at ff_cold and 3.6 at ff_hot, so `trim_carry_charge` is missed there (see Carry kicked the loop, Attempt 2). The step of c between a segment's vi and t2 cascodes and the follower's offset at 125 C are what remains. The carry bench runs without mismatch, so the part of that step that comes from the cascodes' own mismatch is not seen. The follower's own mismatch offset draws its value times about 1 pF from vi at every carry and at every change of a fine bit, and that has not been measured.
-- The follower's output width was set at tt. In the carry bench vdump sits within 0.07 mV of vi at tt, ss_hot and ff_cold, but 0.1 to 0.23 mV above it at ff_hot, which adds about 2 steps to every carry there.
+- trim_step leaves 2.9 % of the limit at ff_cold (0.0728 % in three samples).
+- A segment carry still puts 6.4 to 10.8 steps of charge on vi, so `trim_carry_charge` is missed (see Carry kicked the loop). The carry bench runs without mismatch. The follower's own mismatch offset draws its value times about 1 pF from vi at every carry and at every change of a fine bit, and that has not been measured.
+- The follower's output width was set at tt, and its systematic offset at the other corners has not been read out. The carry bench's figures include it.
 - On the netlist before the change, the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us and 0.20 LSB at 10 us (gear transient at tt, one code every 100 us, outside the configuration). The present netlist has not been measured in that form. The carry bench only checks that the current is within 0.05 LSB of its final value 35 us after each carry.
 - The splitter elements are binary, so the trial step and the largest step depend on how well the kit's multi-finger models scale (see Devices).
 - The dummies' finger counts were set at ss_hot. At ff_hot they leave the segment carries within 0.01 LSB as well, but their match at other leakage levels was not checked.
@@ -529,8 +521,10 @@ bench's note (Biased start after a held retry).
 #### Attempt 2
 
 The second attempt metered the netlist above once more and then cancelled the vi
-cascodes' charge with small devices on vi. Every charge below is in steps,
-positive into vi, for the moves from 31 to 32 and back.
+cascodes' charge with small devices on vi. It cut the carry charge at every
+corner and held every dac row, but the trim bench gave no figure in one sample,
+so the change was not kept and the netlist is the one described above. Every
+charge below is in steps, positive into vi, for the moves from 31 to 32 and back.
 
 Meters in a scratch copy of each corner's carry deck (0 V sources in series with
 each group of devices on vi and on t2, outside the configuration and not
@@ -578,7 +572,7 @@ by 1 um made every segment carry 1.058 LSB and one of 0.42 um by 2 um made it
 0.932 LSB, against 1.008 LSB as drawn. All three cascodes of a segment would
 have to shrink together, with more mismatch between them, and that was not run.
 
-The attempt therefore adds a canceller to each vi cascode, an nfet of 0.55 um
+The attempt added a canceller to each vi cascode, an nfet of 0.55 um
 by 0.15 um with source and drain on vi and its gate on on(i)b, which rises as
 the cascode turns off. Its overlap and channel charge go into vi while the
 cascode draws its charge out, and the other way when the cascode turns
@@ -591,8 +585,8 @@ bench at ff_cold, every figure agreed with the netlist without them within
 0.0001 % of Ii, and zero_na moved by 6 pA.
 
 Each row below is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER`
-run with the cancellers, schematic with estimated wire loads and no mismatch.
-The four corners together took 130 CPU-seconds.
+run with the cancellers (all four corners in one run), schematic with estimated
+wire loads and no mismatch. The four corners together took 130 CPU-seconds.
 
 | Corner | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max |
 |---|---|---|---|---|---|---|---|
@@ -601,28 +595,55 @@ The four corners together took 130 CPU-seconds.
 | ff_cold | +3.95 | -2.26 | +3.12 | -2.60 | +2.88 | -2.73 | 3.95 |
 | ff_hot | +1.13 | +3.57 | -0.82 | +3.30 | -0.63 | +3.21 | 3.57 |
 
-The row holds at tt, by less than the bench's numerical spread, and is still
+The row held at tt, by less than the bench's numerical spread, and was still
 missed at the other corners, by 3.6 to 4.3 steps against 6.4 to 10.8 before.
 An earlier run of the same devices placed elsewhere in the netlist read up to
 0.2 steps apart (4.12 at ss_hot), which is the bench's numerical spread on this
 netlist.
 
 The dac bench (one `signoff sim signoff/bearclk.toml dac --corner tt,ss_hot,ff_cold,ff_hot -j 3`
-run, 5 mismatch samples a corner, 207 CPU-seconds) holds both rows. trim_step is
+run, 5 mismatch samples a corner, 207 CPU-seconds) held both rows. trim_step was
 0.0685 to 0.0733 % (largest at ff_cold, sample 5) and trim_range is 4.07 to
 4.36 % (smallest at ss_hot, sample 1). The added instances change the mismatch
 draws of the pump and the bias block, so ii_ua and vi_v differ from the
 per-sample table under Sign-off bench, while the DAC's own figures (lsb_pct,
 dnl_max_lsb, step_min_pct and trial_lsb) repeat it within 0.004 LSB. trim_step
-at ff_cold in sample 5 is 0.0733 % against 0.0728 % in that table. The start bench at tt
-gave settle_us 60.02 us, against 59.97 us without the cancellers in the same tree.
+at ff_cold in sample 5 was 0.0733 % against 0.0728 % in that table. The start
+bench at tt gave settle_us 60.02 us, against 59.97 us without the cancellers in the same tree.
 
 The charge that remains has two causes. The cancellers' charge does not follow
-the corners as the cascode's does. It is largest at ff_cold (13.4 steps per 0.84 um,
-against 9.1 to 11.2 elsewhere), where its gate swings to 1.89 V, while the
-charge to cancel is smallest there, because the recovery of t2 (+4 steps on carries up) already offsets part
-of the cascode's charge. This leaves -4.3 steps at ss_hot and +4.0 at ff_cold.
-At ff_hot the follower's offset adds its +2 steps in both directions. The row
-can only hold at every corner once the step of c between the vi and t2 cascodes
-and the follower's offset at 125 C are removed, so that a canceller that scales
-with the cascode's gate charge is left to balance.
+the corners as the cascode's does. It is largest at ff_cold
+(13.4 steps per 0.84 um, against 9.1 to 11.2 elsewhere), where its gate swings
+to 1.89 V, while the charge to cancel is smallest there, because the recovery of
+t2 (+4 steps on carries up) already offsets part of the cascode's charge. This leaves -4.3 steps at ss_hot and +4.0 at ff_cold.
+At ff_hot the follower's offset adds its +2 steps in both directions. For the
+row to hold at every corner, the step of c between the vi and t2 cascodes and
+the follower's offset at 125 C must be removed first, so that a canceller that
+scales with the cascode's gate charge is left to balance.
+
+The trim bench (one `signoff sim signoff/bearclk.toml trim --corner tt,ss_hot,ff_cold,ff_hot -j 3`
+run, 5 mismatch samples a corner, 20 CPU-minutes) gave static_error_trimmed of
+2.10 to 6.12 ps at tt, 7.26 to 10.36 ps at ss_hot, 2.37 to 9.74 ps at ff_cold and
+5.58 to 8.72 ps at ff_hot, all with the trimmed error negative, and
+sampler_agreement held at 100 %. In ff_cold sample 4 it gave no figure. The first
+operating point of run a fell into the false state of the bias block and the
+proportional pump (v_pref at -1.79 V, vp at 3.70 V), so dc_64 read -129 uA, the
+trim LSB came out at 4.03 uA and the SAR model reached no lock. The bench checks
+vp against v_pref only at the start of the transients, which started correctly,
+and not after that operating point. The same deck with the cancellers' terminals
+tied to vssa, which keeps the new mismatch draws, fell into the same state, and
+with the cancellers removed (the draws of the netlist above) dc_64 read
++0.62 nA. Holding v_pref and vp with `.ic` as the bench's retry does, or a
+`reset` before the operating point, did not move it. The false state therefore
+comes with the pump's and the bias block's new draw and not with the cancellers,
+but static_error_trimmed is not measured in every sample, and the change was
+taken out again. The spur bench at tt gave -56.18 dBc (31 CPU-seconds) with the
+cancellers.
+
+The cancellers can be put back once run a of the trim bench checks vp against
+v_pref after each operating point and has a start that leaves the false state.
+They were three instances at the end of the netlist, one for each vi cascode:
+
+    xmn_cancel0 vi on0b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+with on1b and on2b on the gates of xmn_cancel1 and xmn_cancel2.
