@@ -634,7 +634,9 @@ and not after that operating point. The same deck with the cancellers' terminals
 tied to vssa, which keeps the new mismatch draws, fell into the same state, and
 with the cancellers removed (the draws of the netlist above) dc_64 read
 +0.62 nA. Holding v_pref and vp with `.ic` as the bench's retry does, or a
-`reset` before the operating point, did not move it. The false state therefore
+`reset` before the operating point, did not move it, and a transient operating
+point (optran with the supplies ramped over 10 us) gave +5.2 uA, which is also
+false. The false state therefore
 comes with the pump's and the bias block's new draw and not with the cancellers,
 but static_error_trimmed is not measured in every sample, and the change was
 taken out again. The spur bench at tt gave -56.18 dBc (31 CPU-seconds) with the
