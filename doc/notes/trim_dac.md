@@ -518,6 +518,138 @@ netlist run a of ff_cold sample 2 landed on the false start that the trim bench
 retries. That retry then biased run b, which is described and fixed in the trim
 bench's note (Biased start after a held retry).
 
+#### Attempt 2
+
+The second attempt metered the netlist above once more and then cancelled the vi
+cascodes' charge with small devices on vi. It cut the carry charge at every
+corner and held every dac row, but the trim bench gave no figure in one sample,
+so the change was not kept and the netlist is the one described above. Every
+charge below is in steps, positive into vi, for the moves from 31 to 32 and back.
+
+Meters in a scratch copy of each corner's carry deck (0 V sources in series with
+each group of devices on vi and on t2, outside the configuration and not
+committed) split the charge of the netlist before this attempt as follows.
+
+| Group | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| vi cascodes | -11.0, +9.2 | -11.4, +11.1 | -10.1, +6.9 | -8.1, +7.9 |
+| fine switches and leakage dummies | +2.8, -0.3 | +3.2, -0.1 | +4.9, 0.0 | +3.2, +1.9 |
+| offset switch, fixed half unit and follower input | +0.4, -0.2 | +0.1, -0.5 | +0.6, -0.4 | 0.0, -0.4 |
+| whole DAC | -7.8, +8.7 | -8.1, +10.6 | -4.7, +6.6 | -4.8, +9.4 |
+| t2 cascodes, charge left on t2 | +2.2, +5.0 | +1.1, +2.9 | +4.0, +8.1 | +0.9, +2.1 |
+
+The vi cascode's part arrives within a nanosecond of the code edge (-10.3 steps
+0.3 ns after the edge at tt), so it is charge that the switching cascode moves,
+not settling. The fine switches and their dummies cancel each other's gate
+charge. What is left of them on carries up is the slow recovery of t2, and at
+125 C also the follower's offset (see below).
+
+The recovery of t2 has a plain cause. A segment's node c sits at a different
+level behind each of its cascodes, because the drain voltage of the 2 um cascode
+reaches its source. Behind the t2 cascode c is 3.5 mV lower than behind the vi
+cascode at tt (2.4 mV at ss_hot, 4.5 mV at ff_cold and 2.8 mV at ff_hot), and
+behind the vdda cascode it is 6.5 to 9.0 mV higher. When a segment moves from
+vi to t2 at a carry up, its c node falls by that step, and the segment itself
+supplies that charge, so the t2 cascodes draw less than their DC current from
+t2. The splitter returns the difference over some microseconds, and after a
+carry up every fine element is on vi. After a carry down the fine elements are
+dumped and t2's charge goes to vdump. The step is largest at ff_cold, where t2
+is lowest (0.37 V against 0.46 V at tt). It was not removed. A t2 cascode 0.9 um
+wide, which lowers its gate-source voltage by about that step, added 0.35 to
+0.8 steps in the vi cascodes' direction at every corner instead (scratch copy,
+with the cancellers below). A longer cascode would lower the step but move more
+channel charge, and it was not tried.
+
+The waveforms also show vdump 0.1 to 0.23 mV above vi at ff_hot, against
+0.07 mV or less at the other corners. The element and dummy nodes that change
+sides at a carry hold of the order of 1 pF, so at ff_hot every carry draws about
++2 steps with the same sign in both directions (half the sum of a move up and
+the move back).
+
+Resizing only the vi cascodes moves c behind them, so the segment current
+depends on the cascode in use. In scratch copies at tt a vi cascode of 0.84 um
+by 1 um made every segment carry 1.058 LSB and one of 0.42 um by 2 um made it
+0.932 LSB, against 1.008 LSB as drawn. All three cascodes of a segment would
+have to shrink together, with more mismatch between them, and that was not run.
+
+The attempt added a canceller to each vi cascode, an nfet of 0.55 um
+by 0.15 um with source and drain on vi and its gate on on(i)b, which rises as
+the cascode turns off. Its overlap and channel charge go into vi while the
+cascode draws its charge out, and the other way when the cascode turns
+on. Per 0.84 um of width the cancellers gave back 11.2 steps a move at tt (from
+a run at 0.42 um), 10.4 at ss_hot, 13.4 at ff_cold and 9.1 at ff_hot, while the
+charge to cancel was about 8.4, 9.9, 5.6 and 7.5 steps. 0.55 um balances the
+largest charge left at ss_hot against the one at ff_cold. The cancellers carry
+no DC current. With the kit's mismatch switched off in a scratch copy of the dac
+bench at ff_cold, every figure agreed with the netlist without them within
+0.0001 % of Ii, and zero_na moved by 6 pA.
+
+Each row below is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER`
+run with the cancellers (all four corners in one run), schematic with estimated
+wire loads and no mismatch. The four corners together took 130 CPU-seconds.
+
+| Corner | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max |
+|---|---|---|---|---|---|---|---|
+| tt | +0.24 | +0.46 | -0.98 | +0.50 | -0.74 | +0.06 | 0.98 |
+| ss_hot | -1.32 | +3.73 | -3.24 | +3.60 | -4.29 | +3.20 | 4.29 |
+| ff_cold | +3.95 | -2.26 | +3.12 | -2.60 | +2.88 | -2.73 | 3.95 |
+| ff_hot | +1.13 | +3.57 | -0.82 | +3.30 | -0.63 | +3.21 | 3.57 |
+
+The row held at tt, by less than the bench's numerical spread, and was still
+missed at the other corners, by 3.6 to 4.3 steps against 6.4 to 10.8 before.
+An earlier run of the same devices placed elsewhere in the netlist read up to
+0.2 steps apart (4.12 at ss_hot), which is the bench's numerical spread on this
+netlist.
+
+The dac bench (one `signoff sim signoff/bearclk.toml dac --corner tt,ss_hot,ff_cold,ff_hot -j 3`
+run, 5 mismatch samples a corner, 207 CPU-seconds) held both rows. trim_step was
+0.0685 to 0.0733 % (largest at ff_cold, sample 5) and trim_range is 4.07 to
+4.36 % (smallest at ss_hot, sample 1). The added instances change the mismatch
+draws of the pump and the bias block, so ii_ua and vi_v differ from the
+per-sample table under Sign-off bench, while the DAC's own figures (lsb_pct,
+dnl_max_lsb, step_min_pct and trial_lsb) repeat it within 0.004 LSB. trim_step
+at ff_cold in sample 5 was 0.0733 % against 0.0728 % in that table. The start
+bench at tt gave settle_us 60.02 us, against 59.97 us without the cancellers in the same tree.
+
+The charge that remains has two causes. The cancellers' charge does not follow
+the corners as the cascode's does. It is largest at ff_cold
+(13.4 steps per 0.84 um, against 9.1 to 11.2 elsewhere), where its gate swings
+to 1.89 V, while the charge to cancel is smallest there, because the recovery of
+t2 (+4 steps on carries up) already offsets part of the cascode's charge. This leaves -4.3 steps at ss_hot and +4.0 at ff_cold.
+At ff_hot the follower's offset adds its +2 steps in both directions. For the
+row to hold at every corner, the step of c between the vi and t2 cascodes and
+the follower's offset at 125 C must be removed first, so that a canceller that
+scales with the cascode's gate charge is left to balance.
+
+The trim bench (one `signoff sim signoff/bearclk.toml trim --corner tt,ss_hot,ff_cold,ff_hot -j 3`
+run, 5 mismatch samples a corner, 20 CPU-minutes) gave static_error_trimmed of
+2.10 to 6.12 ps at tt, 7.26 to 10.36 ps at ss_hot, 2.37 to 9.74 ps at ff_cold and
+5.58 to 8.72 ps at ff_hot, all with the trimmed error negative, and
+sampler_agreement held at 100 %. In ff_cold sample 4 it gave no figure. The first
+operating point of run a fell into the false state of the bias block and the
+proportional pump (v_pref at -1.79 V, vp at 3.70 V), so dc_64 read -129 uA, the
+trim LSB came out at 4.03 uA and the SAR model reached no lock. The bench checks
+vp against v_pref only at the start of the transients, which started correctly,
+and not after that operating point. The same deck with the cancellers' terminals
+tied to vssa, which keeps the new mismatch draws, fell into the same state, and
+with the cancellers removed (the draws of the netlist above) dc_64 read
++0.62 nA. Holding v_pref and vp with `.ic` as the bench's retry does, or a
+`reset` before the operating point, did not move it, and a transient operating
+point (optran with the supplies ramped over 10 us) gave +5.2 uA, which is also
+false. The false state therefore
+comes with the pump's and the bias block's new draw and not with the cancellers,
+but static_error_trimmed is not measured in every sample, and the change was
+taken out again. The spur bench at tt gave -56.18 dBc (31 CPU-seconds) with the
+cancellers.
+
+The cancellers can be put back once run a of the trim bench checks vp against
+v_pref after each operating point and has a start that leaves the false state.
+They were three instances at the end of the netlist, one for each vi cascode:
+
+    xmn_cancel0 vi on0b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+with on1b and on2b on the gates of xmn_cancel1 and xmn_cancel2.
+
 #### Attempt 3, t2 held by an amplifier
 
 This attempt replaced the diode that set vc2 with an amplifier that holds t2 by driving the splitter's gate. An lvt nfet of 16 um by 1 um senses t2, with a 35 kOhm kit resistor in its source and a 500 kOhm kit resistor and the Ii/7 copy as its load. Its drain drives vc2 through a native follower (nfet_03v3_nvt, 5 um by 0.9 um) with a 4Ii/7 sink on fsb, and a switch on enb pulls the follower's gate low while the DAC is disabled. The gain from t2 to the follower's gate was 7.3 at tt (AC run), and t2 sat at 0.49 to 0.54 V at the four corners, against 0.46 V with the diode at tt. The change added six devices and two wire loads and removed the diode.
