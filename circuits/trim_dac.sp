@@ -237,4 +237,14 @@ cw_code1b code1b vssa 3f
 cw_code0b code0b vssa 3f
 cw_trialb trialb vssa 3f
 
+* vi cascode charge cancellers
+* A vi cascode that turns off pulls about 0.7 fC from vi, and one that turns on
+* returns it. A small nfet with source and drain on vi and its gate on the
+* complement of the cascode's enable moves about the same charge the other way.
+* Its width (0.55 um) was set by simulation to balance the carry charge between
+* ss_hot and ff_cold. It carries no DC current, so the steps do not move.
+xmn_cancel0 vi on0b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ canceller for the vi cascode of segment 0
+xmn_cancel1 vi on1b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ canceller for the vi cascode of segment 1
+xmn_cancel2 vi on2b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ canceller for the vi cascode of segment 2
+
 .ends trim_dac
