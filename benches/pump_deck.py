@@ -50,6 +50,13 @@ RECOVERED = re.compile(r"(?m)^Error: .* out of range for \^\n\s+in line .*\n\s*\
 CPU_SECONDS = []
 DECISIONS = []
 OPERATING_POINT = "optran 0 1 1 0 1u 0"
+# A seeded op starts with plain Newton, because gmin stepping keeps the nodesets only for its first step.
+SEEDED_POINT = "optran 1 1 1 0 1u 0"
+# A true operating point keeps v_pref near the fit's level, vp on v_pref and the static current below this
+OP_WINDOW = 0.3
+OP_SPLIT = 0.1
+OP_CURRENT = 1e-6
+SEED_STOP = 10e-9
 
 
 class BenchError(RuntimeError):
@@ -291,6 +298,48 @@ def checked_run(folder, name, deck, commands, starts, log=print):
         return text
 
 
+def point_commands(label):
+    """Commands after an op that print the static current and the levels its check reads."""
+    return ["let current = i(vvi_hold)", f'echo "dc_{label} = $&current"',
+            "let level = v(xcore.v_pref)", f'echo "v_pref_{label} = $&level"',
+            "let level = v(vp)", f'echo "vp_{label} = $&level"']
+
+
+def check_points(text, labels, v_pref):
+    """Fail on an operating point that left v_pref off the fit's level, vp off v_pref or the current far out."""
+    for label in labels:
+        level = printed(text, f"v_pref_{label}")
+        vp = printed(text, f"vp_{label}")
+        current = printed(text, f"dc_{label}")
+        if abs(level - v_pref) > OP_WINDOW or abs(vp - level) > OP_SPLIT or abs(current) > OP_CURRENT:
+            raise FalseStart(f"operating point at code {label}: false state, v_pref {level:.3f} V, vp {vp:.3f} V "
+                             f"and {current * 1e9:+.1f} nA into vi")
+
+
+def seeded_commands(commands):
+    """The commands with each op solved by plain Newton first, and the transients as before."""
+    seeded = []
+    for command in commands:
+        seeded += [SEEDED_POINT, "op", OPERATING_POINT] if command == "op" else [command]
+    return seeded
+
+
+def seed_lines(folder, name, deck, log=print):
+    """Nodesets for every node inside the pump core, from the end of a short held transient."""
+    # The transient starts with v_pref and vp held and the PFD in reset, so it ends near the true state.
+    # KLU rejects a nodeset on some top-level nets, so only the core's own nodes are seeded.
+    commands = [f"tran 10p {SEED_STOP:.4e} {SEED_STOP * 0.9:.4e} {TRANSIENT_STEP}", "wrdata seed.txt all"]
+    hold = [".ic v(xcore.v_pref)={vp_level} v(vp)={vp_level}"]
+    run_ngspice(folder, f"{name}_seed", "\n".join(deck + hold + control(folder, commands)), log)
+    wave = measure.read_table(Path(folder) / "seed.txt")
+    if "vp" not in wave or "xcore.v_pref" not in wave:
+        raise BenchError(f"{name}: the seed transient wrote no vp or v_pref")
+    check_start({"v(vp)": wave["vp"][-1:], "v(xcore.v_pref)": wave["xcore.v_pref"][-1:]}, f"{name} seed")
+    nodes = [node for node in wave if node.startswith("xcore.") and "#" not in node and node != "xcore.v_pref"]
+    log(f"{name}: seeding {len(nodes)} nodes from the held transient")
+    return [f".nodeset v({node})={float(wave[node][-1]):.5f}" for node in nodes]
+
+
 def check_start(wave, name):
     """Fail on a false operating point, which leaves vp far from v_pref."""
     if abs(wave["v(vp)"][0] - wave["v(xcore.v_pref)"][0]) > 0.1:
@@ -304,9 +353,9 @@ def transient_stop(cycles):
 
 def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
     """Run a: vi held at the lock point, the static current at two codes and the pumps' charge at two skews."""
-    commands = ["op", "let current = i(vvi_hold)", 'echo "dc_64 = $&current"']
+    commands = ["op", *point_commands(64)]
     commands += set_code("trim", SLOPE_CODE, 7)
-    commands += ["reset", "op", "let current = i(vvi_hold)", f'echo "dc_{SLOPE_CODE} = $&current"']
+    commands += ["reset", "op", *point_commands(SLOPE_CODE)]
     commands += set_code("trim", 64, 7)
     commands += ["alterparam open_loop=1", f"alterparam skew={-SKEW:.4g}", "reset",
                  f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
@@ -324,8 +373,19 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
                  f"tran 10p {transient_stop(OPEN_CYCLES):.6e} 0 {TRANSIENT_STEP}",
                  f"wrdata open_1.txt {OPEN_VECTORS}"]
     deck = bench_deck(environment, fitted, "pump bench, run a", True, ii_code)
-    text = checked_run(folder, "run_a", deck, commands,
-                       [(f"open_{index}.txt", f"run a, skew {index}") for index in range(2)], log)
+    starts = [(f"open_{index}.txt", f"run a, skew {index}") for index in range(2)]
+    text = checked_run(folder, "run_a", deck, commands, starts, log)
+
+    # Solve a false operating point again from seeded nodes
+    # With mismatch, gmin stepping can land the op on a state with v_pref below ground and vp above
+    # the supply, which neither .ic nor the transient operating point leaves. A second false state fails.
+    try:
+        check_points(text, (64, SLOPE_CODE), fitted.v_pref)
+    except FalseStart as error:
+        log(f"{error}; running run a again with nodesets from a held transient and plain Newton first")
+        deck = deck + seed_lines(folder, "run_a", deck, log)
+        text = checked_run(folder, "run_a", deck, seeded_commands(commands), starts, log)
+        check_points(text, (64, SLOPE_CODE), fitted.v_pref)
 
     static = printed(text, "dc_64")
     lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)

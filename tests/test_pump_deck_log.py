@@ -96,3 +96,94 @@ def test_two_false_starts_fail(monkeypatch, tmp_path):
         assert "false operating point" in str(error)
     else:
         raise AssertionError("a second false start must fail")
+
+
+TRUE_POINT = "dc_64 = 6.2e-10\nv_pref_64 = 0.8721\nvp_64 = 0.8720\n"
+FALSE_POINT = "dc_64 = -1.29e-04\nv_pref_64 = -1.79\nvp_64 = 3.70\n"
+
+
+def test_true_operating_point_passes():
+    print("v_pref at the fit's level, vp on it and a small current")
+    pump_deck.check_points(TRUE_POINT, (64,), 0.88)
+
+
+def test_false_operating_point_fails():
+    print("v_pref below ground and vp above the supply")
+    try:
+        pump_deck.check_points(FALSE_POINT, (64,), 0.88)
+    except pump_deck.FalseStart as error:
+        assert "v_pref -1.790 V" in str(error) and "vp 3.700 V" in str(error)
+    else:
+        raise AssertionError("a false operating point must fail")
+
+
+def test_each_false_level_fails_alone():
+    print("vp off v_pref, v_pref off the fit, and a current of microamperes, one at a time")
+    for text in (TRUE_POINT.replace("vp_64 = 0.8720", "vp_64 = 1.0720"),
+                 TRUE_POINT.replace("0.8721", "0.5000").replace("0.8720", "0.5000"),
+                 TRUE_POINT.replace("6.2e-10", "-5.2e-06")):
+        try:
+            pump_deck.check_points(text, (64,), 0.88)
+        except pump_deck.FalseStart:
+            continue
+        raise AssertionError(f"not caught: {text!r}")
+
+
+def test_second_point_is_checked():
+    print("a true point at code 64 and a false one at code 96")
+    text = TRUE_POINT + FALSE_POINT.replace("_64", "_96")
+    try:
+        pump_deck.check_points(text, (64, 96), 0.88)
+    except pump_deck.FalseStart as error:
+        assert "code 96" in str(error)
+    else:
+        raise AssertionError("the point at code 96 must be checked")
+
+
+def test_missing_or_garbled_point_fails():
+    print("a level that was not printed, and one that is not a number")
+    for text in (TRUE_POINT.replace("vp_64 = 0.8720\n", ""), TRUE_POINT.replace("0.8720", "nan"),
+                 TRUE_POINT.replace("0.8720", "0.87x")):
+        try:
+            pump_deck.check_points(text, (64,), 0.88)
+        except (pump_deck.BenchError, pump_deck.measure.MeasurementError, ValueError):
+            continue
+        raise AssertionError(f"not caught: {text!r}")
+
+
+def fake_seed(monkeypatch, tmp_path, vp):
+    """Stand in for the held transient: a seed file whose last row holds the given vp."""
+    def run(folder, name, body, log=print, expected=None):
+        (tmp_path / "seed.txt").write_text(
+            "time vp xcore.v_pref xcore.xbias.vbn xcore.xpp.nd ib_vco time xcore.xpp.x1#dbody vvdda#branch\n"
+            "9e-09 0.90 0.88 0.50 0.40 0.30 9e-09 0.2 -1e-3\n"
+            f"1e-08 {vp} 0.88 0.51 0.41 0.31 1e-08 0.2 -1e-3\n")
+        return "ran"
+
+    monkeypatch.setattr(pump_deck, "run_ngspice", run)
+    monkeypatch.setattr(pump_deck, "osdi_line", lambda folder: "pre_osdi x.osdi")
+
+
+def test_seed_takes_the_core_nodes_at_the_end(monkeypatch, tmp_path):
+    print("nodesets from the last row, for the pump core's own nodes other than v_pref")
+    fake_seed(monkeypatch, tmp_path, 0.88)
+    lines = pump_deck.seed_lines(tmp_path, "run_a", ["* deck"])
+    assert lines == [".nodeset v(xcore.xbias.vbn)=0.51000", ".nodeset v(xcore.xpp.nd)=0.41000"]
+
+
+def test_false_seed_fails(monkeypatch, tmp_path):
+    print("a held transient that ends with vp far from v_pref")
+    fake_seed(monkeypatch, tmp_path, 3.70)
+    try:
+        pump_deck.seed_lines(tmp_path, "run_a", ["* deck"])
+    except pump_deck.FalseStart:
+        return
+    raise AssertionError("a false seed must fail")
+
+
+def test_seeded_ops_start_with_plain_newton():
+    print("each op of a seeded run starts with plain Newton, and the transients keep the usual steps")
+    seeded = pump_deck.seeded_commands(["op", "echo x", "reset", "op", "tran 10p 1n"])
+    assert seeded == [pump_deck.SEEDED_POINT, "op", pump_deck.OPERATING_POINT, "echo x", "reset",
+                      pump_deck.SEEDED_POINT, "op", pump_deck.OPERATING_POINT, "tran 10p 1n"]
+    assert pump_deck.SEEDED_POINT.split()[1] == "1" and pump_deck.OPERATING_POINT.split()[1] == "0"
