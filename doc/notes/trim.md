@@ -217,6 +217,8 @@ Every move went the right way. After a move toward less current the error first 
 
 **False operating point with mismatch.** In a clean-clone CI run, run b of ff_cold sample 4 started its second setting (code 65) with vp at 3.30 V and v_pref at -1.40 V, and under the planted pump slip the spur bench's run a started at 2.92 V and -0.89 V. Gmin stepping reached these states in spite of the `.nodeset` on both nodes, and source stepping alone did not converge. Holding both nodes at vp_level through every operating point (`.ic`) removed the false states but moved run b of ff_cold sample 3 by about 70 ps in its first cycle, because v_pref then relaxes from the held level over many cycles. The benches now keep the `.nodeset` and run a deck again with the `.ic` hold only when a start is false (`checked_run` in `benches/pump_deck.py`). In run b vp_level is the sample's own v_pref from run a. With the retry, ff_cold sample 4 gave 8.26 ps after trim, and the planted slip's spur run gave -19.38 dBc at tt, so the fault is caught (`signoff sim` of the trim bench at ff_cold, and of the spur bench on a patched copy).
 
+**False operating point in run a's DC points.** With the trim DAC's vi cascode cancellers the mismatch draws of the bias block and the proportional pump changed, and the first operating point of run a in ff_cold sample 4 converged with v_pref at -1.787 V and vp at 3.699 V. dc_64 read -129 uA and the bench gave no figure, because only the transients' start was checked and they started correctly. `open_loop_run` in `benches/pump_deck.py` now prints v_pref, vp and the current into vi after each operating point, and a point fails when v_pref lies more than 0.3 V from the fit's, vp more than 0.1 V from v_pref or the current beyond 1 uA. On such a point the bench runs a 10 ns transient with v_pref and vp held and the PFD in reset, sets a `.nodeset` on every node of the pump core from its last point, and runs run a again with plain Newton first at each operating point (`optran 1 1 1 0 1u 0`). The usual steps skip plain Newton, and gmin stepping keeps the nodesets only for its first step, so nodesets on the bias block and the pump, and then on the whole core, both landed on the same state before plain Newton was turned on. A point that is still false fails the run. In sample 4 the seeded run gave +0.612 nA at code 64 and a trim LSB of 3.383 nA, and the sample gave -8.79 ps after trim in a `signoff sim signoff/bearclk.toml trim --corner ff_cold -j 3` run (schematic, 78 CPU-seconds for that sample). A run without a false point is unchanged. `tests/test_pump_deck_log.py` checks a true and a false point, each false level alone, the point at code 96, a missing and a garbled level, the seeded nodes and a false seed.
+
 **Biased start after a held retry.** On the trim DAC with segment cascodes, run a of ff_cold sample 2 landed on the false operating point above (vp 3.726 V, v_pref -1.812 V). The retry held both nodes at the fit's v_pref (1.0468 V), about 20 mV below the sample's own level, and on release v_pref swung to 1.165 V and vp to 1.220 V within the first cycle before both settled near 1.067 V. Run a's three cycles then read v_pref 0.86 mV high and a biased vp offset, run b started about a megahertz off, its error ran to +115 ps, still moved by 6 ps a cycle after 24 cycles, and the bench failed (`signoff sim` of the trim bench at ff_cold). After a held retry `checked_run` in `benches/pump_deck.py` now runs the deck a third time, held at the level where v_pref settled at the end of the retry (1.0673 V in that sample). The same sample then gave 4.24 ps after trim.
 
 **Each stop of the whole SAR run reads as a failure.** The first `make trim` after the resume fix ran its whole transient and wrote its waveform, but the script failed on "tran simulation interrupted", which ngspice prints at every `stop` it meets. At the LOCK stop ngspice also printed "doAnalyses: Too many iterations without convergence", and the run still resumed from that point to the second stop without a step in vi or vp. `benches/trim_sar.py` now removes exactly these two stop messages from the log before the check, fails unless it finds both, and measures the waveform in a function of its own. The fixed script has been run only on that run's log and waveform, not end to end.

@@ -19,6 +19,7 @@ driven with the inverted code.
 |---|---|
 | Segments | 4 nfet devices of two 7 um by 20 um fingers. Each feeds three switched cascodes, to vi, to the splitter (t2) and to vdda, and only the one in use has its gate at vcas. |
 | Splitter | 5 binary elements (16, 8, 4, 2 and 1 LSB) of units made of four 7 um by 19.6 um fingers, and two half units of two such fingers, all with common source t2 and common gate vc2. code4..code0 steer the elements, trial steers one half, and the other half always goes to vi. |
+| Carry cancellers | One nfet of 0.55 um by 0.15 um on vi for each vi cascode, with its gate on the complement of that cascode's enable. |
 | Leakage dummies | One off nfet per binary element on its own node, switched to vdump while the element is on vi and to vi while it is dumped. |
 | Offset source | Two segments on vgn with their cascode, turned around by a pfet mirror into vi through a switch that opens when en is low. |
 | Dump follower | Two stages (nfet pair with an lvt pfet mirror on a 1.4 uA tail, then an lvt pfet output on a 4Ii/7 sink, 1.5 pF Miller capacitor) that hold the dump node vdump at vi. |
@@ -50,7 +51,7 @@ dumped to vdda, the offset switch opens and vc2 is pulled to vssa.
 
 ### Devices
 
-The netlist has 138 MOSFET instances and one MIM capacitor. Identical units that share all four
+The netlist has 141 MOSFET instances and one MIM capacitor. Identical units that share all four
 terminals are merged into one device with nf fingers of 7 um. With the kit's
 models, the bin is chosen from the total width and evaluated at the finger width,
 and only the bin for 7 um and wider fingers holds both. Units whose ratio sets the
@@ -73,6 +74,13 @@ channel charge onto vi when it switches, but the segment current then depends on
 which cascode carries it, through the cascodes' mismatch and the 20 um segment's
 drain conductance. vcas comes from a 0.42 um by 6 um diode, which puts c near
 0.23 V at tt, and a 2 pF MOS capacitor holds vcas while the cascode gates charge.
+
+Each vi cascode has a canceller, an nfet of 0.55 um by 0.15 um with source and
+drain on vi and its gate on on(i)b. When the cascode turns off it draws channel
+charge out of vi, while on(i)b rises and the canceller puts its overlap and
+channel charge into vi, and the other way when the cascode turns on. The
+canceller carries no DC current. Its width balances the charge left at ss_hot
+against the one at ff_cold (see Carry kicked the loop, Attempt 2).
 
 ## Ports
 
@@ -338,7 +346,10 @@ Each row is one `signoff sim signoff/bearclk.toml dac_carry --corner CORNER -j 1
 run, schematic with estimated wire loads and no mismatch. The rows marked before
 ran the same deck on the DAC before the change (segments steered by switches
 and a one-stage follower), from a copy of the tree without the follower's start state,
-which that netlist does not have. Charges are in steps, positive into vi.
+which that netlist does not have. The rows marked cascodes are the present netlist
+without the vi cascodes' cancellers. The rows marked present ran all four corners
+in one run (130 CPU-seconds), and a later run at tt repeated its row to the
+printed digits. Charges are in steps, positive into vi.
 
 | Corner | Netlist | 31 to 32 | 32 to 31 | 63 to 64 | 64 to 63 | 95 to 96 | 96 to 95 | carry_charge_ratio_max |
 |---|---|---|---|---|---|---|---|---|
@@ -346,21 +357,27 @@ which that netlist does not have. Charges are in steps, positive into vi.
 | ss_hot | before | -9.0 | -129.2 | -138.6 | -308.9 | -276.6 | -500.1 | 500.1 |
 | ff_cold | before | +79.3 | -135.5 | +6.5 | -243.3 | -68.3 | -355.9 | 355.9 |
 | ff_hot | before | +38.2 | -40.8 | -41.3 | -145.7 | -122.0 | -255.7 | 255.7 |
-| tt | present | -7.8 | +8.5 | -8.3 | +8.5 | -8.8 | +8.3 | 8.8 |
-| ss_hot | present | -8.1 | +10.4 | -10.0 | +10.3 | -10.8 | +10.1 | 10.8 |
-| ff_cold | present | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
-| ff_hot | present | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
+| tt | cascodes | -7.8 | +8.5 | -8.3 | +8.5 | -8.8 | +8.3 | 8.8 |
+| ss_hot | cascodes | -8.1 | +10.4 | -10.0 | +10.3 | -10.8 | +10.1 | 10.8 |
+| ff_cold | cascodes | -4.7 | +6.4 | -5.2 | +6.1 | -5.4 | +5.8 | 6.4 |
+| ff_hot | cascodes | -4.8 | +9.4 | -6.1 | +9.3 | -6.6 | +9.1 | 9.4 |
+| tt | present | +0.24 | +0.46 | -0.98 | +0.50 | -0.74 | +0.06 | 0.98 |
+| ss_hot | present | -1.32 | +3.73 | -3.24 | +3.60 | -4.29 | +3.20 | 4.29 |
+| ff_cold | present | +3.95 | -2.26 | +3.12 | -2.60 | +2.88 | -2.73 | 3.95 |
+| ff_hot | present | +1.13 | +3.57 | -0.82 | +3.30 | -0.63 | +3.21 | 3.57 |
 
-The change took the largest carry charge down by a factor of 27 to 55, but
-`trim_carry_charge` is still missed at every corner, by 6.4 to 10.8 steps. A run
-costs 30 CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI
-at each corner.
+The cascodes took the largest carry charge down by a factor of 27 to 55, and the
+cancellers took it down again by a factor of 1.6 to 9. `trim_carry_charge` holds
+at tt, by less than the bench's numerical spread of about 0.2 steps, and is
+missed at ss_hot, ff_cold and ff_hot, by 3.6 to 4.3 steps. A run costs 30
+CPU-seconds at tt and 48 at ff_cold, which is what the bench adds to CI at each
+corner.
 
 ## Known limitations
 
 - After en rises the DAC takes 40 to 60 us at the sign-off corners, and 84 us at ss, 1.71 V, -40 C, to come within half an LSB at code 64, so `trim_dac_start` is missed and SETTLE must not be set below 223 (see Slow start from enable).
-- trim_step leaves 2.9 % of the limit at ff_cold (0.0728 % in three samples).
-- A segment carry still puts 6.4 to 10.8 steps of charge on vi, so `trim_carry_charge` is missed (see Carry kicked the loop). The carry bench runs without mismatch. The follower's own mismatch offset draws its value times about 1 pF from vi at every carry and at every change of a fine bit, and that has not been measured.
+- trim_step leaves 2.3 % of the limit at ff_cold (0.0733 % in sample 5 with the cancellers, 0.0728 % without them).
+- A segment carry still puts 3.6 to 4.3 steps of charge on vi at ss_hot, ff_cold and ff_hot, so `trim_carry_charge` is missed there, and 0.98 steps at tt, within the bench's spread of the limit (see Carry kicked the loop). The carry bench runs without mismatch. The follower's own mismatch offset draws its value times about 1 pF from vi at every carry and at every change of a fine bit, and that has not been measured.
 - The follower's output width was set at tt, and its systematic offset at the other corners has not been read out. The carry bench's figures include it.
 - On the netlist before the change, the current at code 64 after the carry from code 63 was 0.79 LSB short 0.3 us after the code change, 0.50 LSB at 3 us and 0.20 LSB at 10 us (gear transient at tt, one code every 100 us, outside the configuration). The present netlist has not been measured in that form. The carry bench only checks that the current is within 0.05 LSB of its final value 35 us after each carry.
 - The splitter elements are binary, so the trial step and the largest step depend on how well the kit's multi-finger models scale (see Devices).
@@ -480,8 +497,9 @@ Each segment now feeds three cascodes whose drains never move, dumped segments
 go to vdda instead of vdump, and a two-stage follower holds vdump within 0.1 mV
 of vi at tt. The cascode gates are charged from vcas, which dipped by 30 mV at a
 carry until a 2 pF MOS capacitor was added. The carry charge fell to 6.4 to 10.8
-steps (Carry bench), and the dac bench still holds trim_step and trim_range at
-every corner and sample.
+steps, and a small canceller on each vi cascode (Attempt 2) then took it to 0.98
+steps at tt and 3.6 to 4.3 steps at the other corners (Carry bench). The dac
+bench still holds trim_step and trim_range at every corner and sample.
 
 The attempts on the way are listed here with their figures (dac_carry and dac
 benches through `signoff sim`, schematic).
@@ -522,9 +540,8 @@ bench's note (Biased start after a held retry).
 
 The second attempt metered the netlist above once more and then cancelled the vi
 cascodes' charge with small devices on vi. It cut the carry charge at every
-corner and held every dac row, but the trim bench gave no figure in one sample,
-so the change was not kept and the netlist is the one described above. Every
-charge below is in steps, positive into vi, for the moves from 31 to 32 and back.
+corner, held every dac row and is kept. Every charge below is in steps, positive
+into vi, for the moves from 31 to 32 and back.
 
 Meters in a scratch copy of each corner's carry deck (0 V sources in series with
 each group of devices on vi and on t2, outside the configuration and not
@@ -621,38 +638,38 @@ row to hold at every corner, the step of c between the vi and t2 cascodes and
 the follower's offset at 125 C must be removed first, so that a canceller that
 scales with the cascode's gate charge is left to balance.
 
-The trim bench (one `signoff sim signoff/bearclk.toml trim --corner tt,ss_hot,ff_cold,ff_hot -j 3`
-run, 5 mismatch samples a corner, 20 CPU-minutes) gave static_error_trimmed of
-2.10 to 6.12 ps at tt, 7.26 to 10.36 ps at ss_hot, 2.37 to 9.74 ps at ff_cold and
-5.58 to 8.72 ps at ff_hot, all with the trimmed error negative, and
-sampler_agreement held at 100 %. In ff_cold sample 4 it gave no figure. The first
-operating point of run a fell into the false state of the bias block and the
-proportional pump (v_pref at -1.79 V, vp at 3.70 V), so dc_64 read -129 uA, the
-trim LSB came out at 4.03 uA and the SAR model reached no lock. The bench checks
-vp against v_pref only at the start of the transients, which started correctly,
-and not after that operating point. The same deck with the cancellers' terminals
-tied to vssa, which keeps the new mismatch draws, fell into the same state, and
-with the cancellers removed (the draws of the netlist above) dc_64 read
-+0.62 nA. Holding v_pref and vp with `.ic` as the bench's retry does, or a
-`reset` before the operating point, did not move it, and a transient operating
-point (optran with the supplies ramped over 10 us) gave +5.2 uA, which is also
-false. The false state therefore
-comes with the pump's and the bias block's new draw and not with the cancellers,
-but static_error_trimmed is not measured in every sample, and the change was
-taken out again. The spur bench at tt gave -56.18 dBc (31 CPU-seconds) with the
-cancellers.
+The trim bench first gave no figure in ff_cold sample 4. The added instances
+change the mismatch draws of the bias block and the proportional pump, and in
+that sample the first operating point of run a fell into a false state (v_pref
+at -1.79 V, vp at 3.70 V), so dc_64 read -129 uA and the SAR model reached no
+lock. The same deck with the cancellers' terminals tied to vssa, which keeps the
+new draws, fell into the same state, so it comes with the draw and not with the
+cancellers. Holding v_pref and vp with `.ic`, a `reset` before the operating
+point and a transient operating point did not leave it. Run a now checks every
+operating point and solves a false one again from nodesets taken from a held
+transient, with plain Newton first (the trim bench's note, False operating point
+in run a's DC points). The cancellers were then put back.
 
-The cancellers can be put back once run a of the trim bench checks vp against
-v_pref after each operating point and has a start that leaves the false state.
-They were three instances at the end of the netlist, one for each vi cascode:
+One `signoff sim signoff/bearclk.toml trim --corner tt,ss_hot,ff_cold,ff_hot -j 3`
+run with the cancellers and the checked operating points (schematic, 5 mismatch
+samples a corner, 1408 CPU-seconds for the 24 runs) measured static_error_trimmed
+in every run.
 
-    xmn_cancel0 vi on0b vi vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+| Corner | static_error_trimmed, samples 1 to 5 (ps) | Without mismatch (ps) |
+|---|---|---|
+| tt | 2.10 to 6.12 | 3.33 |
+| ss_hot | 7.26 to 10.36 | 9.22 |
+| ff_cold | 2.37 to 9.74 | 5.47 |
+| ff_hot | 5.58 to 8.72 | 6.37 |
 
-with on1b and on2b on the gates of xmn_cancel1 and xmn_cancel2.
+The trimmed error was negative in every run, and sampler_agreement held at
+100 %. Only ff_cold sample 4 took the seeded start, and it gave -8.79 ps after
+trim. The spur bench at tt gave -56.18 dBc (35 CPU-seconds), and a `dac_carry`
+run at tt gave 0.98 steps, as in the Carry bench's results.
 
 #### Attempt 3, t2 held by an amplifier
 
-This attempt replaced the diode that set vc2 with an amplifier that holds t2 by driving the splitter's gate. An lvt nfet of 16 um by 1 um senses t2, with a 35 kOhm kit resistor in its source and a 500 kOhm kit resistor and the Ii/7 copy as its load. Its drain drives vc2 through a native follower (nfet_03v3_nvt, 5 um by 0.9 um) with a 4Ii/7 sink on fsb, and a switch on enb pulls the follower's gate low while the DAC is disabled. The gain from t2 to the follower's gate was 7.3 at tt (AC run), and t2 sat at 0.49 to 0.54 V at the four corners, against 0.46 V with the diode at tt. The change added six devices and two wire loads and removed the diode.
+This attempt was run on the netlist without the cancellers of Attempt 2, which the tables below call the present DAC. It replaced the diode that set vc2 with an amplifier that holds t2 by driving the splitter's gate. An lvt nfet of 16 um by 1 um senses t2, with a 35 kOhm kit resistor in its source and a 500 kOhm kit resistor and the Ii/7 copy as its load. Its drain drives vc2 through a native follower (nfet_03v3_nvt, 5 um by 0.9 um) with a 4Ii/7 sink on fsb, and a switch on enb pulls the follower's gate low while the DAC is disabled. The gain from t2 to the follower's gate was 7.3 at tt (AC run), and t2 sat at 0.49 to 0.54 V at the four corners, against 0.46 V with the diode at tt. The change added six devices and two wire loads and removed the diode.
 
 The loop was shown stable with step responses at every corner, in a scratch copy of the start bench with en held high, outside the configuration. A 20 nA current pulse of 0.3 us (6.2 fC) was injected into t2 by an ideal source, which only that scratch deck has. The last column is the integral of the error of the current into vi, at code 64, over the 38 us after the pulse.
 
