@@ -150,8 +150,10 @@ Second review
        their own cascodes, ``make trim-track`` from codes 63 and 64 at tt and ff_hot
        crossed the carry once at each corner, with an excursion of 6.9 and 7.0 ps
        against 5.3 ps for a move of the trial unit alone. The row
-       ``trim_carry_charge`` (``dac_carry`` bench, at most 1 step) is still missed,
-       6.4 to 10.8 steps, and ``signoff/pending`` lists it.
+       ``trim_carry_charge`` (``dac_carry`` bench, at most 1 step) is met at tt
+       (0.98 steps) and missed at ss_hot, ff_cold and ff_hot (3.6 to 4.3 steps) with
+       the cascodes' charge taken back by small devices on vi, and
+       ``signoff/pending`` lists it with three recorded attempts.
    * - S2
      - The lock detector checks only frequency, so LOCK stays high while the
        proportional path holds a nanosecond-scale phase error after vi leaves its
