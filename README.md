@@ -6,7 +6,8 @@ oscillator, in a dual-path charge-pump loop. The small integral pump makes its
 integrating node (vi) sensitive to leakage, which would become static phase error. A
 1/50 replica of the pump's output stage and capacitor cancels most of that leakage, and
 a signed 7-bit trim DAC, set by a SAR from a sense-amplifier flip-flop, nulls the rest.
-The control logic starts the loop, searches the band, detects lock and runs the SAR.
+The control logic starts the loop, searches the band, detects lock and runs the SAR, and
+a phase-window detector behind the PFD lets LOCK bound the phase error.
 
 ```
  REF_CLK ──┬──► pfd ──up/dn──┬──► proportional_pump ──► vp ──┐  (R to v_pref, Cr)
@@ -16,6 +17,7 @@ The control logic starts the loop, searches the band, detects lock and runs the 
            │     │       └───────────── fb ◄── divider ◄─────┼───────────────────┘
            │     ▼                             (10..31)      │
            └──► bearclk_ctrl: sequencer, band search, lock detect, registers, SAR
+                ▲ phase_flag from lock_detect, which compares the pfd's up and dn pulses
                 bias (beta multiplier): currents, v_pref, v_preset to every block
 ```
 
@@ -29,9 +31,10 @@ and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ### Sign-off rows
 
-The figures below come from one `.ci/run` on a clean clone of commit 3b33ba5 with an
+The figures below come from one `.ci/run` on a clean clone of commit bece7af with an
 empty HOME (see Run time). Its `signoff/bearclk.toml` run ended SIGNOFF OPEN, with every
-row met but `model_agreement` and `trim_dac_start`, which `signoff/pending` lists. Model
+row met but `model_agreement`, `trim_carry_charge` and `trim_dac_start`, which
+`signoff/pending` lists. Model
 figures come from the behavioural loop fitted to the blocks, with the extracted VCO, at
 the same corner. Rows marked "own" are the project's, beside the specification's.
 
@@ -44,41 +47,48 @@ the same corner. Rows marked "own" are the project's, beside the specification's
 | Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.57 (ff_hot) to 2.42 MHz (ff_cold), met at every corner | `model` bench, model |
 | Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.5 deg at ff_hot (worst), met at every corner | `model` bench, model |
 | Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 51.7 deg at ff_hot (worst), met at every corner | `model` bench, model |
-| Reset to trimmed lock (`lock_time`) | at most 250 us | 192.1 to 199.8 us, met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
-| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 11.7 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
-| Static error before trim (`static_error_untrimmed`, printed) | no limit | 7.1 ps at tt, 11.3 at ff_cold, 69.3 at ss_hot and 71.2 at ff_hot | `trim` bench, no mismatch |
-| Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0724% at ff_cold, sample 4 (worst), met at every corner and sample | `dac` bench, schematic |
-| Trim range (`trim_range`) | at least 4%, 5 samples | 4.16% at ss_hot, sample 5 (worst), met everywhere | `dac` bench, schematic |
-| Trim DAC start after en (`trim_dac_start`, own) | at most 12 us | 40.1 (ff_hot) to 59.4 us (tt), missed (listed) | `dac_start` bench, schematic |
+| Reset to trimmed lock (`lock_time`) | at most 250 us | 195.9 to 208.7 us (ff_hot), met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
+| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 10.4 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
+| Static error before trim (`static_error_untrimmed`, printed) | no limit | 11.1 ps at tt, 15.9 at ff_cold, 64.4 at ss_hot and 65.8 at ff_hot | `trim` bench, no mismatch |
+| Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0733% at ff_cold, sample 5 (worst), met at every corner and sample | `dac` bench, schematic |
+| Trim range (`trim_range`) | at least 4%, 5 samples | 4.07% at ss_hot, sample 1 (worst), met everywhere | `dac` bench, schematic |
+| Trim DAC start after en (`trim_dac_start`, own) | at most 12 us | 40.1 (ff_hot) to 60.0 us (tt), missed (listed) | `dac_start` bench, schematic |
 | Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 8.22 ps at ff_cold (worst, estimate), 3.88 to 6.75 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
-| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -50.7 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
+| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -51.2 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
 | Divider moduli with the VCO at its fastest (`divider_moduli`) | at least 22 | 22 at every corner | `divider` bench, extracted VCO in band 0 with vi at 1.25 V through the output buffer |
 | First divider period after release (`divider_first_period`, own) | 7 of 7 releases | 7 at every corner | `divider` bench, N = 10, 13, 15, 16, 20, 24 and 31 |
-| Locked reference cycles at tt (`lock_typical`) | at least 32 | 160 | `loop` bench, run a (model) held by run b (transistors) |
-| Locked reference cycles (`lock_corners`) | at least 32 | 141 at ss_hot and ff_hot (worst), met at every corner | `loop` bench |
-| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.25%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
-| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.92 mW | `loop` bench, run b |
-| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 14.0% at tt and 17.3% at ff_cold, 106.4% at ss_hot and 68.6% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
-| Settling run at the fit's lock point (`model_lock_point`, own) | within 2 mV | -0.04 to 0.04 mV, met at every corner | `loop` bench, run a, model |
+| Locked reference cycles at tt (`lock_typical`) | at least 32 | 161 | `loop` bench, run a (model) held by run b (transistors) |
+| Locked reference cycles (`lock_corners`) | at least 32 | 140 at ss_hot and ff_hot (worst), met at every corner | `loop` bench |
+| Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.26%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
+| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.94 mW | `loop` bench, run b |
+| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 15.7% at tt and 14.2% at ff_cold, 107.2% at ss_hot and 66.8% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
+| Settling run at the fit's lock point (`model_lock_point`, own) | within 2 mV | -0.03 to 0.03 mV, met at every corner | `loop` bench, run a, model |
 | Sampler against the edge error (`sampler_agreement`, own) | 100% beyond 5 ps | 100% at every corner | `trim` bench, runs a and b, transistor sampler |
 | Sampler against the edge error in the loop (`sampler_agreement_loop`, own) | 100% beyond 5 ps | 100% at every corner (10 or 11 decisions) | `loop` bench, run b |
-| Kept fits against the fresh fit (`record_drift`, `record_drift_levels`, `record_band`, own) | 5%, 2 mV, 0 | 0%, 0 mV and 0 at every corner | `model` bench against `model/fits` |
+| Kept fits against the fresh fit (`record_drift`, `record_drift_levels`, `record_band`, own) | 5%, 2 mV, 0 | at most 0.026%, 0 mV and 0 at every corner | `model` bench against `model/fits` |
 | Pump table against the kept fits (`pump_table`, own) | 0 changes | 0 | `pump_table` bench |
 | Logic testbench failures (`logic_bench`) | 0 | 0 | `logic` bench, RTL in Icarus around the testbench's behavioural loop |
-| Logic testbench cases (`logic_cases`) | at least 10 | 22 | `logic` bench |
+| Logic testbench cases (`logic_cases`, and `logic_cases_all`, own) | at least 10, and all 26 | 26 | `logic` bench |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | `reset` bench, RTL in Icarus |
 | Routing violations (`flow_routing`) | 0 | 0 | `flow` bench, control logic through OpenROAD-flow-scripts on sky130hd |
-| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.927 and 0.342 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
-| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.963 and 0.094 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
+| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.973 and 0.300 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
+| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.987 and 0.132 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
 | Derate (`flow_derate`) | at least 5% | 5% | `flow` bench |
 | Pulses on the controls into the core (`flow_glitches`, own) | 0 | 0 | `flow` bench, routed netlist in Icarus with the flow's SDF at the slow and fast corners |
 | Sampler zero against the PFD's (`sampler_zero_offset`, own) | within 5 ps | -0.082 to -0.058 ps without mismatch, met at every corner | `saff` bench, schematic |
 | Sampler with the divider's narrowest fb (`sampler_narrow_fb`, own) | 2 of 2 | 2 at every corner | `saff` bench, a 3.9 ns fb 1 ns early and 1 ns late |
 | Sampler zero with mismatch (`sampler_zero_offset_mismatch`, own) | within 5 ps, 5 samples | -2.45 to 3.61 ps (ss_hot, sample 4), met at every corner and sample | `saff_mismatch` bench, schematic |
+| Phase window of the lock detector (`phase_window_min`, `phase_window_max`, own) | 100 to 400 ps | 160.2 (ff_hot) to 259.2 ps (ss_hot), met at every corner | `lock_detect` bench, pfd and lock_detect, schematic |
+| Phase window with mismatch (`phase_window_min_mismatch`, `phase_window_max_mismatch`, own) | 100 to 400 ps, 5 draws | 135.4 (ff_hot, draw 4) to 264.9 ps (ss_hot, draw 2), met at every corner and draw | `lock_detect_mismatch` bench, schematic |
+| Flag quiet at zero and 25 ps, set at 1 ns (`phase_flag_quiet`, own) | 1 | 1 at every corner | `lock_detect` bench |
+| Flag settled after REF_CLK rises, 5 ns error (`phase_flag_settle`, own) | at most 9 ns | 5.82 ns at ss_hot (worst), met at every corner | `lock_detect` bench |
+| Cycles from a standing 1 ns error to LOCK low (`lock_clear_cycles`, own) | at most 64 | 33.6 at every corner | `lock_clear` bench, pfd and lock_detect on transistors, RTL through d_cosim, schematic |
+| LOCK kept through a 60 ps error and one 400 ps cycle (`lock_kept`, own) | 1 | 1 at every corner | `lock_clear` bench |
+| Charge of a trim DAC segment carry on vi (`trim_carry_charge`, own) | at most 1 step | 0.98 at tt, 4.29 at ss_hot (worst), 3.95 at ff_cold and 3.57 at ff_hot, missed (listed) | `dac_carry` bench, schematic |
 
 In run b of the loop bench every reference cycle held exactly 20 clk_div cycles and the
 correction after the step had the right sign at every corner, so `locked_cycles` is run
-a's count. Run a now ends within 0.04 mV of the fit's lock vi, and run b starts with the
+a's count. Run a now ends within 0.03 mV of the fit's lock vi, and run b starts with the
 VCO's low-passed tail bias settled. The step mismatch is met at tt and ff_cold and
 missed at ss_hot and ff_hot, where the transistors' error keeps rising after the step
 with the tail bias settled (`doc/notes/loop.md`, fourth attempt). The trim and spur
@@ -89,8 +99,9 @@ at 223 or more (`doc/register_map.md`).
 
 In the same run every planted fault was caught: the swapped SAR decision
 (`logic_bench`), the long proportional filter resistor (`phase_margin_n10`), the pump's
-dump phase (`reference_spur`), the swapped sampler outputs (`sampler_agreement`) and
-the long integral load resistors of the drawn ring (`record_drift`).
+dump phase (`reference_spur`), the swapped sampler outputs (`sampler_agreement`), the
+long integral load resistors of the drawn ring (`record_drift`) and the lock detector's
+delay chain cut short (`phase_window_min`).
 
 ### Drawn VCO
 
@@ -173,7 +184,7 @@ five blocks that miss a target there are listed in `signoff/pending`.
 | Coarse path settling to half an LSB after a 250 mV vi step | 13.5, 14.7, 12.0 and 61.7 us | `benches/leak_replica.sp` | tt, ss_hot, ff_cold, ff_hot |
 | Trim DAC largest step and range with vi at 1.0 V, after its splitter grew | 0.0688 to 0.0705% and 4.29 to 4.33% of Ii | `benches/trim_dac.sp` | the four corner crossings |
 | Band plates started at 0 V and at vdda | same frequency within 0.013% | `benches/vco_plates.sp` | tt, ss_hot |
-| PFD up/dn overlap, after its clocked devices grew for mismatch | 161.9 to 242.8 ps | `benches/pfd.sp` | tt, ss_hot, ff_cold, ff_hot |
+| PFD up/dn overlap, after its clocked devices grew for mismatch, with the lock detector as load | 161.9 to 242.9 ps | `benches/pfd.sp` | tt, ss_hot, ff_cold, ff_hot |
 | Divider moduli 10 to 31 from reset at 2.0 GHz, clocked through the output buffer, fb loaded by the PFD and the sampler, with the fb hold and the reset from p | 22 of 22, fb 3.91 to 6.93 clk periods wide, first fb on the Nth counted edge | `benches/divider.sp` | tt |
 | Divider moduli with the schematic VCO at its fastest (3.13 GHz at ff_cold) | 22 of 22 at every corner | `divider` bench before the VCO was drawn | tt, ss_hot, ff_cold, ff_hot |
 | Output buffer duty at 1 GHz | 49.6% | `benches/output_buffer.sp` | tt |
@@ -243,16 +254,21 @@ loop and output figures for designing the IP in.
 
 ## Run time
 
-The `.ci/run` on a clean clone of commit 3b33ba5 with an empty HOME took 1962 s of wall
-time on an 8-core machine, partly beside `make lock-times` and `make noise-plot`, and
-9042 CPU-seconds (151 CPU-minutes, user and system time of the whole run). That is within
-the 200 CPU-minutes a 2-core machine gives CI in 120 minutes. On two cores
-(`taskset -c 0,1`), a `.ci/run` on a clean clone of commit a7bd205 with an empty HOME
-took 4828 s (80 minutes) of wall time and 153 CPU-minutes, and ended as the 8-core run
-did (SIGNOFF OPEN for `signoff/bearclk.toml` with the same two rows missed, SIGNOFF PASS
-for `signoff/vco.toml`). The largest costs are the loop bench
-(about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the trim bench
-(24 runs of 0.7 to 1.5 CPU-minutes, 19 in all), the model bench and its two planted
+The `.ci/run` on a clean clone of commit bece7af with an empty HOME took 2261 s of wall
+time on an 8-core machine, beside one `make trim` run at ff_hot, and 190.8 CPU-minutes
+(user and system time of the whole run, from `time`). That is within the 200 CPU-minutes
+a 2-core machine gives CI in 120 minutes, but only just. On two cores
+(`taskset -c 0,1`), a `.ci/run` on a clean clone of the earlier commit a7bd205, before
+the lock detector, its benches and the carry bench were added, took 4828 s (80 minutes)
+of wall time and 153 CPU-minutes, and ended as the 8-core runs did (SIGNOFF OPEN for
+`signoff/bearclk.toml`, SIGNOFF PASS for `signoff/vco.toml`). At the same rate the present
+run would take about 100 minutes on two cores (estimate, not run). `.ci/run` prints its
+wall time and its CPU time at the end, and the benches print their own CPU time in
+their logs, but the CI output does not give each bench's CPU time. The largest costs are
+the loop bench (about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the
+trim bench (24 runs of 0.7 to 1.5 CPU-minutes), the model bench and its two planted
 faults (about 3 to 5 CPU-minutes a corner each), the divider bench and the noise bench.
+The lock detector's two benches add about 1 CPU-minute a corner, the `lock_clear` bench
+about 1.4 and the carry bench 0.5 to 0.8.
 The whole SAR on transistors (`make trim`, 39 CPU-minutes) and the full closure of
 `make loop` (25 CPU-minutes) are not part of CI.
