@@ -14,7 +14,7 @@ Every figure below names the run it comes from and says whether it is model
 (behavioural loop fitted to the blocks at the corner), schematic (transistors with
 junction areas and estimated wire loads) or extracted (the drawn VCO's capacitance
 extraction in place of its schematic). Unless a row says otherwise, a figure comes
-from the clean-clone CI run of commit 3b33ba5 (`.ci/run`, `signoff run`), at the corners
+from the clean-clone CI run of commit bece7af (`.ci/run`, `signoff run`), at the corners
 tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C) and ff_hot
 (ff, 1.89 V, 125 C). Every bench that holds the VCO simulates its extraction, and the
 other blocks are schematic.
@@ -30,14 +30,14 @@ other blocks are schematic.
 | Temperature | -40 to 125 C | junction | specification |
 | Loop bandwidth | 1.46 to 2.42 MHz | N = 10 and 20, every corner | model bench, model |
 | Phase margin | at least 51.7 deg | N = 10 and 20, every corner | model bench, model |
-| Reset release to trimmed lock | 192.1 to 199.8 us | every corner, N = 20 | model bench, model with the RTL |
-| Static phase error after trim | within 11.7 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
-| Trim range | at least 4.16% of Ii each way | every corner, 5 samples | dac bench, schematic |
-| Trim step | at most 0.0724% of Ii | every corner, 5 samples | dac bench, schematic |
+| Reset release to trimmed lock | 195.9 to 208.7 us | every corner, N = 20 | model bench, model with the RTL |
+| Static phase error after trim | within 10.4 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
+| Trim range | at least 4.07% of Ii each way | every corner, 5 samples | dac bench, schematic |
+| Trim step | at most 0.0733% of Ii | every corner, 5 samples | dac bench, schematic |
 | Integrated jitter, 10 kHz to 25 MHz | 3.9 to 8.2 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
-| Reference spur | -50.7 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
-| Output duty cycle | 50.21 to 51.25% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
-| Power | 6.92 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
+| Reference spur | -51.2 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
+| Output duty cycle | 50.21 to 51.26% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
+| Power | 6.94 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
 | VCO area | 34 524 um2 | reported only | signoff/vco.toml, extracted |
 
 ## Pins
@@ -73,7 +73,7 @@ handshakes and the acquisition the loop needs at each corner.
 | TRIM | 7 SAR decisions, each voting over 64 sampler decisions in a 512-cycle period | 3584 cycles (71.7 us) |
 | LOCKED | LOCK asserted, trim tracking in half-LSB steps | until a loss of lock or a write of N |
 
-Reset release to LOCK took 192.1 to 199.8 us at N = 20 over the four corners (model
+Reset release to LOCK took 195.9 to 208.7 us at N = 20 over the four corners (model
 bench, behavioural loop with the RTL through d_cosim, model), and 190.8 to 206.1 us at
 N = 10, 15 and 20 on the kept fits (`make lock-times`, model). The trim DAC takes 40 to
 60 us after en rises to come within half an LSB at the sign-off corners, and 84 us at
@@ -160,10 +160,10 @@ last one, so the final code rounds. An end code of 0 or 127 sets trim_out_of_ran
 
 | Corner | Static error before trim, no mismatch (ps) | Static error after trim, 5 samples (ps) | Trim step, 5 samples (% of Ii) | Trim range, 5 samples (% of Ii) |
 |---|---|---|---|---|
-| tt | 7.1 | 1.6 to 4.4 | 0.0683 to 0.0719 | 4.26 to 4.36 |
-| ss_hot | 69.3 | 4.8 to 11.7 | 0.0684 to 0.0701 | 4.16 to 4.28 |
-| ff_cold | 11.3 | 4.7 to 10.9 | 0.0694 to 0.0724 | 4.24 to 4.40 |
-| ff_hot | 71.2 | 3.2 to 7.1 | 0.0696 to 0.0709 | 4.25 to 4.36 |
+| tt | 11.1 | 2.1 to 6.1 | 0.0686 to 0.0708 | 4.15 to 4.30 |
+| ss_hot | 64.4 | 7.3 to 10.4 | 0.0685 to 0.0700 | 4.07 to 4.30 |
+| ff_cold | 15.9 | 2.4 to 9.7 | 0.0703 to 0.0733 | 4.11 to 4.30 |
+| ff_hot | 65.8 | 5.6 to 8.7 | 0.0699 to 0.0715 | 4.17 to 4.36 |
 
 Static error is the magnitude of the mean error at the PFD inputs over the last six
 reference cycles of a free-running transistor loop (trim bench, run b), at code 64 and
@@ -171,14 +171,24 @@ at the code the SAR chose. The limit is 25 ps after trim. The trim step and rang
 from the dac bench, which sweeps every code and the trial unit of the DAC fed by the
 integral pump at Ii code 5 (schematic).
 
+In LOCKED the trim keeps tracking in half-LSB steps. A code change that crosses one of
+the DAC's segment boundaries (31 to 32, 63 to 64, 95 to 96) puts a small extra charge on
+vi, 0.98 steps at tt and 3.6 to 4.3 steps at the other corners, where one step is an
+LSB's current over a reference cycle (`dac_carry` bench, schematic, no mismatch). The
+design target is one step, so this is listed as open. On the DAC before its cascode
+charge was taken back (4.7 to 10.8 steps), a tracking move across the carry from 63 to
+64 moved the edge error by 6.9 ps at tt and 7.0 ps at ff_hot, against 5.3 ps for a
+half-LSB move alone (`make trim-track`, schematic transistors, the extracted VCO's
+fitted gain).
+
 ## Output clock
 
 | Corner | Jitter, 10 kHz to 25 MHz (ps rms, estimate) | Reference spur (dBc) | Duty cycle (%) |
 |---|---|---|---|
 | tt | 6.8 | -56.2 | 50.53 |
-| ss_hot | 5.0 | -66.3 | 50.21 |
-| ff_cold | 8.2 | -50.7 | 50.59 |
-| ff_hot | 3.9 | -60.5 | 51.25 |
+| ss_hot | 5.0 | -66.1 | 50.21 |
+| ff_cold | 8.2 | -51.2 | 50.59 |
+| ff_hot | 3.9 | -60.8 | 51.26 |
 
 The jitter is an estimate (noise bench). ngspice has no periodic noise analysis, so the
 ring's impulse sensitivity comes from small charge kicks in one transient on the
@@ -187,7 +197,7 @@ sources (pumps, v_pref through R, trim DAC, replica, bias) from .noise runs of t
 schematics, each taken through the fitted loop at the corner. The sources are treated
 as independent. The spur comes from the ripple of vp and vi over a reference cycle in a
 trimmed lock on transistors, taken through the extracted VCO's fitted gain (spur bench).
-The duty cycle and the power (6.92 mW at tt) come from the loop bench's transistor run
+The duty cycle and the power (6.94 mW at tt) come from the loop bench's transistor run
 at 1.0 GHz with CLK_OUT loaded by 50 fF.
 
 ## Limitations
