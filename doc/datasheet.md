@@ -176,7 +176,7 @@ the DAC's segment boundaries (31 to 32, 63 to 64, 95 to 96) puts a small extra c
 vi, 0.98 steps at tt and 3.6 to 4.3 steps at the other corners, where one step is an
 LSB's current over a reference cycle (`dac_carry` bench, schematic, no mismatch). The
 design target is one step, so this is listed as open. On the DAC before its cascode
-charge was taken back (4.7 to 10.8 steps), a tracking move across the carry from 63 to
+charge was taken back (6.4 to 10.8 steps), a tracking move across the carry from 63 to
 64 moved the edge error by 6.9 ps at tt and 7.0 ps at ff_hot, against 5.3 ps for a
 half-LSB move alone (`make trim-track`, schematic transistors, the extracted VCO's
 fitted gain).
