@@ -151,6 +151,8 @@ The last run (`make trim` at tt without mismatch, schematic transistors, fb high
 
 The SAR on transistors ended one code below the SAR model, on the other side of the balance, and its error after trim is the smaller. Both lie well inside the 25 ps limit. The model decides from the sign of the phase at its PFD and the transistor run from the sampler, whose zero lies within 0.1 ps of the PFD's at tt (`saff` bench), so the sampler is not the first suspect. The difference has not been traced. The first suspect is the SAR model's balance and integral gain, which come from run a's line through two charges (trim_balance_curve in `signoff/pending`).
 
+One run at ff_hot without mismatch (`signoff sim benches/trim_long.toml trim_sar --corner ff_hot --samples 0`, commit bece7af with the DAC's cascode cancellers, schematic transistors) ran 1375 reference cycles in 2812 CPU-seconds. The SAR decided by the transistor sampler ended at code 71, the same code as the SAR model, and LOCK rose 26.32 us after reset with code 71 and the trial unit on (the model had it off). The error at code 64 before the SAR was 60.84 ps and after LOCK 0.59 ps, moving by -0.001 ps a cycle, and 859 of 859 sampler decisions beyond 5 ps agreed with the edge error (100%). The trim bench's two runs at ff_hot in the clean-clone CI run of the same commit gave 65.75 ps before trim without mismatch, and 5.6 to 8.7 ps after trim over five samples.
+
 An earlier run on the previous pump table (Ip code 7) stopped after its transient on the interrupted-run message that ngspice prints at each `stop` (see Design failures). Its figures, taken from the finished waveform, were SAR result 63, code 63 at LOCK and -0.12 ps after trim, with 890 of 890 decisions agreeing.
 
 ## Lowest legal Ii at ff_hot
