@@ -357,11 +357,13 @@ cover them are below.
      - The trim bench's runs a and b and the loop bench's run b read the sampler's q
        where the logic takes it and compare it with the sign of the edge error at the
        PFD, beyond 5 ps. The swap is planted as a fault. ``make trim`` runs the whole
-       SAR from the transistor sampler at tt.
+       SAR from the transistor sampler at tt, and the same bench ran at ff_hot.
      - Rows ``sampler_agreement`` (trim bench) and ``sampler_agreement_loop`` (loop
        bench), 100% at every corner, and the fault ``tests/faults/sampler_swap.patch``,
        which gives 0%. ``make trim`` at tt (schematic): SAR result 63, code 63 at LOCK,
-       -0.12 ps after trim, 890 of 890 decisions agreeing (``doc/notes/trim.md``).
+       -0.12 ps after trim, 890 of 890 decisions agreeing. The same bench at ff_hot
+       (schematic, commit bece7af): SAR result 71 as in the SAR model, 60.84 ps before
+       and 0.59 ps after trim, 859 of 859 decisions agreeing (``doc/notes/trim.md``).
    * - R27
      - The model and the trim bench took the pumps' static currents as their loop gains,
        while a pump's charge per unit skew near zero is larger.
