@@ -154,12 +154,12 @@ revision, drawn by `benches/noise_plot.py` as `make noise-plot` does.
 
 `make loop` runs the whole core on transistors at tt from a 1 ns phase error, outside
 `signoff`, with the VCO's extraction in place of its schematic and the trim at code 64.
-On a fresh clone of commit 067ff5f with an empty HOME it chose band 2 and a preset vi
-of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb, overshot to about -200 ps
-and held the last 31 reference cycles of its 1.5 us in lock, with -14.8 ps of static
-error before trim, 0.99998 GHz, 50.53% duty and 6.91 mW (extracted VCO, schematic
-elsewhere, 1518 CPU-seconds, 29 minutes of wall time beside a CI run). No later commit changed a file
-that this run reads.
+On a fresh clone of commit a2271b3 with an empty HOME it chose band 2 and a preset vi
+of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb and held the last 31
+reference cycles of its 1.5 us in lock, with -19.8 ps of static error before trim,
+0.99999 GHz, 50.53% duty and 6.94 mW (extracted VCO, schematic elsewhere, with the lock
+detector and the trim DAC's cascode cancellers, 1869 CPU-seconds, 36 minutes of wall
+time beside a CI run). Later commits change only documents.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
