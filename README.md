@@ -256,13 +256,16 @@ loop and output figures for designing the IP in.
 
 The `.ci/run` on a clean clone of commit bece7af with an empty HOME took 2261 s of wall
 time on an 8-core machine, beside one `make trim` run at ff_hot, and 190.8 CPU-minutes
-(user and system time of the whole run, from `time`). That is within the 200 CPU-minutes
-a 2-core machine gives CI in 120 minutes, but only just. On two cores
+(user and system time of the whole run, from `time`). A second one on a clean clone of
+61ef65f, which differs from it only in the CPU print at the end of `.ci/run`, took 2579 s
+beside `make loop` and printed 211.5 CPU-minutes, with the same results. The budget is
+200 CPU-minutes, which a 2-core machine gives CI in 120 minutes, so CI is at or over it
+and `signoff/pending` lists that (`ci_cpu_budget`). On two cores
 (`taskset -c 0,1`), a `.ci/run` on a clean clone of the earlier commit a7bd205, before
 the lock detector, its benches and the carry bench were added, took 4828 s (80 minutes)
 of wall time and 153 CPU-minutes, and ended as the 8-core runs did (SIGNOFF OPEN for
 `signoff/bearclk.toml`, SIGNOFF PASS for `signoff/vco.toml`). At the same rate the present
-run would take about 100 minutes on two cores (estimate, not run). `.ci/run` prints its
+run would take 100 to 111 minutes on two cores (estimate, not run). `.ci/run` prints its
 wall time and its CPU time at the end, and the benches print their own CPU time in
 their logs, but the CI output does not give each bench's CPU time. The largest costs are
 the loop bench (about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the
