@@ -87,26 +87,31 @@ def bits(name, value, width):
     return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def core_lines():
-    """The top wiring less the oscillator, output buffer, divider and phase-window detector, as subcircuit pump_core."""
+def core_lines(detector=False, exposed=()):
+    """The top wiring less the oscillator, output buffer, divider and phase-window detector, as subcircuit pump_core.
+
+    With detector the phase-window detector stays in. exposed names more inner nets to bring out as ports."""
     text = (ROOT / "circuits" / "bearclk.sp").read_text()
     found = re.search(r"(?ims)^\.subckt\s+bearclk\s+(.*?)^\.ends", text)
     if not found:
         raise BenchError("circuits/bearclk.sp holds no .subckt bearclk")
+    dropped_blocks = OSCILLATOR_BLOCKS + (() if detector else DETECTOR_BLOCKS)
+    dropped_nets = OSCILLATOR_NETS + (() if detector else DETECTOR_NETS)
     lines = found.group(1).replace("\n+", " ").splitlines()
-    ports = [port for port in lines[0].split() if port != "clk_out" and port not in DETECTOR_NETS]
+    ports = [port for port in lines[0].split() if port not in dropped_nets]
     body = []
     for line in lines[1:]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         name = fields[0].lower()
-        if name in OSCILLATOR_BLOCKS + DETECTOR_BLOCKS:
+        if name in dropped_blocks:
             continue
-        if name.startswith("c") and fields[1] in OSCILLATOR_NETS + DETECTOR_NETS:
+        if name.startswith("c") and fields[1] in dropped_nets:
             continue
         body.append(line)
-    return [f".subckt pump_core {' '.join(ports)} fb vp vi ib_vco ib_buf", *body, ".ends pump_core"], ports
+    inner = " ".join(("fb", "vp", "vi", "ib_vco", "ib_buf", *exposed))
+    return [f".subckt pump_core {' '.join(ports)} {inner}", *body, ".ends pump_core"], ports
 
 
 def header(environment):

@@ -20,3 +20,12 @@ def test_pump_core_keeps_the_sampler_and_pumps():
     names = [line.split()[0].lower() for line in lines[1:-1] if line.split()]
     assert {"xpfd", "xsaff", "xpp", "xip"} <= set(names)
     assert ports[-2:] == ["sample", "sampleb"]
+
+
+def test_pump_core_can_keep_the_detector_and_bring_out_v_pref():
+    lines, ports = pump_deck.core_lines(detector=True, exposed=("v_pref",))
+    names = [line.split()[0].lower() for line in lines[1:-1] if line.split()]
+    assert "xlock" in names
+    assert "phase_flag" in ports
+    assert lines[0].split()[-1] == "v_pref"
+    assert "xvco" not in names
