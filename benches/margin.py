@@ -29,17 +29,17 @@ TRIM_TOP = 127
 # oscillator levels
 VI_STEP = 0.02
 VP_STEP = 0.02
-FIRST_HOLD = 16e-9
+START_HOLD = 8e-9
 PRE_HOLD = 40e-9
-HOLD = 14e-9
-WINDOW = 8e-9
+LEVEL_SETTLE = 6e-9
+WINDOW_PERIODS = 8
 LEVEL_EDGE = 20e-12
 TAIL_TOLERANCE = 1e-3
-CENTRE_TOLERANCE = 4e-3
+CENTRE_TOLERANCE = 1.5e-3
 TUNING_TRIES = 4
 
 # pump skews at the PFD's inputs
-SKEWS = tuple(value * 1e-12 for value in (-10, -5, -2, 0, 2, 5, 10))
+SKEWS = tuple(value * 1e-12 for value in (-10, -5, 0, 5, 10))
 LEAD_CYCLES = 2
 CODE_SPAN = 8
 FIRST_EDGE = 25e-9
@@ -65,22 +65,31 @@ def log(message):
 
 # oscillator gains at the transistors' own lock point
 
-def level_points(levels, first_hold=FIRST_HOLD):
-    """PWL points of each held level, the first held longer for the ring's start."""
+def timing(n, first_hold=None):
+    """Holds and measuring window for N: the window spans WINDOW_PERIODS periods, and the first level
+    is held longer for the ring's start."""
+    window = WINDOW_PERIODS / (n * REF_HZ)
+    hold = window + LEVEL_SETTLE
+    return (first_hold or hold + START_HOLD), hold, window
+
+
+def level_points(levels, holds):
+    """PWL points of each held level."""
+    first_hold, hold, _ = holds
     points, start = [], 0.0
     for index, level in enumerate(levels):
-        stop = start + (first_hold if index == 0 else HOLD)
+        stop = start + (first_hold if index == 0 else hold)
         points += [(start + (LEVEL_EDGE if index else 0.0), level), (stop, level)]
         start = stop
     return points, start
 
 
-def oscillator_deck(runner, band, levels, tail_level, name, first_hold=FIRST_HOLD):
+def oscillator_deck(runner, band, levels, tail_level, name, holds):
     """Bias block, drawn VCO and output buffer with vi and vp held at each (vi, vp offset) in turn.
 
     tail_level, when given, starts the VCO's tail gates there instead of at their diode's level."""
-    vi_points, stop = level_points([vi for vi, _ in levels], first_hold)
-    vp_points, _ = level_points([offset for _, offset in levels], first_hold)
+    vi_points, stop = level_points([vi for vi, _ in levels], holds)
+    vp_points, _ = level_points([offset for _, offset in levels], holds)
     scale = fit.band_scale(band)
     body = [
         f"* margin oscillator {name}",
@@ -109,10 +118,11 @@ def oscillator_deck(runner, band, levels, tail_level, name, first_hold=FIRST_HOL
     return "\n".join(body), stop
 
 
-def level_windows(count, first_hold=FIRST_HOLD):
+def level_windows(count, holds):
     """Measuring window at the end of each held level."""
-    ends = [first_hold + index * HOLD for index in range(count)]
-    return [(end - WINDOW, end) for end in ends]
+    first_hold, hold, window = holds
+    ends = [first_hold + index * hold for index in range(count)]
+    return [(end - window, end) for end in ends]
 
 
 def tail_offset(time_axis, offset, start, stop):
@@ -123,9 +133,9 @@ def tail_offset(time_axis, offset, start, stop):
     return float(np.trapezoid(offset[inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[inside][0]))
 
 
-def run_levels(runner, band, levels, tail_level, name, first_hold=FIRST_HOLD):
+def run_levels(runner, band, levels, tail_level, name, holds):
     """Frequencies of the held levels, the tail offset after the first half level, and the tail gates' start."""
-    deck, stop = oscillator_deck(runner, band, levels, tail_level, name, first_hold)
+    deck, stop = oscillator_deck(runner, band, levels, tail_level, name, holds)
     runner.run(name, deck)
     wave = measure.read_table(runner.folder / f"margin_{name}.txt")
     columns = ["v(outp)-v(outn)", "v(xvco.tailbias)-v(ib_vco)", "v(xvco.tailbias)"]
@@ -133,8 +143,8 @@ def run_levels(runner, band, levels, tail_level, name, first_hold=FIRST_HOLD):
     if missing:
         raise BenchError(f"margin_{name}.txt holds no " + ", ".join(missing))
     frequencies = [fit.segment_frequency(wave["time"], wave[columns[0]], start, end)
-                   for start, end in level_windows(len(levels), first_hold)]
-    tail = tail_offset(wave["time"], wave[columns[1]], first_hold / 2, stop)
+                   for start, end in level_windows(len(levels), holds)]
+    tail = tail_offset(wave["time"], wave[columns[1]], holds[0] / 2, stop)
     return frequencies, tail, float(wave[columns[2]][0])
 
 
@@ -168,7 +178,7 @@ def oscillator_gains(runner, fitted, n):
     vi, tail_level = fitted.lock_vi[n], None
     for attempt in range(2):
         (frequency,), tail, tail_start = run_levels(runner, band, [(vi, 0.0)], tail_level, f"n{n}_pre{attempt}",
-                                                    PRE_HOLD)
+                                                    timing(n, PRE_HOLD))
         tried.append((vi, tail_start, tail, frequency))
         log(f"N = {n}, band {band}: {frequency / 1e9:.4f} GHz at vi {vi:.4f} V, tail gates started at "
             f"{tail_start:.4f} V and {tail * 1e3:+.3f} mV off their diode")
@@ -182,7 +192,8 @@ def oscillator_gains(runner, fitted, n):
     tail_level = start1 - tail1 * (start1 - start0) / (tail1 - tail0) if tail1 != tail0 else start1 - tail1
 
     for attempt in range(TUNING_TRIES):
-        frequencies, tail, tail_start = run_levels(runner, band, interleaved(vi), tail_level, f"n{n}_{attempt}")
+        frequencies, tail, tail_start = run_levels(runner, band, interleaved(vi), tail_level, f"n{n}_{attempt}",
+                                                     timing(n))
         ki, kp, centre = step_gains(frequencies)
         if not ki > 0 or not kp > 0:
             raise BenchError(f"N = {n}: the oscillator's gain is not positive (Ki {ki:g}, Kp {kp:g} Hz/V)")
@@ -335,18 +346,18 @@ def pump_gains(environment, runner, fitted, n, codes, vi_level):
 
 # impedances of vp and vi
 
-def impedance_deck(runner, fitted, settings):
+def impedance_deck(runner, fitted, n, codes, vi):
     """Bias block, idle pumps, replica, trim DAC at code 64, drawn VCO and output buffer on vp and vi.
 
-    settings is (N, codes, vi) for each AC pair of runs. vi is held at its lock point through a large
-    inductor, open at the frequencies of interest, and a unit AC current goes into vp, then into vi."""
+    vi is held at its lock point through a large inductor, open at the frequencies of interest, and a
+    unit AC current goes into vp, then into vi. v_pref and vp are held at the fit's v_pref the same way,
+    because gmin stepping finds a state with v_pref near -1 V and vp 4 V above it at ff_cold."""
+    ip_code, ii_code = codes
     levels = {"en": 1, "preset": 0, "trial": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
-              **fit.bits("ip", 0, 4), **fit.bits("ii", 0, 4), **fit.bits("band", 0, 4),
+              **fit.bits("ip", ip_code, 4), **fit.bits("ii", ii_code, 4), **fit.bits("band", fitted.lock_band[n], 4),
               **fit.bits("trim", TRIM_ZERO, 7)}
-    decades = math.log10(AC_STOP / AC_START)
-    points = int(round(decades * AC_POINTS_PER_DECADE)) + 1
     body = [
-        "* margin impedances",
+        f"* margin impedances at N = {n}",
         runner.header(),
         fit.supplies(),
         fit.static_bits(levels),
@@ -365,7 +376,10 @@ def impedance_deck(runner, fitted, settings):
         "cw_v_pref v_pref vssa 4f",
         "cw_i_trim i_trim vssa 3f",
         f"lhold vi vi_hold {HOLD_HENRY:g}",
-        "vvi_hold vi_hold 0 dc 1",
+        f"vvi_hold vi_hold 0 dc {vi:.5f}",
+        f"lhold_pref v_pref pref_hold {HOLD_HENRY:g}",
+        f"lhold_vp vp pref_hold {HOLD_HENRY:g}",
+        f"vpref_hold pref_hold 0 dc {fitted.v_pref:.5f}",
         "iacvp 0 vp dc 0 ac 0",
         "iacvi 0 vi dc 0 ac 0",
         f".nodeset v(v_pref)={fitted.v_pref:.4f} v(vp)={fitted.v_pref:.4f}",
@@ -375,21 +389,35 @@ def impedance_deck(runner, fitted, settings):
         "set wr_singlescale",
         "set wr_vecnames",
         pump_deck.OPERATING_POINT,
+        "op",
+        "let level = v(v_pref)", 'echo "v_pref = $&level"',
+        "let level = v(vp) - v(v_pref)", 'echo "vp_offset = $&level"',
     ]
-    vdd = fitted.vdd
-    for n, (ip_code, ii_code), vi in settings:
-        for name, value in (*fit.bits("ip", ip_code, 4).items(), *fit.bits("ii", ii_code, 4).items(),
-                            *fit.bits("band", fitted.lock_band[n], 4).items()):
-            body.append(f"alter vctl_{name} dc = {value * vdd:.4g}")
-        body += [f"alter vvi_hold dc = {vi:.5f}", "op",
-                 "let level = v(vp) - v(v_pref)", f'echo "vp_offset_n{n} = $&level"',
-                 "let level = v(vi)", f'echo "vi_n{n} = $&level"']
-        for node in ("vp", "vi"):
-            body += [f"alter iac{node} ac = 1",
-                     f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
-                     f"wrdata margin_z{node}_n{n}.txt real(v({node})) imag(v({node}))",
-                     f"alter iac{node} ac = 0", "destroy all"]
-    return "\n".join(body + ["quit", ".endc", ".end"]), points
+    for node in ("vp", "vi"):
+        body += [f"alter iac{node} ac = 1",
+                 f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+                 f"wrdata margin_z{node}_n{n}.txt real(v({node})) imag(v({node}))",
+                 f"alter iac{node} ac = 0", "destroy all"]
+    return "\n".join(body + ["quit", ".endc", ".end"])
+
+
+def impedances(runner, fitted, settings):
+    """Zp and Zi on the AC runs' frequencies for each (N, codes, vi), failing on a false operating point."""
+    decades = math.log10(AC_STOP / AC_START)
+    points = int(round(decades * AC_POINTS_PER_DECADE)) + 1
+    tables = {}
+    for n, codes, vi in settings:
+        output = runner.run(f"impedance_n{n}", impedance_deck(runner, fitted, n, codes, vi))
+        v_pref, offset = fit.printed(output, "v_pref"), fit.printed(output, "vp_offset")
+        if abs(v_pref - fitted.v_pref) > pump_deck.OP_WINDOW or abs(offset) > pump_deck.OP_SPLIT:
+            raise BenchError(f"N = {n}: the AC run's operating point is false, v_pref {v_pref:.3f} V and vp "
+                             f"{offset:+.3f} V from it")
+        frequency, zp = read_impedance(runner.folder / f"margin_zvp_n{n}.txt", points)
+        frequency_vi, zi = read_impedance(runner.folder / f"margin_zvi_n{n}.txt", points)
+        if not np.allclose(frequency, frequency_vi):
+            raise BenchError(f"N = {n}: the two AC runs differ in frequency")
+        tables[n] = (frequency, zp, zi)
+    return tables
 
 
 def read_impedance(path, points):
@@ -464,27 +492,24 @@ def run(environment):
 
     # Measure the oscillator, then the pumps and the impedances at the vi where it locks
     ring = oscillator_chain(runners["oscillator"], fitted)
-    deck, points = impedance_deck(runners["impedance"], fitted, [(n, codes[n], ring[n]["vi"]) for n in MODULI])
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        impedances = pool.submit(runners["impedance"].run, "impedance", deck)
+        settings = [(n, codes[n], ring[n]["vi"]) for n in MODULI]
+        measuring = pool.submit(impedances, runners["impedance"], fitted, settings)
         running = {n: pool.submit(pump_gains, environment, runners["pumps"], fitted, n, codes[n], ring[n]["vi"])
                    for n in MODULI}
         pumps = {n: running[n].result() for n in MODULI}
-        output = impedances.result()
+        tables = measuring.result()
 
     results = {}
     for n in MODULI:
-        frequency, zp = read_impedance(folder / f"margin_zvp_n{n}.txt", points)
-        frequency_vi, zi = read_impedance(folder / f"margin_zvi_n{n}.txt", points)
-        if not np.allclose(frequency, frequency_vi):
-            raise BenchError(f"N = {n}: the two AC runs differ in frequency")
+        frequency, zp, zi = tables[n]
         figures = {"n": n, "frequency": frequency, "zp": zp, "zi": zi, "kp": ring[n]["kp"], "ki": ring[n]["ki"],
                    "gp": pumps[n]["gp"], "gi": pumps[n]["gi"]}
         crossover, margin = crossover_and_margin(figures)
         model = loop_gain.bandwidth_and_margin(fit.loop_parameters(fitted, n, codes))
         results[n] = {**ring[n], **pumps[n], "crossover": crossover, "margin": margin, "model": model,
                       "zp": impedance_at(crossover, frequency, zp), "zi": impedance_at(crossover, frequency, zi),
-                      "vp_offset": fit.printed(output, f"vp_offset_n{n}"), "codes": codes[n]}
+                      "codes": codes[n]}
     cpu = {name: value for runner in runners.values() for name, value in runner.cpu.items()}
     return results, cpu, fitted
 
