@@ -224,14 +224,12 @@ short runs of its own. Its findings and the runs that now cover them are below.
        and -40 C.
      - high
      - The pump codes per N are chosen from the fits at all five corners
-       (``model/pump_codes.py``, ``rtl/pump_codes.svh``).
+       (``model/pump_codes.py``, ``rtl/pump_codes.svh``), with 3 deg of room at the
+       sign-off corners for the transistor loop.
      - Rows ``bandwidth_n10``, ``bandwidth_n20``, ``phase_margin_n10`` and
-       ``phase_margin_n20`` of the ``model`` bench at every corner. With the mended
-       ring the refitted table (Ip code 7, Ii code 5 or 6) gives 1.22 to 2.88 MHz and
-       54.0 to 62.9 deg over the five fitted corners (``make fits``, ``make
-       fit-crossing``, model). The centring targets of 1.5 to 3 MHz and 55 deg are
-       still missed at ff_hot (1.22 MHz at N = 10) and at ss and -40 C (54.0 deg), so
-       ``loop_centring`` stays in ``signoff/pending``.
+       ``phase_margin_n20`` of the ``model`` bench, and their transistor twins of the
+       ``margin`` bench (51.0 to 56.8 deg), at every corner. The centring targets are
+       still missed, so ``loop_centring`` stays in ``signoff/pending``.
    * - R16
      - The coarse path's tail after the acquisition step lands in the SAR decisions,
        and the replica bench's peak figure took the maximum of a negative waveform.

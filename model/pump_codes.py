@@ -17,8 +17,11 @@ IP_CODES = range(1, 16)
 II_CODES = range(5, 16)
 MARGIN_DEG = 55.0
 BANDWIDTH_MHZ = (1.5, 3.0)
-# The specification's rows, held with a little room for the run-to-run spread of a fit
-LIMIT_MARGIN_DEG = 51.0
+# The specification's rows, held with room
+# The sign-off corners keep 3 deg, because the margin bench's transistor loop lay under the fit's there
+# (1.8 deg at ff_hot, N = 20). ss, -40 C and 1.71 V keeps 1 deg for the run-to-run spread of a fit.
+LIMIT_MARGIN_DEG = {"tt": 53.0, "ss_hot": 53.0, "ff_cold": 53.0, "ff_hot": 53.0}
+CROSSING_MARGIN_DEG = 51.0
 LIMIT_BANDWIDTH_MHZ = (1.05, 3.8)
 
 
@@ -56,7 +59,8 @@ def choose(fits, n):
     for ip_code in IP_CODES:
         for ii_code in II_CODES:
             figures = evaluate(fits, n, ip_code, ii_code)
-            limits = max(shortfall(*value, LIMIT_MARGIN_DEG, LIMIT_BANDWIDTH_MHZ) for value in figures.values())
+            limits = max(shortfall(*value, LIMIT_MARGIN_DEG.get(corner, CROSSING_MARGIN_DEG), LIMIT_BANDWIDTH_MHZ)
+                         for corner, value in figures.items())
             worst = max(shortfall(*value) for value in figures.values())
             margin = min(value[1] for value in figures.values())
             key = (round(limits, 6), round(worst, 6), -margin)

@@ -196,12 +196,14 @@ per N, which the logic loads at reset, come from `make pump-codes`, which evalua
 linear loop on the fits kept in `model/fits` (tt, ss_hot, ff_cold, ff_hot, and ss at
 -40 C and 1.71 V), all made on the extracted VCO after its fast-end mend. The fit
 takes each pump's loop gain from the slope of its charge against skew within 10 ps of
-zero, 1.4 to 1.8 times its static current. The table holds Ip code 5 (4 at N = 18 and
-20) and Ii code 5, the lowest legal Ii, at every N. The model bench checks the kept fits
-against its fresh fit, and the `pump_table` bench checks the table against the kept
-fits. The centring targets of the design review (1.5 to 3 MHz, 55 degrees) are missed
-at ff_hot (1.46 MHz at N = 10, 51.7 degrees at N = 20) and at ss, -40 C (50.0 degrees at
-N = 12), as `signoff/pending` says, while the rows hold. `make lock-times` runs the
+zero, 1.4 to 1.8 times its static current. The table holds Ip code 5 and Ii code 5, the
+lowest legal Ii, at every N, chosen with 3 degrees of room on the fits at the sign-off
+corners because the margin bench's loop on transistors lies up to 5.4 degrees under the
+fit's (ss_hot, N = 10). The model bench checks the kept fits against its fresh fit, and
+the `pump_table` bench checks the table against the kept fits. The centring targets of
+the design review (1.5 to 3 MHz, 55 degrees) are missed at ff_hot (1.47 MHz and 52.2
+degrees at N = 10) and at ss, -40 C (50.2 degrees at N = 12), as `signoff/pending` says,
+while the rows hold. `make lock-times` runs the
 model's lock at N = 10, 15 and 20 on the kept fits (`doc/notes/model.md`).
 
 ## Set-up and use

@@ -28,8 +28,9 @@ other blocks are schematic.
 | Divider range | 10 to 31 | N above 20 is outside the specified range | design |
 | Supply | 1.71 to 1.89 V | VDDA and VDDD | specification |
 | Temperature | -40 to 125 C | junction | specification |
-| Loop bandwidth | 1.46 to 2.42 MHz | N = 10 and 20, every corner | model bench, model |
-| Phase margin | at least 51.7 deg | N = 10 and 20, every corner | model bench, model |
+| Loop bandwidth | 1.47 to 2.93 MHz | N = 10 and 20, every corner | model bench, model |
+| Phase margin | at least 52.2 deg | N = 10 and 20, every corner | model bench, model |
+| Phase margin, transistor loop | at least 51.0 deg | N = 10 and 20, every corner | margin bench, schematic with the extracted VCO |
 | Reset release to trimmed lock | 195.9 to 208.7 us | every corner, N = 20 | model bench, model with the RTL |
 | Static phase error after trim | within 10.4 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
 | Trim range | at least 4.07% of Ii each way | every corner, 5 samples | dac bench, schematic |
@@ -136,16 +137,32 @@ its window, and the loop then loses lock and repeats the search.
 
 | Corner | Bandwidth, N = 10 (MHz) | Bandwidth, N = 20 (MHz) | Phase margin, N = 10 (deg) | Phase margin, N = 20 (deg) |
 |---|---|---|---|---|
-| tt | 2.42 | 2.15 | 54.9 | 52.8 |
-| ss_hot | 2.08 | 1.66 | 56.5 | 53.8 |
-| ff_cold | 2.27 | 2.42 | 58.6 | 54.7 |
-| ff_hot | 1.46 | 1.57 | 52.5 | 51.7 |
+| tt | 2.46 | 2.61 | 55.0 | 54.4 |
+| ss_hot | 2.00 | 1.89 | 56.4 | 55.7 |
+| ff_cold | 2.28 | 2.93 | 58.8 | 56.2 |
+| ff_hot | 1.47 | 1.87 | 52.2 | 57.1 |
 
 These are the linear loop of the model bench with the pump codes of the reset table
 (model), and include the PFD's sampling delay. Each pump's gain is its charge per unit
 of skew within 10 ps of zero skew, measured on transistors at the corner, which is 1.4
-to 1.8 times its static current. The reset table holds Ip code 5 (4 at N = 18 and 20)
-and Ii code 5.
+to 1.8 times its static current. The reset table holds Ip code 5 and Ii code 5 at every N.
+
+The margin bench builds the same loop from figures measured on transistors at the corner
+(schematic blocks with the extracted VCO): the VCO's Kp and Ki about the vi where it runs
+at N x 50 MHz with its tail bias settled, each pump's gain at the trimmed code, and the
+impedances of vp and vi by AC.
+
+| Corner | Bandwidth, N = 10 (MHz) | Bandwidth, N = 20 (MHz) | Phase margin, N = 10 (deg) | Phase margin, N = 20 (deg) |
+|---|---|---|---|---|
+| tt | 2.53 | 2.63 | 53.3 | 53.3 |
+| ss_hot | 2.12 | 1.96 | 51.0 | 53.8 |
+| ff_cold | 2.42 | 2.92 | 56.8 | 55.0 |
+| ff_hot | 1.47 | 1.99 | 51.3 | 56.0 |
+
+The bandwidth is the open-loop unity-gain frequency of the linear loop. The transistor
+loop lies 0.9 to 5.4 deg under the model, most at ss_hot and N = 10, where the VCO's Ki
+at its own lock vi (38 mV above the fit's) and the integral pump's gain there are both
+about 20% above the fit's.
 
 Pump codes per N are loaded at reset from a table generated from the fits
 (rtl/pump_codes.svh), and can be rewritten through the PUMP_N10 to PUMP_N20 registers.

@@ -41,19 +41,19 @@ The table gives each pump's gain and static current at the codes in use for N = 
 
 | Pump at the codes in use for N = 20 | tt | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|
-| Ip gain, code 4 (uA) | 57.2 | 75.5 | 57.0 | 93.6 | 43.3 |
-| Ip static, code 4 (uA) | 39.7 | 44.0 | 39.8 | 59.5 | 26.9 |
-| Ip gain over static | 1.44 | 1.72 | 1.43 | 1.57 | 1.61 |
-| Ii gain, code 5 (uA) | 8.82 | 8.34 | 8.92 | 13.08 | 5.79 |
+| Ip gain, code 5 (uA) | 72.9 | 89.9 | 71.9 | 120.2 | 53.2 |
+| Ip static, code 5 (uA) | 49.6 | 55.0 | 49.7 | 76.2 | 33.6 |
+| Ip gain over static | 1.47 | 1.63 | 1.45 | 1.58 | 1.58 |
+| Ii gain, code 5 (uA) | 8.83 | 8.38 | 8.79 | 13.33 | 5.76 |
 | Ii static, code 5 (uA) | 4.95 | 5.48 | 4.98 | 7.91 | 3.31 |
-| Ii gain over static | 1.78 | 1.52 | 1.79 | 1.65 | 1.75 |
+| Ii gain over static | 1.78 | 1.53 | 1.76 | 1.69 | 1.74 |
 
-The charge of a cycle against skew at tt (the same run, Ip code 4, Ii code 5, vi held at 1.036 V) shows the steeper slope near zero:
+The charge of a cycle against skew at tt (the same run, Ip code 5, Ii code 5, vi held at 1.036 V) shows the steeper slope near zero:
 
 | Skew at the PFD (ps) | -202 | -102 | -50 | -20 | -10 | -5 | -2 | 0 | +2 | +5 | +10 | +20 | +50 | +101 | +201 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Charge into vp (fC) | -11.08 | -7.01 | -4.85 | -3.54 | -3.06 | -2.79 | -2.66 | -2.49 | -2.45 | -2.24 | -1.95 | -1.30 | 0.33 | 2.55 | 6.65 |
-| Charge into vi (fC) | -1.400 | -0.774 | -0.377 | -0.121 | -0.031 | 0.015 | 0.042 | 0.059 | 0.073 | 0.101 | 0.141 | 0.216 | 0.409 | 0.683 | 1.224 |
+| Charge into vp (fC) | -13.34 | -8.26 | -5.55 | -3.88 | -3.27 | -2.92 | -2.73 | -2.56 | -2.48 | -2.22 | -1.84 | -1.06 | 0.97 | 3.69 | 8.81 |
+| Charge into vi (fC) | -1.400 | -0.774 | -0.377 | -0.121 | -0.031 | 0.015 | 0.043 | 0.059 | 0.073 | 0.101 | 0.141 | 0.216 | 0.404 | 0.678 | 1.226 |
 
 The ratio of gain to static current depends little on the code. Hand runs of the skew deck at tt (the model bench's netlist, outside signoff) gave an Ip ratio of 1.50, 1.47 and 1.44 at codes 3, 7 and 15, and an Ii ratio of 1.78, 1.84 and 1.81 at codes 5, 10 and 15. Other codes therefore take the ratio measured at the code in use. Scaled from Ip code 5, the gain of code 4 came out 0.4 to 4.8% away from its own measurement over the five corners (4.8% at ss_hot).
 
@@ -79,39 +79,39 @@ The tuning deck holds the six ring nodes near their balance with `.ic` while the
 | Kp, Ki at N = 20 (GHz/V) | 0.539, 1.036 | 0.274, 0.674 | 0.725, 1.235 | 0.265, 0.541 | 0.783, 1.303 |
 | Ip static at code 8 (uA) | 79.4 | 88.0 | 79.5 | 118.5 | 53.6 |
 | Ii static at code 5 / 8 / 15 (uA) | 4.95 / 7.87 / 14.70 | 5.48 / 8.72 / 16.28 | 4.98 / 7.93 / 14.80 | 7.91 / 12.57 / 23.44 | 3.31 / 5.28 / 9.88 |
-| Ip gain and static at code 4 (uA) | 57.2, 39.7 | 75.5, 44.0 | 57.0, 39.8 | 93.6, 59.5 | 43.3, 26.9 |
-| Ii gain and static at code 5 (uA) | 8.82, 4.95 | 8.34, 5.48 | 8.92, 4.98 | 13.08, 7.91 | 5.79, 3.31 |
-| Ip, Ii up/dn mismatch (%) | -0.64, -0.94 | -0.39, -0.33 | -0.78, -1.51 | 0.49, -0.18 | -0.77, -1.93 |
+| Ip gain and static at code 5 (uA) | 72.9, 49.6 | 89.9, 55.0 | 71.9, 49.7 | 120.2, 76.2 | 53.2, 33.6 |
+| Ii gain and static at code 5 (uA) | 8.83, 4.95 | 8.38, 5.48 | 8.79, 4.98 | 13.33, 7.91 | 5.76, 3.31 |
+| Ip, Ii up/dn mismatch (%) | -0.70, -0.94 | -0.50, -0.33 | -0.77, -1.51 | 0.18, -0.18 | -0.81, -1.93 |
 | R with v_pref at 2 MHz (kOhm) | 8.012 | 9.097 | 6.812 | 6.777 | 9.176 |
-| Cr (pF) | 2.010 | 2.270 | 1.765 | 1.763 | 2.269 |
-| Cint at 0.4 / 2 MHz (pF) | 8.35 / 8.29 | 8.28 / 8.17 | 8.42 / 8.37 | 8.34 / 8.28 | 8.13 / 7.98 |
-| PFD overlap, delay (ps) | 197, 166 | 237, 220 | 157, 124 | 166, 152 | 268, 198 |
-| Cycle charge into vp, vi (fC) | -2.42, 0.075 | -1.05, -0.488 | -3.21, 0.127 | -3.97, -0.603 | -0.92, 0.238 |
-| Net leakage out of vi, trim 64 (nA) | -1.83 | 0.84 | -0.97 | 8.72 | -1.42 |
-| Trim LSB (nA) | 3.385 | 3.751 | 3.433 | 5.487 | 2.219 |
-| Coarse-path settling to one LSB (us) | 12.8 | 13.6 | 11.5 | 9.9 | 15.5 |
+| Cr (pF) | 2.010 | 2.270 | 1.765 | 1.763 | 2.268 |
+| Cint at 0.4 / 2 MHz (pF) | 8.34 / 8.29 | 8.28 / 8.17 | 8.41 / 8.37 | 8.33 / 8.28 | 8.13 / 7.99 |
+| PFD overlap, delay (ps) | 197, 166 | 237, 221 | 157, 125 | 166, 152 | 268, 198 |
+| Cycle charge into vp, vi (fC) | -2.46, 0.075 | -0.99, -0.488 | -3.23, 0.126 | -3.65, -0.601 | -0.92, 0.235 |
+| Net leakage out of vi, trim 64 (nA) | -3.68 | -1.22 | -3.13 | 6.24 | -3.03 |
+| Trim LSB (nA) | 3.356 | 3.720 | 3.398 | 5.452 | 2.194 |
+| Coarse-path settling to one LSB (us) | 12.8 | 13.7 | 11.5 | 9.9 | 15.6 |
 
 The records kept before this revision had gone stale against the same netlist, which the kept-record rows below now catch. The fresh fits moved Kp at N = 10 from 0.295 to 0.252 GHz/V at tt and lock vi at N = 20 by 3.7 mV at tt and 15 mV at ff_hot. Each model bench run took about 250 to 300 CPU-seconds, of which the behavioural lock run took 56 to 82.
 
 ## Centring
 
-model/pump_codes.py evaluates the linear loop for every Ip code from 1 to 15 and every legal Ii code (5 to 15) at each N and each kept corner. It keeps the pair that best holds the specification's rows with a little room (at least 51 deg and 1.05 to 3.8 MHz), then comes nearest the centring targets of at least 55 deg and 1.5 to 3 MHz (5 deg are counted against each MHz outside the window), then has the largest worst margin. The table was generated from the fits at tt, ss_hot, ff_cold, ff_hot and ss_cold (`make pump-codes`).
+model/pump_codes.py evaluates the linear loop for every Ip code from 1 to 15 and every legal Ii code (5 to 15) at each N and each kept corner. It keeps the pair that best holds the specification's rows with room (at least 53 deg at the sign-off corners, 51 deg at ss_cold, and 1.05 to 3.8 MHz), then comes nearest the centring targets of at least 55 deg and 1.5 to 3 MHz (5 deg are counted against each MHz outside the window), then has the largest worst margin. The sign-off corners keep 3 deg because the margin bench's loop on transistors lies under the fit's (see the loop margin notes), and ss_cold keeps 1 deg for the run-to-run spread of a fit. The table was generated from the fits at tt, ss_hot, ff_cold, ff_hot and ss_cold (`make pump-codes`).
 
 | N | Ip code | Ii code | tt (MHz, deg) | ss_hot | ff_cold | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| 10 | 5 | 5 | 2.42, 54.9 | 2.08, 56.5 | 2.27, 58.6 | 1.46, 52.5 | 3.00, 50.9 |
-| 11 | 5 | 5 | 2.42, 55.8 | 2.06, 56.9 | 2.35, 57.5 | 1.51, 52.6 | 3.01, 50.4 |
-| 12 | 5 | 5 | 2.44, 55.2 | 2.07, 55.4 | 2.42, 56.8 | 1.55, 53.0 | 3.03, 50.0 |
-| 13 | 5 | 5 | 2.46, 55.1 | 2.05, 56.3 | 2.47, 57.6 | 1.60, 53.3 | 2.99, 51.8 |
-| 14 | 5 | 5 | 2.48, 54.8 | 2.05, 55.3 | 2.55, 56.6 | 1.63, 54.0 | 3.00, 51.4 |
-| 15 | 5 | 5 | 2.51, 53.8 | 2.01, 57.1 | 2.61, 56.2 | 1.67, 54.8 | 3.01, 51.2 |
-| 16 | 5 | 5 | 2.48, 56.5 | 2.02, 56.1 | 2.69, 55.5 | 1.68, 57.0 | 3.02, 50.8 |
-| 17 | 5 | 5 | 2.51, 55.4 | 1.97, 58.2 | 2.76, 54.8 | 1.75, 55.4 | 3.02, 50.9 |
-| 18 | 4 | 5 | 2.13, 53.0 | 1.65, 55.5 | 2.31, 55.6 | 1.50, 50.7 | 2.53, 52.5 |
-| 19 | 5 | 5 | 2.55, 54.8 | 1.98, 56.4 | 2.85, 56.3 | 1.84, 56.0 | 3.03, 50.6 |
-| 20 | 4 | 5 | 2.15, 52.8 | 1.66, 53.8 | 2.42, 54.7 | 1.57, 51.7 | 2.54, 52.3 |
+| 10 | 5 | 5 | 2.46, 55.0 | 2.00, 56.4 | 2.28, 58.8 | 1.47, 52.2 | 2.96, 51.2 |
+| 11 | 5 | 5 | 2.46, 55.8 | 1.98, 56.8 | 2.36, 57.7 | 1.52, 52.3 | 2.98, 50.7 |
+| 12 | 5 | 5 | 2.48, 55.2 | 1.99, 55.2 | 2.44, 57.1 | 1.56, 52.7 | 2.99, 50.2 |
+| 13 | 5 | 5 | 2.50, 55.2 | 1.97, 56.1 | 2.48, 57.8 | 1.61, 53.0 | 2.95, 52.1 |
+| 14 | 5 | 5 | 2.52, 54.9 | 1.97, 55.0 | 2.56, 56.9 | 1.64, 53.7 | 2.96, 51.6 |
+| 15 | 5 | 5 | 2.55, 53.9 | 1.93, 56.9 | 2.63, 56.4 | 1.68, 54.6 | 2.97, 51.4 |
+| 16 | 5 | 5 | 2.52, 56.4 | 1.94, 55.8 | 2.70, 55.7 | 1.69, 56.8 | 2.98, 51.1 |
+| 17 | 5 | 5 | 2.55, 55.4 | 1.89, 58.1 | 2.78, 55.1 | 1.76, 55.2 | 2.98, 51.2 |
+| 18 | 5 | 5 | 2.58, 54.6 | 1.90, 57.0 | 2.79, 57.3 | 1.79, 56.6 | 2.99, 50.9 |
+| 19 | 5 | 5 | 2.59, 54.8 | 1.90, 56.2 | 2.87, 56.5 | 1.85, 55.7 | 2.99, 50.9 |
+| 20 | 5 | 5 | 2.61, 54.4 | 1.89, 55.7 | 2.93, 56.2 | 1.87, 57.1 | 3.00, 50.7 |
 
-With the pump gains, Ip codes 4 and 5 and the lowest legal Ii code take the place of the earlier Ip code 7 and Ii codes 5 and 6. Every sign-off corner holds the specification's rows (1 to 4 MHz, at least 50 deg) with these codes, by 1.7 deg at the least (ff_hot, N = 20). ss_cold, which is not a sign-off corner, falls to 50.0 deg at N = 12 and stays under the 51 deg room at most N, so the choice rests on its last tenths of a degree and the table can change on a small refit. No code pair meets the centring targets at every corner. ff_hot sits at 1.46 MHz at N = 10, and the phase margin is 50.0 to 52.5 deg at ss_cold, 50.7 to 57.0 deg at ff_hot and 52.8 to 56.5 deg at tt. Ii is already at its lowest legal code, which gives 1.5 to 1.8 times its static current in the loop. A larger Ip lifts the margin at ff_hot but costs it at ss_cold, where the sampling delay dominates. Ip code 6 at N = 10 gives 57.0 deg at ff_hot, and 3.48 MHz and 48.0 deg at ss_cold. The targets can be closed by circuit changes only:
+Ip code 5 and the lowest legal Ii code hold at every N. On the fits every sign-off corner holds the specification's rows (1 to 4 MHz, at least 50 deg) by 2.2 deg at the least (ff_hot, N = 10), and ss_cold, which is not a sign-off corner, falls to 50.2 deg at N = 12. The 53 deg room is not reached at ff_hot for N = 10 to 12, where no pair does better without taking ss_cold under 51 deg. No code pair meets the centring targets at every corner. ff_hot sits at 1.47 MHz at N = 10, and the phase margin is 50.2 to 52.1 deg at ss_cold, 52.2 to 57.1 deg at ff_hot and 53.9 to 56.4 deg at tt. Ii is already at its lowest legal code, which gives 1.5 to 1.8 times its static current in the loop. A larger Ip lifts the margin at ff_hot but costs it at ss_cold, where the sampling delay dominates. Ip code 6 at N = 10 gives about 57 deg at ff_hot, and about 3.5 MHz and 48 deg at ss_cold. The targets can be closed by circuit changes only:
 
 - Lower the integral pump's gain at its lowest legal code, or its excess over the static current near zero skew.
 - Reduce the VCO's gain spread between ff_hot and the cold corners. The cause of the low gain at ff_hot was not traced, and the fixed 2.3 kOhm load share, which dilutes Kp and Ki, is the first candidate.
@@ -158,7 +158,7 @@ tests/faults/integral_load_resistor.patch draws the source resistors of the ring
 
 ## Limitations
 
-- The pump gains are measured at the codes in use for N = 20 only. Other codes take the same ratio to their static current, which can be about 5% off (Pump gains). The table uses Ii code 5 and Ip codes 4 and 5, and the kept fits measure Ip code 4.
+- The pump gains are measured at the codes in use for N = 20 only, and at that N's lock vi. Other codes take the same ratio to their static current, which can be about 5% off (Pump gains). The table uses Ip code 5 and Ii code 5 at every N, which the kept fits measure.
 - The gain window is taken on the skew at the PFD's inputs. At ff_cold the nominal 10 ps steps arrive as 11.1 ps there, so the slope comes from the five points within 5.2 ps.
 - Kp and Ki are measured only at N = 10 and 20. The other N take interpolated gains, and the centring at those N is as good as that interpolation.
 - The tuning frequency creeps by about 0.03% a nanosecond after each step, so Ki and Kp from 5 ns segments carry an error near 2 to 3%.
