@@ -369,7 +369,7 @@ cover them are below.
      - The model fit sweeps fb from -200 to +200 ps against REF_CLK, in steps of 2 ps
        near zero and up to 100 ps at the ends, and takes each pump's gain from the slope
        within 10 ps of zero, 1.4 to 1.8 times the static current. The pump table was
-       chosen again from those gains (Ip code 5, or 4 at N = 18 and 20, Ii code 5), and
+       chosen again from those gains (Ip code 5, Ii code 5), and
        the noise bench takes its loop from the same sweep. The trim bench still places its
        runs at a balance from a line through about +-20 ps, which
        ``signoff/pending`` lists.

@@ -31,7 +31,7 @@ and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ### Sign-off rows
 
-The figures below come from one `.ci/run` on a clean clone of commit bece7af with an
+The figures below come from one `.ci/run` on a clean clone of commit 3e66794 with an
 empty HOME (see Run time). Its `signoff/bearclk.toml` run ended SIGNOFF OPEN, with every
 row met but `model_agreement`, `trim_carry_charge` and `trim_dac_start`, which
 `signoff/pending` lists. Model
@@ -43,36 +43,38 @@ the same corner. Rows marked "own" are the project's, beside the specification's
 | Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.415 GHz at ff_cold (worst), met at every corner | `vco` bench, extracted VCO, bias from the bias block, every band with a steady swing |
 | Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.062 GHz at ss_hot (worst), met at every corner | `vco` bench, extracted |
 | Least band overlap (`band_overlap`) | at least 10% | 45.7% at ff_hot (worst), met at every corner | `vco` bench, extracted |
-| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.46 (ff_hot) to 2.42 MHz (tt), met at every corner | `model` bench, model fitted at the corner with the pumps' gains from their charge against skew |
-| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.57 (ff_hot) to 2.42 MHz (ff_cold), met at every corner | `model` bench, model |
-| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.5 deg at ff_hot (worst), met at every corner | `model` bench, model |
-| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 51.7 deg at ff_hot (worst), met at every corner | `model` bench, model |
-| Reset to trimmed lock (`lock_time`) | at most 250 us | 195.9 to 208.7 us (ff_hot), met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
-| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 10.4 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
-| Static error before trim (`static_error_untrimmed`, printed) | no limit | 11.1 ps at tt, 15.9 at ff_cold, 64.4 at ss_hot and 65.8 at ff_hot | `trim` bench, no mismatch |
+| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.47 (ff_hot) to 2.46 MHz (tt), met at every corner | `model` bench, model fitted at the corner with the pumps' gains from their charge against skew |
+| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.87 (ff_hot) to 2.93 MHz (ff_cold), met at every corner | `model` bench, model |
+| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.2 deg at ff_hot (worst), met at every corner | `model` bench, model |
+| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 54.4 deg at tt (worst), met at every corner | `model` bench, model |
+| Phase margin on transistors at N = 10 and 20 (`phase_margin_transistors_n10`, `_n20`, own) | at least 50 deg | 51.0 deg at ss_hot, N = 10 (worst), 53.3 deg at tt, N = 20 (worst), met at every corner | `margin` bench, the linear loop from the extracted VCO's Kp and Ki at its own lock vi, the schematic pumps' gains at the trimmed code and the AC impedances of vp and vi |
+| Bandwidth on transistors at N = 10 and 20 (`bandwidth_transistors_n10`, `_n20`, own) | 1 to 4 MHz | 1.47 (ff_hot, N = 10) to 2.92 MHz (ff_cold, N = 20), met at every corner | `margin` bench |
+| Reset to trimmed lock (`lock_time`) | at most 250 us | 196.0 to 201.1 us (tt), met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
+| Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 10.3 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
+| Static error before trim (`static_error_untrimmed`, printed) | no limit | 11.1 ps at tt, 16.1 at ff_cold, 63.9 at ss_hot and 64.9 at ff_hot | `trim` bench, no mismatch |
 | Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0733% at ff_cold, sample 5 (worst), met at every corner and sample | `dac` bench, schematic |
 | Trim range (`trim_range`) | at least 4%, 5 samples | 4.07% at ss_hot, sample 1 (worst), met everywhere | `dac` bench, schematic |
 | Trim DAC start after en (`trim_dac_start`, own) | at most 12 us | 40.1 (ff_hot) to 60.0 us (tt), missed (listed) | `dac_start` bench, schematic |
-| Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 8.22 ps at ff_cold (worst, estimate), 3.88 to 6.75 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
-| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -51.2 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
+| Integrated jitter at 1.0 GHz (`jitter`) | at most 12 ps | 7.26 ps at ff_cold (worst, estimate), 3.40 to 5.95 ps elsewhere, and the 9 ps stretch goal too | `noise` bench, model estimate from the extracted VCO's impulse sensitivity and .noise runs of the blocks |
+| Reference spur at 1.0 GHz (`reference_spur`) | at most -32 dBc | -51.0 dBc at ff_cold (worst), met at every corner, and the -38 dBc stretch goal too | `spur` bench, transistors with the extracted VCO's fitted gain |
 | Divider moduli with the VCO at its fastest (`divider_moduli`) | at least 22 | 22 at every corner | `divider` bench, extracted VCO in band 0 with vi at 1.25 V through the output buffer |
 | First divider period after release (`divider_first_period`, own) | 7 of 7 releases | 7 at every corner | `divider` bench, N = 10, 13, 15, 16, 20, 24 and 31 |
-| Locked reference cycles at tt (`lock_typical`) | at least 32 | 161 | `loop` bench, run a (model) held by run b (transistors) |
-| Locked reference cycles (`lock_corners`) | at least 32 | 140 at ss_hot and ff_hot (worst), met at every corner | `loop` bench |
+| Locked reference cycles at tt (`lock_typical`) | at least 32 | 149 | `loop` bench, run a (model) held by run b (transistors) |
+| Locked reference cycles (`lock_corners`) | at least 32 | 125 at ss_hot (worst), met at every corner | `loop` bench |
 | Duty cycle at 1.0 GHz (`duty_cycle`) | 45 to 55% | 50.21 to 51.26%, met at every corner | `loop` bench, run b, transistors with the extracted VCO |
-| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.94 mW | `loop` bench, run b |
-| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 15.7% at tt and 14.2% at ff_cold, 107.2% at ss_hot and 66.8% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
-| Settling run at the fit's lock point (`model_lock_point`, own) | within 2 mV | -0.03 to 0.03 mV, met at every corner | `loop` bench, run a, model |
+| Power at 1.0 GHz, tt (`power`) | at most 14 mW | 6.96 mW | `loop` bench, run b |
+| Model against transistors on a 200 ps step (`model_agreement`) | at most 20% | 16.8% at tt and 19.4% at ff_cold, 103.2% at ss_hot and 62.4% at ff_hot, missed (listed) | `loop` bench, run b against the model on the same step |
+| Settling run at the fit's lock point (`model_lock_point`, own) | within 2 mV | -0.04 to 0.04 mV, met at every corner | `loop` bench, run a, model |
 | Sampler against the edge error (`sampler_agreement`, own) | 100% beyond 5 ps | 100% at every corner | `trim` bench, runs a and b, transistor sampler |
-| Sampler against the edge error in the loop (`sampler_agreement_loop`, own) | 100% beyond 5 ps | 100% at every corner (10 or 11 decisions) | `loop` bench, run b |
-| Kept fits against the fresh fit (`record_drift`, `record_drift_levels`, `record_band`, own) | 5%, 2 mV, 0 | at most 0.026%, 0 mV and 0 at every corner | `model` bench against `model/fits` |
+| Sampler against the edge error in the loop (`sampler_agreement_loop`, own) | 100% beyond 5 ps | 100% at every corner (9 to 11 decisions) | `loop` bench, run b |
+| Kept fits against the fresh fit (`record_drift`, `record_drift_levels`, `record_band`, own) | 5%, 2 mV, 0 | 0%, 0 mV and 0 at every corner | `model` bench against `model/fits` |
 | Pump table against the kept fits (`pump_table`, own) | 0 changes | 0 | `pump_table` bench |
 | Logic testbench failures (`logic_bench`) | 0 | 0 | `logic` bench, RTL in Icarus around the testbench's behavioural loop |
 | Logic testbench cases (`logic_cases`, and `logic_cases_all`, own) | at least 10, and all 26 | 26 | `logic` bench |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | `reset` bench, RTL in Icarus |
 | Routing violations (`flow_routing`) | 0 | 0 | `flow` bench, control logic through OpenROAD-flow-scripts on sky130hd |
-| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 0.973 and 0.300 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
-| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.987 and 0.132 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
+| Setup and hold slack, slow corner (`flow_setup_slow`, `flow_hold_slow`) | at least 0 ns | 1.003 and 0.278 ns | `flow` bench, routed and extracted, ss 100 C 1.60 V Liberty, 5% derate |
+| Setup and hold slack, fast corner (`flow_setup_fast`, `flow_hold_fast`) | at least 0 ns | 0.953 and 0.135 ns | `flow` bench, ff -40 C 1.95 V Liberty, 5% derate |
 | Derate (`flow_derate`) | at least 5% | 5% | `flow` bench |
 | Pulses on the controls into the core (`flow_glitches`, own) | 0 | 0 | `flow` bench, routed netlist in Icarus with the flow's SDF at the slow and fast corners |
 | Sampler zero against the PFD's (`sampler_zero_offset`, own) | within 5 ps | -0.082 to -0.058 ps without mismatch, met at every corner | `saff` bench, schematic |
@@ -88,7 +90,7 @@ the same corner. Rows marked "own" are the project's, beside the specification's
 
 In run b of the loop bench every reference cycle held exactly 20 clk_div cycles and the
 correction after the step had the right sign at every corner, so `locked_cycles` is run
-a's count. Run a now ends within 0.03 mV of the fit's lock vi, and run b starts with the
+a's count. Run a now ends within 0.04 mV of the fit's lock vi, and run b starts with the
 VCO's low-passed tail bias settled. The step mismatch is met at tt and ff_cold and
 missed at ss_hot and ff_hot, where the transistors' error keeps rising after the step
 with the tail bias settled (`doc/notes/loop.md`, fourth attempt). The trim and spur
@@ -141,12 +143,12 @@ sensitivity comes from 24 small charge kicks in one transient on the extracted V
 its device noise from .noise runs at 12 points of its cycle, and the pumps, v_pref
 through R, the trim DAC, the replica's 50x mirror and the bias from .noise runs of their
 schematics, each taken through the loop measured at the corner, with the pumps' gains
-from their charge against skew. In the CI run above it gave 6.75 ps at tt, 4.96 at
-ss_hot, 8.22 at ff_cold and 3.88 at ff_hot. The VCO's tail
+from their charge against skew. In the CI run above it gave 5.95 ps at tt, 4.53 at
+ss_hot, 7.26 at ff_cold and 3.40 at ff_hot. The VCO's tail
 bias is low-passed by a 100 kOhm kit resistor against the tail gates (a pole near
 230 kHz), which took the estimate at ff_cold from 23 ps to under 9 ps
-(`doc/notes/noise.md`). The plot below is from a tt run of the noise bench on this
-revision, drawn by `benches/noise_plot.py` as `make noise-plot` does.
+(`doc/notes/noise.md`). The plot below is from the tt run of the noise bench in the CI
+run above, drawn by `benches/noise_plot.py` as `make noise-plot` does.
 
 ![phase noise by source](doc/plots/phase_noise_tt.png)
 
@@ -256,24 +258,24 @@ loop and output figures for designing the IP in.
 
 ## Run time
 
-The `.ci/run` on a clean clone of commit bece7af with an empty HOME took 2261 s of wall
-time on an 8-core machine, beside one `make trim` run at ff_hot, and 190.8 CPU-minutes
-(user and system time of the whole run, from `time`). A second one on a clean clone of
-61ef65f, which differs from it only in the CPU print at the end of `.ci/run`, took 2579 s
-beside `make loop` and printed 211.5 CPU-minutes, with the same results. The budget is
-200 CPU-minutes, which a 2-core machine gives CI in 120 minutes, so CI is at or over it
-and `signoff/pending` lists that (`ci_cpu_budget`). On two cores
+The `.ci/run` on a clean clone of commit 3e66794 with an empty HOME took 4498 s of wall
+time on an 8-core machine, beside `make loop` and `make lock-times`, and 442 CPU-minutes
+(user and system time of the whole run, from `time`). That machine ran every bench at
+about 1.9 times the CPU of the earlier runs (the model bench's skew run took 58 to 65
+CPU-seconds against 25 to 35), so its total does not compare with theirs. The earlier
+clean-clone runs of bece7af and 61ef65f, before the margin bench, took 190.8 and 211.5
+CPU-minutes. The margin bench took 39 of the 442 CPU-minutes (481 to 683 CPU-seconds a
+corner). The budget is 200 CPU-minutes, which a 2-core machine gives CI in 120 minutes,
+so CI is over it and `signoff/pending` lists that (`ci_cpu_budget`). On two cores
 (`taskset -c 0,1`), a `.ci/run` on a clean clone of the earlier commit a7bd205, before
-the lock detector, its benches and the carry bench were added, took 4828 s (80 minutes)
-of wall time and 153 CPU-minutes, and ended as the 8-core runs did (SIGNOFF OPEN for
-`signoff/bearclk.toml`, SIGNOFF PASS for `signoff/vco.toml`). At the same rate the present
-run would take 100 to 111 minutes on two cores (estimate, not run). `.ci/run` prints its
-wall time and its CPU time at the end, and the benches print their own CPU time in
-their logs, but the CI output does not give each bench's CPU time. The largest costs are
-the loop bench (about 10 CPU-minutes a corner, of which about 2.5 are its own fit), the
-trim bench (24 runs of 0.7 to 1.5 CPU-minutes), the model bench and its two planted
-faults (about 3 to 5 CPU-minutes a corner each), the divider bench and the noise bench.
-The lock detector's two benches add about 1 CPU-minute a corner, the `lock_clear` bench
-about 1.4 and the carry bench 0.5 to 0.8.
+the lock detector, its benches, the carry bench and the margin bench were added, took
+4828 s (80 minutes) of wall time and 153 CPU-minutes. `.ci/run` prints its wall time
+and its CPU time at the end, and the benches print their own CPU time in their logs,
+but the CI output does not give each bench's CPU time. The largest costs are the loop
+bench (about 10 CPU-minutes a corner on the earlier machine, of which about 2.5 are its
+own fit), the trim bench (24 runs of 0.7 to 1.5 CPU-minutes), the model bench and its
+two planted faults (about 3 to 5 CPU-minutes a corner each), the margin bench, the
+divider bench and the noise bench. The lock detector's two benches add about 1
+CPU-minute a corner, the `lock_clear` bench about 1.4 and the carry bench 0.5 to 0.8.
 The whole SAR on transistors (`make trim`, 39 CPU-minutes) and the full closure of
 `make loop` (25 CPU-minutes) are not part of CI.

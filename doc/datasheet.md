@@ -14,7 +14,7 @@ Every figure below names the run it comes from and says whether it is model
 (behavioural loop fitted to the blocks at the corner), schematic (transistors with
 junction areas and estimated wire loads) or extracted (the drawn VCO's capacitance
 extraction in place of its schematic). Unless a row says otherwise, a figure comes
-from the clean-clone CI run of commit bece7af (`.ci/run`, `signoff run`), at the corners
+from the clean-clone CI run of commit 3e66794 (`.ci/run`, `signoff run`), at the corners
 tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C) and ff_hot
 (ff, 1.89 V, 125 C). Every bench that holds the VCO simulates its extraction, and the
 other blocks are schematic.
@@ -31,14 +31,14 @@ other blocks are schematic.
 | Loop bandwidth | 1.47 to 2.93 MHz | N = 10 and 20, every corner | model bench, model |
 | Phase margin | at least 52.2 deg | N = 10 and 20, every corner | model bench, model |
 | Phase margin, transistor loop | at least 51.0 deg | N = 10 and 20, every corner | margin bench, schematic with the extracted VCO |
-| Reset release to trimmed lock | 195.9 to 208.7 us | every corner, N = 20 | model bench, model with the RTL |
-| Static phase error after trim | within 10.4 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
+| Reset release to trimmed lock | 196.0 to 201.1 us | every corner, N = 20 | model bench, model with the RTL |
+| Static phase error after trim | within 10.3 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
 | Trim range | at least 4.07% of Ii each way | every corner, 5 samples | dac bench, schematic |
 | Trim step | at most 0.0733% of Ii | every corner, 5 samples | dac bench, schematic |
-| Integrated jitter, 10 kHz to 25 MHz | 3.9 to 8.2 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
-| Reference spur | -51.2 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
+| Integrated jitter, 10 kHz to 25 MHz | 3.4 to 7.3 ps rms (estimate) | 1.0 GHz, every corner | noise bench, model estimate from the extracted VCO and schematic blocks |
+| Reference spur | -51.0 dBc or lower | 1.0 GHz, trim active | spur bench, schematic with the extracted VCO's fitted gain |
 | Output duty cycle | 50.21 to 51.26% | 1.0 GHz, every corner | loop bench run b, extracted VCO |
-| Power | 6.94 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
+| Power | 6.96 mW | 1.0 GHz, tt | loop bench run b, extracted VCO |
 | VCO area | 34 524 um2 | reported only | signoff/vco.toml, extracted |
 
 ## Pins
@@ -74,8 +74,8 @@ handshakes and the acquisition the loop needs at each corner.
 | TRIM | 7 SAR decisions, each voting over 64 sampler decisions in a 512-cycle period | 3584 cycles (71.7 us) |
 | LOCKED | LOCK asserted, trim tracking in half-LSB steps | until a loss of lock or a write of N |
 
-Reset release to LOCK took 195.9 to 208.7 us at N = 20 over the four corners (model
-bench, behavioural loop with the RTL through d_cosim, model), and 190.8 to 206.1 us at
+Reset release to LOCK took 196.0 to 201.1 us at N = 20 over the four corners (model
+bench, behavioural loop with the RTL through d_cosim, model), and 195.7 to 210.0 us at
 N = 10, 15 and 20 on the kept fits (`make lock-times`, model). The trim DAC takes 40 to
 60 us after en rises to come within half an LSB at the sign-off corners, and 84 us at
 ss, 1.71 V, -40 C (`dac_start` bench, schematic). The SAR's first vote comes
@@ -177,10 +177,10 @@ last one, so the final code rounds. An end code of 0 or 127 sets trim_out_of_ran
 
 | Corner | Static error before trim, no mismatch (ps) | Static error after trim, 5 samples (ps) | Trim step, 5 samples (% of Ii) | Trim range, 5 samples (% of Ii) |
 |---|---|---|---|---|
-| tt | 11.1 | 2.1 to 6.1 | 0.0686 to 0.0708 | 4.15 to 4.30 |
-| ss_hot | 64.4 | 7.3 to 10.4 | 0.0685 to 0.0700 | 4.07 to 4.30 |
-| ff_cold | 15.9 | 2.4 to 9.7 | 0.0703 to 0.0733 | 4.11 to 4.30 |
-| ff_hot | 65.8 | 5.6 to 8.7 | 0.0699 to 0.0715 | 4.17 to 4.36 |
+| tt | 11.1 | 0.3 to 5.6 | 0.0686 to 0.0708 | 4.15 to 4.30 |
+| ss_hot | 63.9 | 2.7 to 10.3 | 0.0685 to 0.0700 | 4.07 to 4.30 |
+| ff_cold | 16.1 | 2.6 to 9.3 | 0.0703 to 0.0733 | 4.11 to 4.30 |
+| ff_hot | 64.9 | 4.1 to 7.7 | 0.0699 to 0.0715 | 4.17 to 4.36 |
 
 Static error is the magnitude of the mean error at the PFD inputs over the last six
 reference cycles of a free-running transistor loop (trim bench, run b), at code 64 and
@@ -202,10 +202,10 @@ fitted gain).
 
 | Corner | Jitter, 10 kHz to 25 MHz (ps rms, estimate) | Reference spur (dBc) | Duty cycle (%) |
 |---|---|---|---|
-| tt | 6.8 | -56.2 | 50.53 |
-| ss_hot | 5.0 | -66.1 | 50.21 |
-| ff_cold | 8.2 | -51.2 | 50.59 |
-| ff_hot | 3.9 | -60.8 | 51.26 |
+| tt | 5.9 | -56.0 | 50.53 |
+| ss_hot | 4.5 | -65.0 | 50.21 |
+| ff_cold | 7.3 | -51.0 | 50.59 |
+| ff_hot | 3.4 | -62.0 | 51.26 |
 
 The jitter is an estimate (noise bench). ngspice has no periodic noise analysis, so the
 ring's impulse sensitivity comes from small charge kicks in one transient on the
@@ -214,7 +214,7 @@ sources (pumps, v_pref through R, trim DAC, replica, bias) from .noise runs of t
 schematics, each taken through the fitted loop at the corner. The sources are treated
 as independent. The spur comes from the ripple of vp and vi over a reference cycle in a
 trimmed lock on transistors, taken through the extracted VCO's fitted gain (spur bench).
-The duty cycle and the power (6.94 mW at tt) come from the loop bench's transistor run
+The duty cycle and the power (6.96 mW at tt) come from the loop bench's transistor run
 at 1.0 GHz with CLK_OUT loaded by 50 fF.
 
 ## Limitations

@@ -29,8 +29,8 @@ at N = 20 by 4.6 mV and lowered the margin by 0.1 deg, and it doubled the CPU of
 
 ## Results
 
-From `signoff sim signoff/bearclk.toml margin` at each corner on this revision
-(schematic blocks with the extracted VCO), with the pump table below.
+From the clean-clone CI run of commit 3e66794 (schematic blocks with the extracted VCO),
+with Ip code 5 and Ii code 5 at N = 10 and 20.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -48,7 +48,8 @@ The transistor loop lies under the fit's at every corner. The fit takes Ki at it
 lock vi, which its 5 ns tuning segments place 16 to 38 mV low at N = 10 because they
 carry the ring's start kick on the tail gates, and it takes each pump's gain at the lock
 vi of N = 20 only. Where Ki and Gi rise together, as at ss_hot and N = 10, the integral
-path is about 45% stronger than the fit's. One bench run takes 460 to 610 CPU-seconds.
+path is about 45% stronger than the fit's. In the clean-clone CI run of commit 3e66794 one
+bench run took 481 to 683 CPU-seconds, 39 CPU-minutes over the four corners.
 
 ## Design notes
 

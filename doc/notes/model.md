@@ -103,24 +103,24 @@ The maximum time step is 1 ns. The band search counts fb edges, which the RC on 
 
 You run the lock at N = 10, 15 and 20 on the kept fits of the four sign-off corners (`model/fits/tt.json`, `ss_hot.json`, `ff_cold.json` and `ff_hot.json`) with `make lock-times`, which calls `model/lock_times.py`. It runs one ngspice at a time, prints each run as it goes, and ends with a table, the longest lock time, the total ngspice CPU and the commit that last changed the fits. It exits non-zero when a fit cannot be read, a run fails or a lock time is over 250 us, and it finishes the other runs after a failure. It is not part of CI, because the twelve runs take about 19 CPU-minutes.
 
-The table comes from one `make lock-times` on the fits of commit d34d4b3 (refitted with the pumps' gains from their charge against skew) with the logic of commit 3b33ba5, where div_reset is released on a rising edge of REF_CLK (model, behavioural loop with the RTL through d_cosim). Every run locked in its fit's lock band for that N, and every lock time is within 250 us.
+The table comes from one `make lock-times` on the fits of commit 3e66794 (refitted with Ip code 5 at N = 18 and 20) with the logic of the same commit (model, behavioural loop with the RTL through d_cosim). Every run locked in its fit's lock band for that N, and every lock time is within 250 us.
 
 | Corner | N | Lock time (us) | Band | Trim code | Trial unit | Static error (ps) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 206.1 | 8 | 64 | on | 0.3 | 65.2 |
-| tt | 15 | 190.8 | 4 | 64 | off | 0.2 | 59.2 |
-| tt | 20 | 192.1 | 2 | 64 | off | -1.0 | 52.9 |
-| ss_hot | 10 | 199.8 | 4 | 65 | on | -1.4 | 58.3 |
-| ss_hot | 15 | 199.8 | 1 | 65 | on | -1.4 | 51.2 |
-| ss_hot | 20 | 195.9 | 0 | 65 | on | 1.3 | 50.5 |
-| ff_cold | 10 | 205.9 | 15 | 64 | off | 0.2 | 65.0 |
-| ff_cold | 15 | 190.8 | 9 | 64 | off | 0.7 | 55.1 |
-| ff_cold | 20 | 199.8 | 6 | 65 | on | 0.5 | 54.3 |
-| ff_hot | 10 | 190.8 | 12 | 66 | off | 0.3 | 61.2 |
-| ff_hot | 15 | 201.0 | 6 | 66 | on | 1.4 | 65.8 |
-| ff_hot | 20 | 192.1 | 3 | 66 | off | -0.7 | 54.5 |
+| tt | 10 | 199.7 | 8 | 64 | on | -2.7 | 101.3 |
+| tt | 15 | 209.9 | 4 | 64 | off | -1.2 | 103.3 |
+| tt | 20 | 201.1 | 2 | 64 | on | -0.9 | 88.4 |
+| ss_hot | 10 | 201.0 | 4 | 64 | on | 5.9 | 94.7 |
+| ss_hot | 15 | 196.0 | 1 | 64 | off | -1.0 | 84.4 |
+| ss_hot | 20 | 196.0 | 0 | 65 | on | -0.6 | 108.3 |
+| ff_cold | 10 | 195.7 | 15 | 64 | on | 2.1 | 117.4 |
+| ff_cold | 15 | 210.0 | 9 | 64 | off | -1.2 | 92.0 |
+| ff_cold | 20 | 199.7 | 6 | 64 | on | 3.4 | 122.5 |
+| ff_hot | 10 | 198.4 | 12 | 65 | off | 1.1 | 115.3 |
+| ff_hot | 15 | 199.7 | 6 | 66 | on | -1.2 | 102.6 |
+| ff_hot | 20 | 199.8 | 3 | 66 | on | 0.3 | 102.8 |
 
-The longest is 206.1 us at tt with N = 10. At one corner the lock time moves by at most 15.3 us over N. The bias wait, the settle wait and the SAR periods are counted in reference cycles whatever N is, so the spread comes from the band search and the acquisition. The twelve runs took 693 CPU-seconds. The N = 20 figures agree with the model bench's own fits in the clean-clone CI run of commit 3b33ba5 to 0.1 us.
+The longest is 210.0 us at ff_cold with N = 15. At one corner the lock time moves by at most 14.3 us over N. The bias wait, the settle wait and the SAR periods are counted in reference cycles whatever N is, so the spread comes from the band search and the acquisition. The twelve runs took 1233 CPU-seconds, beside a CI run. The N = 20 figures agree with the model bench's own fits in the clean-clone CI run of commit 3e66794 to 0.1 us.
 
 An earlier run on the fits of commit 3f8ca9d, with div_reset released on a falling edge, gave 189.5 to 202.5 us.
 

@@ -53,7 +53,7 @@ The bench also drives up and dn as the PFD does, both ending together 200 ps aft
 | `ip_incremental_ua` | 107.04 uA |
 | `ip_incremental_ratio` | 1.35 |
 
-The loop uses the slope that the model fit measures with the PFD driving the pumps (model fit notes, Pump gains), 1.43 to 1.72 times the static current at code 4 over the corners. The other corners have not been run with these transients.
+The loop uses the slope that the model fit measures with the PFD driving the pumps (model fit notes, Pump gains), 1.45 to 1.63 times the static current at code 5 over the sign-off corners. The other corners have not been run with these transients.
 
 ## Limitations
 
