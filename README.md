@@ -156,12 +156,11 @@ run above, drawn by `benches/noise_plot.py` as `make noise-plot` does.
 
 `make loop` runs the whole core on transistors at tt from a 1 ns phase error, outside
 `signoff`, with the VCO's extraction in place of its schematic and the trim at code 64.
-On a fresh clone of commit a2271b3 with an empty HOME it chose band 2 and a preset vi
-of 1.035 V, closed the loop with REF_CLK 1 ns ahead of fb and held the last 31
-reference cycles of its 1.5 us in lock, with -19.8 ps of static error before trim,
-0.99999 GHz, 50.53% duty and 6.94 mW (extracted VCO, schematic elsewhere, with the lock
-detector and the trim DAC's cascode cancellers, 1869 CPU-seconds, 36 minutes of wall
-time beside a CI run). Later commits change only documents.
+On commit 3e66794 it chose band 2 and a preset vi of 1.035 V, closed the loop with
+REF_CLK 1 ns ahead of fb and held the last 33 reference cycles of its 1.5 us in lock,
+with -20.2 ps of static error before trim, 0.99999 GHz, 50.53% duty and 6.95 mW
+(extracted VCO, schematic elsewhere, 2709 CPU-seconds beside a CI run). Later commits
+change only documents.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -221,7 +220,7 @@ Two commands do all set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages into a virtual environment under `build/venv`, draws the VCO, runs the typical closed loop on transistors with the extracted VCO from a 1 ns phase error (about an hour of CPU, with the simulated time printed every 100 ns) and writes `doc/plots/lock_transient_tt.png` |
+| `make loop` | Installs the Python packages into a virtual environment under `build/venv`, draws the VCO, runs the typical closed loop on transistors with the extracted VCO from a 1 ns phase error (31 to 45 CPU-minutes, with the simulated time printed every 100 ns) and writes `doc/plots/lock_transient_tt.png` |
 | `make test` | Installs the Python packages into the same environment, runs the pytest cases, prints `signoff/pending`, draws the VCO and runs `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
 Other targets:
@@ -278,4 +277,4 @@ two planted faults (about 3 to 5 CPU-minutes a corner each), the margin bench, t
 divider bench and the noise bench. The lock detector's two benches add about 1
 CPU-minute a corner, the `lock_clear` bench about 1.4 and the carry bench 0.5 to 0.8.
 The whole SAR on transistors (`make trim`, 39 CPU-minutes) and the full closure of
-`make loop` (25 CPU-minutes) are not part of CI.
+`make loop` (31 to 45 CPU-minutes) are not part of CI.
