@@ -42,10 +42,7 @@ TUNING_TRIES = 4
 SKEWS = tuple(value * 1e-12 for value in (-10, -5, 0, 5, 10))
 LEAD_CYCLES = 2
 CODE_SPAN = 8
-FIRST_EDGE = 25e-9
-ENABLE_AT = 15e-9
 CYCLE_LEAD = 1.5e-9
-EDGE = 100e-12
 PUMP_MAX_STEP = 50e-12
 
 # admittance of vp and vi
@@ -200,12 +197,13 @@ def oscillator_gains(runner, fitted, n):
         lock_vi = vi + (target - centre) / ki
         log(f"N = {n}, run {attempt}: {centre / 1e9:.5f} GHz at vi {vi:.4f} V, Ki {ki / 1e9:.4f} GHz/V, "
             f"Kp {kp / 1e9:.4f} GHz/V, tail gates {tail * 1e3:+.3f} mV off their diode, lock vi {lock_vi:.4f} V")
-        if abs(lock_vi - vi) <= CENTRE_TOLERANCE and abs(tail) <= TAIL_TOLERANCE:
+        off = lock_vi - vi
+        if abs(off) <= CENTRE_TOLERANCE and abs(tail) <= TAIL_TOLERANCE:
             return {"band": band, "vi": lock_vi, "ki": ki, "kp": kp, "tail_mv": tail * 1e3}
         vi = lock_vi
         if abs(tail) > TAIL_TOLERANCE:
             tail_level = tail_start - tail
-    raise BenchError(f"N = {n}: after {TUNING_TRIES} runs the ring is still {(lock_vi - vi) * 1e3:+.1f} mV from its "
+    raise BenchError(f"N = {n}: after {TUNING_TRIES} runs the ring is still {off * 1e3:+.1f} mV from its "
                      f"lock vi, with its tail gates {tail * 1e3:+.3f} mV off their diode")
 
 
@@ -215,8 +213,8 @@ def fb_points(skews, vdd, high):
     """fb source edges, each skew from its REF_CLK source edge, held high for high."""
     points = []
     for index, skew in enumerate(skews):
-        rise = FIRST_EDGE + index * REF_PERIOD + skew - EDGE / 2
-        points += [(rise, 0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0)]
+        rise = pump_deck.FIRST_EDGE + index * REF_PERIOD + skew - pump_deck.EDGE / 2
+        points += [(rise, 0), (rise + pump_deck.EDGE, vdd), (rise + high, vdd), (rise + high + pump_deck.EDGE, 0)]
     return points
 
 
@@ -231,27 +229,19 @@ def pump_deck_text(environment, fitted, n, codes, trim_code, vi_level, skews, na
     levels = {"en": 1, "preset": 0, "div_reset": 0, "trial": 0, **pump_deck.bits("band", fitted.lock_band[n], 4),
               **pump_deck.bits("ip", ip_code, 4), **pump_deck.bits("ii", ii_code, 4),
               **pump_deck.bits("p", n, 5), **pump_deck.bits("trim", trim_code, 7)}
-    stop = FIRST_EDGE + len(skews) * REF_PERIOD - CYCLE_LEAD + 0.5e-9
+    stop = pump_deck.FIRST_EDGE + len(skews) * REF_PERIOD - CYCLE_LEAD + 0.5e-9
     body = [
         f"* margin pumps {name}",
         *pump_deck.header(environment),
         *core,
-        "vvdda vdda 0 {vdd}",
-        "vvddd vddd 0 {vdd}",
-        "vvssa vssa 0 0",
-        "vvssd vssd 0 0",
-        "vvclk vclk 0 {vdd}",
+        *pump_deck.supply_lines(),
         *pump_deck.control_sources(levels),
-        "* the PFD starts in reset through the operating point, and is enabled between fb edges",
-        f"vctl_pfd_en ctl_pfd_en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
-        "rctl_pfd_en ctl_pfd_en pfd_en 1k",
+        *pump_deck.pfd_enable(),
         *pump_deck.reference(),
         f"vfb fb_src 0 pwl({fit.pwl(fb_points(skews or (0.0,), vdd, 4 / (n * REF_HZ)))})",
         "xfbbuf fb_src vssd vssd vclk vclk fb sky130_fd_sc_hd__clkbuf_4",
         f"xcore {' '.join(ports)} fb vp vi ib_vco ib_buf v_pref pump_core",
-        "* the oscillator's and output buffer's bias diodes",
-        "xload_vco ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xload_buf ib_buf ib_buf vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        *pump_deck.bias_loads(),
         "* the logic's inputs",
         "cload_sample sample vssd 5f",
         "cload_sampleb sampleb vssd 5f",
@@ -281,14 +271,14 @@ def cycle_figures(wave, skews, vdd):
     for column in ("time", "v(ref_clk)", "v(fb)", "i(vvp)", "i(vvi)"):
         if column not in wave:
             raise BenchError(f"the pump run wrote no {column}")
-    held = fit.idle_current(wave["time"], wave["i(vvp)"], FIRST_EDGE - CYCLE_LEAD)
+    held = fit.idle_current(wave["time"], wave["i(vvp)"], pump_deck.FIRST_EDGE - CYCLE_LEAD)
     if abs(held) > fit.IDLE_LIMIT:
         raise BenchError(f"{held * 1e6:.1f} uA flows into the held vp with the pumps idle, a false operating point")
     ref_edges = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2)
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
     figures = []
     for index in range(LEAD_CYCLES, len(skews)):
-        start = FIRST_EDGE + index * REF_PERIOD - CYCLE_LEAD
+        start = pump_deck.FIRST_EDGE + index * REF_PERIOD - CYCLE_LEAD
         stop = start + REF_PERIOD
         ref = ref_edges[(ref_edges > start) & (ref_edges < stop)]
         fb = fb_edges[(fb_edges > start) & (fb_edges < stop)]
@@ -443,13 +433,17 @@ def impedance_at(frequency, table_frequency, impedance):
     return cmath.rect(math.exp(magnitude), phase)
 
 
-def open_loop(figures, frequency):
-    """L(j 2 pi f) = (Gp Kp Zp + Gi Ki Zi) exp(-s Tref/2) / (s N), K in Hz/V."""
-    s = 2j * math.pi * frequency
+def drive(figures, frequency):
+    """Gp Kp Zp + Gi Ki Zi, the filter's part of the loop gain, K in Hz/V."""
     zp = impedance_at(frequency, figures["frequency"], figures["zp"])
     zi = impedance_at(frequency, figures["frequency"], figures["zi"])
-    drive = figures["gp"] * figures["kp"] * zp + figures["gi"] * figures["ki"] * zi
-    return drive * cmath.exp(-s * REF_PERIOD / 2) / (s * figures["n"])
+    return figures["gp"] * figures["kp"] * zp + figures["gi"] * figures["ki"] * zi
+
+
+def open_loop(figures, frequency):
+    """L(j 2 pi f) = (Gp Kp Zp + Gi Ki Zi) exp(-s Tref/2) / (s N)."""
+    s = 2j * math.pi * frequency
+    return drive(figures, frequency) * cmath.exp(-s * REF_PERIOD / 2) / (s * figures["n"])
 
 
 def crossover_and_margin(figures):
@@ -465,10 +459,9 @@ def crossover_and_margin(figures):
             high = middle
     crossover = math.sqrt(low * high)
     # Take the filter's phase apart from the delay, which passes -180 degrees above a few MHz.
-    s = 2j * math.pi * crossover
-    drive = open_loop(figures, crossover) * s * figures["n"] * cmath.exp(s * REF_PERIOD / 2)
-    margin = 180 + math.degrees(cmath.phase(drive)) - 90 - math.degrees(2 * math.pi * crossover * REF_PERIOD / 2)
-    if not drive.real > 0:
+    filtered = drive(figures, crossover)
+    margin = 180 + math.degrees(cmath.phase(filtered)) - 90 - math.degrees(2 * math.pi * crossover * REF_PERIOD / 2)
+    if not filtered.real > 0:
         raise BenchError(f"N = {figures['n']}: the loop's drive has the wrong sign at the crossover")
     return crossover, margin
 

@@ -172,6 +172,25 @@ def oscillator(fitted):
     ]
 
 
+def supply_lines():
+    return ["vvdda vdda 0 {vdd}", "vvddd vddd 0 {vdd}", "vvssa vssa 0 0", "vvssd vssd 0 0", "vvclk vclk 0 {vdd}"]
+
+
+def pfd_enable():
+    """pfd_en from the logic through 1 kOhm, low through the operating point."""
+    return ["* the PFD starts in reset through the operating point, and is enabled between fb edges",
+            f"vctl_pfd_en ctl_pfd_en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
+            "rctl_pfd_en ctl_pfd_en pfd_en 1k"]
+
+
+def bias_loads():
+    """The oscillator's and output buffer's bias diodes on the bias block's outputs."""
+    return ["* the oscillator's and output buffer's bias diodes",
+            "xload_vco ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xload_buf ib_buf ib_buf vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 "
+            "ps=17.16"]
+
+
 def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=False):
     """Pumps, PFD, sampler, replica and trim DAC on transistors at code 64, fed by the bias block.
 
@@ -188,22 +207,14 @@ def bench_deck(environment, fitted, title, hold_vi, ii_code=None, logic_trim=Fal
         f"* {title}",
         *header(environment),
         *core,
-        "vvdda vdda 0 {vdd}",
-        "vvddd vddd 0 {vdd}",
-        "vvssa vssa 0 0",
-        "vvssd vssd 0 0",
-        "vvclk vclk 0 {vdd}",
+        *supply_lines(),
         f".param open_loop=0 skew=0 vi_start={fitted.lock_vi[MODULUS]:.6f} vp_level={fitted.v_pref:.6f}",
         *control_sources(levels),
-        "* the PFD starts in reset through the operating point, and is enabled between fb edges",
-        f"vctl_pfd_en ctl_pfd_en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
-        "rctl_pfd_en ctl_pfd_en pfd_en 1k",
+        *pfd_enable(),
         *reference(),
         *oscillator(fitted),
         f"xcore {' '.join(ports)} fb vp vi ib_vco ib_buf pump_core",
-        "* the oscillator's and output buffer's bias diodes",
-        "xload_vco ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xload_buf ib_buf ib_buf vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        *bias_loads(),
         "* the oscillator's control inputs and the logic's sampler input",
         "cload_vp vp vssa 30f",
         "cload_vi vi vssa 30f",

@@ -20,7 +20,7 @@ BANDWIDTH_MHZ = (1.5, 3.0)
 # The specification's rows, held with room
 # The sign-off corners keep 3 deg, because the margin bench's transistor loop lay under the fit's there
 # (1.8 deg at ff_hot, N = 20). ss, -40 C and 1.71 V keeps 1 deg for the run-to-run spread of a fit.
-LIMIT_MARGIN_DEG = {"tt": 53.0, "ss_hot": 53.0, "ff_cold": 53.0, "ff_hot": 53.0}
+LIMIT_MARGIN_DEG = dict.fromkeys(CORNERS, 53.0)
 CROSSING_MARGIN_DEG = 51.0
 LIMIT_BANDWIDTH_MHZ = (1.05, 3.8)
 
