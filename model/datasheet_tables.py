@@ -17,6 +17,13 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot", "ss_cold")
 # Fits of one process and supply at both ends of the temperature range
 TEMPERATURE_PAIRS = (("ss_cold", "ss_hot"), ("ff_cold", "ff_hot"))
 SEARCH_STEP_C = 0.5
+# The band search counts fb over BAND_WINDOW reference cycles with vi at v_preset and keeps the
+# band whose count lies nearest BAND_WINDOW. The fits are one simulated part at each corner
+# without mismatch, and a part's bands stand off them by an amount not simulated here, so a
+# neighbouring band is taken as one a part can keep when a common shift of every band by up to
+# BAND_SPREAD makes the two counts equally far from BAND_WINDOW (about 8 counts).
+BAND_WINDOW = 128
+BAND_SPREAD = 0.03
 
 
 class TableError(RuntimeError):
@@ -36,15 +43,41 @@ def frequency_at(cold, hot, band, vi, temp):
             + weight * band_frequency(hot.bands[band], vi))
 
 
-def drift_margin(cold, hot, n, calibrated_hot):
+def search_count(fit, band, n):
+    """The band search's count for N in band, from the band's measured point at v_preset."""
+    curve = fit.bands[band]
+    if len(curve.vi) != 3:
+        raise TableError(f"{fit.corner}: band {band} has no single point between the window's ends")
+    return curve.freq_hz[1] / (n * REF_HZ) * BAND_WINDOW
+
+
+def keepable_bands(fit, n):
+    """The band the fit keeps for N, and its neighbour across the target where a part can keep that instead."""
+    kept = fit.lock_band[n]
+    bands = [kept]
+    neighbours = [band for band in (kept - 1, kept + 1) if 0 <= band < len(fit.bands)]
+    for band in neighbours:
+        here, there = search_count(fit, kept, n), search_count(fit, band, n)
+        if (here - BAND_WINDOW) * (there - BAND_WINDOW) > 0:
+            continue
+        # equally far from the window when (here + there) (1 + shift) = 2 BAND_WINDOW
+        shift = 2 * BAND_WINDOW / (here + there) - 1
+        if abs(shift) <= BAND_SPREAD:
+            bands.append(band)
+    return bands
+
+
+def drift_margin(cold, hot, n, calibrated_hot, band=None):
     """Temperature change after calibration at one end before vi for N leaves its window.
 
-    The band stays the one the search kept at the calibration temperature. Returns the
-    change in degrees and the window edge reached, or the full span and None."""
+    The band stays the one kept at the calibration temperature, the fit's unless band is
+    given. Returns the change in degrees and the window edge reached, or the full span and
+    None."""
     if cold.vdd != hot.vdd or not cold.temp < hot.temp:
         raise TableError(f"{cold.corner} and {hot.corner} are not one supply at two temperatures")
     start = hot if calibrated_hot else cold
-    band = start.lock_band[n]
+    if band is None:
+        band = start.lock_band[n]
     target = n * REF_HZ
     span = hot.temp - cold.temp
     steps = np.arange(0, span + SEARCH_STEP_C / 2, SEARCH_STEP_C)
@@ -73,22 +106,27 @@ def band_rows(fits):
     return rows
 
 
-def drift_rows(fits):
+def drift_rows(fits, pairs=TEMPERATURE_PAIRS, moduli=MODULI):
     rows = []
-    for cold_name, hot_name in TEMPERATURE_PAIRS:
+    for cold_name, hot_name in pairs:
         cold, hot = fits[cold_name], fits[hot_name]
         for calibrated_hot in (False, True):
             start = hot if calibrated_hot else cold
-            margins = {n: drift_margin(cold, hot, n, calibrated_hot) for n in MODULI}
-            worst = min(margins, key=lambda n: margins[n][0])
-            change, edge = margins[worst]
+            kept = {(n, start.lock_band[n]): drift_margin(cold, hot, n, calibrated_hot) for n in moduli}
+            either = {(n, band): drift_margin(cold, hot, n, calibrated_hot, band)
+                      for n in moduli for band in keepable_bands(start, n)}
             direction = "cooling" if calibrated_hot else "warming"
-            if edge is None:
-                limit = f"whole range ({change:.0f} C) at every N"
-            else:
-                limit = f"{change:.1f} C, at N = {worst} (vi reaches {edge} V)"
-            rows.append(f"| {start.process_name} at {start.vdd:.2f} V | {start.temp:.0f} C | {direction} | {limit} |")
+            rows.append(f"| {start.process_name} at {start.vdd:.2f} V | {start.temp:.0f} C | {direction} "
+                        f"| {drift_cell(kept)} | {drift_cell(either)} |")
     return rows
+
+
+def drift_cell(margins):
+    """The least drift over (N, band) and where it is reached."""
+    (n, band), (change, edge) = min(margins.items(), key=lambda item: (item[1][0], item[0]))
+    if edge is None:
+        return f"whole range ({change:.0f} C) at every N"
+    return f"{change:.1f} C, at N = {n} in band {band} (vi reaches {edge} V)"
 
 
 def tables(fits):
@@ -108,10 +146,14 @@ def tables(fits):
         "",
         "How far the temperature may move after the band search and trim before vi for some N "
         "leaves its window, with the band held. Frequencies between the two temperatures of a "
-        "process are interpolated linearly (model).",
+        "process are interpolated linearly (model). The first figure holds for the band the "
+        "search keeps on the fitted curves. Where a common shift of every band by up to "
+        f"{BAND_SPREAD * 100:.0f}% would make the neighbour across the target as near in the "
+        f"search's count of {BAND_WINDOW}, a part can keep that band instead, and the second "
+        "figure is the smaller over both.",
         "",
-        "| Process and supply | Calibrated at | Then | Drift before vi leaves 0.75 to 1.25 V |",
-        "|---|---|---|---|",
+        "| Process and supply | Calibrated at | Then | Drift, band kept on the fits | Drift, either band a part can keep |",
+        "|---|---|---|---|---|",
         *drift_rows(fits),
         "",
     ]

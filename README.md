@@ -43,15 +43,15 @@ the same corner. Rows marked "own" are the project's, beside the specification's
 | Lowest frequency over all bands (`range_low`) | at most 0.5 GHz | 0.415 GHz at ff_cold (worst), met at every corner | `vco` bench, extracted VCO, bias from the bias block, every band with a steady swing |
 | Highest frequency over all bands (`range_high`) | at least 1.0 GHz | 1.062 GHz at ss_hot (worst), met at every corner | `vco` bench, extracted |
 | Least band overlap (`band_overlap`) | at least 10% | 45.7% at ff_hot (worst), met at every corner | `vco` bench, extracted |
-| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.47 (ff_hot) to 2.46 MHz (tt), met at every corner | `model` bench, model fitted at the corner with the pumps' gains from their charge against skew |
-| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.87 (ff_hot) to 2.93 MHz (ff_cold), met at every corner | `model` bench, model |
-| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.2 deg at ff_hot (worst), met at every corner | `model` bench, model |
-| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 54.4 deg at tt (worst), met at every corner | `model` bench, model |
-| Phase margin on transistors at N = 10 and 20 (`phase_margin_transistors_n10`, `_n20`, own) | at least 50 deg | 51.0 deg at ss_hot, N = 10 (worst), 53.3 deg at tt, N = 20 (worst), met at every corner | `margin` bench, the linear loop from the extracted VCO's Kp and Ki at its own lock vi, the schematic pumps' gains at the trimmed code and the AC impedances of vp and vi |
+| Bandwidth at N = 10 (`bandwidth_n10`) | 1 to 4 MHz | 1.47 (ff_hot) to 2.46 MHz (tt), met at every corner; open-loop unity-gain frequency, the closed-loop -3 dB frequency is higher | `model` bench, model fitted at the corner with the pumps' gains from their charge against skew |
+| Bandwidth at N = 20 (`bandwidth_n20`) | 1 to 4 MHz | 1.87 (ff_hot) to 2.93 MHz (ff_cold), met at every corner; open-loop unity-gain frequency, the closed-loop -3 dB frequency is higher | `model` bench, model |
+| Phase margin at N = 10 (`phase_margin_n10`) | at least 50 deg | 52.2 deg at ff_hot (worst), met at every corner, in the trimmed lock | `model` bench, model |
+| Phase margin at N = 20 (`phase_margin_n20`) | at least 50 deg | 54.4 deg at tt (worst), met at every corner, in the trimmed lock | `model` bench, model |
+| Phase margin on transistors at N = 10 and 20 (`phase_margin_transistors_n10`, `_n20`, own) | at least 50 deg | 51.0 deg at ss_hot, N = 10 (worst), 53.3 deg at tt, N = 20 (worst), met at every corner, in the trimmed lock | `margin` bench, the linear loop from the extracted VCO's Kp and Ki at its own lock vi, the schematic pumps' gains at the trimmed code and the AC impedances of vp and vi |
 | Bandwidth on transistors at N = 10 and 20 (`bandwidth_transistors_n10`, `_n20`, own) | 1 to 4 MHz | 1.47 (ff_hot, N = 10) to 2.92 MHz (ff_cold, N = 20), met at every corner | `margin` bench |
 | Reset to trimmed lock (`lock_time`) | at most 250 us | 196.0 to 201.1 us (tt), met at every corner | `model` bench, behavioural loop with the RTL through d_cosim, SAR at reference/512, N = 20, model |
 | Static error after trim (`static_error_trimmed`) | at most 25 ps, 5 samples | 10.3 ps at ss_hot, sample 3 (worst), met at every corner and sample | `trim` bench, two runs on transistors around the SAR in Icarus, schematic blocks with the extracted VCO's fitted gain |
-| Static error before trim (`static_error_untrimmed`, printed) | no limit | 11.1 ps at tt, 16.1 at ff_cold, 63.9 at ss_hot and 64.9 at ff_hot | `trim` bench, no mismatch |
+| Static error before trim (`static_error_untrimmed`, printed) | no limit | 11.1 ps at tt, 16.1 at ff_cold, 64.9 at ff_hot, and above 100 at ss_hot (the model bench's charge curve at code 64 crosses zero between +101 and +201 ps), where the bench's 63.9 is the start of its run b and not a settled balance | `trim` bench, no mismatch |
 | Largest trim DAC step (`trim_step`) | at most 0.075%, 5 samples | 0.0733% at ff_cold, sample 5 (worst), met at every corner and sample | `dac` bench, schematic |
 | Trim range (`trim_range`) | at least 4%, 5 samples | 4.07% at ss_hot, sample 1 (worst), met everywhere | `dac` bench, schematic |
 | Trim DAC start after en (`trim_dac_start`, own) | at most 12 us | 40.1 (ff_hot) to 60.0 us (tt), missed (listed) | `dac_start` bench, schematic |

@@ -28,9 +28,9 @@ other blocks are schematic.
 | Divider range | 10 to 31 | N above 20 is outside the specified range | design |
 | Supply | 1.71 to 1.89 V | VDDA and VDDD | specification |
 | Temperature | -40 to 125 C | junction | specification |
-| Loop bandwidth | 1.47 to 2.93 MHz | N = 10 and 20, every corner | model bench, model |
-| Phase margin | at least 52.2 deg | N = 10 and 20, every corner | model bench, model |
-| Phase margin, transistor loop | at least 51.0 deg | N = 10 and 20, every corner | margin bench, schematic with the extracted VCO |
+| Loop bandwidth | 1.47 to 2.93 MHz | open-loop unity-gain frequency (the closed-loop -3 dB frequency is higher), N = 10 and 20, every corner | model bench, model |
+| Phase margin | at least 52.2 deg | in the trimmed lock, N = 10 and 20, every corner | model bench, model |
+| Phase margin, transistor loop | at least 51.0 deg | in the trimmed lock, N = 10 and 20, every corner | margin bench, schematic with the extracted VCO |
 | Reset release to trimmed lock | 196.0 to 201.1 us | every corner, N = 20 | model bench, model with the RTL |
 | Static phase error after trim | within 10.3 ps | every corner, 5 mismatch samples | trim bench, schematic with the extracted VCO's fitted gain |
 | Trim range | at least 4.07% of Ii each way | every corner, 5 samples | dac bench, schematic |
@@ -128,10 +128,13 @@ all bands the range reaches down to at least 0.415 GHz (ff_cold) and up to at le
 1.062 GHz (ss_hot), and adjacent bands overlap by at least 45.7% of the narrower band
 (vco bench, extracted).
 
-After calibration at -40 C on fast silicon at 1.89 V, the band in use holds every N
-while the die warms by up to 79.5 C. Every other calibration point tolerates more (model,
-from the fits at the two ends of the temperature range). A larger drift drives vi out of
-its window, and the loop then loses lock and repeats the search.
+In the band the search keeps on the fitted curves, every N holds while the die's
+temperature moves by at least 79.5 C after calibration (ff at 1.89 V, calibrated at
+-40 C and warming). A part can keep the neighbouring band where the two bands' counts
+lie near an equal distance from the target, and then the least is 48.0 C: at ff,
+1.89 V, calibrated at 125 C, N = 19 can keep band 3, whose low end passes 0.95 GHz on
+cooling (model, from the fits at the two ends of the temperature range). A larger
+drift drives vi out of its window, and the loop then loses lock and repeats the search.
 
 ## Loop dynamics
 
@@ -143,9 +146,14 @@ its window, and the loop then loses lock and repeats the search.
 | ff_hot | 1.47 | 1.87 | 52.2 | 57.1 |
 
 These are the linear loop of the model bench with the pump codes of the reset table
-(model), and include the PFD's sampling delay. Each pump's gain is its charge per unit
-of skew within 10 ps of zero skew, measured on transistors at the corner, which is 1.4
-to 1.8 times its static current. The reset table holds Ip code 5 and Ii code 5 at every N.
+(model), and include the PFD's sampling delay. The bandwidth is the open-loop unity-gain
+frequency, and the closed-loop -3 dB frequency is higher. Each pump's gain is its charge
+per unit of skew within 10 ps of zero skew, measured on transistors at the corner, which
+is 1.4 to 1.8 times its static current, so the margin holds in the trimmed lock. Before
+the trim the loop sits at its untrimmed balance, where the pumps' gains differ, and the
+margin can be lower: at ff_cold the model bench's charge curve on vp gives 48 uA per unit
+skew between -20 and -11 ps against 72 uA within 10 ps of zero. The reset table holds Ip
+code 5 and Ii code 5 at every N.
 
 The margin bench builds the same loop from figures measured on transistors at the corner
 (schematic blocks with the extracted VCO): the VCO's Kp and Ki about the vi where it runs
@@ -178,15 +186,20 @@ last one, so the final code rounds. An end code of 0 or 127 sets trim_out_of_ran
 | Corner | Static error before trim, no mismatch (ps) | Static error after trim, 5 samples (ps) | Trim step, 5 samples (% of Ii) | Trim range, 5 samples (% of Ii) |
 |---|---|---|---|---|
 | tt | 11.1 | 0.3 to 5.6 | 0.0686 to 0.0708 | 4.15 to 4.30 |
-| ss_hot | 63.9 | 2.7 to 10.3 | 0.0685 to 0.0700 | 4.07 to 4.30 |
+| ss_hot | above 100 (the model bench's charge curve at code 64 crosses zero between +101 and +201 ps) | 2.7 to 10.3 | 0.0685 to 0.0700 | 4.07 to 4.30 |
 | ff_cold | 16.1 | 2.6 to 9.3 | 0.0703 to 0.0733 | 4.11 to 4.30 |
 | ff_hot | 64.9 | 4.1 to 7.7 | 0.0699 to 0.0715 | 4.17 to 4.36 |
 
 Static error is the magnitude of the mean error at the PFD inputs over the last six
 reference cycles of a free-running transistor loop (trim bench, run b), at code 64 and
-at the code the SAR chose. The limit is 25 ps after trim. The trim step and range come
-from the dac bench, which sweeps every code and the trial unit of the DAC fed by the
-integral pump at Ii code 5 (schematic).
+at the code the SAR chose. Run b starts at a balance taken on a line through the pumps'
+charges at about 20 ps either side of zero skew and lasts a few cycles, so before trim
+its figure is that start and not a settled balance. At ss_hot it starts at 63.9 ps, but
+beyond about 50 ps of skew the integral pump there delivers about half its static
+current per unit skew, and the balance lies further out. At ff_hot the model bench's
+charge curve at code 64 crosses zero near +50 ps. The limit is 25 ps after trim. The
+trim step and range come from the dac bench, which sweeps every code and the trial unit
+of the DAC fed by the integral pump at Ii code 5 (schematic).
 
 In LOCKED the trim keeps tracking in half-LSB steps. A code change that crosses one of
 the DAC's segment boundaries (31 to 32, 63 to 64, 95 to 96) puts a small extra charge on

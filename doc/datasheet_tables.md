@@ -25,11 +25,11 @@ Frequency in GHz of each band from vi = 0.75 to 1.25 V, with vp at v_pref, from 
 
 ## Temperature drift after calibration
 
-How far the temperature may move after the band search and trim before vi for some N leaves its window, with the band held. Frequencies between the two temperatures of a process are interpolated linearly (model).
+How far the temperature may move after the band search and trim before vi for some N leaves its window, with the band held. Frequencies between the two temperatures of a process are interpolated linearly (model). The first figure holds for the band the search keeps on the fitted curves. Where a common shift of every band by up to 3% would make the neighbour across the target as near in the search's count of 128, a part can keep that band instead, and the second figure is the smaller over both.
 
-| Process and supply | Calibrated at | Then | Drift before vi leaves 0.75 to 1.25 V |
-|---|---|---|---|
-| ss at 1.71 V | -40 C | warming | 156.5 C, at N = 12 (vi reaches 1.25 V) |
-| ss at 1.71 V | 125 C | cooling | 96.0 C, at N = 11 (vi reaches 0.75 V) |
-| ff at 1.89 V | -40 C | warming | 79.5 C, at N = 17 (vi reaches 1.25 V) |
-| ff at 1.89 V | 125 C | cooling | 102.5 C, at N = 14 (vi reaches 0.75 V) |
+| Process and supply | Calibrated at | Then | Drift, band kept on the fits | Drift, either band a part can keep |
+|---|---|---|---|---|
+| ss at 1.71 V | -40 C | warming | 156.5 C, at N = 12 in band 4 (vi reaches 1.25 V) | 156.5 C, at N = 12 in band 4 (vi reaches 1.25 V) |
+| ss at 1.71 V | 125 C | cooling | 96.0 C, at N = 11 in band 3 (vi reaches 0.75 V) | 77.0 C, at N = 12 in band 2 (vi reaches 0.75 V) |
+| ff at 1.89 V | -40 C | warming | 79.5 C, at N = 17 in band 8 (vi reaches 1.25 V) | 75.0 C, at N = 13 in band 12 (vi reaches 1.25 V) |
+| ff at 1.89 V | 125 C | cooling | 102.5 C, at N = 14 in band 7 (vi reaches 0.75 V) | 48.0 C, at N = 19 in band 3 (vi reaches 0.75 V) |
