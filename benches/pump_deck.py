@@ -67,6 +67,10 @@ class FalseStart(BenchError):
     """An operating point that left vp far from v_pref."""
 
 
+class FalsePoint(FalseStart):
+    """A printed operating point off the true state, which holding the transient's start does not move."""
+
+
 def corner_fit(corner):
     """The committed fit of the corner, for the oscillator's gains and the pump codes' currents."""
     try:
@@ -280,11 +284,14 @@ def control(folder, commands):
             "quit", ".endc", ".end"]
 
 
-def checked_run(folder, name, deck, commands, starts, log=print):
+def checked_run(folder, name, deck, commands, starts, log=print, settle=True, points=None):
     """Run the deck, and on a false start again with v_pref and vp held through the operating point, first at
-    vp_level and then at the level where v_pref settled in that run.
+    vp_level and then, where settle is set, at the level where v_pref settled in that run.
 
-    starts pairs each wave file the commands write with the name its check reports."""
+    starts pairs each wave file the commands write with the name its check reports. Commands that set
+    vp_level themselves before each transient pass settle=False, because a third run would repeat the
+    second. points, where given, checks the operating points that the commands print, and a false start
+    whose points are false too raises FalsePoint at once, as the hold acts on the transients alone."""
     # Gmin stepping can settle on the false states above with mismatch or a slip in the pumps, and
     # source stepping alone does not converge. Hold the nodes only in the retry, because v_pref starts
     # at vp_level and relaxes from it over several cycles where vp_level is not the sample's own level.
@@ -297,9 +304,11 @@ def checked_run(folder, name, deck, commands, starts, log=print):
         except FalseStart as error:
             if retry:
                 raise
+            if points is not None:
+                points(text)
             log(f"{error}; running {name} again with v_pref and vp held at vp_level through the operating point")
             continue
-        if not retry:
+        if not retry or not settle:
             return text
 
         # Hold again at the settled level
@@ -322,13 +331,14 @@ def point_commands(label):
 
 
 def check_points(text, labels, v_pref):
-    """Fail on an operating point that left v_pref off the fit's level, vp off v_pref or the current far out."""
+    """Fail with FalsePoint on an operating point that left v_pref off the fit's level, vp off v_pref or the
+    current far out."""
     for label in labels:
         level = printed(text, f"v_pref_{label}")
         vp = printed(text, f"vp_{label}")
         current = printed(text, f"dc_{label}")
         if abs(level - v_pref) > OP_WINDOW or abs(vp - level) > OP_SPLIT or abs(current) > OP_CURRENT:
-            raise FalseStart(f"operating point at code {label}: false state, v_pref {level:.3f} V, vp {vp:.3f} V "
+            raise FalsePoint(f"operating point at code {label}: false state, v_pref {level:.3f} V, vp {vp:.3f} V "
                              f"and {current * 1e9:+.1f} nA into vi")
 
 
@@ -390,18 +400,20 @@ def open_loop_run(environment, fitted, folder, vdd, ii_code, log=print):
                  f"wrdata open_1.txt {OPEN_VECTORS}"]
     deck = bench_deck(environment, fitted, "pump bench, run a", True, ii_code)
     starts = [(f"open_{index}.txt", f"run a, skew {index}") for index in range(2)]
-    text = checked_run(folder, "run_a", deck, commands, starts, log)
-
     # Solve a false operating point again from seeded nodes
     # With mismatch, gmin stepping can land the op on a state with v_pref below ground and vp above
     # the supply, which neither .ic nor the transient operating point leaves. A second false state fails.
-    try:
+    def points(text):
         check_points(text, (64, SLOPE_CODE), fitted.v_pref)
-    except FalseStart as error:
+
+    try:
+        text = checked_run(folder, "run_a", deck, commands, starts, log, points=points)
+        points(text)
+    except FalsePoint as error:
         log(f"{error}; running run a again with nodesets from a held transient and plain Newton first")
         deck = deck + seed_lines(folder, "run_a", deck, log)
-        text = checked_run(folder, "run_a", deck, seeded_commands(commands), starts, log)
-        check_points(text, (64, SLOPE_CODE), fitted.v_pref)
+        text = checked_run(folder, "run_a", deck, seeded_commands(commands), starts, log, points=points)
+        points(text)
 
     static = printed(text, "dc_64")
     lsb = (printed(text, f"dc_{SLOPE_CODE}") - static) / (SLOPE_CODE - 64)
@@ -481,8 +493,10 @@ def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, n
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(sample) v(vi) v(vp) v(xcore.v_pref)"]
     deck = bench_deck(environment, fitted, f"pump bench, {name.replace('_', ' ')}", False, ii_code)
+    # Each setting holds vp_level at run a's v_pref, so a false start needs one held run only.
     checked_run(folder, name, deck, commands,
-                [(f"locked_{index}.txt", f"run b, code {code}") for index, (code, _, _) in zip(indices, settings)], log)
+                [(f"locked_{index}.txt", f"run b, code {code}") for index, (code, _, _) in zip(indices, settings)], log,
+                settle=False)
 
     results = []
     for index, (code, trial, error) in zip(indices, settings):

@@ -57,6 +57,10 @@ def fake_runs(monkeypatch, starts_vp, settled=1.0):
     return decks
 
 
+TRUE_POINT = "dc_64 = 6.2e-10\nv_pref_64 = 0.8721\nvp_64 = 0.8720\n"
+FALSE_POINT = "dc_64 = -1.29e-04\nv_pref_64 = -1.79\nvp_64 = 3.70\n"
+
+
 def test_false_start_runs_again_with_the_hold(monkeypatch, tmp_path):
     print("a false start, then true ones held at vp_level and at the level where v_pref settled")
     decks = fake_runs(monkeypatch, [2.92, 1.0, 1.0], settled=1.0213)
@@ -80,6 +84,38 @@ def test_false_start_in_the_settled_run_fails(monkeypatch, tmp_path):
         raise AssertionError("a false start in the third run must fail")
 
 
+def test_commands_that_set_the_level_need_one_held_run(monkeypatch, tmp_path):
+    print("a false start in a run whose commands set vp_level themselves, then a true held one")
+    decks = fake_runs(monkeypatch, [2.92, 1.0, 1.0], settled=1.0213)
+    commands = ["alterparam vp_level=1.0200000", "reset", "tran 10p 1e-8"]
+    assert pump_deck.checked_run(tmp_path, "run_b", ["* deck"], commands, [("locked_0.txt", "run b")],
+                                 settle=False) == "ran"
+    assert len(decks) == 2 and ".ic v(xcore.v_pref)" in decks[1]
+
+
+def test_false_start_with_false_points_stops_at_once(monkeypatch, tmp_path):
+    print("a false start whose printed operating point is false too, which the hold can't move")
+    decks = fake_runs(monkeypatch, [2.92, 1.0, 1.0])
+    monkeypatch.setattr(pump_deck, "run_ngspice", lambda *args, **kwargs: decks.append("run") or FALSE_POINT)
+    try:
+        pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")],
+                              points=lambda text: pump_deck.check_points(text, (64,), 0.88))
+    except pump_deck.FalsePoint as error:
+        assert "v_pref -1.790 V" in str(error)
+    else:
+        raise AssertionError("a false operating point must stop the held runs")
+    assert len(decks) == 1
+
+
+def test_false_start_with_true_points_runs_the_hold(monkeypatch, tmp_path):
+    print("a false start whose printed operating point is true, then true held runs")
+    decks = fake_runs(monkeypatch, [2.92, 1.0, 1.0])
+    monkeypatch.setattr(pump_deck, "run_ngspice", lambda *args, **kwargs: decks.append("run") or TRUE_POINT)
+    text = pump_deck.checked_run(tmp_path, "run_a", ["* deck"], ["op"], [("open_0.txt", "run a")],
+                                 points=lambda text: pump_deck.check_points(text, (64,), 0.88))
+    assert text == TRUE_POINT and len(decks) == 3
+
+
 def test_true_start_runs_once(monkeypatch, tmp_path):
     print("a true start needs no second run")
     decks = fake_runs(monkeypatch, [1.02])
@@ -98,8 +134,6 @@ def test_two_false_starts_fail(monkeypatch, tmp_path):
         raise AssertionError("a second false start must fail")
 
 
-TRUE_POINT = "dc_64 = 6.2e-10\nv_pref_64 = 0.8721\nvp_64 = 0.8720\n"
-FALSE_POINT = "dc_64 = -1.29e-04\nv_pref_64 = -1.79\nvp_64 = 3.70\n"
 
 
 def test_true_operating_point_passes():

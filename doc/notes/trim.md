@@ -223,6 +223,8 @@ Every move went the right way. After a move toward less current the error first 
 
 **Biased start after a held retry.** On the trim DAC with segment cascodes, run a of ff_cold sample 2 landed on the false operating point above (vp 3.726 V, v_pref -1.812 V). The retry held both nodes at the fit's v_pref (1.0468 V), about 20 mV below the sample's own level, and on release v_pref swung to 1.165 V and vp to 1.220 V within the first cycle before both settled near 1.067 V. Run a's three cycles then read v_pref 0.86 mV high and a biased vp offset, run b started about a megahertz off, its error ran to +115 ps, still moved by 6 ps a cycle after 24 cycles, and the bench failed (`signoff sim` of the trim bench at ff_cold). After a held retry `checked_run` in `benches/pump_deck.py` now runs the deck a third time, held at the level where v_pref settled at the end of the retry (1.0673 V in that sample). The same sample then gave 4.24 ps after trim.
 
+**Retries ran past signoff's time-out.** In the clean-clone CI run of 1d6e657 the trim bench at tt sample 1 gave no figure: signoff stopped it after 10 minutes. That sample's first run a lands on the false state (v_pref -0.884 V, vp 2.842 V) in its DC points as well as at the start of its transients, and run b starts false too. `checked_run` first ran run a twice more with the transients held, which cannot move a DC point, before the seeded run that solves it, and then ran run b a third time at a "settled" level that run b's own commands set again to run a's v_pref before each transient, so that run repeated the second. `checked_run` now checks the DC points after a false start and goes to the seeded run at once when they are false too, and skips the third run where the commands set vp_level themselves (run b, and so the spur bench's hold). In `signoff sim signoff/bearclk.toml trim --corner tt --samples 2 -j 3` (schematic) every printed figure of the nominal run and both samples was the same as before the change, and sample 1 took 256 CPU-seconds against 395.
+
 **Each stop of the whole SAR run reads as a failure.** The first `make trim` after the resume fix ran its whole transient and wrote its waveform, but the script failed on "tran simulation interrupted", which ngspice prints at every `stop` it meets. At the LOCK stop ngspice also printed "doAnalyses: Too many iterations without convergence", and the run still resumed from that point to the second stop without a step in vi or vp. `benches/trim_sar.py` now removes exactly these two stop messages from the log before the check, fails unless it finds both, and measures the waveform in a function of its own. The fixed script has been run only on that run's log and waveform, not end to end.
 
 **fb pulse read back from lag broke the operating point.** The first 0.88 ns fb was made by a B source from the oscillator's lag output. With any dependence on v(lag) in that source, gmin and source stepping both failed at tt, even with a far softer pulse. The pulse is now shaped inside the Verilog-A model by its `high` parameter, so the matrix has the same structure as before, and the operating point converges.
