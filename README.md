@@ -265,7 +265,9 @@ CPU-seconds against 25 to 35), so its total does not compare with theirs. The ea
 clean-clone runs of bece7af and 61ef65f, before the margin bench, took 190.8 and 211.5
 CPU-minutes. The margin bench took 39 of the 442 CPU-minutes (481 to 683 CPU-seconds a
 corner). The budget is 200 CPU-minutes, which a 2-core machine gives CI in 120 minutes,
-so CI is over it and `signoff/pending` lists that (`ci_cpu_budget`). On two cores
+so CI is over it and `signoff/pending` lists that (`ci_cpu_budget`). A clean clone of
+efaea37 on the same machine, with nothing beside it, took 4380 s and 426 CPU-minutes,
+and the trim bench's tt sample 1 took 320 CPU-seconds after its retries were cut. On two cores
 (`taskset -c 0,1`), a `.ci/run` on a clean clone of the earlier commit a7bd205, before
 the lock detector, its benches, the carry bench and the margin bench were added, took
 4828 s (80 minutes) of wall time and 153 CPU-minutes. `.ci/run` prints its wall time
