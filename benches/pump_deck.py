@@ -493,7 +493,7 @@ def hold(environment, fitted, folder, vdd, ii_code, figures, settings, cycles, n
                      f"tran 10p {transient_stop(cycles):.6e} 0 {TRANSIENT_STEP}",
                      f"wrdata locked_{index}.txt v(ref_clk) v(fb) v(sample) v(vi) v(vp) v(xcore.v_pref)"]
     deck = bench_deck(environment, fitted, f"pump bench, {name.replace('_', ' ')}", False, ii_code)
-    # Each setting holds vp_level at run a's v_pref, so a false start needs one held run only.
+    # Each setting sets vp_level to run a's v_pref before its transient, so a false start needs one held run only.
     checked_run(folder, name, deck, commands,
                 [(f"locked_{index}.txt", f"run b, code {code}") for index, (code, _, _) in zip(indices, settings)], log,
                 settle=False)

@@ -112,9 +112,9 @@ def drift_rows(fits, pairs=TEMPERATURE_PAIRS, moduli=MODULI):
         cold, hot = fits[cold_name], fits[hot_name]
         for calibrated_hot in (False, True):
             start = hot if calibrated_hot else cold
-            kept = {(n, start.lock_band[n]): drift_margin(cold, hot, n, calibrated_hot) for n in moduli}
             either = {(n, band): drift_margin(cold, hot, n, calibrated_hot, band)
                       for n in moduli for band in keepable_bands(start, n)}
+            kept = {(n, start.lock_band[n]): either[n, start.lock_band[n]] for n in moduli}
             direction = "cooling" if calibrated_hot else "warming"
             rows.append(f"| {start.process_name} at {start.vdd:.2f} V | {start.temp:.0f} C | {direction} "
                         f"| {drift_cell(kept)} | {drift_cell(either)} |")

@@ -134,8 +134,6 @@ def test_two_false_starts_fail(monkeypatch, tmp_path):
         raise AssertionError("a second false start must fail")
 
 
-
-
 def test_true_operating_point_passes():
     print("v_pref at the fit's level, vp on it and a small current")
     pump_deck.check_points(TRUE_POINT, (64,), 0.88)
